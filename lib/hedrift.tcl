@@ -1,0 +1,75 @@
+# ------------------------------------------------------------------
+# hedrift.tcl  package hedrift, shared helpers and stage loader
+# ------------------------------------------------------------------
+package require Tcl 8.6
+
+namespace eval ::hedrift {
+    variable lib  [file normalize [file dirname [info script]]]
+    variable root [file dirname $lib]
+}
+
+# ------------------------------------------------------------------
+# paths
+# ------------------------------------------------------------------
+proc ::hedrift::root {args} {
+    variable root
+    return [file join $root {*}$args]
+}
+
+proc ::hedrift::build {args} {
+    if {[info exists ::env(HEDRIFT_BUILD)]} {
+        return [file join [file normalize $::env(HEDRIFT_BUILD)] {*}$args]
+    }
+    return [root build {*}$args]
+}
+
+# ------------------------------------------------------------------
+# errors and small helpers
+# ------------------------------------------------------------------
+proc ::hedrift::fail {message} {
+    return -code error -errorcode HEDRIFT $message
+}
+
+proc ::hedrift::read_text {path} {
+    if {![file readable $path]} {
+        fail "file not found or unreadable: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::hedrift::write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc ::hedrift::is_number {value} {
+    return [expr {[string is double -strict $value] && $value == $value}]
+}
+
+# Tcl's own [file exists] accepts an empty string as a folder on some
+# systems, so kit paths go through this check.
+proc ::hedrift::require_file {path what} {
+    if {$path eq "" || ![file isfile $path]} {
+        fail "$what not found: $path"
+    }
+    return $path
+}
+
+# ------------------------------------------------------------------
+# stages
+# ------------------------------------------------------------------
+foreach stage {stress kit nldm models netlist deck pool measure grid characterise liberty} {
+    set path [file join $::hedrift::lib $stage.tcl]
+    if {[file exists $path]} {
+        source $path
+    }
+}
+unset -nocomplain stage path
+
+package provide hedrift 0.1

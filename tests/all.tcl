@@ -1,0 +1,71 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------
+# all.tcl  runs every test file and sums the results
+# ------------------------------------------------------------------
+# Each file runs in its own tclsh so that a crash in one file is
+# counted as a failure of that file instead of ending the run.
+
+set testsDir [file normalize [file dirname [info script]]]
+set pattern  [expr {[llength $argv] ? [lindex $argv 0] : "*.test"}]
+
+# listed misses: tests that fail today and stay in, printed but not gating
+set missFile [file join $testsDir misses]
+set misses {}
+if {[file exists $missFile]} {
+    set channel [open $missFile]
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend misses [lindex $line 0]
+    }
+    close $channel
+}
+
+set passed 0
+set failed 0
+set listedMisses 0
+set failedNames {}
+foreach file [lsort [glob -nocomplain -directory $testsDir $pattern]] {
+    set name [file tail $file]
+    puts "==== $name"
+    set status [catch {exec [info nameofexecutable] $file -verbose e 2>@1} output]
+    puts $output
+    set total ""
+    foreach line [split $output \n] {
+        if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $line -> total filePassed fileSkipped fileFailed]} {
+            break
+        }
+    }
+    if {$total eq ""} {
+        puts "==== $name: no tcltest summary (crash or error), counted as one failure"
+        incr failed
+        lappend failedNames $name
+        continue
+    }
+    if {$fileSkipped > 0} {
+        puts "==== $name: $fileSkipped skipped tests count as failures"
+    }
+    set fileMissed 0
+    foreach line [split $output \n] {
+        if {[regexp {^==== (\S+) .*FAILED} $line -> testName]} {
+            if {$testName in $misses} {
+                incr fileMissed
+                puts "==== listed miss: $testName"
+            } else {
+                lappend failedNames $testName
+            }
+        }
+    }
+    incr passed $filePassed
+    incr listedMisses $fileMissed
+    incr failed [expr {$fileFailed - $fileMissed + $fileSkipped}]
+}
+
+if {[llength $failedNames]} {
+    puts "failed: [join $failedNames {, }]"
+}
+if {$listedMisses} {
+    puts "listed misses (not gating): $listedMisses"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
