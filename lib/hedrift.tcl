@@ -52,6 +52,52 @@ proc ::hedrift::is_number {value} {
     return [expr {[string is double -strict $value] && $value == $value}]
 }
 
+# A Tcl dict in a file, with # comment lines
+proc ::hedrift::read_dict {path} {
+    set lines {}
+    foreach line [split [read_text $path] \n] {
+        if {[string index [string trimleft $line] 0] ne "#"} {
+            lappend lines $line
+        }
+    }
+    set text [join $lines \n]
+    if {[catch {dict size $text}]} {
+        fail "$path is not a list of names and values"
+    }
+    return $text
+}
+
+proc ::hedrift::corner {name} {
+    set path [root corners $name.tcl]
+    if {![file exists $path]} {
+        fail "unknown corner $name (no [file tail $path] in corners/)"
+    }
+    set corner [read_dict $path]
+    foreach key {name process vdd temp dvth_p dvth_n grid} {
+        if {![dict exists $corner $key]} {
+            fail "corner $name lacks $key"
+        }
+    }
+    foreach key {vdd temp dvth_p dvth_n} {
+        if {![is_number [dict get $corner $key]]} {
+            fail "corner $name: $key is not a number"
+        }
+    }
+    return $corner
+}
+
+proc ::hedrift::cells {} {
+    return [read_dict [root cells sky130_fd_sc_hd.tcl]]
+}
+
+proc ::hedrift::cell {key} {
+    set cells [cells]
+    if {![dict exists $cells $key]} {
+        fail "unknown cell $key (known: [join [dict keys $cells] {, }])"
+    }
+    return [dict get $cells $key]
+}
+
 # Tcl's own [file exists] accepts an empty string as a folder on some
 # systems, so kit paths go through this check.
 proc ::hedrift::require_file {path what} {

@@ -1,0 +1,277 @@
+# ------------------------------------------------------------------
+# characterise.tcl  NLDM tables, capacitance and leakage of cells
+# ------------------------------------------------------------------
+
+namespace eval ::hedrift::characterise {}
+
+# ------------------------------------------------------------------
+# grid files
+# ------------------------------------------------------------------
+proc ::hedrift::characterise::grid_path {gridCorner cellKey} {
+    return [::hedrift::root grids $gridCorner $cellKey.tcl]
+}
+
+proc ::hedrift::characterise::read_grid {gridCorner cellKey} {
+    set path [grid_path $gridCorner $cellKey]
+    if {![file exists $path]} {
+        ::hedrift::fail "no committed grid for $cellKey at $gridCorner ($path); run hedrift grid"
+    }
+    set grid [::hedrift::read_dict $path]
+    dict for {group entry} $grid {
+        foreach key {index_1 index_2 expected} {
+            if {![dict exists $entry $key]} {
+                ::hedrift::fail "$path: group $group lacks $key"
+            }
+        }
+    }
+    return $grid
+}
+
+# ------------------------------------------------------------------
+# points of a group
+# ------------------------------------------------------------------
+# Grid files hold ns and pF; decks take seconds and farads.
+proc ::hedrift::characterise::grid_points {entry header} {
+    set time [dict get $header time_scale]
+    set cap  [dict get $header cap_scale]
+    set points {}
+    foreach edge {rise fall} {
+        set expected [dict get $entry expected $edge]
+        set i 0
+        foreach slew [dict get $entry index_1] {
+            set j 0
+            foreach load [dict get $entry index_2] {
+                lappend points [dict create id [string index $edge 0]_${i}_$j edge $edge \
+                    slew [expr {$slew * $time}] load [expr {$load * $cap}] \
+                    expected [expr {[lindex $expected $i $j] * $time}] row $i column $j]
+                incr j
+            }
+            incr i
+        }
+    }
+    return $points
+}
+
+# ------------------------------------------------------------------
+# jobs and their values
+# ------------------------------------------------------------------
+proc ::hedrift::characterise::arc_job {name corner cellDef group state points header {options {}}} {
+    set text [::hedrift::deck::arc $corner [dict get $cellDef name] [dict get $group related] \
+                  [dict get $cellDef output] $state [dict get $group sense] $points $header $options]
+    return [dict create name $name text $text expect [::hedrift::deck::arc_names $points]]
+}
+
+# Per point: delay and output slew (library time unit), internal
+# energy (V times the capacitance unit), input capacitance (cap unit).
+proc ::hedrift::characterise::point_values {values points corner group header} {
+    set vdd    [dict get $corner vdd]
+    set time   [dict get $header time_scale]
+    set cap    [dict get $header cap_scale]
+    set energy [expr {[dict get $header voltage_scale] * $cap}]
+    set derate [dict get $header slew_derate_from_library]
+    set found {}
+    foreach point $points {
+        set id [dict get $point id]
+        foreach kind {d s q qi ia ib w} {
+            set $kind [dict get $values ${kind}_$id]
+        }
+        set outEdge [::hedrift::deck::output_edge [dict get $point edge] [dict get $group sense]]
+
+        # supply energy less leakage and, on the charging edge, the load's CV2
+        set supplied [expr {-$q * $vdd}]
+        set leaked   [expr {-($ia + $ib) / 2.0 * $vdd * $w}]
+        set stored   [expr {$outEdge eq "rise" ? [dict get $point load] * $vdd * $vdd : 0.0}]
+        dict set found $id [dict create \
+            delay    [expr {$d / $time}] \
+            slew     [expr {$s / $derate / $time}] \
+            energy   [expr {($supplied - $leaked - $stored) / $energy}] \
+            cin      [expr {abs($qi) / $vdd / $cap}] \
+            out_edge $outEdge]
+    }
+    return $found
+}
+
+# ------------------------------------------------------------------
+# leakage
+# ------------------------------------------------------------------
+proc ::hedrift::characterise::leakage_job {name corner cellDef} {
+    set inputs [dict get $cellDef inputs]
+    set text [::hedrift::deck::leakage $corner [dict get $cellDef name] $inputs [dict get $cellDef output]]
+    set expect {}
+    for {set code 0} {$code < (1 << [llength $inputs])} {incr code} {
+        lappend expect leak_$code
+    }
+    return [dict create name $name text $text expect $expect]
+}
+
+proc ::hedrift::characterise::leakage_states {values corner cellDef header} {
+    set inputs [dict get $cellDef inputs]
+    set count [llength $inputs]
+    set scale [dict get $header power_scale]
+    set states {}
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set terms {}
+        for {set bit 0} {$bit < $count} {incr bit} {
+            set pin [lindex $inputs $bit]
+            lappend terms [expr {($code >> ($count - 1 - $bit)) & 1 ? $pin : "!$pin"}]
+        }
+        set power [expr {[dict get $values leak_$code] * [dict get $corner vdd] / $scale}]
+        lappend states [dict create when [join $terms &] value $power]
+    }
+    return $states
+}
+
+# ------------------------------------------------------------------
+# tables of a group
+# ------------------------------------------------------------------
+# When several side states sensitise one group, the table takes the
+# largest value of every state at each point.
+proc ::hedrift::characterise::group_tables {entry group perState} {
+    set rows [llength [dict get $entry index_1]]
+    set columns [llength [dict get $entry index_2]]
+    set tables {}
+    foreach edge {rise fall} {
+        set outEdge [::hedrift::deck::output_edge $edge [dict get $group sense]]
+        foreach {table kind} [list cell_$outEdge delay ${outEdge}_transition slew ${outEdge}_power energy] {
+            set values {}
+            for {set i 0} {$i < $rows} {incr i} {
+                set row {}
+                for {set j 0} {$j < $columns} {incr j} {
+                    set worst ""
+                    foreach found $perState {
+                        set value [dict get $found [string index $edge 0]_${i}_$j $kind]
+                        if {$worst eq "" || $value > $worst} {
+                            set worst $value
+                        }
+                    }
+                    lappend row $worst
+                }
+                lappend values $row
+            }
+            dict set tables $table $values
+        }
+    }
+    return $tables
+}
+
+# ------------------------------------------------------------------
+# cells of a corner
+# ------------------------------------------------------------------
+# Returns a list of Liberty cell dicts. Every deck of every cell goes
+# to the pool in one call so that both workers stay busy.
+proc ::hedrift::characterise::corner {corner cellKeys header} {
+    set jobs {}
+    set plan {}
+    foreach key $cellKeys {
+        set cellDef [::hedrift::cell $key]
+        set grid [read_grid [dict get $corner grid] $key]
+        foreach group [dict get $cellDef groups] {
+            set id [dict get $group id]
+            if {![dict exists $grid $id]} {
+                ::hedrift::fail "grid of $key at [dict get $corner grid] has no group $id"
+            }
+            set points [grid_points [dict get $grid $id] $header]
+            set stateIndex 0
+            foreach state [dict get $group states] {
+                set name $key/$id/$stateIndex
+                lappend jobs [arc_job $name $corner $cellDef $group $state $points $header]
+                dict lappend plan $key [list $id $name $points]
+                incr stateIndex
+            }
+        }
+        lappend jobs [leakage_job $key/leakage $corner $cellDef]
+    }
+
+    set results [::hedrift::pool::run $jobs]
+
+    set cells {}
+    foreach key $cellKeys {
+        set cellDef [::hedrift::cell $key]
+        set grid [read_grid [dict get $corner grid] $key]
+        lappend cells [assemble $key $cellDef $grid [dict get $plan $key] $results $corner $header]
+    }
+    return $cells
+}
+
+proc ::hedrift::characterise::assemble {key cellDef grid plan results corner header} {
+    set output [dict get $cellDef output]
+    set timing {}
+    set power {}
+    set capacitance {}
+    set maxLoad 0.0
+    set maxSlew ""
+    foreach group [dict get $cellDef groups] {
+        set id [dict get $group id]
+        set entry [dict get $grid $id]
+        set perState {}
+        foreach item $plan {
+            lassign $item groupId name points
+            if {$groupId eq $id} {
+                lappend perState [point_values [dict get $results $name] $points $corner $group $header]
+            }
+        }
+        set tables [group_tables $entry $group $perState]
+
+        # timing and power groups
+        set common [dict create pin $output related_pin [dict get $group related] \
+                        index_1 [dict get $entry index_1] index_2 [dict get $entry index_2]]
+        set arc [dict merge $common [dict create timing_sense [dict get $group sense]]]
+        foreach key {when sdf_cond} {
+            if {[dict exists $group $key]} {
+                dict set arc $key [dict get $group $key]
+            }
+        }
+        foreach table {cell_rise cell_fall rise_transition fall_transition} {
+            dict set arc $table [dict get $tables $table]
+        }
+        lappend timing $arc
+        set energy $common
+        if {[dict exists $group when]} {
+            dict set energy when [dict get $group when]
+        }
+        dict set energy rise_power [dict get $tables rise_power]
+        dict set energy fall_power [dict get $tables fall_power]
+        lappend power $energy
+
+        # pin capacitance at the first grid point, largest over states
+        set pin [dict get $group related]
+        foreach found $perState {
+            foreach edge {rise fall} {
+                set value [dict get $found [string index $edge 0]_0_0 cin]
+                if {![dict exists $capacitance $pin $edge] || $value > [dict get $capacitance $pin $edge]} {
+                    dict set capacitance $pin $edge $value
+                }
+            }
+        }
+        set maxLoad [expr {max($maxLoad, [lindex [dict get $entry index_2] end])}]
+        set lastSlew [lindex [dict get $entry index_1] end]
+        if {$maxSlew eq "" || $lastSlew < $maxSlew} {
+            set maxSlew $lastSlew
+        }
+    }
+
+    # pins
+    set pins {}
+    foreach pin [dict get $cellDef inputs] {
+        if {![dict exists $capacitance $pin]} {
+            ::hedrift::fail "$key: input $pin has no timing group, so no capacitance was measured"
+        }
+        set rise [dict get $capacitance $pin rise]
+        set fall [dict get $capacitance $pin fall]
+        dict set pins $pin [dict create direction input capacitance [expr {($rise + $fall) / 2.0}] \
+            rise_capacitance $rise fall_capacitance $fall max_transition $maxSlew]
+    }
+    dict set pins $output [dict create direction output function [dict get $cellDef function] \
+        max_capacitance $maxLoad max_transition $maxSlew]
+
+    # leakage
+    set leakage [leakage_states [dict get $results $key/leakage] $corner $cellDef $header]
+    set total 0.0
+    foreach state $leakage {
+        set total [expr {$total + [dict get $state value]}]
+    }
+
+    return [dict create name [dict get $cellDef name] area [::hedrift::kit::lef_area [dict get $cellDef name]] \
+        leakage $leakage cell_leakage_power [expr {$total / [llength $leakage]}] \
+        pins $pins timing $timing power $power]
+}

@@ -1,0 +1,240 @@
+# ------------------------------------------------------------------
+# deck.tcl  ngspice deck text from templates
+# ------------------------------------------------------------------
+
+namespace eval ::hedrift::deck {
+    variable version ""
+    # step limits of one point (s)
+    variable stepMin  1e-12
+    variable stepMax  20e-12
+    variable stepRatio 20
+    # stop time in expected output slews after the input edge
+    variable settle   10
+    # input edge start (s)
+    variable start    10e-12
+}
+
+proc ::hedrift::deck::template {name} {
+    return [::hedrift::read_text [::hedrift::root templates $name]]
+}
+
+proc ::hedrift::deck::fill {text map} {
+    set filled [string map $map $text]
+    if {[regexp {@[A-Z0-9_]+@} $filled left]} {
+        ::hedrift::fail "template field $left not filled"
+    }
+    return $filled
+}
+
+proc ::hedrift::deck::ngspice_version {} {
+    variable version
+    if {$version eq ""} {
+        if {[auto_execok ngspice] eq ""} {
+            ::hedrift::fail "ngspice not found on PATH"
+        }
+        catch {exec ngspice -v 2>@1} text
+        if {![regexp {ngspice-(\S+)} $text -> version]} {
+            ::hedrift::fail "cannot read the ngspice version: $text"
+        }
+    }
+    return $version
+}
+
+# ------------------------------------------------------------------
+# state of a simulation
+# ------------------------------------------------------------------
+# Models, wrappers and netlist of a corner state; the hash line names
+# every included file and the start-up file, so that the deck text is
+# a complete cache key.
+proc ::hedrift::deck::setting {corner cell} {
+    set models [::hedrift::models::section_lines [dict get $corner process]]
+    set aged [expr {[dict get $corner dvth_p] != 0 || [dict get $corner dvth_n] != 0}]
+    if {$aged} {
+        lappend models ".include [::hedrift::models::wrapper_path]"
+    }
+    set hashes {}
+    foreach file [::hedrift::models::included_files $models] {
+        lappend hashes "[file tail $file]=[string range [::hedrift::models::sha256_file $file] 0 15]"
+    }
+    lappend hashes "spiceinit=[string range [::hedrift::models::sha256_file [::hedrift::root templates spiceinit]] 0 15]"
+    set netlist [::hedrift::netlist::text $cell [dict get $corner dvth_p] [dict get $corner dvth_n]]
+    return [dict create models [join $models \n] hashes [join $hashes " "] netlist $netlist \
+                ports [::hedrift::netlist::ports $netlist]]
+}
+
+# X-line nodes: supplies, the driven pin, the output and tied side pins
+proc ::hedrift::deck::nodes {ports related output state} {
+    set nodes {}
+    foreach port $ports {
+        if {$port in {VGND VNB}} {
+            lappend nodes 0
+        } elseif {$port in {VPWR VPB}} {
+            lappend nodes vpwr
+        } elseif {$port eq $related} {
+            lappend nodes in
+        } elseif {$port eq $output} {
+            lappend nodes out
+        } elseif {[dict exists $state $port]} {
+            lappend nodes [expr {[dict get $state $port] ? "vpwr" : "0"}]
+        } else {
+            ::hedrift::fail "port $port is neither driven, tied nor an output"
+        }
+    }
+    return $nodes
+}
+
+proc ::hedrift::deck::state_text {state} {
+    if {![dict size $state]} {
+        return "no side inputs"
+    }
+    set words {}
+    dict for {pin level} $state {
+        lappend words "$pin=$level"
+    }
+    return [join $words " "]
+}
+
+# ------------------------------------------------------------------
+# numerical settings of a point
+# ------------------------------------------------------------------
+proc ::hedrift::deck::step_of {expected {scale 1.0}} {
+    variable stepMin
+    variable stepMax
+    variable stepRatio
+    set step [expr {$expected / $stepRatio}]
+    set step [expr {min($stepMax, max($stepMin, $step)) / $scale}]
+    return $step
+}
+
+proc ::hedrift::deck::num {value} {
+    return [format %.6g $value]
+}
+
+# ------------------------------------------------------------------
+# arc deck
+# ------------------------------------------------------------------
+# points: list of dicts {id slew load edge expected}, slew and load in
+# s and F, edge the input edge (rise or fall), expected the expected
+# output slew (s). thresholds from the kit header.
+proc ::hedrift::deck::arc {corner cell related output state sense points header {options {}}} {
+    variable start
+    variable settle
+    set reltol [expr {[dict exists $options reltol] ? [dict get $options reltol] : 1e-4}]
+    set scale  [expr {[dict exists $options scale]  ? [dict get $options scale]  : 1.0}]
+    set setting [setting $corner $cell]
+    set vdd [dict get $corner vdd]
+
+    # thresholds in volts
+    set inRise   [expr {$vdd * [dict get $header input_threshold_pct_rise] / 100.0}]
+    set inFall   [expr {$vdd * [dict get $header input_threshold_pct_fall] / 100.0}]
+    set outRise  [expr {$vdd * [dict get $header output_threshold_pct_rise] / 100.0}]
+    set outFall  [expr {$vdd * [dict get $header output_threshold_pct_fall] / 100.0}]
+    set lowRise  [expr {$vdd * [dict get $header slew_lower_threshold_pct_rise] / 100.0}]
+    set highRise [expr {$vdd * [dict get $header slew_upper_threshold_pct_rise] / 100.0}]
+    set lowFall  [expr {$vdd * [dict get $header slew_lower_threshold_pct_fall] / 100.0}]
+    set highFall [expr {$vdd * [dict get $header slew_upper_threshold_pct_fall] / 100.0}]
+    set pointTemplate [template arc_point.sp]
+
+    # The table slew is the 20-80% time of a linear ramp, so the full
+    # ramp lasts slew/0.6 when the thresholds are 20% and 80%.
+    set blocks {}
+    foreach point $points {
+        set edge [dict get $point edge]
+        set slew [dict get $point slew]
+        set expected [dict get $point expected]
+        set span [expr {$edge eq "rise" ? ($highRise - $lowRise) / $vdd : ($highFall - $lowFall) / $vdd}]
+        set t1 [expr {$start + $slew / $span}]
+        set tmax [step_of $expected $scale]
+        set tstop [expr {$t1 + $settle * $expected}]
+        # the last time point may fall just short of the stop time
+        set tlast [expr {$tstop - 0.5 * $tmax}]
+        lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
+        set outEdge [output_edge $edge $sense]
+        if {$outEdge eq "rise"} {
+            set slew0 $lowRise
+            set slew1 $highRise
+            set vout $outRise
+        } else {
+            set slew0 $highFall
+            set slew1 $lowFall
+            set vout $outFall
+        }
+        lappend blocks [fill $pointTemplate [list \
+            @V0@ [num $v0] @V1@ [num $v1] @T0@ [num $start] @T1@ [num $t1] \
+            @LOAD@ [num [dict get $point load]] @TMAX@ [num $tmax] @TSTOP@ [num $tstop] \
+            @VIN@ [num [expr {$edge eq "rise" ? $inRise : $inFall}]] @INEDGE@ $edge \
+            @VOUT@ [num $vout] @OUTEDGE@ $outEdge @VSLEW0@ [num $slew0] @VSLEW1@ [num $slew1] \
+            @ID@ [dict get $point id] @TLAST@ [num $tlast] @WINDOW@ [num [expr {$tlast - $start}]]]]
+    }
+
+    return [fill [template arc.sp] [list \
+        @CELL@ $cell @RELATED@ $related @PIN@ $output @STATE@ [state_text $state] \
+        @CORNER@ [dict get $corner name] @HASHES@ [dict get $setting hashes] \
+        @VERSION@ [ngspice_version] @MODELS@ [dict get $setting models] \
+        @TEMP@ [dict get $corner temp] @VDD@ $vdd @NETLIST@ [string trimright [dict get $setting netlist]] \
+        @NODES@ [nodes [dict get $setting ports] $related $output $state] \
+        @RELTOL@ $reltol @POINTS@ [join $blocks \n]]]
+}
+
+proc ::hedrift::deck::output_edge {inputEdge sense} {
+    switch -- $sense {
+        negative_unate { return [expr {$inputEdge eq "rise" ? "fall" : "rise"}] }
+        positive_unate { return $inputEdge }
+        default { ::hedrift::fail "an arc deck needs a unate sense, not $sense" }
+    }
+}
+
+# names a point prints
+proc ::hedrift::deck::arc_names {points} {
+    set names {}
+    foreach point $points {
+        set id [dict get $point id]
+        foreach kind {d s q qi ia ib w} {
+            lappend names ${kind}_$id
+        }
+    }
+    return $names
+}
+
+# ------------------------------------------------------------------
+# leakage deck
+# ------------------------------------------------------------------
+# One operating point for every static input state.
+proc ::hedrift::deck::leakage {corner cell inputs output} {
+    set setting [setting $corner $cell]
+    set vdd [dict get $corner vdd]
+    set sources {}
+    foreach pin $inputs {
+        lappend sources "V_$pin p_$pin 0 0"
+    }
+    set nodes {}
+    foreach port [dict get $setting ports] {
+        if {$port in {VGND VNB}} {
+            lappend nodes 0
+        } elseif {$port in {VPWR VPB}} {
+            lappend nodes vpwr
+        } elseif {$port in $inputs} {
+            lappend nodes p_$port
+        } elseif {$port eq $output} {
+            lappend nodes out
+        } else {
+            ::hedrift::fail "port $port of $cell is neither an input nor the output"
+        }
+    }
+    set stateTemplate [template leakage_state.sp]
+    set blocks {}
+    set count [llength $inputs]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set alters {}
+        for {set bit 0} {$bit < $count} {incr bit} {
+            set level [expr {($code >> ($count - 1 - $bit)) & 1}]
+            lappend alters "alter v_[string tolower [lindex $inputs $bit]] dc = [expr {$level ? $vdd : 0}]"
+        }
+        lappend blocks [fill $stateTemplate [list @ALTERS@ [join $alters \n] @ID@ $code]]
+    }
+    return [fill [template leakage.sp] [list \
+        @CELL@ $cell @CORNER@ [dict get $corner name] @HASHES@ [dict get $setting hashes] \
+        @VERSION@ [ngspice_version] @MODELS@ [dict get $setting models] \
+        @TEMP@ [dict get $corner temp] @VDD@ $vdd @NETLIST@ [string trimright [dict get $setting netlist]] \
+        @SOURCES@ [join $sources \n] @NODES@ $nodes @STATES@ [join $blocks \n]]]
+}
