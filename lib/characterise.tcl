@@ -216,9 +216,9 @@ proc ::hedrift::characterise::assemble {key cellDef grid plan results corner hea
         set common [dict create pin $output related_pin [dict get $group related] \
                         index_1 [dict get $entry index_1] index_2 [dict get $entry index_2]]
         set arc [dict merge $common [dict create timing_sense [dict get $group sense]]]
-        foreach key {when sdf_cond} {
-            if {[dict exists $group $key]} {
-                dict set arc $key [dict get $group $key]
+        foreach attribute {when sdf_cond} {
+            if {[dict exists $group $attribute]} {
+                dict set arc $attribute [dict get $group $attribute]
             }
         }
         foreach table {cell_rise cell_fall rise_transition fall_transition} {

@@ -14,7 +14,7 @@
 Vdd  vpwr 0 {vdd}
 @SOURCES@
 Xdut @NODES@ @CELL@
-.options reltol=1e-6
+.options reltol=1e-6 gmin=1e-15
 
 .control
 @STATES@

@@ -1,0 +1,226 @@
+# ------------------------------------------------------------------
+# pool.test  cache and failure handling of the ngspice pool
+# ------------------------------------------------------------------
+source [file join [file dirname [info script]] common.tcl]
+
+require_tool ngspice
+require_tool sha256sum
+
+# The cache starts empty on every run, so that the first run of a deck
+# is a real ngspice run and not a hit left by an earlier run.
+set env(HEDRIFT_BUILD) [::hedrift::root build tests pool]
+file delete -force $env(HEDRIFT_BUILD)
+
+set header   [::hedrift::kit::liberty_header [::hedrift::kit::liberty_path tt_025C_1v80]]
+set fresh    [::hedrift::corner tt_025C_1v80]
+set aged     [dict merge $fresh {dvth_p 0.05 dvth_n 0.02}]
+set inverter [::hedrift::cell clkinv_8]
+set group    [lindex [dict get $inverter groups] 0]
+
+# ------------------------------------------------------------------
+# helpers
+# ------------------------------------------------------------------
+# one rising and one falling input edge of clkinv_8 at LOAD (F)
+proc edge_points {load} {
+    return [list \
+        [dict create id r0 edge rise slew 50e-12 load $load expected 30e-12] \
+        [dict create id f0 edge fall slew 50e-12 load $load expected 30e-12]]
+}
+
+proc inverter_job {name corner load} {
+    return [::hedrift::characterise::arc_job $name $corner $::inverter $::group {} \
+                [edge_points $load] $::header]
+}
+
+proc count_change {before} {
+    set after [::hedrift::pool::counts]
+    return [list [expr {[dict get $after runs] - [dict get $before runs]}] \
+                 [expr {[dict get $after hits] - [dict get $before hits]}]]
+}
+
+proc inputs_line {text} {
+    return [lsearch -inline [split $text \n] {[*] inputs *}]
+}
+
+proc cache_file {text} {
+    return [::hedrift::pool::cache_path [::hedrift::models::sha256_text $text]]
+}
+
+# Runs JOBS, which must fail. Returns {message deck}, deck being the
+# kept deck path the message gives for job NAME.
+proc failed_run {jobs name} {
+    if {![catch {::hedrift::pool::run $jobs} message]} {
+        error "pool::run did not fail"
+    }
+    if {![regexp -line "^$name: .*; deck (\\S+)\$" $message -> deck]} {
+        error "no line for $name in: $message"
+    }
+    return [list $message $deck]
+}
+
+proc under_failed {path} {
+    set folder [::hedrift::build runs failed]
+    return [expr {[file dirname $path] eq $folder && [file isfile $path]}]
+}
+
+# ------------------------------------------------------------------
+# cache hits
+# ------------------------------------------------------------------
+test pool-repeat-hits-cache {the same deck twice runs ngspice once} -body {
+    set job [inverter_job repeat $fresh 10e-15]
+    set before [::hedrift::pool::counts]
+    set first [dict get [::hedrift::pool::run [list $job]] repeat]
+    set afterFirst [count_change $before]
+    set middle [::hedrift::pool::counts]
+    set second [dict get [::hedrift::pool::run [list $job]] repeat]
+    list $afterFirst [count_change $middle] [expr {$first eq $second}] \
+        [file isfile [cache_file [dict get $job text]]]
+} -result {{1 0} {0 1} 1 1}
+
+test pool-repeat-values {a hit gives every expected value} -body {
+    set job [inverter_job repeat $fresh 10e-15]
+    set values [dict get [::hedrift::pool::run [list $job]] repeat]
+    ::hedrift::pool::missing $values [dict get $job expect]
+} -result {}
+
+# ------------------------------------------------------------------
+# included files
+# ------------------------------------------------------------------
+test pool-sha256-file-change {an appended line changes the file hash} -body {
+    set path [::hedrift::write_text [::hedrift::build probe.spice] "* probe\n"]
+    set first [::hedrift::models::sha256_file $path]
+    set channel [open $path a]
+    puts $channel "* one more line"
+    close $channel
+    set second [::hedrift::models::sha256_file $path]
+    list [expr {$first ne $second}] \
+        [expr {$second eq [::hedrift::models::sha256_text [::hedrift::read_text $path]]}]
+} -result {1 1}
+
+# deck::setting takes the wrapper file through models::wrapper_path,
+# which writes the generated text back, so a hand edit cannot reach a deck
+test pool-wrapper-edit-undone {a hand edit of the wrapper file is written over} -body {
+    set before [dict get [inverter_job aged $aged 10e-15] text]
+    set path [::hedrift::models::wrapper_path]
+    set channel [open $path a]
+    puts $channel "* hand edit"
+    close $channel
+    set after [dict get [inverter_job aged $aged 10e-15] text]
+    list [expr {$before eq $after}] \
+        [expr {[::hedrift::read_text $path] eq [::hedrift::models::wrapper_text]}]
+} -result {1 1}
+
+# The wrapper text itself is changed for this test, so that the file the
+# aged deck includes really differs; its hash then reaches the deck.
+test pool-include-change-misses {a changed wrapper file changes the deck and runs again} -setup {
+    set job [inverter_job aged $aged 10e-15]
+    ::hedrift::pool::run [list $job]
+    rename ::hedrift::models::wrapper_text ::hedrift::models::saved_wrapper_text
+    proc ::hedrift::models::wrapper_text {} {
+        return "[::hedrift::models::saved_wrapper_text]* changed by pool.test\n"
+    }
+} -body {
+    set changed [inverter_job aged $aged 10e-15]
+    set oldLines [split [dict get $job text] \n]
+    set newLines [split [dict get $changed text] \n]
+    set differ {}
+    foreach old $oldLines new $newLines {
+        if {$old ne $new} {
+            lappend differ [lindex $new 1]
+        }
+    }
+    set oldHashes [lrange [inputs_line [dict get $job text]] 2 end]
+    set newHashes [lrange [inputs_line [dict get $changed text]] 2 end]
+    set moved {}
+    foreach old $oldHashes new $newHashes {
+        if {$old ne $new} {
+            lappend moved [lindex [split $new =] 0]
+        }
+    }
+    set before [::hedrift::pool::counts]
+    ::hedrift::pool::run [list $changed]
+    list $differ $moved [count_change $before]
+} -cleanup {
+    rename ::hedrift::models::wrapper_text {}
+    rename ::hedrift::models::saved_wrapper_text ::hedrift::models::wrapper_text
+    ::hedrift::models::wrapper_path
+} -result {inputs hedrift_wrappers.spice {1 0}}
+
+# ------------------------------------------------------------------
+# failed runs
+# ------------------------------------------------------------------
+test pool-missing-measurement {an unprinted name fails, keeps the deck, stores nothing} -body {
+    set job [inverter_job unprinted $fresh 12e-15]
+    dict lappend job expect x_r0
+    lassign [failed_run [list $job] unprinted] message deck
+    list [string match "*unprinted: 1 measurement(s) missing, first x_r0;*" $message] \
+        [under_failed $deck] [file exists [cache_file [dict get $job text]]] \
+        [expr {[::hedrift::read_text $deck] eq [dict get $job text]}]
+} -result {1 1 0 1}
+
+test pool-syntax-error {a deck with a bad card fails, keeps the deck, stores nothing} -body {
+    set job [inverter_job syntax $fresh 13e-15]
+    dict set job text [string map {"tran " "trann "} [dict get $job text]]
+    lassign [failed_run [list $job] syntax] message deck
+    list [string match "*syntax: *no such command*" $message] \
+        [under_failed $deck] [file exists [cache_file [dict get $job text]]]
+} -result {1 1 0}
+
+test pool-exit-code {text that is not a deck fails on the exit code} -body {
+    set job [dict create name notdeck text "this is not a deck\n" expect {d_r0}]
+    lassign [failed_run [list $job] notdeck] message deck
+    list [string match "*notdeck: exit code 1*" $message] \
+        [under_failed $deck] [file exists [cache_file [dict get $job text]]]
+} -result {1 1 0}
+
+test pool-failure-keeps-others {a good job of a failing call is still stored} -body {
+    set good [inverter_job good $fresh 14e-15]
+    set bad [dict create name bad text "this is not a deck either\n" expect {d_r0}]
+    lassign [failed_run [list $bad $good] bad] message deck
+    list [regexp -all -line {^\S+: } $message] [file isfile [cache_file [dict get $good text]]]
+} -result {1 1}
+
+# ------------------------------------------------------------------
+# output parsing
+# ------------------------------------------------------------------
+test pool-parse-numbers {name = value lines with numbers, names in lower case} -body {
+    ::hedrift::pool::parse "d_r0 = 1.5e-11\n  S_R0=-2e-12  \nq_r0 = -3.25e-13\nw_r0 = 4"
+} -result {d_r0 1.5e-11 s_r0 -2e-12 q_r0 -3.25e-13 w_r0 4}
+
+test pool-parse-skips-text {lines that are not name = number are left out} -body {
+    ::hedrift::pool::parse [join {
+        "Circuit: * hedrift arc"
+        "d_r0 = failed"
+        "s_r0 = 1.2.3e-11"
+        "q_r0 = 3e-13 4e-13"
+        "qi_r0 = nan"
+        "ia_r0 ="
+        "ib_r0 = 1e-9"
+    } \n]
+} -result {ib_r0 1e-9}
+
+test pool-parse-garbled-missing {a garbled value is reported missing} -body {
+    set values [::hedrift::pool::parse "d_r0 = 1.5e-11\ns_r0 = 2.0e-1x\n"]
+    ::hedrift::pool::missing $values {d_r0 s_r0}
+} -result {s_r0}
+
+test pool-log-errors {error lines and step failures are found} -body {
+    ::hedrift::pool::log_errors [join {
+        "Circuit: * hedrift arc"
+        "Error: unknown subckt: xdut in vpwr 0 out"
+        "  doAnalyses: TRAN:  Timestep too small; time = 1.2e-10, timestep = 1.25e-22: trouble with node out"
+        "d_r0 = 1.5e-11"
+        "No. of Data Rows : 1201"
+    } \n]
+} -result {{Error: unknown subckt: xdut in vpwr 0 out} {doAnalyses: TRAN:  Timestep too small; time = 1.2e-10, timestep = 1.25e-22: trouble with node out}}
+
+test pool-log-clean {a clean log gives nothing} -body {
+    ::hedrift::pool::log_errors [join {
+        "Circuit: * hedrift arc"
+        "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"
+        "d_r0 = 1.5e-11"
+        "ngspice-45 done"
+    } \n]
+} -result {}
+
+cleanupTests
