@@ -1,0 +1,62 @@
+# hedrift
+
+hedrift is an ageing-aware delay calculator for ring-oscillator correlation on sky130. A stress history is turned into a threshold-voltage shift for every transistor, sky130_fd_sc_hd cells are characterised fresh and aged in ngspice with those shifts, and NLDM Liberty is written that OpenSTA and Yosys read. Every number in a written library comes from the project's own ngspice runs on the kit's transistor netlists and device models. No table is copied from a shipped Liberty file, and a run that fails leaves its value missing and stops the build.
+
+## 1. Commands on a fresh machine
+
+The main job installs what hedrift uses, characterises every built corner and runs the sign-off:
+
+    make
+
+The tests install the same packages and run every tcltest file, ending with a line `N passed, N failed`:
+
+    make test
+
+`.ci/run` runs both, writes the libraries afresh with an empty cache, prints the pending list and ends with its own `N passed, N failed` line.
+
+## 2. Tools
+
+The tools below are used where the machine has them. Nothing of the tools or of the kit is copied into the repository.
+
+| Tool | Use |
+|---|---|
+| Tcl 8.6 with tcllib | all product code, the command line and the tests |
+| ngspice 45 | every simulation, in batch mode with one thread a run |
+| OpenSTA (`sta`) | reads every Liberty file written |
+| Yosys | reads every Liberty file written |
+| Python 3 with numpy and matplotlib | plots only |
+| `signoff` | the project's sign-off |
+| sky130A in `$PDK_ROOT` | device models (libs.tech/combined), cell SPICE, LEF and the tt Liberty header |
+
+`signoff` is a tool the project needs and does not contain. `signoff run signoff/hedrift.toml` re-simulates the written libraries against ngspice. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every part of the plan not yet built.
+
+No package is substituted: tcllib, numpy and matplotlib are the packages the design names. A three-state or bidirectional pin would get its capacitance with the driver off, but none of the six cells has one, so that rule has nothing to apply to.
+
+## 3. Command line
+
+The commands of `bin/hedrift` built so far are listed below.
+
+| Command | What it does |
+|---|---|
+| `hedrift grid -corner C -cells {...}` | chooses the index vectors of every timing group by midpoint refinement and writes grids/C/CELL.tcl |
+| `hedrift characterise -corner C -cells {...}` | measures delay, slew, internal energy, pin capacitance and leakage on the committed grid and writes build/lib/hedrift_C.lib |
+| `hedrift build` | netlists of every cell at every corner, then `characterise` for every corner of corners/built.tcl |
+| `hedrift netlists -corner C` | the cell netlists that hedrift and `signoff` both simulate, in build/netlists/C/ |
+
+## 4. Layout
+
+The repository is laid out as follows.
+
+| Path | Contents |
+|---|---|
+| bin/hedrift | command line |
+| lib/ | Tcl package hedrift, one file a stage |
+| templates/ | ngspice deck templates, the ngspice start-up file, OpenSTA script templates |
+| cells/sky130_fd_sc_hd.tcl | the six cells: pins, function, timing groups, sensitising side states, ring ties |
+| corners/ | one file a corner, and built.tcl |
+| grids/ | index vectors per corner, cell and timing group, written by `hedrift grid` |
+| liberty/ | the committed one-cell samples, written by `hedrift characterise` |
+| signoff/ | hedrift.toml, the locked hedrift.limits.toml, pending |
+| tests/ | tcltest files; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ the planted test bugs |
+| doc/ | design review table and datasheet-style documents |
+| build/ | everything generated, ignored by git |
