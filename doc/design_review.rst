@@ -19,8 +19,8 @@ The design review of the plan reported eleven findings. Each is listed below wit
    * - B1
      - Seven corners of 25 swept states at 113 points, with a maximum step of slew/40 and reltol 1e-4, cost about 100 min on two workers.
      - high
-     - The maximum step is one twentieth of the expected output slew (1 ps to 20 ps), the input ramp's corners are breakpoints, the stop time follows the expected slew, and the grids are chosen once by ``hedrift grid`` and committed with the output slews they measured.
-     - tests/step.test (four grid corners and the point at 5 ps and the largest load, against ten times smaller steps and reltol 1e-5, within 0.5%). The CI time of every step is measured on the first run that builds all seven corners, which has not happened yet.
+     - The maximum step is one twentieth of the expected output slew, at most 20 ps, the input ramp's corners are breakpoints, the stop time follows the expected slew, and the grids are chosen once by ``hedrift grid`` and committed with the output slews they measured.
+     - tests/step.test (four grid corners and the point at 5 ps and the largest load, against ten times smaller steps and reltol 1e-5, within 0.5%). With the planned 1 ps floor on the step, the clkinv_8 output slew at 5 ps and 0.5 fF missed the finer run by 1.19% (rise) and 0.70% (fall), so the floor was lowered to 0.1 ps and the test passes. The CI time of every step is measured on the first run that builds all seven corners, which has not happened yet.
    * - B2
      - clkinv_8 needs about 22 points an axis to meet a 2% midpoint rule, so whole cells would be dropped although they pass validation.
      - high

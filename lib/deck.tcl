@@ -4,8 +4,9 @@
 
 namespace eval ::hedrift::deck {
     variable version ""
-    # step limits of one point (s)
-    variable stepMin  1e-12
+    # step limits of one point (s); a 1 ps floor left about four steps
+    # on a 4 ps output edge and missed the finer run by 1.2% in slew
+    variable stepMin  0.1e-12
     variable stepMax  20e-12
     variable stepRatio 20
     # stop time in expected output slews after the input edge

@@ -48,8 +48,10 @@ proc ::hedrift::write_text {path text} {
     return $path
 }
 
+# finite numbers only: Tcl also takes Inf and NaN as doubles
 proc ::hedrift::is_number {value} {
-    return [expr {[string is double -strict $value] && $value == $value}]
+    return [expr {[string is double -strict $value] && $value == $value
+                  && abs($value) <= 1.7976931348623157e308}]
 }
 
 # A Tcl dict in a file, with # comment lines

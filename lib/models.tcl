@@ -10,7 +10,6 @@ namespace eval ::hedrift::models {
         pmos {kit sky130_fd_pr__pfet_01v8_hvt wrapper hedrift_pfet_01v8_hvt sign -}
         nmos {kit sky130_fd_pr__nfet_01v8     wrapper hedrift_nfet_01v8     sign +}
     }
-    variable hashes {}
 }
 
 # ------------------------------------------------------------------
@@ -89,15 +88,8 @@ proc ::hedrift::models::block {text start end} {
 # file hashes
 # ------------------------------------------------------------------
 proc ::hedrift::models::sha256_file {path} {
-    variable hashes
     ::hedrift::require_file $path "file to hash"
-    set key [list $path [file size $path] [file mtime $path]]
-    if {[dict exists $hashes $key]} {
-        return [dict get $hashes $key]
-    }
-    set hash [lindex [exec sha256sum $path] 0]
-    dict set hashes $key $hash
-    return $hash
+    return [lindex [exec sha256sum $path] 0]
 }
 
 proc ::hedrift::models::sha256_text {text} {

@@ -87,6 +87,9 @@ proc ::hedrift::netlist::aged {subckt shifts} {
             set type [device_type [lindex $words 5]]
             set words [lreplace $words 5 5 [::hedrift::models::wrapper_name $type]]
             set value [dict get $shifts $name]
+            if {![::hedrift::is_number $value]} {
+                ::hedrift::fail "shift of transistor $name is not a number: $value"
+            }
             lappend words [format "dvth=%.6g" $value]
             set line [join $words " "]
         }

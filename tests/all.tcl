@@ -45,9 +45,12 @@ foreach file [lsort [glob -nocomplain -directory $testsDir $pattern]] {
     if {$fileSkipped > 0} {
         puts "==== $name: $fileSkipped skipped tests count as failures"
     }
+    # tcltest prints two FAILED lines for each failed test
     set fileMissed 0
+    set seen {}
     foreach line [split $output \n] {
-        if {[regexp {^==== (\S+) .*FAILED} $line -> testName]} {
+        if {[regexp {^==== (\S+) .*FAILED} $line -> testName] && $testName ni $seen} {
+            lappend seen $testName
             if {$testName in $misses} {
                 incr fileMissed
                 puts "==== listed miss: $testName"
