@@ -3,15 +3,21 @@
 # ------------------------------------------------------------------
 WORKERS ?= 2
 
-.PHONY: all install build signoff test
+.PHONY: all install build gate plots signoff test
 
-all: install build signoff
+all: install build gate plots signoff
 
 install:
 	bash .ci/install
 
 build:
 	bin/hedrift build -workers $(WORKERS)
+
+gate: build
+	bin/hedrift gate
+
+plots: build
+	python3 plots/histogram.py build/reports/validation_*.csv --out build/reports
 
 signoff: build
 	signoff run signoff/hedrift.toml

@@ -18,7 +18,7 @@ proc ::hedrift::characterise::read_grid {gridCorner cellKey} {
     }
     set grid [::hedrift::read_dict $path]
     dict for {group entry} $grid {
-        foreach key {index_1 index_2 expected} {
+        foreach key {index_1 index_2 expected delay} {
             if {![dict exists $entry $key]} {
                 ::hedrift::fail "$path: group $group lacks $key"
             }
@@ -37,13 +37,15 @@ proc ::hedrift::characterise::grid_points {entry header} {
     set points {}
     foreach edge {rise fall} {
         set expected [dict get $entry expected $edge]
+        set delays [dict get $entry delay $edge]
         set i 0
         foreach slew [dict get $entry index_1] {
             set j 0
             foreach load [dict get $entry index_2] {
                 lappend points [dict create id [string index $edge 0]_${i}_$j edge $edge \
                     slew [expr {$slew * $time}] load [expr {$load * $cap}] \
-                    expected [expr {[lindex $expected $i $j] * $time}] row $i column $j]
+                    expected [expr {[lindex $expected $i $j] * $time}] \
+                    delay [expr {max(0.0, [lindex $delays $i $j]) * $time}] row $i column $j]
                 incr j
             }
             incr i
@@ -155,11 +157,120 @@ proc ::hedrift::characterise::group_tables {entry group perState} {
 }
 
 # ------------------------------------------------------------------
+# side states
+# ------------------------------------------------------------------
+# The four corners of a grid entry, both input edges.
+proc ::hedrift::characterise::corner_points {entry header} {
+    set last1 [expr {[llength [dict get $entry index_1]] - 1}]
+    set last2 [expr {[llength [dict get $entry index_2]] - 1}]
+    set corners {}
+    foreach point [grid_points $entry $header] {
+        if {[dict get $point row] in [list 0 $last1] && [dict get $point column] in [list 0 $last2]} {
+            lappend corners $point
+        }
+    }
+    return $corners
+}
+
+# delays: one dict a state, point id -> delay. Returns the index of the
+# state that is slowest at every point, or "" when the slowest state
+# changes from point to point.
+proc ::hedrift::characterise::slowest {delays} {
+    if {![llength $delays]} {
+        ::hedrift::fail "no side state to choose from"
+    }
+    set chosen ""
+    foreach id [dict keys [lindex $delays 0]] {
+        set best ""
+        set index 0
+        foreach found $delays {
+            if {![dict exists $found $id]} {
+                ::hedrift::fail "side state $index has no delay at point $id"
+            }
+            set value [dict get $found $id]
+            if {$best eq "" || $value > $bestValue} {
+                set best $index
+                set bestValue $value
+            }
+            incr index
+        }
+        if {$chosen eq ""} {
+            set chosen $best
+        } elseif {$chosen != $best} {
+            return ""
+        }
+    }
+    return $chosen
+}
+
+# For every group with several side states, each state is simulated at
+# the four grid corners. The slowest state is swept alone when it is the
+# slowest at all four and on both edges; otherwise every state is swept.
+# Returns dict cellKey/groupId -> list of state indices to sweep.
+proc ::hedrift::characterise::choose_states {corner cellKeys header} {
+    set jobs {}
+    set sweeps {}
+    foreach key $cellKeys {
+        set cellDef [::hedrift::cell $key]
+        set grid [read_grid [dict get $corner grid] $key]
+        foreach group [dict get $cellDef groups] {
+            set id [dict get $group id]
+            set states [dict get $group states]
+            if {[llength $states] == 1} {
+                dict set sweeps $key/$id 0
+                continue
+            }
+            set points [corner_points [dict get $grid $id] $header]
+            set index 0
+            foreach state $states {
+                lappend jobs [arc_job $key/$id/corners/$index $corner $cellDef $group $state $points $header]
+                incr index
+            }
+        }
+    }
+    if {![llength $jobs]} {
+        return $sweeps
+    }
+    set results [::hedrift::pool::run $jobs]
+    foreach key $cellKeys {
+        set cellDef [::hedrift::cell $key]
+        set grid [read_grid [dict get $corner grid] $key]
+        foreach group [dict get $cellDef groups] {
+            set id [dict get $group id]
+            if {[dict exists $sweeps $key/$id]} continue
+            set points [corner_points [dict get $grid $id] $header]
+            set delays {}
+            set count [llength [dict get $group states]]
+            for {set index 0} {$index < $count} {incr index} {
+                set found [point_values [dict get $results $key/$id/corners/$index] $points $corner $group $header]
+                set delay {}
+                dict for {point values} $found {
+                    dict set delay $point [dict get $values delay]
+                }
+                lappend delays $delay
+            }
+            set best [slowest $delays]
+            if {$best eq ""} {
+                set all {}
+                for {set index 0} {$index < $count} {incr index} {
+                    lappend all $index
+                }
+                dict set sweeps $key/$id $all
+            } else {
+                dict set sweeps $key/$id $best
+            }
+        }
+    }
+    return $sweeps
+}
+
+# ------------------------------------------------------------------
 # cells of a corner
 # ------------------------------------------------------------------
 # Returns a list of Liberty cell dicts. Every deck of every cell goes
 # to the pool in one call so that both workers stay busy.
 proc ::hedrift::characterise::corner {corner cellKeys header} {
+    set sweeps [choose_states $corner $cellKeys $header]
     set jobs {}
     set plan {}
     foreach key $cellKeys {
@@ -171,12 +282,11 @@ proc ::hedrift::characterise::corner {corner cellKeys header} {
                 ::hedrift::fail "grid of $key at [dict get $corner grid] has no group $id"
             }
             set points [grid_points [dict get $grid $id] $header]
-            set stateIndex 0
-            foreach state [dict get $group states] {
+            foreach stateIndex [dict get $sweeps $key/$id] {
                 set name $key/$id/$stateIndex
-                lappend jobs [arc_job $name $corner $cellDef $group $state $points $header]
+                lappend jobs [arc_job $name $corner $cellDef $group [lindex [dict get $group states] $stateIndex] \
+                                  $points $header]
                 dict lappend plan $key [list $id $name $points]
-                incr stateIndex
             }
         }
         lappend jobs [leakage_job $key/leakage $corner $cellDef]
@@ -190,7 +300,7 @@ proc ::hedrift::characterise::corner {corner cellKeys header} {
         set grid [read_grid [dict get $corner grid] $key]
         lappend cells [assemble $key $cellDef $grid [dict get $plan $key] $results $corner $header]
     }
-    return $cells
+    return [list $cells $sweeps]
 }
 
 proc ::hedrift::characterise::assemble {key cellDef grid plan results corner header} {
@@ -274,4 +384,51 @@ proc ::hedrift::characterise::assemble {key cellDef grid plan results corner hea
     return [dict create name [dict get $cellDef name] area [::hedrift::kit::lef_area [dict get $cellDef name]] \
         leakage $leakage cell_leakage_power [expr {$total / [llength $leakage]}] \
         pins $pins timing $timing power $power]
+}
+
+# ------------------------------------------------------------------
+# validation off the grid
+# ------------------------------------------------------------------
+# Simulates the validation points of every group, compares them with
+# the tables, and drops from the library every timing group (and its
+# power group) that misses. Returns {library rows}.
+proc ::hedrift::characterise::validation {corner cellKeys library header} {
+    set jobs {}
+    foreach key $cellKeys {
+        set cellDef [::hedrift::cell $key]
+        set grid [read_grid [dict get $corner grid] $key]
+        foreach group [dict get $cellDef groups] {
+            lappend jobs {*}[::hedrift::validate::jobs $corner $key $group [dict get $grid [dict get $group id]] $header]
+        }
+    }
+    set results [::hedrift::pool::run $jobs]
+
+    set rows {}
+    set kept {}
+    foreach key $cellKeys cell $library {
+        set cellDef [::hedrift::cell $key]
+        set grid [read_grid [dict get $corner grid] $key]
+        set timing {}
+        set power {}
+        foreach group [dict get $cellDef groups] arc [dict get $cell timing] energy [dict get $cell power] {
+            set entry [dict get $grid [dict get $group id]]
+            set simulated [::hedrift::validate::simulated $results $corner $key $group $entry $header]
+            set groupRows [::hedrift::validate::compare $corner $key $group $arc $simulated]
+            lappend rows {*}$groupRows
+            set missed 0
+            foreach row $groupRows {
+                if {![dict get $row pass]} {
+                    set missed 1
+                }
+            }
+            if {!$missed} {
+                lappend timing $arc
+                lappend power $energy
+            }
+        }
+        dict set cell timing $timing
+        dict set cell power $power
+        lappend kept $cell
+    }
+    return [list $kept $rows]
 }

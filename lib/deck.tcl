@@ -114,9 +114,9 @@ proc ::hedrift::deck::num {value} {
 # ------------------------------------------------------------------
 # arc deck
 # ------------------------------------------------------------------
-# points: list of dicts {id slew load edge expected}, slew and load in
-# s and F, edge the input edge (rise or fall), expected the expected
-# output slew (s). thresholds from the kit header.
+# points: list of dicts {id slew load edge expected ?delay?}, slew and
+# load in s and F, edge the input edge (rise or fall), expected the
+# expected output slew and delay the expected delay (s). thresholds from the kit header.
 proc ::hedrift::deck::arc {corner cell related output state sense points header {options {}}} {
     variable start
     variable settle
@@ -146,7 +146,10 @@ proc ::hedrift::deck::arc {corner cell related output state sense points header 
         set span [expr {$edge eq "rise" ? ($highRise - $lowRise) / $vdd : ($highFall - $lowFall) / $vdd}]
         set t1 [expr {$start + $slew / $span}]
         set tmax [step_of $expected $scale]
-        set tstop [expr {$t1 + $settle * $expected}]
+        # A cell of two stages can take many output slews to respond,
+        # so the expected delay is waited for twice as well.
+        set delay [expr {[dict exists $point delay] ? [dict get $point delay] : 0.0}]
+        set tstop [expr {$t1 + $settle * $expected + 2.0 * $delay}]
         # the last time point may fall just short of the stop time
         set tlast [expr {$tstop - 0.5 * $tmax}]
         lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] v0 v1

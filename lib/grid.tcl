@@ -65,31 +65,47 @@ proc ::hedrift::grid::simulate {corner requests header workers} {
         set points {}
         set seen {}
         foreach item $request {
-            lassign $item edge slew load expected
+            lassign $item edge slew load expected delay
             set id p[llength $points]
             set itemKey [key $name $edge $slew $load]
             if {[known $name $edge $slew $load] || [dict exists $seen $itemKey]} continue
             dict set seen $itemKey 1
             lappend points [dict create id $id edge $edge slew [expr {$slew * $time}] \
                 load [expr {$load * $cap}] expected [expr {$expected * $time}] \
-                grid [list $edge [round $slew] [round $load]]]
+                delay [expr {$delay * $time}] grid [list $edge [round $slew] [round $load]]]
         }
         if {![llength $points]} continue
-        set state [lindex [dict get $group states] 0]
-        set jobName "$cellKey/$groupId/[llength $jobs]"
-        lappend jobs [::hedrift::characterise::arc_job $jobName $corner $cellDef $group $state $points $header]
-        dict set pointSets $jobName [list $name $group $points]
+
+        # Groups with several side states take the largest value of all
+        # states at each point, as their tables will.
+        set names {}
+        foreach state [dict get $group states] {
+            set jobName "$cellKey/$groupId/[llength $jobs]"
+            lappend jobs [::hedrift::characterise::arc_job $jobName $corner $cellDef $group $state $points $header]
+            lappend names $jobName
+        }
+        dict set pointSets $names [list $name $group $points]
     }
     if {![llength $jobs]} {
         return
     }
     set results [::hedrift::pool::run $jobs $workers]
-    dict for {jobName set} $pointSets {
+    dict for {jobNames set} $pointSets {
         lassign $set name group points
-        set found [::hedrift::characterise::point_values [dict get $results $jobName] $points $corner $group $header]
+        set perState {}
+        foreach jobName $jobNames {
+            lappend perState [::hedrift::characterise::point_values [dict get $results $jobName] $points $corner $group $header]
+        }
         foreach point $points {
+            set id [dict get $point id]
+            set merged [dict get [lindex $perState 0] $id]
+            foreach found [lrange $perState 1 end] {
+                foreach kind {delay slew} {
+                    dict set merged $kind [expr {max([dict get $merged $kind], [dict get $found $id $kind])}]
+                }
+            }
             lassign [dict get $point grid] edge slew load
-            dict set values [key $name $edge $slew $load] [dict get $found [dict get $point id]]
+            dict set values [key $name $edge $slew $load] $merged
         }
     }
 }
@@ -116,10 +132,12 @@ proc ::hedrift::grid::largest_loads {corner names header workers} {
     variable bisections
     set bounds {}
     set ratio {}
+    set delays {}
     foreach name $names {
         dict set bounds $name [list $loadFirst $loadCeiling]
-        # first guess of output slew per load (ns/pF): 10 kohm
+        # first guesses: output slew per load (ns/pF) and delay (ns)
         dict set ratio $name 10.0
+        dict set delays $name 1.0
     }
     for {set step 0} {$step < $bisections} {incr step} {
         set requests {}
@@ -127,7 +145,9 @@ proc ::hedrift::grid::largest_loads {corner names header workers} {
             lassign [dict get $bounds $name] low high
             set load [round [expr {sqrt($low * $high)}]]
             set expected [expr {max(0.01, 2.0 * [dict get $ratio $name] * $load)}]
-            dict set requests $name [list [list rise $slewFirst $load $expected] [list fall $slewFirst $load $expected]]
+            set delay [dict get $delays $name]
+            dict set requests $name [list [list rise $slewFirst $load $expected $delay] \
+                                          [list fall $slewFirst $load $expected $delay]]
         }
         simulate $corner $requests $header $workers
         foreach name $names {
@@ -136,6 +156,9 @@ proc ::hedrift::grid::largest_loads {corner names header workers} {
             set slew [expr {max([dict get [value $name rise $slewFirst $load] slew],
                                 [dict get [value $name fall $slewFirst $load] slew])}]
             dict set ratio $name [expr {$slew / $load}]
+            set delay [expr {max([dict get [value $name rise $slewFirst $load] delay],
+                                 [dict get [value $name fall $slewFirst $load] delay])}]
+            dict set delays $name [expr {max(0.2, 2.0 * $delay)}]
             if {$slew > $slewLast} {
                 dict set bounds $name [list $low $load]
             } else {
@@ -175,13 +198,13 @@ proc ::hedrift::grid::miss {table slew load measured} {
 
 # expected output slew of a new point: the larger measured slew of its
 # grid neighbours
-proc ::hedrift::grid::expected_near {name edge slews loads slew load} {
+proc ::hedrift::grid::expected_near {name edge slews loads slew load {kind slew}} {
     set i [::hedrift::nldm::interval $slews $slew]
     set j [::hedrift::nldm::interval $loads $load]
     set worst 0.0
     foreach a [lsort -unique [list $i [expr {min($i + 1, [llength $slews] - 1)}]]] {
         foreach b [lsort -unique [list $j [expr {min($j + 1, [llength $loads] - 1)}]]] {
-            set worst [expr {max($worst, [dict get [value $name $edge [lindex $slews $a] [lindex $loads $b]] slew])}]
+            set worst [expr {max($worst, [dict get [value $name $edge [lindex $slews $a] [lindex $loads $b]] $kind])}]
         }
     }
     return $worst
@@ -201,7 +224,10 @@ proc ::hedrift::grid::grid_requests {name slews loads ratio} {
         foreach slew $slews {
             foreach load $loads {
                 if {![known $name $edge $slew $load]} {
-                    lappend request [list $edge $slew $load [expr {max(0.005, $ratio * $load, 0.5 * $slew)}]]
+                    # not yet measured: generous guesses, so that slow
+                    # two-stage cells still finish inside the stop time
+                    lappend request [list $edge $slew $load [expr {max(0.005, $ratio * $load, 0.5 * $slew)}] \
+                                         [expr {0.2 + 0.5 * $slew + $ratio * $load}]]
                 }
             }
         }
@@ -245,12 +271,14 @@ proc ::hedrift::grid::mid_requests {name slews loads} {
     foreach edge {rise fall} {
         foreach mid [midpoints $slews] {
             foreach load $loads {
-                lappend request [list $edge $mid $load [expected_near $name $edge $slews $loads $mid $load]]
+                lappend request [list $edge $mid $load [expected_near $name $edge $slews $loads $mid $load] \
+                                     [expected_near $name $edge $slews $loads $mid $load delay]]
             }
         }
         foreach mid [midpoints $loads] {
             foreach slew $slews {
-                lappend request [list $edge $slew $mid [expected_near $name $edge $slews $loads $slew $mid]]
+                lappend request [list $edge $slew $mid [expected_near $name $edge $slews $loads $slew $mid] \
+                                     [expected_near $name $edge $slews $loads $slew $mid delay]]
             }
         }
     }
@@ -339,10 +367,12 @@ proc ::hedrift::grid::choose {corner cellKeys header {workers 2}} {
     foreach name $names {
         lassign [dict get $axes $name] slews loads passCount worst
         set expected {}
+        set delay {}
         foreach edge {rise fall} {
             dict set expected $edge [dict get [table $name $edge slew $slews $loads] values]
+            dict set delay $edge [dict get [table $name $edge delay $slews $loads] values]
         }
-        dict set chosen $name [dict create index_1 $slews index_2 $loads expected $expected \
+        dict set chosen $name [dict create index_1 $slews index_2 $loads expected $expected delay $delay \
             passes $passCount worst $worst largest [dict get $largest $name]]
     }
     return $chosen
@@ -361,7 +391,8 @@ proc ::hedrift::grid::write {cornerName chosen command} {
         append text "# $cellKey.tcl  index vectors of $cellKey at $cornerName\n"
         append text "# ------------------------------------------------------------------\n"
         append text "# Generated by `$command`; do not edit. Slews in ns, loads in pF;\n"
-        append text "# expected holds the output slews measured on this grid, per input edge;\n"
+        append text "# expected and delay hold the output slews and delays measured on this\n"
+        append text "# grid, per input edge;\n"
         append text "# worst is the largest midpoint miss of the last pass, as a share of\n"
         append text "# the refinement target (3% or 1.2 ps).\n"
         dict for {groupId entry} $groups {
@@ -369,19 +400,21 @@ proc ::hedrift::grid::write {cornerName chosen command} {
             foreach key {index_1 index_2} {
                 append text "    [format %-9s $key] \{[dict get $entry $key]\}\n"
             }
-            append text "    expected \{\n"
-            foreach edge {rise fall} {
-                append text "        $edge \{\n"
-                foreach row [dict get $entry expected $edge] {
-                    set formatted {}
-                    foreach value $row {
-                        lappend formatted [format %.4g $value]
+            foreach table {expected delay} {
+                append text "    $table \{\n"
+                foreach edge {rise fall} {
+                    append text "        $edge \{\n"
+                    foreach row [dict get $entry $table $edge] {
+                        set formatted {}
+                        foreach value $row {
+                            lappend formatted [format %.4g $value]
+                        }
+                        append text "            \{$formatted\}\n"
                     }
-                    append text "            \{$formatted\}\n"
+                    append text "        \}\n"
                 }
-                append text "        \}\n"
+                append text "    \}\n"
             }
-            append text "    \}\n"
             append text "    passes   [dict get $entry passes]\n"
             append text "    worst    [format %.3f [dict get $entry worst]]\n"
             append text "    largest  [dict get $entry largest]\n"

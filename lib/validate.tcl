@@ -1,0 +1,559 @@
+# ------------------------------------------------------------------
+# validate.tcl  off-grid validation points, error rows and gate
+# ------------------------------------------------------------------
+
+namespace eval ::hedrift::validate {
+    variable count  8
+    variable seed   17
+    variable draws  10000
+    # points keep this share of the log interval from each grid line
+    variable margin 0.1
+
+    # a value passes within 5% of the simulation or 2 ps (in ns)
+    variable share  0.05
+    variable floor  0.002
+
+    variable columns {
+        corner cell group related when class point edge kind table
+        slew load table_value simulated_value error_ns error_pct bound_ns pass
+    }
+    variable numeric {slew load table_value simulated_value error_ns error_pct bound_ns pass}
+    variable classes {unate multi_state non_unate}
+}
+
+# ------------------------------------------------------------------
+# points off the grid
+# ------------------------------------------------------------------
+proc ::hedrift::validate::halton {index base} {
+    if {![string is integer -strict $index] || $index < 1} {
+        ::hedrift::fail "validate: halton index must be an integer of at least 1, not '$index'"
+    }
+    if {![string is integer -strict $base] || $base < 2} {
+        ::hedrift::fail "validate: halton base must be an integer of at least 2, not '$base'"
+    }
+    set result 0.0
+    set factor [expr {1.0 / $base}]
+    while {$index > 0} {
+        set result [expr {$result + $factor * ($index % $base)}]
+        set index  [expr {$index / $base}]
+        set factor [expr {$factor / $base}]
+    }
+    return $result
+}
+
+proc ::hedrift::validate::log_axis {axis name} {
+    if {[catch {llength $axis} length] || $length < 2} {
+        ::hedrift::fail "validate: $name needs at least 2 points, got '$axis'"
+    }
+    set logs {}
+    foreach value $axis {
+        if {![::hedrift::is_number $value] || $value <= 0} {
+            ::hedrift::fail "validate: $name point '$value' is not a positive number"
+        }
+        set log [expr {log($value)}]
+        if {[llength $logs] && $log <= [lindex $logs end]} {
+            ::hedrift::fail "validate: $name is not strictly increasing at $value"
+        }
+        lappend logs $log
+    }
+    return $logs
+}
+
+# Interval and log fraction of VALUE on an axis of logs
+proc ::hedrift::validate::place {logs value} {
+    set log [expr {log($value)}]
+    set interval 0
+    while {$interval < [llength $logs] - 2 && [lindex $logs $interval+1] <= $log} {
+        incr interval
+    }
+    set low  [lindex $logs $interval]
+    set high [lindex $logs $interval+1]
+    return [list $interval [expr {($log - $low) / ($high - $low)}]]
+}
+
+# One sequence entry as {slew load slewInterval loadInterval}, or an
+# empty list when it lies too close to a grid line. Values are rounded
+# to the 6 digits a deck prints, so that deck and lookup agree.
+proc ::hedrift::validate::draw {slewLogs loadLogs index} {
+    variable margin
+    set point {}
+    foreach logs [list $slewLogs $loadLogs] base {2 3} {
+        set first [lindex $logs 0]
+        set log [expr {$first + [halton $index $base] * ([lindex $logs end] - $first)}]
+        set value [format %.6g [expr {exp($log)}]]
+        lassign [place $logs $value] interval fraction
+        if {$fraction <= $margin || $fraction >= 1.0 - $margin} {
+            return {}
+        }
+        lappend point $value $interval
+    }
+    lassign $point slew slewInterval load loadInterval
+    return [list $slew $load $slewInterval $loadInterval]
+}
+
+# Next accepted entry of the sequence, moving the index held in
+# INDEXNAME past it
+proc ::hedrift::validate::next_point {slewLogs loadLogs indexName seed} {
+    variable draws
+    upvar 1 $indexName index
+    while {$index - $seed < $draws} {
+        set found [draw $slewLogs $loadLogs $index]
+        incr index
+        if {[llength $found]} {
+            return $found
+        }
+    }
+    ::hedrift::fail "validate: no fitting point in $draws draws of the sequence"
+}
+
+proc ::hedrift::validate::points {index1 index2 {count ""} {seed ""}} {
+    if {$count eq ""} {
+        set count $::hedrift::validate::count
+    }
+    if {$seed eq ""} {
+        set seed $::hedrift::validate::seed
+    }
+    if {![string is integer -strict $count] || $count < 2} {
+        ::hedrift::fail "validate: point count must be an integer of at least 2, not '$count'"
+    }
+    if {![string is integer -strict $seed] || $seed < 1} {
+        ::hedrift::fail "validate: seed must be an integer of at least 1, not '$seed'"
+    }
+    set slewLogs [log_axis $index1 index_1]
+    set loadLogs [log_axis $index2 index_2]
+    set lastSlew [expr {[llength $index1] - 2}]
+    set lastLoad [expr {[llength $index2] - 2}]
+
+    set index $seed
+    set accepted {}
+    while {[llength $accepted] < $count} {
+        lappend accepted [next_point $slewLogs $loadLogs index $seed]
+    }
+
+    # last interval of each axis
+    set slewHits [lsearch -all -exact -index 2 $accepted $lastSlew]
+    if {![llength $slewHits]} {
+        set found [next_point $slewLogs $loadLogs index $seed]
+        while {[lindex $found 2] != $lastSlew} {
+            set found [next_point $slewLogs $loadLogs index $seed]
+        }
+        lset accepted end $found
+        set slewHits [list [expr {$count - 1}]]
+    }
+    if {[lsearch -exact -index 3 $accepted $lastLoad] < 0} {
+        set replaced [expr {$count - 2}]
+        # the replacement keeps the last slew interval when it would
+        # otherwise lose its only point
+        set keepSlew [expr {$slewHits eq [list $replaced]}]
+        set found [next_point $slewLogs $loadLogs index $seed]
+        while {[lindex $found 3] != $lastLoad || ($keepSlew && [lindex $found 2] != $lastSlew)} {
+            set found [next_point $slewLogs $loadLogs index $seed]
+        }
+        lset accepted $replaced $found
+    }
+
+    return [lmap point $accepted {lrange $point 0 1}]
+}
+
+# ------------------------------------------------------------------
+# jobs and simulated values
+# ------------------------------------------------------------------
+# Deck points of a grid entry in seconds and farads; index_slew and
+# index_load keep the point in library units. The expected delay sets
+# the stop time and is given only when the grid file holds delays.
+proc ::hedrift::validate::deck_points {entry header} {
+    set time [dict get $header time_scale]
+    set cap  [dict get $header cap_scale]
+    set index1 [dict get $entry index_1]
+    set index2 [dict get $entry index_2]
+    set found [points $index1 $index2]
+    set result {}
+    foreach edge {rise fall} {
+        set slews [dict create index_1 $index1 index_2 $index2 values [dict get $entry expected $edge]]
+        set number 0
+        foreach point $found {
+            lassign $point slew load
+            set expected [::hedrift::nldm::lookup $slews $slew $load]
+            set deckPoint [dict create id v_[string index $edge 0]_$number edge $edge \
+                slew [expr {$slew * $time}] load [expr {$load * $cap}] \
+                expected [expr {$expected * $time}] index_slew $slew index_load $load]
+            if {[dict exists $entry delay $edge]} {
+                set delays [dict replace $slews values [dict get $entry delay $edge]]
+                dict set deckPoint delay [expr {max(0.0, [::hedrift::nldm::lookup $delays $slew $load]) * $time}]
+            }
+            lappend result $deckPoint
+            incr number
+        }
+    }
+    return $result
+}
+
+proc ::hedrift::validate::job_name {cellKey group stateIndex} {
+    return validate/$cellKey/[dict get $group id]/$stateIndex
+}
+
+proc ::hedrift::validate::jobs {corner cellKey group entry header} {
+    set cellDef [::hedrift::cell $cellKey]
+    set points [deck_points $entry $header]
+    set result {}
+    set stateIndex 0
+    foreach state [dict get $group states] {
+        lappend result [::hedrift::characterise::arc_job [job_name $cellKey $group $stateIndex] \
+                            $corner $cellDef $group $state $points $header]
+        incr stateIndex
+    }
+    return $result
+}
+
+# Per point: {edge out_edge input_slew load delay slew}, the largest
+# delay and slew over the side states, in library units.
+proc ::hedrift::validate::simulated {results corner cellKey group entry header} {
+    set points [deck_points $entry $header]
+    set result {}
+    for {set stateIndex 0} {$stateIndex < [llength [dict get $group states]]} {incr stateIndex} {
+        set name [job_name $cellKey $group $stateIndex]
+        if {![dict exists $results $name]} {
+            ::hedrift::fail "validate: no results for job $name"
+        }
+        set found [::hedrift::characterise::point_values [dict get $results $name] $points $corner $group $header]
+        foreach point $points {
+            set id [dict get $point id]
+            set values [dict get $found $id]
+            if {![dict exists $result $id]} {
+                dict set result $id [dict create edge [dict get $point edge] \
+                    out_edge [dict get $values out_edge] input_slew [dict get $point index_slew] \
+                    load [dict get $point index_load] \
+                    delay [dict get $values delay] slew [dict get $values slew]]
+                continue
+            }
+            foreach kind {delay slew} {
+                if {[dict get $values $kind] > [dict get $result $id $kind]} {
+                    dict set result $id $kind [dict get $values $kind]
+                }
+            }
+        }
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------
+# error rows
+# ------------------------------------------------------------------
+proc ::hedrift::validate::corner_name {corner} {
+    if {[llength $corner] > 1 && ![catch {dict get $corner name} name]} {
+        return $name
+    }
+    return $corner
+}
+
+proc ::hedrift::validate::arc_class {group} {
+    if {[dict exists $group when] && [dict get $group when] ne ""} {
+        return non_unate
+    }
+    if {[llength [dict get $group states]] > 1} {
+        return multi_state
+    }
+    return unate
+}
+
+proc ::hedrift::validate::bound {simulated} {
+    variable share
+    variable floor
+    return [expr {max($share * abs($simulated), $floor)}]
+}
+
+proc ::hedrift::validate::compare {corner cellKey group tables simulated} {
+    set cellName [dict get [::hedrift::cell $cellKey] name]
+    set when [expr {[dict exists $group when] ? [dict get $group when] : ""}]
+    set common [dict create corner [corner_name $corner] cell $cellName group [dict get $group id] \
+                    related [dict get $group related] when $when class [arc_class $group]]
+    set rows {}
+    foreach id [lsort -dictionary [dict keys $simulated]] {
+        set point [dict get $simulated $id]
+        set outEdge [::hedrift::deck::output_edge [dict get $point edge] [dict get $group sense]]
+        set slew [dict get $point input_slew]
+        set load [dict get $point load]
+        foreach {kind table} [list delay cell_$outEdge slew ${outEdge}_transition] {
+            set lookup [dict create index_1 [dict get $tables index_1] index_2 [dict get $tables index_2] \
+                            values [dict get $tables $table]]
+            set tableValue [::hedrift::nldm::lookup $lookup $slew $load]
+            set simulatedValue [dict get $point $kind]
+            if {$simulatedValue == 0} {
+                ::hedrift::fail "validate: $cellName group [dict get $group id] point $id: simulated $kind is zero"
+            }
+            set error [expr {$tableValue - $simulatedValue}]
+            set bound [bound $simulatedValue]
+            lappend rows [dict merge $common [dict create \
+                point $id edge $outEdge kind $kind table $table slew $slew load $load \
+                table_value $tableValue simulated_value $simulatedValue error_ns $error \
+                error_pct [expr {100.0 * $error / abs($simulatedValue)}] bound_ns $bound \
+                pass [expr {abs($error) <= $bound}]]]
+        }
+    }
+    return $rows
+}
+
+# ------------------------------------------------------------------
+# CSV files
+# ------------------------------------------------------------------
+proc ::hedrift::validate::write_csv {path rows} {
+    variable columns
+    package require csv
+    set lines [list [::csv::join $columns]]
+    foreach row $rows {
+        set fields {}
+        foreach column $columns {
+            if {![dict exists $row $column]} {
+                ::hedrift::fail "validate: row has no $column: $row"
+            }
+            lappend fields [dict get $row $column]
+        }
+        lappend lines [::csv::join $fields]
+    }
+    return [::hedrift::write_text $path "[join $lines \n]\n"]
+}
+
+# Problems of one row as text, empty when the row is sound
+proc ::hedrift::validate::row_problems {row} {
+    variable numeric
+    variable classes
+    set problems {}
+    foreach column $numeric {
+        if {![::hedrift::is_number [dict get $row $column]]} {
+            lappend problems "$column '[dict get $row $column]' is not a number"
+        }
+    }
+    foreach column {corner cell group related class point table} {
+        if {[dict get $row $column] eq ""} {
+            lappend problems "$column is empty"
+        }
+    }
+    foreach {column allowed} [list edge {rise fall} kind {delay slew} class $classes pass {0 1}] {
+        if {[dict get $row $column] ni $allowed} {
+            lappend problems "$column '[dict get $row $column]' is not one of [join $allowed {, }]"
+        }
+    }
+    if {![llength $problems]} {
+        set edge [dict get $row edge]
+        set table [expr {[dict get $row kind] eq "delay" ? "cell_$edge" : "${edge}_transition"}]
+        if {[dict get $row table] ne $table} {
+            lappend problems "table '[dict get $row table]' does not match a $edge [dict get $row kind]"
+        }
+        set simulated [dict get $row simulated_value]
+        set passes [expr {abs([dict get $row table_value] - $simulated) <= [bound $simulated]}]
+        if {$passes != [dict get $row pass]} {
+            lappend problems "pass [dict get $row pass] disagrees with its table and simulated values"
+        }
+    }
+    return $problems
+}
+
+proc ::hedrift::validate::read_csv {path} {
+    variable columns
+    package require csv
+    set field {(?:"(?:[^"]|"")*"|[^",]*)}
+    set shape "^${field}(?:,${field})*\$"
+
+    set lines [split [::hedrift::read_text $path] \n]
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    if {![llength $lines]} {
+        ::hedrift::fail "validate: $path is empty"
+    }
+    set header [::csv::split [string trimright [lindex $lines 0] \r]]
+    set missing {}
+    foreach column $columns {
+        if {$column ni $header} {
+            lappend missing $column
+        }
+    }
+    if {[llength $missing]} {
+        ::hedrift::fail "validate: $path lacks the columns [join $missing {, }]"
+    }
+
+    set problems {}
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set line [string trimright $line \r]
+        if {![regexp $shape $line] || $line eq ""} {
+            lappend problems "line $number cannot be read: '[string range $line 0 79]'"
+            continue
+        }
+        set fields [::csv::split $line]
+        if {[llength $fields] != [llength $header]} {
+            lappend problems "line $number has [llength $fields] fields, the header [llength $header]"
+            continue
+        }
+        set row {}
+        foreach column $header value $fields {
+            dict set row $column $value
+        }
+        foreach problem [row_problems $row] {
+            lappend problems "line $number: $problem"
+        }
+        lappend rows $row
+    }
+    if {[llength $problems]} {
+        set shown [lrange $problems 0 19]
+        if {[llength $problems] > 20} {
+            lappend shown "... and [expr {[llength $problems] - 20}] more"
+        }
+        ::hedrift::fail "validate: $path is garbled:\n  [join $shown "\n  "]"
+    }
+    return $rows
+}
+
+# ------------------------------------------------------------------
+# summaries
+# ------------------------------------------------------------------
+proc ::hedrift::validate::share_of {row} {
+    return [expr {abs([dict get $row error_ns]) / [dict get $row bound_ns]}]
+}
+
+# Worst row of each corner, cell and group, in order of appearance
+proc ::hedrift::validate::worst {rows} {
+    set worst {}
+    foreach row $rows {
+        set key [list [dict get $row corner] [dict get $row cell] [dict get $row group]]
+        if {![dict exists $worst $key] || [share_of $row] > [share_of [dict get $worst $key]]} {
+            dict set worst $key $row
+        }
+    }
+    return [dict values $worst]
+}
+
+proc ::hedrift::validate::describe {row} {
+    return [format "%.2f%% (%.2f ps) in %s at slew %s ns, load %s pF, bound %.2f ps" \
+        [dict get $row error_pct] [expr {1000.0 * [dict get $row error_ns]}] [dict get $row table] \
+        [dict get $row slew] [dict get $row load] [expr {1000.0 * [dict get $row bound_ns]}]]
+}
+
+# Pending lines for the groups that miss the bound
+proc ::hedrift::validate::pending_lines {rows} {
+    set lines {}
+    foreach row [worst $rows] {
+        if {![dict get $row pass]} {
+            set key arc:[dict get $row cell]/[dict get $row group]/[dict get $row corner]
+            lappend lines [format "%-74s validation error %s" $key [describe $row]]
+        }
+    }
+    return $lines
+}
+
+proc ::hedrift::validate::median {values} {
+    set sorted [lsort -real $values]
+    set middle [expr {[llength $sorted] / 2}]
+    if {[llength $sorted] % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+proc ::hedrift::validate::report {rows} {
+    set groups {}
+    foreach row $rows {
+        dict lappend groups [list [dict get $row cell] [dict get $row corner]] $row
+    }
+    set format "%-28s %-28s %6s %8s %9s %8s %9s"
+    set lines [list [format $format cell corner points "worst %" "worst ps" "median %" "median ps"]]
+    dict for {key members} $groups {
+        set percents [lmap row $members {expr {abs([dict get $row error_pct])}}]
+        set picos    [lmap row $members {expr {1000.0 * abs([dict get $row error_ns])}}]
+        set points   [lsort -unique [lmap row $members {list [dict get $row group] [dict get $row point]}]]
+        lappend lines [format $format {*}$key [llength $points] \
+            [format %.2f [tcl::mathfunc::max {*}$percents]] [format %.2f [tcl::mathfunc::max {*}$picos]] \
+            [format %.2f [median $percents]] [format %.2f [median $picos]]]
+    }
+    return $lines
+}
+
+# ------------------------------------------------------------------
+# gate
+# ------------------------------------------------------------------
+proc ::hedrift::validate::pending_keys {path} {
+    set keys {}
+    if {![file exists $path]} {
+        return $keys
+    }
+    foreach line [split [::hedrift::read_text $path] \n] {
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend keys [lindex [split $line] 0]
+        }
+    }
+    return $keys
+}
+
+proc ::hedrift::validate::gate {libraryPath csvPath pendingPath corner} {
+    set cornerName [corner_name $corner]
+    set rows [read_csv $csvPath]
+    set library [::hedrift::nldm::read_liberty $libraryPath]
+
+    # rows of this corner by cell, related pin and when
+    set byGroup {}
+    foreach row $rows {
+        if {[dict get $row corner] eq $cornerName} {
+            dict lappend byGroup [list [dict get $row cell] [dict get $row related] [dict get $row when]] $row
+        }
+    }
+
+    # every timing group of the library
+    set problems {}
+    set present {}
+    set checked {}
+    dict for {cellName cell} [dict get $library cells] {
+        foreach arc [dict get $cell timing] {
+            set key [list $cellName [dict get $arc related_pin] [dict get $arc when]]
+            lappend present $key
+            set name "$cellName pin [dict get $arc pin] related_pin [dict get $arc related_pin]"
+            if {[dict get $arc when] ne ""} {
+                append name " when \"[dict get $arc when]\""
+            }
+            if {![dict exists $byGroup $key]} {
+                lappend problems "$name has no validation rows"
+                continue
+            }
+            set groupRows [dict get $byGroup $key]
+            set row [lindex [worst $groupRows] 0]
+            lappend checked $row
+            if {![dict get $row pass]} {
+                set failed [llength [lsearch -all -exact [lmap item $groupRows {dict get $item pass}] 0]]
+                lappend problems "$name misses the bound at $failed of [llength $groupRows] values, worst [describe $row]"
+            }
+        }
+    }
+
+    # failed groups left out of the library need a pending row
+    set pending [pending_keys $pendingPath]
+    dict for {key groupRows} $byGroup {
+        if {$key in $present} {
+            continue
+        }
+        set row [lindex [worst $groupRows] 0]
+        set pendingKey arc:[dict get $row cell]/[dict get $row group]/$cornerName
+        if {![dict get $row pass] && $pendingKey ni $pending} {
+            lappend problems "[dict get $row cell] group [dict get $row group] failed validation and is not in the library, but [file tail $pendingPath] has no $pendingKey row"
+        }
+    }
+
+    if {[llength $problems]} {
+        set count [llength $problems]
+        ::hedrift::fail "validation gate $cornerName: $count [expr {$count == 1 ? "problem" : "problems"}]\n  [join $problems "\n  "]"
+    }
+    if {![llength $checked]} {
+        return "validation $cornerName: no timing groups in [file tail $libraryPath]"
+    }
+    set worstRow [lindex $checked 0]
+    foreach row $checked {
+        if {[share_of $row] > [share_of $worstRow]} {
+            set worstRow $row
+        }
+    }
+    set count [llength $checked]
+    return [format "validation %s: %d timing %s checked, worst error %.2f%% (%.2f ps) in %s group %s" \
+        $cornerName $count [expr {$count == 1 ? "group" : "groups"}] [dict get $worstRow error_pct] \
+        [expr {1000.0 * [dict get $worstRow error_ns]}] [dict get $worstRow cell] [dict get $worstRow group]]
+}
