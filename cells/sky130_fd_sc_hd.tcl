@@ -62,8 +62,8 @@ mux2i_1 {
     output   Y
     function "(!A0 & !S) | (!A1 & S)"
     groups {
-        {id A0 related A0 sense negative_unate states {{A1 0 S 0}}}
-        {id A1 related A1 sense negative_unate states {{A0 0 S 1}}}
+        {id A0 related A0 sense negative_unate states {{A1 0 S 0} {A1 1 S 0}}}
+        {id A1 related A1 sense negative_unate states {{A0 0 S 1} {A0 1 S 1}}}
         {id S_A0 related S sense positive_unate when "A0&!A1" sdf_cond "A0 == 1'b1 && A1 == 1'b0" states {{A0 1 A1 0}}}
         {id S_A1 related S sense negative_unate when "!A0&A1" sdf_cond "A0 == 1'b0 && A1 == 1'b1" states {{A0 0 A1 1}}}
     }

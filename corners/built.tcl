@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
 # built.tcl  corners and cells that hedrift build characterises
 # ------------------------------------------------------------------
-tt_025C_1v80              {clkinv_8 nand3_1}
-tt_025C_1v80_aged_p50_n20 {clkinv_8 nand3_1}
+tt_025C_1v80              {clkinv_8 nand3_1 a21oi_2 o211ai_1 mux2i_1 xnor2_1}
+tt_025C_1v80_aged_p50_n20 {clkinv_8 nand3_1 a21oi_2 o211ai_1 mux2i_1 xnor2_1}

@@ -25,7 +25,7 @@ The design review of the plan reported eleven findings. Each is listed below wit
      - clkinv_8 needs about 22 points an axis to meet a 2% midpoint rule, so whole cells would be dropped although they pass validation.
      - high
      - Refinement target of 3% or 1.2 ps (60% of the bound), at most 4 passes and 20 points an axis, index vectors per timing group. A part is left out only when it misses validation.
-     - The grid files in grids/ record the passes and the worst midpoint miss of every group (clkinv_8 at tt_025C_1v80: 11 slews and 13 loads after 2 passes). tests/grid.test covers the miss and split rules. The validation gate is not built yet (pending row plan:validation).
+     - The grid files in grids/ record the passes and the worst midpoint miss of every group (clkinv_8 at tt_025C_1v80: 11 slews and 13 loads after 2 passes). tests/grid.test covers the miss and split rules. Three positive-unate groups (mux2i_1 S with A0=1, xnor2_1 A with B=1 and B with A=1) stopped at 20 points an axis with midpoint misses of 2.4 to 3.0 times the target, and still pass validation. The validation gate (``hedrift gate`` in CI, tests/validate.test) found every group of the six cells within the bound at both tt 1.8 V corners (reports/validation_tt_025C_1v80.txt), so no cell was left out.
    * - B3
      - The stress-voltage fault changes every ring deck, so its copy reruns about 70 ring runs.
      - high

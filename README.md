@@ -39,7 +39,8 @@ The commands of `bin/hedrift` built so far are listed below.
 | Command | What it does |
 |---|---|
 | `hedrift grid -corner C -cells {...}` | chooses the index vectors of every timing group by midpoint refinement and writes grids/C/CELL.tcl |
-| `hedrift characterise -corner C -cells {...}` | measures delay, slew, internal energy, pin capacitance and leakage on the committed grid and writes build/lib/hedrift_C.lib |
+| `hedrift characterise -corner C -cells {...}` | measures delay, slew, internal energy, pin capacitance and leakage on the committed grid, validates every timing group on 8 points off the grid, and writes build/lib/hedrift_C.lib without any group that misses |
+| `hedrift gate` | the validation gate: every group in a written library passes, and every group left out stands on signoff/pending |
 | `hedrift build` | netlists of every cell at every corner, then `characterise` for every corner of corners/built.tcl |
 | `hedrift netlists -corner C` | the cell netlists that hedrift and `signoff` both simulate, in build/netlists/C/ |
 
@@ -56,6 +57,8 @@ The repository is laid out as follows.
 | corners/ | one file a corner, and built.tcl |
 | grids/ | index vectors per corner, cell and timing group, written by `hedrift grid` |
 | liberty/ | the committed one-cell samples, written by `hedrift characterise` |
+| reports/ | short committed reports, each naming the command that made it |
+| plots/ | Python plotting scripts (error histograms of the validation) |
 | signoff/ | hedrift.toml, the locked hedrift.limits.toml, pending |
 | tests/ | tcltest files; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ the planted test bugs |
 | doc/ | design review table and datasheet-style documents |
