@@ -13,10 +13,10 @@ install:
 build:
 	bin/hedrift build -workers $(WORKERS)
 
-gate: build
+gate:
 	bin/hedrift gate
 
-plots: build
+plots:
 	python3 plots/histogram.py build/reports/validation_*.csv --out build/reports
 
 signoff: build

@@ -75,7 +75,7 @@ The design review of the plan reported eleven findings. Each is listed below wit
 2. Cases of the second review
 =============================
 
-A second reading of the plan reported three cases. None has been simulated yet, because the parts they concern are not built. Each rule below is part of the design of its part, and each case stands on the pending list until that part is built.
+A second reading of the plan reported three cases. The first two concern the inverse, which is not built, so they have not been simulated; each rule below is part of the design of that part, and each case stands on the pending list until it is built. The third was built into the calculator.
 
 .. list-table::
    :header-rows: 1
@@ -95,5 +95,5 @@ A second reading of the plan reported three cases. None has been simulated yet, 
      - The frequency file holds a required frequency uncertainty for every ring, combined with the numerical precision before it is propagated. A file with a large stated uncertainty is refused.
    * - 6.3
      - ``hedrift delay -arc A-Y -edge rise`` on xnor2_1 matches two timing groups and can not tell output from input edge.
-     - not built yet (pending row case:delay-when)
-     - ``-edge`` is the output edge, ``-when`` selects the side state, and the command fails, listing the states, when more than one timing group matches.
+     - fixed
+     - ``-edge`` is the output edge, ``-when`` selects the side state, and the command fails, listing the states, when more than one timing group matches. tests/calculator.test covers it (calculator-non-unate-needs-when, calculator-non-unate-when, calculator-edge).

@@ -7,14 +7,29 @@ namespace eval ::hedrift::characterise {}
 # ------------------------------------------------------------------
 # grid files
 # ------------------------------------------------------------------
-proc ::hedrift::characterise::grid_path {gridCorner cellKey} {
-    return [::hedrift::root grids $gridCorner $cellKey.tcl]
+# Committed grids live in grids/; grids chosen for an on-demand state
+# that no fresh corner covers live in build/grids/.
+proc ::hedrift::characterise::grid_path {gridCorner cellKey {folder ""}} {
+    if {$folder eq ""} {
+        set folder [::hedrift::root grids]
+    }
+    return [file join $folder $gridCorner $cellKey.tcl]
+}
+
+proc ::hedrift::characterise::find_grid {gridCorner cellKey} {
+    foreach folder [list [::hedrift::root grids] [::hedrift::build grids]] {
+        set path [grid_path $gridCorner $cellKey $folder]
+        if {[file exists $path]} {
+            return $path
+        }
+    }
+    return ""
 }
 
 proc ::hedrift::characterise::read_grid {gridCorner cellKey} {
-    set path [grid_path $gridCorner $cellKey]
-    if {![file exists $path]} {
-        ::hedrift::fail "no committed grid for $cellKey at $gridCorner ($path); run hedrift grid"
+    set path [find_grid $gridCorner $cellKey]
+    if {$path eq ""} {
+        ::hedrift::fail "no grid for $cellKey at $gridCorner ([grid_path $gridCorner $cellKey]); run hedrift grid"
     }
     set grid [::hedrift::read_dict $path]
     dict for {group entry} $grid {

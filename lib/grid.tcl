@@ -379,7 +379,7 @@ proc ::hedrift::grid::choose {corner cellKeys header {workers 2}} {
 }
 
 # One file a cell under grids/CORNER/.
-proc ::hedrift::grid::write {cornerName chosen command} {
+proc ::hedrift::grid::write {cornerName chosen command {folder ""}} {
     set byCell {}
     dict for {name entry} $chosen {
         lassign $name cellKey groupId
@@ -420,7 +420,7 @@ proc ::hedrift::grid::write {cornerName chosen command} {
             append text "    largest  [dict get $entry largest]\n"
             append text "\}\n"
         }
-        lappend paths [::hedrift::write_text [::hedrift::characterise::grid_path $cornerName $cellKey] $text]
+        lappend paths [::hedrift::write_text [::hedrift::characterise::grid_path $cornerName $cellKey $folder] $text]
     }
     return $paths
 }

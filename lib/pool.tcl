@@ -198,6 +198,11 @@ proc ::hedrift::pool::counts {} {
     return [dict create runs $runs hits $hits]
 }
 
+proc ::hedrift::pool::reset_counts {} {
+    variable runs 0
+    variable hits 0
+}
+
 proc ::hedrift::pool::configure {count} {
     variable workers
     if {![string is integer -strict $count] || $count < 1} {
