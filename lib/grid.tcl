@@ -17,6 +17,9 @@ namespace eval ::hedrift::grid {
     variable bisections  12
     variable loadCeiling 10.0
     variable values      {}
+    # worst midpoint of the last pass, per group: input edge, kind,
+    # slew, load, measured and interpolated value
+    variable worstAt     {}
 }
 
 proc ::hedrift::grid::round {value} {
@@ -238,26 +241,38 @@ proc ::hedrift::grid::grid_requests {name slews loads ratio} {
 # Worst miss of every slew interval and every load interval, from the
 # midpoints of each interval along the grid lines of the other axis.
 proc ::hedrift::grid::interval_misses {name slews loads} {
+    variable worstAt
     set slewMids [midpoints $slews]
     set loadMids [midpoints $loads]
     set slewMiss [lrepeat [llength $slewMids] 0.0]
     set loadMiss [lrepeat [llength $loadMids] 0.0]
+    set worst -1.0
     foreach edge {rise fall} {
         foreach kind {delay slew} {
             set table [table $name $edge $kind $slews $loads]
             set k 0
             foreach mid $slewMids {
                 foreach load $loads {
-                    set miss [miss $table $mid $load [dict get [value $name $edge $mid $load] $kind]]
+                    set measured [dict get [value $name $edge $mid $load] $kind]
+                    set miss [miss $table $mid $load $measured]
                     lset slewMiss $k [expr {max([lindex $slewMiss $k], $miss)}]
+                    if {$miss > $worst} {
+                        set worst $miss
+                        dict set worstAt $name [list $edge $kind $mid $load $measured [::hedrift::nldm::lookup $table $mid $load]]
+                    }
                 }
                 incr k
             }
             set k 0
             foreach mid $loadMids {
                 foreach slew $slews {
-                    set miss [miss $table $slew $mid [dict get [value $name $edge $slew $mid] $kind]]
+                    set measured [dict get [value $name $edge $slew $mid] $kind]
+                    set miss [miss $table $slew $mid $measured]
                     lset loadMiss $k [expr {max([lindex $loadMiss $k], $miss)}]
+                    if {$miss > $worst} {
+                        set worst $miss
+                        dict set worstAt $name [list $edge $kind $slew $mid $measured [::hedrift::nldm::lookup $table $slew $mid]]
+                    }
                 }
                 incr k
             }
@@ -372,8 +387,10 @@ proc ::hedrift::grid::choose {corner cellKeys header {workers 2}} {
             dict set expected $edge [dict get [table $name $edge slew $slews $loads] values]
             dict set delay $edge [dict get [table $name $edge delay $slews $loads] values]
         }
+        variable worstAt
+        set at [expr {[dict exists $worstAt $name] ? [dict get $worstAt $name] : ""}]
         dict set chosen $name [dict create index_1 $slews index_2 $loads expected $expected delay $delay \
-            passes $passCount worst $worst largest [dict get $largest $name]]
+            passes $passCount worst $worst worst_at $at largest [dict get $largest $name]]
     }
     return $chosen
 }
@@ -394,7 +411,8 @@ proc ::hedrift::grid::write {cornerName chosen command {folder ""}} {
         append text "# expected and delay hold the output slews and delays measured on this\n"
         append text "# grid, per input edge;\n"
         append text "# worst is the largest midpoint miss of the last pass, as a share of\n"
-        append text "# the refinement target (3% or 1.2 ps).\n"
+        append text "# the refinement target (3% or 1.2 ps), found at worst_at (input edge,\n"
+        append text "# kind, slew, load, measured and interpolated value).\n"
         dict for {groupId entry} $groups {
             append text "$groupId \{\n"
             foreach key {index_1 index_2} {
@@ -418,6 +436,7 @@ proc ::hedrift::grid::write {cornerName chosen command {folder ""}} {
             append text "    passes   [dict get $entry passes]\n"
             append text "    worst    [format %.3f [dict get $entry worst]]\n"
             append text "    largest  [dict get $entry largest]\n"
+            append text "    worst_at \{[dict get $entry worst_at]\}\n"
             append text "\}\n"
         }
         lappend paths [::hedrift::write_text [::hedrift::characterise::grid_path $cornerName $cellKey $folder] $text]
