@@ -5,7 +5,8 @@
 # expected and delay hold the output slews and delays measured on this
 # grid, per input edge;
 # worst is the largest midpoint miss of the last pass, as a share of
-# the refinement target (3% or 1.2 ps).
+# the refinement target (3% or 1.2 ps), found at worst_at (input edge,
+# kind, slew, load, measured and interpolated value).
 A1 {
     index_1   {0.005 0.0112939 0.0255105 0.0576227 0.130157 0.212077 0.293997 0.479036 0.664074 1.08204 1.5}
     index_2   {0.0005 0.00112083 0.00251251 0.00563219 0.0126255 0.0283019 0.0634432 0.142218}
@@ -68,6 +69,7 @@ A1 {
     passes   2
     worst    0.908
     largest  0.142218
+    worst_at {rise delay 0.873057 0.00112083 0.0691463 0.06726194999999999}
 }
 A2 {
     index_1   {0.005 0.0112939 0.0255105 0.0576227 0.130157 0.212077 0.293997 0.479036 0.664074 1.08204 1.5}
@@ -131,6 +133,7 @@ A2 {
     passes   2
     worst    0.821
     largest  0.140508
+    worst_at {rise delay 0.873057 0.0005 0.0709443 0.0691979}
 }
 B1 {
     index_1   {0.005 0.0112939 0.0255105 0.0576227 0.130157 0.293997 0.479036 0.664074 1.08204 1.5}
@@ -190,4 +193,5 @@ B1 {
     passes   3
     worst    0.978
     largest  0.140508
+    worst_at {rise slew 0.0938898 0.0280584 0.0710136 0.07309614336334672}
 }

@@ -5,7 +5,8 @@
 # expected and delay hold the output slews and delays measured on this
 # grid, per input edge;
 # worst is the largest midpoint miss of the last pass, as a share of
-# the refinement target (3% or 1.2 ps).
+# the refinement target (3% or 1.2 ps), found at worst_at (input edge,
+# kind, slew, load, measured and interpolated value).
 A {
     index_1   {0.005 0.0112939 0.0255105 0.0576227 0.130157 0.212077 0.293997 0.479036 0.664074 1.08204 1.5}
     index_2   {0.0005 0.00159863 0.00511121 0.0107265 0.0163418 0.0342954 0.052249 0.109651 0.167053 0.350583 0.534112 1.1209 1.70769}
@@ -68,4 +69,5 @@ A {
     passes   2
     worst    0.881
     largest  1.70769
+    worst_at {fall slew 0.0938898 0.0342954 0.042663099999999995 0.04379019007917633}
 }

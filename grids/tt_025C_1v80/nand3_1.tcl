@@ -5,7 +5,8 @@
 # expected and delay hold the output slews and delays measured on this
 # grid, per input edge;
 # worst is the largest midpoint miss of the last pass, as a share of
-# the refinement target (3% or 1.2 ps).
+# the refinement target (3% or 1.2 ps), found at worst_at (input edge,
+# kind, slew, load, measured and interpolated value).
 A {
     index_1   {0.005 0.0112939 0.0255105 0.0576227 0.130157 0.212077 0.293997 0.479036 0.664074 1.08204 1.5}
     index_2   {0.0005 0.00112044 0.00251078 0.00562635 0.012608 0.028253 0.0633117 0.141874}
@@ -68,6 +69,7 @@ A {
     passes   2
     worst    0.887
     largest  0.141874
+    worst_at {rise delay 1.5 0.00181561 0.06939649999999999 0.06755004999999999}
 }
 B {
     index_1   {0.005 0.0112939 0.0255105 0.0576227 0.130157 0.293997 0.479036 0.664074 1.08204 1.5}
@@ -127,6 +129,7 @@ B {
     passes   2
     worst    0.940
     largest  0.141189
+    worst_at {rise delay 0.212077 0.0005 0.059538799999999996 0.05786035}
 }
 C {
     index_1   {0.005 0.0112939 0.0255105 0.0576227 0.130157 0.293997 0.479036 0.664074 1.08204 1.5}
@@ -186,4 +189,5 @@ C {
     passes   2
     worst    0.956
     largest  0.140508
+    worst_at {fall slew 0.0938898 0.00111889 0.040557499999999996 0.041720892992556616}
 }

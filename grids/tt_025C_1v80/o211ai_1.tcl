@@ -5,7 +5,8 @@
 # expected and delay hold the output slews and delays measured on this
 # grid, per input edge;
 # worst is the largest midpoint miss of the last pass, as a share of
-# the refinement target (3% or 1.2 ps).
+# the refinement target (3% or 1.2 ps), found at worst_at (input edge,
+# kind, slew, load, measured and interpolated value).
 A1 {
     index_1   {0.005 0.0112939 0.0255105 0.0576227 0.130157 0.293997 0.479036 0.664074 1.08204 1.5}
     index_2   {0.0005 0.0010112 0.00204504 0.00413589 0.00836441 0.0169162 0.0342112 0.0691886}
@@ -64,6 +65,7 @@ A1 {
     passes   2
     worst    0.664
     largest  0.0691886
+    worst_at {rise delay 0.212077 0.0005 0.08098319999999999 0.07937025}
 }
 A2 {
     index_1   {0.005 0.0112939 0.0255105 0.0576227 0.130157 0.293997 0.479036 0.664074 1.08204 1.5}
@@ -123,6 +125,7 @@ A2 {
     passes   2
     worst    0.805
     largest  0.0691886
+    worst_at {rise delay 0.212077 0.0005 0.0644705 0.06291385}
 }
 B1 {
     index_1   {0.005 0.0112939 0.0255105 0.0576227 0.130157 0.293997 0.479036 0.664074 1.08204 1.5}
@@ -182,6 +185,7 @@ B1 {
     passes   2
     worst    0.969
     largest  0.13983
+    worst_at {fall slew 0.0938898 0.0005 0.0411244 0.042319989291548954}
 }
 C1 {
     index_1   {0.005 0.0112939 0.0255105 0.0576227 0.130157 0.293997 0.479036 0.664074 1.08204 1.5}
@@ -241,4 +245,5 @@ C1 {
     passes   2
     worst    0.906
     largest  0.140508
+    worst_at {rise delay 0.212077 0.0005 0.0754179 0.07336785}
 }
