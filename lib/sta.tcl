@@ -1,0 +1,609 @@
+# ------------------------------------------------------------------
+# sta.tcl  calculator against OpenSTA report_dcalc
+# ------------------------------------------------------------------
+
+namespace eval ::hedrift::sta {
+    variable command sta
+    variable digits  10
+    variable top     hedrift_dcalc
+
+    # agreement limits: share of the OpenSTA value, floor in ns
+    variable share   0.001
+    variable floor   1e-5
+
+    variable number  {-?[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?}
+    variable kinds   {delay slew}
+    variable edges   {^ rise v fall}
+}
+
+# ------------------------------------------------------------------
+# comparison points
+# ------------------------------------------------------------------
+proc ::hedrift::sta::middle {low high} {
+    if {$low > 0} {
+        return [expr {sqrt($low * $high)}]
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# comparison points of one timing group
+proc ::hedrift::sta::points {timing} {
+    if {![dict exists $timing cell_rise]} {
+        ::hedrift::fail "sta: timing group has no cell_rise table"
+    }
+    set table [dict get $timing cell_rise]
+    foreach key {index_1 index_2} {
+        set axis  [dict get $table $key]
+        set count [llength $axis]
+        if {$count < 2} {
+            ::hedrift::fail "sta: cell_rise $key has $count point, two or more are needed"
+        }
+        set lower [expr {($count - 2) / 2}]
+        set grid($key)   [lindex $axis $lower+1]
+        set inner($key)  [middle [lindex $axis $lower] [lindex $axis $lower+1]]
+        set last($key)   [middle [lindex $axis end-1] [lindex $axis end]]
+        set beyond($key) [expr {1.2 * [lindex $axis end]}]
+    }
+
+    set points {}
+    foreach {name slew load} [list \
+            middle    $inner(index_1)  $inner(index_2) \
+            last      $last(index_1)   $last(index_2) \
+            beyond    $beyond(index_1) $beyond(index_2) \
+            slew_only $inner(index_1)  $grid(index_2) \
+            load_only $grid(index_1)   $inner(index_2)] {
+        lappend points [dict create name $name \
+            slew [format %.6g $slew] load [format %.6g $load]]
+    }
+    return $points
+}
+
+# ------------------------------------------------------------------
+# conditions
+# ------------------------------------------------------------------
+# OpenSTA prints a when condition in its own syntax (A0*!A1 for
+# A0&!A1), so conditions are compared by their truth tables.
+proc ::hedrift::sta::truth_table {condition names} {
+    if {![regexp {^[A-Za-z0-9_!&*|+^()]+$} $condition]} {
+        ::hedrift::fail "sta: cannot read condition '$condition'"
+    }
+    set text [string map {& && * && | || + ||} $condition]
+    regsub -all {[A-Za-z_][A-Za-z0-9_]*} $text {$value(&)} text
+
+    set table {}
+    for {set row 0} {$row < (1 << [llength $names])} {incr row} {
+        set bit 0
+        foreach name $names {
+            set value($name) [expr {($row >> $bit) & 1}]
+            incr bit
+        }
+        if {[catch {expr "($text) ? 1 : 0"} result]} {
+            ::hedrift::fail "sta: cannot read condition '$condition'"
+        }
+        lappend table $result
+    }
+    return $table
+}
+
+proc ::hedrift::sta::same_condition {first second} {
+    if {$first eq "" || $second eq ""} {
+        return [expr {$first eq $second}]
+    }
+    set names [lsort -unique [concat \
+        [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $first] \
+        [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $second]]]
+    return [expr {[truth_table $first $names] eq [truth_table $second $names]}]
+}
+
+# ------------------------------------------------------------------
+# report_dcalc output
+# ------------------------------------------------------------------
+proc ::hedrift::sta::close_to {printed wanted} {
+    return [expr {abs($printed - $wanted) <= 1e-6 * abs($wanted) + 1e-8}]
+}
+
+# Arc sets of one run as a list of {library cell sense type arcs},
+# each arc {from from_edge to to_edge delay slew}.
+proc ::hedrift::sta::arc_sets {lines run} {
+    variable number
+
+    set sets    {}
+    set current ""
+    set arc     ""
+    set axes    [dict create \
+        input_net_transition         [dict get $run slew] \
+        total_output_net_capacitance [dict get $run load]]
+
+    foreach entry $lines {
+        lassign $entry lineNumber line
+        set where "output line $lineNumber"
+        if {[string trim $line] eq ""} {
+            continue
+        }
+
+        # arc set headers
+        if {[regexp {^Library: (\S+)$} $line -> library]} {
+            if {$arc ne ""} {
+                ::hedrift::fail "sta: $where: new arc set before the last arc ended"
+            }
+            if {$current ne ""} {
+                lappend sets $current
+            }
+            set current [dict create library $library cell "" sense unknown type "" arcs {}]
+            continue
+        }
+        if {$current eq ""} {
+            ::hedrift::fail "sta: $where: '$line' outside an arc set"
+        }
+        if {[regexp {^Cell: (\S+)$} $line -> value]} {
+            dict set current cell $value
+            continue
+        }
+        if {[regexp {^Arc sense: (\S+)$} $line -> value]} {
+            dict set current sense $value
+            continue
+        }
+        if {[regexp {^Arc type: (\S+)$} $line -> value]} {
+            dict set current type $value
+            continue
+        }
+
+        # arc start and end
+        if {[regexp {^(\S+) ([\^v]) -> (\S+) ([\^v])$} $line -> from fromEdge to toEdge]} {
+            if {$arc ne ""} {
+                ::hedrift::fail "sta: $where: arc starts before the last one ended"
+            }
+            set arc [dict create from $from from_edge $fromEdge to $to to_edge $toEdge]
+            continue
+        }
+        if {[regexp {^\.+$} $line]} {
+            if {$arc eq ""} {
+                ::hedrift::fail "sta: $where: arc end without an arc"
+            }
+            foreach key {delay slew input_net_transition total_output_net_capacitance} {
+                if {![dict exists $arc $key]} {
+                    ::hedrift::fail "sta: $where: arc [dict get $arc from] [dict get $arc from_edge] -> [dict get $arc to] [dict get $arc to_edge] has no $key"
+                }
+            }
+            dict lappend current arcs $arc
+            set arc ""
+            continue
+        }
+        if {$arc eq ""} {
+            ::hedrift::fail "sta: $where: cannot read '$line' outside an arc"
+        }
+
+        # results
+        if {[regexp "^(Delay|Slew) = ($number)\$" $line -> kind value]} {
+            set kind [string tolower $kind]
+            if {[dict exists $arc $kind]} {
+                ::hedrift::fail "sta: $where: second $kind in one arc"
+            }
+            dict set arc $kind $value
+            continue
+        }
+
+        # table axes, which must hold the point that was set
+        if {[regexp "^(?:-------|\\|)\\s+(\\w+) = ($number)\$" $line -> axis value]} {
+            if {![dict exists $axes $axis]} {
+                ::hedrift::fail "sta: $where: unknown table axis $axis"
+            }
+            if {![close_to $value [dict get $axes $axis]]} {
+                ::hedrift::fail "sta: $where: $axis is $value, [dict get $axes $axis] was set"
+            }
+            dict set arc $axis $value
+            continue
+        }
+
+        # lines read and left
+        set patterns [list \
+            "^P = $number V = $number T = $number\$" \
+            "^\\|(\\s+$number)+\$" \
+            {^v\s+-+$} \
+            "^$number \\|(\\s+$number)+\$" \
+            "^Table value = $number\$" \
+            "^PVT scale factor = $number\$" \
+            "^Driver waveform slew = $number\$"]
+        set known 0
+        foreach pattern $patterns {
+            if {[regexp $pattern $line]} {
+                set known 1
+                break
+            }
+        }
+        if {!$known} {
+            ::hedrift::fail "sta: $where: cannot read '$line'"
+        }
+    }
+
+    if {$arc ne ""} {
+        ::hedrift::fail "sta: run [dict get $run id] ends inside an arc"
+    }
+    if {$current ne ""} {
+        lappend sets $current
+    }
+    return $sets
+}
+
+# Delay and slew of each output edge for one run.
+proc ::hedrift::sta::read_run {lines cell run} {
+    variable edges
+
+    # edge list, then report
+    set listed {}
+    set report {}
+    foreach entry $lines {
+        set line [lindex $entry 1]
+        if {[string match "hedrift edge *" $line]} {
+            if {[llength $report]} {
+                ::hedrift::fail "sta: output line [lindex $entry 0]: edge listed inside the report"
+            }
+            if {[catch {llength $line} count] || $count != 5} {
+                ::hedrift::fail "sta: output line [lindex $entry 0]: cannot read '$line'"
+            }
+            lappend listed [lrange $line 2 end]
+        } else {
+            lappend report $entry
+        }
+    }
+    set sets [arc_sets $report $run]
+
+    set related [dict get $run related]
+    set output  [dict get $run output]
+    set when    [dict get $run when]
+    set arcName "$cell $related to $output"
+    if {$when ne ""} {
+        append arcName " when '$when'"
+    }
+    if {![llength $sets] || [llength $sets] != [llength $listed]} {
+        ::hedrift::fail "sta: report_dcalc of $arcName printed [llength $sets] arc sets for [llength $listed] edges"
+    }
+
+    # arc sets against the edge list
+    set chosen {}
+    foreach arcSet $sets edge $listed {
+        lassign $edge role sense condition
+        if {[dict get $arcSet cell] ne $cell} {
+            ::hedrift::fail "sta: report_dcalc of $arcName names cell '[dict get $arcSet cell]'"
+        }
+        if {[dict get $arcSet type] ne $role || [dict get $arcSet sense] ne $sense} {
+            ::hedrift::fail "sta: report_dcalc of $arcName prints a [dict get $arcSet sense] [dict get $arcSet type] arc set where the edge is $sense $role"
+        }
+        foreach arc [dict get $arcSet arcs] {
+            if {[dict get $arc from] ne $related || [dict get $arc to] ne $output} {
+                ::hedrift::fail "sta: report_dcalc of $arcName prints an arc from [dict get $arc from] to [dict get $arc to]"
+            }
+        }
+        if {[same_condition $condition $when]} {
+            lappend chosen [list $arcSet $sense $condition]
+        }
+    }
+    if {[llength $chosen] != 1} {
+        set conditions [lmap edge $listed {format '%s' [lindex $edge 2]}]
+        ::hedrift::fail "sta: [llength $chosen] OpenSTA edges match $arcName (edge conditions [join $conditions {, }])"
+    }
+    lassign [lindex $chosen 0] arcSet sense condition
+    if {[dict exists $run sense] && [dict get $run sense] ne $sense} {
+        ::hedrift::fail "sta: $arcName is [dict get $run sense] in the Liberty file, OpenSTA has $sense"
+    }
+
+    # values by output edge; a non-unate set gives each edge twice
+    set result {}
+    foreach arc [dict get $arcSet arcs] {
+        set edge [dict get $edges [dict get $arc to_edge]]
+        set values [dict create delay [dict get $arc delay] slew [dict get $arc slew]]
+        if {[dict exists $result $edge] && [dict get $result $edge] ne $values} {
+            ::hedrift::fail "sta: report_dcalc of $arcName gives two different $edge results"
+        }
+        dict set result $edge $values
+    }
+    set ordered {}
+    foreach edge {rise fall} {
+        if {![dict exists $result $edge]} {
+            ::hedrift::fail "sta: report_dcalc of $arcName has no output $edge arc"
+        }
+        dict set ordered $edge [dict get $result $edge]
+    }
+    return $ordered
+}
+
+# Output of one sta run against its runs. Returns a dict of run id to
+# {rise {delay D slew S} fall {delay D slew S}}.
+proc ::hedrift::sta::parse {text cell runs} {
+    set complaints [regexp -all -inline -line -nocase {^.*\m(?:warning|error)\M.*$} $text]
+    if {[llength $complaints]} {
+        ::hedrift::fail "sta: OpenSTA complained:\n[join $complaints \n]"
+    }
+
+    # blocks between run markers
+    set blocks  [dict create]
+    set current ""
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        if {[regexp {^hedrift run (\S+)$} $line -> id]} {
+            if {$current ne ""} {
+                ::hedrift::fail "sta: output line $lineNumber: run $id starts inside run $current"
+            }
+            if {[dict exists $blocks $id]} {
+                ::hedrift::fail "sta: output line $lineNumber: run $id given twice"
+            }
+            set current $id
+            set lines {}
+            continue
+        }
+        if {[regexp {^hedrift done (\S+)$} $line -> id]} {
+            if {$id ne $current} {
+                ::hedrift::fail "sta: output line $lineNumber: end of run $id outside it"
+            }
+            dict set blocks $id $lines
+            set current ""
+            continue
+        }
+        if {$current eq ""} {
+            if {[string trim $line] ne ""} {
+                ::hedrift::fail "sta: output line $lineNumber: '$line' outside any run"
+            }
+            continue
+        }
+        lappend lines [list $lineNumber $line]
+    }
+    if {$current ne ""} {
+        ::hedrift::fail "sta: output ends inside run $current"
+    }
+
+    set result [dict create]
+    foreach run $runs {
+        set id [dict get $run id]
+        if {![dict exists $blocks $id]} {
+            ::hedrift::fail "sta: no report for run $id ($cell [dict get $run related] to [dict get $run output], slew [dict get $run slew] load [dict get $run load])"
+        }
+        dict set result $id [read_run [dict get $blocks $id] $cell $run]
+    }
+    foreach id [dict keys $blocks] {
+        if {![dict exists $result $id]} {
+            ::hedrift::fail "sta: output holds run $id, which was not asked for"
+        }
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------
+# sta runs
+# ------------------------------------------------------------------
+proc ::hedrift::sta::verilog {cell inputs outputs} {
+    variable top
+    set ports [concat $inputs $outputs]
+    set lines [list "module $top ([join $ports {, }]);"]
+    foreach pin $inputs {
+        lappend lines "  input $pin;"
+    }
+    foreach pin $outputs {
+        lappend lines "  output $pin;"
+    }
+    set connections [lmap pin $ports {format .%s(%s) $pin $pin}]
+    lappend lines "  $cell u1 ([join $connections {, }]);" "endmodule"
+    return "[join $lines \n]\n"
+}
+
+proc ::hedrift::sta::script {liberty verilog runs} {
+    variable top
+    variable digits
+    set template [::hedrift::read_text [::hedrift::root templates dcalc.sta.tcl]]
+    set steps [lmap run $runs {
+        list [dict get $run id] [dict get $run related] [dict get $run output] \
+            [dict get $run slew] [dict get $run load]
+    }]
+    set text [string map [list \
+        @LIBERTY@ [list [file normalize $liberty]] \
+        @VERILOG@ [list [file normalize $verilog]] \
+        @TOP@     $top \
+        @DIGITS@  $digits \
+        @RUNS@    [list $steps]] $template]
+    if {[regexp {@[A-Z]+@} $text field]} {
+        ::hedrift::fail "sta: template field $field is not filled in"
+    }
+    return $text
+}
+
+# Merged output of sta; a tool that cannot start or exits badly is an
+# error, never a skip.
+proc ::hedrift::sta::execute {path} {
+    variable command
+    set status [catch {exec $command -no_init -no_splash -exit $path 2>@1} output options]
+    if {!$status} {
+        return $output
+    }
+    set errorCode [dict get $options -errorcode]
+    if {[lindex $errorCode 0] eq "CHILDSTATUS"} {
+        ::hedrift::fail "sta: $command exited with status [lindex $errorCode 2] on $path:\n[join [lrange [split $output \n] end-20 end] \n]"
+    }
+    ::hedrift::fail "sta: cannot run OpenSTA ($command): $output"
+}
+
+# ARCS is a list of {pin related when points ?sense?}, points as made
+# by points. Returns, for each arc, a list of
+# {slew S load L rise {delay D slew S} fall {delay D slew S}} a point.
+proc ::hedrift::sta::dcalc {path cell arcs} {
+    set liberty [::hedrift::calculator::library $path]
+    if {![dict exists $liberty cells $cell]} {
+        ::hedrift::fail "sta: cell $cell is not in $path"
+    }
+    set inputs  {}
+    set outputs {}
+    dict for {pin attributes} [dict get $liberty cells $cell pins] {
+        switch -- [dict get $attributes direction] {
+            input  { lappend inputs  $pin }
+            output { lappend outputs $pin }
+        }
+    }
+
+    # one run for each arc and point
+    set runs {}
+    set index 0
+    foreach arc $arcs {
+        foreach key {pin related when points} {
+            if {![dict exists $arc $key]} {
+                ::hedrift::fail "sta: arc of $cell lacks $key"
+            }
+        }
+        if {[dict get $arc related] ni $inputs || [dict get $arc pin] ni $outputs} {
+            ::hedrift::fail "sta: $cell has no arc from [dict get $arc related] to [dict get $arc pin]"
+        }
+        foreach point [dict get $arc points] {
+            set run [dict create id r$index related [dict get $arc related] \
+                output [dict get $arc pin] when [dict get $arc when] \
+                slew [dict get $point slew] load [dict get $point load]]
+            if {[dict exists $arc sense]} {
+                dict set run sense [dict get $arc sense]
+            }
+            lappend runs $run
+            incr index
+        }
+    }
+    if {![llength $runs]} {
+        ::hedrift::fail "sta: no points to run for $cell"
+    }
+
+    # design and script
+    set verilogPath [::hedrift::build sta $cell.v]
+    set scriptPath  [::hedrift::build sta $cell.sta.tcl]
+    ::hedrift::write_text $verilogPath [verilog $cell $inputs $outputs]
+    ::hedrift::write_text $scriptPath [script $path $verilogPath $runs]
+
+    set found [parse [execute $scriptPath] $cell $runs]
+
+    set result {}
+    set index 0
+    foreach arc $arcs {
+        set values {}
+        foreach point [dict get $arc points] {
+            lappend values [dict merge \
+                [dict create slew [dict get $point slew] load [dict get $point load]] \
+                [dict get $found r$index]]
+            incr index
+        }
+        lappend result $values
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------
+# comparison and gate
+# ------------------------------------------------------------------
+proc ::hedrift::sta::within {calculator sta} {
+    variable share
+    variable floor
+    set limit [expr {max($share * abs($sta), $floor)}]
+    return [expr {abs($calculator - $sta) <= $limit}]
+}
+
+# Calculator values from one Liberty file against OpenSTA reading
+# another; compare gives both the same file.
+proc ::hedrift::sta::rows {calculatorPath staPath {cells ""}} {
+    variable kinds
+    set liberty [::hedrift::calculator::library $calculatorPath]
+    if {$cells eq ""} {
+        set cells [lsort [dict keys [dict get $liberty cells]]]
+    }
+
+    set rows {}
+    foreach cell $cells {
+        if {![dict exists $liberty cells $cell]} {
+            ::hedrift::fail "sta: cell $cell is not in $calculatorPath"
+        }
+
+        # one arc for each timing group and related pin
+        set arcs {}
+        foreach timing [dict get $liberty cells $cell timing] {
+            foreach related [dict get $timing related_pin] {
+                lappend arcs [dict create pin [dict get $timing pin] related $related \
+                    when [dict get $timing when] sense [dict get $timing timing_sense] \
+                    points [points $timing]]
+            }
+        }
+        if {![llength $arcs]} {
+            continue
+        }
+
+        foreach arc $arcs values [dcalc $staPath $cell $arcs] {
+            dict with arc {}
+            foreach value $values {
+                set slew [dict get $value slew]
+                set load [dict get $value load]
+                foreach edge {rise fall} {
+                    set expected [::hedrift::calculator::lookup $calculatorPath \
+                        $cell $pin $related $edge $slew $load $when]
+                    foreach kind $kinds {
+                        set calculator [dict get $expected $kind]
+                        set sta        [dict get $value $edge $kind]
+                        set difference [expr {$calculator - $sta}]
+                        lappend rows [dict create \
+                            cell           $cell \
+                            related        $related \
+                            when           $when \
+                            edge           $edge \
+                            kind           $kind \
+                            slew           $slew \
+                            load           $load \
+                            calculator     $calculator \
+                            sta            $sta \
+                            difference_ns  $difference \
+                            difference_pct [expr {100.0 * $difference / max(abs($sta), 1e-12)}] \
+                            pass           [within $calculator $sta]]
+                    }
+                }
+            }
+        }
+    }
+    return $rows
+}
+
+proc ::hedrift::sta::compare {path {cells ""}} {
+    return [rows $path $path $cells]
+}
+
+proc ::hedrift::sta::describe {row} {
+    set text "[dict get $row cell] arc [dict get $row related]"
+    if {[dict get $row when] ne ""} {
+        append text " when '[dict get $row when]'"
+    }
+    append text " [dict get $row edge] [dict get $row kind]" \
+        " at slew [dict get $row slew] load [dict get $row load]"
+    return $text
+}
+
+proc ::hedrift::sta::gate {rows} {
+    if {![llength $rows]} {
+        ::hedrift::fail "sta: no comparisons with OpenSTA, so nothing passes"
+    }
+    set failures {}
+    set worstShare ""
+    set worstTime  ""
+    foreach row $rows {
+        if {![dict get $row pass]} {
+            lappend failures [format "%s: calculator %.8g ns, OpenSTA %.8g ns, difference %.4g ps (%.4g%%)" \
+                [describe $row] [dict get $row calculator] [dict get $row sta] \
+                [expr {1000.0 * [dict get $row difference_ns]}] [dict get $row difference_pct]]
+        }
+        if {$worstShare eq "" || abs([dict get $row difference_pct]) > abs([dict get $worstShare difference_pct])} {
+            set worstShare $row
+        }
+        if {$worstTime eq "" || abs([dict get $row difference_ns]) > abs([dict get $worstTime difference_ns])} {
+            set worstTime $row
+        }
+    }
+    if {[llength $failures]} {
+        ::hedrift::fail "sta: [llength $failures] of [llength $rows] comparisons differ from OpenSTA by more than 0.1% and 0.01 ps:\n[join $failures \n]"
+    }
+    return [format "%d comparisons agree with OpenSTA report_dcalc, largest differences %.3g%% (%s) and %.3g ps (%s)" \
+        [llength $rows] \
+        [expr {abs([dict get $worstShare difference_pct])}] [describe $worstShare] \
+        [expr {1000.0 * abs([dict get $worstTime difference_ns])}] [describe $worstTime]]
+}
+
+proc ::hedrift::sta::check_corner {corner} {
+    set path [::hedrift::build lib hedrift_$corner.lib]
+    ::hedrift::require_file $path "Liberty file of corner $corner"
+    return [gate [compare $path]]
+}

@@ -43,6 +43,13 @@ The commands of `bin/hedrift` built so far are listed below.
 | `hedrift gate` | the validation gate: every group in a written library passes, and every group left out stands on signoff/pending |
 | `hedrift build` | netlists of every cell at every corner, then `characterise` for every corner of corners/built.tcl |
 | `hedrift netlists -corner C` | the cell netlists that hedrift and `signoff` both simulate, in build/netlists/C/ |
+| `hedrift delay -cell C -arc A-Y -edge rise -dvth_p 0.05 -dvth_n 0.02 -vdd 1.8 -temp 25 -slew 0.1 -load 0.01` | delay and slew of one arc (UC1) in the library's units; `-edge` is the output edge and `-when` selects the side state of a non-unate pin |
+| `hedrift dcalc` | the calculator against OpenSTA `report_dcalc` on one-instance designs of every cell of every built corner |
+| `hedrift map` | a 4-bit adder and parity tree mapped by Yosys with every built library and timed by OpenSTA |
+
+A `hedrift delay` query selects the library of the corner that holds its state (process, supply, temperature and shifts). Any other state is characterised on demand through the ngspice pool, on the committed grid of the fresh corner with the same process, supply and temperature, or on a grid chosen for the state where there is none. The on-demand library is kept in build/lib/ondemand/, and its decks in the cache, so a repeated query runs no simulation. The lookup is bilinear in the two index axes and linear beyond the last index point, as in OpenSTA.
+
+Yosys maps the design with `abc -g` over the gate types that the six cells can give (clkinv_8 as NOT, nand3_1 with two pins tied as NAND, a21oi_2 as NOR and AOI3, o211ai_1 as OAI3, mux2i_1 as NMUX, xnor2_1 as XNOR) and a generated techmap onto the cells. `abc -liberty` is not used: its mappers stop or crash without a buffer and a two-input AND-type cell, which none of the six cells is. The test of `abc -liberty` stays in tests/synth.test as a listed miss (tests/misses).
 
 ## 4. Layout
 
