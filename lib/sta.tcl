@@ -64,23 +64,8 @@ proc ::hedrift::sta::points {timing} {
 # OpenSTA prints a when condition in its own syntax (A0*!A1 for
 # A0&!A1), so conditions are compared by their truth tables.
 proc ::hedrift::sta::truth_table {condition names} {
-    if {![regexp {^[A-Za-z0-9_!&*|+^()]+$} $condition]} {
+    if {[catch {::hedrift::synth::truth_table $condition $names "condition"} table]} {
         ::hedrift::fail "sta: cannot read condition '$condition'"
-    }
-    set text [string map {& && * && | || + ||} $condition]
-    regsub -all {[A-Za-z_][A-Za-z0-9_]*} $text {$value(&)} text
-
-    set table {}
-    for {set row 0} {$row < (1 << [llength $names])} {incr row} {
-        set bit 0
-        foreach name $names {
-            set value($name) [expr {($row >> $bit) & 1}]
-            incr bit
-        }
-        if {[catch {expr "($text) ? 1 : 0"} result]} {
-            ::hedrift::fail "sta: cannot read condition '$condition'"
-        }
-        lappend table $result
     }
     return $table
 }
