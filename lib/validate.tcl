@@ -544,7 +544,7 @@ proc ::hedrift::validate::gate {libraryPath csvPath pendingPath corner} {
         ::hedrift::fail "validation gate $cornerName: $count [expr {$count == 1 ? "problem" : "problems"}]\n  [join $problems "\n  "]"
     }
     if {![llength $checked]} {
-        return "validation $cornerName: no timing groups in [file tail $libraryPath]"
+        ::hedrift::fail "validation gate $cornerName: [file tail $libraryPath] holds no timing group, so nothing was checked"
     }
     set worstRow [lindex $checked 0]
     foreach row $checked {

@@ -295,6 +295,15 @@ test validate-3.6 {a failed group left out of the library needs its pending row}
          [string match {*no arc:sky130_fd_sc_hd__xnor2_1/A_B1/tt_025C_1v80 row*} $withoutRow]
 } -result {1 1}
 
+test validate-3.7 {a library with no timing group fails the gate} -body {
+    set bare [lindex [dict get $::case cells] 0]
+    dict set bare timing {}
+    dict set bare power {}
+    set path [file join $outDir empty.lib]
+    ::hedrift::liberty::write $path [dict get $::case header] [dict get $::case corner] [list $bare]
+    ::hedrift::validate::gate $path [write_rows inside $inside] $noPending tt_025C_1v80
+} -returnCodes error -match glob -result {*holds no timing group*}
+
 # ------------------------------------------------------------------
 # simulation
 # ------------------------------------------------------------------
