@@ -42,6 +42,15 @@ proc ::hedrift::characterise::read_grid {gridCorner cellKey} {
     return $grid
 }
 
+# grids of several cells, each file read once: cellKey -> grid
+proc ::hedrift::characterise::read_grids {gridCorner cellKeys} {
+    set grids {}
+    foreach key $cellKeys {
+        dict set grids $key [read_grid $gridCorner $key]
+    }
+    return $grids
+}
+
 # ------------------------------------------------------------------
 # points of a group
 # ------------------------------------------------------------------
@@ -222,12 +231,12 @@ proc ::hedrift::characterise::slowest {delays} {
 # the four grid corners. The slowest state is swept alone when it is the
 # slowest at all four and on both edges; otherwise every state is swept.
 # Returns dict cellKey/groupId -> list of state indices to sweep.
-proc ::hedrift::characterise::choose_states {corner cellKeys header} {
+proc ::hedrift::characterise::choose_states {corner cellKeys grids header} {
     set jobs {}
     set sweeps {}
     foreach key $cellKeys {
         set cellDef [::hedrift::cell $key]
-        set grid [read_grid [dict get $corner grid] $key]
+        set grid [dict get $grids $key]
         foreach group [dict get $cellDef groups] {
             set id [dict get $group id]
             set states [dict get $group states]
@@ -249,7 +258,7 @@ proc ::hedrift::characterise::choose_states {corner cellKeys header} {
     set results [::hedrift::pool::run $jobs]
     foreach key $cellKeys {
         set cellDef [::hedrift::cell $key]
-        set grid [read_grid [dict get $corner grid] $key]
+        set grid [dict get $grids $key]
         foreach group [dict get $cellDef groups] {
             set id [dict get $group id]
             if {[dict exists $sweeps $key/$id]} continue
@@ -285,12 +294,13 @@ proc ::hedrift::characterise::choose_states {corner cellKeys header} {
 # Returns a list of Liberty cell dicts. Every deck of every cell goes
 # to the pool in one call so that both workers stay busy.
 proc ::hedrift::characterise::corner {corner cellKeys header} {
-    set sweeps [choose_states $corner $cellKeys $header]
+    set grids [read_grids [dict get $corner grid] $cellKeys]
+    set sweeps [choose_states $corner $cellKeys $grids $header]
     set jobs {}
     set plan {}
     foreach key $cellKeys {
         set cellDef [::hedrift::cell $key]
-        set grid [read_grid [dict get $corner grid] $key]
+        set grid [dict get $grids $key]
         foreach group [dict get $cellDef groups] {
             set id [dict get $group id]
             if {![dict exists $grid $id]} {
@@ -311,9 +321,8 @@ proc ::hedrift::characterise::corner {corner cellKeys header} {
 
     set cells {}
     foreach key $cellKeys {
-        set cellDef [::hedrift::cell $key]
-        set grid [read_grid [dict get $corner grid] $key]
-        lappend cells [assemble $key $cellDef $grid [dict get $plan $key] $results $corner $header]
+        lappend cells [assemble $key [::hedrift::cell $key] [dict get $grids $key] [dict get $plan $key] \
+                           $results $corner $header]
     }
     return [list $cells $sweeps]
 }
@@ -408,10 +417,11 @@ proc ::hedrift::characterise::assemble {key cellDef grid plan results corner hea
 # the tables, and drops from the library every timing group (and its
 # power group) that misses. Returns {library rows}.
 proc ::hedrift::characterise::validation {corner cellKeys library header} {
+    set grids [read_grids [dict get $corner grid] $cellKeys]
     set jobs {}
     foreach key $cellKeys {
         set cellDef [::hedrift::cell $key]
-        set grid [read_grid [dict get $corner grid] $key]
+        set grid [dict get $grids $key]
         foreach group [dict get $cellDef groups] {
             lappend jobs {*}[::hedrift::validate::jobs $corner $key $group [dict get $grid [dict get $group id]] $header]
         }
@@ -422,7 +432,7 @@ proc ::hedrift::characterise::validation {corner cellKeys library header} {
     set kept {}
     foreach key $cellKeys cell $library {
         set cellDef [::hedrift::cell $key]
-        set grid [read_grid [dict get $corner grid] $key]
+        set grid [dict get $grids $key]
         set timing {}
         set power {}
         foreach group [dict get $cellDef groups] arc [dict get $cell timing] energy [dict get $cell power] {

@@ -242,43 +242,42 @@ proc ::hedrift::grid::grid_requests {name slews loads ratio} {
 # midpoints of each interval along the grid lines of the other axis.
 proc ::hedrift::grid::interval_misses {name slews loads} {
     variable worstAt
-    set slewMids [midpoints $slews]
-    set loadMids [midpoints $loads]
-    set slewMiss [lrepeat [llength $slewMids] 0.0]
-    set loadMiss [lrepeat [llength $loadMids] 0.0]
+
+    # probes: the interval they test (axis and index) and their point
+    set probes {}
+    set k 0
+    foreach mid [midpoints $slews] {
+        foreach load $loads {
+            lappend probes [list 0 $k $mid $load]
+        }
+        incr k
+    }
+    set k 0
+    foreach mid [midpoints $loads] {
+        foreach slew $slews {
+            lappend probes [list 1 $k $slew $mid]
+        }
+        incr k
+    }
+
+    set misses [list [lrepeat [expr {[llength $slews] - 1}] 0.0] [lrepeat [expr {[llength $loads] - 1}] 0.0]]
     set worst -1.0
     foreach edge {rise fall} {
         foreach kind {delay slew} {
             set table [table $name $edge $kind $slews $loads]
-            set k 0
-            foreach mid $slewMids {
-                foreach load $loads {
-                    set measured [dict get [value $name $edge $mid $load] $kind]
-                    set miss [miss $table $mid $load $measured]
-                    lset slewMiss $k [expr {max([lindex $slewMiss $k], $miss)}]
-                    if {$miss > $worst} {
-                        set worst $miss
-                        dict set worstAt $name [list $edge $kind $mid $load $measured [::hedrift::nldm::lookup $table $mid $load]]
-                    }
+            foreach probe $probes {
+                lassign $probe axis k slew load
+                set measured [dict get [value $name $edge $slew $load] $kind]
+                set miss [miss $table $slew $load $measured]
+                lset misses $axis $k [expr {max([lindex $misses $axis $k], $miss)}]
+                if {$miss > $worst} {
+                    set worst $miss
+                    dict set worstAt $name [list $edge $kind $slew $load $measured [::hedrift::nldm::lookup $table $slew $load]]
                 }
-                incr k
-            }
-            set k 0
-            foreach mid $loadMids {
-                foreach slew $slews {
-                    set measured [dict get [value $name $edge $slew $mid] $kind]
-                    set miss [miss $table $slew $mid $measured]
-                    lset loadMiss $k [expr {max([lindex $loadMiss $k], $miss)}]
-                    if {$miss > $worst} {
-                        set worst $miss
-                        dict set worstAt $name [list $edge $kind $slew $mid $measured [::hedrift::nldm::lookup $table $slew $mid]]
-                    }
-                }
-                incr k
             }
         }
     }
-    return [list $slewMiss $loadMiss]
+    return $misses
 }
 
 proc ::hedrift::grid::mid_requests {name slews loads} {

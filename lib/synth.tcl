@@ -210,11 +210,10 @@ proc ::hedrift::synth::assignment {cell gateInputs gateTable} {
 
 # Gate type -> {cell NAME output PIN pins {PIN INPUT ...}}, taking the
 # cell with the fewest pins, then the smallest area.
-proc ::hedrift::synth::gate_map {liberty} {
+proc ::hedrift::synth::gate_map {library {source ""}} {
     variable gates
     variable two_input
 
-    set library [::hedrift::nldm::read_liberty $liberty]
     set cells   [logic_cells $library]
     set order   [lsort -index 1 -command compare_cells \
         [lmap name [dict keys $cells] {list $name [dict get $cells $name]}]]
@@ -234,7 +233,7 @@ proc ::hedrift::synth::gate_map {liberty} {
         }
     }
 
-    set tail [file tail $liberty]
+    set tail [expr {$source ne "" ? $source : [dict get $library library]}]
     if {![dict exists $result NOT]} {
         ::hedrift::fail "yosys mapping: $tail has no cell that gives an inverter"
     }
@@ -386,7 +385,8 @@ proc ::hedrift::synth::map {liberty {design ""}} {
     set top     [file rootname [file tail $design]]
     set folder  [::hedrift::build synth [file rootname [file tail $liberty]]]
 
-    set gateMap [gate_map $liberty]
+    set library [::hedrift::nldm::read_liberty $liberty]
+    set gateMap [gate_map $library [file tail $liberty]]
     set cellmap [::hedrift::write_text [file join $folder cells.v] [cellmap_text $gateMap]]
     set netlist [file join $folder $top.v]
     file delete $netlist
@@ -401,7 +401,7 @@ proc ::hedrift::synth::map {liberty {design ""}} {
     set scriptPath [::hedrift::write_text [file join $folder map.ys] $script]
     run yosys [file join $folder yosys.log] -s $scriptPath
 
-    set cellNames [dict keys [dict get [::hedrift::nldm::read_liberty $liberty] cells]]
+    set cellNames [dict keys [dict get $library cells]]
     return [dict create netlist $netlist cells [netlist_cells $netlist $cellNames]]
 }
 

@@ -76,7 +76,7 @@ test synth-1.1 {Liberty functions follow the usual operator order} -body {
 
 test synth-1.2 {the three cells give NOT, NAND from nand3_1 with two pins tied, and XNOR} -body {
     set result {}
-    dict for {gate match} [::hedrift::synth::gate_map [three_cells]] {
+    dict for {gate match} [::hedrift::synth::gate_map [::hedrift::nldm::read_liberty [three_cells]]] {
         lappend result $gate [dict get $match cell] [dict get $match pins]
     }
     set result
