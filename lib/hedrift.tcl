@@ -40,18 +40,69 @@ proc ::hedrift::read_text {path} {
     return $text
 }
 
+# Written to a temporary name in the same folder and renamed, so that
+# a run ended part way leaves the old file or none, never half a file.
 proc ::hedrift::write_text {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    set folder [file dirname $path]
+    file mkdir $folder
+    set temporary [file join $folder .[file tail $path].[pid].tmp]
+    set channel [open $temporary w]
+    if {[catch {puts -nonewline $channel $text; close $channel} message]} {
+        catch {close $channel}
+        file delete -- $temporary
+        fail "cannot write $path: $message"
+    }
+    file rename -force -- $temporary $path
     return $path
 }
 
-# finite numbers only: Tcl also takes Inf and NaN as doubles
+# ------------------------------------------------------------------
+# numbers
+# ------------------------------------------------------------------
+# Decimal numbers only. Tcl's own readers also take 0x10, 1_000, Inf
+# and NaN, and expr reads 0125 as octal 85, so every number hedrift
+# reads from a file, an option or a log passes this pattern first.
 proc ::hedrift::is_number {value} {
-    return [expr {[string is double -strict $value] && $value == $value
+    set pattern {^[+-]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?$}
+    return [expr {[regexp -- $pattern $value] && [string is double -strict $value]
                   && abs($value) <= 1.7976931348623157e308}]
+}
+
+# A number with optional bounds (above, atleast, below, atmost),
+# returned as written
+proc ::hedrift::number {value what args} {
+    if {![is_number $value]} {
+        fail "$what is not a decimal number: '$value'"
+    }
+    foreach {bound limit} $args {
+        switch -- $bound {
+            above   { set good [expr {$value >  $limit}]; set words "above $limit" }
+            atleast { set good [expr {$value >= $limit}]; set words "at least $limit" }
+            below   { set good [expr {$value <  $limit}]; set words "below $limit" }
+            atmost  { set good [expr {$value <= $limit}]; set words "at most $limit" }
+            default { fail "unknown bound $bound" }
+        }
+        if {!$good} {
+            fail "$what must be $words: $value"
+        }
+    }
+    return $value
+}
+
+# A whole decimal count with a lower bound
+proc ::hedrift::count {value what {least 0}} {
+    if {![regexp {^(0|[1-9][0-9]*)$} $value]} {
+        fail "$what is not a whole decimal number: '$value'"
+    }
+    return [number $value $what atleast $least]
+}
+
+# Supply and temperature of any run, checked before it starts
+proc ::hedrift::conditions {vdd temp {where ""}} {
+    set prefix [expr {$where eq "" ? "" : "$where: "}]
+    number $vdd "${prefix}vdd" above 0
+    number $temp "${prefix}temp" above -273.15
+    return [list $vdd $temp]
 }
 
 # A Tcl dict in a file, with # comment lines
@@ -69,10 +120,13 @@ proc ::hedrift::read_dict {path} {
     return $text
 }
 
-proc ::hedrift::corner {name} {
-    set path [root corners $name.tcl]
-    if {![file exists $path]} {
-        fail "unknown corner $name (no [file tail $path] in corners/)"
+proc ::hedrift::corner {name {folder ""}} {
+    if {$folder eq ""} {
+        set folder [root corners]
+    }
+    set path [file join $folder $name.tcl]
+    if {![regexp {^[A-Za-z0-9_]+$} $name] || ![file exists $path]} {
+        fail "unknown corner '$name' (no $name.tcl in [file tail $folder]/)"
     }
     set corner [read_dict $path]
     foreach key {name process vdd temp dvth_p dvth_n grid} {
@@ -80,12 +134,46 @@ proc ::hedrift::corner {name} {
             fail "corner $name lacks $key"
         }
     }
-    foreach key {vdd temp dvth_p dvth_n} {
-        if {![is_number [dict get $corner $key]]} {
-            fail "corner $name: $key is not a number"
+    foreach key {dvth_p dvth_n} {
+        number [dict get $corner $key] "corner $name: $key"
+    }
+    conditions [dict get $corner vdd] [dict get $corner temp] "corner $name"
+    check_corner_name $corner $name
+    return $corner
+}
+
+# The name line equals the file name, and the process, supply,
+# temperature and shifts agree with the name: tt_025C_1v80,
+# ff_n40C_1v95, or tt_025C_1v80_aged_p50_n20 with shifts in mV.
+proc ::hedrift::check_corner_name {corner file} {
+    set name [dict get $corner name]
+    if {$name ne $file} {
+        fail "corners/$file.tcl names itself $name; the name line must equal the file name"
+    }
+    if {![regexp {^([a-z]+)_(n?)([0-9]+)C_([0-9]+)v([0-9]+)(?:_aged_p([0-9]+)_n([0-9]+))?$} $name \
+              -> process minus degrees volts hundredths shiftP shiftN]} {
+        fail "corner name $name is not of the form tt_025C_1v80 or tt_025C_1v80_aged_p50_n20"
+    }
+
+    # scan %d reads 025 as decimal, where expr would take it as octal
+    scan $degrees %d degrees
+    scan $volts %d volts
+    scan $hundredths %d hundredths
+    set expected [dict create process $process \
+                      temp [expr {$minus eq "n" ? -$degrees : $degrees}] \
+                      vdd  [expr {$volts + $hundredths / 100.0}] dvth_p 0 dvth_n 0]
+    if {$shiftP ne ""} {
+        scan $shiftP %d shiftP
+        scan $shiftN %d shiftN
+        dict set expected dvth_p [expr {$shiftP / 1000.0}]
+        dict set expected dvth_n [expr {$shiftN / 1000.0}]
+    }
+    dict for {key value} $expected {
+        set actual [dict get $corner $key]
+        if {$key eq "process" ? $actual ne $value : abs($actual - $value) > 1e-9} {
+            fail "corner $name: $key is $actual, but the name says $value"
         }
     }
-    return $corner
 }
 
 proc ::hedrift::cells {} {

@@ -11,6 +11,8 @@ namespace eval ::hedrift::pool {
     variable finished 0
     variable runs    0
     variable hits    0
+    variable rejected 0
+    variable fatal   ""
 }
 
 # Lines of an ngspice log that make its results worthless. A failed
@@ -43,6 +45,45 @@ proc ::hedrift::pool::cache_path {key} {
     return [::hedrift::build cache [string range $key 0 1] $key.out]
 }
 
+# A cache entry holds the measured lines under a header with their
+# CRC-32 and length, so that a changed or cut entry is found on read.
+proc ::hedrift::pool::cache_text {values} {
+    set body ""
+    dict for {name value} $values {
+        append body "$name = $value\n"
+    }
+    set bytes [encoding convertto utf-8 $body]
+    return "hedrift-cache crc32 [zlib crc32 $bytes] bytes [string length $bytes]\n$body"
+}
+
+# Values of a cache entry, or an error naming what is wrong with it
+proc ::hedrift::pool::cache_values {path} {
+    set text [::hedrift::read_text $path]
+    set newline [string first \n $text]
+    if {$newline < 0 || ![regexp {^hedrift-cache crc32 ([0-9]+) bytes ([0-9]+)$} \
+                              [string range $text 0 [expr {$newline - 1}]] -> crc length]} {
+        ::hedrift::fail "cache entry $path has no checksum line"
+    }
+    set bytes [encoding convertto utf-8 [string range $text [expr {$newline + 1}] end]]
+    if {[string length $bytes] != $length || [zlib crc32 $bytes] != $crc} {
+        ::hedrift::fail "cache entry $path does not match its checksum"
+    }
+    set values {}
+    foreach line [split [string trimright [encoding convertfrom utf-8 $bytes] \n] \n] {
+        if {![regexp {^([a-z_][a-z0-9_]*) = (\S+)$} $line -> name value] || ![::hedrift::is_number $value]} {
+            ::hedrift::fail "cache entry $path has a garbled line: $line"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# ngspice ends a batch run that reaches `quit` with this line
+proc ::hedrift::pool::closed {output} {
+    set lines [split [string trimright $output] \n]
+    return [regexp {^ngspice-[0-9]+ done$} [string trim [lindex $lines end]]]
+}
+
 # ------------------------------------------------------------------
 # run a list of jobs
 # ------------------------------------------------------------------
@@ -55,7 +96,9 @@ proc ::hedrift::pool::run {jobs {count ""}} {
     variable busy     {}
     variable results  {}
     variable failures {}
+    variable fatal    ""
     variable hits
+    variable rejected
     if {$count eq ""} {
         set count $workers
     }
@@ -66,8 +109,10 @@ proc ::hedrift::pool::run {jobs {count ""}} {
         dict set job key $key
         set cached [cache_path $key]
         if {[file exists $cached]} {
-            set values [parse [::hedrift::read_text $cached]]
-            if {![llength [missing $values [dict get $job expect]]]} {
+            if {[catch {cache_values $cached} values]} {
+                puts stderr "hedrift: $values; simulating it again"
+                incr rejected
+            } elseif {![llength [missing $values [dict get $job expect]]]} {
                 dict set results [dict get $job name] $values
                 incr hits
                 continue
@@ -76,9 +121,12 @@ proc ::hedrift::pool::run {jobs {count ""}} {
         lappend queue $job
     }
 
+    # Run folders belong to this process, so that two runs sharing a
+    # build folder never touch each other's decks.
     set spiceinit [::hedrift::root templates spiceinit]
+    set own [::hedrift::build runs process[pid]]
     for {set index 0} {$index < $count} {incr index} {
-        set folder [::hedrift::build runs worker$index]
+        set folder [file join $own worker$index]
         file mkdir $folder
         file copy -force $spiceinit [file join $folder .spiceinit]
         dict set busy $index ""
@@ -86,9 +134,15 @@ proc ::hedrift::pool::run {jobs {count ""}} {
     dict for {index job} $busy {
         start $index
     }
-    while {[active]} {
+    while {[active] && $fatal eq ""} {
         vwait ::hedrift::pool::finished
     }
+    if {$fatal ne ""} {
+        stop_all
+        file delete -force $own
+        ::hedrift::fail "ngspice pool stopped: $fatal"
+    }
+    file delete -force $own
 
     if {[llength $failures]} {
         ::hedrift::fail "[llength $failures] ngspice run(s) failed:\n[join $failures \n]"
@@ -104,6 +158,19 @@ proc ::hedrift::pool::active {} {
         }
     }
     return 0
+}
+
+# runs still going when the pool stops on an error
+proc ::hedrift::pool::stop_all {} {
+    variable busy
+    variable queue {}
+    dict for {index job} $busy {
+        if {$job eq "" || ![dict exists $job channel]} continue
+        set channel [dict get $job channel]
+        catch {exec kill -TERM {*}[pid $channel]}
+        catch {close $channel}
+        dict set busy $index ""
+    }
 }
 
 proc ::hedrift::pool::missing {values expect} {
@@ -126,7 +193,7 @@ proc ::hedrift::pool::start {index} {
     }
     set job [lindex $queue 0]
     set queue [lrange $queue 1 end]
-    set folder [::hedrift::build runs worker$index]
+    set folder [::hedrift::build runs process[pid] worker$index]
     set deck [file join $folder [dict get $job key].sp]
     ::hedrift::write_text $deck [dict get $job text]
     dict set job deck $deck
@@ -144,7 +211,21 @@ proc ::hedrift::pool::start {index} {
     fileevent $channel readable [list ::hedrift::pool::collect $index]
 }
 
+# An error inside the event handler would otherwise go to bgerror and
+# leave vwait waiting for ever, so it ends the run instead.
 proc ::hedrift::pool::collect {index} {
+    variable fatal
+    variable finished
+    if {[catch {collect_run $index} message options]} {
+        set fatal "[dict get $options -errorinfo]"
+        if {[dict get $options -errorcode] eq "HEDRIFT"} {
+            set fatal $message
+        }
+        incr finished
+    }
+}
+
+proc ::hedrift::pool::collect_run {index} {
     variable busy
     variable results
     variable failures
@@ -158,16 +239,26 @@ proc ::hedrift::pool::collect {index} {
     }
     fconfigure $channel -blocking 1
     set status [catch {close $channel} message options]
+    dict unset job channel
+    dict set busy $index $job
     set output [dict get $job output]
     set name [dict get $job name]
     set deck [dict get $job deck]
 
+    # A run counts only when ngspice exited by itself with status 0
+    # and printed its closing line; a run ended by a signal may have
+    # printed every value, the last one cut.
     set problems {}
     if {$status} {
-        set code [lindex [dict get $options -errorcode] 0]
-        if {$code eq "CHILDSTATUS"} {
-            lappend problems "exit code [lindex [dict get $options -errorcode] 2]"
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS { lappend problems "exit code [lindex $code 2]" }
+            CHILDKILLED { lappend problems "ended by signal [lindex $code 2]" }
+            default     { lappend problems "ended abnormally: $message" }
         }
+    }
+    if {![closed $output]} {
+        lappend problems "no closing line from ngspice"
     }
     lappend problems {*}[lrange [log_errors $output] 0 2]
     set values [parse $output]
@@ -183,7 +274,7 @@ proc ::hedrift::pool::collect {index} {
         ::hedrift::write_text [file rootname $kept].log $output
         lappend failures "$name: [join $problems {; }]; deck $kept"
     } else {
-        ::hedrift::write_text [cache_path [dict get $job key]] $output
+        ::hedrift::write_text [cache_path [dict get $job key]] [cache_text $values]
         dict set results $name $values
         file delete $deck
     }
@@ -195,18 +286,17 @@ proc ::hedrift::pool::collect {index} {
 proc ::hedrift::pool::counts {} {
     variable runs
     variable hits
-    return [dict create runs $runs hits $hits]
+    variable rejected
+    return [dict create runs $runs hits $hits rejected $rejected]
 }
 
 proc ::hedrift::pool::reset_counts {} {
     variable runs 0
     variable hits 0
+    variable rejected 0
 }
 
 proc ::hedrift::pool::configure {count} {
     variable workers
-    if {![string is integer -strict $count] || $count < 1} {
-        ::hedrift::fail "workers must be a whole number of at least 1: $count"
-    }
-    set workers $count
+    set workers [::hedrift::count $count workers 1]
 }

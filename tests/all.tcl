@@ -6,7 +6,7 @@
 # counted as a failure of that file instead of ending the run.
 
 set testsDir [file normalize [file dirname [info script]]]
-set pattern  [expr {[llength $argv] ? [lindex $argv 0] : "*.test"}]
+set patterns [expr {[llength $argv] ? $argv : {*.test}}]
 
 # listed misses: tests that fail today and stay in, printed but not gating
 set missFile [file join $testsDir misses]
@@ -25,7 +25,18 @@ set passed 0
 set failed 0
 set listedMisses 0
 set failedNames {}
-foreach file [lsort [glob -nocomplain -directory $testsDir $pattern]] {
+# a name that matches no file, or a run of no test, is a failure
+set files {}
+foreach pattern $patterns {
+    set matched [lsort [glob -nocomplain -directory $testsDir $pattern]]
+    if {![llength $matched]} {
+        puts "==== no test file matches $pattern, counted as one failure"
+        incr failed
+        lappend failedNames $pattern
+    }
+    lappend files {*}$matched
+}
+foreach file $files {
     set name [file tail $file]
     puts "==== $name"
     set status [catch {exec [info nameofexecutable] $file -verbose e 2>@1} output]
@@ -64,6 +75,10 @@ foreach file [lsort [glob -nocomplain -directory $testsDir $pattern]] {
     incr failed [expr {$fileFailed - $fileMissed + $fileSkipped}]
 }
 
+if {$passed + $failed + $listedMisses == 0} {
+    puts "==== no test ran, counted as one failure"
+    incr failed
+}
 if {[llength $failedNames]} {
     puts "failed: [join $failedNames {, }]"
 }

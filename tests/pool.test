@@ -223,4 +223,155 @@ test pool-log-clean {a clean log gives nothing} -body {
     } \n]
 } -result {}
 
+# ------------------------------------------------------------------
+# a failing machine
+# ------------------------------------------------------------------
+# The stand-in ngspice of tests/cases/standin comes first on PATH for
+# these tests only; each deck text is new, so nothing is a cache hit.
+proc standin_run {mode name} {
+    set saved $::env(PATH)
+    set ::env(PATH) [case_path standin]:$saved
+    set ::env(STANDIN_MODE) $mode
+    set job [dict create name $name text "* stand-in $mode [clock microseconds]\n" expect {w_a}]
+    set status [catch {::hedrift::pool::run [list $job]} message]
+    set ::env(PATH) $saved
+    unset ::env(STANDIN_MODE)
+    return [list $status $message [file exists [cache_file [dict get $job text]]]]
+}
+
+test pool-standin-clean {the stand-in's clean run is taken, so the cases below test only their ending} -body {
+    lassign [standin_run clean clean] status message stored
+    list $status $message $stored
+} -result {0 {clean {w_a 2.1106e-08}} 1}
+
+test pool-killed-after-close {a run ended by SIGTERM after its whole output fails and is not cached} -body {
+    lassign [standin_run killed-after-close killed] status message stored
+    list $status [string match "*killed: ended by signal SIGTERM*" $message] $stored
+} -result {1 1 0}
+
+test pool-cut-value {a run killed inside its last value fails and is not cached} -body {
+    lassign [standin_run cut-value cut] status message stored
+    list $status [string match "*cut: ended by signal SIGKILL; no closing line from ngspice*" $message] $stored
+} -result {1 1 0}
+
+test pool-no-closing-line {exit status 0 without ngspice's closing line fails} -body {
+    lassign [standin_run no-close unclosed] status message stored
+    list $status [string match "*unclosed: no closing line from ngspice*" $message] $stored
+} -result {1 1 0}
+
+test pool-closing-line {only ngspice's own last line counts as closing} -body {
+    list [::hedrift::pool::closed "w_a = 1\nngspice-45 done\n\n"] \
+        [::hedrift::pool::closed "w_a = 1\n"] \
+        [::hedrift::pool::closed "ngspice-45 done\nw_a = 1\n"] \
+        [::hedrift::pool::closed ""]
+} -result {1 0 0 0}
+
+# ------------------------------------------------------------------
+# cache entries with a checksum
+# ------------------------------------------------------------------
+# Returns {runs rejected value} of a second run of JOB after EDIT has
+# been applied to its cache entry's text.
+proc edited_entry_run {job edit} {
+    ::hedrift::pool::run [list $job]
+    set path [cache_file [dict get $job text]]
+    ::hedrift::write_text $path [{*}$edit [::hedrift::read_text $path]]
+    set before [::hedrift::pool::counts]
+    set values [dict get [::hedrift::pool::run [list $job]] [dict get $job name]]
+    set after [::hedrift::pool::counts]
+    list [expr {[dict get $after runs] - [dict get $before runs]}] \
+        [expr {[dict get $after rejected] - [dict get $before rejected]}] \
+        [expr {[::hedrift::pool::cache_values $path] eq $values}]
+}
+
+proc change_first_value {text} {
+    regsub {(\n[a-z_0-9]+ = )([-0-9.eE+]+)} $text {\1\29} text
+    return $text
+}
+
+proc times_hundred {text} {
+    regsub {(\n[a-z_0-9]+ = )([-0-9.]+)([eE][-+]?[0-9]+)} $text {\1\2\3} text
+    set lines [split $text \n]
+    regexp {^([a-z_0-9]+) = (\S+)$} [lindex $lines 1] -> name value
+    lset lines 1 "$name = [expr {$value * 100}]"
+    return [join $lines \n]
+}
+
+proc cut_last_value {text} {
+    return [string range [string trimright $text \n] 0 end-3]
+}
+
+test pool-cache-changed-value {a cache entry with one value changed is rejected and simulated again} -body {
+    edited_entry_run [inverter_job changed $fresh 15e-15] change_first_value
+} -result {1 1 1}
+
+test pool-cache-hundredfold {a value made 100 times larger is rejected} -body {
+    edited_entry_run [inverter_job hundred $fresh 16e-15] times_hundred
+} -result {1 1 1}
+
+test pool-cache-cut {an entry cut inside its last value is rejected} -body {
+    edited_entry_run [inverter_job cutentry $fresh 17e-15] cut_last_value
+} -result {1 1 1}
+
+test pool-cache-no-header {an entry without its checksum line is rejected} -body {
+    set path [::hedrift::write_text [::hedrift::build probe.out] "d_r0 = 1e-11\n"]
+    list [catch {::hedrift::pool::cache_values $path} message] [string match "*no checksum line*" $message]
+} -result {1 1}
+
+test pool-cache-round-trip {an entry reads back as written} -body {
+    set path [::hedrift::write_text [::hedrift::build probe.out] \
+                  [::hedrift::pool::cache_text {d_r0 8.95975E-11 s_r0 2e-11}]]
+    ::hedrift::pool::cache_values $path
+} -result {d_r0 8.95975E-11 s_r0 2e-11}
+
+# ------------------------------------------------------------------
+# two runs in one build folder, and errors in the handler
+# ------------------------------------------------------------------
+# Two processes run the same two decks at once on one build folder;
+# before run folders were unique to a process one deleted the other's
+# deck. The guard of 600 s only turns a hang into a failure.
+test pool-two-processes {two runs at once in one build folder both finish} -body {
+    set script [::hedrift::write_text [::hedrift::build twin.tcl] [string map [list @LIB@ [::hedrift::root lib]] {
+        lappend auto_path @LIB@
+        package require hedrift
+        set header [::hedrift::kit::liberty_header [::hedrift::kit::liberty_path tt_025C_1v80]]
+        set corner [::hedrift::corner tt_025C_1v80]
+        set cell [::hedrift::cell clkinv_8]
+        set jobs {}
+        foreach load {21e-15 22e-15} {
+            set points [list [dict create id r0 edge rise slew 50e-12 load $load expected 30e-12]]
+            lappend jobs [::hedrift::characterise::arc_job twin$load $corner $cell \
+                              [lindex [dict get $cell groups] 0] {} $points $header]
+        }
+        puts [dict size [::hedrift::pool::run $jobs 1]]
+    }]]
+    set first [open "|timeout 600 [info nameofexecutable] $script 2>@1" r]
+    set second [open "|timeout 600 [info nameofexecutable] $script 2>@1" r]
+    set outputs {}
+    foreach channel [list $first $second] {
+        set text [read $channel]
+        lappend outputs [catch {close $channel}] [string trim $text]
+    }
+    set outputs
+} -result {0 2 0 2}
+
+test pool-handler-error {an error in the event handler ends the run with that error} -body {
+    set job [inverter_job handler $fresh 18e-15]
+    set key [::hedrift::models::sha256_text [dict get $job text]]
+    set folder [file dirname [::hedrift::pool::cache_path $key]]
+    file delete -force $folder
+    # a plain file where the cache folder must be makes the write fail
+    ::hedrift::write_text $folder "not a folder\n"
+    set status [catch {::hedrift::pool::run [list $job]} message]
+    file delete -force $folder
+    list $status [string match "ngspice pool stopped: *" $message]
+} -result {1 1}
+
+test pool-worker-count {a worker count below 1 or not a whole number is refused} -body {
+    list [catch {::hedrift::pool::configure 0} first] $first \
+        [catch {::hedrift::pool::configure 0x2} second] $second \
+        [catch {::hedrift::pool::configure 1}]
+} -cleanup {
+    ::hedrift::pool::configure 2
+} -result {1 {workers must be at least 1: 0} 1 {workers is not a whole decimal number: '0x2'} 0}
+
 cleanupTests
