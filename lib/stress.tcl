@@ -7,6 +7,17 @@ namespace eval ::hedrift::stress {
     variable kelvin     273.15
     variable types      {pmos nmos}
     variable parameters {A gamma Ea n vref tref}
+    variable closing    end
+
+    # bounds of each law value
+    variable bounds {
+        A      {atleast 0}
+        gamma  {above 0}
+        Ea     {atleast 0}
+        n      {above 0}
+        vref   {above 0}
+        tref   {above -273.15}
+    }
 
     # standard ramp
     variable ramp_step  0.02
@@ -17,9 +28,19 @@ namespace eval ::hedrift::stress {
 # ------------------------------------------------------------------
 # argument checks
 # ------------------------------------------------------------------
-proc ::hedrift::stress::number {name value} {
+# decimal number with optional bounds, as ::hedrift::number takes them
+proc ::hedrift::stress::number {what value args} {
     if {![::hedrift::is_number $value]} {
-        ::hedrift::fail "stress: $name is not a number: '$value'"
+        ::hedrift::fail "$what is not a number: '$value'"
+    }
+    return [::hedrift::number $value $what {*}$args]
+}
+
+# A computed shift or prefactor must be a finite number. Extreme but
+# legal inputs can overflow to Inf, which is refused instead of written.
+proc ::hedrift::stress::finite {what script} {
+    if {[catch {uplevel 1 [list expr $script]} value] || ![::hedrift::is_number $value]} {
+        ::hedrift::fail "stress: $what is not a finite number: $value"
     }
     return $value
 }
@@ -33,7 +54,7 @@ proc ::hedrift::stress::check_type {type} {
 }
 
 proc ::hedrift::stress::check_duty {duty} {
-    number DUTY $duty
+    number "stress: DUTY" $duty
     if {$duty < 0 || $duty > 1} {
         ::hedrift::fail "stress: DUTY must be within \[0,1\]: $duty"
     }
@@ -46,20 +67,13 @@ proc ::hedrift::stress::check_step {step} {
         ::hedrift::fail "stress: a step must be {volts tempC seconds}: '$step'"
     }
     lassign $step volts temp seconds
+    set where "stress: step {$step}"
     foreach name {volts tempC seconds} value $step {
-        if {![::hedrift::is_number $value]} {
-            ::hedrift::fail "stress: step {$step}: $name is not a number: '$value'"
-        }
+        number "$where: $name" $value
     }
-    if {$volts < 0} {
-        ::hedrift::fail "stress: stress voltage must be a magnitude >= 0: $volts"
-    }
-    if {$temp <= -$kelvin} {
-        ::hedrift::fail "stress: temperature below absolute zero: $temp C"
-    }
-    if {$seconds < 0} {
-        ::hedrift::fail "stress: negative step duration: $seconds s"
-    }
+    number "$where: stress voltage"  $volts   atleast 0
+    number "$where: temperature (C)" $temp    above -$kelvin
+    number "$where: duration (s)"    $seconds atleast 0
     return $step
 }
 
@@ -75,35 +89,48 @@ proc ::hedrift::stress::check_steps {steps} {
 
 # one parameter of a law dict, which can also come from a caller
 proc ::hedrift::stress::parameter {law type name} {
+    variable bounds
     check_type $type
     if {[catch {dict get $law $type $name} value]} {
         ::hedrift::fail "stress law: $type $name missing"
     }
-    if {![::hedrift::is_number $value]} {
-        ::hedrift::fail "stress law: $type $name is not a number: '$value'"
-    }
-    return $value
+    return [number "stress law: $type $name" $value {*}[dict get $bounds $name]]
 }
 
 # ------------------------------------------------------------------
 # law file
 # ------------------------------------------------------------------
+# A law file ends with a line holding only the closing word. Without
+# it a file cut inside its last value (tref 12 for 125) would read as
+# a complete law, so a missing closing line is refused.
 proc ::hedrift::stress::read_law {path} {
     variable types
     variable parameters
-    variable kelvin
+    variable bounds
+    variable closing
 
     set text [::hedrift::read_text $path]
     set law [dict create]
+    set closed 0
     set number 0
     foreach line [split $text \n] {
         incr number
         set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {$line eq ""} continue
+        set where "stress law $path line $number"
+
+        # nothing but blank lines after the closing line
+        if {$closed} {
+            ::hedrift::fail "$where: text after the closing '$closing' line: '$line'"
+        }
+        if {[string index $line 0] eq "#"} continue
+        if {$line eq $closing} {
+            set closed 1
+            continue
+        }
 
         # split on blanks, so braces and quotes stay plain text
         set words [regexp -all -inline {\S+} $line]
-        set where "stress law $path line $number"
         if {[llength $words] != 3} {
             ::hedrift::fail "$where: expected 'TYPE PARAM VALUE', got '$line'"
         }
@@ -117,31 +144,19 @@ proc ::hedrift::stress::read_law {path} {
         if {[dict exists $law $type $name]} {
             ::hedrift::fail "$where: duplicate $type $name"
         }
-        if {![::hedrift::is_number $value]} {
-            ::hedrift::fail "$where: $type $name is not a number: '$value'"
-        }
+        number "$where: $type $name" $value {*}[dict get $bounds $name]
         dict set law $type $name $value
     }
+    if {!$closed} {
+        ::hedrift::fail "stress law $path: no closing '$closing' line, the file may be cut short"
+    }
 
-    # completeness and ranges
+    # completeness
     foreach type $types {
         foreach name $parameters {
             if {![dict exists $law $type $name]} {
                 ::hedrift::fail "stress law $path: $type $name missing"
             }
-        }
-        set values [dict get $law $type]
-        if {[dict get $values n] <= 0} {
-            ::hedrift::fail "stress law $path: $type n must be > 0: [dict get $values n]"
-        }
-        if {[dict get $values A] < 0} {
-            ::hedrift::fail "stress law $path: $type A must be >= 0: [dict get $values A]"
-        }
-        if {[dict get $values vref] <= 0} {
-            ::hedrift::fail "stress law $path: $type vref must be > 0: [dict get $values vref]"
-        }
-        if {[dict get $values tref] <= -$kelvin} {
-            ::hedrift::fail "stress law $path: $type tref below absolute zero: [dict get $values tref]"
         }
     }
     return $law
@@ -154,8 +169,8 @@ proc ::hedrift::stress::prefactor {law type volts tempC} {
     variable boltzmann
     variable kelvin
 
-    number VOLTS $volts
-    number TEMPC $tempC
+    number "stress: VOLTS" $volts
+    number "stress: TEMPC" $tempC
     check_step [list $volts $tempC 0]
     set A     [parameter $law $type A]
     set gamma [parameter $law $type gamma]
@@ -163,39 +178,46 @@ proc ::hedrift::stress::prefactor {law type volts tempC} {
     set vref  [parameter $law $type vref]
     set tref  [parameter $law $type tref]
 
+    # double() keeps 1 V over a vref of 2 from integer division to 0
     set T    [expr {$tempC + $kelvin}]
     set Tref [expr {$tref + $kelvin}]
-    return [expr {$A * ($volts / $vref) ** $gamma
-                  * exp(-$Ea / $boltzmann * (1.0 / $T - 1.0 / $Tref))}]
+    return [finite "$type prefactor at $volts V, $tempC C" {
+        $A * (double($volts) / $vref) ** $gamma
+        * exp(-$Ea / $boltzmann * (1.0 / $T - 1.0 / $Tref))
+    }]
 }
 
 proc ::hedrift::stress::shift {law type volts tempC duty seconds} {
     check_duty $duty
-    number VOLTS $volts
-    number TEMPC $tempC
-    number SECONDS $seconds
+    number "stress: VOLTS" $volts
+    number "stress: TEMPC" $tempC
+    number "stress: SECONDS" $seconds
     check_step [list $volts $tempC $seconds]
     set K [prefactor $law $type $volts $tempC]
     set n [parameter $law $type n]
-    return [expr {$K * (double($duty) * $seconds) ** $n}]
+    return [finite "$type shift" {$K * (double($duty) * $seconds) ** $n}]
 }
 
 # ------------------------------------------------------------------
 # schedules
 # ------------------------------------------------------------------
 proc ::hedrift::stress::constant {volts tempC seconds} {
-    number VOLTS $volts
-    number TEMPC $tempC
-    number SECONDS $seconds
+    number "stress: VOLTS" $volts
+    number "stress: TEMPC" $tempC
+    number "stress: SECONDS" $seconds
     return [list [check_step [list $volts $tempC $seconds]]]
 }
 
 proc ::hedrift::stress::ramp {start end step dwell tempC} {
-    number START $start
-    number END   $end
-    number STEP  $step
-    number DWELL $dwell
-    number TEMPC $tempC
+    variable kelvin
+    number "stress: START" $start
+    number "stress: END"   $end
+    number "stress: STEP"  $step
+    number "stress: DWELL" $dwell
+    number "stress: TEMPC" $tempC
+    if {$start < 0} {
+        ::hedrift::fail "stress: ramp START must be a magnitude >= 0: $start"
+    }
     if {$step <= 0} {
         ::hedrift::fail "stress: ramp STEP must be > 0: $step"
     }
@@ -205,6 +227,7 @@ proc ::hedrift::stress::ramp {start end step dwell tempC} {
     if {$end < $start} {
         ::hedrift::fail "stress: ramp END below START: $end < $start"
     }
+    number "stress: ramp TEMPC" $tempC above -$kelvin
 
     # count steps as integers, so 1.8 to 1.9 in 0.02 ends on 1.9
     set ratio [expr {($end - $start) / double($step)}]
@@ -271,7 +294,7 @@ proc ::hedrift::stress::parse_schedule {spec} {
 proc ::hedrift::stress::accumulate {law type steps duty {dv0 0}} {
     check_type $type
     check_duty $duty
-    number DV0 $dv0
+    number "stress: DV0" $dv0
     if {$dv0 < 0} {
         ::hedrift::fail "stress: DV0 must be >= 0: $dv0"
     }
@@ -287,8 +310,8 @@ proc ::hedrift::stress::accumulate {law type steps duty {dv0 0}} {
         # no stress keeps the shift, and avoids 0/0 when dv and K are 0
         if {$K == 0 || $added == 0} continue
 
-        set equivalent [expr {($dv / $K) ** (1.0 / $n)}]
-        set dv [expr {$K * ($equivalent + $added) ** $n}]
+        set equivalent [finite "$type equivalent stress time" {($dv / $K) ** (1.0 / $n)}]
+        set dv [finite "$type shift" {$K * ($equivalent + $added) ** $n}]
     }
     return $dv
 }

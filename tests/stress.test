@@ -19,6 +19,20 @@ proc relative_match {expected actual} {
 }
 customMatch relative relative_match
 
+# ok and the result, or error, its code and its message
+proc outcome {script} {
+    if {[catch {uplevel 1 $script} result options]} {
+        return [list error [dict get $options -errorcode] $result]
+    }
+    return [list ok $result]
+}
+
+# a copy of a law with one value changed
+proc law_with {law type name value} {
+    dict set law $type $name $value
+    return $law
+}
+
 # ------------------------------------------------------------------
 # law file
 # ------------------------------------------------------------------
@@ -41,6 +55,86 @@ test stress-law-word-count {extra word names its line} -body {
 test stress-law-missing-file {absent file fails} -body {
     ::hedrift::stress::read_law [case_path law_absent.txt]
 } -returnCodes error -match glob -result {*not found*law_absent.txt}
+
+test stress-law-cut {file cut inside nmos tref 125 is refused} -body {
+    ::hedrift::stress::read_law [case_path law_cut.txt]
+} -returnCodes error -match glob -result {*law_cut.txt: no closing 'end' line*}
+
+test stress-law-no-end {complete file without the closing line is refused} -body {
+    ::hedrift::stress::read_law [case_path law_no_end.txt]
+} -returnCodes error -match glob -result {*law_no_end.txt: no closing 'end' line*}
+
+test stress-law-after-end {value after the closing line is refused} -body {
+    ::hedrift::stress::read_law [case_path law_after_end.txt]
+} -returnCodes error -match glob -result {*law_after_end.txt line 19: text after the closing 'end' line: 'nmos tref   125'}
+
+test stress-law-hex {pmos A 0x10 is refused} -body {
+    ::hedrift::stress::read_law [case_path law_hex.txt]
+} -returnCodes error -match glob -result {*law_hex.txt line 5: pmos A is not a number: '0x10'}
+
+test stress-law-octal {pmos tref 0125 is refused} -body {
+    ::hedrift::stress::read_law [case_path law_octal.txt]
+} -returnCodes error -match glob -result {*law_octal.txt line 10: pmos tref is not a number: '0125'}
+
+# ------------------------------------------------------------------
+# law limits
+# ------------------------------------------------------------------
+test stress-law-inside-limits {A 0, n 0.001, vref 0.001, tref -273.149 are read and used} -body {
+    set inside [::hedrift::stress::read_law [case_path law_inside_limits.txt]]
+    list [dict get $inside pmos A] [dict get $inside nmos n] [dict get $inside nmos vref] \
+        [dict get $inside nmos tref] [::hedrift::stress::shift $inside pmos 1.8 125 1 1e6] \
+        [::hedrift::stress::shift $inside nmos 0.001 -273.149 1 1e6]
+} -match relative -result [list 0 0.001 0.001 -273.149 0.0 [expr {0.0015 * 1e6 ** 0.001}]]
+
+test stress-law-n-limit {nmos n 0 is refused} -body {
+    ::hedrift::stress::read_law [case_path law_n_zero.txt]
+} -returnCodes error -match glob -result {*law_n_zero.txt line 15: nmos n must be above 0: 0}
+
+test stress-law-a-limit {pmos A -0.001 is refused} -body {
+    ::hedrift::stress::read_law [case_path law_a_negative.txt]
+} -returnCodes error -match glob -result {*law_a_negative.txt line 5: pmos A must be at least 0: -0.001}
+
+test stress-law-vref-limit {pmos vref 0 is refused} -body {
+    ::hedrift::stress::read_law [case_path law_vref_zero.txt]
+} -returnCodes error -match glob -result {*law_vref_zero.txt line 9: pmos vref must be above 0: 0}
+
+test stress-law-tref-limit {nmos tref -273.15 is refused} -body {
+    ::hedrift::stress::read_law [case_path law_tref_absolute_zero.txt]
+} -returnCodes error -match glob -result {*law_tref_absolute_zero.txt line 17: nmos tref must be above -273.15: -273.15}
+
+test stress-caller-n-limit {caller law: n 0.001 accepted, n 0 refused} -body {
+    list [lindex [outcome {::hedrift::stress::accumulate [law_with $law pmos n 0.001] pmos {{1.8 125 10}} 1}] 0] \
+        [outcome {::hedrift::stress::accumulate [law_with $law pmos n 0] pmos {{1.8 125 10}} 1}]
+} -result {ok {error HEDRIFT {stress law: pmos n must be above 0: 0}}}
+
+test stress-caller-gamma-limit {caller law: gamma 0.001 accepted, gamma 0 refused} -body {
+    list [lindex [outcome {::hedrift::stress::shift [law_with $law pmos gamma 0.001] pmos 1.8 125 1 10}] 0] \
+        [outcome {::hedrift::stress::shift [law_with $law pmos gamma 0] pmos 0 125 1 10}]
+} -result {ok {error HEDRIFT {stress law: pmos gamma must be above 0: 0}}}
+
+test stress-caller-ea-limit {caller law: Ea 0 accepted, Ea -0.001 refused} -body {
+    list [lindex [outcome {::hedrift::stress::shift [law_with $law nmos Ea 0] nmos 1.8 125 1 10}] 0] \
+        [outcome {::hedrift::stress::shift [law_with $law nmos Ea -0.001] nmos 1.8 125 1 10}]
+} -result {ok {error HEDRIFT {stress law: nmos Ea must be at least 0: -0.001}}}
+
+test stress-caller-a-limit {caller law: A 0 accepted, A -0.001 refused} -body {
+    list [outcome {::hedrift::stress::shift [law_with $law nmos A 0] nmos 1.8 125 1 10}] \
+        [outcome {::hedrift::stress::shift [law_with $law nmos A -0.001] nmos 1.8 125 1 10}]
+} -result {{ok 0.0} {error HEDRIFT {stress law: nmos A must be at least 0: -0.001}}}
+
+test stress-caller-vref-limit {caller law: vref 0.001 accepted, vref 0 refused} -body {
+    list [lindex [outcome {::hedrift::stress::prefactor [law_with $law pmos vref 0.001] pmos 1.8 125}] 0] \
+        [outcome {::hedrift::stress::prefactor [law_with $law pmos vref 0] pmos 1.8 125}]
+} -result {ok {error HEDRIFT {stress law: pmos vref must be above 0: 0}}}
+
+test stress-caller-tref-limit {caller law: tref -273.149 accepted, tref -273.15 refused} -body {
+    list [lindex [outcome {::hedrift::stress::prefactor [law_with $law nmos tref -273.149] nmos 1.8 -273.149}] 0] \
+        [outcome {::hedrift::stress::prefactor [law_with $law nmos tref -273.15] nmos 1.8 125}]
+} -result {ok {error HEDRIFT {stress law: nmos tref must be above -273.15: -273.15}}}
+
+test stress-caller-integer-ratio {1 V over an integer vref of 2 gives half, not 0} -body {
+    ::hedrift::stress::prefactor [law_with $law pmos vref 2] pmos 1 125
+} -match relative -result [expr {0.003 * 0.5 ** 4.0}]
 
 # ------------------------------------------------------------------
 # constant stress
@@ -67,6 +161,38 @@ test stress-shift-not-number {non-numeric VOLTS is named} -body {
 test stress-shift-duty-range {duty above 1 is refused} -body {
     ::hedrift::stress::shift $law pmos 1.8 125 1.5 10
 } -returnCodes error -match glob -result {*DUTY must be within*}
+
+test stress-shift-hex-octal {0x2 V and 0125 C are refused} -body {
+    list [outcome {::hedrift::stress::shift $law pmos 0x2 125 1 10}] \
+        [outcome {::hedrift::stress::shift $law pmos 1.8 0125 1 10}]
+} -result {{error HEDRIFT {stress: VOLTS is not a number: '0x2'}} {error HEDRIFT {stress: TEMPC is not a number: '0125'}}}
+
+test stress-shift-overflow {1e100 V overflows and is refused, not Inf} -body {
+    ::hedrift::stress::shift $law pmos 1e100 125 1 10
+} -returnCodes error -match glob -result {stress: pmos prefactor at 1e100 V, 125 C is not a finite number: Inf}
+
+# ------------------------------------------------------------------
+# schedule limits
+# ------------------------------------------------------------------
+test stress-volts-limit {0 V accepted, -0.001 V refused} -body {
+    list [outcome {::hedrift::stress::shift $law pmos 0 125 1 10}] \
+        [outcome {::hedrift::stress::shift $law pmos -0.001 125 1 10}]
+} -result {{ok 0.0} {error HEDRIFT {stress: step {-0.001 125 10}: stress voltage must be at least 0: -0.001}}}
+
+test stress-duration-limit {0 s accepted, -0.001 s refused} -body {
+    list [outcome {::hedrift::stress::shift $law pmos 1.8 125 1 0}] \
+        [outcome {::hedrift::stress::shift $law pmos 1.8 125 1 -0.001}]
+} -result {{ok 0.0} {error HEDRIFT {stress: step {1.8 125 -0.001}: duration (s) must be at least 0: -0.001}}}
+
+test stress-temperature-limit {-273.149 C accepted, -273.15 C refused} -body {
+    list [outcome {::hedrift::stress::shift $law pmos 1.8 -273.149 1 10}] \
+        [outcome {::hedrift::stress::shift $law pmos 1.8 -273.15 1 10}]
+} -result {{ok 0.0} {error HEDRIFT {stress: step {1.8 -273.15 10}: temperature (C) must be above -273.15: -273.15}}}
+
+test stress-dv0-limit {starting shift 0 accepted, -0.001 refused} -body {
+    list [outcome {::hedrift::stress::accumulate $law pmos {{1.8 125 0}} 1 0}] \
+        [outcome {::hedrift::stress::accumulate $law pmos {{1.8 125 0}} 1 -0.001}]
+} -result {{ok 0.0} {error HEDRIFT {stress: DV0 must be >= 0: -0.001}}}
 
 # ------------------------------------------------------------------
 # accumulation
@@ -139,9 +265,34 @@ test stress-ramp-short-end {end between steps stops below it} -body {
     lindex [::hedrift::stress::ramp 1.8 1.915 0.02 10 125] end 0
 } -result 1.9
 
+test stress-ramp-step-limit {step 0.001 accepted, step 0 refused} -body {
+    list [outcome {::hedrift::stress::ramp 1.8 1.802 0.001 10 125}] \
+        [outcome {::hedrift::stress::ramp 1.8 1.802 0 10 125}]
+} -result {{ok {{1.8 125 10} {1.801 125 10} {1.802 125 10}}} {error HEDRIFT {stress: ramp STEP must be > 0: 0}}}
+
 test stress-ramp-step-zero {step 0 is refused} -body {
     ::hedrift::stress::ramp 1.8 1.9 0 10 125
 } -returnCodes error -match glob -result {*STEP must be > 0*}
+
+test stress-ramp-dwell-limit {dwell 0.001 s accepted, dwell 0 refused} -body {
+    list [outcome {::hedrift::stress::ramp 1.8 1.8 0.02 0.001 125}] \
+        [outcome {::hedrift::stress::ramp 1.8 1.8 0.02 0 125}]
+} -result {{ok {{1.8 125 0.001}}} {error HEDRIFT {stress: ramp DWELL must be > 0: 0}}}
+
+test stress-ramp-end-limit {end equal to start accepted, 1 mV below refused} -body {
+    list [outcome {::hedrift::stress::ramp 1.8 1.8 0.02 10 125}] \
+        [outcome {::hedrift::stress::ramp 1.8 1.799 0.02 10 125}]
+} -result {{ok {{1.8 125 10}}} {error HEDRIFT {stress: ramp END below START: 1.799 < 1.8}}}
+
+test stress-ramp-start-limit {start 0 V accepted, -0.001 V refused} -body {
+    list [outcome {::hedrift::stress::ramp 0 0.02 0.02 10 125}] \
+        [outcome {::hedrift::stress::ramp -0.001 0.02 0.02 10 125}]
+} -result {{ok {{0.0 125 10} {0.02 125 10}}} {error HEDRIFT {stress: ramp START must be a magnitude >= 0: -0.001}}}
+
+test stress-ramp-temperature-limit {-273.149 C accepted, -273.15 C refused} -body {
+    list [outcome {::hedrift::stress::ramp 1.8 1.8 0.02 10 -273.149}] \
+        [outcome {::hedrift::stress::ramp 1.8 1.8 0.02 10 -273.15}]
+} -result {{ok {{1.8 -273.149 10}}} {error HEDRIFT {stress: ramp TEMPC must be above -273.15: -273.15}}}
 
 test stress-parse-constant {constant form} -body {
     ::hedrift::stress::parse_schedule {constant 2.0 125 1e4}
