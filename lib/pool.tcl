@@ -13,6 +13,10 @@ namespace eval ::hedrift::pool {
     variable hits    0
     variable rejected 0
     variable fatal   ""
+    variable total   0
+    variable done    0
+    variable reported 0
+    variable quiet   10
 }
 
 # Lines of an ngspice log that make its results worthless. A failed
@@ -130,6 +134,13 @@ proc ::hedrift::pool::run {jobs {count ""}} {
         file mkdir $folder
         file copy -force $spiceinit [file join $folder .spiceinit]
         dict set busy $index ""
+    }
+    variable quiet
+    variable total [llength $queue]
+    variable done 0
+    variable reported 0
+    if {$total >= $quiet} {
+        say [format "ngspice: %d decks to run, %d cache hits" $total [expr {[llength $jobs] - $total}]]
     }
     dict for {index job} $busy {
         start $index
@@ -279,8 +290,28 @@ proc ::hedrift::pool::collect_run {index} {
         file delete $deck
     }
     dict set busy $index ""
+    progress
     start $index
     incr finished
+}
+
+proc ::hedrift::pool::say {line} {
+    puts stderr $line
+}
+
+# A line at each fifth of a call's decks, and none for small calls
+proc ::hedrift::pool::progress {} {
+    variable total
+    variable done
+    variable reported
+    variable quiet
+    incr done
+    if {$total < $quiet} return
+    set fifth [expr {$done * 5 / $total}]
+    if {$fifth > $reported} {
+        set reported $fifth
+        say [format "ngspice: %d of %d decks done" $done $total]
+    }
 }
 
 proc ::hedrift::pool::counts {} {

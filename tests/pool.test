@@ -259,6 +259,52 @@ test pool-no-closing-line {exit status 0 without ngspice's closing line fails} -
     list $status [string match "*unclosed: no closing line from ngspice*" $message] $stored
 } -result {1 1 0}
 
+test pool-progress-lines {a call of 12 decks prints its start and five progress lines} -setup {
+    rename ::hedrift::pool::say ::hedrift::pool::saved_say
+    set ::said {}
+    proc ::hedrift::pool::say {line} {
+        lappend ::said $line
+    }
+} -body {
+    set saved $::env(PATH)
+    set ::env(PATH) [case_path standin]:$saved
+    set ::env(STANDIN_MODE) clean
+    set jobs {}
+    for {set index 0} {$index < 12} {incr index} {
+        lappend jobs [dict create name p$index text "* progress $index [clock microseconds]\n" expect {w_a}]
+    }
+    ::hedrift::pool::run $jobs
+    set ::env(PATH) $saved
+    set ::said
+} -cleanup {
+    rename ::hedrift::pool::say {}
+    rename ::hedrift::pool::saved_say ::hedrift::pool::say
+    unset -nocomplain ::env(STANDIN_MODE)
+} -result {{ngspice: 12 decks to run, 0 cache hits} {ngspice: 3 of 12 decks done} {ngspice: 5 of 12 decks done} {ngspice: 8 of 12 decks done} {ngspice: 10 of 12 decks done} {ngspice: 12 of 12 decks done}}
+
+test pool-progress-quiet {a call of 9 decks prints nothing} -setup {
+    rename ::hedrift::pool::say ::hedrift::pool::saved_say
+    set ::said {}
+    proc ::hedrift::pool::say {line} {
+        lappend ::said $line
+    }
+} -body {
+    set saved $::env(PATH)
+    set ::env(PATH) [case_path standin]:$saved
+    set ::env(STANDIN_MODE) clean
+    set jobs {}
+    for {set index 0} {$index < 9} {incr index} {
+        lappend jobs [dict create name q$index text "* quiet $index [clock microseconds]\n" expect {w_a}]
+    }
+    ::hedrift::pool::run $jobs
+    set ::env(PATH) $saved
+    llength $::said
+} -cleanup {
+    rename ::hedrift::pool::say {}
+    rename ::hedrift::pool::saved_say ::hedrift::pool::say
+    unset -nocomplain ::env(STANDIN_MODE)
+} -result 0
+
 test pool-closing-line {only ngspice's own last line counts as closing} -body {
     list [::hedrift::pool::closed "w_a = 1\nngspice-45 done\n\n"] \
         [::hedrift::pool::closed "w_a = 1\n"] \
