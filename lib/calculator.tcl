@@ -4,28 +4,31 @@
 
 namespace eval ::hedrift::calculator {
     variable libraries {}
+    variable processes {tt ss ff sf fs}
 }
 
-# Liberty files are read once a process.
+# Liberty files are read once a process, and again when the file on
+# disk changes size or time.
 proc ::hedrift::calculator::library {path} {
     variable libraries
     set path [file normalize $path]
-    if {![dict exists $libraries $path]} {
-        ::hedrift::require_file $path "Liberty file"
-        dict set libraries $path [::hedrift::nldm::read_liberty $path]
+    ::hedrift::require_file $path "Liberty file"
+    set stamp [list [file mtime $path] [file size $path]]
+    if {![dict exists $libraries $path] || [lindex [dict get $libraries $path] 0] ne $stamp} {
+        dict unset libraries $path
+        dict set libraries $path [list $stamp [::hedrift::nldm::read_liberty $path]]
     }
-    return [dict get $libraries $path]
+    return [lindex [dict get $libraries $path] 1]
+}
+
+proc ::hedrift::calculator::forget {path} {
+    variable libraries
+    dict unset libraries [file normalize $path]
 }
 
 proc ::hedrift::calculator::check_point {slew load} {
-    foreach {name value} [list slew $slew load $load] {
-        if {![::hedrift::is_number $value]} {
-            ::hedrift::fail "$name is not a number: '$value'"
-        }
-        if {$value < 0} {
-            ::hedrift::fail "$name must not be negative: $value"
-        }
-    }
+    ::hedrift::number $slew slew atleast 0
+    ::hedrift::number $load load atleast 0
 }
 
 # edge is the output edge. Returns {delay D slew S when W sense T}
@@ -55,6 +58,74 @@ proc ::hedrift::calculator::lookup {path cell pin related edge slew load {when "
 }
 
 # ------------------------------------------------------------------
+# arguments of a query
+# ------------------------------------------------------------------
+proc ::hedrift::calculator::group_when {group} {
+    return [expr {[dict exists $group when] ? [dict get $group when] : ""}]
+}
+
+# The timing group of an arc in the cell list. A pin whose groups carry
+# when states needs -when, and a pin without them takes none.
+proc ::hedrift::calculator::arc_group {cellDef related pin when} {
+    set cellName [dict get $cellDef name]
+    set candidates {}
+    foreach group [dict get $cellDef groups] {
+        if {[dict get $group related] eq $related} {
+            lappend candidates $group
+        }
+    }
+    set states [lmap group $candidates {group_when $group}]
+    set index [lsearch -exact $states $when]
+    if {$index >= 0} {
+        return [lindex $candidates $index]
+    }
+    set listed [join [lmap state $states {format '%s' $state}] {, }]
+    if {$when eq ""} {
+        ::hedrift::fail "$cellName $related-$pin depends on the side inputs; give -when as one of $listed"
+    }
+    if {[lsort -unique $states] eq [list ""]} {
+        ::hedrift::fail "$cellName $related-$pin has no when states, so it takes no -when (given '$when')"
+    }
+    ::hedrift::fail "$cellName $related-$pin has no state -when '$when' (states $listed)"
+}
+
+# Every argument of a query, checked before any deck is simulated.
+# Returns {key cell group related pin}.
+proc ::hedrift::calculator::check_query {options} {
+    variable processes
+    foreach key {cell arc edge slew load when process vdd temp dvth_p dvth_n} {
+        if {![dict exists $options $key]} {
+            ::hedrift::fail "query lacks $key"
+        }
+    }
+
+    # cell and arc
+    set cellKey [dict get $options cell]
+    regsub {^sky130_fd_sc_hd__} $cellKey {} cellKey
+    set cellDef [::hedrift::cell $cellKey]
+    if {![regexp {^([A-Za-z0-9_]+)-([A-Za-z0-9_]+)$} [dict get $options arc] -> related pin]} {
+        ::hedrift::fail "arc must be written INPUT-OUTPUT (e.g. A-Y), not '[dict get $options arc]'"
+    }
+    if {$pin ne [dict get $cellDef output] || $related ni [dict get $cellDef inputs]} {
+        ::hedrift::fail "[dict get $cellDef name] has no arc $related-$pin (inputs [dict get $cellDef inputs], output [dict get $cellDef output])"
+    }
+    if {[dict get $options edge] ni {rise fall}} {
+        ::hedrift::fail "edge must be rise or fall (the output edge), not '[dict get $options edge]'"
+    }
+    set group [arc_group $cellDef $related $pin [dict get $options when]]
+
+    # point and state
+    check_point [dict get $options slew] [dict get $options load]
+    if {[dict get $options process] ni $processes} {
+        ::hedrift::fail "unknown process '[dict get $options process]' ([join $processes {, }])"
+    }
+    ::hedrift::conditions [dict get $options vdd] [dict get $options temp]
+    ::hedrift::number [dict get $options dvth_p] dvth_p
+    ::hedrift::number [dict get $options dvth_n] dvth_n
+    return [dict create key $cellKey cell $cellDef group $group related $related pin $pin]
+}
+
+# ------------------------------------------------------------------
 # state of a query
 # ------------------------------------------------------------------
 proc ::hedrift::calculator::same {a b} {
@@ -72,38 +143,56 @@ proc ::hedrift::calculator::corners {} {
     return $found
 }
 
-# Named as the corners are (tt_025C_1v80), shifts in mV, with p for a
-# decimal point: state_tt_025C_1v80_p30_n10
-proc ::hedrift::calculator::state_name {process vdd temp dvthP dvthN} {
-    # kept out of expr, which would read 025 as an octal number
-    if {$temp < 0} {
-        set temperature [format n%02g [expr {-$temp}]]
-    } else {
-        set temperature [format %03g $temp]
+# Plain decimal text without trailing zeros (25, 1.805, 0.0025). Nine
+# places keep apart any two values that [same] tells apart.
+proc ::hedrift::calculator::decimal {value} {
+    set text [string trimright [string trimright [format %.9f $value] 0] .]
+    if {$text in {"" -0}} {
+        return 0
     }
-    set supply [string map {. v} [format %.2f $vdd]]
-    set shifts {}
-    foreach value [list $dvthP $dvthN] {
-        lappend shifts [string map {. p - m} [format %g [expr {$value * 1000.0}]]]
-    }
-    return [format "state_%s_%sC_%s_p%s_n%s" $process [string map {. p} $temperature] $supply {*}$shifts]
+    return $text
 }
 
-# The corner that holds a state, or a new on-demand corner whose grid
-# is that of the fresh corner with the same process, supply and
-# temperature, or its own when there is none.
+# Named as the corners are (tt_025C_1v80), shifts in mV, with p for a
+# decimal point: state_tt_025C_1v80_p30_n10. Every digit of the value
+# goes into the name, so that 1.805 V never shares the 1.80 V library.
+proc ::hedrift::calculator::state_name {process vdd temp dvthP dvthN} {
+    set degrees [decimal [expr {abs($temp)}]]
+    regexp {^([0-9]+)(.*)$} $degrees -> whole fraction
+    if {$temp < 0 && $degrees ne "0"} {
+        set temperature n[string repeat 0 [expr {2 - [string length $whole]}]]$whole$fraction
+    } else {
+        set temperature [string repeat 0 [expr {3 - [string length $whole]}]]$whole$fraction
+    }
+
+    set supply [decimal $vdd]
+    if {[string first . $supply] < 0} {
+        append supply .
+    }
+    while {[string length $supply] - [string first . $supply] < 3} {
+        append supply 0
+    }
+
+    set shifts {}
+    foreach value [list $dvthP $dvthN] {
+        lappend shifts [string map {. p - m} [decimal [expr {$value * 1000.0}]]]
+    }
+    return [format "state_%s_%sC_%s_p%s_n%s" $process [string map {. p} $temperature] \
+                [string map {. v} $supply] {*}$shifts]
+}
+
+# The corner that holds a state, or a new on-demand corner. Its grid is
+# that of the fresh corner with the same process, supply and
+# temperature, or, when there is none, one named after the fresh state.
 proc ::hedrift::calculator::state {process vdd temp dvthP dvthN} {
-    foreach {name value} [list vdd $vdd temp $temp dvth_p $dvthP dvth_n $dvthN] {
-        if {![::hedrift::is_number $value]} {
-            ::hedrift::fail "$name is not a number: '$value'"
-        }
+    variable processes
+    if {$process ni $processes} {
+        ::hedrift::fail "unknown process '$process' ([join $processes {, }])"
     }
-    if {$process ni {tt ss ff sf fs}} {
-        ::hedrift::fail "unknown process '$process' (tt, ss, ff, sf or fs)"
-    }
-    if {$vdd <= 0} {
-        ::hedrift::fail "vdd must be positive: $vdd"
-    }
+    ::hedrift::conditions $vdd $temp
+    ::hedrift::number $dvthP dvth_p
+    ::hedrift::number $dvthN dvth_n
+
     set grid ""
     foreach corner [corners] {
         if {[dict get $corner process] ne $process || ![same [dict get $corner vdd] $vdd]
@@ -117,39 +206,174 @@ proc ::hedrift::calculator::state {process vdd temp dvthP dvthN} {
     }
     set name [state_name $process $vdd $temp $dvthP $dvthN]
     if {$grid eq ""} {
-        set grid $name
+        set grid [state_name $process $vdd $temp 0 0]
     }
     return [dict create name $name process $process vdd $vdd temp $temp dvth_p $dvthP dvth_n $dvthN grid $grid]
+}
+
+# The grid of a cell at a state: the committed grid of its fresh
+# corner, or else one chosen on demand under the fresh state's name.
+proc ::hedrift::calculator::grid_name {corner cellKey} {
+    set grid [dict get $corner grid]
+    if {![string match state_* $grid] && [::hedrift::characterise::find_grid $grid $cellKey] ne ""} {
+        return $grid
+    }
+    return [state_name [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] 0 0]
+}
+
+# ------------------------------------------------------------------
+# validation rows of a library
+# ------------------------------------------------------------------
+proc ::hedrift::calculator::group_rows {rows cornerName cellName groupId} {
+    set found {}
+    foreach row $rows {
+        if {[dict get $row corner] eq $cornerName && [dict get $row cell] eq $cellName
+                && [dict get $row group] eq $groupId} {
+            lappend found $row
+        }
+    }
+    return $found
+}
+
+proc ::hedrift::calculator::failed_rows {rows} {
+    set failed {}
+    foreach row $rows {
+        if {![dict get $row pass]} {
+            lappend failed $row
+        }
+    }
+    return $failed
+}
+
+# the row furthest outside its bound; the first one on a tie
+proc ::hedrift::calculator::worst_row {rows} {
+    set worst ""
+    foreach row $rows {
+        if {$worst eq "" || [::hedrift::validate::share_of $row] > [::hedrift::validate::share_of $worst]} {
+            set worst $row
+        }
+    }
+    return $worst
+}
+
+# Why a library and its validation rows cannot be served for a cell,
+# or "" when every group of the cell has rows and the library holds
+# exactly the groups that passed.
+proc ::hedrift::calculator::library_problem {path csv cornerName cellDef} {
+    set cellName [dict get $cellDef name]
+    if {![file exists $path]} {
+        return "$path is missing"
+    }
+    if {[catch {library $path} liberty]} {
+        return $liberty
+    }
+    if {![dict exists $liberty cells $cellName]} {
+        return "$path holds no $cellName"
+    }
+    if {![file exists $csv]} {
+        return "its validation rows $csv are missing"
+    }
+    if {[catch {::hedrift::validate::read_csv $csv} rows]} {
+        return $rows
+    }
+    foreach group [dict get $cellDef groups] {
+        set id [dict get $group id]
+        set groupRows [group_rows $rows $cornerName $cellName $id]
+        if {![llength $groupRows]} {
+            return "$csv has no rows for $cellName group $id at $cornerName"
+        }
+        set passed [expr {![llength [failed_rows $groupRows]]}]
+        set held 0
+        foreach arc [dict get $liberty cells $cellName timing] {
+            if {[dict get $group related] in [dict get $arc related_pin]
+                    && [dict get $arc when] eq [group_when $group]} {
+                set held 1
+            }
+        }
+        if {$passed && !$held} {
+            return "$cellName group $id passed validation but $path leaves it out"
+        }
+        if {!$passed && $held} {
+            return "$cellName group $id missed validation but $path holds it"
+        }
+    }
+    return ""
+}
+
+# A group that missed validation is not served; the error gives its
+# worst measured miss.
+proc ::hedrift::calculator::check_served {csv cornerName cellDef group pin} {
+    set cellName [dict get $cellDef name]
+    set groupRows [group_rows [::hedrift::validate::read_csv $csv] $cornerName $cellName [dict get $group id]]
+    set failed [failed_rows $groupRows]
+    if {![llength $failed]} {
+        return
+    }
+    set arc "$cellName [dict get $group related]-$pin"
+    if {[group_when $group] ne ""} {
+        append arc " when [group_when $group]"
+    }
+    ::hedrift::fail [format "%s missed validation at %s, so it is not served: %d of %d values outside the bound, worst %s (rows in %s)" \
+        $arc $cornerName [llength $failed] [llength $groupRows] [::hedrift::validate::describe [worst_row $failed]] $csv]
 }
 
 # ------------------------------------------------------------------
 # library of a state
 # ------------------------------------------------------------------
-# A built corner's Liberty when it holds the cell; otherwise the cell
-# is characterised at the state through the pool, whose cache makes a
-# repeated query free.
+# The cell characterised at an on-demand state and validated off the
+# grid as a built corner is; a group that misses is left out.
+proc ::hedrift::calculator::build_library {corner cellKey header path csv} {
+    set name [dict get $corner name]
+    set grid [grid_name $corner $cellKey]
+    set corner [dict replace $corner grid $grid]
+    if {[::hedrift::characterise::find_grid $grid $cellKey] eq ""} {
+        set fresh [dict merge $corner [dict create name $grid dvth_p 0 dvth_n 0]]
+        set chosen [::hedrift::grid::choose $fresh [list $cellKey] $header]
+        ::hedrift::grid::write $grid $chosen "hedrift delay (on-demand state $name)" [::hedrift::build grids]
+    }
+
+    lassign [::hedrift::characterise::corner $corner [list $cellKey] $header] cells
+    lassign [::hedrift::characterise::validation $corner [list $cellKey] $cells $header] cells rows
+    ::hedrift::validate::write_csv $csv $rows
+    set comment "Generated on demand by `hedrift delay` for state $name, validated in [file tail $csv]; do not edit."
+    ::hedrift::liberty::write $path $header $corner $cells $comment
+    forget $path
+}
+
+# A built corner's Liberty when it holds the cell; otherwise the
+# on-demand library of the state, built when it is missing or does not
+# read back with its validation rows. Returns {library csv}.
 proc ::hedrift::calculator::library_path {corner cellKey header} {
     set name [dict get $corner name]
-    set cellName [dict get [::hedrift::cell $cellKey] name]
+    set cellDef [::hedrift::cell $cellKey]
     set built [::hedrift::build lib hedrift_$name.lib]
-    if {[file exists $built] && [dict exists [library $built] cells $cellName]} {
-        return $built
+    if {[file exists $built] && [dict exists [library $built] cells [dict get $cellDef name]]} {
+        set csv [::hedrift::build reports validation_$name.csv]
+        set problem [library_problem $built $csv $name $cellDef]
+        if {$problem ne ""} {
+            ::hedrift::fail "built library $built cannot be served: $problem; run hedrift characterise -corner $name"
+        }
+        return [list $built $csv]
     }
 
     set path [::hedrift::build lib ondemand hedrift_${name}__$cellKey.lib]
+    set csv [file rootname $path].csv
     if {[file exists $path]} {
-        return $path
+        set problem [library_problem $path $csv $name $cellDef]
+        if {$problem eq ""} {
+            return [list $path $csv]
+        }
+        set shown [string range [regsub -all {\s+} $problem " "] 0 199]
+        puts stderr "hedrift: on-demand library $path does not read back ($shown); building it again"
+        file delete -- $path $csv
+        forget $path
     }
-    set gridCorner [dict get $corner grid]
-    if {[::hedrift::characterise::find_grid $gridCorner $cellKey] eq ""} {
-        set fresh [dict merge $corner [dict create name $gridCorner dvth_p 0 dvth_n 0]]
-        set chosen [::hedrift::grid::choose $fresh [list $cellKey] $header]
-        ::hedrift::grid::write $gridCorner $chosen "hedrift delay (on-demand state $name)" [::hedrift::build grids]
+    build_library $corner $cellKey $header $path $csv
+    set problem [library_problem $path $csv $name $cellDef]
+    if {$problem ne ""} {
+        ::hedrift::fail "on-demand library $path does not read back after it was built: $problem"
     }
-    lassign [::hedrift::characterise::corner $corner [list $cellKey] $header] cells
-    set comment "Generated on demand by `hedrift delay` for state $name; do not edit."
-    ::hedrift::liberty::write $path $header $corner $cells $comment
-    return $path
+    return [list $path $csv]
 }
 
 # ------------------------------------------------------------------
@@ -157,21 +381,16 @@ proc ::hedrift::calculator::library_path {corner cellKey header} {
 # ------------------------------------------------------------------
 # options: cell arc edge dvth_p dvth_n vdd temp process slew load when
 proc ::hedrift::calculator::query {options header} {
-    set cellKey [dict get $options cell]
-    regsub {^sky130_fd_sc_hd__} $cellKey {} cellKey
-    set cellDef [::hedrift::cell $cellKey]
-    if {![regexp {^([A-Za-z0-9_]+)-([A-Za-z0-9_]+)$} [dict get $options arc] -> related pin]} {
-        ::hedrift::fail "arc must be written INPUT-OUTPUT (e.g. A-Y), not '[dict get $options arc]'"
-    }
-    if {$pin ne [dict get $cellDef output] || $related ni [dict get $cellDef inputs]} {
-        ::hedrift::fail "[dict get $cellDef name] has no arc $related-$pin (inputs [dict get $cellDef inputs], output [dict get $cellDef output])"
-    }
-    check_point [dict get $options slew] [dict get $options load]
+    set checked [check_query $options]
+    set cellDef [dict get $checked cell]
+    set related [dict get $checked related]
+    set pin [dict get $checked pin]
     set corner [state [dict get $options process] [dict get $options vdd] [dict get $options temp] \
                     [dict get $options dvth_p] [dict get $options dvth_n]]
-    set path [library_path $corner $cellKey $header]
+    lassign [library_path $corner [dict get $checked key] $header] path csv
+    check_served $csv [dict get $corner name] $cellDef [dict get $checked group] $pin
     set result [lookup $path [dict get $cellDef name] $pin $related [dict get $options edge] \
                     [dict get $options slew] [dict get $options load] [dict get $options when]]
-    return [dict merge $result [dict create library $path corner [dict get $corner name] \
+    return [dict merge $result [dict create library $path validation $csv corner [dict get $corner name] \
                 cell [dict get $cellDef name] related $related pin $pin]]
 }

@@ -7,21 +7,25 @@ namespace eval ::hedrift::characterise {}
 # ------------------------------------------------------------------
 # grid files
 # ------------------------------------------------------------------
-# Committed grids live in grids/; grids chosen for an on-demand state
-# that no fresh corner covers live in build/grids/.
+# Grids of named corners are committed in grids/. A grid chosen on
+# demand is named after a fresh state (state_tt_025C_1v40_p0_n0) and
+# lives in build/grids/, so that characterising a named corner never
+# takes a grid that a query left behind.
 proc ::hedrift::characterise::grid_path {gridCorner cellKey {folder ""}} {
     if {$folder eq ""} {
-        set folder [::hedrift::root grids]
+        if {[string match state_* $gridCorner]} {
+            set folder [::hedrift::build grids]
+        } else {
+            set folder [::hedrift::root grids]
+        }
     }
     return [file join $folder $gridCorner $cellKey.tcl]
 }
 
 proc ::hedrift::characterise::find_grid {gridCorner cellKey} {
-    foreach folder [list [::hedrift::root grids] [::hedrift::build grids]] {
-        set path [grid_path $gridCorner $cellKey $folder]
-        if {[file exists $path]} {
-            return $path
-        }
+    set path [grid_path $gridCorner $cellKey]
+    if {[file exists $path]} {
+        return $path
     }
     return ""
 }
@@ -31,15 +35,142 @@ proc ::hedrift::characterise::read_grid {gridCorner cellKey} {
     if {$path eq ""} {
         ::hedrift::fail "no grid for $cellKey at $gridCorner ([grid_path $gridCorner $cellKey]); run hedrift grid"
     }
+    return [grid_file $path $cellKey]
+}
+
+# Every value of a grid file is checked as it is read, so that a hand
+# edit or a damaged file stops the run, naming the file and the key,
+# before any deck is simulated.
+proc ::hedrift::characterise::grid_file {path cellKey} {
     set grid [::hedrift::read_dict $path]
+    grid_keys $path $grid "group"
+    set known {}
+    foreach group [dict get [::hedrift::cell $cellKey] groups] {
+        lappend known [dict get $group id]
+    }
     dict for {group entry} $grid {
-        foreach key {index_1 index_2 expected delay} {
-            if {![dict exists $entry $key]} {
-                ::hedrift::fail "$path: group $group lacks $key"
+        if {$group ni $known} {
+            ::hedrift::fail "$path: unknown group $group (groups of $cellKey: [join $known {, }])"
+        }
+    }
+    foreach group $known {
+        if {![dict exists $grid $group]} {
+            ::hedrift::fail "$path: no group $group of $cellKey"
+        }
+        grid_entry "$path: group $group" [dict get $grid $group]
+    }
+    return $grid
+}
+
+# A dict whose keys are all different
+proc ::hedrift::characterise::grid_keys {where value what} {
+    if {[catch {dict size $value} size] || [llength $value] != 2 * $size} {
+        ::hedrift::fail "$where is not a list of ${what}s and values, each $what once"
+    }
+}
+
+proc ::hedrift::characterise::grid_list {where value} {
+    if {[catch {llength $value}]} {
+        ::hedrift::fail "$where is not a list: '$value'"
+    }
+    return $value
+}
+
+proc ::hedrift::characterise::grid_entry {where entry} {
+    set required {index_1 index_2 expected delay passes worst largest worst_at}
+    grid_keys $where $entry key
+    foreach key [dict keys $entry] {
+        if {$key ni $required} {
+            ::hedrift::fail "$where: unknown key $key"
+        }
+    }
+    foreach key $required {
+        if {![dict exists $entry $key]} {
+            ::hedrift::fail "$where lacks $key"
+        }
+    }
+
+    # axes: positive and strictly ascending, two points at least
+    foreach key {index_1 index_2} {
+        set axis [grid_list "$where $key" [dict get $entry $key]]
+        if {[llength $axis] < 2} {
+            ::hedrift::fail "$where $key has [llength $axis] points, at least 2 are needed"
+        }
+        set previous ""
+        set position 0
+        foreach point $axis {
+            incr position
+            ::hedrift::number $point "$where $key point $position" above 0
+            if {$previous ne "" && $point <= $previous} {
+                ::hedrift::fail "$where $key is not strictly ascending at point $position ($point after $previous)"
+            }
+            set previous $point
+        }
+    }
+    set slews [dict get $entry index_1]
+    set loads [dict get $entry index_2]
+
+    # tables: a row per slew, a value per load; output slews positive,
+    # delays of either sign (a slow input ramp can trail the output)
+    foreach table {expected delay} {
+        set edges [dict get $entry $table]
+        grid_keys "$where $table" $edges edge
+        foreach edge [dict keys $edges] {
+            if {$edge ni {rise fall}} {
+                ::hedrift::fail "$where $table: unknown edge $edge"
+            }
+        }
+        foreach edge {rise fall} {
+            if {![dict exists $edges $edge]} {
+                ::hedrift::fail "$where $table lacks $edge"
+            }
+            set name "$where $table $edge"
+            set rows [grid_list $name [dict get $edges $edge]]
+            if {[llength $rows] != [llength $slews]} {
+                ::hedrift::fail "$name has [llength $rows] rows, index_1 has [llength $slews] points"
+            }
+            set row 0
+            foreach values $rows {
+                incr row
+                grid_list "$name row $row" $values
+                if {[llength $values] != [llength $loads]} {
+                    ::hedrift::fail "$name row $row has [llength $values] values, index_2 has [llength $loads] points"
+                }
+                set column 0
+                foreach value $values {
+                    incr column
+                    if {$table eq "expected"} {
+                        ::hedrift::number $value "$name row $row value $column" above 0
+                    } else {
+                        ::hedrift::number $value "$name row $row value $column"
+                    }
+                }
             }
         }
     }
-    return $grid
+
+    # refinement record
+    ::hedrift::count [dict get $entry passes] "$where passes"
+    ::hedrift::number [dict get $entry worst] "$where worst" atleast 0
+    set largest [::hedrift::number [dict get $entry largest] "$where largest" above 0]
+    if {$largest != [lindex $loads end]} {
+        ::hedrift::fail "$where largest is $largest, but the last load of index_2 is [lindex $loads end]"
+    }
+    set at [grid_list "$where worst_at" [dict get $entry worst_at]]
+    if {[llength $at] != 6} {
+        ::hedrift::fail "$where worst_at has [llength $at] values, not 6 (input edge, kind, slew, load, measured, interpolated)"
+    }
+    lassign $at edge kind slew load measured interpolated
+    if {$edge ni {rise fall}} {
+        ::hedrift::fail "$where worst_at input edge is neither rise nor fall: '$edge'"
+    }
+    if {$kind ni {delay slew}} {
+        ::hedrift::fail "$where worst_at kind is neither delay nor slew: '$kind'"
+    }
+    ::hedrift::number $slew "$where worst_at slew" atleast [lindex $slews 0] atmost [lindex $slews end]
+    ::hedrift::number $load "$where worst_at load" atleast [lindex $loads 0] atmost [lindex $loads end]
+    ::hedrift::number $measured "$where worst_at measured value"
+    ::hedrift::number $interpolated "$where worst_at interpolated value"
 }
 
 # grids of several cells, each file read once: cellKey -> grid
@@ -203,14 +334,24 @@ proc ::hedrift::characterise::slowest {delays} {
     if {![llength $delays]} {
         ::hedrift::fail "no side state to choose from"
     }
-    set chosen ""
-    foreach id [dict keys [lindex $delays 0]] {
-        set best ""
-        set index 0
-        foreach found $delays {
+    set ids [dict keys [lindex $delays 0]]
+    set index 0
+    foreach found $delays {
+        foreach id $ids {
             if {![dict exists $found $id]} {
                 ::hedrift::fail "side state $index has no delay at point $id"
             }
+        }
+        if {[dict size $found] != [llength $ids]} {
+            ::hedrift::fail "side state $index has delays at [dict size $found] points, side state 0 at [llength $ids]"
+        }
+        incr index
+    }
+    set chosen ""
+    foreach id $ids {
+        set best ""
+        set index 0
+        foreach found $delays {
             set value [dict get $found $id]
             if {$best eq "" || $value > $bestValue} {
                 set best $index

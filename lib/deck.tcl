@@ -13,16 +13,46 @@ namespace eval ::hedrift::deck {
     variable settle   10
     # input edge start (s)
     variable start    10e-12
+    # folder of the deck templates, pointed elsewhere by the tests
+    variable templates [::hedrift::root templates]
+}
+
+# ------------------------------------------------------------------
+# templates
+# ------------------------------------------------------------------
+proc ::hedrift::deck::template_path {name} {
+    variable templates
+    return [file join $templates $name]
 }
 
 proc ::hedrift::deck::template {name} {
-    return [::hedrift::read_text [::hedrift::root templates $name]]
+    set path [template_path $name]
+    if {![file isfile $path]} {
+        ::hedrift::fail "deck template $name not found: $path"
+    }
+    return [::hedrift::read_text $path]
 }
 
-proc ::hedrift::deck::fill {text map} {
+# The fields of the template and the keys of the map must agree. A
+# field without a value would reach the tool as text, and a value
+# without its field would leave that setting (a load, a step) at the
+# template's own number.
+proc ::hedrift::deck::fill {text map {where template}} {
+    set given [dict keys $map]
+    foreach field [lsort -unique [regexp -all -inline {@[A-Za-z0-9_]+@} $text]] {
+        if {$field ni $given} {
+            ::hedrift::fail "$where: unknown field $field"
+        }
+    }
+    foreach field $given {
+        if {[string first $field $text] < 0} {
+            ::hedrift::fail "$where: no field $field"
+        }
+    }
+
     set filled [string map $map $text]
     if {[regexp {@[A-Z0-9_]+@} $filled left]} {
-        ::hedrift::fail "template field $left not filled"
+        ::hedrift::fail "$where: field $left left unfilled"
     }
     return $filled
 }
@@ -122,6 +152,8 @@ proc ::hedrift::deck::arc {corner cell related output state sense points header 
     variable settle
     set reltol [expr {[dict exists $options reltol] ? [dict get $options reltol] : 1e-4}]
     set scale  [expr {[dict exists $options scale]  ? [dict get $options scale]  : 1.0}]
+    ::hedrift::number $reltol "arc deck reltol" above 0
+    ::hedrift::number $scale  "arc deck step scale" above 0
     set setting [setting $corner $cell]
     set vdd [dict get $corner vdd]
 
@@ -168,7 +200,8 @@ proc ::hedrift::deck::arc {corner cell related output state sense points header 
             @LOAD@ [num [dict get $point load]] @TMAX@ [num $tmax] @TSTOP@ [num $tstop] \
             @VIN@ [num [expr {$edge eq "rise" ? $inRise : $inFall}]] @INEDGE@ $edge \
             @VOUT@ [num $vout] @OUTEDGE@ $outEdge @VSLEW0@ [num $slew0] @VSLEW1@ [num $slew1] \
-            @ID@ [dict get $point id] @TLAST@ [num $tlast] @WINDOW@ [num [expr {$tlast - $start}]]]]
+            @ID@ [dict get $point id] @TLAST@ [num $tlast] @WINDOW@ [num [expr {$tlast - $start}]]] \
+            [template_path arc_point.sp]]
     }
 
     return [fill [template arc.sp] [list \
@@ -177,7 +210,7 @@ proc ::hedrift::deck::arc {corner cell related output state sense points header 
         @VERSION@ [ngspice_version] @MODELS@ [dict get $setting models] \
         @TEMP@ [dict get $corner temp] @VDD@ $vdd @NETLIST@ [string trimright [dict get $setting netlist]] \
         @NODES@ [nodes [dict get $setting ports] $related $output $state] \
-        @RELTOL@ $reltol @POINTS@ [join $blocks \n]]]
+        @RELTOL@ $reltol @POINTS@ [join $blocks \n]] [template_path arc.sp]]
 }
 
 proc ::hedrift::deck::output_edge {inputEdge sense} {
@@ -234,11 +267,13 @@ proc ::hedrift::deck::leakage {corner cell inputs output} {
             set level [expr {($code >> ($count - 1 - $bit)) & 1}]
             lappend alters "alter v_[string tolower [lindex $inputs $bit]] dc = [expr {$level ? $vdd : 0}]"
         }
-        lappend blocks [fill $stateTemplate [list @ALTERS@ [join $alters \n] @ID@ $code]]
+        lappend blocks [fill $stateTemplate [list @ALTERS@ [join $alters \n] @ID@ $code] \
+                            [template_path leakage_state.sp]]
     }
     return [fill [template leakage.sp] [list \
         @CELL@ $cell @CORNER@ [dict get $corner name] @HASHES@ [dict get $setting hashes] \
         @VERSION@ [ngspice_version] @MODELS@ [dict get $setting models] \
         @TEMP@ [dict get $corner temp] @VDD@ $vdd @NETLIST@ [string trimright [dict get $setting netlist]] \
-        @SOURCES@ [join $sources \n] @NODES@ $nodes @STATES@ [join $blocks \n]]]
+        @SOURCES@ [join $sources \n] @NODES@ $nodes @STATES@ [join $blocks \n]] \
+        [template_path leakage.sp]]
 }

@@ -169,9 +169,19 @@ proc ::hedrift::grid::largest_loads {corner names header workers} {
             }
         }
     }
+
+    # A bound that never moved means that no load tried gave the last
+    # slew, and the load axis would collapse or end at the ceiling.
     set loads {}
     foreach name $names {
-        dict set loads $name [round [lindex [dict get $bounds $name] 0]]
+        lassign [dict get $bounds $name] low high
+        if {$low == $loadFirst} {
+            ::hedrift::fail "[join $name /]: output slew is above $slewLast ns at every load tried, down to $loadFirst pF"
+        }
+        if {$high == $loadCeiling} {
+            ::hedrift::fail "[join $name /]: output slew stays below $slewLast ns at every load tried, up to $loadCeiling pF"
+        }
+        dict set loads $name [round $low]
     }
     return [list $loads $ratio]
 }

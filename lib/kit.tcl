@@ -85,26 +85,54 @@ proc ::hedrift::kit::split_arguments {text} {
 }
 
 # seconds, volts, ... per header unit, from spellings such as 1ns or 1kohm
-proc ::hedrift::kit::unit_scale {attribute text base} {
+proc ::hedrift::kit::unit_scale {path attribute text base} {
     variable prefix
-    set pattern [format {^([0-9]+(?:\.[0-9]*)?)([a-zA-Z]?)%s$} $base]
-    if {![regexp $pattern $text -> count letter] || ![dict exists $prefix $letter]} {
-        ::hedrift::fail "kit: unknown $attribute '$text'"
+    if {![regexp [format {^([-+.0-9]*)([a-zA-Z]?)%s$} $base] $text -> count letter]
+            || ![dict exists $prefix $letter]} {
+        ::hedrift::fail "kit: $path: unknown $attribute '$text'"
     }
+    ::hedrift::number $count "kit: $path: $attribute '$text'" above 0
     return [expr {$count * [dict get $prefix $letter]}]
 }
 
-proc ::hedrift::kit::cap_scale {text} {
-    if {[llength $text] != 2 || ![::hedrift::is_number [lindex $text 0]]} {
-        ::hedrift::fail "kit: unknown capacitive_load_unit '$text'"
+proc ::hedrift::kit::cap_scale {path text} {
+    if {[llength $text] != 2} {
+        ::hedrift::fail "kit: $path: unknown capacitive_load_unit '$text'"
     }
     lassign $text count unit
     switch -- [string tolower $unit] {
         ff      { set scale 1e-15 }
         pf      { set scale 1e-12 }
-        default { ::hedrift::fail "kit: unknown capacitive_load_unit '$text'" }
+        default { ::hedrift::fail "kit: $path: unknown capacitive_load_unit '$text'" }
     }
+    ::hedrift::number $count "kit: $path: capacitive_load_unit '$text'" above 0
     return [expr {$count * $scale}]
+}
+
+# Thresholds lie strictly inside the supply, and each lower slew
+# threshold below its upper one, so that every measured crossing is
+# reached on a full swing.
+proc ::hedrift::kit::check_numbers {path header} {
+    foreach attribute {
+        input_threshold_pct_rise      input_threshold_pct_fall
+        output_threshold_pct_rise     output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+    } {
+        ::hedrift::number [dict get $header $attribute] "kit: $path: $attribute" above 0 below 100
+    }
+    foreach edge {rise fall} {
+        set lower [dict get $header slew_lower_threshold_pct_$edge]
+        set upper [dict get $header slew_upper_threshold_pct_$edge]
+        if {$lower >= $upper} {
+            ::hedrift::fail "kit: $path: slew_lower_threshold_pct_$edge $lower is not below slew_upper_threshold_pct_$edge $upper"
+        }
+    }
+    ::hedrift::number [dict get $header slew_derate_from_library] \
+        "kit: $path: slew_derate_from_library" above 0 atmost 1
+    ::hedrift::number [dict get $header nom_voltage] "kit: $path: nom_voltage" above 0
+    ::hedrift::number [dict get $header nom_temperature] "kit: $path: nom_temperature" above -273.15
+    ::hedrift::number [dict get $header nom_process] "kit: $path: nom_process"
 }
 
 proc ::hedrift::kit::liberty_header {path} {
@@ -240,10 +268,11 @@ proc ::hedrift::kit::liberty_header {path} {
             ::hedrift::fail "kit: $path: library header lacks $attribute"
         }
     }
+    check_numbers $path $header
     foreach {attribute base key} $unit_keys {
-        dict set header $key [unit_scale $attribute [dict get $header $attribute] $base]
+        dict set header $key [unit_scale $path $attribute [dict get $header $attribute] $base]
     }
-    dict set header cap_scale [cap_scale [dict get $header capacitive_load_unit]]
+    dict set header cap_scale [cap_scale $path [dict get $header capacitive_load_unit]]
     dict set header library $name
     return $header
 }
@@ -259,10 +288,21 @@ proc ::hedrift::kit::lef_sizes {path} {
 
     set sizes [dict create]
     set macro ""
+    set number 0
     foreach line [split [::hedrift::read_text $path] \n] {
+        incr number
         if {[regexp {^\s*MACRO\s+(\S+)} $line -> word]} {
             set macro $word
-        } elseif {$macro ne "" && [regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line -> width height]} {
+        } elseif {$macro ne "" && [regexp {^\s*SIZE\s} $line]} {
+            set where "kit: $path line $number"
+            if {![regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;\s*$} $line -> width height]} {
+                ::hedrift::fail "$where: cannot read '[string trim $line]'"
+            }
+            if {[dict exists $sizes $macro]} {
+                ::hedrift::fail "$where: second SIZE of $macro"
+            }
+            ::hedrift::number $width  "$where: width of $macro" above 0
+            ::hedrift::number $height "$where: height of $macro" above 0
             dict set sizes $macro [list $width $height]
         } elseif {[regexp {^\s*END\s+(\S+)\s*$} $line -> word] && $word eq $macro} {
             set macro ""
@@ -272,10 +312,13 @@ proc ::hedrift::kit::lef_sizes {path} {
     return $sizes
 }
 
-# CELL may be the full macro name or the name without the library prefix
-proc ::hedrift::kit::lef_area {cell} {
+# CELL may be the full macro name or the name without the library
+# prefix; PATH is the kit LEF unless given
+proc ::hedrift::kit::lef_area {cell {path ""}} {
     variable library
-    set path  [library_dir lef $library.lef]
+    if {$path eq ""} {
+        set path [library_dir lef $library.lef]
+    }
     set sizes [lef_sizes $path]
 
     set macro $cell

@@ -44,12 +44,10 @@ proc ::hedrift::liberty::need {values key where} {
 # Plain decimal notation only. Tcl also reads hex, Inf and leading
 # zeros (as octal) as numbers, which no Liberty reader does.
 proc ::hedrift::liberty::number {value where} {
-    set value [string trim $value]
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-            || [scan $value %g parsed] != 1 || abs($parsed) == Inf} {
+    if {![::hedrift::is_number $value]} {
         ::hedrift::fail "$where: not a number: \"$value\""
     }
-    set text [format %.10g $parsed]
+    set text [format %.10g $value]
     if {$text eq "-0"} {
         set text 0
     }
@@ -135,8 +133,8 @@ proc ::hedrift::liberty::check_header {header} {
     dict set result delay_model $model
 
     foreach key $unit_keys {
-        set unit [string trim [need $header $key $where]]
-        if {![regexp {^[0-9.]+[A-Za-z]+$} $unit]} {
+        set unit [need $header $key $where]
+        if {![regexp {^([0-9.]+)[A-Za-z]+$} $unit -> scale] || ![::hedrift::is_number $scale] || $scale <= 0} {
             ::hedrift::fail "$where: $key \"$unit\" is not a unit"
         }
         dict set result $key $unit
@@ -147,14 +145,24 @@ proc ::hedrift::liberty::check_header {header} {
             || [lindex $load 1] ni {pf ff}} {
         ::hedrift::fail "$where: capacitive_load_unit \"$load\" is not {scale pf|ff}"
     }
-    dict set result capacitive_load_unit [list \
-        [number [lindex $load 0] "$where: capacitive_load_unit"] [lindex $load 1]]
+    set scale [number [lindex $load 0] "$where: capacitive_load_unit"]
+    if {$scale <= 0} {
+        ::hedrift::fail "$where: capacitive_load_unit scale $scale is not positive"
+    }
+    dict set result capacitive_load_unit [list $scale [lindex $load 1]]
 
     foreach key $percent_keys {
-        dict set result $key [need_number $header $key $where]
+        set value [need_number $header $key $where]
+        if {$value < 0 || $value > 100} {
+            ::hedrift::fail "$where: $key $value is not a percentage from 0 to 100"
+        }
+        dict set result $key $value
     }
-    dict set result slew_derate_from_library \
-        [need_number $header slew_derate_from_library $where]
+    set derate [need_number $header slew_derate_from_library $where]
+    if {$derate <= 0 || $derate > 1} {
+        ::hedrift::fail "$where: slew_derate_from_library $derate is not above 0 and at most 1"
+    }
+    dict set result slew_derate_from_library $derate
     return $result
 }
 
@@ -164,12 +172,10 @@ proc ::hedrift::liberty::check_corner {corner} {
     if {![regexp {^[A-Za-z0-9_]+$} $name]} {
         ::hedrift::fail "$where: bad corner name \"$name\""
     }
-    set vdd [need_number $corner vdd $where]
-    if {$vdd <= 0} {
-        ::hedrift::fail "$where: vdd $vdd is not positive"
-    }
-    return [dict create name $name vdd $vdd \
-                temp [need_number $corner temp $where]]
+    set vdd  [need_number $corner vdd $where]
+    set temp [need_number $corner temp $where]
+    ::hedrift::conditions $vdd $temp "$where $name"
+    return [dict create name $name vdd $vdd temp $temp]
 }
 
 # ------------------------------------------------------------------
@@ -263,7 +269,11 @@ proc ::hedrift::liberty::check_cell {values} {
     set name [name_value [need $values name "cell"] "cell name"]
     set where "cell $name"
     set result [dict create name $name]
-    dict set result area [need_number $values area $where]
+    set area [need_number $values area $where]
+    if {$area < 0} {
+        ::hedrift::fail "$where: negative area $area"
+    }
+    dict set result area $area
     dict set result cell_leakage_power [need_number $values cell_leakage_power $where]
 
     set leakage {}

@@ -24,35 +24,81 @@ proc ::hedrift::models::combined {args} {
 # ------------------------------------------------------------------
 # The .lib section is written out as its .param and .include cards,
 # each include with a whole path, because `.lib sky130.lib.spice tt`
-# parses every section of the library and costs 8 s a run.
-proc ::hedrift::models::section_lines {process {path ""}} {
+# parses every section of the library and costs 8 s a run. A section
+# holds only comments, .param, .include and nested .lib cards, and any
+# other line fails, so that no card is dropped without notice.
+proc ::hedrift::models::section_lines {process {path ""} {within {}}} {
     if {$path eq ""} {
         set path [combined sky130.lib.spice]
     }
     ::hedrift::require_file $path "model library"
-    set body [block [::hedrift::read_text $path] "^\\.lib\\s+$process\\s*$" {^\.endl}]
-    if {$body eq ""} {
-        ::hedrift::fail "process $process has no section in $path"
+    if {[list $path $process] in $within} {
+        ::hedrift::fail "section $process of $path includes itself"
     }
+    lappend within [list $path $process]
+
     set folder [file dirname $path]
     set lines {}
-    foreach line [lrange [split $body \n] 1 end-1] {
+    foreach {number line} [section $path $process] {
         set words [regexp -all -inline {\S+} [string map {\" "" ' ""} $line]]
-        switch -glob -- $line {
-            ".lib *" {
-                lappend lines {*}[section_lines [lindex $words 2] [file join $folder [lindex $words 1]]]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} {
+            continue
+        }
+        switch -- [string tolower [lindex $words 0]]/[llength $words] {
+            .lib/3 {
+                lappend lines {*}[section_lines [lindex $words 2] \
+                                      [file join $folder [lindex $words 1]] $within]
             }
-            ".include *" {
+            .include/2 {
                 set file [file join $folder [lindex $words 1]]
-                ::hedrift::require_file $file "model file"
+                if {![file isfile $file]} {
+                    ::hedrift::fail "$path line $number: model file not found: $file"
+                }
                 lappend lines ".include $file"
             }
-            ".*" {
+            default {
+                if {[string tolower [lindex $words 0]] ne ".param"} {
+                    ::hedrift::fail "$path line $number: section $process: cannot read '[string trim $line]'"
+                }
                 lappend lines $line
             }
         }
     }
     return $lines
+}
+
+# Line numbers and lines between the `.lib PROCESS` card and its
+# .endl. A section cut short runs into the next `.lib NAME` card or
+# the end of the file, and either fails.
+proc ::hedrift::models::section {path process} {
+    set body   {}
+    set start  0
+    set number 0
+    foreach line [split [::hedrift::read_text $path] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        set card  [string tolower [lindex $words 0]]
+        if {!$start} {
+            if {$card eq ".lib" && [llength $words] == 2 && [lindex $words 1] eq $process} {
+                set start $number
+            }
+            continue
+        }
+        if {$card eq ".endl"} {
+            if {[llength $words] > 1 && [lindex $words 1] ne $process} {
+                ::hedrift::fail "$path line $number: section $process of line $start ends with '[string trim $line]'"
+            }
+            return $body
+        }
+        if {$card eq ".lib" && [llength $words] == 2} {
+            ::hedrift::fail "$path: section $process of line $start has no .endl before section [lindex $words 1] at line $number"
+        }
+        lappend body $number $line
+    }
+    if {$start} {
+        ::hedrift::fail "$path: section $process of line $start has no .endl"
+    }
+    ::hedrift::fail "process $process has no section in $path"
 }
 
 proc ::hedrift::models::included_files {lines} {
@@ -82,6 +128,28 @@ proc ::hedrift::models::block {text start end} {
         }
     }
     return ""
+}
+
+# The `.subckt NAME` block of TEXT up to its .ends. WHAT and PATH
+# name the block and the file in errors.
+proc ::hedrift::models::subckt {text name what path} {
+    set quoted [regsub -all {[][{}()*+?.\\^$|]} $name {\\&}]
+    set card "^\\.subckt\\s+$quoted\\s"
+    set count [regexp -all -line $card $text]
+    if {$count == 0} {
+        ::hedrift::fail "$what $name not found in $path"
+    }
+    if {$count > 1} {
+        ::hedrift::fail "$what $name is defined $count times in $path"
+    }
+    set body [block $text $card {^\.ends}]
+    if {$body eq ""} {
+        ::hedrift::fail "$what $name in $path has no .ends"
+    }
+    if {[regexp -all -line {^\.subckt\s} $body] != 1} {
+        ::hedrift::fail "$what $name in $path has no .ends before the next .subckt"
+    }
+    return $body
 }
 
 # ------------------------------------------------------------------
@@ -114,9 +182,11 @@ proc ::hedrift::models::kit_device {type} {
 
 # Each wrapper is the kit subcircuit with one more instance parameter,
 # dvth, added to the delvto expression with the sign of its type.
-proc ::hedrift::models::wrapper_text {} {
+proc ::hedrift::models::wrapper_text {{path ""}} {
     variable wrappers
-    set path [combined continuous models_fet.spice]
+    if {$path eq ""} {
+        set path [combined continuous models_fet.spice]
+    }
     ::hedrift::require_file $path "kit model file"
     set text [::hedrift::read_text $path]
 
@@ -125,10 +195,7 @@ proc ::hedrift::models::wrapper_text {} {
         set kit     [dict get $wrappers $type kit]
         set wrapper [dict get $wrappers $type wrapper]
         set sign    [dict get $wrappers $type sign]
-        set body [block $text "^\\.subckt\\s+$kit\\s" {^\.ends}]
-        if {$body eq ""} {
-            ::hedrift::fail "subcircuit $kit not found in $path"
-        }
+        set body [subckt $text $kit subcircuit $path]
 
         # header and parameter
         if {![regsub "^\\.subckt\\s+$kit\\s" $body ".subckt $wrapper " body]} {

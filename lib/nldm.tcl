@@ -335,9 +335,23 @@ proc ::hedrift::nldm::template {path node} {
         if {$name in {index_1 index_2 index_3}} {
             set words [arguments $path $line $text]
             dict set template $name [numbers $path $line [unquote [lindex $words 0]] $name]
+            if {[catch {check_axis $template $name} message]} {
+                ::hedrift::fail "nldm: $path line $line: [dict get $node name] [lindex [dict get $node args] 0]:\
+                    [string range $message 6 end]"
+            }
         }
     }
     return $template
+}
+
+# Number attributes of a cell or pin group, where the file gives them
+proc ::hedrift::nldm::check_numbers {path node attributes names} {
+    foreach name $names {
+        if {[dict exists $attributes $name] && [dict get $attributes $name] ne ""} {
+            ::hedrift::number [dict get $attributes $name] "nldm: $path line [dict get $node line]:\
+                [dict get $node name] [join [dict get $node args] ,] $name"
+        }
+    }
 }
 
 # One- and two-axis tables and scalars. A missing axis gets the single
@@ -439,6 +453,7 @@ proc ::hedrift::nldm::timing {path templates pin node} {
 proc ::hedrift::nldm::cell {path templates node} {
     variable pin_keys
     set result [dict merge {area "" cell_leakage_power ""} [dict get $node attributes]]
+    check_numbers $path $node $result {area cell_leakage_power}
     set pins    [dict create]
     set timings {}
     set leakage {}
@@ -462,6 +477,8 @@ proc ::hedrift::nldm::cell {path templates node} {
                     dict set attributes $key ""
                 }
                 set attributes [dict merge $attributes [dict get $group attributes]]
+                check_numbers $path $group $attributes \
+                    {capacitance rise_capacitance fall_capacitance max_capacitance}
                 foreach pin [dict get $group args] {
                     dict set pins $pin $attributes
                     foreach child [dict get $group groups] {

@@ -164,7 +164,7 @@ proc ::hedrift::sta::arc_sets {lines run} {
             if {[dict exists $arc $kind]} {
                 ::hedrift::fail "sta: $where: second $kind in one arc"
             }
-            dict set arc $kind $value
+            dict set arc $kind [::hedrift::number $value "sta: $where: $kind"]
             continue
         }
 
@@ -173,6 +173,7 @@ proc ::hedrift::sta::arc_sets {lines run} {
             if {![dict exists $axes $axis]} {
                 ::hedrift::fail "sta: $where: unknown table axis $axis"
             }
+            ::hedrift::number $value "sta: $where: $axis"
             if {![close_to $value [dict get $axes $axis]]} {
                 ::hedrift::fail "sta: $where: $axis is $value, [dict get $axes $axis] was set"
             }
@@ -558,28 +559,36 @@ proc ::hedrift::sta::describe {row} {
     return $text
 }
 
+# Row with the largest magnitude of KEY; the first of equals
+proc ::hedrift::sta::largest {rows key} {
+    set worst [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        if {abs([dict get $row $key]) > abs([dict get $worst $key])} {
+            set worst $row
+        }
+    }
+    return $worst
+}
+
 proc ::hedrift::sta::gate {rows} {
+    variable share
+    variable floor
     if {![llength $rows]} {
         ::hedrift::fail "sta: no comparisons with OpenSTA, so nothing passes"
     }
     set failures {}
-    set worstShare ""
-    set worstTime  ""
     foreach row $rows {
         if {![dict get $row pass]} {
             lappend failures [format "%s: calculator %.8g ns, OpenSTA %.8g ns, difference %.4g ps (%.4g%%)" \
                 [describe $row] [dict get $row calculator] [dict get $row sta] \
                 [expr {1000.0 * [dict get $row difference_ns]}] [dict get $row difference_pct]]
         }
-        if {$worstShare eq "" || abs([dict get $row difference_pct]) > abs([dict get $worstShare difference_pct])} {
-            set worstShare $row
-        }
-        if {$worstTime eq "" || abs([dict get $row difference_ns]) > abs([dict get $worstTime difference_ns])} {
-            set worstTime $row
-        }
     }
+    set worstShare [largest $rows difference_pct]
+    set worstTime  [largest $rows difference_ns]
     if {[llength $failures]} {
-        ::hedrift::fail "sta: [llength $failures] of [llength $rows] comparisons differ from OpenSTA by more than 0.1% and 0.01 ps:\n[join $failures \n]"
+        ::hedrift::fail [format "sta: %d of %d comparisons differ from OpenSTA by more than %g%% and %g ps:\n%s" \
+            [llength $failures] [llength $rows] [expr {100.0 * $share}] [expr {1000.0 * $floor}] [join $failures \n]]
     }
     return [format "%d comparisons agree with OpenSTA report_dcalc, largest differences %.3g%% (%s) and %.3g ps (%s)" \
         [llength $rows] \

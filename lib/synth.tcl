@@ -148,10 +148,8 @@ proc ::hedrift::synth::logic_cells {library} {
         set function [dict get $cell pins [lindex $outputs 0] function]
         if {$function eq "" || [llength $inputs] == 0} continue
 
-        set area [dict get $cell area]
-        if {![::hedrift::is_number $area]} {
-            set area 0
-        }
+        # a cell without a readable area would win every tie on area
+        set area [::hedrift::number [dict get $cell area] "yosys mapping: cell $name area" atleast 0]
         dict set result $name [dict create area $area inputs $inputs \
             output [lindex $outputs 0] \
             table [truth_table $function $inputs "cell $name"]]
@@ -422,13 +420,70 @@ proc ::hedrift::synth::check {liberty netlist} {
     set scriptPath [::hedrift::write_text [file join $folder checks.sta.tcl] $script]
     set log [file join $folder sta.log]
     set output [run sta $log -no_init -no_splash -exit $scriptPath]
+    return [longest [paths $output "log $log"]]
+}
 
-    if {![regexp -line {^Startpoint:\s+(\S+)} $output -> start]
-            || ![regexp -line {^Endpoint:\s+(\S+)} $output -> end]
-            || ![regexp -line {^\s*(-?[0-9.]+)\s+data arrival time} $output -> arrival]} {
-        ::hedrift::fail "sta: no path reported (log $log)"
+# Paths of a report_checks output, each {startpoint S endpoint E
+# arrival A}. The slack lines of a timed path repeat the arrival with
+# a minus sign, so a repeat must have the same magnitude.
+proc ::hedrift::synth::paths {output where} {
+    set paths {}
+    set path  {}
+    set number 0
+    foreach line [split $output \n] {
+        incr number
+        if {[regexp {^Startpoint:\s+(\S+)} $line -> start]} {
+            if {[llength $path]} {
+                lappend paths $path
+            }
+            set path [dict create startpoint $start line $number]
+            continue
+        }
+        if {![llength $path]} {
+            continue
+        }
+        if {[regexp {^Endpoint:\s+(\S+)} $line -> end]} {
+            if {[dict exists $path endpoint]} {
+                ::hedrift::fail "sta: $where line $number: second endpoint of the path from line [dict get $path line]"
+            }
+            dict set path endpoint $end
+        } elseif {[regexp {^\s*(\S+)\s+data arrival time\s*$} $line -> arrival]} {
+            ::hedrift::number $arrival "sta: $where line $number: data arrival time"
+            if {![dict exists $path arrival]} {
+                dict set path arrival $arrival
+            } elseif {abs($arrival) != abs([dict get $path arrival])} {
+                ::hedrift::fail "sta: $where line $number: data arrival time $arrival, the path gave [dict get $path arrival] before"
+            }
+        }
     }
-    return [dict create arrival $arrival startpoint $start endpoint $end]
+    if {[llength $path]} {
+        lappend paths $path
+    }
+
+    set result {}
+    foreach path $paths {
+        foreach key {endpoint arrival} {
+            if {![dict exists $path $key]} {
+                ::hedrift::fail "sta: $where line [dict get $path line]: the path has no [string map {arrival {data arrival time}} $key]"
+            }
+        }
+        lappend result [dict remove $path line]
+    }
+    if {![llength $result]} {
+        ::hedrift::fail "sta: no path reported in $where"
+    }
+    return $result
+}
+
+# Path with the latest arrival; the first of equals
+proc ::hedrift::synth::longest {paths} {
+    set longest [lindex $paths 0]
+    foreach path [lrange $paths 1 end] {
+        if {[dict get $path arrival] > [dict get $longest arrival]} {
+            set longest $path
+        }
+    }
+    return $longest
 }
 
 proc ::hedrift::synth::check_corner {corner} {

@@ -25,12 +25,8 @@ namespace eval ::hedrift::validate {
 # points off the grid
 # ------------------------------------------------------------------
 proc ::hedrift::validate::halton {index base} {
-    if {![string is integer -strict $index] || $index < 1} {
-        ::hedrift::fail "validate: halton index must be an integer of at least 1, not '$index'"
-    }
-    if {![string is integer -strict $base] || $base < 2} {
-        ::hedrift::fail "validate: halton base must be an integer of at least 2, not '$base'"
-    }
+    ::hedrift::count $index "validate: halton index" 1
+    ::hedrift::count $base "validate: halton base" 2
     set result 0.0
     set factor [expr {1.0 / $base}]
     while {$index > 0} {
@@ -113,12 +109,8 @@ proc ::hedrift::validate::points {index1 index2 {count ""} {seed ""}} {
     if {$seed eq ""} {
         set seed $::hedrift::validate::seed
     }
-    if {![string is integer -strict $count] || $count < 2} {
-        ::hedrift::fail "validate: point count must be an integer of at least 2, not '$count'"
-    }
-    if {![string is integer -strict $seed] || $seed < 1} {
-        ::hedrift::fail "validate: seed must be an integer of at least 1, not '$seed'"
-    }
+    ::hedrift::count $count "validate: point count" 2
+    ::hedrift::count $seed "validate: seed" 1
     set slewLogs [log_axis $index1 index_1]
     set loadLogs [log_axis $index2 index_2]
     set lastSlew [expr {[llength $index1] - 2}]
@@ -333,19 +325,39 @@ proc ::hedrift::validate::row_problems {row} {
             lappend problems "$column '[dict get $row $column]' is not one of [join $allowed {, }]"
         }
     }
-    if {![llength $problems]} {
-        set edge [dict get $row edge]
-        set table [expr {[dict get $row kind] eq "delay" ? "cell_$edge" : "${edge}_transition"}]
-        if {[dict get $row table] ne $table} {
-            lappend problems "table '[dict get $row table]' does not match a $edge [dict get $row kind]"
-        }
-        set simulated [dict get $row simulated_value]
-        set passes [expr {abs([dict get $row table_value] - $simulated) <= [bound $simulated]}]
-        if {$passes != [dict get $row pass]} {
-            lappend problems "pass [dict get $row pass] disagrees with its table and simulated values"
+    if {[llength $problems]} {
+        return $problems
+    }
+
+    set edge [dict get $row edge]
+    set table [expr {[dict get $row kind] eq "delay" ? "cell_$edge" : "${edge}_transition"}]
+    if {[dict get $row table] ne $table} {
+        lappend problems "table '[dict get $row table]' does not match a $edge [dict get $row kind]"
+    }
+    set simulated [dict get $row simulated_value]
+    if {$simulated == 0} {
+        return [lappend problems "simulated_value is zero"]
+    }
+
+    # error and bound columns against the two values; the worst group
+    # and the gate message are read from them
+    set error [expr {[dict get $row table_value] - $simulated}]
+    foreach {column expected} [list error_ns $error error_pct [expr {100.0 * $error / abs($simulated)}] \
+                                   bound_ns [bound $simulated]] {
+        if {![same_value [dict get $row $column] $expected]} {
+            lappend problems "$column [dict get $row $column] disagrees with its table and simulated values"
         }
     }
+    set passes [expr {abs($error) <= [bound $simulated]}]
+    if {$passes != [dict get $row pass]} {
+        lappend problems "pass [dict get $row pass] disagrees with its table and simulated values"
+    }
     return $problems
+}
+
+# Written values read back equal within the last few digits
+proc ::hedrift::validate::same_value {written expected} {
+    return [expr {abs($written - $expected) <= 1e-9 * max(abs($written), abs($expected)) + 1e-15}]
 }
 
 proc ::hedrift::validate::read_csv {path} {
@@ -413,16 +425,27 @@ proc ::hedrift::validate::share_of {row} {
     return [expr {abs([dict get $row error_ns]) / [dict get $row bound_ns]}]
 }
 
-# Worst row of each corner, cell and group, in order of appearance
-proc ::hedrift::validate::worst {rows} {
-    set worst {}
-    foreach row $rows {
-        set key [list [dict get $row corner] [dict get $row cell] [dict get $row group]]
-        if {![dict exists $worst $key] || [share_of $row] > [share_of [dict get $worst $key]]} {
-            dict set worst $key $row
+# Row with the largest share of its bound; the first of equals
+proc ::hedrift::validate::largest {rows} {
+    if {![llength $rows]} {
+        ::hedrift::fail "validate: no rows to pick the worst from"
+    }
+    set worst [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        if {[share_of $row] > [share_of $worst]} {
+            set worst $row
         }
     }
-    return [dict values $worst]
+    return $worst
+}
+
+# Worst row of each corner, cell and group, in order of appearance
+proc ::hedrift::validate::worst {rows} {
+    set groups {}
+    foreach row $rows {
+        dict lappend groups [list [dict get $row corner] [dict get $row cell] [dict get $row group]] $row
+    }
+    return [lmap members [dict values $groups] {largest $members}]
 }
 
 proc ::hedrift::validate::describe {row} {
@@ -473,11 +496,9 @@ proc ::hedrift::validate::report {rows} {
 # ------------------------------------------------------------------
 # gate
 # ------------------------------------------------------------------
+# First word of every line of the pending list
 proc ::hedrift::validate::pending_keys {path} {
     set keys {}
-    if {![file exists $path]} {
-        return $keys
-    }
     foreach line [split [::hedrift::read_text $path] \n] {
         set line [string trim $line]
         if {$line ne "" && [string index $line 0] ne "#"} {
@@ -487,10 +508,92 @@ proc ::hedrift::validate::pending_keys {path} {
     return $keys
 }
 
-proc ::hedrift::validate::gate {libraryPath csvPath pendingPath corner} {
+# Cell keys that corners/built.tcl lists for a corner
+proc ::hedrift::validate::built_cells {cornerName {path ""}} {
+    if {$path eq ""} {
+        set path [::hedrift::root corners built.tcl]
+    }
+    set built [::hedrift::read_dict $path]
+    if {![dict exists $built $cornerName]} {
+        ::hedrift::fail "validate: [file tail $path] lists no cells for $cornerName"
+    }
+    set keys [dict get $built $cornerName]
+    if {[catch {llength $keys} count] || $count == 0} {
+        ::hedrift::fail "validate: [file tail $path] lists no cells for $cornerName"
+    }
+    foreach key $keys {
+        ::hedrift::cell $key
+    }
+    return $keys
+}
+
+# Groups of the built cells that are neither in the library nor on
+# the pending list. A group counts as in the library only with the
+# four tables the writer gives it: rise and fall, delay and slew.
+proc ::hedrift::validate::missing_groups {library cellKeys pending cornerName libraryName pendingName} {
+    set tables {cell_rise cell_fall rise_transition fall_transition}
+    set problems {}
+    foreach key $cellKeys {
+        set cellDef  [::hedrift::cell $key]
+        set cellName [dict get $cellDef name]
+        set output   [dict get $cellDef output]
+        set present  [dict exists $library cells $cellName]
+        set arcs     [expr {$present ? [dict get $library cells $cellName timing] : {}}]
+
+        set unlisted {}
+        foreach group [dict get $cellDef groups] {
+            set id      [dict get $group id]
+            set related [dict get $group related]
+            set when    [expr {[dict exists $group when] ? [dict get $group when] : ""}]
+            set pendingKey arc:$cellName/$id/$cornerName
+            if {$pendingKey in $pending} {
+                continue
+            }
+            if {!$present} {
+                lappend unlisted $pendingKey
+                continue
+            }
+
+            set found {}
+            foreach arc $arcs {
+                if {[dict get $arc pin] eq $output && [dict get $arc related_pin] eq $related
+                        && [dict get $arc when] eq $when} {
+                    set found $arc
+                }
+            }
+            set name "$cellName group $id (pin $output related_pin $related[expr {$when eq "" ? "" : " when \"$when\""}])"
+            if {$found eq ""} {
+                lappend problems "$name is not in $libraryName, and $pendingName has no $pendingKey row"
+                continue
+            }
+            set absent {}
+            foreach table $tables {
+                if {![dict exists $found $table]} {
+                    lappend absent $table
+                }
+            }
+            if {[llength $absent]} {
+                lappend problems "$name in $libraryName lacks [join $absent {, }], and $pendingName has no $pendingKey row"
+            }
+        }
+        if {[llength $unlisted]} {
+            set noun [expr {[llength $unlisted] == 1 ? "row" : "rows"}]
+            lappend problems "$cellName is not in $libraryName, and $pendingName has no [join $unlisted {, }] $noun"
+        }
+    }
+    return $problems
+}
+
+# Every group of the built cells CELLKEYS must be in the library or on
+# the pending list, and every timing group of the library must pass.
+proc ::hedrift::validate::gate {libraryPath csvPath pendingPath corner cellKeys} {
     set cornerName [corner_name $corner]
-    set rows [read_csv $csvPath]
+    if {![llength $cellKeys]} {
+        ::hedrift::fail "validation gate $cornerName: no built cells given, so nothing would be checked"
+    }
+    set rows    [read_csv $csvPath]
     set library [::hedrift::nldm::read_liberty $libraryPath]
+    set pending [pending_keys $pendingPath]
 
     # rows of this corner by cell, related pin and when
     set byGroup {}
@@ -500,14 +603,15 @@ proc ::hedrift::validate::gate {libraryPath csvPath pendingPath corner} {
         }
     }
 
+    # groups of the built cells
+    set problems [missing_groups $library $cellKeys $pending $cornerName \
+                      [file tail $libraryPath] [file tail $pendingPath]]
+
     # every timing group of the library
-    set problems {}
-    set present {}
     set checked {}
     dict for {cellName cell} [dict get $library cells] {
         foreach arc [dict get $cell timing] {
             set key [list $cellName [dict get $arc related_pin] [dict get $arc when]]
-            lappend present $key
             set name "$cellName pin [dict get $arc pin] related_pin [dict get $arc related_pin]"
             if {[dict get $arc when] ne ""} {
                 append name " when \"[dict get $arc when]\""
@@ -517,25 +621,12 @@ proc ::hedrift::validate::gate {libraryPath csvPath pendingPath corner} {
                 continue
             }
             set groupRows [dict get $byGroup $key]
-            set row [lindex [worst $groupRows] 0]
+            set row [largest $groupRows]
             lappend checked $row
             if {![dict get $row pass]} {
                 set failed [llength [lsearch -all -exact [lmap item $groupRows {dict get $item pass}] 0]]
                 lappend problems "$name misses the bound at $failed of [llength $groupRows] values, worst [describe $row]"
             }
-        }
-    }
-
-    # failed groups left out of the library need a pending row
-    set pending [pending_keys $pendingPath]
-    dict for {key groupRows} $byGroup {
-        if {$key in $present} {
-            continue
-        }
-        set row [lindex [worst $groupRows] 0]
-        set pendingKey arc:[dict get $row cell]/[dict get $row group]/$cornerName
-        if {![dict get $row pass] && $pendingKey ni $pending} {
-            lappend problems "[dict get $row cell] group [dict get $row group] failed validation and is not in the library, but [file tail $pendingPath] has no $pendingKey row"
         }
     }
 
@@ -546,12 +637,7 @@ proc ::hedrift::validate::gate {libraryPath csvPath pendingPath corner} {
     if {![llength $checked]} {
         ::hedrift::fail "validation gate $cornerName: [file tail $libraryPath] holds no timing group, so nothing was checked"
     }
-    set worstRow [lindex $checked 0]
-    foreach row $checked {
-        if {[share_of $row] > [share_of $worstRow]} {
-            set worstRow $row
-        }
-    }
+    set worstRow [largest $checked]
     set count [llength $checked]
     return [format "validation %s: %d timing %s checked, worst error %.2f%% (%.2f ps) in %s group %s" \
         $cornerName $count [expr {$count == 1 ? "group" : "groups"}] [dict get $worstRow error_pct] \

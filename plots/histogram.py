@@ -14,13 +14,6 @@ import tempfile
 # would go to the home folder, so a temporary folder is used instead.
 os.environ.setdefault("MPLCONFIGDIR", os.path.join(tempfile.gettempdir(), "hedrift-matplotlib"))
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
-import numpy as np
-from matplotlib.ticker import MaxNLocator
-
 # ------------------------------------------------------------------
 # settings
 # ------------------------------------------------------------------
@@ -36,8 +29,16 @@ BIN_WIDTH   = 0.5   # %
 LEAST_RANGE = 6.0   # %, keeps the 5% lines in view
 BOUND_PCT   = 5.0
 
+# decimal numbers only, as hedrift reads them: float() would also take
+# 1_000, " 1.5", nan and inf
+DECIMAL = re.compile(r"[+-]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?")
+
 
 class Garbled(Exception):
+    pass
+
+
+class Missing(Exception):
     pass
 
 
@@ -65,13 +66,14 @@ def read_rows(path):
                     raise Garbled(f"{path} line {line}: {len(fields)} fields, the header has {len(header)}")
                 row = dict(zip(header, fields))
                 for column in NUMERIC:
-                    try:
-                        value = float(row[column])
-                    except ValueError:
-                        raise Garbled(f"{path} line {line}: {column} '{row[column]}' is not a number")
+                    if not DECIMAL.fullmatch(row[column]):
+                        raise Garbled(f"{path} line {line}: {column} '{row[column]}' is not a decimal number")
+                    value = float(row[column])
                     if not math.isfinite(value):
                         raise Garbled(f"{path} line {line}: {column} '{row[column]}' is not finite")
                     row[column] = value
+                if row["pass"] not in (0.0, 1.0):
+                    raise Garbled(f"{path} line {line}: pass '{row['pass']:g}' is not 0 or 1")
                 if row["class"] not in CLASSES:
                     raise Garbled(f"{path} line {line}: class '{row['class']}' is not one of {', '.join(CLASSES)}")
                 if row["kind"] not in KINDS:
@@ -89,6 +91,32 @@ def read_rows(path):
 # ------------------------------------------------------------------
 # histograms
 # ------------------------------------------------------------------
+# Plot modules are loaded only after every file is read, so that a
+# garbled file is reported even where matplotlib is missing.
+def load_plotting():
+    global np, plt, MaxNLocator
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+        import numpy as np
+        from matplotlib.ticker import MaxNLocator
+    except ImportError as error:
+        raise Missing(f"cannot load {error.name or 'matplotlib'} ({error}); python3 -m pip install numpy matplotlib")
+
+
+# Written to a temporary name and renamed, so that a run ended part way
+# leaves the old file or none
+def replace_file(path, write):
+    temporary = os.path.join(os.path.dirname(path) or ".", f".{os.path.basename(path)}.{os.getpid()}.tmp")
+    try:
+        write(temporary)
+        os.replace(temporary, path)
+    finally:
+        if os.path.exists(temporary):
+            os.remove(temporary)
+
+
 def bin_edges(errors):
     largest = max(LEAST_RANGE, float(np.max(np.abs(errors))))
     limit = math.ceil(largest / BIN_WIDTH) * BIN_WIDTH
@@ -110,12 +138,14 @@ def write_histogram(folder, corner, arc_class, rows):
     stem = os.path.join(folder, f"error_{safe_name(corner)}_{arc_class}")
 
     # bin counts
-    with open(stem + ".csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["bin_low_pct", "bin_high_pct"] + KINDS + ["total"])
-        for index in range(len(edges) - 1):
-            kind_counts = [int(counts[kind][index]) for kind in KINDS]
-            writer.writerow([f"{edges[index]:g}", f"{edges[index + 1]:g}"] + kind_counts + [sum(kind_counts)])
+    def write_counts(path):
+        with open(path, "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["bin_low_pct", "bin_high_pct"] + KINDS + ["total"])
+            for index in range(len(edges) - 1):
+                kind_counts = [int(counts[kind][index]) for kind in KINDS]
+                writer.writerow([f"{edges[index]:g}", f"{edges[index + 1]:g}"] + kind_counts + [sum(kind_counts)])
+    replace_file(stem + ".csv", write_counts)
 
     # plot
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
@@ -129,7 +159,7 @@ def write_histogram(folder, corner, arc_class, rows):
     axes.set_title(f"{corner}, {arc_class} arcs ({len(rows)} values)")
     axes.legend()
     figure.tight_layout()
-    figure.savefig(stem + ".png", dpi=100)
+    replace_file(stem + ".png", lambda path: figure.savefig(path, dpi=100, format="png"))
     plt.close(figure)
     return [stem + ".png", stem + ".csv"]
 
@@ -147,7 +177,8 @@ def main():
     try:
         for path in arguments.csv:
             rows.extend(read_rows(path))
-    except Garbled as error:
+        load_plotting()
+    except (Garbled, Missing) as error:
         print(f"histogram.py: {error}", file=sys.stderr)
         return 1
 

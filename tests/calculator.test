@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] common.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
 set ::env(HEDRIFT_BUILD) [file join $root build tests calculator]
 file delete -force $::env(HEDRIFT_BUILD)
+set build $::env(HEDRIFT_BUILD)
 
 set header [::hedrift::kit::liberty_header [::hedrift::kit::liberty_path tt_025C_1v80]]
 set query {cell clkinv_8 arc A-Y edge rise dvth_p 0.03 dvth_n 0.01 vdd 1.8 temp 25 process tt
@@ -12,8 +13,34 @@ set query {cell clkinv_8 arc A-Y edge rise dvth_p 0.03 dvth_n 0.01 vdd 1.8 temp 
 
 # a library of the test's own, with a non-unate cell
 set sample [source [case_path liberty_cells.tcl]]
-set samplePath [file join $::env(HEDRIFT_BUILD) sample.lib]
+set samplePath [file join $build sample.lib]
 ::hedrift::liberty::write $samplePath [dict get $sample header] [dict get $sample corner] [dict get $sample cells]
+
+# A query at a state that no library holds yet (40 mV on PMOS), so
+# that any check left until after characterisation shows as runs.
+# Returns "CODE RUNS MESSAGE".
+proc refused {changes} {
+    set before [dict get [::hedrift::pool::counts] runs]
+    set options [dict merge $::query {dvth_p 0.04} $changes]
+    set code [catch {::hedrift::calculator::query $options $::header} message]
+    return "$code [expr {[dict get [::hedrift::pool::counts] runs] - $before}] $message"
+}
+
+# bin/hedrift in a build folder of its own. Returns "CODE RAN OUTPUT",
+# where RAN is 1 when a runs or cache folder was made.
+proc command {folder args} {
+    set saved $::env(HEDRIFT_BUILD)
+    set ::env(HEDRIFT_BUILD) [file join $::build $folder]
+    file delete -force $::env(HEDRIFT_BUILD)
+    set code [catch {exec tclsh [file join $::root bin hedrift] {*}$args} output]
+    set ran [expr {[file exists [file join $::env(HEDRIFT_BUILD) runs]]
+                   || [file exists [file join $::env(HEDRIFT_BUILD) cache]]}]
+    set ::env(HEDRIFT_BUILD) $saved
+    return "$code $ran $output"
+}
+
+set delay {delay -cell clkinv_8 -arc A-Y -edge rise -dvth_p 0.04 -dvth_n 0.01 -vdd 1.8 -temp 25
+           -slew 0.1 -load 0.01}
 
 # ------------------------------------------------------------------
 # states
@@ -27,47 +54,131 @@ test calculator-state-ondemand {a state no corner holds takes the fresh corner's
     list [dict get $state name] [dict get $state grid]
 } -result {state_tt_025C_1v80_p30_n10 tt_025C_1v80}
 
-test calculator-state-own-grid {a state with no fresh corner of its supply gets a grid of its own} -body {
+test calculator-state-own-grid {a state with no fresh corner of its supply takes the fresh state's grid} -body {
     set state [::hedrift::calculator::state tt 1.7 25 0.03 0.01]
     list [dict get $state name] [dict get $state grid]
-} -result {state_tt_025C_1v70_p30_n10 state_tt_025C_1v70_p30_n10}
+} -result {state_tt_025C_1v70_p30_n10 state_tt_025C_1v70_p0_n0}
 
 test calculator-state-negative-temperature {negative temperatures are named with n} -body {
     ::hedrift::calculator::state_name ff 1.95 -40 0.0025 0
 } -result state_ff_n40C_1v95_p2p5_n0
+
+test calculator-state-name-digits {a supply or temperature past two places gets a name of its own} -body {
+    list [::hedrift::calculator::state_name tt 1.805 25 0 0] [::hedrift::calculator::state_name tt 1.8 25.5 -0.01 0]
+} -result {state_tt_025C_1v805_p0_n0 state_tt_025p5C_1v80_pm10_n0}
 
 test calculator-state-process {an unknown process fails} -body {
     ::hedrift::calculator::state nokit 1.8 25 0 0
 } -returnCodes error -match glob -result {*unknown process 'nokit'*}
 
 # ------------------------------------------------------------------
+# grids of on-demand states
+# ------------------------------------------------------------------
+# A grid file under build/grids/ named after a named corner, as an
+# on-demand query once left, must not be taken by characterisation.
+test calculator-grid-named-corner {a named corner never takes a grid from build/grids} -body {
+    set planted [file join $build grids tt_025C_1v40 clkinv_8.tcl]
+    file mkdir [file dirname $planted]
+    file copy -force [::hedrift::characterise::grid_path tt_025C_1v80 clkinv_8] $planted
+    set found [::hedrift::characterise::find_grid tt_025C_1v40 clkinv_8]
+    list [expr {$found ne $planted}] [expr {$found eq "" || [string match [::hedrift::root grids]/* $found]}]
+} -result {1 1}
+
+test calculator-grid-state {a grid named after a state is found in build/grids} -body {
+    set planted [file join $build grids state_tt_025C_1v40_p0_n0 clkinv_8.tcl]
+    file mkdir [file dirname $planted]
+    file copy -force [::hedrift::characterise::grid_path tt_025C_1v80 clkinv_8] $planted
+    list [expr {[::hedrift::characterise::find_grid state_tt_025C_1v40_p0_n0 clkinv_8] eq $planted}] \
+         [expr {[::hedrift::characterise::grid_path state_tt_025C_1v40_p0_n0 clkinv_8] eq $planted}]
+} -result {1 1}
+
+test calculator-grid-name {a state uses the committed grid of its fresh corner or one named after the fresh state} -body {
+    set names {}
+    foreach vdd {1.8 1.7} {
+        lappend names [::hedrift::calculator::grid_name [::hedrift::calculator::state tt $vdd 25 0.03 0.01] clkinv_8]
+    }
+
+    # 1.4 V takes the committed grid once one is in grids/
+    set low [::hedrift::calculator::grid_name [::hedrift::calculator::state tt 1.4 25 0.03 0.01] clkinv_8]
+    if {[file exists [file join [::hedrift::root grids] tt_025C_1v40 clkinv_8.tcl]]} {
+        lappend names [expr {$low eq "tt_025C_1v40"}]
+    } else {
+        lappend names [expr {$low eq "state_tt_025C_1v40_p0_n0"}]
+    }
+} -result {tt_025C_1v80 state_tt_025C_1v70_p0_n0 1}
+
+# ------------------------------------------------------------------
 # refused queries
 # ------------------------------------------------------------------
 test calculator-unknown-cell {a cell not in the library fails naming it} -body {
-    ::hedrift::calculator::query [dict merge $query {cell nand4_1}] $header
-} -returnCodes error -match glob -result {*unknown cell nand4_1*}
+    refused {cell nand4_1}
+} -match glob -result {1 0 *unknown cell nand4_1*}
 
 test calculator-unknown-arc {an arc the cell does not have fails naming it} -body {
-    ::hedrift::calculator::query [dict merge $query {cell nand3_1 arc D-Y}] $header
-} -returnCodes error -match glob -result {*has no arc D-Y*}
+    refused {cell nand3_1 arc D-Y}
+} -match glob -result {1 0 *has no arc D-Y*}
 
 test calculator-garbled-arc {an arc not written INPUT-OUTPUT fails} -body {
-    ::hedrift::calculator::query [dict merge $query {arc AY}] $header
-} -returnCodes error -match glob -result {*INPUT-OUTPUT*}
+    refused {arc AY}
+} -match glob -result {1 0 *INPUT-OUTPUT*}
 
-test calculator-negative-slew {a negative slew fails} -body {
-    ::hedrift::calculator::query [dict merge $query {slew -0.1}] $header
-} -returnCodes error -match glob -result {*slew must not be negative*}
+test calculator-edge-before-run {an edge other than rise or fall fails before any run} -body {
+    refused {edge sideways}
+} -match glob -result {1 0 *edge must be rise or fall*}
+
+test calculator-when-needed {a non-unate arc without -when fails before any run, listing its states} -body {
+    refused {cell xnor2_1}
+} -match glob -result {1 0 *give -when as one of '!B', 'B'*}
+
+test calculator-when-unknown {a -when state the arc does not have fails before any run} -body {
+    refused {cell xnor2_1 when C}
+} -match glob -result {1 0 *no state -when 'C'*}
+
+test calculator-when-unate {-when on a unate arc fails before any run} -body {
+    refused {when A}
+} -match glob -result {1 0 *takes no -when*}
+
+test calculator-process-before-run {an unknown process fails before any run} -body {
+    refused {process nokit}
+} -match glob -result {1 0 *unknown process 'nokit'*}
+
+test calculator-negative-slew {a slew just below zero fails} -body {
+    refused {slew -0.001}
+} -match glob -result {1 0 *slew must be at least 0*}
+
+test calculator-hex-slew {a slew written in hexadecimal fails} -body {
+    refused {slew 0x1}
+} -match glob -result {1 0 *slew is not a decimal number*}
 
 test calculator-text-load {a load that is not a number fails} -body {
-    ::hedrift::calculator::query [dict merge $query {load 10f}] $header
-} -returnCodes error -match glob -result {*load is not a number*}
+    refused {load 10f}
+} -match glob -result {1 0 *load is not a decimal number*}
 
-test calculator-text-shift {a shift that is not a number fails} -body {
-    ::hedrift::calculator::query [dict merge $query {dvth_p fifty}] $header
-} -returnCodes error -match glob -result {*dvth_p is not a number*}
+test calculator-negative-load {a load just below zero fails} -body {
+    refused {load -1e-9}
+} -match glob -result {1 0 *load must be at least 0*}
 
-test calculator-edge {an edge other than rise or fall fails} -body {
+test calculator-hex-vdd {a supply written in hexadecimal fails before any run} -body {
+    refused {vdd 0x1}
+} -match glob -result {1 0 *vdd is not a decimal number: '0x1'*}
+
+test calculator-zero-vdd {a supply of zero fails} -body {
+    refused {vdd 0}
+} -match glob -result {1 0 *vdd must be above 0*}
+
+test calculator-cold-temperature {a temperature at absolute zero or below fails before any run} -body {
+    list [refused {temp -300}] [refused {temp -273.15}]
+} -match glob -result {{1 0 *temp must be above -273.15*} {1 0 *temp must be above -273.15*}}
+
+test calculator-text-shift {a shift that is not a decimal number fails} -body {
+    list [refused {dvth_p fifty}] [refused {dvth_n 0x10}] [refused {dvth_n {}}]
+} -match glob -result {{1 0 *dvth_p is not a decimal number*} {1 0 *dvth_n is not a decimal number*} {1 0 *dvth_n is not a decimal number*}}
+
+test calculator-limits-accepted {values just inside the limits pass the checks} -body {
+    dict get [::hedrift::calculator::check_query [dict merge $query {slew 0 load 0 temp -273.14 vdd 0.001 dvth_p -0.05}]] key
+} -result clkinv_8
+
+test calculator-edge {an edge other than rise or fall fails in a lookup} -body {
     ::hedrift::calculator::lookup $samplePath sky130_fd_sc_hd__clkinv_8 Y A up 0.1 0.01
 } -returnCodes error -match glob -result {*edge must be rise or fall*}
 
@@ -83,8 +194,76 @@ test calculator-non-unate-when {-when selects the group of that state} -body {
 } -result {negative_unate positive_unate 1}
 
 test calculator-missing-library {a missing Liberty file fails naming it} -body {
-    ::hedrift::calculator::lookup [file join $::env(HEDRIFT_BUILD) none.lib] sky130_fd_sc_hd__clkinv_8 Y A rise 0.1 0.01
+    ::hedrift::calculator::lookup [file join $build none.lib] sky130_fd_sc_hd__clkinv_8 Y A rise 0.1 0.01
 } -returnCodes error -match glob -result {*none.lib*}
+
+# ------------------------------------------------------------------
+# worst validation row
+# ------------------------------------------------------------------
+test calculator-worst-row-orders {the row furthest outside its bound is picked in either order} -body {
+    set large {point v_r_0 error_ns 0.010 bound_ns 0.002}
+    set small {point v_f_0 error_ns -0.004 bound_ns 0.002}
+    list [dict get [::hedrift::calculator::worst_row [list $large $small]] point] \
+         [dict get [::hedrift::calculator::worst_row [list $small $large]] point]
+} -result {v_r_0 v_r_0}
+
+test calculator-worst-row-bound {the share of the bound decides, not the error alone} -body {
+    set wide   {point v_r_0 error_ns 0.006 bound_ns 0.004}
+    set narrow {point v_f_0 error_ns -0.004 bound_ns 0.002}
+    list [dict get [::hedrift::calculator::worst_row [list $wide $narrow]] point] \
+         [dict get [::hedrift::calculator::worst_row [list $narrow $wide]] point]
+} -result {v_f_0 v_f_0}
+
+# ------------------------------------------------------------------
+# a group that missed validation
+# ------------------------------------------------------------------
+# An on-demand library of xnor2_1 at 40 mV/10 mV, written by the test
+# from the sample tables: the rows of group A_B0 are simulated 25%
+# (delay) and 10% (slew) slower than its tables at one point, so the
+# group misses and is left out; the other groups match their tables.
+proc miss_library {} {
+    set corner [::hedrift::calculator::state tt 1.8 25 0.04 0.01]
+    set cellDef [::hedrift::cell xnor2_1]
+    set cell [lindex [dict get $::sample cells] 1]
+    set rows {}
+    set timing {}
+    foreach group [dict get $cellDef groups] arc [dict get $cell timing] {
+        set factors [expr {[dict get $group id] eq "A_B0" ? {1.25 1.1} : {1.0 1.0}}]
+        set simulated {}
+        foreach {id edge} {v_f_0 fall v_r_0 rise} {
+            set outEdge [::hedrift::deck::output_edge $edge [dict get $group sense]]
+            set point [dict create edge $edge out_edge $outEdge input_slew 0.05 load 0.02]
+            foreach {kind table} [list delay cell_$outEdge slew ${outEdge}_transition] factor $factors {
+                set lookup [dict create index_1 [dict get $arc index_1] index_2 [dict get $arc index_2] \
+                                values [dict get $arc $table]]
+                set value [::hedrift::nldm::lookup $lookup 0.05 0.02]
+                dict set point $kind [expr {$edge eq "rise" ? $value * $factor : $value}]
+            }
+            dict set simulated $id $point
+        }
+        lappend rows {*}[::hedrift::validate::compare $corner xnor2_1 $group $arc $simulated]
+        if {[dict get $group id] ne "A_B0"} {
+            lappend timing $arc
+        }
+    }
+    dict set cell timing $timing
+    set path [::hedrift::build lib ondemand hedrift_[dict get $corner name]__xnor2_1.lib]
+    ::hedrift::validate::write_csv [file rootname $path].csv $rows
+    ::hedrift::liberty::write $path $::header $corner [list $cell]
+    return $path
+}
+
+test calculator-miss-not-served {a group that missed validation is refused with its worst miss, before any run} -setup {
+    miss_library
+} -body {
+    refused {cell xnor2_1 when !B}
+} -match glob -result {1 0 *A-Y when !B missed validation at state_tt_025C_1v80_p40_n10, so it is not served: 2 of 4 values outside the bound, worst -20.00% (* in cell_fall at slew 0.05 ns, load 0.02 pF*}
+
+test calculator-miss-others-served {the groups that passed are served from the same library without a run} -body {
+    set before [::hedrift::pool::counts]
+    set result [::hedrift::calculator::query [dict merge $query {cell xnor2_1 dvth_p 0.04 when B slew 0.05 load 0.02}] $header]
+    list [dict get $result sense] [expr {[::hedrift::pool::counts] eq $before}]
+} -result {positive_unate 1}
 
 # ------------------------------------------------------------------
 # on-demand state against a direct run
@@ -115,18 +294,87 @@ test calculator-ondemand-direct {an on-demand state agrees with a direct ngspice
     set errors
 } -result {}
 
-test calculator-repeat-free {a repeated on-demand query runs no ngspice} -body {
-    set before [dict get [::hedrift::pool::counts] runs]
+set ondemand [file join $build lib ondemand hedrift_state_tt_025C_1v80_p30_n10__clkinv_8.lib]
+
+test calculator-ondemand-validated {an on-demand library is validated off the grid, its rows stored beside it} -body {
+    set rows [::hedrift::validate::read_csv [file rootname $ondemand].csv]
+    set groups [lsort -unique [lmap row $rows {list [dict get $row corner] [dict get $row cell] [dict get $row group]}]]
+    list $groups [llength $rows] [llength [lsearch -all -exact [lmap row $rows {dict get $row pass}] 0]]
+} -result {{{state_tt_025C_1v80_p30_n10 sky130_fd_sc_hd__clkinv_8 A}} 32 0}
+
+test calculator-repeat-free {a repeated on-demand query is served from the validated library with no pool call} -body {
+    set before [::hedrift::pool::counts]
     ::hedrift::calculator::query [dict merge $query {slew 0.2 load 0.05}] $header
-    expr {[dict get [::hedrift::pool::counts] runs] - $before}
-} -result 0
+    expr {[::hedrift::pool::counts] eq $before}
+} -result 1
+
+test calculator-ondemand-cut {a library cut part way is built again from the cache and the query answers} -body {
+    set whole [::hedrift::calculator::query $query $header]
+    set text [::hedrift::read_text $ondemand]
+    set channel [open $ondemand w]
+    puts -nonewline $channel [string range $text 0 [expr {[string length $text] / 2}]]
+    close $channel
+
+    set before [dict get [::hedrift::pool::counts] runs]
+    set again [::hedrift::calculator::query $query $header]
+    list [expr {[dict get $again delay] == [dict get $whole delay]}] \
+         [expr {[dict get [::hedrift::pool::counts] runs] - $before}] \
+         [dict exists [::hedrift::nldm::read_liberty $ondemand] cells sky130_fd_sc_hd__clkinv_8]
+} -result {1 0 1}
+
+test calculator-ondemand-cut-rows {validation rows cut part way are built again} -body {
+    set csv [file rootname $ondemand].csv
+    set text [::hedrift::read_text $csv]
+    set channel [open $csv w]
+    puts -nonewline $channel [string range $text 0 [expr {[string length $text] / 2}]]
+    close $channel
+
+    set result [::hedrift::calculator::query $query $header]
+    list [dict get $result corner] [llength [::hedrift::validate::read_csv $csv]]
+} -result {state_tt_025C_1v80_p30_n10 32}
 
 # ------------------------------------------------------------------
 # command line
 # ------------------------------------------------------------------
 test calculator-command-missing-option {hedrift delay without -edge fails naming it} -body {
-    exec tclsh [file join $root bin hedrift] delay -cell clkinv_8 -arc A-Y -dvth_p 0 -dvth_n 0 \
-        -vdd 1.8 -temp 25 -slew 0.1 -load 0.01
-} -returnCodes error -match glob -result {*needs -edge*}
+    command missing delay -cell clkinv_8 -arc A-Y -dvth_p 0 -dvth_n 0 -vdd 1.8 -temp 25 -slew 0.1 -load 0.01
+} -match glob -result {1 0 *needs -edge*}
+
+test calculator-command-edge {hedrift delay -edge sideways fails before any run} -body {
+    command edge {*}[lreplace $delay 6 6 sideways]
+} -match glob -result {1 0 hedrift: edge must be rise or fall (the output edge), not 'sideways'}
+
+test calculator-command-twice {an option given twice fails} -body {
+    command twice {*}$delay -edge fall
+} -match glob -result {1 0 *option -edge given twice*}
+
+test calculator-command-workers {a worker count below 1 or not decimal fails before any run} -body {
+    list [command workers {*}$delay -workers 0] [command workers {*}$delay -workers 0x2]
+} -match glob -result {{1 0 *workers must be at least 1: 0} {1 0 *workers is not a whole decimal number: '0x2'}}
+
+test calculator-command-temperature {hedrift delay -temp -300 fails before any run} -body {
+    command temperature {*}[lreplace $delay 14 14 -300]
+} -match glob -result {1 0 *temp must be above -273.15: -300}
+
+test calculator-command-unknown-option {an unknown option fails} -body {
+    command unknown {*}$delay -colour red
+} -match glob -result {1 0 *unknown option: -colour*}
+
+test calculator-command-missing-value {an option without its value fails} -body {
+    list [command value {*}$delay -when] [command value {*}[lreplace $delay 5 6 -edge]]
+} -match glob -result {{1 0 *option -when has no value} {1 0 *option -edge has no value}}
+
+test calculator-command-internal-error {an error inside hedrift prints one line and leaves its trace in a log} -body {
+    set folder [file join $build internal]
+    file delete -force $folder
+    set saved $::env(HEDRIFT_BUILD)
+    set ::env(HEDRIFT_BUILD) $folder
+    set code [catch {exec tclsh [case_path internal_error.tcl]} output options]
+    set ::env(HEDRIFT_BUILD) $saved
+    set log [file join $folder hedrift-error.log]
+    list $code [lindex [dict get $options -errorcode] end] $output \
+         [string match "*query broke on purpose*invoked from within*" [::hedrift::read_text $log]]
+} -match glob -result {1 1 {hedrift: internal error: query broke on purpose
+hedrift: the full trace is in */hedrift-error.log} 1}
 
 cleanupTests

@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------
-# grid.test  interpolation misses and refinement of index vectors
+# grid.test  refinement of index vectors and checks of grid files
 # ------------------------------------------------------------------
 source [file join [file dirname [info script]] common.tcl]
+set ::env(HEDRIFT_BUILD) [file join [file dirname [file dirname [file normalize [info script]]]] build tests grid]
 
 # numbers agree to 1e-9 relative
 proc near_match {expected actual} {
@@ -52,6 +53,87 @@ proc with_midpoints {axis args} {
         lappend axis [lindex $mids $k]
     }
     return [lsort -real $axis]
+}
+
+# A case file placed as the clkinv_8 grid of an on-demand state named
+# after it, which read_grid finds under build/grids/
+proc place_case {name} {
+    set folder [::hedrift::build grids state_$name]
+    file delete -force $folder
+    file mkdir $folder
+    file copy -force [case_path $name.tcl] [file join $folder clkinv_8.tcl]
+    return state_$name
+}
+
+proc read_case {name} {
+    ::hedrift::characterise::read_grid [place_case $name] clkinv_8
+}
+
+# Runs BODY with PROC replaced by a proc of ARGUMENTS and REPLACEMENT
+proc with_proc {name arguments replacement body} {
+    rename $name ${name}_saved
+    proc $name $arguments $replacement
+    try {
+        uplevel 1 $body
+    } finally {
+        rename $name {}
+        rename ${name}_saved $name
+    }
+}
+
+# Bisection with the simulator replaced: output slew SLOPE times the
+# load (ns/pF) per input edge, delay half of it
+proc largest_with_slopes {rise fall} {
+    set ::hedrift::grid::values {}
+    with_proc ::hedrift::grid::simulate {corner requests header workers} [string map [list RISE $rise FALL $fall] {
+        variable values
+        dict for {name request} $requests {
+            foreach item $request {
+                lassign $item edge slew load
+                set slope [expr {$edge eq "rise" ? RISE : FALL}]
+                dict set values [key $name $edge $slew $load] \
+                    [dict create slew [expr {$slope * $load}] delay [expr {0.5 * $slope * $load}]]
+            }
+        }
+    }] {
+        lassign [::hedrift::grid::largest_loads {} {{clkinv_8 A}} {} 1] loads ratio
+    }
+    return [list [dict get $loads {clkinv_8 A}] [dict get $ratio {clkinv_8 A}]]
+}
+
+# Measured values of the grid {0.1 0.3} x {0.01 0.03} and its
+# midpoints, both edges and kinds, on the plane 1 + slew + 10 load,
+# which the table interpolates exactly. CHANGES scale single points:
+# {edge kind slew load factor}.
+proc plane_misses {changes} {
+    set name {clkinv_8 A}
+    set values {}
+    foreach edge {rise fall} {
+        foreach slew {0.1 0.2 0.3} {
+            foreach load {0.01 0.02 0.03} {
+                set value [expr {1.0 + $slew + 10.0 * $load}]
+                dict set values [::hedrift::grid::key $name $edge $slew $load] [dict create delay $value slew $value]
+            }
+        }
+    }
+    foreach change $changes {
+        lassign $change edge kind slew load factor
+        set key [::hedrift::grid::key $name $edge $slew $load]
+        set point [dict get $values $key]
+        dict set point $kind [expr {[dict get $point $kind] * $factor}]
+        dict set values $key $point
+    }
+    set ::hedrift::grid::values $values
+    set ::hedrift::grid::worstAt {}
+    return [::hedrift::grid::interval_misses $name {0.1 0.3} {0.01 0.03}]
+}
+
+proc rounded {misses} {
+    return [lmap axis $misses {lmap miss $axis {format %.4f $miss}}]
+}
+
+proc worst_place {} {
+    return [lrange [dict get $::hedrift::grid::worstAt {clkinv_8 A}] 0 3]
 }
 
 # ------------------------------------------------------------------
@@ -125,6 +207,198 @@ test grid-split-above-one {only misses above 1 split, 1.0 itself does not} -body
 test grid-split-none {no miss above 1 leaves the axis} -body {
     ::hedrift::grid::split {0.1 0.2 0.4 0.8} {0.99 0.2 1.0}
 } -result {0.1 0.2 0.4 0.8}
+
+test grid-split-just-above-one {a miss of 1.0001 splits its interval} -body {
+    ::hedrift::grid::split {0.1 0.2 0.4} {0.5 1.0001}
+} -result {0.1 0.2 0.3 0.4}
+
+test grid-split-at-one {a miss of exactly 1 keeps its interval} -body {
+    ::hedrift::grid::split {0.1 0.2 0.4} {0.5 1.0}
+} -result {0.1 0.2 0.4}
+
+test grid-split-just-below-one {a miss of 0.9999 keeps its interval} -body {
+    ::hedrift::grid::split {0.1 0.2 0.4} {0.5 0.9999}
+} -result {0.1 0.2 0.4}
+
+# measured 3.01% and 2.99% below the table at one slew midpoint
+test grid-refine-just-past {a midpoint missing by 3.01% splits the slew interval} -body {
+    set misses [plane_misses [list [list rise delay 0.2 0.01 [expr {1.0 / 1.0301}]]]]
+    list [rounded $misses] [::hedrift::grid::split {0.1 0.3} [lindex $misses 0]]
+} -result {{1.0033 0.0000} {0.1 0.2 0.3}}
+
+test grid-refine-just-inside {a midpoint missing by 2.99% leaves the slew interval} -body {
+    set misses [plane_misses [list [list rise delay 0.2 0.01 [expr {1.0 / 1.0299}]]]]
+    list [rounded $misses] [::hedrift::grid::split {0.1 0.3} [lindex $misses 0]]
+} -result {{0.9967 0.0000} {0.1 0.3}}
+
+# ------------------------------------------------------------------
+# worst midpoint
+# ------------------------------------------------------------------
+# A 5% miss is 1.5873 of the target and a 10% miss 3.0303.
+test grid-worst-later {the larger miss found second is the worst} -body {
+    set misses [plane_misses {{rise delay 0.2 0.01 1.05} {fall slew 0.3 0.02 1.10}}]
+    list [rounded $misses] [worst_place]
+} -result {{1.5873 3.0303} {fall slew 0.3 0.02}}
+
+test grid-worst-earlier {the larger miss found first is the worst} -body {
+    set misses [plane_misses {{rise delay 0.2 0.01 1.10} {fall slew 0.3 0.02 1.05}}]
+    list [rounded $misses] [worst_place]
+} -result {{3.0303 1.5873} {rise delay 0.2 0.01}}
+
+test grid-worst-interval-second {an interval takes the larger miss of its second probe} -body {
+    set misses [plane_misses {{rise delay 0.2 0.01 1.05} {rise delay 0.2 0.03 1.10}}]
+    list [rounded $misses] [worst_place]
+} -result {{3.0303 0.0000} {rise delay 0.2 0.03}}
+
+test grid-worst-interval-first {an interval takes the larger miss of its first probe} -body {
+    set misses [plane_misses {{rise delay 0.2 0.01 1.10} {rise delay 0.2 0.03 1.05}}]
+    list [rounded $misses] [worst_place]
+} -result {{3.0303 0.0000} {rise delay 0.2 0.01}}
+
+# ------------------------------------------------------------------
+# largest load
+# ------------------------------------------------------------------
+# The slower edge reaches 1.5 ns at 1.5 / 20 = 0.075 pF. Twelve
+# bisections of 0.0005 to 10 pF in log leave a step of 0.25%.
+test grid-largest-fall-slower {falling input edge slower: its load is kept} -body {
+    lassign [largest_with_slopes 10.0 20.0] largest ratio
+    list [expr {$largest <= 0.075 && $largest > 0.075 / 1.003}] [format %.4f $ratio]
+} -result {1 20.0000}
+
+test grid-largest-rise-slower {rising input edge slower: its load is kept} -body {
+    lassign [largest_with_slopes 20.0 10.0] largest ratio
+    list [expr {$largest <= 0.075 && $largest > 0.075 / 1.003}] [format %.4f $ratio]
+} -result {1 20.0000}
+
+test grid-largest-none-below {slew above 1.5 ns already at the first load fails} -body {
+    largest_with_slopes 5e6 4e6
+} -returnCodes error -result {clkinv_8/A: output slew is above 1.5 ns at every load tried, down to 0.0005 pF}
+
+test grid-largest-none-above {slew below 1.5 ns at 10 pF fails} -body {
+    largest_with_slopes 0.1 0.12
+} -returnCodes error -result {clkinv_8/A: output slew stays below 1.5 ns at every load tried, up to 10.0 pF}
+
+# ------------------------------------------------------------------
+# side states of a point
+# ------------------------------------------------------------------
+# mux2i_1 A0 has two side states. The pool is replaced: state K
+# measures delay DELAYS(K) and slew SLEWS(K), in seconds.
+proc merged_point {delays slews} {
+    set corner [::hedrift::corner tt_025C_1v80]
+    set header [::hedrift::kit::liberty_header [::hedrift::kit::liberty_path tt_025C_1v80]]
+    set ::hedrift::grid::values {}
+    with_proc ::hedrift::pool::run {jobs args} [string map [list DELAYS [list $delays] SLEWS [list $slews]] {
+        set results {}
+        set index 0
+        foreach job $jobs {
+            set found {}
+            foreach name [dict get $job expect] {
+                switch -glob -- $name {
+                    d_*     { dict set found $name [lindex DELAYS $index] }
+                    s_*     { dict set found $name [lindex SLEWS $index] }
+                    default { dict set found $name 0.0 }
+                }
+            }
+            dict set results [dict get $job name] $found
+            incr index
+        }
+        return $results
+    }] {
+        ::hedrift::grid::simulate $corner [dict create {mux2i_1 A0} {{rise 0.1 0.01 0.05 0.05}}] $header 1
+    }
+    set point [::hedrift::grid::value {mux2i_1 A0} rise 0.1 0.01]
+    set time [dict get $header time_scale]
+    set derate [dict get $header slew_derate_from_library]
+    return [list [format %.4f [expr {[dict get $point delay] * $time / 1e-12}]] \
+                 [format %.4f [expr {[dict get $point slew] * $derate * $time / 1e-12}]]]
+}
+
+test grid-states-second-slower {delay of the second state, slew of the first} -body {
+    merged_point {20e-12 30e-12} {50e-12 40e-12}
+} -result {30.0000 50.0000}
+
+test grid-states-first-slower {delay of the first state, slew of the second} -body {
+    merged_point {30e-12 20e-12} {40e-12 50e-12}
+} -result {30.0000 50.0000}
+
+# ------------------------------------------------------------------
+# grid files
+# ------------------------------------------------------------------
+test grid-file-good {the three-by-three case passes every check} -body {
+    set grid [read_case grid_good]
+    list [dict get $grid A index_1] [dict get $grid A index_2]
+} -result {{0.005 0.0576227 1.5} {0.0005 0.0342954 1.70769}}
+
+test grid-file-committed {every committed grid file passes every check} -body {
+    set faults {}
+    set count 0
+    foreach path [lsort [glob [::hedrift::root grids * *.tcl]]] {
+        if {[catch {::hedrift::characterise::grid_file $path [file rootname [file tail $path]]} message]} {
+            lappend faults $message
+        }
+        incr count
+    }
+    list [expr {$count > 0}] $faults
+} -result {1 {}}
+
+test grid-file-garbled-number {a garbled load names the file and index_2} -body {
+    read_case grid_garbled_number
+} -returnCodes error -match glob \
+  -result {*/state_grid_garbled_number/clkinv_8.tcl: group A index_2 point 2 is not a decimal number: '0.03x2954'}
+
+test grid-file-swapped-index {two swapped slews name the file and index_1} -body {
+    read_case grid_swapped_index
+} -returnCodes error -match glob \
+  -result {*/state_grid_swapped_index/clkinv_8.tcl: group A index_1 is not strictly ascending at point 2 (0.005 after 0.0576227)}
+
+test grid-file-missing-key {a missing key names the file and the key} -body {
+    read_case grid_missing_key
+} -returnCodes error -match glob -result {*/state_grid_missing_key/clkinv_8.tcl: group A lacks worst}
+
+test grid-file-table-shape {a short row names the file, table and row} -body {
+    read_case grid_table_shape
+} -returnCodes error -match glob \
+  -result {*/state_grid_table_shape/clkinv_8.tcl: group A delay fall row 2 has 2 values, index_2 has 3 points}
+
+test grid-file-empty {an empty file names the file and the missing group} -body {
+    read_case grid_empty
+} -returnCodes error -match glob -result {*/state_grid_empty/clkinv_8.tcl: no group A of clkinv_8}
+
+test grid-file-unknown-key {an unknown key names the file and the key} -body {
+    read_case grid_unknown_key
+} -returnCodes error -match glob -result {*/state_grid_unknown_key/clkinv_8.tcl: group A: unknown key index_3}
+
+test grid-file-repeated-key {a key given twice fails} -body {
+    read_case grid_repeated_key
+} -returnCodes error -match glob \
+  -result {*/state_grid_repeated_key/clkinv_8.tcl: group A is not a list of keys and values, each key once}
+
+test grid-file-zero-load {a zero load names the file and index_2} -body {
+    read_case grid_zero_load
+} -returnCodes error -match glob -result {*/state_grid_zero_load/clkinv_8.tcl: group A index_2 point 1 must be above 0: 0}
+
+test grid-file-negative-slew {a negative output slew names the file and table} -body {
+    read_case grid_negative_slew
+} -returnCodes error -match glob \
+  -result {*/state_grid_negative_slew/clkinv_8.tcl: group A expected rise row 1 value 1 must be above 0: -0.004326}
+
+test grid-file-worst-at {a short worst_at names the file and the key} -body {
+    read_case grid_worst_at
+} -returnCodes error -match glob -result {*/state_grid_worst_at/clkinv_8.tcl: group A worst_at has 5 values, not 6 *}
+
+test grid-file-unknown-group {a group the cell lacks names the file and the group} -body {
+    read_case grid_unknown_group
+} -returnCodes error -match glob -result {*/state_grid_unknown_group/clkinv_8.tcl: unknown group B (groups of clkinv_8: A)}
+
+test grid-file-before-simulation {a garbled grid stops a corner before any deck} -body {
+    set corner [dict replace [::hedrift::corner tt_025C_1v80] grid [place_case grid_swapped_index]]
+    set header [::hedrift::kit::liberty_header [::hedrift::kit::liberty_path tt_025C_1v80]]
+    set ::poolRuns 0
+    set code [with_proc ::hedrift::pool::run {jobs args} {incr ::poolRuns; return {}} {
+        catch {::hedrift::characterise::corner $corner {clkinv_8} $header} message
+    }]
+    list $code $::poolRuns [string match {*/state_grid_swapped_index/clkinv_8.tcl: group A index_1 *} $message]
+} -result {1 0 1}
 
 test grid-split-limit-first-worse {19 points, the worse interval comes first} -body {
     set axis [::hedrift::grid::geometric 0.005 1.5 19]

@@ -22,6 +22,25 @@ proc header_copy {name lines} {
     return [::hedrift::write_text [::hedrift::build tests $name] [join $lines \n]\n]
 }
 
+# header copy with simple attributes given other values
+proc header_with {name values} {
+    set lines {}
+    foreach line [kit_header_lines] {
+        if {[regexp {^(\s*)(\w+)\s*:} $line -> indent attribute] && [dict exists $values $attribute]} {
+            set line "$indent$attribute : [dict get $values $attribute];"
+        }
+        lappend lines $line
+    }
+    return [header_copy $name $lines]
+}
+
+# LEF with one macro of the given SIZE line
+proc lef_case {name size} {
+    set lines [list "VERSION 5.7 ;" "SITE unithd" "  SIZE 0.460 BY 2.720 ;" "END unithd" \
+                   "MACRO hedrift_case_1" "  CLASS CORE ;" "  $size" "END hedrift_case_1" "END LIBRARY"]
+    return [::hedrift::write_text [::hedrift::build tests $name] [join $lines \n]\n]
+}
+
 # ------------------------------------------------------------------
 # kit paths
 # ------------------------------------------------------------------
@@ -100,7 +119,7 @@ test kit-header-unknown-unit {misspelt time unit} -body {
     ::hedrift::kit::liberty_header [header_copy kit_bad_unit.lib $lines]
 } -cleanup {
     file delete [::hedrift::build tests kit_bad_unit.lib]
-} -returnCodes error -result {kit: unknown time_unit '1nsec'}
+} -returnCodes error -match glob -result {kit: *kit_bad_unit.lib: unknown time_unit '1nsec'}
 
 test kit-header-stops-at-cells {cell contents are never read} -body {
     set lines [kit_header_lines]
@@ -109,6 +128,95 @@ test kit-header-stops-at-cells {cell contents are never read} -body {
 } -cleanup {
     file delete [::hedrift::build tests kit_cell_text.lib]
 } -result 1.8000000000
+
+# ------------------------------------------------------------------
+# Liberty header numbers
+# ------------------------------------------------------------------
+# 050 was read by expr as octal 40
+test kit-header-octal-threshold {an octal-looking threshold is refused} -body {
+    ::hedrift::kit::liberty_header [header_with kit_octal.lib {input_threshold_pct_rise 050}]
+} -cleanup {
+    file delete [::hedrift::build tests kit_octal.lib]
+} -returnCodes error -match glob -result {kit: *kit_octal.lib: input_threshold_pct_rise is not a decimal number: '050'}
+
+test kit-header-garbled-threshold {a threshold with a letter in it is refused} -body {
+    ::hedrift::kit::liberty_header [header_with kit_letter.lib {output_threshold_pct_fall 5O.0}]
+} -cleanup {
+    file delete [::hedrift::build tests kit_letter.lib]
+} -returnCodes error -match glob -result {kit: *kit_letter.lib: output_threshold_pct_fall is not a decimal number: '5O.0'}
+
+test kit-header-threshold-zero {a 0% threshold is refused} -body {
+    ::hedrift::kit::liberty_header [header_with kit_zero.lib {slew_lower_threshold_pct_rise 0}]
+} -cleanup {
+    file delete [::hedrift::build tests kit_zero.lib]
+} -returnCodes error -match glob -result {kit: *kit_zero.lib: slew_lower_threshold_pct_rise must be above 0: 0}
+
+test kit-header-threshold-full {a 100% threshold is refused} -body {
+    ::hedrift::kit::liberty_header [header_with kit_full.lib {slew_upper_threshold_pct_fall 100}]
+} -cleanup {
+    file delete [::hedrift::build tests kit_full.lib]
+} -returnCodes error -match glob -result {kit: *kit_full.lib: slew_upper_threshold_pct_fall must be below 100: 100}
+
+test kit-header-threshold-inside {thresholds just inside both limits are read} -body {
+    set header [::hedrift::kit::liberty_header [header_with kit_inside.lib \
+        {slew_lower_threshold_pct_rise 0.1 slew_upper_threshold_pct_rise 99.9}]]
+    list [dict get $header slew_lower_threshold_pct_rise] [dict get $header slew_upper_threshold_pct_rise]
+} -cleanup {
+    file delete [::hedrift::build tests kit_inside.lib]
+} -result {0.1 99.9}
+
+test kit-header-slew-equal {equal lower and upper slew thresholds are refused} -body {
+    ::hedrift::kit::liberty_header [header_with kit_equal.lib {slew_lower_threshold_pct_rise 80.00000000}]
+} -cleanup {
+    file delete [::hedrift::build tests kit_equal.lib]
+} -returnCodes error -match glob -result {kit: *kit_equal.lib: slew_lower_threshold_pct_rise 80.00000000 is not below slew_upper_threshold_pct_rise 80.00000000}
+
+test kit-header-slew-swapped {lower and upper slew thresholds swapped are refused} -body {
+    ::hedrift::kit::liberty_header [header_with kit_swapped.lib \
+        {slew_lower_threshold_pct_fall 80 slew_upper_threshold_pct_fall 20}]
+} -cleanup {
+    file delete [::hedrift::build tests kit_swapped.lib]
+} -returnCodes error -match glob -result {kit: *kit_swapped.lib: slew_lower_threshold_pct_fall 80 is not below slew_upper_threshold_pct_fall 20}
+
+test kit-header-derate-above-one {a slew derate past 1 is refused} -body {
+    ::hedrift::kit::liberty_header [header_with kit_derate.lib {slew_derate_from_library 1.01}]
+} -cleanup {
+    file delete [::hedrift::build tests kit_derate.lib]
+} -returnCodes error -match glob -result {kit: *kit_derate.lib: slew_derate_from_library must be at most 1: 1.01}
+
+test kit-header-derate-zero {a zero slew derate is refused} -body {
+    ::hedrift::kit::liberty_header [header_with kit_derate_zero.lib {slew_derate_from_library 0}]
+} -cleanup {
+    file delete [::hedrift::build tests kit_derate_zero.lib]
+} -returnCodes error -match glob -result {kit: *kit_derate_zero.lib: slew_derate_from_library must be above 0: 0}
+
+test kit-header-nom-voltage {a supply with its unit written on is refused} -body {
+    ::hedrift::kit::liberty_header [header_with kit_nom.lib {nom_voltage 1.8V}]
+} -cleanup {
+    file delete [::hedrift::build tests kit_nom.lib]
+} -returnCodes error -match glob -result {kit: *kit_nom.lib: nom_voltage is not a decimal number: '1.8V'}
+
+# 010ns was read as 8 ns
+test kit-header-unit-octal {an octal-looking unit count is refused} -body {
+    ::hedrift::kit::liberty_header [header_with kit_unit_octal.lib {time_unit {"010ns"}}]
+} -cleanup {
+    file delete [::hedrift::build tests kit_unit_octal.lib]
+} -returnCodes error -match glob -result {kit: *kit_unit_octal.lib: time_unit '010ns' is not a decimal number: '010'}
+
+test kit-header-unit-zero {a zero unit is refused} -body {
+    ::hedrift::kit::liberty_header [header_with kit_unit_zero.lib {leakage_power_unit {"0nW"}}]
+} -cleanup {
+    file delete [::hedrift::build tests kit_unit_zero.lib]
+} -returnCodes error -match glob -result {kit: *kit_unit_zero.lib: leakage_power_unit '0nW' must be above 0: 0}
+
+test kit-header-cap-unit-octal {an octal-looking capacitance unit is refused} -body {
+    set lines [lmap line [kit_header_lines] {
+        regsub {capacitive_load_unit\(1.0000000000,} $line {capacitive_load_unit(010,}
+    }]
+    ::hedrift::kit::liberty_header [header_copy kit_cap_octal.lib $lines]
+} -cleanup {
+    file delete [::hedrift::build tests kit_cap_octal.lib]
+} -returnCodes error -match glob -result {kit: *kit_cap_octal.lib: capacitive_load_unit '010 pf' is not a decimal number: '010'}
 
 # ------------------------------------------------------------------
 # LEF areas
@@ -124,5 +232,36 @@ test kit-lef-area-nand3-1 {area of the kit Liberty, 5.0048 um^2, short name} -bo
 test kit-lef-area-missing {absent cell is named} -body {
     ::hedrift::kit::lef_area sky130_fd_sc_hd__nocell_1
 } -returnCodes error -match glob -result {kit: cell 'sky130_fd_sc_hd__nocell_1' has no MACRO*}
+
+test kit-lef-case-area {area of a LEF given by path} -body {
+    ::hedrift::kit::lef_area hedrift_case_1 [lef_case kit_case.lef {SIZE 5.980 BY 2.720 ;}]
+} -cleanup {
+    file delete [::hedrift::build tests kit_case.lef]
+} -result 16.2656
+
+# 0x10 was read as 16
+test kit-lef-hex-width {a hexadecimal width is refused} -body {
+    ::hedrift::kit::lef_sizes [lef_case kit_hex.lef {SIZE 0x10 BY 2.720 ;}]
+} -cleanup {
+    file delete [::hedrift::build tests kit_hex.lef]
+} -returnCodes error -match glob -result {kit: *kit_hex.lef line 7: width of hedrift_case_1 is not a decimal number: '0x10'}
+
+test kit-lef-garbled-height {a height with a letter in it is refused} -body {
+    ::hedrift::kit::lef_sizes [lef_case kit_letter.lef {SIZE 5.980 BY 2.72O ;}]
+} -cleanup {
+    file delete [::hedrift::build tests kit_letter.lef]
+} -returnCodes error -match glob -result {kit: *kit_letter.lef line 7: height of hedrift_case_1 is not a decimal number: '2.72O'}
+
+test kit-lef-zero-width {a zero width is refused} -body {
+    ::hedrift::kit::lef_sizes [lef_case kit_zero.lef {SIZE 0.000 BY 2.720 ;}]
+} -cleanup {
+    file delete [::hedrift::build tests kit_zero.lef]
+} -returnCodes error -match glob -result {kit: *kit_zero.lef line 7: width of hedrift_case_1 must be above 0: 0.000}
+
+test kit-lef-size-unread {a SIZE line without BY is refused} -body {
+    ::hedrift::kit::lef_sizes [lef_case kit_no_by.lef {SIZE 5.980 2.720 ;}]
+} -cleanup {
+    file delete [::hedrift::build tests kit_no_by.lef]
+} -returnCodes error -match glob -result {kit: *kit_no_by.lef line 7: cannot read 'SIZE 5.980 2.720 ;'}
 
 cleanupTests

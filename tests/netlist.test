@@ -144,6 +144,72 @@ test netlist-aged-not-number {a word as a transistor shift fails} -body {
 } -returnCodes error -match glob -result {*abc*}
 
 # ------------------------------------------------------------------
+# garbled shifts and device lines
+# ------------------------------------------------------------------
+# a made-up cell of the case file
+proc case_cell {name} {
+    set text [::hedrift::read_text [case_path netlist_devices.spice]]
+    return "[::hedrift::models::block $text "^\\.subckt\\s+$name\\s" {^\.ends}]\n"
+}
+
+# 0x0 compared equal to 0 and gave the fresh kit text
+test netlist-text-hex-zero {a hexadecimal zero shift is refused, not taken as fresh} -body {
+    ::hedrift::netlist::text sky130_fd_sc_hd__clkinv_8 0x0 0
+} -returnCodes error -result {dvth_p is not a number: 0x0}
+
+test netlist-text-octal {an octal-looking shift is refused} -body {
+    ::hedrift::netlist::text sky130_fd_sc_hd__clkinv_8 0.05 0125
+} -returnCodes error -result {dvth_n is not a number: 0125}
+
+test netlist-uniform-hex {a hexadecimal shift is refused} -body {
+    ::hedrift::netlist::uniform_shifts $inverter 0x10 0.02
+} -returnCodes error -result {dvth_p is not a number: 0x10}
+
+test netlist-aged-octal {an octal-looking transistor shift is refused} -body {
+    ::hedrift::netlist::aged $inverter [dict replace [shifts_by_type 0.05 0.02] X3 0125]
+} -returnCodes error -result {shift of transistor X3 is not a number: 0125}
+
+test netlist-aged-extra-shift {a shift for a transistor the cell lacks fails} -body {
+    ::hedrift::netlist::aged $inverter [dict replace [shifts_by_type 0.05 0.02] X99 0.05]
+} -returnCodes error -result {shift given for X99, which is no transistor of the cell}
+
+# An M line was skipped and stayed fresh in the aged netlist.
+test netlist-device-mos-line {a device line other than a kit subcircuit fails} -body {
+    ::hedrift::netlist::transistors [case_cell hedrift_case_mos]
+} -returnCodes error -result {subcircuit hedrift_case_mos line 3: not a transistor line: 'M1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u'}
+
+test netlist-device-no-wrapper {a kit model without a wrapper names the device and line} -body {
+    ::hedrift::netlist::aged [case_cell hedrift_case_special] {X0 0.05 X1 0.02}
+} -returnCodes error -result {subcircuit hedrift_case_special line 3: device X1 model sky130_fd_pr__special_nfet_01v8 has no wrapper}
+
+test netlist-device-continued {a device line continued with + fails} -body {
+    ::hedrift::netlist::uniform_shifts [case_cell hedrift_case_continued] 0.05 0.02
+} -returnCodes error -result {subcircuit hedrift_case_continued line 2: device X0 goes on to line 3, which is not read}
+
+test netlist-device-short {a three-word device line is not skipped} -body {
+    ::hedrift::netlist::uniform_shifts [case_cell hedrift_case_resistor] 0.05 0.02
+} -returnCodes error -result {subcircuit hedrift_case_resistor line 4: device XR0 model sky130_fd_pr__res_generic_po has no wrapper}
+
+test netlist-device-kit-cell {an aged kit cell with a special nfet names the kit file} -body {
+    ::hedrift::netlist::text sky130_fd_sc_hd__dlclkp_1 0.05 0.02
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd.spice: subcircuit sky130_fd_sc_hd__dlclkp_1 line *: device * model sky130_fd_pr__special_nfet_01v8 has no wrapper}
+
+test netlist-ports-continued {ports on a + line after the subcircuit card are kept} -body {
+    ::hedrift::netlist::ports [::hedrift::netlist::kit_subckt sky130_fd_sc_hd__sdfbbn_1]
+} -result {CLK_N D RESET_B SCD SCE SET_B VGND VNB VPB VPWR Q Q_N}
+
+test netlist-kit-cell-no-ends {a cell cut short before the next subcircuit fails} -body {
+    set text [string map {".ends\n" ""} [::hedrift::read_text [case_path netlist_devices.spice]]]
+    ::hedrift::models::subckt $text hedrift_case_mos cell netlist_devices.spice
+} -returnCodes error -result {cell hedrift_case_mos in netlist_devices.spice has no .ends}
+
+test netlist-kit-cell-runs-on {a cell without .ends before the next one fails} -body {
+    set text [string map {"l=150000u\n.ends\n\n.subckt hedrift_case_special" "l=150000u\n\n.subckt hedrift_case_special"} \
+                  [::hedrift::read_text [case_path netlist_devices.spice]]]
+    ::hedrift::models::subckt $text hedrift_case_mos cell netlist_devices.spice
+} -returnCodes error -result {cell hedrift_case_mos in netlist_devices.spice has no .ends before the next .subckt}
+
+# ------------------------------------------------------------------
 # wrapper devices
 # ------------------------------------------------------------------
 test netlist-wrapper-signs {one plus and one minus dvth, each in delvto} -body {
@@ -169,6 +235,14 @@ test netlist-wrapper-param {each wrapper declares dvth with default 0} -body {
     regexp -all {(?n)^\.param dvth = 0 } $wrapper
 } -result 2
 
+test netlist-wrapper-no-subckt {a model file without the nfet subcircuit is named} -body {
+    ::hedrift::models::wrapper_text [case_path models_fet_no_nfet.spice]
+} -returnCodes error -match glob -result {subcircuit sky130_fd_pr__nfet_01v8 not found in */models_fet_no_nfet.spice}
+
+test netlist-wrapper-no-ends {an nfet subcircuit without .ends is refused} -body {
+    ::hedrift::models::wrapper_text [case_path models_fet_open.spice]
+} -returnCodes error -match glob -result {subcircuit sky130_fd_pr__nfet_01v8 in */models_fet_open.spice has no .ends before the next .subckt}
+
 # ------------------------------------------------------------------
 # model cards
 # ------------------------------------------------------------------
@@ -193,6 +267,40 @@ test netlist-section-paths {every included file is an absolute path that exists}
 test netlist-section-unknown {an unknown process fails} -body {
     ::hedrift::models::section_lines zz
 } -returnCodes error -match glob -result {process zz has no section in *sky130.lib.spice}
+
+set sections [case_path models_sections.lib.spice]
+
+test netlist-section-case {a section of the case library, quotes taken off the include} -body {
+    ::hedrift::models::section_lines fine $sections
+} -result [list .param\ corner_factor=1 ".include [case_path models_card.spice]"]
+
+test netlist-section-made-up {a made-up process has no section} -body {
+    ::hedrift::models::section_lines xx $sections
+} -returnCodes error -match glob -result {process xx has no section in */models_sections.lib.spice}
+
+test netlist-section-missing-include {a missing include names the library line} -body {
+    ::hedrift::models::section_lines lost $sections
+} -returnCodes error -match glob -result {*/models_sections.lib.spice line 13: model file not found: */models_absent.spice}
+
+test netlist-section-no-endl {a section running into the next one fails} -body {
+    ::hedrift::models::section_lines open $sections
+} -returnCodes error -match glob -result {*/models_sections.lib.spice: section open of line 16 has no .endl before section after at line 20}
+
+test netlist-section-no-endl-at-end {a section cut by the end of the file fails} -body {
+    ::hedrift::models::section_lines last $sections
+} -returnCodes error -match glob -result {*/models_sections.lib.spice: section last of line 37 has no .endl}
+
+test netlist-section-crossed-endl {a section closed under another name fails} -body {
+    ::hedrift::models::section_lines crossed $sections
+} -returnCodes error -match glob -result {*/models_sections.lib.spice line 26: section crossed of line 24 ends with '.endl fine'}
+
+test netlist-section-unread-line {a card without its dot is not dropped} -body {
+    ::hedrift::models::section_lines nodot $sections
+} -returnCodes error -match glob -result {*/models_sections.lib.spice line 30: section nodot: cannot read 'include models_card.spice'}
+
+test netlist-section-loop {a section that includes itself fails} -body {
+    ::hedrift::models::section_lines loop $sections
+} -returnCodes error -match glob -result {section loop of */models_sections.lib.spice includes itself}
 
 test netlist-kit-nokit {a wrong kit name fails and is named} -setup {
     set saved [array get env PDK]

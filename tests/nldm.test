@@ -162,6 +162,62 @@ test nldm-read-garbled-entry {non-numeric entry names its line} -body {
     file delete [::hedrift::build tests nldm_garbled.lib]
 } -returnCodes error -match glob -result "*nldm_garbled.lib line [expr {$garbled_row + 1}]: values entry is not a number: '0.01g1105000'"
 
+# fixture copy with the first line matching PATTERN mapped by MAP
+proc fixture_edit {name pattern map} {
+    set lines [fixture_lines]
+    set index [lsearch -regexp $lines $pattern]
+    lset lines $index [string map $map [lindex $lines $index]]
+    return [fixture_copy $name $lines]
+}
+
+# 0125 was read by expr as octal 85
+test nldm-read-octal-entry {an octal-looking values entry is refused} -body {
+    ::hedrift::nldm::read_liberty [fixture_edit nldm_octal.lib {"0.0177579000, } {0.0191105000 0125}]
+} -cleanup {
+    file delete [::hedrift::build tests nldm_octal.lib]
+} -returnCodes error -match glob -result "*nldm_octal.lib line [expr {$garbled_row + 1}]: values entry is not a number: '0125'"
+
+test nldm-read-hex-index {a hexadecimal index point is refused} -body {
+    set lines [fixture_lines]
+    set index [expr {[lsearch -regexp $lines {^\s*cell_rise }] + 1}]
+    lset lines $index [string map {0.0100000000 0x10} [lindex $lines $index]]
+    ::hedrift::nldm::read_liberty [fixture_copy nldm_hex.lib $lines]
+} -cleanup {
+    file delete [::hedrift::build tests nldm_hex.lib]
+} -returnCodes error -match glob -result "*nldm_hex.lib line [expr {[lsearch -regexp [fixture_lines] {^\s*cell_rise }] + 2}]: index_1 entry is not a number: '0x10'"
+
+test nldm-read-index-descending {a table index out of order names the table} -body {
+    set lines [fixture_lines]
+    set start [lsearch -regexp $lines {^\s*cell_rise }]
+    lset lines $start+1 [string map {"0.0100000000, 0.0230506000" "0.0230506000, 0.0100000000"} \
+                             [lindex $lines $start+1]]
+    ::hedrift::nldm::read_liberty [fixture_copy nldm_descending.lib $lines]
+} -cleanup {
+    file delete [::hedrift::build tests nldm_descending.lib]
+} -returnCodes error -match glob -result "*nldm_descending.lib line [expr {[lsearch -regexp [fixture_lines] {^\s*cell_rise }] + 1}]: cell_rise: table index_1 is not strictly increasing at point 2 (0.0100000000 after 0.0230506000)"
+
+test nldm-read-template-descending {a template index out of order is refused where it is read} -body {
+    set lines [fixture_lines]
+    set start [lsearch $lines {*lu_table_template ("del_1_7_7")*}]
+    set index [lsearch -start $start $lines {*index_1(*}]
+    lset lines $index [string map {{"1, 2, } {"2, 1, }} [lindex $lines $index]]
+    ::hedrift::nldm::read_liberty [fixture_copy nldm_template.lib $lines]
+} -cleanup {
+    file delete [::hedrift::build tests nldm_template.lib]
+} -returnCodes error -match glob -result {*nldm_template.lib line 109: lu_table_template del_1_7_7: table index_1 is not strictly increasing at point 2 (1 after 2)}
+
+test nldm-read-garbled-area {a cell area with a letter in it is refused} -body {
+    ::hedrift::nldm::read_liberty [fixture_edit nldm_area.lib {^\s*area : } {16.265600000 16.26560000O}]
+} -cleanup {
+    file delete [::hedrift::build tests nldm_area.lib]
+} -returnCodes error -match glob -result {*nldm_area.lib line *: cell sky130_fd_sc_hd__clkinv_8 area is not a decimal number: '16.26560000O'}
+
+test nldm-read-hex-capacitance {a hexadecimal pin capacitance is refused} -body {
+    ::hedrift::nldm::read_liberty [fixture_edit nldm_cap.lib {^\s*capacitance : 0.0202110000} {0.0202110000 0x1}]
+} -cleanup {
+    file delete [::hedrift::build tests nldm_cap.lib]
+} -returnCodes error -match glob -result {*nldm_cap.lib line *: pin A capacitance is not a decimal number: '0x1'}
+
 # ------------------------------------------------------------------
 # timing arcs with side states
 # ------------------------------------------------------------------

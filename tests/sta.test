@@ -257,4 +257,48 @@ test sta-5.7 {a report at another point than the one set fails} -body {
     ::hedrift::sta::parse $text $xnorName [list [dict merge $fixtureRun {slew 0.2}]]
 } -returnCodes error -match glob -result {*input_net_transition is 0.0999999940, 0.2 was set*}
 
+test sta-5.8 {a report value that is not a decimal number fails, naming the line} -body {
+    set result {}
+    foreach {from to} {
+        {Delay = 0.0697419047}                      {Delay = 010}
+        {Delay = 0.0697419047}                      {Delay = 00.0697419047}
+        {------- input_net_transition = 0.0999999940} {------- input_net_transition = 00.0999999940}
+    } {
+        set text [string map [list $from $to] [string map $repair [garbled_text]]]
+        catch {::hedrift::sta::parse $text $xnorName [list $fixtureRun]} message
+        lappend result $message
+    }
+    set result
+} -result {{sta: output line 100: delay is not a decimal number: '010'} {sta: output line 100: delay is not a decimal number: '00.0697419047'} {sta: output line 13: input_net_transition is not a decimal number: '00.0999999940'}}
+
+# ------------------------------------------------------------------
+# agreement limits
+# ------------------------------------------------------------------
+# At 0.1 ns the 0.1% share (0.1 ps) is above the 0.01 ps floor; at
+# 2 ps it is below, so the floor decides.
+test sta-6.1 {0.1% of a large value: 0.0999% agrees and 0.1001% does not, either sign} -body {
+    lmap difference {0.0000999 0.0001001 -0.0000999 -0.0001001} {
+        ::hedrift::sta::within [expr {0.1 + $difference}] 0.1
+    }
+} -result {1 0 1 0}
+
+test sta-6.2 {0.01 ps floor on a small value: 0.0099 ps agrees and 0.0101 ps does not, either sign} -body {
+    lmap difference {0.0000099 0.0000101 -0.0000099 -0.0000101} {
+        ::hedrift::sta::within [expr {0.002 + $difference}] 0.002
+    }
+} -result {1 0 1 0}
+
+test sta-6.3 {the gate names the largest % and the largest ps difference in either order} -body {
+    set common {related A when "" edge rise kind delay slew 0.1 load 0.01 pass 1}
+    set share [dict merge $common {cell share calculator 0.01000099 sta 0.01 difference_ns 0.00000099 difference_pct 0.0099}]
+    set time  [dict merge $common {cell time calculator 10.000009 sta 10 difference_ns 0.000009 difference_pct 0.00009}]
+    set pattern {largest differences \S+% \((\S+) .*\) and \S+ ps \((\S+) }
+    set result {}
+    foreach rows [list [list $share $time] [list $time $share]] {
+        regexp $pattern [::hedrift::sta::gate $rows] -> percent picos
+        lappend result $percent $picos
+    }
+    set result
+} -result {share time share time}
+
 cleanupTests

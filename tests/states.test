@@ -42,6 +42,100 @@ test states-slowest-none {no state fails} -body {
     ::hedrift::characterise::slowest {}
 } -returnCodes error -match glob -result {*no side state*}
 
+test states-slowest-extra-point {a state with a point the first lacks fails} -body {
+    ::hedrift::characterise::slowest {{a 3.0} {a 2.0 b 4.0}}
+} -returnCodes error -result {side state 1 has delays at 2 points, side state 0 at 1}
+
+# ------------------------------------------------------------------
+# state choice of a cell
+# ------------------------------------------------------------------
+# mux2i_1 A0 and A1 have two side states each, S_A0 and S_A1 one. The
+# pool is replaced: side state K measures delay RISE(K) at the rising
+# input points and FALL(K) at the falling ones, in seconds.
+proc chosen_states {rise fall} {
+    set corner [::hedrift::corner tt_025C_1v80]
+    set grids [::hedrift::characterise::read_grids tt_025C_1v80 mux2i_1]
+    rename ::hedrift::pool::run ::hedrift::pool::run_saved
+    proc ::hedrift::pool::run {jobs args} [string map [list RISE [list $rise] FALL [list $fall]] {
+        set results {}
+        foreach job $jobs {
+            set index [lindex [split [dict get $job name] /] end]
+            set found {}
+            foreach name [dict get $job expect] {
+                switch -glob -- $name {
+                    d_r_*   { dict set found $name [lindex RISE $index] }
+                    d_f_*   { dict set found $name [lindex FALL $index] }
+                    default { dict set found $name 1e-12 }
+                }
+            }
+            dict set results [dict get $job name] $found
+        }
+        return $results
+    }]
+    try {
+        set sweeps [::hedrift::characterise::choose_states $corner mux2i_1 $grids $::header]
+    } finally {
+        rename ::hedrift::pool::run {}
+        rename ::hedrift::pool::run_saved ::hedrift::pool::run
+    }
+    return [lmap id {A0 A1 S_A0 S_A1} {dict get $sweeps mux2i_1/$id}]
+}
+
+test states-choose-second {the second state slower on both edges is swept alone} -body {
+    chosen_states {20e-12 30e-12} {25e-12 35e-12}
+} -result {1 1 0 0}
+
+test states-choose-first {the first state slower on both edges is swept alone} -body {
+    chosen_states {30e-12 20e-12} {35e-12 25e-12}
+} -result {0 0 0 0}
+
+test states-choose-both {each state slower on one edge: both are swept} -body {
+    chosen_states {30e-12 20e-12} {25e-12 35e-12}
+} -result {{0 1} {0 1} 0 0}
+
+# ------------------------------------------------------------------
+# points of a grid entry
+# ------------------------------------------------------------------
+# Entries of made-up values; ns and pF become seconds and farads.
+set units {time_scale 1e-9 cap_scale 1e-12}
+
+proc entry {slews loads delay} {
+    set rows [lrepeat [llength $slews] [lrepeat [llength $loads] 0.05]]
+    return [dict create index_1 $slews index_2 $loads expected [dict create rise $rows fall $rows] \
+                delay [dict create rise $delay fall $delay]]
+}
+
+proc corner_list {entry} {
+    lmap point [::hedrift::characterise::corner_points $entry $::units] {
+        list [dict get $point id] [format %.3g [dict get $point slew]] [format %.3g [dict get $point load]]
+    }
+}
+
+test states-corner-points-rows {three slews and two loads: the first and last of each} -body {
+    corner_list [entry {0.01 0.1 1.0} {0.002 0.2} [lrepeat 3 {0.1 0.1}]]
+} -result {{r_0_0 1e-11 2e-15} {r_0_1 1e-11 2e-13} {r_2_0 1e-09 2e-15} {r_2_1 1e-09 2e-13} {f_0_0 1e-11 2e-15} {f_0_1 1e-11 2e-13} {f_2_0 1e-09 2e-15} {f_2_1 1e-09 2e-13}}
+
+test states-corner-points-columns {two slews and three loads: the first and last of each} -body {
+    corner_list [entry {0.01 1.0} {0.002 0.02 0.2} [lrepeat 2 {0.1 0.1 0.1}]]
+} -result {{r_0_0 1e-11 2e-15} {r_0_2 1e-11 2e-13} {r_1_0 1e-09 2e-15} {r_1_2 1e-09 2e-13} {f_0_0 1e-11 2e-15} {f_0_2 1e-11 2e-13} {f_1_0 1e-09 2e-15} {f_1_2 1e-09 2e-13}}
+
+# A negative table delay (input ramp trailing the output) gives the
+# deck a delay hint of zero.
+proc delay_hints {delay} {
+    lmap point [::hedrift::characterise::grid_points [entry {0.01 1.0} {0.002} $delay] $::units] {
+        if {[dict get $point edge] ne "rise"} continue
+        format %.3g [dict get $point delay]
+    }
+}
+
+test states-delay-hint-negative-last {negative delay in the second row} -body {
+    delay_hints {{0.03} {-0.02}}
+} -result {3e-11 0}
+
+test states-delay-hint-negative-first {negative delay in the first row} -body {
+    delay_hints {{-0.02} {0.03}}
+} -result {0 3e-11}
+
 # ------------------------------------------------------------------
 # cell descriptions
 # ------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# step.test  time step and tolerance of the arc decks
+# step.test  deck templates, time step and tolerance of arc decks
 # ------------------------------------------------------------------
 source [file join [file dirname [info script]] common.tcl]
 
@@ -145,5 +145,85 @@ test step-fall-delay {input fall: delay agrees with the fine run} -body {
 test step-fall-slew {input fall: output slew agrees with the fine run} -body {
     step_faults fall slew
 } -result {}
+
+# ------------------------------------------------------------------
+# deck templates
+# ------------------------------------------------------------------
+# Copies of the templates folder with one file edited or removed; the
+# deck reader is pointed at the copy for one test.
+proc template_copy {name edits} {
+    set folder [::hedrift::build tests templates_$name]
+    file delete -force $folder
+    foreach path [glob -directory [::hedrift::root templates] *] {
+        ::hedrift::write_text [file join $folder [file tail $path]] [::hedrift::read_text $path]
+    }
+    dict for {file map} $edits {
+        set path [file join $folder $file]
+        if {$map eq "remove"} {
+            file delete $path
+        } else {
+            ::hedrift::write_text $path [string map $map [::hedrift::read_text $path]]
+        }
+    }
+    return $folder
+}
+
+proc template_arc {folder} {
+    set saved $::hedrift::deck::templates
+    set ::hedrift::deck::templates $folder
+    set point [dict create id r_0 edge rise slew 5e-12 load 1e-15 expected 20e-12]
+    try {
+        return [::hedrift::deck::arc $::corner [dict get $::inverter name] [dict get $::group related] \
+                    [dict get $::inverter output] {} [dict get $::group sense] [list $point] $::header]
+    } finally {
+        set ::hedrift::deck::templates $saved
+    }
+}
+
+proc template_leakage {folder} {
+    set saved $::hedrift::deck::templates
+    set ::hedrift::deck::templates $folder
+    try {
+        return [::hedrift::deck::leakage $::corner [dict get $::inverter name] \
+                    [dict get $::inverter inputs] [dict get $::inverter output]]
+    } finally {
+        set ::hedrift::deck::templates $saved
+    }
+}
+
+test step-template-copy {an unedited copy gives the same arc deck} -body {
+    set deck [template_arc [template_copy same {}]]
+    list [expr {$deck eq [template_arc [::hedrift::root templates]]}] [regexp {@[A-Za-z0-9_]+@} $deck]
+} -result {1 0}
+
+test step-template-missing {a missing point template is named} -body {
+    template_arc [template_copy missing {arc_point.sp remove}]
+} -returnCodes error -match glob -result {deck template arc_point.sp not found: */templates_missing/arc_point.sp}
+
+test step-template-unknown-field {a field the deck does not fill is named with its template} -body {
+    template_arc [template_copy unknown {arc.sp {{* bench} {* bench @LOST@}}}]
+} -returnCodes error -match glob -result {*/templates_unknown/arc.sp: unknown field @LOST@}
+
+# A point template without @LOAD@ gave every point the 1 fF of the
+# bench card.
+test step-template-no-field {a point template without its load field fails} -body {
+    template_arc [template_copy noload {arc_point.sp {@LOAD@ 1f}}]
+} -returnCodes error -match glob -result {*/templates_noload/arc_point.sp: no field @LOAD@}
+
+test step-template-garbled-field {a field in lower case is refused, not passed to ngspice} -body {
+    template_arc [template_copy lower {arc_point.sp {@TSTOP@ @tstop@}}]
+} -returnCodes error -match glob -result {*/templates_lower/arc_point.sp: unknown field @tstop@}
+
+test step-template-leakage-no-field {a leakage template without its sources fails} -body {
+    template_leakage [template_copy nosources {leakage.sp {@SOURCES@ {}}}]
+} -returnCodes error -match glob -result {*/templates_nosources/leakage.sp: no field @SOURCES@}
+
+test step-template-unfilled {a value that carries a field leaves it unfilled} -body {
+    ::hedrift::deck::fill "* @CELL@ at @CORNER@\n" {@CELL@ {inv @ID@} @CORNER@ tt} case.sp
+} -returnCodes error -result {case.sp: field @ID@ left unfilled}
+
+foreach folder [glob -nocomplain -directory [::hedrift::build tests] templates_*] {
+    file delete -force $folder
+}
 
 cleanupTests

@@ -82,6 +82,86 @@ test synth-1.2 {the three cells give NOT, NAND from nand3_1 with two pins tied, 
     set result
 } -result {NOT sky130_fd_sc_hd__clkinv_8 {A A} NAND sky130_fd_sc_hd__nand3_1 {A A B B C B} XNOR sky130_fd_sc_hd__xnor2_1 {A A B B}}
 
+# Library dict of two inverters and a two-input NAND with made-up
+# areas, cells in the order given
+proc area_library {inverters} {
+    set cells {}
+    foreach {name area} $inverters {
+        dict set cells $name [dict create area $area pins {
+            A {direction input function ""}
+            Y {direction output function "(!A)"}
+        }]
+    }
+    dict set cells sky130_fd_sc_hd__nand2_1 {area 4.0 pins {
+        A {direction input function ""}
+        B {direction input function ""}
+        Y {direction output function "!(A&B)"}
+    }}
+    return [dict create library area_test cells $cells]
+}
+
+# report_checks text of two unconstrained paths
+proc two_paths {first second} {
+    set lines {}
+    foreach path [list $first $second] {
+        lassign $path start end arrival
+        lappend lines "Startpoint: $start (input port)" "Endpoint: $end (output port)" \
+            "Path Group: unconstrained" "Path Type: max" "" \
+            "   0.0000    0.0000 v $start (in)" \
+            "   $arrival    $arrival ^ $end (out)" \
+            "             $arrival   data arrival time" ""
+    }
+    return [join $lines \n]
+}
+
+test synth-1.3 {the cell with fewer pins, then the smaller area, sorts first in either order} -body {
+    set one   {inputs {A} area 16.0}
+    set two   {inputs {A B} area 4.0}
+    set small {inputs {A} area 4.0}
+    list [::hedrift::synth::compare_cells $one $two] [::hedrift::synth::compare_cells $two $one] \
+         [::hedrift::synth::compare_cells $one $small] [::hedrift::synth::compare_cells $small $one] \
+         [::hedrift::synth::compare_cells $one $one]
+} -result {-1 1 1 -1 0}
+
+test synth-1.4 {the smaller of two inverters gives NOT in either library order} -body {
+    lmap inverters {
+        {sky130_fd_sc_hd__clkinv_8 16.0 sky130_fd_sc_hd__inv_1 4.0}
+        {sky130_fd_sc_hd__inv_1 4.0 sky130_fd_sc_hd__clkinv_8 16.0}
+    } {
+        dict get [::hedrift::synth::gate_map [area_library $inverters]] NOT cell
+    }
+} -result {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_1}
+
+test synth-1.5 {a cell area that is not a decimal number fails the mapping} -body {
+    lmap area {0x10 "" 1_6 -1.0} {
+        catch {::hedrift::synth::gate_map [area_library [list sky130_fd_sc_hd__clkinv_8 16.0 sky130_fd_sc_hd__inv_1 $area]]} message
+        set message
+    }
+} -result {{yosys mapping: cell sky130_fd_sc_hd__inv_1 area is not a decimal number: '0x10'} {yosys mapping: cell sky130_fd_sc_hd__inv_1 area is not a decimal number: ''} {yosys mapping: cell sky130_fd_sc_hd__inv_1 area is not a decimal number: '1_6'} {yosys mapping: cell sky130_fd_sc_hd__inv_1 area must be at least 0: -1.0}}
+
+test synth-1.6 {the path with the latest arrival is taken in either order} -body {
+    set early {a[0] sum[0] 0.4120}
+    set late  {cin cout 1.0221}
+    lmap text [list [two_paths $early $late] [two_paths $late $early]] {
+        set path [::hedrift::synth::longest [::hedrift::synth::paths $text "log test"]]
+        list [dict get $path startpoint] [dict get $path endpoint] [dict get $path arrival]
+    }
+} -result {{cin cout 1.0221} {cin cout 1.0221}}
+
+test synth-1.7 {a garbled or missing arrival time, or no path, fails the read} -body {
+    set late {cin cout 1.0221}
+    set result {}
+    foreach text [list \
+            [string map {{1.0221   data} {1.02.21   data}} [two_paths {a b 0.4} $late]] \
+            [string map {{1.0221   data} {01   data}} [two_paths {a b 0.4} $late]] \
+            [string map {{data arrival time} {}} [two_paths {a b 0.4} $late]] \
+            "No paths found."] {
+        catch {::hedrift::synth::paths $text "log test"} message
+        lappend result $message
+    }
+    set result
+} -result {{sta: log test line 17: data arrival time is not a decimal number: '1.02.21'} {sta: log test line 17: data arrival time is not a decimal number: '01'} {sta: log test line 1: the path has no data arrival time} {sta: no path reported in log test}}
+
 # ------------------------------------------------------------------
 # mapping and read-back
 # ------------------------------------------------------------------
@@ -179,6 +259,27 @@ test synth-3.7 {a constant or leftover logic in the netlist is refused} -body {
     }
     set results
 } -result {{constant on y, and the library has no tie cell} {logic outside library cells: assign y = ~a;}}
+
+test synth-3.8 {the check takes the latest of the reported paths and refuses a garbled arrival} -body {
+    set netlist [::hedrift::write_text [::hedrift::build reported.v] \
+        "module reported (a, y);\n  input a;\n  output y;\n  sky130_fd_sc_hd__clkinv_8 u1 (.A(a), .Y(y));\nendmodule\n"]
+    set result {}
+    foreach text [list [two_paths {a sum 0.4120} {cin cout 1.0221}] \
+                       [two_paths {a sum 0.4120} {cin cout 1.02.21}]] {
+        # a stand-in for sta that prints the report
+        set fake [::hedrift::write_text [::hedrift::build fake_sta] "#!/bin/sh\ncat <<'END'\n$text\nEND\n"]
+        file attributes $fake -permissions 0755
+        with_program sta $fake {
+            set status [catch {::hedrift::synth::check [three_cells] $netlist} found]
+        }
+        if {$status} {
+            lappend result [regsub {log \S+ line} $found {log line}]
+        } else {
+            lappend result [lmap key {startpoint endpoint arrival} {dict get $found $key}]
+        }
+    }
+    set result
+} -result {{cin cout 1.0221} {sta: log line 17: data arrival time is not a decimal number: '1.02.21'}}
 
 # ------------------------------------------------------------------
 # abc -liberty

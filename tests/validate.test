@@ -130,6 +130,47 @@ proc write_rows {name rows} {
     return [::hedrift::validate::write_csv [file join $::outDir $name.csv] $rows]
 }
 
+# Pending list with one arc row for each xnor2_1 group in IDS
+proc xnor_pending {name ids} {
+    set lines [lmap id $ids {
+        format "arc:sky130_fd_sc_hd__xnor2_1/%s/tt_025C_1v80 left out of the library" $id
+    }]
+    return [::hedrift::write_text [file join $::outDir $name] "[join $lines \n]\n"]
+}
+
+# Axis {1 MIDDLE END} on which the first draw of the sequence, at
+# SHARE of the log range, lies at log FRACTION of its interval
+proc margin_axis {fraction end share} {
+    set point [format %.6g [expr {exp($share * log($end))}]]
+    if {$fraction < $share} {
+        # point in the second interval
+        set middle [expr {exp((log($point) - $fraction * log($end)) / (1.0 - $fraction))}]
+    } else {
+        set middle [expr {exp(log($point) / $fraction)}]
+    }
+    return [list 1 [format %.15g $middle] $end]
+}
+
+# Exit code and merged output of plots/histogram.py
+proc histogram {args} {
+    require_tool python3
+    set script [file join [file dirname $::testsDir] plots histogram.py]
+    set status [catch {exec python3 $script {*}$args 2>@1} output options]
+    regsub {\n?child process exited abnormally$} $output {} output
+    set code 0
+    if {$status} {
+        set code 1
+        set errorCode [dict get $options -errorcode]
+        if {[lindex $errorCode 0] eq "CHILDSTATUS"} {
+            set code [lindex $errorCode 2]
+        }
+    }
+    return [list $code $output]
+}
+
+# cells the gate takes as built in the two-cell cases
+set built {clkinv_8 xnor2_1}
+
 set noPending [file join $outDir no_pending]
 ::hedrift::write_text $noPending ""
 
@@ -233,6 +274,32 @@ test validate-2.5 {worst picks the larger share of the bound in either order} -b
          [lmap row [::hedrift::validate::worst [list $large $small $other]] {dict get $row tag}]
 } -result {{large other} {large other}}
 
+test validate-2.7 {largest picks the larger share of the bound, not the larger error, in either order} -body {
+    set near  {error_ns 0.0015 bound_ns 0.002 tag near}
+    set large {error_ns -0.004 bound_ns 0.01 tag large}
+    set equal {error_ns 0.003 bound_ns 0.004 tag equal}
+    list [dict get [::hedrift::validate::largest [list $near $large]] tag] \
+         [dict get [::hedrift::validate::largest [list $large $near]] tag] \
+         [dict get [::hedrift::validate::largest [list $near $equal]] tag] \
+         [dict get [::hedrift::validate::largest [list $equal $near]] tag]
+} -result {near near near equal}
+
+test validate-2.8 {a row whose error or bound columns disagree with its values is refused} -body {
+    set lines [split [string trimright [::hedrift::read_text [write_rows inside $inside]] \n] \n]
+    set header [split [lindex $lines 0] ,]
+    set first  [split [lindex $lines 1] ,]
+    set result {}
+    foreach {column scale} {error_ns 0.5 error_pct 2.0 bound_ns 1.01} {
+        set index [lsearch $header $column]
+        set changed [lreplace $first $index $index [expr {$scale * [lindex $first $index]}]]
+        set path [::hedrift::write_text [file join $outDir changed.csv] \
+            "[join [lreplace $lines 1 1 [join $changed ,]] \n]\n"]
+        catch {::hedrift::validate::read_csv $path} message
+        lappend result [regexp "line 2: $column \\S+ disagrees with its table and simulated values" $message]
+    }
+    set result
+} -result {1 1 1}
+
 test validate-2.6 {report gives worst and median error per cell and corner} -body {
     set rows {
         {corner c cell X group A point p0 error_pct 1.0  error_ns 0.001}
@@ -246,21 +313,21 @@ test validate-2.6 {report gives worst and median error per cell and corner} -bod
 # gate
 # ------------------------------------------------------------------
 test validate-3.1 {the gate passes rows just inside both bounds} -body {
-    ::hedrift::validate::gate [write_library inverter 0] [write_rows inside $inside] $noPending tt_025C_1v80
+    ::hedrift::validate::gate [write_library inverter 0] [write_rows inside $inside] $noPending tt_025C_1v80 clkinv_8
 } -match glob -result {validation tt_025C_1v80: 1 timing group checked, worst error *}
 
 test validate-3.2 {the gate fails a group 5.01% off} -body {
     set rows [inverter_rows $largePoints {{value} {expr {$value / 1.0501}}}]
-    ::hedrift::validate::gate [write_library inverter 0] [write_rows relative $rows] $noPending tt_025C_1v80
+    ::hedrift::validate::gate [write_library inverter 0] [write_rows relative $rows] $noPending tt_025C_1v80 clkinv_8
 } -returnCodes error -match glob -result {*sky130_fd_sc_hd__clkinv_8 pin Y related_pin A misses the bound at 4 of 4 values*}
 
 test validate-3.3 {the gate fails a group 2.01 ps off on small values} -body {
     set rows [inverter_rows $smallPoints {{value} {expr {$value - 0.00201}}}]
-    ::hedrift::validate::gate [write_library inverter 0] [write_rows absolute $rows] $noPending tt_025C_1v80
+    ::hedrift::validate::gate [write_library inverter 0] [write_rows absolute $rows] $noPending tt_025C_1v80 clkinv_8
 } -returnCodes error -match glob -result {*clkinv_8 pin Y related_pin A misses the bound*}
 
 test validate-3.4 {the gate fails a library group without rows} -body {
-    ::hedrift::validate::gate [write_library both 1] [write_rows inside $inside] $noPending tt_025C_1v80
+    ::hedrift::validate::gate [write_library both 1] [write_rows inside $inside] $noPending tt_025C_1v80 $::built
 } -returnCodes error -match glob -result {*4 problems*xnor2_1 pin Y related_pin A when "!B" has no validation rows*}
 
 test validate-3.5 {the gate fails a missing or garbled CSV} -body {
@@ -278,9 +345,9 @@ test validate-3.5 {the gate fails a missing or garbled CSV} -body {
     set result {}
     foreach text $garbled {
         set path [::hedrift::write_text [file join $outDir garbled.csv] "[join $text \n]\n"]
-        lappend result [catch {::hedrift::validate::gate $library $path $noPending tt_025C_1v80}]
+        lappend result [catch {::hedrift::validate::gate $library $path $noPending tt_025C_1v80 clkinv_8}]
     }
-    lappend result [catch {::hedrift::validate::gate $library [file join $outDir absent.csv] $noPending tt_025C_1v80}]
+    lappend result [catch {::hedrift::validate::gate $library [file join $outDir absent.csv] $noPending tt_025C_1v80 clkinv_8}]
 } -result {1 1 1 1 1 1}
 
 test validate-3.6 {a failed group left out of the library needs its pending row} -body {
@@ -289,8 +356,8 @@ test validate-3.6 {a failed group left out of the library needs its pending row}
     set library [write_library without 1 {B}]
     set pending [::hedrift::write_text [file join $outDir pending] \
         "[join [::hedrift::validate::pending_lines $rows] \n]\n"]
-    set withRow [::hedrift::validate::gate $library $csv $pending tt_025C_1v80]
-    catch {::hedrift::validate::gate $library $csv $noPending tt_025C_1v80} withoutRow
+    set withRow [::hedrift::validate::gate $library $csv $pending tt_025C_1v80 $::built]
+    catch {::hedrift::validate::gate $library $csv $noPending tt_025C_1v80 $::built} withoutRow
     list [string match {validation tt_025C_1v80: 4 timing groups checked*} $withRow] \
          [string match {*no arc:sky130_fd_sc_hd__xnor2_1/A_B1/tt_025C_1v80 row*} $withoutRow]
 } -result {1 1}
@@ -301,8 +368,161 @@ test validate-3.7 {a library with no timing group fails the gate} -body {
     dict set bare power {}
     set path [file join $outDir empty.lib]
     ::hedrift::liberty::write $path [dict get $::case header] [dict get $::case corner] [list $bare]
-    ::hedrift::validate::gate $path [write_rows inside $inside] $noPending tt_025C_1v80
+    set pending [::hedrift::write_text [file join $outDir pending_inverter] \
+        "arc:sky130_fd_sc_hd__clkinv_8/A/tt_025C_1v80 left out\n"]
+    ::hedrift::validate::gate $path [write_rows inside $inside] $pending tt_025C_1v80 clkinv_8
 } -returnCodes error -match glob -result {*holds no timing group*}
+
+# ------------------------------------------------------------------
+# gate: every group of the built cells
+# ------------------------------------------------------------------
+test validate-5.1 {xnor2_1 with three of its four groups missing and no pending row fails} -body {
+    set rows [concat $inside [xnor_rows ""]]
+    ::hedrift::validate::gate [write_library cut 1 {B !A A}] [write_rows cut $rows] $noPending tt_025C_1v80 $built
+} -returnCodes error -result {validation gate tt_025C_1v80: 3 problems
+  sky130_fd_sc_hd__xnor2_1 group A_B1 (pin Y related_pin A when "B") is not in cut.lib, and no_pending has no arc:sky130_fd_sc_hd__xnor2_1/A_B1/tt_025C_1v80 row
+  sky130_fd_sc_hd__xnor2_1 group B_A0 (pin Y related_pin B when "!A") is not in cut.lib, and no_pending has no arc:sky130_fd_sc_hd__xnor2_1/B_A0/tt_025C_1v80 row
+  sky130_fd_sc_hd__xnor2_1 group B_A1 (pin Y related_pin B when "A") is not in cut.lib, and no_pending has no arc:sky130_fd_sc_hd__xnor2_1/B_A1/tt_025C_1v80 row}
+
+test validate-5.2 {the cut library passes with the three pending rows, not with two} -body {
+    set library [write_library cut 1 {B !A A}]
+    set csv [write_rows cut [concat $inside [xnor_rows ""]]]
+    set three [::hedrift::validate::gate $library $csv [xnor_pending three {A_B1 B_A0 B_A1}] tt_025C_1v80 $built]
+    catch {::hedrift::validate::gate $library $csv [xnor_pending two {A_B1 B_A1}] tt_025C_1v80 $built} two
+    list $three [string match "*1 problem\n*group B_A0 * no arc:sky130_fd_sc_hd__xnor2_1/B_A0/tt_025C_1v80 row" $two]
+} -match glob -result {{validation tt_025C_1v80: 2 timing groups checked, worst error *} 1}
+
+test validate-5.3 {a built cell missing from the library fails unless every group is pending} -body {
+    set library [write_library inverter 0]
+    set csv [write_rows whole [concat $inside [xnor_rows ""]]]
+    catch {::hedrift::validate::gate $library $csv $noPending tt_025C_1v80 $built} none
+    catch {::hedrift::validate::gate $library $csv [xnor_pending some {A_B0 A_B1 B_A0}] tt_025C_1v80 $built} some
+    set every [::hedrift::validate::gate $library $csv [xnor_pending every {A_B0 A_B1 B_A0 B_A1}] tt_025C_1v80 $built]
+    list $none $some $every
+} -match glob -result {{validation gate tt_025C_1v80: 1 problem
+  sky130_fd_sc_hd__xnor2_1 is not in inverter.lib, and no_pending has no arc:sky130_fd_sc_hd__xnor2_1/A_B0/tt_025C_1v80, arc:sky130_fd_sc_hd__xnor2_1/A_B1/tt_025C_1v80, arc:sky130_fd_sc_hd__xnor2_1/B_A0/tt_025C_1v80, arc:sky130_fd_sc_hd__xnor2_1/B_A1/tt_025C_1v80 rows} {validation gate tt_025C_1v80: 1 problem
+  sky130_fd_sc_hd__xnor2_1 is not in inverter.lib, and some has no arc:sky130_fd_sc_hd__xnor2_1/B_A1/tt_025C_1v80 row} {validation tt_025C_1v80: 1 timing group checked, *}}
+
+test validate-5.4 {a library group without its fall_transition table counts as missing} -body {
+    set text [::hedrift::read_text [write_library both 1]]
+    set start [string first {cell ("sky130_fd_sc_hd__xnor2_1")} $text]
+    if {$start < 0 || ![regexp -indices -start $start {\n\s*fall_transition \("[^"]*"\) \{[^\}]*\}} $text found]} {
+        error "no fall_transition of xnor2_1 in the written library"
+    }
+    set path [::hedrift::write_text [file join $outDir no_fall.lib] [string replace $text {*}$found]]
+    ::hedrift::validate::gate $path [write_rows whole [concat $inside [xnor_rows ""]]] $noPending tt_025C_1v80 $built
+} -returnCodes error -result {validation gate tt_025C_1v80: 1 problem
+  sky130_fd_sc_hd__xnor2_1 group A_B0 (pin Y related_pin A when "!B") in no_fall.lib lacks fall_transition, and no_pending has no arc:sky130_fd_sc_hd__xnor2_1/A_B0/tt_025C_1v80 row}
+
+test validate-5.5 {built cells come from the corner's line; a missing corner, cell or list fails} -body {
+    set path [::hedrift::write_text [file join $outDir built.tcl] \
+        "# built cells\ntt_025C_1v80 {clkinv_8 xnor2_1}\ntt_025C_1v40 {nokit_1}\nff_n40C_1v95 {}\n"]
+    set result [list [::hedrift::validate::built_cells tt_025C_1v80 $path]]
+    foreach corner {ss_100C_1v60 tt_025C_1v40 ff_n40C_1v95} {
+        catch {::hedrift::validate::built_cells $corner $path} message
+        lappend result $message
+    }
+    set result
+} -match glob -result {{clkinv_8 xnor2_1} {validate: built.tcl lists no cells for ss_100C_1v60} {unknown cell nokit_1 *} {validate: built.tcl lists no cells for ff_n40C_1v95}}
+
+test validate-5.6 {hedrift gate fails on a built library with xnor2_1 groups missing} -body {
+    set folder [file join $outDir cli]
+    file delete -force $folder
+    set library [write_library cut 1 {B !A A}]
+    file mkdir [file join $folder lib]
+    file copy $library [file join $folder lib hedrift_tt_025C_1v80.lib]
+    ::hedrift::validate::write_csv [file join $folder reports validation_tt_025C_1v80.csv] \
+        [concat $inside [xnor_rows ""]]
+    set command [file join [file dirname $testsDir] bin hedrift]
+    set status [catch {exec env HEDRIFT_BUILD=$folder [info nameofexecutable] $command gate -corner tt_025C_1v80 2>@1} output]
+    list $status [regexp {xnor2_1 group A_B1 \(pin Y related_pin A when "B"\) is not in hedrift_tt_025C_1v80.lib, and pending has no arc:sky130_fd_sc_hd__xnor2_1/A_B1/tt_025C_1v80 row} $output]
+} -result {1 1}
+
+# ------------------------------------------------------------------
+# limits of the points
+# ------------------------------------------------------------------
+test validate-6.1 {the 0.1 margin from a grid line at both ends of an interval, on both axes} -body {
+    set result {}
+    foreach fraction {0.0999 0.1001 0.8999 0.9001} {
+        set slewLogs [::hedrift::validate::log_axis [margin_axis $fraction 2.0 0.5] slew]
+        set loadLogs [::hedrift::validate::log_axis {1 3.0} load]
+        lappend result [llength [::hedrift::validate::draw $slewLogs $loadLogs 1]]
+        set slewLogs [::hedrift::validate::log_axis {1 2.0} slew]
+        set loadLogs [::hedrift::validate::log_axis [margin_axis $fraction 3.0 [expr {1.0 / 3}]] load]
+        lappend result [llength [::hedrift::validate::draw $slewLogs $loadLogs 1]]
+    }
+    set result
+} -result {0 0 4 4 4 4 0 0}
+
+test validate-6.2 {point count 2 is taken and 1 refused; seed 1 is taken and 0 refused} -body {
+    set axes {{0.01 0.1 1.5} {0.001 0.01 0.2}}
+    list [llength [::hedrift::validate::points {*}$axes 2]] \
+         [catch {::hedrift::validate::points {*}$axes 1} message] $message \
+         [llength [::hedrift::validate::points {*}$axes 8 1]] \
+         [catch {::hedrift::validate::points {*}$axes 8 0} message] $message
+} -match glob -result {2 1 {validate: point count must be *at least 2*} 8 1 {validate: seed must be *at least 1*}}
+
+test validate-6.3 {a count or seed that is not a whole decimal number is refused} -body {
+    set axes {{0.01 0.1 1.5} {0.001 0.01 0.2}}
+    set result {}
+    foreach {count seed} {0x8 17 08 17 8.0 17 { 8} 17 8 010 8 0x11 8 1e1} {
+        lappend result [catch {::hedrift::validate::points {*}$axes $count $seed}]
+    }
+    set result
+} -result {1 1 1 1 1 1 1}
+
+test validate-6.4 {the draw that finds the first point must lie inside the sequence limit} -setup {
+    set savedDraws $::hedrift::validate::draws
+} -body {
+    set slewLogs [::hedrift::validate::log_axis [margin_axis 0.0999 2.0 0.5] slew]
+    set loadLogs [::hedrift::validate::log_axis {1 3.0} load]
+    set first 1
+    while {![llength [::hedrift::validate::draw $slewLogs $loadLogs $first]]} {
+        incr first
+    }
+    set result [list [expr {$first > 1}]]
+    foreach draws [list $first [expr {$first - 1}]] {
+        set ::hedrift::validate::draws $draws
+        set index 1
+        set status [catch {::hedrift::validate::next_point $slewLogs $loadLogs index 1} message]
+        lappend result $status [expr {$status ? $message : $index - 1 == $first}]
+    }
+    set result
+} -cleanup {
+    set ::hedrift::validate::draws $savedDraws
+} -match glob -result {1 0 1 1 {validate: no fitting point in * draws of the sequence}}
+
+# ------------------------------------------------------------------
+# histograms
+# ------------------------------------------------------------------
+test validate-7.1 {histogram.py refuses a garbled CSV with a message and a non-zero exit} -body {
+    set lines [split [string trimright [::hedrift::read_text [case_path validate_example.csv]] \n] \n]
+    set header [split [lindex $lines 0] ,]
+    set column [lsearch $header error_pct]
+    set first  [split [lindex $lines 1] ,]
+    set cases [list \
+        word   [lreplace $lines 1 1 [join [lreplace $first $column $column 0.7x] ,]] \
+        groups [lreplace $lines 1 1 [join [lreplace $first $column $column 1_000] ,]] \
+        column [lmap line $lines {join [lreplace [split $line ,] $column $column] ,}] \
+        header [lrange $lines 0 0] \
+        empty  {}]
+    set result {}
+    foreach {name text} $cases {
+        set path [::hedrift::write_text [file join $outDir histogram_$name.csv] \
+            [expr {[llength $text] ? "[join $text \n]\n" : ""}]]
+        lassign [histogram $path --out [file join $outDir histogram_$name]] code output
+        lappend result $code [regsub {^histogram.py: \S+/} $output {}]
+    }
+    set result
+} -result {1 {histogram_word.csv line 2: error_pct '0.7x' is not a decimal number} 1 {histogram_groups.csv line 2: error_pct '1_000' is not a decimal number} 1 {histogram_column.csv: missing columns error_pct} 1 {histogram_header.csv: no rows} 1 {histogram_empty.csv: empty file}}
+
+test validate-7.2 {histogram.py writes a plot and bin counts of every corner and class} -body {
+    set folder [file join $outDir histograms]
+    file delete -force $folder
+    lassign [histogram [case_path validate_example.csv] --out $folder] code output
+    list $code [llength [split $output \n]] [llength [glob -nocomplain -directory $folder *.png]] \
+        [llength [glob -nocomplain -directory $folder *.csv]]
+} -result {0 12 6 6}
 
 # ------------------------------------------------------------------
 # simulation
