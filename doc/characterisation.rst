@@ -38,9 +38,9 @@ A group sensitised by several side states (a21oi_2 B1, o211ai_1 B1 and C1, mux2i
 
 ``hedrift grid`` starts each timing group from 8 slews (5 ps to 1.5 ns) and 8 loads (0.5 fF to the load at which the slower output edge reaches 1.5 ns at the first slew, found by a bisection of 12 runs). Every interval's midpoint is simulated, and an interval whose midpoint misses bilinear interpolation by more than 3% or 1.2 ps is split, for at most 4 passes and 20 points an axis. Aged corners use the index vectors of the fresh corner.
 
-ngspice runs with ``method=gear`` and ``reltol=1e-4``. The maximum step is one twentieth of the output slew measured on the grid, at most 20 ps and at least 0.1 ps. The stop time is the end of the input ramp plus ten output slews and twice the delay measured on the grid. A step floor of 1 ps left about four steps on the fastest output edge and missed a run with ten times smaller steps and ``reltol=1e-5`` by 1.19% in slew, so the floor is 0.1 ps (tests/step.test).
+ngspice runs with ``method=gear`` and ``reltol=1e-4``. The maximum step is one twentieth of the output slew measured on the grid, at most 20 ps and at least 0.1 ps. The stop time is the end of the input ramp plus ten output slews and twice the delay measured on the grid. A step floor of 1 ps left about four steps on the fastest output edge and missed a run with ten times smaller steps and ``reltol=1e-5`` by 1.19% in slew, so the floor is 0.1 ps (tests/step.test as run at commit 9aede3b).
 
-The grids chosen at tt_025C_1v80 are given below (grids/tt_025C_1v80/, written by ``hedrift grid -corner tt_025C_1v80``).
+The grids chosen at tt_025C_1v80 are given below (grids/tt_025C_1v80/, written by ``hedrift grid -corner tt_025C_1v80`` at commit 1494d0b, whose output gave the misses in the note column).
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +73,7 @@ The three groups that stopped at the limit are positive-unate paths through two 
 4. Accuracy
 ===========
 
-The figures below come from the CI run of .ci/run on a clean clone (two workers, empty cache, 2026-12-20). Validation off the grid simulates 8 Halton points a group and edge, none within 10% of a grid line and one in the last interval of each axis, and compares them with the interpolated tables. The bound is 5% or 2 ps, whichever is larger. No group missed it, so no group was left out.
+The figures below come from the run of ``.ci/run`` at commit 0aa7fdc on a clean clone (two workers, empty cache), through its steps ``make build`` (validation), ``signoff run signoff/hedrift.toml`` (arc shares and kit median), ``hedrift dcalc`` and ``hedrift map``. Validation off the grid simulates 8 Halton points a group and edge, none within 10% of a grid line and one in the last interval of each axis, and compares them with the interpolated tables. The bound is 5% or 2 ps, whichever is larger. No group missed it, so no group was left out.
 
 .. list-table::
    :header-rows: 1
@@ -122,4 +122,4 @@ The calculator agrees with OpenSTA ``report_dcalc`` within 5.9e-5% (0.00075 ps) 
 5. Cost
 =======
 
-A tt_025C_1v80 library of the six cells holds about 5,600 simulated points. On two workers it took 263 s from an empty cache and 21 s more for the validation in the CI run above, about 0.09 s of one worker a point. clkinv_8 alone costs 0.096 s a point and nand3_1 0.040 s. The whole CI run took 11 min 7 s.
+A tt_025C_1v80 library of the six cells holds about 5,600 simulated points. On two workers it took 263 s from an empty cache and 21 s more for the validation in the run of ``.ci/run`` at commit 0aa7fdc named in section 4, about 0.09 s of one worker a point. clkinv_8 alone costs 0.096 s a point and nand3_1 0.040 s. That whole run took 11 min 7 s.

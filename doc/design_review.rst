@@ -97,3 +97,79 @@ A second reading of the plan reported three cases. The first two concern the inv
      - ``hedrift delay -arc A-Y -edge rise`` on xnor2_1 matches two timing groups and can not tell output from input edge.
      - fixed
      - ``-edge`` is the output edge, ``-when`` selects the side state, and the command fails, listing the states, when more than one timing group matches. tests/calculator.test covers it (calculator-non-unate-needs-when, calculator-non-unate-when, calculator-edge).
+
+3. Cases of the third review (repair)
+=====================================
+
+A third review tried bad inputs and a failing machine on a clone of commit e0416b5 and read the code for holes in its own checks. Each case below was repaired, and the test named beside it fails on that commit and passes after the repair. Severity is high where a wrong number came out with exit status 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A stand-in ngspice prints its whole output and is then ended by SIGTERM, and the result is cached.
+     - high
+     - A run counts only when ngspice exits by itself with status 0 and its last line is its own closing line (``ngspice-45 done``). Otherwise the deck is kept in build/runs/failed/ and nothing is cached.
+     - tests/pool.test: pool-killed-after-close, pool-no-closing-line, pool-closing-line (stand-in in tests/cases/standin/)
+   * - A stand-in ngspice is killed inside its last value (``w_f_10_12 = 2.11``), and a rise_power of -103.4 reaches the library.
+     - high
+     - As above.
+     - tests/pool.test: pool-cut-value
+   * - A cache entry with one value changed, made 100 times larger, or cut inside its last value is served.
+     - high
+     - A cache entry holds the measured lines under a header with their CRC-32 and length, checked on every read. A mismatch is reported and the deck is simulated again.
+     - tests/pool.test: pool-cache-changed-value, pool-cache-hundredfold, pool-cache-cut, pool-cache-no-header, pool-cache-round-trip
+   * - SIGTERM while a Liberty file is written leaves half a library, and an on-demand library in that state fails every later query.
+     - high
+     - Every file hedrift writes goes to a temporary name in its folder and is renamed. An on-demand library that does not read back is rebuilt once from the cache.
+     - tests/calculator.test: calculator-ondemand-cut, calculator-ondemand-cut-rows
+   * - Two ``hedrift characterise`` runs in one build folder delete each other's decks, and the one left waits for ever.
+     - high
+     - Run folders are build/runs/processPID/workerN. An error inside the pool's event handler ends the run with that error.
+     - tests/pool.test: pool-two-processes, pool-handler-error
+   * - ``-vdd 0x1``, a law line ``pmos A 0x10`` and ``pmos tref 0125`` are read as 1 V, 16 V and octal 85 C.
+     - high
+     - One decimal reader (``::hedrift::is_number``, ``number``, ``count``) for every number read from a file, an option or a log.
+     - tests/stress.test: stress-law-hex, stress-law-octal, stress-shift-hex-octal; tests/calculator.test: calculator-hex-vdd, calculator-hex-slew; tests/corner.test: corner-decimal-only, corner-supply-hex
+   * - A law file cut inside its last line (``nmos tref 12``) is accepted and gives 0.120 V instead of 0.0238 V.
+     - high
+     - A law file ends with the line ``end``, and only blank lines may follow it.
+     - tests/stress.test: stress-law-cut, stress-law-no-end, stress-law-after-end
+   * - ``-temp -300`` ends in an ngspice step error, and a corner file with ``vdd -1.8`` caches a leakage result.
+     - medium
+     - A temperature at or below -273.15 C and a supply at or below 0 V are refused before any run (``::hedrift::conditions``).
+     - tests/corner.test: corner-supply-zero, corner-supply-negative, corner-temperature-absolute, corner-conditions-limits; tests/calculator.test: calculator-cold-temperature, calculator-command-temperature
+   * - A copy of tt_025C_1v80.tcl named tt_025C_1v40 writes a 1.8 V library as hedrift_tt_025C_1v40.lib.
+     - high
+     - A corner file's name line equals its file name, and its process, supply, temperature and shifts agree with the name.
+     - tests/corner.test: corner-name-line, corner-name-supply, corner-name-temperature, corner-name-process, corner-name-shifts, corner-name-form
+   * - A grid file with ``0.03x2954`` in index_2 gives a stack trace, and two swapped index values are found after 22 s of simulation.
+     - medium
+     - Grid files are checked when read, and every error names the file, the group and the key. An error that is not hedrift's own prints one line and leaves the trace in build/hedrift-error.log.
+     - tests/grid.test: the grid-file tests on tests/cases/grid_*.tcl and grid-file-before-simulation; tests/calculator.test: calculator-command-internal-error
+   * - ``hedrift delay -edge sideways`` is refused after 23 s of simulation.
+     - low
+     - Every argument of ``hedrift delay`` is checked before any run, and every command refuses unknown, repeated and incomplete options.
+     - tests/calculator.test: calculator-edge-before-run, calculator-when-needed, calculator-when-unknown, calculator-command-edge, calculator-command-twice, calculator-command-missing-value
+   * - xnor2_1 with 3 of its 4 timing groups deleted and no pending row passes ``hedrift gate``.
+     - high
+     - The gate checks that every group of every built cell is in the library with its four tables or on signoff/pending by name.
+     - tests/validate.test: validate-5.1 to validate-5.6
+   * - An on-demand library is never validated off the grid.
+     - high
+     - An on-demand library is validated as a built corner is before its first answer, and a group that misses is refused with its measured error.
+     - tests/calculator.test: calculator-ondemand-validated, calculator-miss-not-served, calculator-miss-others-served
+   * - ``tclsh tests/all.tcl nosuch.test`` ends with "0 passed, 0 failed" and exit status 0.
+     - medium
+     - A name that matches no test file, and a run of no test, count as failures.
+     - tests/runner.test: runner-no-such-file, runner-one-missing. A run of no test has no test of its own: it would need an empty test file among the real ones.
+   * - A 1.4 V query writes its on-demand grid to build/grids/ under tt_025C_1v40, which a later ``hedrift characterise -corner tt_025C_1v40`` would take.
+     - high
+     - A named corner reads committed grids only. An on-demand grid is named by its fresh state (state_tt_025C_1v40_p0_n0) and kept in build/grids/.
+     - tests/calculator.test: calculator-grid-named-corner, calculator-grid-state, calculator-grid-name
+
+The review also listed checks that the project's own rules ask for and that were missing. They were added as follows: a case just past each limit of lib/stress.tcl (tests/stress.test), of the Liberty writer (tests/liberty.test, liberty-4.1 to liberty-4.40 and liberty-5.1), of the report_dcalc comparison at 0.1% and 0.01 ps (tests/sta.test, sta-6.1 and sta-6.2), of the grid split threshold (tests/grid.test), of the validation margin, point count and seed (tests/validate.test, validate-6.1 to validate-6.4) and of the worker count (tests/pool.test, pool-worker-count); unequal values in both orders at every pick of lib/characterise.tcl, lib/grid.tcl (tests/states.test, tests/grid.test), lib/validate.tcl, lib/sta.tcl and lib/synth.tcl (validate-2.7, sta-6.3, synth-1.3, synth-1.4, synth-1.6); and garbled inputs for corner files, grid files, command options, deck templates, model files, kit headers, LEF and plots/histogram.py (tests/corner.test, tests/grid.test, tests/calculator.test, tests/step.test, tests/netlist.test, tests/kit.test, tests/nldm.test, validate-7.1).

@@ -282,7 +282,9 @@ proc ::hedrift::characterise::leakage_states {values corner cellDef header} {
 # tables of a group
 # ------------------------------------------------------------------
 # When several side states sensitise one group, the table takes the
-# largest value of every state at each point.
+# largest value of every swept state at each point. A state that is
+# the slowest at all four grid corners is swept alone, so its slew and
+# energy stand for the group.
 proc ::hedrift::characterise::group_tables {entry group perState} {
     set rows [llength [dict get $entry index_1]]
     set columns [llength [dict get $entry index_2]]

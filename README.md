@@ -28,6 +28,8 @@ The tools below are used where the machine has them. Nothing of the tools or of 
 | `signoff` | the project's sign-off |
 | sky130A in `$PDK_ROOT` | device models (libs.tech/combined), cell SPICE, LEF and the tt Liberty header |
 
+Cell areas come from the kit's LEF, and the units and measurement thresholds from the header of the kit's tt Liberty file. tests/fixtures holds a cut of that Liberty file (one cell) for the reader tests, and no product table is taken from it.
+
 `signoff` is a tool the project needs and does not contain. `signoff run signoff/hedrift.toml` re-simulates the written libraries against ngspice. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every part of the plan not yet built.
 
 No package is substituted: tcllib, numpy and matplotlib are the packages the design names. A three-state or bidirectional pin would get its capacitance with the driver off, but none of the six cells has one, so that rule has nothing to apply to.
@@ -47,7 +49,9 @@ The commands of `bin/hedrift` built so far are listed below.
 | `hedrift dcalc` | the calculator against OpenSTA `report_dcalc` on one-instance designs of every cell of every built corner |
 | `hedrift map` | a 4-bit adder and parity tree mapped by Yosys with every built library and timed by OpenSTA |
 
-A `hedrift delay` query selects the library of the corner that holds its state (process, supply, temperature and shifts). Any other state is characterised on demand through the ngspice pool, on the committed grid of the fresh corner with the same process, supply and temperature, or on a grid chosen for the state where there is none. The on-demand library is kept in build/lib/ondemand/, and its decks in the cache, so a repeated query runs no simulation. The lookup is bilinear in the two index axes and linear beyond the last index point, as in OpenSTA.
+A `hedrift delay` query selects the library of the corner that holds its state (process, supply, temperature and shifts). Every argument is checked before any simulation starts. Any other state is characterised on demand through the ngspice pool, on the committed grid of the fresh corner with the same process, supply and temperature. Where no committed grid exists, a grid is chosen for the state and kept in build/grids/ under the fresh state's name (state_tt_025C_1v40_p0_n0, for example), so that it can never stand in for a named corner's committed grid. The on-demand library is validated off the grid as a built corner is, with its rows in a CSV file beside it in build/lib/ondemand/, and a group that misses is refused with its measured error. A library that does not read back is rebuilt once from the cache. A repeated query runs no simulation. The lookup is bilinear in the two index axes and linear beyond the last index point, as in OpenSTA.
+
+No command turns a stress history into shifts yet. lib/stress.tcl holds the power law, but `hedrift delay` and the corners take the shifts themselves, and the row plan:shift-command on signoff/pending stays until a command reaches the law.
 
 Yosys maps the design with `abc -g` over the gate types that the six cells can give (clkinv_8 as NOT, nand3_1 with two pins tied as NAND, a21oi_2 as NOR and AOI3, o211ai_1 as OAI3, mux2i_1 as NMUX, xnor2_1 as XNOR) and a generated techmap onto the cells. `abc -liberty` is not used: its mappers stop or crash without a buffer and a two-input AND-type cell, which none of the six cells is. The test of `abc -liberty` stays in tests/synth.test as a listed miss (tests/misses).
 
@@ -67,6 +71,6 @@ The repository is laid out as follows.
 | reports/ | short committed reports, each naming the command that made it |
 | plots/ | Python plotting scripts (error histograms of the validation) |
 | signoff/ | hedrift.toml, the locked hedrift.limits.toml, pending |
-| tests/ | tcltest files; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ the planted test bugs |
+| tests/ | tcltest files; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ the planted test bugs; `tclsh tests/all.tcl ?FILE.test ...?` runs them, and a name that matches no file or a run of no test fails |
 | doc/ | design review table and datasheet-style documents |
 | build/ | everything generated, ignored by git |
