@@ -215,7 +215,135 @@ proc ::hedrift::characterise::grid_points {entry header} {
 proc ::hedrift::characterise::arc_job {name corner cellDef group state points header {options {}}} {
     set text [::hedrift::deck::arc $corner [dict get $cellDef name] [dict get $group related] \
                   [dict get $cellDef output] $state [dict get $group sense] $points $header $options]
-    return [dict create name $name text $text expect [::hedrift::deck::arc_names $points]]
+    return [dict create name $name text $text expect [::hedrift::deck::arc_names $points] \
+                points $points arc [list $corner $cellDef $group $state $header $options]]
+}
+
+# ------------------------------------------------------------------
+# running arc jobs
+# ------------------------------------------------------------------
+namespace eval ::hedrift::characterise {
+    # points a deck, so that the longest deck is a small part of a
+    # corner and the two workers finish together
+    variable deckPoints 60
+    # a point whose step was longer than this share of the step its
+    # measured slew asks for is simulated again
+    variable stepSlack  1.25
+    variable stepRounds 3
+}
+
+# Runs jobs as pool::run does. An arc job is cut into decks of at most
+# deckPoints points, the decks go to the pool longest first, and every
+# point whose maximum step was too long for the output slew it measured
+# is simulated again with that slew, because an expected slew guessed
+# too large gave slews up to 15% high.
+proc ::hedrift::characterise::run_jobs {jobs {workers ""}} {
+    variable stepRounds
+    set pieces {}
+    foreach job $jobs {
+        lappend pieces {*}[cut_job $job]
+    }
+    set pieces [lsort -decreasing -integer -index 1 [lmap piece $pieces {
+        list $piece [expr {[dict exists $piece points] ? [llength [dict get $piece points]] : 1}]
+    }]]
+    set results [merge_results [::hedrift::pool::run [lmap piece $pieces {lindex $piece 0}] $workers]]
+
+    # points of each arc job as last simulated, by job name
+    set current {}
+    foreach job $jobs {
+        if {[dict exists $job points]} {
+            dict set current [dict get $job name] $job
+        }
+    }
+    for {set round 1} {1} {incr round} {
+        set again {}
+        dict for {name job} $current {
+            set coarse [coarse_points [dict get $job points] [dict get $results $name] [lindex [dict get $job arc] 5]]
+            if {[llength $coarse]} {
+                lappend again [refined_job $job $coarse]
+            }
+        }
+        if {![llength $again]} {
+            return $results
+        }
+        if {$round > $stepRounds} {
+            set first [lindex $again 0]
+            ::hedrift::fail "[dict get $first name]: [llength [dict get $first points]] point(s) still measure an output slew too short for their step after $stepRounds new runs"
+        }
+        set pieces {}
+        foreach job $again {
+            lappend pieces {*}[cut_job $job]
+        }
+        set rerun [merge_results [::hedrift::pool::run $pieces $workers]]
+        foreach job $again {
+            set name [dict get $job base]
+            dict set results $name [dict merge [dict get $results $name] [dict get $rerun [dict get $job name]]]
+            set refined {}
+            foreach point [dict get $job points] {
+                dict set refined [dict get $point id] $point
+            }
+            set points [lmap point [dict get $current $name points] {
+                expr {[dict exists $refined [dict get $point id]] ? [dict get $refined [dict get $point id]] : $point}
+            }]
+            dict set current $name points $points
+        }
+    }
+}
+
+proc ::hedrift::characterise::cut_job {job} {
+    variable deckPoints
+    if {![dict exists $job points] || [llength [dict get $job points]] <= $deckPoints} {
+        return [list $job]
+    }
+    lassign [dict get $job arc] corner cellDef group state header options
+    set points [dict get $job points]
+    set pieces {}
+    for {set first 0} {$first < [llength $points]} {incr first $deckPoints} {
+        set part [lrange $points $first [expr {$first + $deckPoints - 1}]]
+        lappend pieces [arc_job "[dict get $job name]#[llength $pieces]" $corner $cellDef $group $state $part $header $options]
+    }
+    return $pieces
+}
+
+# results of the pieces of a cut job merged under the job's name
+proc ::hedrift::characterise::merge_results {results} {
+    set merged {}
+    dict for {name values} $results {
+        regsub {#[0-9]+$} $name {} name
+        if {[dict exists $merged $name]} {
+            dict set merged $name [dict merge [dict get $merged $name] $values]
+        } else {
+            dict set merged $name $values
+        }
+    }
+    return $merged
+}
+
+# Points whose maximum step was longer than stepSlack times the step
+# of their measured output slew
+proc ::hedrift::characterise::coarse_points {points values options} {
+    variable stepSlack
+    set scale [expr {[dict exists $options scale] ? [dict get $options scale] : 1.0}]
+    set coarse {}
+    foreach point $points {
+        set id [dict get $point id]
+        set measured [expr {abs([dict get $values s_$id])}]
+        set used [::hedrift::deck::step_of [dict get $point expected] $scale]
+        set needed [::hedrift::deck::step_of $measured $scale]
+        if {$used > $stepSlack * $needed} {
+            dict set point expected $measured
+            dict set point delay [expr {max(0.0, [dict get $values d_$id])}]
+            lappend coarse $point
+        }
+    }
+    return $coarse
+}
+
+proc ::hedrift::characterise::refined_job {job points} {
+    lassign [dict get $job arc] corner cellDef group state header options
+    set refined [arc_job "[dict get $job name]@step" $corner $cellDef $group $state $points $header $options]
+    dict set refined base [dict get $job name]
+    return $refined
 }
 
 # Per point: delay and output slew (library time unit), internal
@@ -398,7 +526,7 @@ proc ::hedrift::characterise::choose_states {corner cellKeys grids header} {
     if {![llength $jobs]} {
         return $sweeps
     }
-    set results [::hedrift::pool::run $jobs]
+    set results [run_jobs $jobs]
     foreach key $cellKeys {
         set cellDef [::hedrift::cell $key]
         set grid [dict get $grids $key]
@@ -460,7 +588,7 @@ proc ::hedrift::characterise::corner {corner cellKeys header} {
         lappend jobs [leakage_job $key/leakage $corner $cellDef]
     }
 
-    set results [::hedrift::pool::run $jobs]
+    set results [run_jobs $jobs]
 
     set cells {}
     foreach key $cellKeys {
@@ -569,7 +697,7 @@ proc ::hedrift::characterise::validation {corner cellKeys library header} {
             lappend jobs {*}[::hedrift::validate::jobs $corner $key $group [dict get $grid [dict get $group id]] $header]
         }
     }
-    set results [::hedrift::pool::run $jobs]
+    set results [run_jobs $jobs]
 
     set rows {}
     set kept {}

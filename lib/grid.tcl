@@ -92,7 +92,7 @@ proc ::hedrift::grid::simulate {corner requests header workers} {
     if {![llength $jobs]} {
         return
     }
-    set results [::hedrift::pool::run $jobs $workers]
+    set results [::hedrift::characterise::run_jobs $jobs $workers]
     dict for {jobNames set} $pointSets {
         lassign $set name group points
         set perState {}

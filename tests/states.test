@@ -72,9 +72,13 @@ proc chosen_states {rise fall} {
         }
         return $results
     }]
+    # the made-up slews are not what a step check expects
+    set slack $::hedrift::characterise::stepSlack
+    set ::hedrift::characterise::stepSlack 1e9
     try {
         set sweeps [::hedrift::characterise::choose_states $corner mux2i_1 $grids $::header]
     } finally {
+        set ::hedrift::characterise::stepSlack $slack
         rename ::hedrift::pool::run {}
         rename ::hedrift::pool::run_saved ::hedrift::pool::run
     }
