@@ -158,15 +158,18 @@ proc ::hedrift::validate::deck_points {entry header} {
     set cap  [dict get $header cap_scale]
     set index1 [dict get $entry index_1]
     set index2 [dict get $entry index_2]
-    set found [points $index1 $index2]
+    set found [lmap point [points $index1 $index2] {linsert $point 0 v}]
+    foreach point [centre_points $entry] {
+        lappend found [linsert $point 0 c]
+    }
     set result {}
     foreach edge {rise fall} {
         set slews [dict create index_1 $index1 index_2 $index2 values [dict get $entry expected $edge]]
         set number 0
         foreach point $found {
-            lassign $point slew load
+            lassign $point source slew load
             set expected [::hedrift::nldm::lookup $slews $slew $load]
-            set deckPoint [dict create id v_[string index $edge 0]_$number edge $edge \
+            set deckPoint [dict create id ${source}_[string index $edge 0]_$number edge $edge \
                 slew [expr {$slew * $time}] load [expr {$load * $cap}] \
                 expected [expr {$expected * $time}] index_slew $slew index_load $load]
             if {[dict exists $entry delay $edge]} {
@@ -178,6 +181,43 @@ proc ::hedrift::validate::deck_points {entry header} {
         }
     }
     return $result
+}
+
+# Centres of the grid cells next to the worst midpoint that the grid
+# refinement recorded (worst_at), because eight Halton points can miss
+# a local bend there. A coordinate on a grid line touches the cells on
+# both sides of it.
+proc ::hedrift::validate::centre_points {entry} {
+    lassign [dict get $entry worst_at] edge kind slew load
+    set centres {}
+    foreach i [touching [dict get $entry index_1] $slew] {
+        foreach j [touching [dict get $entry index_2] $load] {
+            lappend centres [list [centre [dict get $entry index_1] $i] [centre [dict get $entry index_2] $j]]
+        }
+    }
+    return $centres
+}
+
+proc ::hedrift::validate::centre {axis index} {
+    return [expr {([lindex $axis $index] + [lindex $axis $index+1]) / 2.0}]
+}
+
+# intervals of an axis that touch a value
+proc ::hedrift::validate::touching {axis value} {
+    set last [expr {[llength $axis] - 2}]
+    set found {}
+    for {set index 0} {$index <= $last} {incr index} {
+        set low [lindex $axis $index]
+        set high [lindex $axis $index+1]
+        set near [expr {1e-6 * ($high - $low)}]
+        if {$value >= $low - $near && $value <= $high + $near} {
+            lappend found $index
+        }
+    }
+    if {![llength $found]} {
+        ::hedrift::fail "validate: worst_at value $value lies outside the axis $axis"
+    }
+    return $found
 }
 
 proc ::hedrift::validate::job_name {cellKey group stateIndex} {
@@ -480,15 +520,24 @@ proc ::hedrift::validate::report {rows} {
     foreach row $rows {
         dict lappend groups [list [dict get $row cell] [dict get $row corner]] $row
     }
-    set format "%-28s %-28s %6s %8s %9s %8s %9s"
-    set lines [list [format $format cell corner points "worst %" "worst ps" "median %" "median ps"]]
+    set format "%-28s %-28s %6s %8s %9s %8s %9s %9s %10s"
+    set lines [list [format $format cell corner points "worst %" "worst ps" "median %" "median ps" \
+                         "centre %" "centre ps"]]
     dict for {key members} $groups {
         set percents [lmap row $members {expr {abs([dict get $row error_pct])}}]
         set picos    [lmap row $members {expr {1000.0 * abs([dict get $row error_ns])}}]
         set points   [lsort -unique [lmap row $members {list [dict get $row group] [dict get $row point]}]]
+        set centres  [lsearch -all -inline -glob -index 1 [lmap row $members {list $row [dict get $row point]}] c_*]
+        set centrePercents [lmap item $centres {expr {abs([dict get [lindex $item 0] error_pct])}}]
+        set centrePicos    [lmap item $centres {expr {1000.0 * abs([dict get [lindex $item 0] error_ns])}}]
+        set centreWorst {- -}
+        if {[llength $centres]} {
+            set centreWorst [list [format %.2f [tcl::mathfunc::max {*}$centrePercents]] \
+                                 [format %.2f [tcl::mathfunc::max {*}$centrePicos]]]
+        }
         lappend lines [format $format {*}$key [llength $points] \
             [format %.2f [tcl::mathfunc::max {*}$percents]] [format %.2f [tcl::mathfunc::max {*}$picos]] \
-            [format %.2f [median $percents]] [format %.2f [median $picos]]]
+            [format %.2f [median $percents]] [format %.2f [median $picos]] {*}$centreWorst]
     }
     return $lines
 }

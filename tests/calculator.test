@@ -296,10 +296,17 @@ test calculator-ondemand-direct {an on-demand state agrees with a direct ngspice
 
 set ondemand [file join $build lib ondemand hedrift_state_tt_025C_1v80_p30_n10__clkinv_8.lib]
 
+# centres next to the worst midpoint of the clkinv_8 grid, which add
+# two edges and two figures each to the eight Halton points' rows
+proc centres {} {
+    set entry [dict get [::hedrift::characterise::read_grid tt_025C_1v80 clkinv_8] A]
+    return [llength [::hedrift::validate::centre_points $entry]]
+}
+
 test calculator-ondemand-validated {an on-demand library is validated off the grid, its rows stored beside it} -body {
     set rows [::hedrift::validate::read_csv [file rootname $ondemand].csv]
     set groups [lsort -unique [lmap row $rows {list [dict get $row corner] [dict get $row cell] [dict get $row group]}]]
-    list $groups [llength $rows] [llength [lsearch -all -exact [lmap row $rows {dict get $row pass}] 0]]
+    list $groups [expr {[llength $rows] - 4 * [centres]}] [llength [lsearch -all -exact [lmap row $rows {dict get $row pass}] 0]]
 } -result {{{state_tt_025C_1v80_p30_n10 sky130_fd_sc_hd__clkinv_8 A}} 32 0}
 
 test calculator-repeat-free {a repeated on-demand query is served from the validated library with no pool call} -body {
@@ -330,7 +337,7 @@ test calculator-ondemand-cut-rows {validation rows cut part way are built again}
     close $channel
 
     set result [::hedrift::calculator::query $query $header]
-    list [dict get $result corner] [llength [::hedrift::validate::read_csv $csv]]
+    list [dict get $result corner] [expr {[llength [::hedrift::validate::read_csv $csv]] - 4 * [centres]}]
 } -result {state_tt_025C_1v80_p30_n10 32}
 
 # ------------------------------------------------------------------

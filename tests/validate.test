@@ -307,7 +307,37 @@ test validate-2.6 {report gives worst and median error per cell and corner} -bod
         {corner c cell X group A point p1 error_pct 2.0  error_ns 0.0005}
     }
     lrange [lindex [::hedrift::validate::report $rows] 1] 0 end
-} -result {X c 2 3.00 2.00 2.00 1.00}
+} -result {X c 2 3.00 2.00 2.00 1.00 - -}
+
+test validate-2.9 {report gives the worst error of the centre points apart, in both orders} -body {
+    set rows {
+        {corner c cell X group A point c_r_8 error_pct 4.0  error_ns 0.001}
+        {corner c cell X group A point v_r_0 error_pct -6.0 error_ns -0.003}
+        {corner c cell X group A point c_r_9 error_pct -2.0 error_ns 0.0025}
+    }
+    list [lrange [lindex [::hedrift::validate::report $rows] 1] 7 8] \
+        [lrange [lindex [::hedrift::validate::report [lreverse $rows]] 1] 7 8]
+} -result {{4.00 2.50} {4.00 2.50}}
+
+# ------------------------------------------------------------------
+# centres next to the worst midpoint
+# ------------------------------------------------------------------
+test validate-8.1 {a worst midpoint inside a slew interval on a load line touches two cells} -body {
+    ::hedrift::validate::centre_points {index_1 {1 2 4} index_2 {10 20 40 80} worst_at {rise slew 1.5 20 0 0}}
+} -result {{1.5 15.0} {1.5 30.0}}
+
+test validate-8.2 {a worst midpoint on a slew line inside a load interval touches two cells} -body {
+    ::hedrift::validate::centre_points {index_1 {1 2 4} index_2 {10 20 40 80} worst_at {fall delay 2 60 0 0}}
+} -result {{1.5 60.0} {3.0 60.0}}
+
+test validate-8.3 {a worst midpoint at a grid point touches up to four cells, one at a corner} -body {
+    list [::hedrift::validate::centre_points {index_1 {1 2 4} index_2 {10 20 40} worst_at {rise slew 2 20 0 0}}] \
+        [::hedrift::validate::centre_points {index_1 {1 2 4} index_2 {10 20 40} worst_at {rise slew 4 40 0 0}}]
+} -result {{{1.5 15.0} {1.5 30.0} {3.0 15.0} {3.0 30.0}} {{3.0 30.0}}}
+
+test validate-8.4 {a worst midpoint outside the axes fails} -body {
+    list [catch {::hedrift::validate::centre_points {index_1 {1 2 4} index_2 {10 20} worst_at {rise slew 5 15 0 0}}} message] $message
+} -result {1 {validate: worst_at value 5 lies outside the axis 1 2 4}}
 
 # ------------------------------------------------------------------
 # gate
@@ -540,11 +570,16 @@ test validate-4.1 {the largest value over two side states is kept in either orde
         foreach stateIndex {0 1} source $order {
             lassign [lindex $states $source] riseDelay riseSlew fallDelay fallSlew
             set values {}
-            for {set number 0} {$number < 8} {incr number} {
-                foreach edge {r f} delay [list $riseDelay $fallDelay] slew [list $riseSlew $fallSlew] {
-                    foreach {kind value} [list d $delay s $slew q 0 qi 0 ia 0 ib 0 w 1e-9] {
-                        dict set values ${kind}_v_${edge}_$number $value
-                    }
+            foreach point [::hedrift::validate::deck_points $entry $header] {
+                if {[dict get $point edge] eq "rise"} {
+                    set delay $riseDelay
+                    set slew $riseSlew
+                } else {
+                    set delay $fallDelay
+                    set slew $fallSlew
+                }
+                foreach {kind value} [list d $delay s $slew q 0 qi 0 ia 0 ib 0 w 1e-9] {
+                    dict set values ${kind}_[dict get $point id] $value
                 }
             }
             dict set results validate/clkinv_8/A/$stateIndex $values
@@ -580,7 +615,9 @@ test validate-4.2 {clkinv_8 off the grid: positive values, input rise gives outp
     foreach row $rows {
         dict set tables [string range [dict get $row point] 0 2] [dict get $row kind] [dict get $row table]
     }
-    list [lmap job $jobs {dict get $job name}] [dict size $found] $nonPositive \
+    # eight Halton points and the centres next to the worst midpoint, each edge
+    set centres [llength [::hedrift::validate::centre_points $entry]]
+    list [lmap job $jobs {dict get $job name}] [expr {[dict size $found] - 2 * $centres}] $nonPositive \
         [dict get $edges v_r] [dict get $tables v_r] [dict get $edges v_f] [dict get $tables v_f]
 } -result {validate/clkinv_8/A/0 16 {} fall {delay cell_fall slew fall_transition} rise {delay cell_rise slew rise_transition}}
 
