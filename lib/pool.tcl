@@ -17,6 +17,7 @@ namespace eval ::hedrift::pool {
     variable done    0
     variable reported 0
     variable quiet   10
+    variable durations {}
 }
 
 # Lines of an ngspice log that make its results worthless. A failed
@@ -217,6 +218,7 @@ proc ::hedrift::pool::start {index} {
     set channel [open "|$command" r]
     fconfigure $channel -blocking 0 -translation auto
     dict set job channel $channel
+    dict set job started [clock milliseconds]
     dict set busy $index $job
     incr runs
     fileevent $channel readable [list ::hedrift::pool::collect $index]
@@ -250,6 +252,8 @@ proc ::hedrift::pool::collect_run {index} {
     }
     fconfigure $channel -blocking 1
     set status [catch {close $channel} message options]
+    variable durations
+    lappend durations [list [dict get $job name] [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]]
     dict unset job channel
     dict set busy $index $job
     set output [dict get $job output]
@@ -321,7 +325,14 @@ proc ::hedrift::pool::counts {} {
     return [dict create runs $runs hits $hits rejected $rejected]
 }
 
+# name and seconds of every run since the last reset
+proc ::hedrift::pool::durations {} {
+    variable durations
+    return $durations
+}
+
 proc ::hedrift::pool::reset_counts {} {
+    variable durations {}
     variable runs 0
     variable hits 0
     variable rejected 0
