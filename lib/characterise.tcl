@@ -246,7 +246,7 @@ proc ::hedrift::characterise::run_jobs {jobs {workers ""}} {
     set pieces [lsort -decreasing -integer -index 1 [lmap piece $pieces {
         list $piece [expr {[dict exists $piece points] ? [llength [dict get $piece points]] : 1}]
     }]]
-    set results [merge_results [::hedrift::pool::run [lmap piece $pieces {lindex $piece 0}] $workers]]
+    set results [merge_results [run_nudged [lmap piece $pieces {lindex $piece 0}] $workers]]
 
     # points of each arc job as last simulated, by job name
     set current {}
@@ -274,7 +274,7 @@ proc ::hedrift::characterise::run_jobs {jobs {workers ""}} {
         foreach job $again {
             lappend pieces {*}[cut_job $job]
         }
-        set rerun [merge_results [::hedrift::pool::run $pieces $workers]]
+        set rerun [merge_results [run_nudged $pieces $workers]]
         foreach job $again {
             set name [dict get $job base]
             dict set results $name [dict merge [dict get $results $name] [dict get $rerun [dict get $job name]]]
@@ -287,6 +287,39 @@ proc ::hedrift::characterise::run_jobs {jobs {workers ""}} {
             }]
             dict set current $name points $points
         }
+    }
+}
+
+# ngspice now and then ends a transient with "Timestep too small" at
+# its stop time, when the last step rounds to nothing. An arc deck that
+# fails only so is simulated again with every stop time moved by 1e-5,
+# at most twice; its values then come from that complete run.
+proc ::hedrift::characterise::run_nudged {jobs workers} {
+    for {set nudge 1} {1} {incr nudge} {
+        if {![catch {::hedrift::pool::run $jobs $workers} results options]} {
+            return $results
+        }
+        set failed [::hedrift::pool::failed_jobs]
+        if {$nudge > 2 || ![dict size $failed]} {
+            return -options $options $results
+        }
+        dict for {name problems} $failed {
+            foreach problem $problems {
+                if {![regexp {Timestep too small|simulation\(s\) aborted} $problem]} {
+                    return -options $options $results
+                }
+            }
+        }
+        set jobs [lmap job $jobs {
+            if {[dict exists $failed [dict get $job name]] && [dict exists $job arc]} {
+                lassign [dict get $job arc] corner cellDef group state header arcOptions
+                dict set arcOptions nudge $nudge
+                set rebuilt [arc_job [dict get $job name] $corner $cellDef $group $state [dict get $job points] $header $arcOptions]
+                set rebuilt
+            } else {
+                set job
+            }
+        }]
     }
 }
 

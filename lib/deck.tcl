@@ -152,6 +152,8 @@ proc ::hedrift::deck::arc {corner cell related output state sense points header 
     variable settle
     set reltol [expr {[dict exists $options reltol] ? [dict get $options reltol] : 1e-4}]
     set scale  [expr {[dict exists $options scale]  ? [dict get $options scale]  : 1.0}]
+    set nudge  [expr {[dict exists $options nudge]  ? [dict get $options nudge]  : 0}]
+    ::hedrift::count $nudge "arc deck stop-time nudge"
     ::hedrift::number $reltol "arc deck reltol" above 0
     ::hedrift::number $scale  "arc deck step scale" above 0
     set setting [setting $corner $cell]
@@ -181,7 +183,7 @@ proc ::hedrift::deck::arc {corner cell related output state sense points header 
         # A cell of two stages can take many output slews to respond,
         # so the expected delay is waited for twice as well.
         set delay [expr {[dict exists $point delay] ? [dict get $point delay] : 0.0}]
-        set tstop [expr {$t1 + $settle * $expected + 2.0 * $delay}]
+        set tstop [expr {($t1 + $settle * $expected + 2.0 * $delay) * (1.0 + 1e-5 * $nudge)}]
         # the last time point may fall just short of the stop time
         set tlast [expr {$tstop - 0.5 * $tmax}]
         lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] v0 v1

@@ -18,6 +18,7 @@ namespace eval ::hedrift::pool {
     variable reported 0
     variable quiet   10
     variable durations {}
+    variable failedJobs {}
 }
 
 # Lines of an ngspice log that make its results worthless. A failed
@@ -101,6 +102,7 @@ proc ::hedrift::pool::run {jobs {count ""}} {
     variable busy     {}
     variable results  {}
     variable failures {}
+    variable failedJobs {}
     variable fatal    ""
     variable hits
     variable rejected
@@ -288,6 +290,8 @@ proc ::hedrift::pool::collect_run {index} {
         file rename -force $deck $kept
         ::hedrift::write_text [file rootname $kept].log $output
         lappend failures "$name: [join $problems {; }]; deck $kept"
+        variable failedJobs
+        dict set failedJobs $name $problems
     } else {
         ::hedrift::write_text [cache_path [dict get $job key]] [cache_text $values]
         dict set results $name $values
@@ -323,6 +327,12 @@ proc ::hedrift::pool::counts {} {
     variable hits
     variable rejected
     return [dict create runs $runs hits $hits rejected $rejected]
+}
+
+# name -> problems of every job that failed in the last call
+proc ::hedrift::pool::failed_jobs {} {
+    variable failedJobs
+    return $failedJobs
 }
 
 # name and seconds of every run since the last reset

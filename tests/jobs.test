@@ -125,4 +125,60 @@ test jobs-step-xnor {xnor2_1 A with B=1 at a slow input and a tiny load, guessed
     expr {abs($slew / 29.69e-12 - 1.0) < 0.005}
 } -result 1
 
+# ------------------------------------------------------------------
+# stop-time nudge
+# ------------------------------------------------------------------
+# The pool is replaced: the first CALLS calls fail job "edge" with
+# PROBLEM, later calls succeed; the tran lines of each call are kept.
+proc with_failing_pool {calls problem script} {
+    set ::trans {}
+    rename ::hedrift::pool::run ::hedrift::pool::run_saved
+    proc ::hedrift::pool::run {jobs args} [string map [list CALLS $calls PROBLEM [list $problem]] {
+        lappend ::trans [regexp -all -inline -line {^tran .*$} [dict get [lindex $jobs 0] text]]
+        set ::hedrift::pool::failedJobs {}
+        if {[llength $::trans] <= CALLS} {
+            dict set ::hedrift::pool::failedJobs edge [list PROBLEM]
+            ::hedrift::fail "1 ngspice run(s) failed"
+        }
+        set results {}
+        foreach job $jobs {
+            set found {}
+            foreach name [dict get $job expect] {
+                dict set found $name [expr {[string match s_* $name] ? 30e-12 : 1e-12}]
+            }
+            dict set results [dict get $job name] $found
+        }
+        return $results
+    }]
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::hedrift::pool::run {}
+        rename ::hedrift::pool::run_saved ::hedrift::pool::run
+    }
+}
+
+test jobs-nudge-once {a deck that ends in a step error at its stop time runs again with stop times moved by 1e-5} -body {
+    with_failing_pool 1 {doAnalyses: TRAN:  Timestep too small; time = 1.5e-09, timestep = 0} {
+        set results [::hedrift::characterise::run_jobs [list [xnor_job edge 1]]]
+    }
+    lassign $::trans first second
+    set stop [lindex $first 0 2]
+    list [llength $::trans] [expr {abs([lindex $second 0 2] / $stop - 1.00001) < 1e-6}] [dict exists $results edge s_r0]
+} -result {2 1 1}
+
+test jobs-nudge-limit {a deck that keeps ending in a step error fails after two nudges} -body {
+    with_failing_pool 3 {doAnalyses: TRAN:  Timestep too small; time = 1.5e-09, timestep = 0} {
+        set status [catch {::hedrift::characterise::run_jobs [list [xnor_job edge 1]]} message]
+    }
+    list $status [llength $::trans] $message
+} -result {1 3 {1 ngspice run(s) failed}}
+
+test jobs-nudge-other {a deck that fails for another reason is not run again} -body {
+    with_failing_pool 1 {1 measurement(s) missing, first d_r0} {
+        set status [catch {::hedrift::characterise::run_jobs [list [xnor_job edge 1]]} message]
+    }
+    list $status [llength $::trans]
+} -result {1 1}
+
 cleanupTests
