@@ -173,3 +173,41 @@ A third review tried bad inputs and a failing machine on a clone of commit e0416
      - tests/calculator.test: calculator-grid-named-corner, calculator-grid-state, calculator-grid-name
 
 The review also listed checks that the project's own rules ask for and that were missing. They were added as follows: a case just past each limit of lib/stress.tcl (tests/stress.test), of the Liberty writer (tests/liberty.test, liberty-4.1 to liberty-4.40 and liberty-5.1), of the report_dcalc comparison at 0.1% and 0.01 ps (tests/sta.test, sta-6.1 and sta-6.2), of the grid split threshold (tests/grid.test), of the validation margin, point count and seed (tests/validate.test, validate-6.1 to validate-6.4) and of the worker count (tests/pool.test, pool-worker-count); unequal values in both orders at every pick of lib/characterise.tcl, lib/grid.tcl (tests/states.test, tests/grid.test), lib/validate.tcl, lib/sta.tcl and lib/synth.tcl (validate-2.7, sta-6.3, synth-1.3, synth-1.4, synth-1.6); and garbled inputs for corner files, grid files, command options, deck templates, model files, kit headers, LEF and plots/histogram.py (tests/corner.test, tests/grid.test, tests/calculator.test, tests/step.test, tests/netlist.test, tests/kit.test, tests/nldm.test, validate-7.1).
+
+4. Findings of the corner work
+==============================
+
+Building the five remaining corners brought up the findings below. Each has the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The grids of mux2i_1 S with A0=1 and of xnor2_1 A with B=1 and B with A=1 stopped at 20 points an axis with midpoint misses of 2.4 to 3.3 times the target, at every corner. A point first simulated with the generous guess of its output slew (0.36 ns for a 0.72 ns input) got an 18 ps step, and its 30 ps output slew came out up to 15% high, so the tables held scattered high points that no refinement could meet.
+     - high
+     - Every point whose maximum step was more than 1.25 times the step of its measured output slew is simulated again with that slew as the expected one, for at most three rounds (``characterise::run_jobs``). With it, ``hedrift grid`` met the target for every group of the four fresh corners, and no grid reaches the 20-point limit.
+     - tests/jobs.test: jobs-step-xnor (the point above, within 0.5% of runs at 2 to 10 times finer steps), jobs-slack-limit, jobs-step-again, jobs-step-unsettled. The grid runs of grids/ (each file names its command).
+   * - Eight Halton points can miss a local bend of a table.
+     - medium
+     - Validation also simulates the centres of the grid cells next to each group's worst midpoint (worst_at in the grid file), and the report gives their worst error apart.
+     - tests/validate.test: validate-8.1 to validate-8.4, validate-2.9
+   * - One 800-point deck set the wall time of xnor2_1, and clkinv_8, one deck, ran on one worker.
+     - medium
+     - Arc jobs are cut into decks of at most 60 points, and the decks go to the pool longest first.
+     - tests/jobs.test: jobs-cut-sizes, jobs-cut-limit, jobs-merge, jobs-longest-first. bench/balance.tcl measures the balance (reports/benchmark_tt_025C_1v80.txt).
+   * - ``deck::setting`` hashed 14 model files and rebuilt the wrapper text for every deck, 0.15 s a call for an aged cell.
+     - low
+     - Each file is hashed once a run (again when its size or time of change moves), and the wrappers are made once a run.
+     - bench/balance.tcl (deck::setting time a call); tests/pool.test: pool-sha256-file-change, pool-include-change-misses
+   * - A deck of nand3_1 at tt_025C_1v80 failed with "Timestep too small" at exactly the stop time of one point, after every measurement of that point was taken: the last step rounded to nothing.
+     - medium
+     - A deck that fails only so is simulated again with every stop time moved by 1e-5, at most twice; its values come from that complete run, and any other failure stands.
+     - tests/jobs.test: jobs-nudge-once, jobs-nudge-limit, jobs-nudge-other
+   * - A corner ran for three to four minutes without a line.
+     - low
+     - The pool prints the decks to run and the cache hits, and a line at each fifth of a call of ten decks or more.
+     - tests/pool.test: pool-progress-lines, pool-progress-quiet

@@ -332,8 +332,8 @@ proc ::hedrift::calculator::build_library {corner cellKey header path csv} {
         ::hedrift::grid::write $grid $chosen "hedrift delay (on-demand state $name)" [::hedrift::build grids]
     }
 
-    lassign [::hedrift::characterise::corner $corner [list $cellKey] $header] cells
-    lassign [::hedrift::characterise::validation $corner [list $cellKey] $cells $header] cells rows
+    lassign [::hedrift::characterise::corner $corner [list $cellKey] $header] cells sweeps results
+    lassign [::hedrift::characterise::validation $corner [list $cellKey] $cells $header $results] cells rows
     ::hedrift::validate::write_csv $csv $rows
     set comment "Generated on demand by `hedrift delay` for state $name, validated in [file tail $csv]; do not edit."
     ::hedrift::liberty::write $path $header $corner $cells $comment

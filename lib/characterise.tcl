@@ -212,9 +212,15 @@ proc ::hedrift::characterise::grid_points {entry header} {
 # ------------------------------------------------------------------
 # jobs and their values
 # ------------------------------------------------------------------
+# A job of more points than a deck holds gets its text only when
+# run_jobs cuts it.
 proc ::hedrift::characterise::arc_job {name corner cellDef group state points header {options {}}} {
-    set text [::hedrift::deck::arc $corner [dict get $cellDef name] [dict get $group related] \
-                  [dict get $cellDef output] $state [dict get $group sense] $points $header $options]
+    variable deckPoints
+    set text ""
+    if {[llength $points] <= $deckPoints} {
+        set text [::hedrift::deck::arc $corner [dict get $cellDef name] [dict get $group related] \
+                      [dict get $cellDef output] $state [dict get $group sense] $points $header $options]
+    }
     return [dict create name $name text $text expect [::hedrift::deck::arc_names $points] \
                 points $points arc [list $corner $cellDef $group $state $header $options]]
 }
@@ -295,8 +301,10 @@ proc ::hedrift::characterise::run_jobs {jobs {workers ""}} {
 # fails only so is simulated again with every stop time moved by 1e-5,
 # at most twice; its values then come from that complete run.
 proc ::hedrift::characterise::run_nudged {jobs workers} {
+    set jobs [nudged_before $jobs]
     for {set nudge 1} {1} {incr nudge} {
         if {![catch {::hedrift::pool::run $jobs $workers} results options]} {
+            nudged_after $jobs
             return $results
         }
         set failed [::hedrift::pool::failed_jobs]
@@ -315,11 +323,51 @@ proc ::hedrift::characterise::run_nudged {jobs workers} {
                 lassign [dict get $job arc] corner cellDef group state header arcOptions
                 dict set arcOptions nudge $nudge
                 set rebuilt [arc_job [dict get $job name] $corner $cellDef $group $state [dict get $job points] $header $arcOptions]
+                dict set rebuilt first [expr {[dict exists $job first] ? [dict get $job first] : [dict get $job text]}]
                 set rebuilt
             } else {
                 set job
             }
         }]
+    }
+}
+
+# A deck that needed a nudge leaves a note under its own key, so that
+# a later run goes straight to the nudged deck. The note holds no value.
+proc ::hedrift::characterise::note_path {key} {
+    return [file rootname [::hedrift::pool::cache_path $key]].nudge
+}
+
+proc ::hedrift::characterise::nudged_before {jobs} {
+    set arcs [lsearch -all -exact [lmap job $jobs {dict exists $job arc}] 1]
+    if {![llength $arcs]} {
+        return $jobs
+    }
+    set keys [::hedrift::models::sha256_texts [lmap index $arcs {dict get [lindex $jobs $index] text}]]
+    foreach index $arcs key $keys {
+        set note [note_path $key]
+        if {![file exists $note]} continue
+        set text [::hedrift::read_text $note]
+        if {![regexp {^nudge ([12])\n$} $text -> nudge]} {
+            ::hedrift::fail "garbled nudge note $note"
+        }
+        set job [lindex $jobs $index]
+        lassign [dict get $job arc] corner cellDef group state header arcOptions
+        dict set arcOptions nudge $nudge
+        lset jobs $index [arc_job [dict get $job name] $corner $cellDef $group $state [dict get $job points] $header $arcOptions]
+    }
+    return $jobs
+}
+
+proc ::hedrift::characterise::nudged_after {jobs} {
+    set nudged [lsearch -all -exact [lmap job $jobs {dict exists $job first}] 1]
+    if {![llength $nudged]} {
+        return
+    }
+    set keys [::hedrift::models::sha256_texts [lmap index $nudged {dict get [lindex $jobs $index] first}]]
+    foreach index $nudged key $keys {
+        set arcOptions [lindex [dict get [lindex $jobs $index] arc] 5]
+        ::hedrift::write_text [note_path $key] "nudge [dict get $arcOptions nudge]\n"
     }
 }
 
@@ -597,6 +645,8 @@ proc ::hedrift::characterise::choose_states {corner cellKeys grids header} {
 # ------------------------------------------------------------------
 # Returns a list of Liberty cell dicts. Every deck of every cell goes
 # to the pool in one call so that both workers stay busy.
+# Returns {cells sweeps validationResults}. The validation decks go to
+# the pool with the sweeps, so that the two workers finish together.
 proc ::hedrift::characterise::corner {corner cellKeys header} {
     set grids [read_grids [dict get $corner grid] $cellKeys]
     set sweeps [choose_states $corner $cellKeys $grids $header]
@@ -620,6 +670,7 @@ proc ::hedrift::characterise::corner {corner cellKeys header} {
         }
         lappend jobs [leakage_job $key/leakage $corner $cellDef]
     }
+    lappend jobs {*}[validation_jobs $corner $cellKeys $grids $header]
 
     set results [run_jobs $jobs]
 
@@ -628,7 +679,19 @@ proc ::hedrift::characterise::corner {corner cellKeys header} {
         lappend cells [assemble $key [::hedrift::cell $key] [dict get $grids $key] [dict get $plan $key] \
                            $results $corner $header]
     }
-    return [list $cells $sweeps]
+    return [list $cells $sweeps $results]
+}
+
+proc ::hedrift::characterise::validation_jobs {corner cellKeys grids header} {
+    set jobs {}
+    foreach key $cellKeys {
+        set cellDef [::hedrift::cell $key]
+        set grid [dict get $grids $key]
+        foreach group [dict get $cellDef groups] {
+            lappend jobs {*}[::hedrift::validate::jobs $corner $key $group [dict get $grid [dict get $group id]] $header]
+        }
+    }
+    return $jobs
 }
 
 proc ::hedrift::characterise::assemble {key cellDef grid plan results corner header} {
@@ -720,17 +783,12 @@ proc ::hedrift::characterise::assemble {key cellDef grid plan results corner hea
 # Simulates the validation points of every group, compares them with
 # the tables, and drops from the library every timing group (and its
 # power group) that misses. Returns {library rows}.
-proc ::hedrift::characterise::validation {corner cellKeys library header} {
+# results: the validation runs where characterise::corner made them
+proc ::hedrift::characterise::validation {corner cellKeys library header {results ""}} {
     set grids [read_grids [dict get $corner grid] $cellKeys]
-    set jobs {}
-    foreach key $cellKeys {
-        set cellDef [::hedrift::cell $key]
-        set grid [dict get $grids $key]
-        foreach group [dict get $cellDef groups] {
-            lappend jobs {*}[::hedrift::validate::jobs $corner $key $group [dict get $grid [dict get $group id]] $header]
-        }
+    if {$results eq ""} {
+        set results [run_jobs [validation_jobs $corner $cellKeys $grids $header]]
     }
-    set results [run_jobs $jobs]
 
     set rows {}
     set kept {}

@@ -38,16 +38,23 @@ proc ::hedrift::deck::template {name} {
 # without its field would leave that setting (a load, a step) at the
 # template's own number.
 proc ::hedrift::deck::fill {text map {where template}} {
+    variable matched
     set given [dict keys $map]
-    foreach field [lsort -unique [regexp -all -inline {@[A-Za-z0-9_]+@} $text]] {
-        if {$field ni $given} {
-            ::hedrift::fail "$where: unknown field $field"
+
+    # a template is matched against a set of fields once a run
+    set key [list $text $given]
+    if {![info exists matched] || ![dict exists $matched $key]} {
+        foreach field [lsort -unique [regexp -all -inline {@[A-Za-z0-9_]+@} $text]] {
+            if {$field ni $given} {
+                ::hedrift::fail "$where: unknown field $field"
+            }
         }
-    }
-    foreach field $given {
-        if {[string first $field $text] < 0} {
-            ::hedrift::fail "$where: no field $field"
+        foreach field $given {
+            if {[string first $field $text] < 0} {
+                ::hedrift::fail "$where: no field $field"
+            }
         }
+        dict set matched $key 1
     }
 
     set filled [string map $map $text]

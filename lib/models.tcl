@@ -32,6 +32,18 @@ proc ::hedrift::models::section_lines {process {path ""} {within {}}} {
         set path [combined sky130.lib.spice]
     }
     ::hedrift::require_file $path "model library"
+
+    # a whole section is read once a run
+    variable sections
+    set stamp [list $process [file normalize $path] [file size $path] [file mtime $path]]
+    if {![llength $within] && [info exists sections] && [dict exists $sections $stamp]} {
+        return [dict get $sections $stamp]
+    }
+    if {![llength $within]} {
+        set lines [section_lines $process $path [list [list $path ""]]]
+        dict set sections $stamp $lines
+        return $lines
+    }
     if {[list $path $process] in $within} {
         ::hedrift::fail "section $process of $path includes itself"
     }
@@ -173,6 +185,36 @@ proc ::hedrift::models::sha256_text {text} {
     return [lindex [exec sha256sum << $text] 0]
 }
 
+# Hashes of many texts by one sha256sum run for each 200 of them
+proc ::hedrift::models::sha256_texts {texts} {
+    set folder [::hedrift::build runs process[pid] hashes]
+    file mkdir $folder
+    set hashes {}
+    for {set first 0} {$first < [llength $texts]} {incr first 200} {
+        set paths {}
+        foreach text [lrange $texts $first [expr {$first + 199}]] {
+            set path [file join $folder [llength $paths]]
+            set channel [open $path w]
+            fconfigure $channel -translation lf
+            puts -nonewline $channel $text
+            close $channel
+            lappend paths $path
+        }
+        set lines [split [string trim [exec sha256sum {*}$paths]] \n]
+        if {[llength $lines] != [llength $paths]} {
+            ::hedrift::fail "sha256sum gave [llength $lines] hashes for [llength $paths] texts"
+        }
+        foreach line $lines path $paths {
+            if {![regexp {^([0-9a-f]{64})\s+\*?(\S+)$} $line -> hash named] || $named ne $path} {
+                ::hedrift::fail "sha256sum line not understood: $line"
+            }
+            lappend hashes $hash
+        }
+        file delete {*}$paths
+    }
+    return $hashes
+}
+
 # ------------------------------------------------------------------
 # wrapper devices
 # ------------------------------------------------------------------
@@ -232,11 +274,19 @@ proc ::hedrift::models::wrapper_text {{path ""}} {
     return $out
 }
 
+# The file is read back only when its size or time of change differs
+# from the last write, so a hand edit is still written over.
 proc ::hedrift::models::wrapper_path {} {
+    variable wrapperStamp
     set path [::hedrift::build models hedrift_wrappers.spice]
     set text [wrapper_text]
+    set stamp [expr {[file exists $path] ? [list $path [file size $path] [file mtime $path] $text] : ""}]
+    if {[info exists wrapperStamp] && $stamp eq $wrapperStamp} {
+        return $path
+    }
     if {![file exists $path] || [::hedrift::read_text $path] ne $text} {
         ::hedrift::write_text $path $text
     }
+    set wrapperStamp [list $path [file size $path] [file mtime $path] $text]
     return $path
 }

@@ -74,11 +74,16 @@ proc ::hedrift::pool::cache_values {path} {
     if {[string length $bytes] != $length || [zlib crc32 $bytes] != $crc} {
         ::hedrift::fail "cache entry $path does not match its checksum"
     }
+    # one pattern over all lines, since an entry can hold 400 of them
+    set body [string trimright [encoding convertfrom utf-8 $bytes] \n]
+    set lines [expr {$body eq "" ? 0 : [llength [split $body \n]]}]
+    set number {[+-]?(?:(?:0|[1-9][0-9]*)(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][+-]?[0-9]+)?}
+    set pairs [regexp -all -inline -line "^(\[a-z_\]\[a-z0-9_\]*) = ($number)\$" $body]
+    if {[llength $pairs] != 3 * $lines} {
+        ::hedrift::fail "cache entry $path has a garbled line"
+    }
     set values {}
-    foreach line [split [string trimright [encoding convertfrom utf-8 $bytes] \n] \n] {
-        if {![regexp {^([a-z_][a-z0-9_]*) = (\S+)$} $line -> name value] || ![::hedrift::is_number $value]} {
-            ::hedrift::fail "cache entry $path has a garbled line: $line"
-        }
+    foreach {line name value} $pairs {
         dict set values $name $value
     }
     return $values
@@ -109,10 +114,15 @@ proc ::hedrift::pool::run {jobs {count ""}} {
     if {$count eq ""} {
         set count $workers
     }
+    ::hedrift::count $count workers 1
 
-    foreach job $jobs {
-        set text [dict get $job text]
-        set key [::hedrift::models::sha256_text $text]
+    set texts [lmap job $jobs {dict get $job text}]
+    foreach text $texts job $jobs {
+        if {$text eq ""} {
+            ::hedrift::fail "job [dict get $job name] has no deck text"
+        }
+    }
+    foreach job $jobs key [::hedrift::models::sha256_texts $texts] {
         dict set job key $key
         set cached [cache_path $key]
         if {[file exists $cached]} {

@@ -181,4 +181,26 @@ test jobs-nudge-other {a deck that fails for another reason is not run again} -b
     list $status [llength $::trans]
 } -result {1 1}
 
+test jobs-nudge-note {a deck that needed a nudge goes nudged to the pool on the next run} -body {
+    set job [xnor_job edge 3]
+    with_failing_pool 1 {doAnalyses: TRAN:  Timestep too small; time = 1.5e-09, timestep = 0} {
+        ::hedrift::characterise::run_jobs [list $job]
+    }
+    set first [lindex $::trans 0 0 2]
+    with_failing_pool 0 {} {
+        ::hedrift::characterise::run_jobs [list $job]
+    }
+    list [llength $::trans] [expr {abs([lindex $::trans 0 0 2] / $first - 1.00001) < 1e-6}]
+} -result {1 1}
+
+test jobs-nudge-note-garbled {a garbled note fails} -body {
+    set job [xnor_job garbled 1]
+    set key [::hedrift::models::sha256_text [dict get $job text]]
+    ::hedrift::write_text [::hedrift::characterise::note_path $key] "nudge 7\n"
+    with_failing_pool 0 {} {
+        set status [catch {::hedrift::characterise::run_jobs [list $job]} message]
+    }
+    list $status [string match "garbled nudge note *" $message]
+} -result {1 1}
+
 cleanupTests
