@@ -222,7 +222,8 @@ proc ::hedrift::characterise::arc_job {name corner cellDef group state points he
                       [dict get $cellDef output] $state [dict get $group sense] $points $header $options]
     }
     return [dict create name $name text $text expect [::hedrift::deck::arc_names $points] \
-                points $points arc [list $corner $cellDef $group $state $header $options]]
+                points $points arc [list $corner $cellDef $group $state $header $options] \
+                retry ::hedrift::characterise::nudge_retry]
 }
 
 # ------------------------------------------------------------------
@@ -297,43 +298,35 @@ proc ::hedrift::characterise::run_jobs {jobs {workers ""}} {
 }
 
 # ngspice now and then ends a transient with "Timestep too small" at
-# its stop time, when the last step rounds to nothing. An arc deck that
-# fails only so is simulated again with every stop time moved by 1e-5,
-# at most twice; its values then come from that complete run.
+# its stop time, when the last step rounds to nothing. The pool hands
+# an arc deck that fails only so to nudge_retry, which gives it back
+# with every stop time moved by 1e-5, at most twice; its values then
+# come from that complete run. The failed deck leaves a note under its
+# own key, so that a later run goes straight to the nudged deck. The
+# note holds no value.
 proc ::hedrift::characterise::run_nudged {jobs workers} {
-    set jobs [nudged_before $jobs]
-    for {set nudge 1} {1} {incr nudge} {
-        if {![catch {::hedrift::pool::run $jobs $workers} results options]} {
-            nudged_after $jobs
-            return $results
-        }
-        set failed [::hedrift::pool::failed_jobs]
-        if {$nudge > 2 || ![dict size $failed]} {
-            return -options $options $results
-        }
-        dict for {name problems} $failed {
-            foreach problem $problems {
-                if {![regexp {Timestep too small|simulation\(s\) aborted} $problem]} {
-                    return -options $options $results
-                }
-            }
-        }
-        set jobs [lmap job $jobs {
-            if {[dict exists $failed [dict get $job name]] && [dict exists $job arc]} {
-                lassign [dict get $job arc] corner cellDef group state header arcOptions
-                dict set arcOptions nudge $nudge
-                set rebuilt [arc_job [dict get $job name] $corner $cellDef $group $state [dict get $job points] $header $arcOptions]
-                dict set rebuilt first [expr {[dict exists $job first] ? [dict get $job first] : [dict get $job text]}]
-                set rebuilt
-            } else {
-                set job
-            }
-        }]
-    }
+    return [::hedrift::pool::run [nudged_before $jobs] $workers]
 }
 
-# A deck that needed a nudge leaves a note under its own key, so that
-# a later run goes straight to the nudged deck. The note holds no value.
+proc ::hedrift::characterise::nudge_retry {job problems} {
+    foreach problem $problems {
+        if {![regexp {Timestep too small|simulation\(s\) aborted} $problem]} {
+            return ""
+        }
+    }
+    lassign [dict get $job arc] corner cellDef group state header arcOptions
+    set nudge [expr {[dict exists $arcOptions nudge] ? [dict get $arcOptions nudge] + 1 : 1}]
+    if {$nudge > 2} {
+        return ""
+    }
+    set firstKey [expr {[dict exists $job first] ? [dict get $job first] : [dict get $job key]}]
+    ::hedrift::write_text [note_path $firstKey] "nudge $nudge\n"
+    dict set arcOptions nudge $nudge
+    set again [arc_job [dict get $job name] $corner $cellDef $group $state [dict get $job points] $header $arcOptions]
+    dict set again first $firstKey
+    return $again
+}
+
 proc ::hedrift::characterise::note_path {key} {
     return [file rootname [::hedrift::pool::cache_path $key]].nudge
 }
@@ -354,21 +347,11 @@ proc ::hedrift::characterise::nudged_before {jobs} {
         set job [lindex $jobs $index]
         lassign [dict get $job arc] corner cellDef group state header arcOptions
         dict set arcOptions nudge $nudge
-        lset jobs $index [arc_job [dict get $job name] $corner $cellDef $group $state [dict get $job points] $header $arcOptions]
+        set nudged [arc_job [dict get $job name] $corner $cellDef $group $state [dict get $job points] $header $arcOptions]
+        dict set nudged first $key
+        lset jobs $index $nudged
     }
     return $jobs
-}
-
-proc ::hedrift::characterise::nudged_after {jobs} {
-    set nudged [lsearch -all -exact [lmap job $jobs {dict exists $job first}] 1]
-    if {![llength $nudged]} {
-        return
-    }
-    set keys [::hedrift::models::sha256_texts [lmap index $nudged {dict get [lindex $jobs $index] first}]]
-    foreach index $nudged key $keys {
-        set arcOptions [lindex [dict get [lindex $jobs $index] arc] 5]
-        ::hedrift::write_text [note_path $key] "nudge [dict get $arcOptions nudge]\n"
-    }
 }
 
 proc ::hedrift::characterise::cut_job {job} {

@@ -18,7 +18,6 @@ namespace eval ::hedrift::pool {
     variable reported 0
     variable quiet   10
     variable durations {}
-    variable failedJobs {}
 }
 
 # Lines of an ngspice log that make its results worthless. A failed
@@ -107,7 +106,6 @@ proc ::hedrift::pool::run {jobs {count ""}} {
     variable busy     {}
     variable results  {}
     variable failures {}
-    variable failedJobs {}
     variable fatal    ""
     variable hits
     variable rejected
@@ -294,14 +292,32 @@ proc ::hedrift::pool::collect_run {index} {
         lappend problems "[llength $absent] measurement(s) missing, first [lindex $absent 0]"
     }
 
+    # a job may offer a changed deck for some failures, which then
+    # runs next on this worker
+    if {[llength $problems] && [dict exists $job retry]} {
+        set again [{*}[dict get $job retry] $job $problems]
+        if {$again ne ""} {
+            say "hedrift: $name: [lindex $problems 0]; running a changed deck"
+            set taken [retry $again]
+            if {$taken ne ""} {
+                file delete $deck
+                dict set busy $index ""
+                if {$taken eq "cached"} {
+                    progress
+                }
+                start $index
+                incr finished
+                return
+            }
+        }
+    }
+
     if {[llength $problems]} {
         set kept [::hedrift::build runs failed [file tail $deck]]
         file mkdir [file dirname $kept]
         file rename -force $deck $kept
         ::hedrift::write_text [file rootname $kept].log $output
         lappend failures "$name: [join $problems {; }]; deck $kept"
-        variable failedJobs
-        dict set failedJobs $name $problems
     } else {
         ::hedrift::write_text [cache_path [dict get $job key]] [cache_text $values]
         dict set results $name $values
@@ -332,17 +348,33 @@ proc ::hedrift::pool::progress {} {
     }
 }
 
+# Takes a changed deck from the cache or queues it first, in place of
+# the deck that failed. Returns cached, queued, or nothing.
+proc ::hedrift::pool::retry {job} {
+    variable queue
+    variable results
+    variable hits
+    if {[dict get $job text] eq ""} {
+        return ""
+    }
+    set key [::hedrift::models::sha256_text [dict get $job text]]
+    dict set job key $key
+    set cached [cache_path $key]
+    if {[file exists $cached] && ![catch {cache_values $cached} values]
+            && ![llength [missing $values [dict get $job expect]]]} {
+        dict set results [dict get $job name] $values
+        incr hits
+        return cached
+    }
+    set queue [linsert $queue 0 $job]
+    return queued
+}
+
 proc ::hedrift::pool::counts {} {
     variable runs
     variable hits
     variable rejected
     return [dict create runs $runs hits $hits rejected $rejected]
-}
-
-# name -> problems of every job that failed in the last call
-proc ::hedrift::pool::failed_jobs {} {
-    variable failedJobs
-    return $failedJobs
 }
 
 # name and seconds of every run since the last reset

@@ -128,20 +128,42 @@ test jobs-step-xnor {xnor2_1 A with B=1 at a slow input and a tiny load, guessed
 # ------------------------------------------------------------------
 # stop-time nudge
 # ------------------------------------------------------------------
-# The pool is replaced: the first CALLS calls fail job "edge" with
-# PROBLEM, later calls succeed; the tran lines of each call are kept.
-proc with_failing_pool {calls problem script} {
+set stepError {doAnalyses: TRAN:  Timestep too small; time = 1.5e-09, timestep = 0}
+
+proc stop_times {job} {
+    lmap line [regexp -all -inline -line {^tran .*$} [dict get $job text]] {lindex $line 2}
+}
+
+test jobs-nudge-retry {a step error gives the deck back with stop times moved by 1e-5, then 2e-5, then not again} -body {
+    set job [xnor_job nudged 2]
+    dict set job key [::hedrift::models::sha256_text [dict get $job text]]
+    set first [::hedrift::characterise::nudge_retry $job [list $stepError {tran simulation(s) aborted}]]
+    dict set first key [::hedrift::models::sha256_text [dict get $first text]]
+    set second [::hedrift::characterise::nudge_retry $first [list $stepError]]
+    dict set second key [::hedrift::models::sha256_text [dict get $second text]]
+    set third [::hedrift::characterise::nudge_retry $second [list $stepError]]
+    set ratios {}
+    foreach retried [list $first $second] {
+        lappend ratios [lmap old [stop_times $job] new [stop_times $retried] {format %.6f [expr {$new / $old}]}]
+    }
+    list $ratios $third [::hedrift::read_text [::hedrift::characterise::note_path [dict get $job key]]]
+} -result {{{1.000010 1.000010} {1.000020 1.000020}} {} {nudge 2
+}}
+
+test jobs-nudge-other {a deck that fails for another reason is not given back} -body {
+    set job [xnor_job other 1]
+    dict set job key [::hedrift::models::sha256_text [dict get $job text]]
+    ::hedrift::characterise::nudge_retry $job [list $stepError {1 measurement(s) missing, first d_r0}]
+} -result {}
+
+# The pool is replaced, and keeps the stop times of each deck it gets.
+proc with_recording_pool {script} {
     set ::trans {}
     rename ::hedrift::pool::run ::hedrift::pool::run_saved
-    proc ::hedrift::pool::run {jobs args} [string map [list CALLS $calls PROBLEM [list $problem]] {
-        lappend ::trans [regexp -all -inline -line {^tran .*$} [dict get [lindex $jobs 0] text]]
-        set ::hedrift::pool::failedJobs {}
-        if {[llength $::trans] <= CALLS} {
-            dict set ::hedrift::pool::failedJobs edge [list PROBLEM]
-            ::hedrift::fail "1 ngspice run(s) failed"
-        }
+    proc ::hedrift::pool::run {jobs args} {
         set results {}
         foreach job $jobs {
+            lappend ::trans [stop_times $job]
             set found {}
             foreach name [dict get $job expect] {
                 dict set found $name [expr {[string match s_* $name] ? 30e-12 : 1e-12}]
@@ -149,7 +171,7 @@ proc with_failing_pool {calls problem script} {
             dict set results [dict get $job name] $found
         }
         return $results
-    }]
+    }
     try {
         uplevel 1 $script
     } finally {
@@ -158,46 +180,21 @@ proc with_failing_pool {calls problem script} {
     }
 }
 
-test jobs-nudge-once {a deck that ends in a step error at its stop time runs again with stop times moved by 1e-5} -body {
-    with_failing_pool 1 {doAnalyses: TRAN:  Timestep too small; time = 1.5e-09, timestep = 0} {
-        set results [::hedrift::characterise::run_jobs [list [xnor_job edge 1]]]
-    }
-    lassign $::trans first second
-    set stop [lindex $first 0 2]
-    list [llength $::trans] [expr {abs([lindex $second 0 2] / $stop - 1.00001) < 1e-6}] [dict exists $results edge s_r0]
-} -result {2 1 1}
-
-test jobs-nudge-limit {a deck that keeps ending in a step error fails after two nudges} -body {
-    with_failing_pool 3 {doAnalyses: TRAN:  Timestep too small; time = 1.5e-09, timestep = 0} {
-        set status [catch {::hedrift::characterise::run_jobs [list [xnor_job edge 1]]} message]
-    }
-    list $status [llength $::trans] $message
-} -result {1 3 {1 ngspice run(s) failed}}
-
-test jobs-nudge-other {a deck that fails for another reason is not run again} -body {
-    with_failing_pool 1 {1 measurement(s) missing, first d_r0} {
-        set status [catch {::hedrift::characterise::run_jobs [list [xnor_job edge 1]]} message]
-    }
-    list $status [llength $::trans]
-} -result {1 1}
-
 test jobs-nudge-note {a deck that needed a nudge goes nudged to the pool on the next run} -body {
-    set job [xnor_job edge 3]
-    with_failing_pool 1 {doAnalyses: TRAN:  Timestep too small; time = 1.5e-09, timestep = 0} {
+    set job [xnor_job noted 3]
+    dict set job key [::hedrift::models::sha256_text [dict get $job text]]
+    ::hedrift::characterise::nudge_retry $job [list $stepError]
+    with_recording_pool {
         ::hedrift::characterise::run_jobs [list $job]
     }
-    set first [lindex $::trans 0 0 2]
-    with_failing_pool 0 {} {
-        ::hedrift::characterise::run_jobs [list $job]
-    }
-    list [llength $::trans] [expr {abs([lindex $::trans 0 0 2] / $first - 1.00001) < 1e-6}]
-} -result {1 1}
+    list [llength $::trans] [lmap old [stop_times $job] new [lindex $::trans 0] {format %.6f [expr {$new / $old}]}]
+} -result {1 {1.000010 1.000010 1.000010}}
 
 test jobs-nudge-note-garbled {a garbled note fails} -body {
     set job [xnor_job garbled 1]
     set key [::hedrift::models::sha256_text [dict get $job text]]
     ::hedrift::write_text [::hedrift::characterise::note_path $key] "nudge 7\n"
-    with_failing_pool 0 {} {
+    with_recording_pool {
         set status [catch {::hedrift::characterise::run_jobs [list $job]} message]
     }
     list $status [string match "garbled nudge note *" $message]

@@ -420,4 +420,38 @@ test pool-worker-count {a worker count below 1 or not a whole number is refused}
     ::hedrift::pool::configure 2
 } -result {1 {workers must be at least 1: 0} 1 {workers is not a whole decimal number: '0x2'} 0}
 
+# ------------------------------------------------------------------
+# a changed deck offered by the job
+# ------------------------------------------------------------------
+proc second_try {job problems} {
+    if {![string match "*Timestep too small*" [lindex $problems 0]]} {
+        return ""
+    }
+    return [dict create name [dict get $job name] text "* second try [clock microseconds]\n" expect {w_a}]
+}
+
+test pool-retry-changed-deck {a job that offers a changed deck for its failure takes the changed deck's values} -body {
+    set saved $::env(PATH)
+    set ::env(PATH) [case_path standin]:$saved
+    set ::env(STANDIN_MODE) step-error-first
+    set job [dict create name retried text "* first try [clock microseconds]\n" expect {w_a} retry second_try]
+    set before [::hedrift::pool::counts]
+    set status [catch {::hedrift::pool::run [list $job]} message]
+    set ::env(PATH) $saved
+    unset ::env(STANDIN_MODE)
+    list $status $message [expr {[dict get [::hedrift::pool::counts] runs] - [dict get $before runs]}] \
+        [file exists [cache_file [dict get $job text]]]
+} -result {0 {retried {w_a 2.1106e-08}} 2 0}
+
+test pool-retry-refused {a job whose retry gives nothing fails as before} -body {
+    set saved $::env(PATH)
+    set ::env(PATH) [case_path standin]:$saved
+    set ::env(STANDIN_MODE) step-error-first
+    set job [dict create name refused text "* first try [clock microseconds]\n" expect {w_a} retry {apply {{job problems} {return ""}}}]
+    set status [catch {::hedrift::pool::run [list $job]} message]
+    set ::env(PATH) $saved
+    unset ::env(STANDIN_MODE)
+    list $status [string match "*refused: *Timestep too small*" $message]
+} -result {1 1}
+
 cleanupTests
