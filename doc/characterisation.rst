@@ -7,7 +7,7 @@ hedrift characterisation of sky130_fd_sc_hd
 
 Each cell is simulated from the kit's transistor netlist (libs.ref/sky130_fd_sc_hd/spice) with the device models of its process corner, included file by file from libs.tech/combined. A fresh netlist is the kit subcircuit unchanged. An aged netlist replaces each transistor's model by a wrapper device, hedrift_pfet_01v8_hvt or hedrift_nfet_01v8, which is the kit subcircuit with one more instance parameter ``dvth`` added to its ``delvto`` expression (subtracted for the PMOS, added for the NMOS, so that a positive shift always raises the threshold magnitude). The wrappers are generated into build/models/ from the kit's model text and are never committed. ``signoff`` simulates the same netlist files, with the wrapper file through ``[spice] include``.
 
-One deck sweeps one timing group of one cell at one corner over its whole grid, both input edges, in a ``.control`` block. Decks go to a pool of two workers, each with its own run folder and one ngspice thread. The output of a deck is cached under the sha256 of the full deck text, which carries the netlist, the start-up file's hash, the hash of every included model file and the ngspice version.
+One deck sweeps at most 60 points of one timing group of one cell at one corner, both input edges, in a ``.control`` block. Decks go to a pool of two workers, each with a run folder of its own process and one ngspice thread. A run counts only when ngspice exits by itself with status 0 and its last line is its own closing line. Its measured values are cached under the sha256 of the full deck text, which carries the netlist, the start-up file's hash, the hash of every included model file and the ngspice version, and each cache entry carries a CRC-32 of its values, checked on every read.
 
 2. Measurements
 ===============
@@ -38,88 +38,152 @@ A group sensitised by several side states (a21oi_2 B1, o211ai_1 B1 and C1, mux2i
 
 ``hedrift grid`` starts each timing group from 8 slews (5 ps to 1.5 ns) and 8 loads (0.5 fF to the load at which the slower output edge reaches 1.5 ns at the first slew, found by a bisection of 12 runs). Every interval's midpoint is simulated, and an interval whose midpoint misses bilinear interpolation by more than 3% or 1.2 ps is split, for at most 4 passes and 20 points an axis. Aged corners use the index vectors of the fresh corner.
 
-ngspice runs with ``method=gear`` and ``reltol=1e-4``. The maximum step is one twentieth of the output slew measured on the grid, at most 20 ps and at least 0.1 ps. The stop time is the end of the input ramp plus ten output slews and twice the delay measured on the grid. A step floor of 1 ps left about four steps on the fastest output edge and missed a run with ten times smaller steps and ``reltol=1e-5`` by 1.19% in slew, so the floor is 0.1 ps (tests/step.test as run at commit 9aede3b).
+ngspice runs with ``method=gear`` and ``reltol=1e-4``. The maximum step is one twentieth of the expected output slew, at most 20 ps and at least 0.1 ps. A point whose step was more than 1.25 times the step of the output slew it measured is simulated again with that slew, for at most three rounds, because a new grid point starts from a generous guess of its slew and a step set by that guess gave slews up to 15% high. The stop time is the end of the input ramp plus ten output slews and twice the expected delay. A step floor of 1 ps left about four steps on the fastest output edge and missed a run with ten times smaller steps and ``reltol=1e-5`` by 1.19% in slew, so the floor is 0.1 ps (tests/step.test as run at commit 9aede3b). A deck that ends in "Timestep too small" exactly at a stop time, after every measurement of the point was taken, is simulated again with its stop times moved by 1e-5.
 
-The grids chosen at tt_025C_1v80 are given below (grids/tt_025C_1v80/, written by ``hedrift grid -corner tt_025C_1v80`` at commit 1494d0b, whose output gave the misses in the note column).
+A deck holds at most 60 points, and the decks of a corner, its validation decks among them, go to the two workers longest first.
+
+The grids of the four fresh corners were chosen by ``hedrift grid -corner C`` at commit 2e1e58d, the first with the step check, and every group met the refinement target. The sizes (slews x loads) are given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 40 40
+   :widths: 16 21 21 21 21
 
    * - Cell
-     - Groups and sizes (slews x loads)
-     - Note
+     - tt_025C_1v80
+     - tt_025C_1v40
+     - ss_100C_1v60
+     - ff_n40C_1v95
    * - clkinv_8
-     - A 11 x 13
-     - largest load 1.71 pF
+     - A 10 x 13
+     - A 9 x 10
+     - A 8 x 11
+     - A 10 x 15
    * - nand3_1
-     - A 11 x 8, B 10 x 8, C 10 x 8
-     -
+     - A, B, C 10 x 8
+     - A, C 10 x 8, B 9 x 8
+     - A, B, C 10 x 8
+     - A, C 11 x 11, B 11 x 10
    * - a21oi_2
-     - A1 11 x 8, A2 11 x 8, B1 10 x 12
-     -
+     - A1, A2 10 x 8, B1 12 x 11
+     - A1 10 x 8, A2 8 x 8, B1 11 x 8
+     - A1 10 x 8, A2 9 x 8, B1 10 x 8
+     - A1, A2 11 x 10, B1 12 x 14
    * - o211ai_1
      - A1, A2, B1, C1 10 x 8
-     -
+     - A1 8 x 8, A2, C1 9 x 8, B1 10 x 8
+     - A1, B1 8 x 8, A2, C1 9 x 8
+     - A1, B1 11 x 8, A2 11 x 10, C1 11 x 9
    * - mux2i_1
-     - A0, A1, S with A0=0 10 x 8, S with A0=1 20 x 20
-     - S with A0=1 stopped at the limit, 2.4 times the target
+     - A0, A1, S_A1 10 x 8, S_A0 8 x 8
+     - all 8 x 8
+     - A0, A1, S_A1 9 x 8, S_A0 8 x 8
+     - A0, A1, S_A1 11 x 9, S_A0 9 x 8
    * - xnor2_1
-     - A with B=0 10 x 8, B with A=0 11 x 9, A with B=1 and B with A=1 20 x 20
-     - the positive-unate groups stopped at the limit, 2.7 and 3.0 times the target
+     - A_B0 10 x 8, A_B1, B_A1 9 x 8, B_A0 11 x 9
+     - A_B0, A_B1, B_A1 8 x 8, B_A0 9 x 8
+     - A_B0, B_A0 9 x 8, A_B1, B_A1 8 x 8
+     - A_B0 11 x 10, A_B1, B_A1 10 x 8, B_A0 11 x 11
+   * - points a corner
+     - 1,609
+     - 1,362
+     - 1,384
+     - 2,035
 
-The three groups that stopped at the limit are positive-unate paths through two stages. Their worst midpoints lie at slow inputs (0.7 ns to 1 ns) and loads below 1 fF, where the output slew is set by the inner stage. All three pass the validation of section 4.
+Group ids are those of cells/sky130_fd_sc_hd.tcl (S_A0 is S with A0=1 and A1=0, A_B1 is A with B=1). Before the step check, the positive-unate groups S_A0, A_B1 and B_A1 stopped at the 20 x 20 limit at tt_025C_1v80, tt_025C_1v40 and ss_100C_1v60 with midpoint misses of 2.4 to 3.3 times the target, and the tt_025C_1v80 grids held 2,626 points (grids/ at commit e0416b5).
 
 4. Accuracy
 ===========
 
-The figures below come from the run of ``.ci/run`` at commit 0aa7fdc on a clean clone (two workers, empty cache), through its steps ``make build`` (validation), ``signoff run signoff/hedrift.toml`` (arc shares and kit median), ``hedrift dcalc`` and ``hedrift map``. Validation off the grid simulates 8 Halton points a group and edge, none within 10% of a grid line and one in the last interval of each axis, and compares them with the interpolated tables. The bound is 5% or 2 ps, whichever is larger. No group missed it, so no group was left out.
+The figures below come from the run of ``.ci/run`` at commit ac7b5d6 on a clean clone with an empty HOME, two workers on two cores (``taskset -c 0,1``) and an empty cache, through its steps ``make build`` (validation), ``signoff run signoff/hedrift.toml`` (arc shares and kit median), ``hedrift dcalc`` and ``hedrift map``. Validation off the grid simulates, for every group and edge, 8 Halton points, none within 10% of a grid line and one in the last interval of each axis, and the centres of the grid cells next to the group's worst midpoint in the grid file. The bound is 5% or 2 ps, whichever is larger. No group missed it, so no group was left out, and ``signoff`` passed all 1,368 arc items and all three kit comparisons (verdict SIGNOFF PASS).
+
+The table gives, for each corner, the worst error off the grid in percent and in ps (from different points), the worst of the centre points alone, the largest share of the bound, and the median error of the tables against the kit's own tables.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 24 16 16 16 12 16
 
-   * - Cell
-     - Worst off grid, fresh (%, ps)
-     - Worst off grid, aged (%, ps)
-     - Worst ``signoff`` arc, fresh (share of bound)
-     - Worst ``signoff`` arc, aged (share of bound)
-   * - clkinv_8
-     - 3.46, 5.90
-     - 2.75, 5.32
-     - 0.25
-     - 0.18
-   * - nand3_1
-     - 3.01, 5.13
-     - 2.88, 5.58
-     - 0.50
-     - 0.55
-   * - a21oi_2
-     - 4.23, 3.51
-     - 4.04, 4.00
-     - 0.31
-     - 0.38
-   * - o211ai_1
-     - 2.81, 5.06
-     - 2.76, 5.52
-     - 0.36
-     - 0.33
-   * - mux2i_1
-     - 2.88, 3.59
-     - 2.83, 4.00
-     - 0.17
-     - 0.47
-   * - xnor2_1
-     - 2.65, 3.67
-     - 2.53, 3.99
-     - 0.29
-     - 0.38
+   * - Corner
+     - Worst (%)
+     - Worst (ps)
+     - Centres (%, ps)
+     - Share of bound
+     - Kit median
+   * - tt_025C_1v80
+     - 3.80 (clkinv_8)
+     - 15.54 (a21oi_2 B1)
+     - 3.80, 15.54
+     - 0.74
+     - 9.6%
+   * - tt_025C_1v80_aged_p50_n20
+     - 3.84 (clkinv_8)
+     - 14.30 (a21oi_2 B1)
+     - 3.84, 14.30
+     - 0.73
+     - not compared (aged)
+   * - tt_025C_1v40
+     - 4.40 (clkinv_8)
+     - 18.03 (o211ai_1 B1)
+     - 4.40, 18.03
+     - 0.88
+     - no kit table
+   * - tt_025C_1v40_aged_p50_n20
+     - 4.65 (clkinv_8)
+     - 16.11 (o211ai_1 B1)
+     - 4.65, 16.11
+     - 0.93
+     - not compared (aged)
+   * - ss_100C_1v60
+     - 3.24 (nand3_1 C)
+     - 10.89 (clkinv_8)
+     - 3.24, 8.72
+     - 0.65
+     - 23.7%
+   * - ss_100C_1v60_aged_p50_n20
+     - 3.32 (a21oi_2 B1)
+     - 11.15 (clkinv_8)
+     - 3.23, 9.24
+     - 0.66
+     - not compared (aged)
+   * - ff_n40C_1v95
+     - 32.02 (clkinv_8, a 2.8 ps delay)
+     - 10.42 (nand3_1 B)
+     - 9.83, 10.42
+     - 0.94
+     - 11.0%
 
-The worst percentage and the worst absolute error of a cell need not come from the same point. The share of bound is the largest error of ``signoff``'s arc items over max(5%, 2 ps). The median error of the tables against the kit's own tables at tt_025C_1v80 is 13.8% (``signoff`` reference check, plain netlists, bound 25%). The kit's tables come from extracted layouts, so plain netlists give smaller delays at small loads.
+The share of bound is the largest error over max(5%, 2 ps). The 32% at ff_n40C_1v95 is 0.9 ps on a delay of -2.8 ps at a 1.26 ns input, inside the 2 ps floor. Where the centre figures equal the overall worst, the worst point was a centre point, so the eight Halton points alone would have reported less. The kit median is ``signoff``'s reference check on plain netlists (bound 25%). The kit's tables come from extracted layouts, so plain netlists give smaller delays at small loads, and the ss_100C_1v60 median of 23.7% leaves little margin (o211ai_1 is furthest, at 26.7%).
 
-The calculator agrees with OpenSTA ``report_dcalc`` within 5.9e-5% (0.00075 ps) over 380 comparisons a corner. The 4-bit adder and parity tree mapped with each library has a longest path of 0.759 ns fresh and 0.814 ns aged (7.3% slower).
+The calculator agrees with OpenSTA ``report_dcalc`` within the 0.1% or 0.01 ps gate at every built corner (``hedrift dcalc``), and the 4-bit adder and parity tree maps and times with every library (``hedrift map``).
 
 5. Cost
 =======
 
-A tt_025C_1v80 library of the six cells holds about 5,600 simulated points. On two workers it took 263 s from an empty cache and 21 s more for the validation in the run of ``.ci/run`` at commit 0aa7fdc named in section 4, about 0.09 s of one worker a point. clkinv_8 alone costs 0.096 s a point and nand3_1 0.040 s. That whole run took 11 min 7 s.
+The committed report reports/ci_time.txt gives the time of every CI step on two cores; the whole run is given there and in the closing figures below. The 19 groups of a tt_025C_1v80 library hold 1,609 grid points, each simulated for both input edges and every swept side state, and its decks sum to 252 s of ngspice.
+
+The pool balance and the cost of a rerun were measured by ``tclsh bench/balance.tcl tt_025C_1v80`` under ``taskset -c 0,1`` at commit 04b1afe (reports/benchmark_tt_025C_1v80.txt). The table lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Measured
+     - Goal
+   * - wall time with 2 workers over half the summed ngspice time, nand3_1
+     - 1.10
+     - 1.1 or less
+   * - the same for clkinv_8
+     - 1.05
+     - 1.1 or less
+   * - the same for the whole corner
+     - 1.03
+     -
+   * - longest deck over the corner's summed ngspice time
+     - 0.026
+     - 0.1 or less
+   * - unchanged rerun over the cold wall time (no ngspice run)
+     - 2.3%
+     - 3% or less
+   * - ``deck::setting`` of an aged cell
+     - 0.007 s a call
+     - each include hashed once a run

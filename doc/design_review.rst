@@ -20,12 +20,12 @@ The design review of the plan reported eleven findings. Each is listed below wit
      - Seven corners of 25 swept states at 113 points, with a maximum step of slew/40 and reltol 1e-4, cost about 100 min on two workers.
      - high
      - The maximum step is one twentieth of the expected output slew, at most 20 ps, the input ramp's corners are breakpoints, the stop time follows the expected slew, and the grids are chosen once by ``hedrift grid`` and committed with the output slews they measured.
-     - tests/step.test (four grid corners and the point at 5 ps and the largest load, against ten times smaller steps and reltol 1e-5, within 0.5%). With the planned 1 ps floor on the step, the clkinv_8 output slew at 5 ps and 0.5 fF missed the finer run by 1.19% (rise) and 0.70% (fall), so the floor was lowered to 0.1 ps and the test passes. The CI time of every step is measured on the first run that builds all seven corners, which has not happened yet.
+     - tests/step.test (four grid corners and the point at 5 ps and the largest load, against ten times smaller steps and reltol 1e-5, within 0.5%). With the planned 1 ps floor on the step, the clkinv_8 output slew at 5 ps and 0.5 fF missed the finer run by 1.19% (rise) and 0.70% (fall), so the floor was lowered to 0.1 ps and the test passes. The CI time of every step with all seven corners on two cores is in reports/ci_time.txt, written from the log of the run it names.
    * - B2
      - clkinv_8 needs about 22 points an axis to meet a 2% midpoint rule, so whole cells would be dropped although they pass validation.
      - high
      - Refinement target of 3% or 1.2 ps (60% of the bound), at most 4 passes and 20 points an axis, index vectors per timing group. A part is left out only when it misses validation.
-     - The grid files in grids/ record the passes and the worst midpoint miss of every group (clkinv_8 at tt_025C_1v80: 11 slews and 13 loads after 2 passes). tests/grid.test covers the miss and split rules. Three positive-unate groups (mux2i_1 S with A0=1, xnor2_1 A with B=1 and B with A=1) stopped at 20 points an axis with midpoint misses of 2.4 to 3.0 times the target, and still pass validation. The validation gate (``hedrift gate`` in CI, tests/validate.test) found every group of the six cells within the bound at both tt 1.8 V corners (reports/validation_tt_025C_1v80.txt), so no cell was left out.
+     - The grid files in grids/ record the passes and the worst midpoint miss of every group (clkinv_8 at tt_025C_1v80: 10 slews and 13 loads after 2 passes). tests/grid.test covers the miss and split rules. Since the step check of section 4, every group of the four fresh corners meets the target and none reaches the 20-point limit. The validation gate (``hedrift gate`` in CI, tests/validate.test) found every group of the six cells within the bound at all seven corners (reports/validation_*.txt), so no cell was left out.
    * - B3
      - The stress-voltage fault changes every ring deck, so its copy reruns about 70 ring runs.
      - high

@@ -4,7 +4,7 @@ hedrift is an ageing-aware delay calculator for ring-oscillator correlation on s
 
 ## 1. Commands on a fresh machine
 
-The main job installs what hedrift uses, characterises every built corner and runs the sign-off:
+The main job installs what hedrift uses, characterises the six cells at all seven corners of corners/built.tcl and runs the sign-off:
 
     make
 
@@ -43,7 +43,7 @@ The commands of `bin/hedrift` built so far are listed below.
 | `hedrift grid -corner C -cells {...}` | chooses the index vectors of every timing group by midpoint refinement and writes grids/C/CELL.tcl |
 | `hedrift characterise -corner C -cells {...}` | measures delay, slew, internal energy, pin capacitance and leakage on the committed grid, validates every timing group on 8 points off the grid, and writes build/lib/hedrift_C.lib without any group that misses |
 | `hedrift gate` | the validation gate: every group in a written library passes, and every group left out stands on signoff/pending |
-| `hedrift build` | netlists of every cell at every corner, then `characterise` for every corner of corners/built.tcl |
+| `hedrift build` | netlists of every cell at every corner, then `characterise` for every corner of corners/built.tcl, printing decks done of total and cache hits as it goes |
 | `hedrift netlists -corner C` | the cell netlists that hedrift and `signoff` both simulate, in build/netlists/C/ |
 | `hedrift delay -cell C -arc A-Y -edge rise -dvth_p 0.05 -dvth_n 0.02 -vdd 1.8 -temp 25 -slew 0.1 -load 0.01` | delay and slew of one arc (UC1) in the library's units; `-edge` is the output edge and `-when` selects the side state of a non-unate pin |
 | `hedrift dcalc` | the calculator against OpenSTA `report_dcalc` on one-instance designs of every cell of every built corner |
@@ -70,6 +70,7 @@ The repository is laid out as follows.
 | liberty/ | the committed one-cell samples, written by `hedrift characterise` |
 | reports/ | short committed reports, each naming the command that made it |
 | plots/ | Python plotting scripts (error histograms of the validation) |
+| bench/ | measurement scripts that are not tests: pool balance and rerun cost (balance.tcl), CI step times from a CI log (ci_steps.sh) |
 | signoff/ | hedrift.toml, the locked hedrift.limits.toml, pending |
 | tests/ | tcltest files; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ the planted test bugs; `tclsh tests/all.tcl ?FILE.test ...?` runs them, and a name that matches no file or a run of no test fails |
 | doc/ | design review table and datasheet-style documents |
