@@ -1,0 +1,337 @@
+# ------------------------------------------------------------------
+# cli.test  command table, parser, help and error numbers
+# ------------------------------------------------------------------
+source [file join [file dirname [info script]] common.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+set ::env(HEDRIFT_BUILD) [file join $root build tests cli]
+file delete -force $::env(HEDRIFT_BUILD)
+set outDir $::env(HEDRIFT_BUILD)
+set bin [file join $root bin hedrift]
+
+# The table and procs of bin/hedrift without its last line, which
+# runs the command line and exits.
+set text [::hedrift::read_text $bin]
+set last [string last "\nexit \[::hedrift::cli::main \$argv\]" $text]
+if {$last < 0} {
+    error "bin/hedrift does not end in its call of ::hedrift::cli::main"
+}
+set saved [info script]
+info script $bin
+eval [string range $text 0 $last]
+info script $saved
+set commands $::hedrift::cli::commands
+
+# bin/hedrift in a build folder of its own. Returns {STATUS STDOUT
+# STDERR RAN}, where RAN is 1 when a runs or cache folder was made.
+proc hedrift {folder args} {
+    set build [file join $::outDir $folder]
+    file delete -force $build
+    set out [file join $::outDir $folder.stdout]
+    set err [file join $::outDir $folder.stderr]
+    file mkdir $::outDir
+    set saved $::env(HEDRIFT_BUILD)
+    set ::env(HEDRIFT_BUILD) $build
+    set status [catch {exec [info nameofexecutable] $::bin {*}$args > $out 2> $err} message options]
+    set ::env(HEDRIFT_BUILD) $saved
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "bin/hedrift did not run: $message"
+        }
+        set status [lindex $code 2]
+    }
+    set ran [expr {[llength [glob -nocomplain -types d [file join $build runs] [file join $build cache]]] > 0}]
+    return [list $status [string trimright [::hedrift::read_text $out]] \
+                 [string trimright [::hedrift::read_text $err]] $ran]
+}
+
+# Options of the parser, or {NUMBER MESSAGE} of a refusal
+proc parsed {name arguments} {
+    if {[catch {::hedrift::cli::parse $name $arguments} result options]} {
+        set code [dict get $options -errorcode]
+        if {[lrange $code 0 1] ne {HEDRIFT CLI}} {
+            return -options $options $result
+        }
+        return [list [lindex $code 2] $result]
+    }
+    return $result
+}
+
+# Key and flag names of an entry, without the dash
+proc entry_names {name} {
+    set entry [dict get $::commands $name]
+    set names {}
+    foreach {key type default need} [dict get $entry keys] {
+        lappend names [string range $key 1 end]
+    }
+    foreach flag [dict get $entry flags] {
+        lappend names [string range $flag 1 end]
+    }
+    return $names
+}
+
+set delay {-cell clkinv_8 -arc A-Y -edge rise -dvth_p 0.04 -dvth_n 0.01 -vdd 1.8 -temp 25 -slew 0.1 -load 0.01}
+
+# ------------------------------------------------------------------
+# table
+# ------------------------------------------------------------------
+test cli-table-form {every entry holds a summary, key rows of four fields and flags} -body {
+    set faults {}
+    dict for {name entry} $commands {
+        if {[lsort [dict keys $entry]] ne {flags keys summary}} {
+            lappend faults "$name: fields [dict keys $entry]"
+            continue
+        }
+        if {[string trim [dict get $entry summary]] eq "" || [llength [split [dict get $entry summary] \n]] != 1} {
+            lappend faults "$name: summary is not one line"
+        }
+        if {[llength [dict get $entry keys]] % 4} {
+            lappend faults "$name: key rows are not of four fields"
+            continue
+        }
+        foreach {key type default need} [dict get $entry keys] {
+            if {![regexp {^-[a-z][a-z0-9_]*$} $key]} {
+                lappend faults "$name: key $key"
+            }
+            if {[info commands ::hedrift::cli::type::[lindex $type 0]] eq ""} {
+                lappend faults "$name: $key has no check for type $type"
+            }
+            if {$need ni {required optional}} {
+                lappend faults "$name: $key is $need"
+            }
+            if {$need eq "required" && $default ne ""} {
+                lappend faults "$name: required $key has the default $default"
+            }
+            if {$need eq "optional" && $default ne ""
+                && [catch {::hedrift::cli::check_type $type $default $key} message]} {
+                lappend faults "$name: default of $key fails its type: $message"
+            }
+        }
+        foreach flag [dict get $entry flags] {
+            if {![regexp {^-[a-z][a-z0-9_]*$} $flag]} {
+                lappend faults "$name: flag $flag"
+            }
+        }
+        set names [entry_names $name]
+        if {[llength [lsort -unique $names]] != [llength $names]} {
+            lappend faults "$name: a name stands twice"
+        }
+    }
+    set faults
+} -result {}
+
+test cli-table-commands {the present commands have entries} -body {
+    lmap name {build grid characterise netlists gate dcalc map delay} {
+        if {[dict exists $commands $name]} continue
+        set name
+    }
+} -result {}
+
+test cli-table-procs {every entry has its proc, taking options, and every proc its entry} -body {
+    set procs [lsort [lmap command [info commands ::hedrift::cli::command::*] {namespace tail $command}]]
+    set faults {}
+    if {$procs ne [lsort [dict keys $commands]]} {
+        lappend faults "procs {$procs} against entries {[lsort [dict keys $commands]]}"
+    }
+    foreach name [dict keys $commands] {
+        if {$name in $procs && [info args ::hedrift::cli::command::$name] ne "options"} {
+            lappend faults "$name takes [info args ::hedrift::cli::command::$name]"
+        }
+    }
+    set faults
+} -result {}
+
+test cli-table-reads {each proc reads exactly the keys and flags of its entry} -body {
+    set faults {}
+    dict for {name entry} $commands {
+        set body [info body ::hedrift::cli::command::$name]
+        set read [lsort -unique [lmap {match word} [regexp -all -inline -- {dict get \$options (\w+)} $body] {set word}]]
+        set names [lsort [entry_names $name]]
+        foreach word $read {
+            if {$word ni $names} {
+                lappend faults "$name reads $word, which its entry lacks"
+            }
+        }
+        foreach word $names {
+            if {$word ni $read} {
+                lappend faults "$name never reads $word of its entry"
+            }
+        }
+
+        # options a proc hands on to another command
+        foreach {match other keys} [regexp -all -inline -- {parse (\w+) \[list ([^\]]*)} $body] {
+            foreach key [regexp -all -inline -- {-\w+} $keys] {
+                if {[string range $key 1 end] ni [entry_names $other]} {
+                    lappend faults "$name hands $key to $other, whose entry lacks it"
+                }
+            }
+        }
+    }
+    set faults
+} -result {}
+
+test cli-table-errors {error numbers are three digits, each once, with exit 1 or 2} -body {
+    set numbers {}
+    set faults {}
+    foreach {number exit kind} $::hedrift::cli::errors {
+        if {![regexp {^[0-9]{3}$} $number] || $number in $numbers} {
+            lappend faults "number $number"
+        }
+        if {$exit ni {1 2}} {
+            lappend faults "$number exits $exit"
+        }
+        lappend numbers $number
+    }
+    list $numbers $faults
+} -result {{001 002 003 004 005 006 007} {}}
+
+# ------------------------------------------------------------------
+# help
+# ------------------------------------------------------------------
+test cli-help-list {hedrift help lists every command with its summary and exits 0} -body {
+    lassign [hedrift help help] status output errors ran
+    set missing {}
+    dict for {name entry} $commands {
+        set summary [regsub -all {\W} [dict get $entry summary] {\\&}]
+        if {![regexp -line -- "^\\s+$name\\s+$summary\$" $output]} {
+            lappend missing $name
+        }
+    }
+    list $status $missing $errors $ran
+} -result {0 {} {} 0}
+
+test cli-help-bare {hedrift with no arguments prints the list on stderr and exits 2} -body {
+    lassign [hedrift bare] status output errors ran
+    list $status $output [expr {$errors eq [lindex [hedrift help help] 1]}] $ran
+} -result {2 {} 1 0}
+
+test cli-help-command {hedrift help COMMAND shows its summary and every key and flag, and exits 0} -body {
+    set faults {}
+    dict for {name entry} $commands {
+        lassign [hedrift help_$name help $name] status output errors ran
+        if {$status != 0 || $errors ne "" || $ran} {
+            lappend faults "$name: status $status, stderr '$errors'"
+        }
+        if {[string first [dict get $entry summary] $output] < 0} {
+            lappend faults "$name: no summary"
+        }
+        foreach word [entry_names $name] {
+            if {![regexp -- "(^|\[\\s?\])-${word}(\[\\s?\]|\$)" $output]} {
+                lappend faults "$name: no -$word"
+            }
+        }
+
+        # required keys bare on the usage lines, the rest in ?...?
+        regexp {usage:.*?\n\n} "$output\n\n" usage
+        foreach {key type default need} [dict get $entry keys] {
+            set optional [regexp -- "\\?$key \[^?\]+\\?" $usage]
+            if {$optional != ($need eq "optional")} {
+                lappend faults "$name: $key shown as [expr {$optional ? "optional" : "required"}]"
+            }
+        }
+    }
+    set faults
+} -result {}
+
+test cli-help-delay {the usage of delay lists -workers, which the old usage left out} -body {
+    lassign [hedrift help_delay help delay] status output
+    list $status [regexp {\?-workers N\?} $output] [regexp -line {^  -workers .*default 2$} $output]
+} -result {0 1 1}
+
+test cli-help-unknown {hedrift help NOSUCH is error 001 and exits 2} -body {
+    hedrift help_unknown help nosuch
+} -match glob -result {2 {} {hedrift-001: unknown command 'nosuch' (commands: build grid *)} 0}
+
+test cli-help-two {hedrift help with two names is error 002} -body {
+    hedrift help_two help grid delay
+} -result {1 {} {hedrift-002: unknown option: delay (help takes one command name)} 0}
+
+# ------------------------------------------------------------------
+# numbered errors
+# ------------------------------------------------------------------
+test cli-error-001 {an unknown command is error 001 and exits 2} -body {
+    hedrift unknown nosuch -corner tt_025C_1v80
+} -match glob -result {2 {} {hedrift-001: unknown command 'nosuch' (commands: *)} 0}
+
+test cli-error-002 {an unknown option, or a word that is no option, is error 002} -body {
+    list [hedrift option grid -corner tt_025C_1v80 -colour red] [hedrift word build 2]
+} -result {{1 {} {hedrift-002: unknown option: -colour (options: -corner -cells -workers)} 0} {1 {} {hedrift-002: unknown option: 2 (options: -workers)} 0}}
+
+test cli-error-003 {an option given twice is error 003} -body {
+    hedrift twice netlists -corner tt_025C_1v80 -corner tt_025C_1v40
+} -result {1 {} {hedrift-003: option -corner given twice} 0}
+
+test cli-error-004 {an option without its value, at the end or before a key, is error 004} -body {
+    list [hedrift end delay {*}$delay -when] [hedrift before delay {*}[lreplace $delay 5 5]]
+} -result {{1 {} {hedrift-004: option -when has no value} 0} {1 {} {hedrift-004: option -edge has no value} 0}}
+
+test cli-error-005 {a missing required key is error 005, naming the key} -body {
+    list [hedrift required grid -cells clkinv_8] [hedrift required delay {*}[lrange $delay 0 13]]
+} -result {{1 {} {hedrift-005: grid needs -corner} 0} {1 {} {hedrift-005: delay needs -slew} 0}}
+
+test cli-error-006 {a value of the wrong type is error 006, for every type in the table} -body {
+    list [hedrift corner grid -corner tt_999C_9v99] \
+         [hedrift corners gate -corner {tt_025C_1v80 nokit_025C_1v80}] \
+         [hedrift cells netlists -corner tt_025C_1v80 -cells {clkinv_8 nokit_1}] \
+         [hedrift number delay {*}[lreplace $delay 11 11 1,8]] \
+         [hedrift count characterise -corner tt_025C_1v80 -workers 0x2] \
+         [hedrift least build -workers 0] \
+         [hedrift word delay {*}[lreplace $delay 3 3 {A Y}]] \
+         [hedrift edge delay {*}[lreplace $delay 5 5 sideways]]
+} -match glob -result {{1 {} {hedrift-006: unknown corner 'tt_999C_9v99' (no tt_999C_9v99.tcl in corners/)} 0} {1 {} {hedrift-006: unknown corner 'nokit_025C_1v80' *} 0} {1 {} {hedrift-006: unknown cell nokit_1 *} 0} {1 {} {hedrift-006: -vdd is not a decimal number: '1,8'} 0} {1 {} {hedrift-006: -workers is not a whole decimal number: '0x2'} 0} {1 {} {hedrift-006: -workers must be at least 1: 0} 0} {1 {} {hedrift-006: -arc takes one word, not 'A Y'} 0} {1 {} {hedrift-006: -edge must be rise or fall, not 'sideways'} 0}}
+
+test cli-error-007 {a hedrift error in the run keeps its message under 007} -body {
+    list [hedrift run delay {*}[lreplace $delay 3 3 AY]] [hedrift cold delay {*}[lreplace $delay 13 13 -300]]
+} -result {{1 {} {hedrift-007: arc must be written INPUT-OUTPUT (e.g. A-Y), not 'AY'} 0} {1 {} {hedrift-007: temp must be above -273.15: -300} 0}}
+
+test cli-error-internal {an internal error stays one line with its trace in the build folder, exit 1} -body {
+    set folder [file join $outDir internal]
+    file delete -force $folder
+    set saved $::env(HEDRIFT_BUILD)
+    set ::env(HEDRIFT_BUILD) $folder
+    set code [catch {exec [info nameofexecutable] [case_path internal_error.tcl]} output options]
+    set ::env(HEDRIFT_BUILD) $saved
+    list $code [lindex [dict get $options -errorcode] end] [lindex [split $output \n] 0] \
+         [file exists [file join $folder hedrift-error.log]]
+} -result {1 1 {hedrift: internal error: query broke on purpose} 1}
+
+test cli-no-runs {no test of this file started ngspice} -body {
+    glob -nocomplain -types d -directory $outDir */runs */cache
+} -result {}
+
+# ------------------------------------------------------------------
+# parser
+# ------------------------------------------------------------------
+test cli-parse-defaults {keys not given take their defaults, checked values are kept as written} -body {
+    parsed delay $delay
+} -result {cell clkinv_8 arc A-Y edge rise dvth_p 0.04 dvth_n 0.01 vdd 1.8 temp 25 slew 0.1 load 0.01 when {} process tt workers 2}
+
+test cli-parse-negative {a negative value is a value, not a missing one} -body {
+    dict get [parsed delay [lreplace $delay 13 13 -40]] temp
+} -result -40
+
+test cli-parse-workers {-workers 1 is taken and 0 refused} -body {
+    list [dict get [parsed grid {-corner tt_025C_1v80 -workers 1}] workers] [parsed grid {-corner tt_025C_1v80 -workers 0}]
+} -result {1 {006 {-workers must be at least 1: 0}}}
+
+test cli-parse-corners {gate takes a list of corners, or none for the built ones} -body {
+    list [parsed gate {-corner {tt_025C_1v80 ff_n40C_1v95}}] [parsed gate {}] [parsed gate {-corner {}}]
+} -result {{corner {tt_025C_1v80 ff_n40C_1v95}} {corner {}} {006 {-corner is not a list of corners: ''}}}
+
+test cli-parse-flags {a flag reads 1 when given and 0 when not, takes no value and stands once} -setup {
+    dict set ::hedrift::cli::commands probe {
+        summary {probe of the parser}
+        keys {
+            -count  {count 1}  3  optional
+        }
+        flags {-quiet}
+    }
+} -body {
+    list [parsed probe {}] [parsed probe {-quiet -count 4}] [parsed probe {-count -quiet}] \
+         [parsed probe {-quiet -quiet}] [parsed probe {-quiet 1}] \
+         [string match "*?-count N? ?-quiet?*-quiet *a flag, no value*optional" [::hedrift::cli::usage probe]]
+} -cleanup {
+    dict unset ::hedrift::cli::commands probe
+} -result {{count 3 quiet 0} {count 4 quiet 1} {004 {option -count has no value}} {003 {option -quiet given twice}} {002 {unknown option: 1 (options: -count -quiet)}} 1}
+
+cleanupTests
