@@ -1,0 +1,451 @@
+# ------------------------------------------------------------------
+# ringsim.tcl  transistor-level ring and chain runs, frequency files
+# ------------------------------------------------------------------
+
+namespace eval ::hedrift::ringsim {
+    # periods skipped after the start, then periods averaged
+    variable skip      2
+    variable count     8
+    # stop time over the time of the last crossing expected
+    variable margin    1.5
+    # maximum step as a share of the expected stage delay
+    variable stepShare 0.05
+
+    # A chain without an expected delay waits this long a stage after
+    # each input ramp (ns) at this maximum step (ns). chain_mixed took
+    # 0.68 ns over its six stages at tt_025C_1v80, and a window that is
+    # too short leaves the output crossing unmeasured, so the run fails.
+    variable stageWindow 0.5
+    variable chainStep   0.001
+    # input ramp start (ns)
+    variable rampStart   0.01
+    # a 20-80% slew is 0.6 of a linear ramp
+    variable slewSpan    0.6
+
+    variable fields {
+        name cells stages stress_voltage stress_temperature schedule
+        sense_supply sense_temperature fresh_frequency aged_frequency precision
+    }
+}
+
+# ------------------------------------------------------------------
+# supply
+# ------------------------------------------------------------------
+# Every ring and chain deck gets its supply here and nowhere else. The
+# measurement thresholds and the high start nodes refer to the
+# parameter vdd or to v(vpwr).
+proc ::hedrift::ringsim::supply_text {senseVdd} {
+    ::hedrift::number $senseVdd "sense supply" above 0
+    return ".param vdd=$senseVdd\nVdd vpwr 0 {vdd}"
+}
+
+# ------------------------------------------------------------------
+# shared deck parts
+# ------------------------------------------------------------------
+proc ::hedrift::ringsim::corner_of {corner} {
+    if {[llength $corner] == 1} {
+        return [::hedrift::corner $corner]
+    }
+    return $corner
+}
+
+proc ::hedrift::ringsim::description_of {description kind} {
+    set description [::hedrift::ring::check $description "$kind description"]
+    if {[dict get $description kind] ne $kind} {
+        ::hedrift::fail "[dict get $description name] is a [dict get $description kind], not a $kind"
+    }
+    return $description
+}
+
+# Options of a deck with their defaults; an unknown option fails
+proc ::hedrift::ringsim::options_of {options defaults where} {
+    if {[catch {dict size $options}]} {
+        ::hedrift::fail "$where: options must be names and values, not '$options'"
+    }
+    dict for {key value} $options {
+        if {![dict exists $defaults $key]} {
+            ::hedrift::fail "$where: unknown option $key (known: [join [dict keys $defaults] {, }])"
+        }
+    }
+    return [dict merge $defaults $options]
+}
+
+# Models, hashes and the netlist of every cell once, and the X lines
+# and wire capacitors of the stages
+proc ::hedrift::ringsim::circuit {corner stages} {
+    set netlists {}
+    set instances {}
+    set wires {}
+    set models ""
+    foreach stage $stages {
+        set cell [dict get $stage cell]
+        if {![dict exists $netlists $cell]} {
+            set setting [::hedrift::deck::setting $corner $cell]
+            dict set netlists $cell [string trimright [dict get $setting netlist]]
+            dict set ports $cell [dict get $setting ports]
+            set models [dict get $setting models]
+            set hashes [dict get $setting hashes]
+        }
+        set nodes [stage_nodes $stage [dict get $ports $cell]]
+        lappend instances [format "%-6s %s %s" X[dict get $stage instance] $nodes $cell]
+        set out [dict get $stage out]
+        lappend wires [format "%-6s %-4s 0 %s" C$out $out \
+                           [::hedrift::deck::num [expr {[dict get $stage wire] * 1e-12}]]]
+    }
+    return [dict create models $models hashes $hashes netlists [join [dict values $netlists] \n\n] \
+                instances [join $instances \n] wires [join $wires \n]]
+}
+
+proc ::hedrift::ringsim::stage_nodes {stage ports} {
+    set ties [dict get $stage ties]
+    set nodes {}
+    foreach port $ports {
+        if {$port in {VGND VNB}} {
+            lappend nodes 0
+        } elseif {$port in {VPWR VPB}} {
+            lappend nodes vpwr
+        } elseif {$port eq [dict get $stage input]} {
+            lappend nodes [dict get $stage in]
+        } elseif {$port eq [dict get $stage output]} {
+            lappend nodes [dict get $stage out]
+        } elseif {[dict exists $ties $port]} {
+            lappend nodes [expr {[dict get $ties $port] ? "vpwr" : "0"}]
+        } else {
+            ::hedrift::fail "[dict get $stage instance] ([dict get $stage cell]): port $port is neither the input, the output nor tied"
+        }
+    }
+    return $nodes
+}
+
+# ------------------------------------------------------------------
+# ring deck
+# ------------------------------------------------------------------
+# options: expected (period, ns, such as the calculator's), start
+# (first or second), step (full or half), sense_supply (V, the
+# corner's vdd by default)
+proc ::hedrift::ringsim::ring_deck {description corner {options {}}} {
+    variable skip
+    variable count
+    variable margin
+    variable stepShare
+    set corner [corner_of $corner]
+    set description [description_of $description ring]
+    set name [dict get $description name]
+    set options [options_of $options [dict create expected "" start first step full \
+                     sense_supply [dict get $corner vdd]] "ring $name"]
+    if {[dict get $options expected] eq ""} {
+        ::hedrift::fail "ring $name: the deck needs an expected period (option expected, ns)"
+    }
+    set expected [::hedrift::number [dict get $options expected] "ring $name: expected period" above 0]
+    set start [dict get $options start]
+    if {$start ni {first second}} {
+        ::hedrift::fail "ring $name: start must be first or second, not '$start'"
+    }
+    set step [dict get $options step]
+    if {$step ni {full half}} {
+        ::hedrift::fail "ring $name: step must be full or half, not '$step'"
+    }
+
+    set stages [::hedrift::ring::stages $description]
+    set circuit [circuit $corner $stages]
+
+    # Alternate nets start high and low. With an odd count the first
+    # stage sees its input and output both high (or both low from the
+    # second start), and the wave starts there.
+    set state {}
+    foreach stage $stages {
+        set index [string range [dict get $stage out] 1 end]
+        set high [expr {($index % 2 == 1) == ($start eq "first")}]
+        lappend state "v([dict get $stage out])=[expr {$high ? {{vdd}} : 0}]"
+    }
+
+    # time settings in s
+    set period [expr {$expected * 1e-9}]
+    set tmax [expr {$stepShare * $period / (2.0 * [llength $stages])}]
+    if {$step eq "half"} {
+        set tmax [expr {$tmax / 2.0}]
+    }
+    set tstop [expr {$margin * ($skip + $count + 1) * $period}]
+
+    return [::hedrift::deck::fill [::hedrift::deck::template ring.sp] [list \
+        @NAME@ $name @STAGES@ [llength $stages] @CORNER@ [dict get $corner name] \
+        @START@ $start @STEP@ $step @HASHES@ [dict get $circuit hashes] \
+        @VERSION@ [::hedrift::deck::ngspice_version] @MODELS@ [dict get $circuit models] \
+        @TEMP@ [dict get $corner temp] @SUPPLY@ [supply_text [dict get $options sense_supply]] \
+        @NETLISTS@ [dict get $circuit netlists] @INSTANCES@ [dict get $circuit instances] \
+        @WIRES@ [dict get $circuit wires] @STATE@ [join $state " "] \
+        @TMAX@ [::hedrift::deck::num $tmax] @TSTOP@ [::hedrift::deck::num $tstop] \
+        @FIRST@ [expr {$skip + 1}] @LAST@ [expr {$skip + $count + 1}] @COUNT@ $count] \
+        [::hedrift::deck::template_path ring.sp]]
+}
+
+# ------------------------------------------------------------------
+# ring runs
+# ------------------------------------------------------------------
+# The base run, a run at half the maximum step and a run from the
+# second start state, in one pool call. Returns {period P precision R
+# runs {base P half P second P} sense_supply V temperature T}, periods
+# in ns and the precision relative to the base period.
+proc ::hedrift::ringsim::run {description corner {options {}}} {
+    variable skip
+    variable count
+    variable margin
+    set corner [corner_of $corner]
+    if {[catch {dict size $options}]} {
+        ::hedrift::fail "ring run: options must be names and values, not '$options'"
+    }
+    foreach key {start step} {
+        if {[dict exists $options $key]} {
+            ::hedrift::fail "ring run: option $key is set by the run itself"
+        }
+    }
+    set jobs {}
+    foreach {job changes} {base {} half {step half} second {start second}} {
+        lappend jobs [dict create name $job expect period \
+                          text [ring_deck $description $corner [dict merge $options $changes]]]
+    }
+    set name [dict get [::hedrift::ring::check $description] name]
+    if {[catch {::hedrift::pool::run $jobs} results]} {
+        set stop [expr {$margin * ($skip + $count + 1) * [dict get $options expected]}]
+        ::hedrift::fail "ring $name: $results\nThe runs stop at [format %.4g $stop] ns\
+            for an expected period of [dict get $options expected] ns."
+    }
+
+    set periods {}
+    foreach job {base half second} {
+        if {![dict exists $results $job period]} {
+            ::hedrift::fail "ring $name: the $job run gave no period"
+        }
+        set value [dict get $results $job period]
+        ::hedrift::number $value "ring $name: $job period" above 0
+        dict set periods $job [expr {$value * 1e9}]
+    }
+    set base [dict get $periods base]
+    set precision [expr {max(abs([dict get $periods half] - $base), \
+                                 abs([dict get $periods second] - $base)) / $base}]
+    set supply [expr {[dict exists $options sense_supply] ? [dict get $options sense_supply] : [dict get $corner vdd]}]
+    return [dict create period $base precision $precision runs $periods \
+                sense_supply $supply temperature [dict get $corner temp]]
+}
+
+# ------------------------------------------------------------------
+# chains
+# ------------------------------------------------------------------
+# slew: 20-80% time of the input ramps (ns). options: expected (chain
+# delay, ns) to shorten the run, sense_supply (V).
+proc ::hedrift::ringsim::chain_deck {description corner slew {options {}}} {
+    variable stageWindow
+    variable chainStep
+    variable rampStart
+    variable slewSpan
+    variable stepShare
+    set corner [corner_of $corner]
+    set description [description_of $description chain]
+    set name [dict get $description name]
+    set options [options_of $options [dict create expected "" sense_supply [dict get $corner vdd]] "chain $name"]
+    ::hedrift::number $slew "chain $name: input slew" above 0
+    set stages [::hedrift::ring::stages $description]
+    set circuit [circuit $corner $stages]
+
+    # The output edge follows the count of inverting stages.
+    set inverting 0
+    foreach stage $stages {
+        if {[dict get $stage group sense] eq "negative_unate"} {
+            incr inverting
+        }
+    }
+    set riseOut [expr {$inverting % 2 ? "fall" : "rise"}]
+    set fallOut [expr {$inverting % 2 ? "rise" : "fall"}]
+
+    # ramps and windows in ns
+    set ramp [expr {$slew / $slewSpan}]
+    if {[dict get $options expected] eq ""} {
+        set window [expr {$stageWindow * [llength $stages]}]
+        set tmax $chainStep
+    } else {
+        set expected [::hedrift::number [dict get $options expected] "chain $name: expected delay" above 0]
+        set window [expr {3.0 * $expected}]
+        set tmax [expr {min($chainStep, $stepShare * $expected / [llength $stages])}]
+    }
+    set t0 $rampStart
+    set t1 [expr {$t0 + $ramp}]
+    set t2 [expr {$t1 + $window}]
+    set t3 [expr {$t2 + $ramp}]
+    set tstop [expr {$t3 + $window}]
+    set times {}
+    foreach {field value} [list @T0@ $t0 @T1@ $t1 @T2@ $t2 @T3@ $t3 @TSTOP@ $tstop @TMAX@ $tmax] {
+        lappend times $field [::hedrift::deck::num [expr {$value * 1e-9}]]
+    }
+
+    return [::hedrift::deck::fill [::hedrift::deck::template chain.sp] [list \
+        @NAME@ $name @STAGES@ [llength $stages] @CORNER@ [dict get $corner name] @SLEW@ $slew \
+        @HASHES@ [dict get $circuit hashes] @VERSION@ [::hedrift::deck::ngspice_version] \
+        @MODELS@ [dict get $circuit models] @TEMP@ [dict get $corner temp] \
+        @SUPPLY@ [supply_text [dict get $options sense_supply]] \
+        @NETLISTS@ [dict get $circuit netlists] @INSTANCES@ [dict get $circuit instances] \
+        @WIRES@ [dict get $circuit wires] @OUT@ [dict get [lindex $stages end] out] \
+        @RISE_OUT@ $riseOut @FALL_OUT@ $fallOut {*}$times] \
+        [::hedrift::deck::template_path chain.sp]]
+}
+
+# 50%-50% delays from in to the last net, {rise D fall D} in ns, rise
+# being the rising input
+proc ::hedrift::ringsim::chain_delay {description corner slew {options {}}} {
+    set text [chain_deck $description $corner $slew $options]
+    set name [dict get [::hedrift::ring::check $description] name]
+    set results [::hedrift::pool::run [list [dict create name chain expect {rise_delay fall_delay} text $text]]]
+    set delays {}
+    foreach edge {rise fall} {
+        if {![dict exists $results chain ${edge}_delay]} {
+            ::hedrift::fail "chain $name: no delay for the ${edge}ing input"
+        }
+        set value [::hedrift::number [dict get $results chain ${edge}_delay] \
+                       "chain $name: ${edge}ing input delay" above 0]
+        dict set delays $edge [expr {$value * 1e9}]
+    }
+    return $delays
+}
+
+# ------------------------------------------------------------------
+# frequency files
+# ------------------------------------------------------------------
+# A row from a fresh and an aged ring run (ringsim::run results) at
+# one sense supply. Frequencies in MHz, precision the larger of the
+# two runs' relative precisions.
+proc ::hedrift::ringsim::frequency_row {description stressVoltage stressTemperature schedule senseSupply fresh aged} {
+    set description [description_of $description ring]
+    set name [dict get $description name]
+    foreach {what run} [list fresh $fresh aged $aged] {
+        foreach key {period precision sense_supply temperature} {
+            if {![dict exists $run $key]} {
+                ::hedrift::fail "ring $name: the $what run has no $key"
+            }
+        }
+        if {abs([dict get $run sense_supply] - $senseSupply) > 1e-9} {
+            ::hedrift::fail "ring $name: the $what run was at a sense supply of [dict get $run sense_supply] V, not $senseSupply V"
+        }
+    }
+    if {[dict get $fresh temperature] != [dict get $aged temperature]} {
+        ::hedrift::fail "ring $name: fresh run at [dict get $fresh temperature] C, aged run at [dict get $aged temperature] C"
+    }
+    set row [dict create \
+        name               $name \
+        cells              [dict get $description cells] \
+        stages             [llength [dict get $description cells]] \
+        stress_voltage     $stressVoltage \
+        stress_temperature $stressTemperature \
+        schedule           $schedule \
+        sense_supply       $senseSupply \
+        sense_temperature  [dict get $fresh temperature] \
+        fresh_frequency    [format %.9g [expr {1e3 / [dict get $fresh period]}]] \
+        aged_frequency     [format %.9g [expr {1e3 / [dict get $aged period]}]] \
+        precision          [format %.6g [expr {max([dict get $fresh precision], [dict get $aged precision])}]]]
+    return [check_row $row "ring $name"]
+}
+
+# Problems of a row fail; the row comes back unchanged
+proc ::hedrift::ringsim::check_row {row where} {
+    variable fields
+    foreach field $fields {
+        if {![dict exists $row $field]} {
+            ::hedrift::fail "$where: no $field"
+        }
+    }
+    foreach field [dict keys $row] {
+        if {$field ni $fields} {
+            ::hedrift::fail "$where: unknown field $field"
+        }
+    }
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $row name]]} {
+        ::hedrift::fail "$where: name must be a word of letters, digits and _: '[dict get $row name]'"
+    }
+    set cells [dict get $row cells]
+    if {[catch {llength $cells}] || ![llength $cells]} {
+        ::hedrift::fail "$where: no cells"
+    }
+    foreach key $cells {
+        ::hedrift::cell $key
+    }
+    ::hedrift::count [dict get $row stages] "$where: stages" 1
+    if {[dict get $row stages] != [llength $cells]} {
+        ::hedrift::fail "$where: stages is [dict get $row stages], but [llength $cells] cells are listed"
+    }
+    if {[string trim [dict get $row schedule]] eq ""} {
+        ::hedrift::fail "$where: empty schedule"
+    }
+    foreach field {stress_voltage sense_supply fresh_frequency aged_frequency} {
+        ::hedrift::number [dict get $row $field] "$where: $field" above 0
+    }
+    foreach field {stress_temperature sense_temperature} {
+        ::hedrift::number [dict get $row $field] "$where: $field" above -273.15
+    }
+    ::hedrift::number [dict get $row precision] "$where: precision" atleast 0
+    return $row
+}
+
+proc ::hedrift::ringsim::write_frequencies {path rows} {
+    variable fields
+    package require csv
+    if {![llength $rows]} {
+        ::hedrift::fail "frequency file $path: no rows to write"
+    }
+    set lines [list [::csv::join $fields]]
+    set number 0
+    foreach row $rows {
+        incr number
+        check_row $row "frequency row $number"
+        lappend lines [::csv::join [lmap field $fields {dict get $row $field}]]
+    }
+    return [::hedrift::write_text $path "[join $lines \n]\n"]
+}
+
+proc ::hedrift::ringsim::read_frequencies {path} {
+    variable fields
+    package require csv
+    set field {(?:"(?:[^"]|"")*"|[^",]*)}
+    set shape "^${field}(?:,${field})*\$"
+
+    set lines [split [::hedrift::read_text $path] \n]
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    if {![llength $lines]} {
+        ::hedrift::fail "frequency file $path is empty"
+    }
+    set header [::csv::split [string trimright [lindex $lines 0] \r]]
+    set missing {}
+    foreach column $fields {
+        if {$column ni $header} {
+            lappend missing $column
+        }
+    }
+    if {[llength $missing]} {
+        ::hedrift::fail "frequency file $path lacks the fields [join $missing {, }]"
+    }
+    if {[llength [lsort -unique $header]] != [llength $header]} {
+        ::hedrift::fail "frequency file $path repeats a field in its header"
+    }
+    if {[llength $lines] < 2} {
+        ::hedrift::fail "frequency file $path has no rows"
+    }
+
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set line [string trimright $line \r]
+        if {$line eq "" || ![regexp $shape $line]} {
+            ::hedrift::fail "frequency file $path: line $number cannot be read: '[string range $line 0 79]'"
+        }
+        set values [::csv::split $line]
+        if {[llength $values] != [llength $header]} {
+            ::hedrift::fail "frequency file $path: line $number has [llength $values] fields, the header [llength $header]"
+        }
+        set row {}
+        foreach column $header value $values {
+            dict set row $column $value
+        }
+        lappend rows [check_row $row "frequency file $path, line $number"]
+    }
+    return $rows
+}

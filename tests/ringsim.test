@@ -1,0 +1,308 @@
+# ------------------------------------------------------------------
+# ringsim.test  transistor-level rings, chains and frequency files
+# ------------------------------------------------------------------
+source [file join [file dirname [info script]] common.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+set ::env(HEDRIFT_BUILD) [file join $root build tests ringsim]
+file delete -force $::env(HEDRIFT_BUILD)
+set build $::env(HEDRIFT_BUILD)
+
+set fresh   [::hedrift::corner tt_025C_1v80]
+set aged    [::hedrift::corner tt_025C_1v80_aged_p50_n20]
+set ring    [::hedrift::ring::read [case_path ringsim_ring3.tcl]]
+set pair    [::hedrift::ring::read [case_path ringsim_chain_pair.tcl]]
+set chain   [::hedrift::ring::read [case_path ringsim_chain_inverters.tcl]]
+set inverter sky130_fd_sc_hd__clkinv_8
+
+# ------------------------------------------------------------------
+# hand estimates from the committed clkinv_8 Liberty files
+# ------------------------------------------------------------------
+proc liberty_of {corner} {
+    return [file join $::root liberty hedrift_${corner}__clkinv_8.lib]
+}
+
+proc input_capacitance {corner} {
+    set library [::hedrift::calculator::library [liberty_of $corner]]
+    return [dict get $library cells $::inverter pins A capacitance]
+}
+
+proc arc {corner edge slew load} {
+    return [::hedrift::calculator::lookup [liberty_of $corner] $::inverter Y A $edge $slew $load]
+}
+
+# A stage of the clkinv_8 ring drives the next input and its wire.
+# The rising output takes the falling slew as its input slew and the
+# other way round; ten rounds settle the slews. The period estimate is
+# 2 N times the mean of the rise and fall delays.
+proc ring_estimate {corner stages wire} {
+    set load [expr {[input_capacitance $corner] + $wire}]
+    set riseSlew 0.05
+    set fallSlew 0.05
+    for {set round 0} {$round < 10} {incr round} {
+        set rise [arc $corner rise $fallSlew $load]
+        set fall [arc $corner fall $riseSlew $load]
+        set riseSlew [dict get $rise slew]
+        set fallSlew [dict get $fall slew]
+    }
+    set stage [expr {([dict get $rise delay] + [dict get $fall delay]) / 2.0}]
+    return [expr {2 * $stages * $stage}]
+}
+
+# The inverter chain from a 0.5 ns input: a rising input gives a
+# falling first output into 0.05 pF, a falling input a rising one.
+proc chain_estimate {corner slew} {
+    set estimate {}
+    foreach {input first second} {rise fall rise fall rise fall} {
+        set one [arc $corner $first $slew [expr {[input_capacitance $corner] + 0.05}]]
+        set two [arc $corner $second [dict get $one slew] 0.002]
+        dict set estimate $input [expr {[dict get $one delay] + [dict get $two delay]}]
+    }
+    return $estimate
+}
+
+# ------------------------------------------------------------------
+# supply
+# ------------------------------------------------------------------
+# Lines of the second deck that differ from the first
+proc changed_lines {first second} {
+    set changed {}
+    foreach one [split $first \n] two [split $second \n] {
+        if {$one ne $two} {
+            lappend changed $two
+        }
+    }
+    return $changed
+}
+
+test ringsim-supply-text {the supply text holds the sense supply and the source} -body {
+    ::hedrift::ringsim::supply_text 1.4
+} -result ".param vdd=1.4\nVdd vpwr 0 {vdd}"
+
+test ringsim-supply-refused {a supply of zero is refused} -body {
+    ::hedrift::ringsim::supply_text 0
+} -returnCodes error -result {sense supply must be above 0: 0}
+
+test ringsim-supply-ring-only {a new sense supply changes only the supply line of a ring deck} -body {
+    set base  [::hedrift::ringsim::ring_deck $ring $fresh {expected 0.18}]
+    set other [::hedrift::ringsim::ring_deck $ring $fresh {expected 0.18 sense_supply 1.4}]
+    set changed [changed_lines $base $other]
+    list [llength [split $base \n]] [llength [split $other \n]] $changed \
+        [expr {[lindex $changed 0] in [split [::hedrift::ringsim::supply_text 1.4] \n]}]
+} -match glob -result {* * {{.param vdd=1.4}} 1}
+
+test ringsim-supply-chain-only {a new sense supply changes only the supply line of a chain deck} -body {
+    set base  [::hedrift::ringsim::chain_deck $pair $fresh 0.05]
+    set other [::hedrift::ringsim::chain_deck $pair $fresh 0.05 {sense_supply 1.4}]
+    changed_lines $base $other
+} -result {{.param vdd=1.4}}
+
+# ------------------------------------------------------------------
+# ring deck
+# ------------------------------------------------------------------
+test ringsim-deck-title {the deck starts with its title and carries the hashes and version} -body {
+    set lines [split [::hedrift::ringsim::ring_deck $ring $fresh {expected 0.18}] \n]
+    list [lindex $lines 0] [regexp {^\* inputs .*models_fet\.spice=[0-9a-f]{16} .*spiceinit=[0-9a-f]{16}$} [lindex $lines 1]] \
+        [regexp {^\* ngspice [0-9]+} [lindex $lines 2]]
+} -result {{* hedrift ring ringsim_ring3 of 3 stages at tt_025C_1v80, first start, full step} 1 1}
+
+test ringsim-deck-stages {one instance a stage, a wire on every net, alternate start} -body {
+    set deck [::hedrift::ringsim::ring_deck $ring $fresh {expected 0.18}]
+    list [regexp -all -line {^XU[0-9]+ } $deck] [regexp -all -line {^Cn[0-9]+ +n[0-9]+ +0 2e-15$} $deck] \
+        [regexp -inline -line {^\.ic .*$} $deck] [regexp -inline -line {^XU1 .*$} $deck]
+} -result {3 3 {{.ic v(n1)={vdd} v(n2)=0 v(n3)={vdd}}} {{XU1    n3 0 0 vpwr vpwr n1 sky130_fd_sc_hd__clkinv_8}}}
+
+test ringsim-deck-second-start {the second start is the other state} -body {
+    set deck [::hedrift::ringsim::ring_deck $ring $fresh {expected 0.18 start second}]
+    regexp -inline -line {^\.ic .*$} $deck
+} -result {{.ic v(n1)=0 v(n2)={vdd} v(n3)=0}}
+
+# A 0.18 ns period has a 30 ps stage delay, so the step is 1.5 ps;
+# 11 periods with half again as margin end at 2.97 ns.
+test ringsim-deck-times {step and stop time from the expected period} -body {
+    set full [::hedrift::ringsim::ring_deck $ring $fresh {expected 0.18}]
+    set half [::hedrift::ringsim::ring_deck $ring $fresh {expected 0.18 step half}]
+    list [regexp -inline -line {^tran .*$} $full] [regexp -inline -line {^tran .*$} $half]
+} -result {{{tran 1.5e-12 2.97e-09 0 1.5e-12}} {{tran 7.5e-13 2.97e-09 0 7.5e-13}}}
+
+test ringsim-deck-temperature {temperature from the corner} -body {
+    set deck [::hedrift::ringsim::ring_deck $ring [::hedrift::corner ss_100C_1v60] {expected 0.3}]
+    list [regexp -inline -line {^\.temp .*$} $deck] [regexp -inline -line {^\.param vdd=.*$} $deck]
+} -result {{{.temp 100}} {{.param vdd=1.6}}}
+
+test ringsim-deck-aged-netlist {an aged corner gives wrapper devices with its shifts} -body {
+    set deck [::hedrift::ringsim::ring_deck $ring $aged {expected 0.18}]
+    list [regexp -all -line {hedrift_pfet_\S+ .*dvth=0\.05$} $deck] [regexp -all -line {hedrift_nfet_\S+ .*dvth=0\.02$} $deck] \
+        [regexp -all -line {^\.subckt } $deck]
+} -match glob -result {[1-9]* [1-9]* 1}
+
+test ringsim-deck-no-expected {a deck without an expected period fails} -body {
+    ::hedrift::ringsim::ring_deck $ring $fresh
+} -returnCodes error -result {ring ringsim_ring3: the deck needs an expected period (option expected, ns)}
+
+test ringsim-deck-unknown-option {an unknown option fails} -body {
+    ::hedrift::ringsim::ring_deck $ring $fresh {expected 0.18 stress_voltage 2.1}
+} -returnCodes error -match glob -result {ring ringsim_ring3: unknown option stress_voltage *}
+
+test ringsim-deck-bad-start {a start other than first or second fails} -body {
+    ::hedrift::ringsim::ring_deck $ring $fresh {expected 0.18 start third}
+} -returnCodes error -result {ring ringsim_ring3: start must be first or second, not 'third'}
+
+test ringsim-deck-missing-wire {a description without its wire fails} -body {
+    ::hedrift::ringsim::ring_deck [::hedrift::read_dict [case_path ringsim_no_wire.tcl]] $fresh {expected 0.18}
+} -returnCodes error -result {ring description: no wire}
+
+test ringsim-deck-missing-cells {a chain description without cells fails} -body {
+    ::hedrift::ringsim::chain_deck [dict remove $pair cells] $fresh 0.05
+} -returnCodes error -result {chain description: no cells}
+
+test ringsim-deck-kind {a chain is refused as a ring and a ring as a chain} -body {
+    list [catch {::hedrift::ringsim::ring_deck $pair $fresh {expected 0.18}} one] $one \
+         [catch {::hedrift::ringsim::chain_deck $ring $fresh 0.05} two] $two
+} -result {1 {ringsim_chain_pair is a chain, not a ring} 1 {ringsim_ring3 is a ring, not a chain}}
+
+# ------------------------------------------------------------------
+# ring runs
+# ------------------------------------------------------------------
+test ringsim-run-fresh {3-stage clkinv_8 ring: period, precision and the hand estimate} -body {
+    require_tool ngspice
+    set estimate [ring_estimate tt_025C_1v80 3 0.002]
+    set started [clock milliseconds]
+    set ::freshRun [::hedrift::ringsim::run $ring $fresh [list expected $estimate]]
+    set period [dict get $::freshRun period]
+    set precision [dict get $::freshRun precision]
+    puts [format "fresh ring: period %.6f ns, estimate %.6f ns, precision %.3g%%, runs %s, %.1f s" \
+              $period $estimate [expr {100 * $precision}] [dict get $::freshRun runs] \
+              [expr {([clock milliseconds] - $started) / 1000.0}]]
+    list [expr {$period > 0}] [expr {$precision < 0.005}] \
+        [expr {$period / $estimate < 1.5 && $estimate / $period < 1.5}]
+} -result {1 1 1}
+
+test ringsim-run-aged {the aged ring is slower than the fresh one} -body {
+    require_tool ngspice
+    set estimate [ring_estimate tt_025C_1v80_aged_p50_n20 3 0.002]
+    set ::agedRun [::hedrift::ringsim::run $ring $aged [list expected $estimate]]
+    puts [format "aged ring: period %.6f ns, estimate %.6f ns, precision %.3g%%" \
+              [dict get $::agedRun period] $estimate [expr {100 * [dict get $::agedRun precision]}]]
+    list [expr {[dict get $::agedRun period] > [dict get $::freshRun period]}] \
+        [expr {[dict get $::agedRun precision] < 0.005}]
+} -result {1 1}
+
+# A stop time of 0.165 ns ends before the eleventh rising crossing.
+test ringsim-run-no-period {a run that gives no period fails} -body {
+    require_tool ngspice
+    ::hedrift::ringsim::run $ring $fresh {expected 0.01}
+} -returnCodes error -match glob -result {*ngspice run(s) failed*}
+
+test ringsim-run-own-options {the run sets start and step itself} -body {
+    ::hedrift::ringsim::run $ring $fresh {expected 0.18 step half}
+} -returnCodes error -result {ring run: option step is set by the run itself}
+
+# ------------------------------------------------------------------
+# chains
+# ------------------------------------------------------------------
+test ringsim-chain-edges {the chain deck measures the output edge each input edge gives} -body {
+    set odd [dict replace $pair cells {nand3_1 o211ai_1 clkinv_8} wire 0.002]
+    list [regexp -all -inline -line {targ v\(\S+\) \S+ \S+$} [::hedrift::ringsim::chain_deck $pair $fresh 0.05]] \
+         [regexp -all -inline -line {targ v\(\S+\) \S+ \S+$} [::hedrift::ringsim::chain_deck $odd $fresh 0.05]]
+} -result {{{targ v(n2) val=$&half rise=1} {targ v(n2) val=$&half fall=1}} {{targ v(n3) val=$&half fall=1} {targ v(n3) val=$&half rise=1}}}
+
+# A 0.05 ns 20-80% slew is a 0.0833 ns ramp.
+test ringsim-chain-ramp {the full ramp is the slew over 0.6} -body {
+    regexp -inline -line {^Vin .*$} [::hedrift::ringsim::chain_deck $pair $fresh 0.05]
+} -result {{Vin in 0 pwl(0 0 1e-11 0 9.33333e-11 {vdd} 1.09333e-09 {vdd} 1.17667e-09 0)}}
+
+test ringsim-chain-pair {a 2-cell chain has a positive delay for both input edges} -body {
+    require_tool ngspice
+    set delays [::hedrift::ringsim::chain_delay $pair $fresh 0.05]
+    puts "chain pair: $delays"
+    list [lsort [dict keys $delays]] [expr {[dict get $delays rise] > 0}] [expr {[dict get $delays fall] > 0}]
+} -result {{fall rise} 1 1}
+
+# The estimates differ by about 18%, so each measured delay within the
+# 10% bound of the chain gate picks its own input edge.
+test ringsim-chain-inverters {rising and falling input delays of the inverter chain as the Liberty edges say} -body {
+    require_tool ngspice
+    set estimate [chain_estimate tt_025C_1v80 0.5]
+    set delays [::hedrift::ringsim::chain_delay $chain $fresh 0.5]
+    puts "inverter chain: measured $delays, Liberty estimate $estimate"
+    set result {}
+    foreach edge {rise fall} {
+        lappend result [expr {abs([dict get $delays $edge] / [dict get $estimate $edge] - 1) <= 0.10}]
+    }
+    lappend result [expr {[dict get $delays fall] > [dict get $delays rise]}]
+} -result {1 1 1}
+
+test ringsim-chain-slew {a slew of zero fails} -body {
+    ::hedrift::ringsim::chain_deck $pair $fresh 0
+} -returnCodes error -result {chain ringsim_chain_pair: input slew must be above 0: 0}
+
+# ------------------------------------------------------------------
+# frequency files
+# ------------------------------------------------------------------
+proc sample_run {period precision} {
+    return [dict create period $period precision $precision runs {} sense_supply 1.8 temperature 25]
+}
+
+test ringsim-row {a row from a fresh and an aged run} -body {
+    ::hedrift::ringsim::frequency_row $ring 2.1 125 {ramp 0.02 V every 10 s} 1.8 \
+        [sample_run 0.2 0.0004] [sample_run 0.25 0.0006]
+} -result {name ringsim_ring3 cells {clkinv_8 clkinv_8 clkinv_8} stages 3 stress_voltage 2.1 stress_temperature 125 schedule {ramp 0.02 V every 10 s} sense_supply 1.8 sense_temperature 25 fresh_frequency 5000 aged_frequency 4000 precision 0.0006}
+
+test ringsim-row-precision-order {the larger precision is taken in either order} -body {
+    list [dict get [::hedrift::ringsim::frequency_row $ring 2.1 125 constant 1.8 \
+                        [sample_run 0.2 0.0007] [sample_run 0.25 0.0002]] precision] \
+         [dict get [::hedrift::ringsim::frequency_row $ring 2.1 125 constant 1.8 \
+                        [sample_run 0.2 0.0002] [sample_run 0.25 0.0007]] precision]
+} -result {0.0007 0.0007}
+
+test ringsim-row-sense-supply {runs at another sense supply than the row's are refused} -body {
+    ::hedrift::ringsim::frequency_row $ring 2.1 125 constant 1.4 [sample_run 0.2 0.0004] [sample_run 0.25 0.0006]
+} -returnCodes error -result {ring ringsim_ring3: the fresh run was at a sense supply of 1.8 V, not 1.4 V}
+
+test ringsim-file-round-trip {rows of the ring runs come back as written} -body {
+    require_tool ngspice
+    set rows [list [::hedrift::ringsim::frequency_row $ring 2.1 125 {ramp 0.02 V every 10 s, 125 C} 1.8 \
+                        $::freshRun $::agedRun]]
+    set path [file join $::build frequencies.csv]
+    ::hedrift::ringsim::write_frequencies $path $rows
+    set back [::hedrift::ringsim::read_frequencies $path]
+    list [expr {$back eq $rows}] \
+         [expr {abs([dict get [lindex $back 0] fresh_frequency] * [dict get $::freshRun period] / 1e3 - 1) < 1e-8}]
+} -result {1 1}
+
+test ringsim-file-read {a file of two rows, one schedule quoted} -body {
+    set rows [::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_good.csv]]
+    list [llength $rows] [dict get [lindex $rows 0] schedule] [dict get [lindex $rows 0] stress_voltage] \
+        [dict get [lindex $rows 0] sense_supply] [dict get [lindex $rows 1] cells]
+} -result {2 {ramp 0.02 V every 10 s, 125 C} 2.1 1.4 {clkinv_8 clkinv_8 clkinv_8}}
+
+test ringsim-file-missing-field {a file without the precision field fails} -body {
+    ::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_missing_field.csv]
+} -returnCodes error -match glob -result {frequency file *ringsim_frequencies_missing_field.csv lacks the fields precision}
+
+test ringsim-file-garbled {a garbled frequency fails} -body {
+    ::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_garbled.csv]
+} -returnCodes error -match glob -result {frequency file *, line 2: fresh_frequency is not a decimal number: '1234.5.0'}
+
+test ringsim-file-stages {a stage count one above the cell list fails} -body {
+    ::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_stages.csv]
+} -returnCodes error -match glob -result {frequency file *, line 2: stages is 4, but 3 cells are listed}
+
+test ringsim-file-empty {an empty file fails} -body {
+    ::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_empty.csv]
+} -returnCodes error -match glob -result {frequency file *ringsim_frequencies_empty.csv is empty}
+
+test ringsim-file-header-only {a file of a header alone fails} -body {
+    ::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_header_only.csv]
+} -returnCodes error -match glob -result {frequency file *ringsim_frequencies_header_only.csv has no rows}
+
+test ringsim-file-limits {a negative precision and a zero sense supply are refused} -body {
+    set row [lindex [::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_good.csv]] 0]
+    list [catch {::hedrift::ringsim::write_frequencies [file join $::build limits.csv] \
+                     [list [dict replace $row precision -0.0001]]} one] $one \
+         [catch {::hedrift::ringsim::write_frequencies [file join $::build limits.csv] \
+                     [list [dict replace $row sense_supply 0]]} two] $two \
+         [file exists [file join $::build limits.csv]]
+} -result {1 {frequency row 1: precision must be at least 0: -0.0001} 1 {frequency row 1: sense_supply must be above 0: 0} 0}
+
+cleanupTests
