@@ -123,3 +123,791 @@ proc ::hedrift::ring::same_state {first second} {
     }
     return 1
 }
+
+# ------------------------------------------------------------------
+# period from the tables
+# ------------------------------------------------------------------
+namespace eval ::hedrift::ring {
+    variable rounds    20
+    variable settle    0.001
+    variable slew      0.05
+    variable digits    10
+
+    # SDF values against OpenSTA's reading of them, ns
+    variable agreement 1e-5
+
+    variable number    {-?[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?}
+}
+
+proc ::hedrift::ring::opposite {edge} {
+    return [expr {$edge eq "rise" ? "fall" : "rise"}]
+}
+
+# options of period: -slew, the ring's first input slew or the chain's
+# input ramp (ns)
+proc ::hedrift::ring::options {arguments} {
+    variable slew
+    set options [dict create slew $slew]
+    if {[llength $arguments] % 2} {
+        ::hedrift::fail "ring: options come in pairs: $arguments"
+    }
+    foreach {flag value} $arguments {
+        set name [string range $flag 1 end]
+        if {[string index $flag 0] ne "-" || ![dict exists $options $name]} {
+            ::hedrift::fail "ring: unknown option $flag (options: -[join [dict keys $options] { -}])"
+        }
+        dict set options $name $value
+    }
+    ::hedrift::number [dict get $options slew] "ring: slew" above 0
+    return $options
+}
+
+# The views are written in ns and pF, the units of the descriptions,
+# so a library in other units is refused.
+proc ::hedrift::ring::check_units {path} {
+    set header [dict get [::hedrift::calculator::library $path] header]
+    set time [expr {[dict exists $header time_unit] ? [dict get $header time_unit] : ""}]
+    set load [expr {[dict exists $header capacitive_load_unit] ? [dict get $header capacitive_load_unit] : ""}]
+    if {$time ne "1ns"} {
+        ::hedrift::fail "ring: $path has time_unit '$time', the ring views are in 1ns"
+    }
+    if {[llength $load] != 2 || ![::hedrift::is_number [lindex $load 0]] || [lindex $load 0] != 1
+            || [string tolower [lindex $load 1]] ne "pf"} {
+        ::hedrift::fail "ring: $path has capacitive_load_unit '$load', the ring views are in 1 pF"
+    }
+}
+
+# Liberty path of every stage. With the kit header a missing on-demand
+# library is built; without it only libraries already on disk are
+# taken.
+proc ::hedrift::ring::libraries {description corner {header ""}} {
+    set name  [dict get $corner name]
+    set paths {}
+    set found [dict create]
+    foreach stage [stages $description] {
+        set key     [dict get $stage key]
+        set cellDef [::hedrift::cell $key]
+
+        # each cell once, as the library checks read the validation rows
+        if {[dict exists $found $key]} {
+            lappend paths [dict get $found $key]
+            continue
+        }
+        if {$header ne ""} {
+            lassign [::hedrift::calculator::library_path $corner $key $header] path csv
+            foreach group [dict get $cellDef groups] {
+                if {[dict get $group id] eq [dict get $stage group id]} {
+                    ::hedrift::calculator::check_served $csv $name $cellDef $group [dict get $stage output]
+                }
+            }
+        } else {
+            set path [::hedrift::build lib hedrift_$name.lib]
+            if {![file exists $path] || ![dict exists [::hedrift::calculator::library $path] cells [dict get $stage cell]]} {
+                set path [::hedrift::build lib ondemand hedrift_${name}__$key.lib]
+            }
+            ::hedrift::require_file $path "ring: Liberty of $key at $name (the period builds it)"
+        }
+        check_units $path
+        dict set found $key $path
+        lappend paths $path
+    }
+    return $paths
+}
+
+proc ::hedrift::ring::pin_capacitance {path cell pin} {
+    set liberty [::hedrift::calculator::library $path]
+    if {![dict exists $liberty cells $cell pins $pin capacitance]} {
+        ::hedrift::fail "ring: $path has no pin $cell/$pin"
+    }
+    set value [dict get $liberty cells $cell pins $pin capacitance]
+    return [::hedrift::number $value "ring: $path: capacitance of $cell/$pin" atleast 0]
+}
+
+# Next stage's input capacitance and the stage's own wire; the last
+# stage of a chain drives its wire only.
+proc ::hedrift::ring::loads {description stages paths} {
+    set count [llength $stages]
+    set loads {}
+    for {set index 0} {$index < $count} {incr index} {
+        set load [dict get [lindex $stages $index] wire]
+        set next [expr {$index + 1}]
+        if {$next == $count && [dict get $description kind] eq "ring"} {
+            set next 0
+        }
+        if {$next < $count} {
+            set stage [lindex $stages $next]
+            set load [expr {$load + [pin_capacitance [lindex $paths $next] \
+                [dict get $stage cell] [dict get $stage input]]}]
+        }
+        lappend loads $load
+    }
+    return $loads
+}
+
+# Output edge of one stage at an input slew
+proc ::hedrift::ring::step {stage path edge slew load} {
+    set when [dict get $stage group when]
+    set found [::hedrift::calculator::lookup $path [dict get $stage cell] [dict get $stage output] \
+        [dict get $stage input] $edge $slew $load {*}[expr {$when eq "" ? "" : [list $when]}]]
+    return [dict create input_slew $slew delay [dict get $found delay] slew [dict get $found slew]]
+}
+
+# Largest relative change between two lists of {instance edge slew};
+# the first of equals. Returns {share instance edge}.
+proc ::hedrift::ring::largest_change {previous current} {
+    if {[llength $previous] != [llength $current] || ![llength $current]} {
+        ::hedrift::fail "ring: [llength $previous] slews of the last round against [llength $current]"
+    }
+    set largest {}
+    foreach before $previous after $current {
+        lassign $before instance edge old
+        lassign $after  name     side new
+        if {$instance ne $name || $edge ne $side} {
+            ::hedrift::fail "ring: slews of $instance $edge and $name $side compared"
+        }
+        set share [expr {abs($new - $old) / max(abs($old), 1e-12)}]
+        if {![llength $largest] || $share > [lindex $largest 0]} {
+            set largest [list $share $instance $edge]
+        }
+    }
+    return $largest
+}
+
+# Stage values as a list of {instance edge slew}
+proc ::hedrift::ring::slews {stages values} {
+    set list {}
+    foreach stage $stages {
+        set instance [dict get $stage instance]
+        foreach edge {rise fall} {
+            lappend list [list $instance $edge [dict get $values $instance $edge slew]]
+        }
+    }
+    return $list
+}
+
+proc ::hedrift::ring::stage_results {stages loads paths values} {
+    set results {}
+    foreach stage $stages load $loads path $paths {
+        set instance [dict get $stage instance]
+        lappend results [dict create instance $instance cell [dict get $stage cell] library $path \
+            load $load rise [dict get $values $instance rise] fall [dict get $values $instance fall]]
+    }
+    return $results
+}
+
+# One wave from stage 1 with input EDGE and SLEW, once round the
+# stages. Returns {values edge slew delay}, edge and slew those at the
+# last output.
+proc ::hedrift::ring::wave {stages loads paths values edge slew} {
+    set delay 0.0
+    foreach stage $stages load $loads path $paths {
+        set edge [opposite $edge]
+        set result [step $stage $path $edge $slew $load]
+        dict set values [dict get $stage instance] $edge $result
+        set slew [dict get $result slew]
+        set delay [expr {$delay + [dict get $result delay]}]
+    }
+    return [list $values $edge $slew $delay]
+}
+
+# The walk on given stage libraries
+proc ::hedrift::ring::walk {description paths args} {
+    variable rounds
+    variable settle
+    set description [check $description]
+    set options [options $args]
+    set stages  [stages $description]
+    if {[llength $paths] != [llength $stages]} {
+        ::hedrift::fail "ring: [llength $paths] libraries for [llength $stages] stages"
+    }
+    set loads  [loads $description $stages $paths]
+    set name   [dict get $description name]
+    set start  [dict get $options slew]
+    set values [dict create]
+
+    # chain: a rising and a falling ramp
+    if {[dict get $description kind] eq "chain"} {
+        set result [dict create name $name kind chain input_slew $start]
+        foreach edge {rise fall} {
+            lassign [wave $stages $loads $paths $values $edge $start] values output slew delay
+            dict set result paths $edge [dict create delay $delay output $output]
+        }
+        dict set result stages [stage_results $stages $loads $paths $values]
+        return $result
+    }
+
+    # ring: a rising and a falling wave a round until the slews settle
+    set edge     rise
+    set slew     $start
+    set previous {}
+    for {set round 1} {$round <= $rounds} {incr round} {
+        foreach half {rising falling} {
+            lassign [wave $stages $loads $paths $values $edge $slew] values edge slew
+        }
+        set current [slews $stages $values]
+        if {[llength $previous]} {
+            set change [largest_change $previous $current]
+            if {[lindex $change 0] < $settle} {
+                break
+            }
+        }
+        set previous $current
+    }
+    if {$round > $rounds} {
+        lassign $change share instance side
+        ::hedrift::fail [format "ring: %s did not settle in %d rounds, slews still change by %.3g%% a round (%s %s slew)" \
+            $name $rounds [expr {100.0 * $share}] $instance $side]
+    }
+
+    set period 0.0
+    foreach stage $stages {
+        foreach side {rise fall} {
+            set period [expr {$period + [dict get $values [dict get $stage instance] $side delay]}]
+        }
+    }
+    return [dict create name $name kind ring period $period rounds $round \
+        stages [stage_results $stages $loads $paths $values]]
+}
+
+proc ::hedrift::ring::period {description corner header args} {
+    set description [check $description]
+    options $args
+    return [walk $description [libraries $description $corner $header] {*}$args]
+}
+
+# ------------------------------------------------------------------
+# views
+# ------------------------------------------------------------------
+# A chain's last net is its output port out.
+proc ::hedrift::ring::view_stages {description} {
+    set stages [stages [check $description]]
+    if {[dict get $description kind] eq "chain"} {
+        lset stages end [dict replace [lindex $stages end] out out]
+    }
+    return $stages
+}
+
+proc ::hedrift::ring::verilog {description} {
+    set description [check $description]
+    set name   [dict get $description name]
+    set stages [view_stages $description]
+    set nets   [lmap stage $stages {dict get $stage out}]
+
+    if {[dict get $description kind] eq "chain"} {
+        set lines [list "module $name (in, out);" "  input in;" "  output out;"]
+        set nets [lrange $nets 0 end-1]
+    } else {
+        set lines [list "module $name ();"]
+    }
+    if {[llength $nets]} {
+        lappend lines "  wire [join $nets {, }];"
+    }
+    lappend lines ""
+
+    foreach stage $stages {
+        set connections [list ".[dict get $stage input]([dict get $stage in])"]
+        dict for {pin value} [dict get $stage ties] {
+            lappend connections ".$pin[expr {$value ? "(1'b1)" : "(1'b0)"}]"
+        }
+        lappend connections ".[dict get $stage output]([dict get $stage out])"
+        lappend lines "  [dict get $stage cell] [dict get $stage instance] ([join $connections {, }]);"
+    }
+    lappend lines "endmodule"
+    return "[join $lines \n]\n"
+}
+
+proc ::hedrift::ring::spef_number {value} {
+    return [format %.9g $value]
+}
+
+# Each wire is one capacitance to ground on the driver's pin. A
+# zero-ohm resistor joins the load pin to it; OpenSTA counts a net
+# whose loads no resistor reaches as partly annotated and leaves its
+# wire capacitance out.
+proc ::hedrift::ring::spef {description corner {paths ""}} {
+    set description [check $description]
+    if {[llength $paths]} {
+        foreach path $paths {
+            check_units $path
+        }
+    } else {
+        libraries $description $corner
+    }
+    set name   [dict get $description name]
+    set stages [view_stages $description]
+    set lines [list \
+        {*SPEF "IEEE 1481-1998"} \
+        "*DESIGN \"$name\"" \
+        {*DATE "none"} \
+        {*VENDOR "hedrift"} \
+        {*PROGRAM "hedrift ring"} \
+        {*VERSION "0.1"} \
+        {*DESIGN_FLOW "NETLIST_TYPE_VERILOG"} \
+        {*DIVIDER /} \
+        {*DELIMITER :} \
+        {*BUS_DELIMITER [ ]} \
+        {*T_UNIT 1 NS} \
+        {*C_UNIT 1 PF} \
+        {*R_UNIT 1 OHM} \
+        {*L_UNIT 1 HENRY} \
+        "" \
+        "// lumped wire capacitances of $name, corner [dict get $corner name]"]
+
+    # nets with their driver and load nodes
+    set nets {}
+    set count [llength $stages]
+    for {set index 0} {$index < $count} {incr index} {
+        set stage  [lindex $stages $index]
+        set driver "*I [dict get $stage instance]:[dict get $stage output] O"
+        set node   "[dict get $stage instance]:[dict get $stage output]"
+        if {$index + 1 < $count} {
+            set next [lindex $stages $index+1]
+        } elseif {[dict get $description kind] eq "ring"} {
+            set next [lindex $stages 0]
+        } else {
+            set next ""
+        }
+        if {$next ne ""} {
+            set load     "*I [dict get $next instance]:[dict get $next input] I"
+            set loadNode "[dict get $next instance]:[dict get $next input]"
+        } else {
+            set load     "*P out O"
+            set loadNode out
+        }
+        lappend nets [list [dict get $stage out] [dict get $stage wire] $driver $node $load $loadNode]
+    }
+    if {[dict get $description kind] eq "chain"} {
+        set first [lindex $stages 0]
+        set nets [linsert $nets 0 [list in 0 "*P in I" in \
+            "*I [dict get $first instance]:[dict get $first input] I" \
+            "[dict get $first instance]:[dict get $first input]"]]
+    }
+
+    foreach net $nets {
+        lassign $net net wire driver node load loadNode
+        lappend lines "" \
+            "*D_NET $net [spef_number $wire]" \
+            "*CONN" $driver $load \
+            "*CAP" "1 $node [spef_number $wire]" \
+            "*RES" "1 $node $loadNode 0" \
+            "*END"
+    }
+    return "[join $lines \n]\n"
+}
+
+proc ::hedrift::ring::sdf_number {value} {
+    variable digits
+    set value [format %.${digits}f $value]
+    return "($value:$value:$value)"
+}
+
+# IOPATH delays of every instance at the walk's values, interconnect
+# delays zero.
+proc ::hedrift::ring::sdf {description result} {
+    set description [check $description]
+    set name   [dict get $description name]
+    set stages [view_stages $description]
+    set values [dict get $result stages]
+    if {[dict get $result kind] ne [dict get $description kind] || [llength $values] != [llength $stages]} {
+        ::hedrift::fail "ring: result of a [dict get $result kind] of [llength $values] stages given for $name"
+    }
+
+    set lines [list "(DELAYFILE" \
+        "  (SDFVERSION \"3.0\")" \
+        "  (DESIGN \"$name\")" \
+        "  (VENDOR \"hedrift\")" \
+        "  (PROGRAM \"hedrift ring\")" \
+        "  (VERSION \"0.1\")" \
+        "  (DIVIDER /)" \
+        "  (TIMESCALE 1ns)"]
+
+    # interconnect
+    set zero [sdf_number 0]
+    set connections {}
+    set count [llength $stages]
+    for {set index 0} {$index < $count} {incr index} {
+        set stage [lindex $stages $index]
+        set from  [dict get $stage instance]/[dict get $stage output]
+        if {$index + 1 < $count} {
+            set next [lindex $stages $index+1]
+            lappend connections "$from [dict get $next instance]/[dict get $next input]"
+        } elseif {[dict get $description kind] eq "ring"} {
+            set next [lindex $stages 0]
+            lappend connections "$from [dict get $next instance]/[dict get $next input]"
+        } else {
+            lappend connections "$from out"
+        }
+    }
+    if {[dict get $description kind] eq "chain"} {
+        set first [lindex $stages 0]
+        set connections [linsert $connections 0 "in [dict get $first instance]/[dict get $first input]"]
+    }
+    lappend lines "  (CELL" "    (CELLTYPE \"$name\")" "    (INSTANCE)" "    (DELAY" "      (ABSOLUTE"
+    foreach connection $connections {
+        lappend lines "        (INTERCONNECT $connection $zero $zero)"
+    }
+    lappend lines "      )" "    )" "  )"
+
+    # cells
+    foreach stage $stages value $values {
+        set instance [dict get $stage instance]
+        if {[dict get $value instance] ne $instance || [dict get $value cell] ne [dict get $stage cell]} {
+            ::hedrift::fail "ring: result stage [dict get $value instance] ([dict get $value cell]) given for $instance ([dict get $stage cell])"
+        }
+        set path "(IOPATH [dict get $stage input] [dict get $stage output]\
+            [sdf_number [dict get $value rise delay]] [sdf_number [dict get $value fall delay]])"
+        if {[dict get $stage group when] ne ""} {
+            set condition [dict get $stage group sdf_cond]
+            if {$condition eq ""} {
+                ::hedrift::fail "ring: [dict get $stage cell] group [dict get $stage group id] has a when but no sdf_cond"
+            }
+            set path "(COND $condition $path)"
+        }
+        lappend lines "  (CELL" "    (CELLTYPE \"[dict get $stage cell]\")" "    (INSTANCE $instance)" \
+            "    (DELAY" "      (ABSOLUTE" "        $path" "      )" "    )" "  )"
+    }
+    lappend lines ")"
+    return "[join $lines \n]\n"
+}
+
+# ------------------------------------------------------------------
+# OpenSTA reading of the views
+# ------------------------------------------------------------------
+# Stage libraries for OpenSTA. On-demand libraries of one state share
+# a library name, and OpenSTA warns on a second library of a name it
+# holds, so such a library is read from a copy named after its file.
+proc ::hedrift::ring::sta_libraries {paths folder} {
+    set names [dict create]
+    set read  {}
+    set seen  {}
+    foreach path $paths {
+        set path [file normalize $path]
+        if {$path in $seen} {
+            continue
+        }
+        lappend seen $path
+        set name [dict get [::hedrift::calculator::library $path] library]
+        if {[dict exists $names $name]} {
+            set text [::hedrift::read_text $path]
+            set renamed [file rootname [file tail $path]]
+            if {![regsub {(?n)^(\s*library\s*\(\s*)"?[^")]*"?(\s*\))} $text "\\1\"$renamed\"\\2" text]
+                    || [dict exists $names $renamed]} {
+                ::hedrift::fail "ring: cannot give $path a library name of its own for OpenSTA"
+            }
+            set path [::hedrift::write_text [file join $folder $renamed.lib] $text]
+            set name $renamed
+        }
+        dict set names $name $path
+        lappend read $path
+    }
+    return $read
+}
+
+proc ::hedrift::ring::sta_script {description libraries files slew} {
+    variable digits
+    set arcs [lmap stage [view_stages $description] {
+        list [dict get $stage instance] [dict get $stage input] [dict get $stage output]
+    }]
+    set text [string map [list \
+        @LIBRARIES@ [list $libraries] \
+        @ARCS@      [list $arcs] \
+        @SLEW@      [list $slew] \
+        @DIGITS@    $digits \
+        @VERILOG@   [list [dict get $files verilog]] \
+        @TOP@       [dict get $description name] \
+        @SPEF@      [list [dict get $files spef]] \
+        @SDF@       [list [dict get $files sdf]]] \
+        [::hedrift::read_text [::hedrift::root templates ring_sta.tcl]]]
+    if {[regexp {@[A-Z]+@} $text field]} {
+        ::hedrift::fail "ring: template field $field is not filled in"
+    }
+    return $text
+}
+
+# Blocks of OpenSTA output between hedrift begin and end lines, as a
+# dict of name to lines. Any warning or error line fails.
+proc ::hedrift::ring::sta_blocks {text} {
+    set complaints [regexp -all -inline -line -nocase {^.*\m(?:warning|error)\M.*$} $text]
+    if {[llength $complaints]} {
+        ::hedrift::fail "ring: OpenSTA complained:\n[join $complaints \n]"
+    }
+    set blocks  [dict create]
+    set current ""
+    set number  0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^hedrift begin (\S+)$} $line -> name]} {
+            if {$current ne "" || [dict exists $blocks $name]} {
+                ::hedrift::fail "ring: OpenSTA output line $number: block $name opens inside $current or twice"
+            }
+            set current $name
+            set lines {}
+        } elseif {[regexp {^hedrift end (\S+)$} $line -> name]} {
+            if {$name ne $current} {
+                ::hedrift::fail "ring: OpenSTA output line $number: block $name closes outside it"
+            }
+            dict set blocks $name $lines
+            set current ""
+        } elseif {$current ne ""} {
+            if {[string trim $line] ne ""} {
+                lappend lines [list $number $line]
+            }
+        } elseif {[string trim $line] ne ""} {
+            ::hedrift::fail "ring: OpenSTA output line $number: '$line' outside any report"
+        }
+    }
+    if {$current ne ""} {
+        ::hedrift::fail "ring: OpenSTA output ends inside block $current"
+    }
+    return $blocks
+}
+
+proc ::hedrift::ring::block {blocks name} {
+    if {![dict exists $blocks $name]} {
+        ::hedrift::fail "ring: OpenSTA printed no $name report"
+    }
+    return [dict get $blocks $name]
+}
+
+# Every driver of the SPEF annotated
+proc ::hedrift::ring::read_parasitics {lines} {
+    set found {}
+    foreach entry $lines {
+        lassign $entry number line
+        if {![regexp {^Found (\d+) (unannotated|partially unannotated) drivers\.$} $line -> count kind]} {
+            ::hedrift::fail "ring: OpenSTA output line $number: parasitics report: cannot read '$line'"
+        }
+        if {$count != 0} {
+            ::hedrift::fail "ring: OpenSTA found $count $kind drivers in the SPEF"
+        }
+        lappend found $kind
+    }
+    if {[lsort $found] ne {{partially unannotated} unannotated}} {
+        ::hedrift::fail "ring: parasitics report holds [llength $found] counts, not two"
+    }
+}
+
+# Every net arc annotated by the SDF
+proc ::hedrift::ring::read_interconnect {lines} {
+    set rows 0
+    set listing 0
+    foreach entry $lines {
+        lassign $entry number line
+        if {$listing} {
+            ::hedrift::fail "ring: OpenSTA output line $number: net arc not annotated by the SDF: '[string trim $line]'"
+        }
+        if {[regexp {^\s*(?:Not|-+)\s*$} $line] || [regexp {^Delay type\s+Total\s+Annotated\s+Annotated$} $line]} {
+            continue
+        }
+        if {[regexp {^(.*?)\s+(\d+)\s+(\d+)\s+(\d+)$} $line -> kind total annotated missing]} {
+            if {$missing != 0 || $annotated != $total} {
+                ::hedrift::fail "ring: OpenSTA output line $number: $missing of $total [string trim $kind] not annotated by the SDF"
+            }
+            incr rows
+            continue
+        }
+        if {$line eq "Unannotated Arcs"} {
+            set listing 1
+            continue
+        }
+        ::hedrift::fail "ring: OpenSTA output line $number: interconnect report: cannot read '$line'"
+    }
+    if {!$rows} {
+        ::hedrift::fail "ring: interconnect report holds no counts"
+    }
+}
+
+# Delays of the stage's arc set in a report_edges block. Returns
+# {rise {min D max D} fall {min D max D}}.
+proc ::hedrift::ring::read_edges {lines stage} {
+    variable number
+    set instance [dict get $stage instance]
+    set from     [dict get $stage input]
+    set to       [dict get $stage output]
+    set when     [dict get $stage group when]
+
+    set sets    {}
+    set current ""
+    foreach entry $lines {
+        lassign $entry lineNumber line
+        set where "OpenSTA output line $lineNumber"
+        if {[regexp {^(\S+) -> (\S+) (\S+)$} $line -> first last role]} {
+            if {$current ne ""} {
+                lappend sets $current
+            }
+            set current [dict create from $first to $last role $role condition "" disabled "" arcs {}]
+            continue
+        }
+        if {$current eq ""} {
+            ::hedrift::fail "ring: $where: '$line' before any arc set of $instance"
+        }
+        if {[regexp {^  Condition: (.+)$} $line -> condition]} {
+            dict set current condition $condition
+        } elseif {[regexp {^  Disabled by (.+)$} $line -> reason]} {
+            dict set current disabled $reason
+        } elseif {[regexp "^  (\[\\^v\]) -> (\[\\^v\]) ($number):($number)( disabled)?\$" $line -> \
+                      fromEdge toEdge low high off]} {
+            dict lappend current arcs [list $fromEdge $toEdge $low $high [expr {$off ne ""}]]
+        } else {
+            ::hedrift::fail "ring: $where: report_edges of $instance: cannot read '$line'"
+        }
+    }
+    if {$current ne ""} {
+        lappend sets $current
+    }
+
+    # the arc set of the stage's timing group
+    set chosen {}
+    foreach arcSet $sets {
+        if {[dict get $arcSet from] eq $from && [dict get $arcSet to] eq $to
+                && [::hedrift::sta::same_condition [dict get $arcSet condition] $when]} {
+            lappend chosen $arcSet
+        }
+    }
+    set arc "$instance $from to $to[expr {$when eq "" ? "" : " when '$when'"}]"
+    if {[llength $chosen] != 1} {
+        ::hedrift::fail "ring: report_edges holds [llength $chosen] arc sets for $arc"
+    }
+    set arcSet [lindex $chosen 0]
+    set result {}
+    foreach edgeArc [dict get $arcSet arcs] {
+        lassign $edgeArc fromEdge toEdge low high off
+        set edge [expr {$toEdge eq "^" ? "rise" : "fall"}]
+        if {$off} {
+            ::hedrift::fail "ring: OpenSTA has disabled $arc $fromEdge -> $toEdge ([dict get $arcSet disabled])"
+        }
+        if {[dict exists $result $edge] || $fromEdge eq $toEdge} {
+            ::hedrift::fail "ring: report_edges of $arc: output $edge from input $fromEdge, the stage must invert once"
+        }
+        dict set result $edge [dict create min $low max $high]
+    }
+    foreach edge {rise fall} {
+        if {![dict exists $result $edge]} {
+            ::hedrift::fail "ring: report_edges of $arc has no output $edge"
+        }
+    }
+    return [dict create rise [dict get $result rise] fall [dict get $result fall]]
+}
+
+# Input and output rows of a report_checks path. Returns
+# {delay D output EDGE}.
+proc ::hedrift::ring::read_path {lines edge} {
+    variable number
+    set rows {}
+    set arrival ""
+    foreach entry $lines {
+        lassign $entry lineNumber line
+        if {[regexp "^\\s*($number)\\s+($number) (\[\\^v\]) (.+)\$" $line -> delay time sign what]} {
+            lappend rows [list $time $sign $what]
+        } elseif {[regexp "^\\s+($number)\\s+data arrival time\$" $line -> arrival]} {
+        } elseif {![regexp {^(Startpoint|Endpoint|Path Group|Path Type): |^\s*Delay\s+Time\s+Description$|^-+$|^\(Path is unconstrained\)$} $line]} {
+            ::hedrift::fail "ring: OpenSTA output line $lineNumber: path report: cannot read '$line'"
+        }
+    }
+    set start ""
+    set end   ""
+    foreach row $rows {
+        lassign $row time sign what
+        if {$what eq "in (in)"} {
+            set start $row
+        }
+        if {$what eq "out (out)"} {
+            set end $row
+        }
+    }
+    if {$start eq "" || $end eq "" || $arrival eq ""} {
+        ::hedrift::fail "ring: OpenSTA printed no path from in to out for a $edge input"
+    }
+    if {[lindex $start 1] ne [expr {$edge eq "rise" ? "^" : "v"}]} {
+        ::hedrift::fail "ring: OpenSTA path for a $edge input starts [lindex $start 1]"
+    }
+    if {abs($arrival - [lindex $end 0]) > 1e-9} {
+        ::hedrift::fail "ring: OpenSTA path arrival $arrival is not the time at out, [lindex $end 0]"
+    }
+    return [dict create delay [expr {[lindex $end 0] - [lindex $start 0]}] \
+        output [expr {[lindex $end 1] eq "^" ? "rise" : "fall"}]]
+}
+
+# OpenSTA output against the walk's result
+proc ::hedrift::ring::sta_compare {description result text} {
+    variable agreement
+    set blocks [sta_blocks $text]
+    read_parasitics   [block $blocks parasitics]
+    read_interconnect [block $blocks interconnect]
+
+    set instances [dict create]
+    set largest   {0 "" ""}
+    foreach stage [view_stages $description] value [dict get $result stages] {
+        set instance [dict get $stage instance]
+        set found [read_edges [block $blocks edges_$instance] $stage]
+        foreach edge {rise fall} {
+            set written [dict get $value $edge delay]
+            foreach bound {min max} {
+                set read [dict get $found $edge $bound]
+                set difference [expr {abs($read - $written)}]
+                if {$difference > $agreement} {
+                    ::hedrift::fail [format "ring: OpenSTA reads %s %s delay (%s) as %s ns, the SDF holds %.10f ns" \
+                        $instance $edge $bound $read $written]
+                }
+                if {$difference > [lindex $largest 0]} {
+                    set largest [list $difference $instance $edge]
+                }
+            }
+            dict set instances $instance $edge [dict create sdf $written sta [dict get $found $edge max]]
+        }
+    }
+    set checked [dict create instances $instances \
+        largest_ps [expr {1000.0 * [lindex $largest 0]}] largest_at [lrange $largest 1 2]]
+
+    # chain paths from OpenSTA's own delay calculation
+    if {[dict get $description kind] eq "chain"} {
+        foreach edge {rise fall} {
+            set path [read_path [block $blocks path_$edge] $edge]
+            set calculated [dict get $result paths $edge]
+            if {[dict get $path output] ne [dict get $calculated output]} {
+                ::hedrift::fail "ring: OpenSTA ends the $edge path with a [dict get $path output] output, the walk with [dict get $calculated output]"
+            }
+            set difference [expr {[dict get $calculated delay] - [dict get $path delay]}]
+            dict set checked paths $edge [dict create \
+                calculator     [dict get $calculated delay] \
+                sta            [dict get $path delay] \
+                output         [dict get $path output] \
+                difference_ps  [expr {1000.0 * $difference}] \
+                difference_pct [expr {100.0 * $difference / [dict get $path delay]}]]
+        }
+    }
+    return $checked
+}
+
+# Views of a walk written to FOLDER and read by OpenSTA
+proc ::hedrift::ring::sta_run {description corner paths result folder} {
+    set description [check $description]
+    set name  [dict get $description name]
+    set files [dict create \
+        verilog [file join $folder $name.v] \
+        spef    [file join $folder $name.spef] \
+        sdf     [file join $folder $name.sdf] \
+        script  [file join $folder $name.sta.tcl] \
+        log     [file join $folder $name.sta.log]]
+    ::hedrift::write_text [dict get $files verilog] [verilog $description]
+    ::hedrift::write_text [dict get $files spef]    [spef $description $corner $paths]
+    ::hedrift::write_text [dict get $files sdf]     [sdf $description $result]
+
+    set slew [expr {[dict get $description kind] eq "chain" ? [dict get $result input_slew] : ""}]
+    set libraries [sta_libraries $paths $folder]
+    ::hedrift::write_text [dict get $files script] [sta_script $description $libraries $files $slew]
+    set output [::hedrift::sta::execute [dict get $files script]]
+    ::hedrift::write_text [dict get $files log] $output
+
+    set checked [sta_compare $description $result $output]
+    return [dict merge [dict create folder $folder files $files result $result] $checked]
+}
+
+proc ::hedrift::ring::sta_check {description corner header args} {
+    set description [check $description]
+    options $args
+    set paths  [libraries $description $corner $header]
+    set result [walk $description $paths {*}$args]
+    set folder [::hedrift::build rings [dict get $description name] [dict get $corner name]]
+    return [sta_run $description $corner $paths $result $folder]
+}
