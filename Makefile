@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------
 WORKERS ?= 2
 
-.PHONY: all install build gate plots signoff test
+.PHONY: all install build gate plots paths signoff test
 
-all: install build gate plots signoff
+all: install build gate plots paths signoff
 
 install:
 	bash .ci/install
@@ -18,6 +18,9 @@ gate:
 
 plots:
 	python3 plots/histogram.py build/reports/validation_*.csv --out build/reports
+
+paths:
+	bin/hedrift paths -workers $(WORKERS)
 
 signoff: build
 	signoff run signoff/hedrift.toml

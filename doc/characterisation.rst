@@ -94,7 +94,7 @@ Group ids are those of cells/sky130_fd_sc_hd.tcl (S_A0 is S with A0=1 and A1=0, 
 4. Accuracy
 ===========
 
-The figures below come from the run of ``.ci/run`` at commit ac7b5d6 on a clean clone with an empty HOME, two workers on two cores (``taskset -c 0,1``) and an empty cache, through its steps ``make build`` (validation), ``signoff run signoff/hedrift.toml`` (arc shares and kit median), ``hedrift dcalc`` and ``hedrift map``. Validation off the grid simulates, for every group and edge, 8 Halton points, none within 10% of a grid line and one in the last interval of each axis, and the centres of the grid cells next to the group's worst midpoint in the grid file. The bound is 5% or 2 ps, whichever is larger. No group missed it, so no group was left out, and ``signoff`` passed all 1,368 arc items and all three kit comparisons (verdict SIGNOFF PASS).
+The figures below come from the run of ``.ci/run`` at commit 17810a3 on a clean clone with an empty HOME, two workers on two cores (``taskset -c 0,1``) and an empty cache, through its steps ``make build`` (validation), ``signoff run signoff/hedrift.toml`` (arc shares and kit median), ``hedrift dcalc`` and ``hedrift map``. Validation off the grid simulates, for every group and edge, 8 Halton points, none within 10% of a grid line and one in the last interval of each axis, and the centres of the grid cells next to the group's worst midpoint in the grid file. The bound is 5% or 2 ps, whichever is larger. No group missed it, so no group was left out, and ``signoff`` passed all 1,368 arc items and all three kit comparisons (verdict SIGNOFF PASS).
 
 The table gives, for each corner, the worst error off the grid in percent and in ps (from different points), the worst of the centre points alone, the largest share of the bound, and the median error of the tables against the kit's own tables.
 
@@ -158,7 +158,7 @@ The calculator agrees with OpenSTA ``report_dcalc`` within the 0.1% or 0.01 ps g
 5. Cost
 =======
 
-The committed report reports/ci_time.txt gives the time of every CI step on two cores; the whole run is given there and in the closing figures below. The 19 groups of a tt_025C_1v80 library hold 1,609 grid points, each simulated for both input edges and every swept side state, and its decks sum to 252 s of ngspice.
+The committed report reports/ci_time.txt gives the time of every CI step on two cores in the run of ``.ci/run`` at commit 17810a3, which took 1,054 s (17.6 min) in all, 890 s of it in ``hedrift build`` for the seven corners. The 19 groups of a tt_025C_1v80 library hold 1,609 grid points, each simulated for both input edges and every swept side state, and its decks sum to 252 s of ngspice.
 
 The pool balance and the cost of a rerun were measured by ``tclsh bench/balance.tcl tt_025C_1v80`` under ``taskset -c 0,1`` at commit 04b1afe (reports/benchmark_tt_025C_1v80.txt). The table lists them.
 

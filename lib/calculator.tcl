@@ -7,18 +7,76 @@ namespace eval ::hedrift::calculator {
     variable processes {tt ss ff sf fs}
 }
 
+# ------------------------------------------------------------------
+# libraries
+# ------------------------------------------------------------------
+# The delay and slew tables of one edge of an arc as {missing parts}.
+# missing names the first table the arc lacks, or is empty. Each part
+# is {keys index_1 index_2 tables}, tables on the same axes sharing
+# one part so that the interval is found once.
+proc ::hedrift::calculator::edge_tables {arc edge} {
+    set parts {}
+    foreach {key name} [list delay cell_$edge slew ${edge}_transition] {
+        if {![dict exists $arc $name]} {
+            return [list $name {}]
+        }
+        lassign [::hedrift::nldm::prepare [dict get $arc $name]] index_1 index_2 values
+        lassign [lindex $parts end] keys shared_1 shared_2 tables
+        if {[llength $parts] && $shared_1 eq $index_1 && $shared_2 eq $index_2} {
+            lset parts end [list [linsert $keys end $key] $index_1 $index_2 [linsert $tables end $values]]
+        } else {
+            lappend parts [list [list $key] $index_1 $index_2 [list $values]]
+        }
+    }
+    return [list "" $parts]
+}
+
+# Arcs of a library under {cell pin related when}, each key holding the
+# arcs that [::hedrift::nldm::find_arc] matches. An empty when holds
+# every arc of the pin pair, as find_arc without a state does. An arc is
+# {when W sense S rise EDGE fall EDGE} with EDGE from [edge_tables].
+proc ::hedrift::calculator::arcs {liberty} {
+    set index [dict create]
+    dict for {cell data} [dict get $liberty cells] {
+        foreach arc [dict get $data timing] {
+            set when  [dict get $arc when]
+            set entry [dict create when $when sense [dict get $arc timing_sense] \
+                           rise [edge_tables $arc rise] fall [edge_tables $arc fall]]
+            set pin [dict get $arc pin]
+            foreach related [lsort -unique [dict get $arc related_pin]] {
+                dict lappend index [list $cell $pin $related ""] $entry
+                if {$when ne ""} {
+                    dict lappend index [list $cell $pin $related $when] $entry
+                }
+            }
+        }
+    }
+    return $index
+}
+
 # Liberty files are read once a process, and again when the file on
-# disk changes size or time.
-proc ::hedrift::calculator::library {path} {
+# disk changes size or time. Each is held as {stamp liberty arcs}.
+proc ::hedrift::calculator::held {path} {
     variable libraries
     set path [file normalize $path]
+    if {![catch {list [file mtime $path] [file size $path]} stamp] && [dict exists $libraries $path]} {
+        set held [dict get $libraries $path]
+        if {[lindex $held 0] eq $stamp} {
+            return $held
+        }
+    }
+
     ::hedrift::require_file $path "Liberty file"
     set stamp [list [file mtime $path] [file size $path]]
-    if {![dict exists $libraries $path] || [lindex [dict get $libraries $path] 0] ne $stamp} {
-        dict unset libraries $path
-        dict set libraries $path [list $stamp [::hedrift::nldm::read_liberty $path]]
-    }
-    return [lindex [dict get $libraries $path] 1]
+    dict unset libraries $path
+    set liberty [::hedrift::nldm::read_liberty $path]
+    set held [list $stamp $liberty [arcs $liberty]]
+    dict set libraries $path $held
+    return $held
+}
+
+proc ::hedrift::calculator::library {path} {
+    return [lindex [held $path] 1]
 }
 
 proc ::hedrift::calculator::forget {path} {
@@ -34,25 +92,37 @@ proc ::hedrift::calculator::check_point {slew load} {
 # edge is the output edge. Returns {delay D slew S when W sense T}
 # in the library's units, interpolated as OpenSTA does.
 proc ::hedrift::calculator::lookup {path cell pin related edge slew load {when ""}} {
-    check_point $slew $load
+    # point tested in line, check_point only words a refusal
+    if {!([::hedrift::is_number $slew] && $slew >= 0 && [::hedrift::is_number $load] && $load >= 0)} {
+        check_point $slew $load
+    }
     if {$edge ni {rise fall}} {
         ::hedrift::fail "edge must be rise or fall (the output edge), not '$edge'"
     }
-    set liberty [library $path]
-    if {![dict exists $liberty cells $cell]} {
-        ::hedrift::fail "cell $cell is not in $path"
-    }
-    if {$when eq ""} {
-        set arc [::hedrift::nldm::find_arc $liberty $cell $pin $related]
-    } else {
-        set arc [::hedrift::nldm::find_arc $liberty $cell $pin $related $when]
-    }
-    set result [dict create when [dict get $arc when] sense [dict get $arc timing_sense]]
-    foreach {key table} [list delay cell_$edge slew ${edge}_transition] {
-        if {![dict exists $arc $table]} {
-            ::hedrift::fail "$cell $related to $pin has no $table table"
+
+    # arc, or the reader's own error when none or several match
+    lassign [held $path] stamp liberty arcs
+    set key [list $cell $pin $related $when]
+    set matches [expr {[dict exists $arcs $key] ? [dict get $arcs $key] : {}}]
+    if {[llength $matches] != 1} {
+        if {![dict exists $liberty cells $cell]} {
+            ::hedrift::fail "cell $cell is not in $path"
         }
-        dict set result $key [::hedrift::nldm::lookup [dict get $arc $table] $slew $load]
+        ::hedrift::nldm::find_arc $liberty $cell $pin $related {*}[expr {$when eq "" ? {} : [list $when]}]
+        ::hedrift::fail "arc index of $path disagrees with the library for $cell $related to $pin"
+    }
+    set arc [lindex $matches 0]
+
+    lassign [dict get $arc $edge] missing parts
+    if {$missing ne ""} {
+        ::hedrift::fail "$cell $related to $pin has no $missing table"
+    }
+    set result [dict create when [dict get $arc when] sense [dict get $arc sense]]
+    foreach part $parts {
+        lassign $part keys index_1 index_2 tables
+        foreach key $keys value [::hedrift::nldm::interpolate $index_1 $index_2 $tables $slew $load] {
+            dict set result $key $value
+        }
     }
     return $result
 }
@@ -259,7 +329,20 @@ proc ::hedrift::calculator::worst_row {rows} {
 # Why a library and its validation rows cannot be served for a cell,
 # or "" when every group of the cell has rows and the library holds
 # exactly the groups that passed.
+# The answer for files that have not changed is kept for the run.
 proc ::hedrift::calculator::library_problem {path csv cornerName cellDef} {
+    variable problems
+    set key [list $path $csv $cornerName [dict get $cellDef name]]
+    foreach file [list $path $csv] {
+        lappend key [expr {[file exists $file] ? [list [file size $file] [file mtime $file]] : ""}]
+    }
+    if {![info exists problems] || ![dict exists $problems $key]} {
+        dict set problems $key [find_problem $path $csv $cornerName $cellDef]
+    }
+    return [dict get $problems $key]
+}
+
+proc ::hedrift::calculator::find_problem {path csv cornerName cellDef} {
     set cellName [dict get $cellDef name]
     if {![file exists $path]} {
         return "$path is missing"
@@ -273,7 +356,7 @@ proc ::hedrift::calculator::library_problem {path csv cornerName cellDef} {
     if {![file exists $csv]} {
         return "its validation rows $csv are missing"
     }
-    if {[catch {::hedrift::validate::read_csv $csv} rows]} {
+    if {[catch {csv_rows $csv} rows]} {
         return $rows
     }
     foreach group [dict get $cellDef groups] {
@@ -300,13 +383,32 @@ proc ::hedrift::calculator::library_problem {path csv cornerName cellDef} {
     return ""
 }
 
+# Validation rows are read once a run, again when the file's size or
+# time of change moves.
+proc ::hedrift::calculator::csv_rows {csv} {
+    variable csvFiles
+    set stamp [list [file size $csv] [file mtime $csv]]
+    set key [file normalize $csv]
+    if {![info exists csvFiles] || ![dict exists $csvFiles $key]
+            || [lindex [dict get $csvFiles $key] 0] ne $stamp} {
+        dict set csvFiles $key [list $stamp [::hedrift::validate::read_csv $csv]]
+    }
+    return [lindex [dict get $csvFiles $key] 1]
+}
+
 # A group that missed validation is not served; the error gives its
 # worst measured miss.
 proc ::hedrift::calculator::check_served {csv cornerName cellDef group pin} {
+    variable served
     set cellName [dict get $cellDef name]
-    set groupRows [group_rows [::hedrift::validate::read_csv $csv] $cornerName $cellName [dict get $group id]]
+    set key [list [file normalize $csv] [file size $csv] [file mtime $csv] $cornerName $cellName [dict get $group id]]
+    if {[info exists served] && [dict exists $served $key]} {
+        return
+    }
+    set groupRows [group_rows [csv_rows $csv] $cornerName $cellName [dict get $group id]]
     set failed [failed_rows $groupRows]
     if {![llength $failed]} {
+        dict set served $key 1
         return
     }
     set arc "$cellName [dict get $group related]-$pin"

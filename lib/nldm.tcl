@@ -83,7 +83,59 @@ proc ::hedrift::nldm::interval {axis value} {
     return $lower
 }
 
-# bilinear, extrapolated linearly past either end as OpenSTA does
+# Bilinear on tables already checked, extrapolated linearly past
+# either end as OpenSTA does. TABLES holds the values of one or more
+# tables on the same axes, and one value is returned for each. The
+# bisection, held to the first and last interval, finds the interval
+# that [interval] finds. min() and max() are left out because each
+# costs microseconds in Tcl 8.6.
+proc ::hedrift::nldm::interpolate {index_1 index_2 tables x1 x2} {
+    if {[llength $index_1] == 1} {
+        set row0      0
+        set row1      0
+        set fraction1 0.0
+    } else {
+        set row0 [lsearch -sorted -real -bisect $index_1 $x1]
+        if {$row0 < 0} {
+            set row0 0
+        } elseif {$row0 > [llength $index_1] - 2} {
+            set row0 [expr {[llength $index_1] - 2}]
+        }
+        set row1 [expr {$row0 + 1}]
+        set low  [lindex $index_1 $row0]
+        set fraction1 [expr {($x1 - $low) / double([lindex $index_1 $row1] - $low)}]
+    }
+    if {[llength $index_2] == 1} {
+        set column0   0
+        set column1   0
+        set fraction2 0.0
+    } else {
+        set column0 [lsearch -sorted -real -bisect $index_2 $x2]
+        if {$column0 < 0} {
+            set column0 0
+        } elseif {$column0 > [llength $index_2] - 2} {
+            set column0 [expr {[llength $index_2] - 2}]
+        }
+        set column1 [expr {$column0 + 1}]
+        set low     [lindex $index_2 $column0]
+        set fraction2 [expr {($x2 - $low) / double([lindex $index_2 $column1] - $low)}]
+    }
+
+    lmap values $tables {
+        set v00 [lindex $values $row0 $column0]
+        set v10 [lindex $values $row1 $column0]
+        set v01 [lindex $values $row0 $column1]
+        set v11 [lindex $values $row1 $column1]
+        expr {
+            (1.0 - $fraction1) * (1.0 - $fraction2) * $v00
+            + $fraction1 * (1.0 - $fraction2) * $v10
+            + (1.0 - $fraction1) * $fraction2 * $v01
+            + $fraction1 * $fraction2 * $v11
+        }
+    }
+}
+
+# a table given as a dict, checked before use
 proc ::hedrift::nldm::lookup {table x1 x2} {
     check $table
     foreach {name value} [list X1 $x1 X2 $x2] {
@@ -91,32 +143,19 @@ proc ::hedrift::nldm::lookup {table x1 x2} {
             ::hedrift::fail "nldm: lookup $name is not a number: '$value'"
         }
     }
+    set values [list [dict get $table values]]
+    return [lindex [interpolate [dict get $table index_1] [dict get $table index_2] $values $x1 $x2] 0]
+}
 
-    set corners {}
-    foreach key {index_1 index_2} value [list $x1 $x2] {
-        set axis [dict get $table $key]
-        if {[llength $axis] == 1} {
-            lappend corners 0 0 0.0
-            continue
-        }
-        set lower [interval $axis $value]
-        set low   [lindex $axis $lower]
-        set high  [lindex $axis $lower+1]
-        lappend corners $lower [expr {$lower + 1}] [expr {($value - $low) / double($high - $low)}]
-    }
-    lassign $corners row0 row1 fraction1 column0 column1 fraction2
-
-    set values [dict get $table values]
-    set v00 [lindex $values $row0 $column0]
-    set v10 [lindex $values $row1 $column0]
-    set v01 [lindex $values $row0 $column1]
-    set v11 [lindex $values $row1 $column1]
-    return [expr {
-        (1.0 - $fraction1) * (1.0 - $fraction2) * $v00
-        + $fraction1 * (1.0 - $fraction2) * $v10
-        + (1.0 - $fraction1) * $fraction2 * $v01
-        + $fraction1 * $fraction2 * $v11
+# A table of a read library as {index_1 index_2 values} in doubles.
+# The reader has checked it, so it is not checked again.
+proc ::hedrift::nldm::prepare {table} {
+    set index_1 [lmap point [dict get $table index_1] {expr {double($point)}}]
+    set index_2 [lmap point [dict get $table index_2] {expr {double($point)}}]
+    set values  [lmap row [dict get $table values] {
+        lmap entry $row {expr {double($entry)}}
     }]
+    return [list $index_1 $index_2 $values]
 }
 
 # ------------------------------------------------------------------

@@ -6,8 +6,9 @@ namespace eval ::hedrift::ringsim {
     # periods skipped after the start, then periods averaged
     variable skip      2
     variable count     8
-    # stop time over the time of the last crossing expected
-    variable margin    1.5
+    # stop time over the time of the last crossing expected; the
+    # tables' period is within 10% of the run's on every ring of rings/
+    variable margin    1.25
     # maximum step as a share of the expected stage delay
     variable stepShare 0.05
 
@@ -187,9 +188,25 @@ proc ::hedrift::ringsim::ring_deck {description corner {options {}}} {
 # runs {base P half P second P} sense_supply V temperature T}, periods
 # in ns and the precision relative to the base period.
 proc ::hedrift::ringsim::run {description corner {options {}}} {
+    set jobs [ring_jobs $description $corner $options ring]
+    set name [dict get [::hedrift::ring::check $description] name]
+    if {[catch {::hedrift::pool::run $jobs} results]} {
+        ::hedrift::fail "ring $name: $results\n[stop_note $options]"
+    }
+    return [ring_result $description $corner $options $results ring]
+}
+
+proc ::hedrift::ringsim::stop_note {options} {
     variable skip
     variable count
     variable margin
+    set stop [expr {$margin * ($skip + $count + 1) * [dict get $options expected]}]
+    return "The runs stop at [format %.4g $stop] ns for an expected period of [dict get $options expected] ns."
+}
+
+# The three decks of a ring run, named PREFIX/base, /half and /second,
+# so that many rings can share one pool call
+proc ::hedrift::ringsim::ring_jobs {description corner options prefix} {
     set corner [corner_of $corner]
     if {[catch {dict size $options}]} {
         ::hedrift::fail "ring run: options must be names and values, not '$options'"
@@ -201,22 +218,21 @@ proc ::hedrift::ringsim::run {description corner {options {}}} {
     }
     set jobs {}
     foreach {job changes} {base {} half {step half} second {start second}} {
-        lappend jobs [dict create name $job expect period \
+        lappend jobs [dict create name $prefix/$job expect period \
                           text [ring_deck $description $corner [dict merge $options $changes]]]
     }
-    set name [dict get [::hedrift::ring::check $description] name]
-    if {[catch {::hedrift::pool::run $jobs} results]} {
-        set stop [expr {$margin * ($skip + $count + 1) * [dict get $options expected]}]
-        ::hedrift::fail "ring $name: $results\nThe runs stop at [format %.4g $stop] ns\
-            for an expected period of [dict get $options expected] ns."
-    }
+    return $jobs
+}
 
+proc ::hedrift::ringsim::ring_result {description corner options results prefix} {
+    set corner [corner_of $corner]
+    set name [dict get [::hedrift::ring::check $description] name]
     set periods {}
     foreach job {base half second} {
-        if {![dict exists $results $job period]} {
+        if {![dict exists $results $prefix/$job period]} {
             ::hedrift::fail "ring $name: the $job run gave no period"
         }
-        set value [dict get $results $job period]
+        set value [dict get $results $prefix/$job period]
         ::hedrift::number $value "ring $name: $job period" above 0
         dict set periods $job [expr {$value * 1e9}]
     }
@@ -291,15 +307,23 @@ proc ::hedrift::ringsim::chain_deck {description corner slew {options {}}} {
 # 50%-50% delays from in to the last net, {rise D fall D} in ns, rise
 # being the rising input
 proc ::hedrift::ringsim::chain_delay {description corner slew {options {}}} {
-    set text [chain_deck $description $corner $slew $options]
+    set job [chain_job $description $corner $slew $options chain]
+    return [chain_result $description [::hedrift::pool::run [list $job]] chain]
+}
+
+proc ::hedrift::ringsim::chain_job {description corner slew options name} {
+    return [dict create name $name expect {rise_delay fall_delay} \
+                text [chain_deck $description $corner $slew $options]]
+}
+
+proc ::hedrift::ringsim::chain_result {description results job} {
     set name [dict get [::hedrift::ring::check $description] name]
-    set results [::hedrift::pool::run [list [dict create name chain expect {rise_delay fall_delay} text $text]]]
     set delays {}
     foreach edge {rise fall} {
-        if {![dict exists $results chain ${edge}_delay]} {
+        if {![dict exists $results $job ${edge}_delay]} {
             ::hedrift::fail "chain $name: no delay for the ${edge}ing input"
         }
-        set value [::hedrift::number [dict get $results chain ${edge}_delay] \
+        set value [::hedrift::number [dict get $results $job ${edge}_delay] \
                        "chain $name: ${edge}ing input delay" above 0]
         dict set delays $edge [expr {$value * 1e9}]
     }

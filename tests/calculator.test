@@ -193,6 +193,31 @@ test calculator-non-unate-when {-when selects the group of that state} -body {
          [expr {[dict get $inverting delay] != [dict get $following delay]}]
 } -result {negative_unate positive_unate 1}
 
+test calculator-lookup-point {a lookup refuses a negative slew and a hexadecimal load} -body {
+    list [catch {::hedrift::calculator::lookup $samplePath sky130_fd_sc_hd__clkinv_8 Y A rise -0.001 0.01} slew] $slew \
+         [catch {::hedrift::calculator::lookup $samplePath sky130_fd_sc_hd__clkinv_8 Y A rise 0.1 0x1} load] $load
+} -result {1 {slew must be at least 0: -0.001} 1 {load is not a decimal number: '0x1'}}
+
+test calculator-missing-table {an arc without a table of the edge fails naming the table} -body {
+    ::hedrift::calculator::lookup [case_path xnor2_when.lib] sky130_fd_sc_hd__xnor2_1 Y A fall 0.05 0.02 B
+} -returnCodes error -result {sky130_fd_sc_hd__xnor2_1 A to Y has no cell_fall table}
+
+# The cell is renamed one character longer, so that the size changes
+# even when the rewrite falls in the same second.
+test calculator-library-rewritten {a library rewritten on disk is read again with its arcs} -setup {
+    set copy [file join $build rewritten.lib]
+    file copy -force $samplePath $copy
+} -body {
+    ::hedrift::calculator::lookup $copy sky130_fd_sc_hd__xnor2_1 Y A rise 0.1 0.01 B
+    ::hedrift::write_text $copy [string map {sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__xnor2_1x} \
+                                     [::hedrift::read_text $copy]]
+    list [catch {::hedrift::calculator::lookup $copy sky130_fd_sc_hd__xnor2_1 Y A rise 0.1 0.01 B} message] $message \
+         [dict get [::hedrift::calculator::lookup $copy sky130_fd_sc_hd__xnor2_1x Y A rise 0.1 0.01 B] sense]
+} -cleanup {
+    ::hedrift::calculator::forget $copy
+    file delete $copy
+} -match glob -result {1 {cell sky130_fd_sc_hd__xnor2_1 is not in *rewritten.lib} positive_unate}
+
 test calculator-missing-library {a missing Liberty file fails naming it} -body {
     ::hedrift::calculator::lookup [file join $build none.lib] sky130_fd_sc_hd__clkinv_8 Y A rise 0.1 0.01
 } -returnCodes error -match glob -result {*none.lib*}
@@ -349,7 +374,7 @@ test calculator-command-missing-option {hedrift delay without -edge fails naming
 
 test calculator-command-edge {hedrift delay -edge sideways fails before any run} -body {
     command edge {*}[lreplace $delay 6 6 sideways]
-} -match glob -result {1 0 hedrift: edge must be rise or fall (the output edge), not 'sideways'}
+} -match glob -result {1 0 hedrift-006: -edge must be rise or fall, not 'sideways'}
 
 test calculator-command-twice {an option given twice fails} -body {
     command twice {*}$delay -edge fall

@@ -23,3 +23,22 @@ proc require_tool {name} {
         error "tool not found on PATH: $name"
     }
 }
+
+# The library of a built corner and its validation rows in the main
+# build folder, characterised there when missing, so that the main
+# build that follows in CI finds the runs in its cache
+proc built_corner_library {corner} {
+    set root [file dirname $::testsDir]
+    set library [file join $root build lib hedrift_$corner.lib]
+    set rows [file join $root build reports validation_$corner.csv]
+    if {![file exists $library] || ![file exists $rows]} {
+        set saved [array get ::env HEDRIFT_BUILD]
+        unset -nocomplain ::env(HEDRIFT_BUILD)
+        try {
+            exec [info nameofexecutable] [file join $root bin hedrift] characterise -corner $corner >@ stdout 2>@ stderr
+        } finally {
+            array set ::env $saved
+        }
+    }
+    return [list $library $rows]
+}

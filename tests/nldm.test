@@ -93,6 +93,128 @@ test nldm-lookup-not-number {lookup point must be a number} -body {
 } -returnCodes error -result {nldm: lookup X2 is not a number: 'fast'}
 
 # ------------------------------------------------------------------
+# calculator lookup against the reference formula
+# ------------------------------------------------------------------
+# The lookup as it stood before tables were held as doubles, with the
+# interval found by a linear walk, kept here as the reference.
+proc reference_lookup {table x1 x2} {
+    set corners {}
+    foreach key {index_1 index_2} value [list $x1 $x2] {
+        set axis [dict get $table $key]
+        if {[llength $axis] == 1} {
+            lappend corners 0 0 0.0
+            continue
+        }
+        set last [expr {[llength $axis] - 2}]
+        if {$value <= [lindex $axis 0]} {
+            set lower 0
+        } elseif {$value >= [lindex $axis $last]} {
+            set lower $last
+        } else {
+            set lower 0
+            while {[lindex $axis $lower+1] <= $value} {
+                incr lower
+            }
+        }
+        set low  [lindex $axis $lower]
+        set high [lindex $axis $lower+1]
+        lappend corners $lower [expr {$lower + 1}] [expr {($value - $low) / double($high - $low)}]
+    }
+    lassign $corners row0 row1 fraction1 column0 column1 fraction2
+
+    set values [dict get $table values]
+    set v00 [lindex $values $row0 $column0]
+    set v10 [lindex $values $row1 $column0]
+    set v01 [lindex $values $row0 $column1]
+    set v11 [lindex $values $row1 $column1]
+    return [expr {
+        (1.0 - $fraction1) * (1.0 - $fraction2) * $v00
+        + $fraction1 * (1.0 - $fraction2) * $v10
+        + (1.0 - $fraction1) * $fraction2 * $v01
+        + $fraction1 * $fraction2 * $v11
+    }]
+}
+
+# One arc whose four tables have corners that all differ. The rise
+# transition has axes of its own, while the fall tables share theirs
+# with cell_rise, so both paths of the calculator are taken.
+set points_lib {
+library ("hedrift_test_points") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    capacitive_load_unit (1.0, "pf");
+    lu_table_template ("delay_4_3") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("0.01, 0.05, 0.2, 0.6");
+        index_2 ("0.001, 0.005, 0.02");
+    }
+    cell ("sky130_fd_sc_hd__clkinv_8") {
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.02;
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                cell_rise ("delay_4_3") {
+                    values ("0.021, 0.034, 0.081", "0.030, 0.046, 0.097", \
+                            "0.062, 0.083, 0.142", "0.131, 0.157, 0.236");
+                }
+                rise_transition ("delay_4_3") {
+                    index_1 ("0.02, 0.1, 0.5");
+                    index_2 ("0.002, 0.01, 0.04, 0.1");
+                    values ("0.012, 0.037, 0.118, 0.281", \
+                            "0.041, 0.063, 0.139, 0.297", \
+                            "0.173, 0.204, 0.271, 0.422");
+                }
+                cell_fall ("delay_4_3") {
+                    values ("0.017, 0.029, 0.072", "0.026, 0.041, 0.088", \
+                            "0.055, 0.074, 0.127", "0.118, 0.142, 0.215");
+                }
+                fall_transition ("delay_4_3") {
+                    values ("0.009, 0.026, 0.083", "0.028, 0.043, 0.097", \
+                            "0.084, 0.101, 0.156", "0.231, 0.249, 0.302");
+                }
+            }
+        }
+    }
+}
+}
+
+# Ten slews and ten loads: before and on the first point, off the grid
+# inside, in the last interval of every table and past it.
+test nldm-calculator-reference {100 points agree bit for bit with the reference formula} -setup {
+    set path [::hedrift::write_text [::hedrift::build tests nldm_points.lib] [string trimleft $points_lib]]
+} -body {
+    set arc [::hedrift::nldm::find_arc [::hedrift::nldm::read_liberty $path] sky130_fd_sc_hd__clkinv_8 Y A]
+    set points 0
+    set differ {}
+    foreach slew {0 0.005 0.01 0.03 0.13 0.3 0.45 0.6 0.75 1.1} {
+        foreach load {0 0.0005 0.001 0.003 0.008 0.015 0.03 0.07 0.1 0.15} {
+            incr points
+            foreach edge {rise fall} {
+                set result [::hedrift::calculator::lookup $path sky130_fd_sc_hd__clkinv_8 Y A $edge $slew $load]
+                foreach {key table} [list delay cell_$edge slew ${edge}_transition] {
+                    set expected [reference_lookup [dict get $arc $table] $slew $load]
+                    if {[dict get $result $key] ne $expected
+                            || [::hedrift::nldm::lookup [dict get $arc $table] $slew $load] ne $expected} {
+                        lappend differ [list $edge $key $slew $load]
+                    }
+                }
+            }
+        }
+    }
+    list $points $differ
+} -cleanup {
+    ::hedrift::calculator::forget $path
+    file delete $path
+} -result {100 {}}
+
+# ------------------------------------------------------------------
 # broken tables
 # ------------------------------------------------------------------
 test nldm-check-garbled {non-numeric entry} -body {

@@ -12,15 +12,11 @@ set corner [::hedrift::corner tt_025C_1v80]
 set built  [file join $root build lib hedrift_tt_025C_1v80.lib]
 set rows   [file join $root build reports validation_tt_025C_1v80.csv]
 
-# The built library and its validation rows, copied into the test's
-# own build folder. A missing library fails every test that needs it.
+# The built library and its validation rows, made in the main build
+# folder when missing and copied into the test's own build folder
 set copied 0
 proc built_library {} {
-    foreach {path what} [list $::built "Liberty file" $::rows "validation rows"] {
-        if {![file exists $path]} {
-            error "$what $path is missing; make it with taskset -c 2-7 bin/hedrift characterise -corner tt_025C_1v80 -workers 4"
-        }
-    }
+    built_corner_library tt_025C_1v80
     if {!$::copied} {
         file mkdir [file join $::build lib] [file join $::build reports]
         file copy -force $::built [file join $::build lib]

@@ -118,11 +118,12 @@ test ringsim-deck-second-start {the second start is the other state} -body {
 
 # A 0.18 ns period has a 30 ps stage delay, so the step is 1.5 ps;
 # 11 periods with half again as margin end at 2.97 ns.
+# 0.18 ns over 6 stage delays at 1/20 each, and 1.25 times 11 periods
 test ringsim-deck-times {step and stop time from the expected period} -body {
     set full [::hedrift::ringsim::ring_deck $ring $fresh {expected 0.18}]
     set half [::hedrift::ringsim::ring_deck $ring $fresh {expected 0.18 step half}]
     list [regexp -inline -line {^tran .*$} $full] [regexp -inline -line {^tran .*$} $half]
-} -result {{{tran 1.5e-12 2.97e-09 0 1.5e-12}} {{tran 7.5e-13 2.97e-09 0 7.5e-13}}}
+} -result {{{tran 1.5e-12 2.475e-09 0 1.5e-12}} {{tran 7.5e-13 2.475e-09 0 7.5e-13}}}
 
 test ringsim-deck-temperature {temperature from the corner} -body {
     set deck [::hedrift::ringsim::ring_deck $ring [::hedrift::corner ss_100C_1v60] {expected 0.3}]
