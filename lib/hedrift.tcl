@@ -176,8 +176,15 @@ proc ::hedrift::check_corner_name {corner file} {
     }
 }
 
+# read once a run, again when the file's size or time of change moves
 proc ::hedrift::cells {} {
-    return [read_dict [root cells sky130_fd_sc_hd.tcl]]
+    variable cellFile
+    set path [root cells sky130_fd_sc_hd.tcl]
+    set stamp [list [file size $path] [file mtime $path]]
+    if {![info exists cellFile] || [lindex $cellFile 0] ne $stamp} {
+        set cellFile [list $stamp [read_dict $path]]
+    }
+    return [lindex $cellFile 1]
 }
 
 proc ::hedrift::cell {key} {
