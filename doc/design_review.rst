@@ -211,3 +211,37 @@ Building the five remaining corners brought up the findings below. Each has the 
      - low
      - The pool prints the decks to run and the cache hits, and a line at each fifth of a call of ten decks or more.
      - tests/pool.test: pool-progress-lines, pool-progress-quiet
+
+5. Findings of the ring work
+============================
+
+Building rings and chains brought up the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The mux2i_1 ring's period from the tables is 10.08% over its transient run at tt_025C_1v80 and 10.46% aged. The A0 table holds the larger value of its two side states at every point, and the ring ties the faster one (A1=0).
+     - medium
+     - None in the library: an arc without ``when`` must hold the worst state. The rows stand in rings/misses with their errors, and the gate fails if either moves or passes. State-dependent tables for multi-state unate arcs would serve the ring's own state.
+     - ``hedrift paths`` in CI; tests/paths.test: paths-judge-listed, paths-judge-listed-moved, paths-judge-listed-passing
+   * - A ring gate run at twice the maximum step moved the mux2i_1 ring by 0.2% and passed it at +9.87%.
+     - medium
+     - The gate uses the base run of ``hedrift ringsim``, whose precision ``ringsim`` measures (below 0.13% on every ring of the set), never a coarser run.
+     - tests/ringsim.test: ringsim-deck-times
+   * - OpenSTA dropped a wire capacitance placed on a SPEF node named after the net (warning 1656), and left it out of the load without a warning when it sat on the driver pin alone.
+     - medium
+     - Each SPEF net joins its driver and load pins by a zero-ohm resistor, and the check fails on any driver that OpenSTA reports unannotated.
+     - tests/ring.test (the OpenSTA read-back tests)
+   * - Two on-demand libraries of one state carry the same library name, and OpenSTA warns (1140) when it reads both.
+     - low
+     - The ring check gives OpenSTA copies renamed after their files, the values unchanged. A distinct name for each on-demand library is not built yet.
+     - tests/ring.test (the renamed-copy test)
+   * - A ring period from the tables took 113 ms, because the cell table, the validation rows and the library checks were read again for every stage.
+     - low
+     - Each is read once a run and again only when its file changes. A ring period now takes 3.5 ms and a lookup 26 us.
+     - bench/lookup.tcl (reports/benchmark_lookup.txt)

@@ -36,7 +36,7 @@ No package is substituted: tcllib, numpy and matplotlib are the packages the des
 
 ## 3. Command line
 
-The commands of `bin/hedrift` built so far are listed below.
+The commands of `bin/hedrift` built so far are listed below. One table in bin/hedrift gives every command's keys, and it drives the parsing, the usage and `hedrift help`.
 
 | Command | What it does |
 |---|---|
@@ -48,6 +48,10 @@ The commands of `bin/hedrift` built so far are listed below.
 | `hedrift delay -cell C -arc A-Y -edge rise -dvth_p 0.05 -dvth_n 0.02 -vdd 1.8 -temp 25 -slew 0.1 -load 0.01` | delay and slew of one arc (UC1) in the library's units; `-edge` is the output edge and `-when` selects the side state of a non-unate pin |
 | `hedrift dcalc` | the calculator against OpenSTA `report_dcalc` on one-instance designs of every cell of every built corner |
 | `hedrift map` | a 4-bit adder and parity tree mapped by Yosys with every built library and timed by OpenSTA |
+| `hedrift ring -ring rings/ring_mixed.tcl -corner tt_025C_1v80 -dvth_p 0.05 -dvth_n 0.02` | a ring's period or a chain's delays from the tables, fresh and aged, with its Verilog, SPEF, SDF and ngspice views in build/rings/ (UC2) |
+| `hedrift ringsim -rings {...} -corner C -dvth_p V -dvth_n V -stress_voltage V -stress_temp C -schedule S -out F` | transient runs of rings, fresh and aged, with their measured precision, written as a frequency file |
+| `hedrift paths` | the timed-path gate: every ring and chain of rings/ against its transient run, within 10% |
+| `hedrift help ?COMMAND?` | the commands, or the usage of one; every error prints a number (hedrift-001 to hedrift-007, listed in bin/hedrift) |
 
 A `hedrift delay` query selects the library of the corner that holds its state (process, supply, temperature and shifts). Every argument is checked before any simulation starts. Any other state is characterised on demand through the ngspice pool, on the committed grid of the fresh corner with the same process, supply and temperature. Where no committed grid exists, a grid is chosen for the state and kept in build/grids/ under the fresh state's name (state_tt_025C_1v40_p0_n0, for example), so that it can never stand in for a named corner's committed grid. The on-demand library is validated off the grid as a built corner is, with its rows in a CSV file beside it in build/lib/ondemand/, and a group that misses is refused with its measured error. A library that does not read back is rebuilt once from the cache. A repeated query runs no simulation. The lookup is bilinear in the two index axes and linear beyond the last index point, as in OpenSTA.
 
@@ -67,6 +71,7 @@ The repository is laid out as follows.
 | cells/sky130_fd_sc_hd.tcl | the six cells: pins, function, timing groups, sensitising side states, ring ties |
 | corners/ | one file a corner, and built.tcl |
 | grids/ | index vectors per corner, cell and timing group, written by `hedrift grid` |
+| rings/ | ring and chain descriptions of the timed-path gate, and misses, its list of rows outside the bound |
 | liberty/ | the committed one-cell samples, written by `hedrift characterise` |
 | reports/ | short committed reports, each naming the command that made it |
 | plots/ | Python plotting scripts (error histograms of the validation) |
