@@ -304,7 +304,7 @@ test cli-no-runs {no test of this file started ngspice} -body {
 # ------------------------------------------------------------------
 test cli-parse-defaults {keys not given take their defaults, checked values are kept as written} -body {
     parsed delay $delay
-} -result {cell clkinv_8 arc A-Y edge rise dvth_p 0.04 dvth_n 0.01 vdd 1.8 temp 25 slew 0.1 load 0.01 when {} process tt workers 2}
+} -result {cell clkinv_8 arc A-Y edge rise dvth_p 0.04 dvth_n 0.01 law {} schedule {} vdd 1.8 temp 25 slew 0.1 load 0.01 when {} process tt workers 2}
 
 test cli-parse-negative {a negative value is a value, not a missing one} -body {
     dict get [parsed delay [lreplace $delay 13 13 -40]] temp

@@ -51,11 +51,12 @@ The commands of `bin/hedrift` built so far are listed below. One table in bin/he
 | `hedrift ring -ring rings/ring_mixed.tcl -corner tt_025C_1v80 -dvth_p 0.05 -dvth_n 0.02` | a ring's period or a chain's delays from the tables, fresh and aged, with its Verilog, SPEF, SDF and ngspice views in build/rings/ (UC2) |
 | `hedrift ringsim -rings {...} -corner C -dvth_p V -dvth_n V -stress_voltage V -stress_temp C -schedule S -out F` | transient runs of rings, fresh and aged, with their measured precision, written as a frequency file |
 | `hedrift paths` | the timed-path gate: every ring and chain of rings/ against its transient run, within 10% |
+| `hedrift shift -law tests/cases/law_example.txt -schedule {ramp 1.8 2.4}` | the threshold shift of each device type after a stress history |
 | `hedrift help ?COMMAND?` | the commands, or the usage of one; every error prints a number (hedrift-001 to hedrift-007, listed in bin/hedrift) |
 
 A `hedrift delay` query selects the library of the corner that holds its state (process, supply, temperature and shifts). Every argument is checked before any simulation starts. Any other state is characterised on demand through the ngspice pool, on the committed grid of the fresh corner with the same process, supply and temperature. Where no committed grid exists, a grid is chosen for the state and kept in build/grids/ under the fresh state's name (state_tt_025C_1v40_p0_n0, for example), so that it can never stand in for a named corner's committed grid. The on-demand library is validated off the grid as a built corner is, with its rows in a CSV file beside it in build/lib/ondemand/, and a group that misses is refused with its measured error. A library that does not read back is rebuilt once from the cache. A repeated query runs no simulation. The lookup is bilinear in the two index axes and linear beyond the last index point, as in OpenSTA.
 
-No command turns a stress history into shifts yet. lib/stress.tcl holds the power law, but `hedrift delay` and the corners take the shifts themselves, and the row plan:shift-command on signoff/pending stays until a command reaches the law.
+`hedrift shift -law FILE -schedule SPEC` turns a stress history into the shift of each device type with the power law of lib/stress.tcl, whose parameters come only from the law file (tests/cases/law_example.txt is an example). A schedule is `constant V C SECONDS`, `ramp START END ?STEP DWELL C?` (20 mV steps of 10 s at 125 C by default, as in the reference thesis) or `steps {{V C SECONDS} ...}`. `delay`, `ring` and `ringsim` take `-law` and `-schedule` in place of `-dvth_p` and `-dvth_n`, with every transistor of a type given its type's shift (duty 1).
 
 Yosys maps the design with `abc -g` over the gate types that the six cells can give (clkinv_8 as NOT, nand3_1 with two pins tied as NAND, a21oi_2 as NOR and AOI3, o211ai_1 as OAI3, mux2i_1 as NMUX, xnor2_1 as XNOR) and a generated techmap onto the cells. `abc -liberty` is not used: its mappers stop or crash without a buffer and a two-input AND-type cell, which none of the six cells is. The test of `abc -liberty` stays in tests/synth.test as a listed miss (tests/misses).
 
