@@ -120,6 +120,57 @@ proc ::hedrift::read_dict {path} {
     return $text
 }
 
+# ------------------------------------------------------------------
+# CSV files
+# ------------------------------------------------------------------
+# Rows of a CSV file as dicts by header name. Returns {rows problems}:
+# a line that cannot be read or has the wrong field count is a problem
+# and gives no row. A missing column or a repeated one fails at once.
+proc ::hedrift::csv_rows {path columns what} {
+    package require csv
+    set field {(?:"(?:[^"]|"")*"|[^",]*)}
+    set shape "^${field}(?:,${field})*\$"
+
+    set lines [split [read_text $path] \n]
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    if {![llength $lines]} {
+        fail "$what $path is empty"
+    }
+    set header [::csv::split [string trimright [lindex $lines 0] \r]]
+    set missing [lmap column $columns {expr {$column in $header ? [continue] : $column}}]
+    if {[llength $missing]} {
+        fail "$what $path lacks the columns [join $missing {, }]"
+    }
+    if {[llength [lsort -unique $header]] != [llength $header]} {
+        fail "$what $path repeats a column in its header"
+    }
+
+    set rows {}
+    set problems {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set line [string trimright $line \r]
+        if {$line eq "" || ![regexp $shape $line]} {
+            lappend problems [list $number "line $number cannot be read: '[string range $line 0 79]'"]
+            continue
+        }
+        set values [::csv::split $line]
+        if {[llength $values] != [llength $header]} {
+            lappend problems [list $number "line $number has [llength $values] fields, the header [llength $header]"]
+            continue
+        }
+        set row {}
+        foreach column $header value $values {
+            dict set row $column $value
+        }
+        lappend rows [list $number $row]
+    }
+    return [list $rows $problems]
+}
+
 proc ::hedrift::corner {name {folder ""}} {
     if {$folder eq ""} {
         set folder [root corners]

@@ -425,50 +425,16 @@ proc ::hedrift::ringsim::write_frequencies {path rows} {
 
 proc ::hedrift::ringsim::read_frequencies {path} {
     variable fields
-    package require csv
-    set field {(?:"(?:[^"]|"")*"|[^",]*)}
-    set shape "^${field}(?:,${field})*\$"
-
-    set lines [split [::hedrift::read_text $path] \n]
-    if {[lindex $lines end] eq ""} {
-        set lines [lrange $lines 0 end-1]
+    lassign [::hedrift::csv_rows $path $fields "frequency file"] numbered problems
+    if {[llength $problems]} {
+        ::hedrift::fail "frequency file $path: [lindex $problems 0 1]"
     }
-    if {![llength $lines]} {
-        ::hedrift::fail "frequency file $path is empty"
-    }
-    set header [::csv::split [string trimright [lindex $lines 0] \r]]
-    set missing {}
-    foreach column $fields {
-        if {$column ni $header} {
-            lappend missing $column
-        }
-    }
-    if {[llength $missing]} {
-        ::hedrift::fail "frequency file $path lacks the fields [join $missing {, }]"
-    }
-    if {[llength [lsort -unique $header]] != [llength $header]} {
-        ::hedrift::fail "frequency file $path repeats a field in its header"
-    }
-    if {[llength $lines] < 2} {
+    if {![llength $numbered]} {
         ::hedrift::fail "frequency file $path has no rows"
     }
-
     set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set line [string trimright $line \r]
-        if {$line eq "" || ![regexp $shape $line]} {
-            ::hedrift::fail "frequency file $path: line $number cannot be read: '[string range $line 0 79]'"
-        }
-        set values [::csv::split $line]
-        if {[llength $values] != [llength $header]} {
-            ::hedrift::fail "frequency file $path: line $number has [llength $values] fields, the header [llength $header]"
-        }
-        set row {}
-        foreach column $header value $values {
-            dict set row $column $value
-        }
+    foreach item $numbered {
+        lassign $item number row
         lappend rows [check_row $row "frequency file $path, line $number"]
     }
     return $rows

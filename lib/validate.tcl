@@ -402,47 +402,11 @@ proc ::hedrift::validate::same_value {written expected} {
 
 proc ::hedrift::validate::read_csv {path} {
     variable columns
-    package require csv
-    set field {(?:"(?:[^"]|"")*"|[^",]*)}
-    set shape "^${field}(?:,${field})*\$"
-
-    set lines [split [::hedrift::read_text $path] \n]
-    if {[lindex $lines end] eq ""} {
-        set lines [lrange $lines 0 end-1]
-    }
-    if {![llength $lines]} {
-        ::hedrift::fail "validate: $path is empty"
-    }
-    set header [::csv::split [string trimright [lindex $lines 0] \r]]
-    set missing {}
-    foreach column $columns {
-        if {$column ni $header} {
-            lappend missing $column
-        }
-    }
-    if {[llength $missing]} {
-        ::hedrift::fail "validate: $path lacks the columns [join $missing {, }]"
-    }
-
-    set problems {}
+    lassign [::hedrift::csv_rows $path $columns validate:] numbered problems
+    set problems [lmap problem $problems {lindex $problem 1}]
     set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set line [string trimright $line \r]
-        if {![regexp $shape $line] || $line eq ""} {
-            lappend problems "line $number cannot be read: '[string range $line 0 79]'"
-            continue
-        }
-        set fields [::csv::split $line]
-        if {[llength $fields] != [llength $header]} {
-            lappend problems "line $number has [llength $fields] fields, the header [llength $header]"
-            continue
-        }
-        set row {}
-        foreach column $header value $fields {
-            dict set row $column $value
-        }
+    foreach item $numbered {
+        lassign $item number row
         foreach problem [row_problems $row] {
             lappend problems "line $number: $problem"
         }

@@ -279,7 +279,7 @@ test ringsim-file-read {a file of two rows, one schedule quoted} -body {
 
 test ringsim-file-missing-field {a file without the precision field fails} -body {
     ::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_missing_field.csv]
-} -returnCodes error -match glob -result {frequency file *ringsim_frequencies_missing_field.csv lacks the fields precision}
+} -returnCodes error -match glob -result {frequency file *ringsim_frequencies_missing_field.csv lacks the columns precision}
 
 test ringsim-file-garbled {a garbled frequency fails} -body {
     ::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_garbled.csv]
