@@ -100,8 +100,9 @@ proc ::hedrift::deck::setting {corner cell} {
                 ports [::hedrift::netlist::ports $netlist]]
 }
 
-# X-line nodes: supplies, the driven pin, the output and tied side pins
-proc ::hedrift::deck::nodes {ports related output state} {
+# X-line nodes: supplies, the driven pin, the output and tied side
+# pins; a ring stage names its own input and output nets
+proc ::hedrift::deck::nodes {ports related output state {inNet in} {outNet out}} {
     set nodes {}
     foreach port $ports {
         if {$port in {VGND VNB}} {
@@ -109,9 +110,9 @@ proc ::hedrift::deck::nodes {ports related output state} {
         } elseif {$port in {VPWR VPB}} {
             lappend nodes vpwr
         } elseif {$port eq $related} {
-            lappend nodes in
+            lappend nodes $inNet
         } elseif {$port eq $output} {
-            lappend nodes out
+            lappend nodes $outNet
         } elseif {[dict exists $state $port]} {
             lappend nodes [expr {[dict get $state $port] ? "vpwr" : "0"}]
         } else {

@@ -98,22 +98,9 @@ proc ::hedrift::ringsim::circuit {corner stages} {
 }
 
 proc ::hedrift::ringsim::stage_nodes {stage ports} {
-    set ties [dict get $stage ties]
-    set nodes {}
-    foreach port $ports {
-        if {$port in {VGND VNB}} {
-            lappend nodes 0
-        } elseif {$port in {VPWR VPB}} {
-            lappend nodes vpwr
-        } elseif {$port eq [dict get $stage input]} {
-            lappend nodes [dict get $stage in]
-        } elseif {$port eq [dict get $stage output]} {
-            lappend nodes [dict get $stage out]
-        } elseif {[dict exists $ties $port]} {
-            lappend nodes [expr {[dict get $ties $port] ? "vpwr" : "0"}]
-        } else {
-            ::hedrift::fail "[dict get $stage instance] ([dict get $stage cell]): port $port is neither the input, the output nor tied"
-        }
+    if {[catch {::hedrift::deck::nodes $ports [dict get $stage input] [dict get $stage output] \
+                    [dict get $stage ties] [dict get $stage in] [dict get $stage out]} nodes]} {
+        ::hedrift::fail "[dict get $stage instance] ([dict get $stage cell]): $nodes"
     }
     return $nodes
 }
