@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------
 WORKERS ?= 2
 
-.PHONY: all install build gate plots paths signoff test
+.PHONY: all install build gate plots paths sense project signoff test
 
-all: install build gate plots paths signoff
+all: install build gate plots paths sense project signoff
 
 install:
 	bash .ci/install
@@ -21,6 +21,16 @@ plots:
 
 paths:
 	bin/hedrift paths -workers $(WORKERS)
+
+# the sense sweep and the projection on the 11-stage clkinv_8 ring
+sense:
+	bin/hedrift sense -ring rings/ring_clkinv_8.tcl -corner tt_025C_1v80 -dvth_p 0.05 -dvth_n 0.02 -workers $(WORKERS)
+
+project:
+	bin/hedrift project -ring rings/ring_clkinv_8.tcl -corner tt_025C_1v80 -law tests/cases/law_projection.txt \
+	    -schedule "constant V 125 10000" -voltages "2.0 2.1 2.2 2.3" -nominal 1.8 -workers $(WORKERS)
+	python3 plots/sense.py --sweep build/reports/sense_ring_clkinv_8.csv \
+	    --projection build/reports/projection_ring_clkinv_8.csv --out build/reports
 
 signoff: build
 	signoff run signoff/hedrift.toml
