@@ -245,3 +245,29 @@ Building rings and chains brought up the findings below.
      - low
      - Each is read once a run and again only when its file changes. A ring period now takes 3.5 ms and a lookup 26 us.
      - bench/lookup.tcl (reports/benchmark_lookup.txt)
+
+6. Findings of the sense and projection work
+============================================
+
+Building the sense sweep and the projection brought up the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The design expects the stress-as-sense fault to move beta by about 2. With the fault as planted (the aged decks at the stress voltage, the fresh deck at the sense supply) the added delays turn negative and the fit refuses them, so beta is never formed. Beta moves from 4.21 to 1.88 only when the fresh deck is also at the stress voltage.
+     - low
+     - The fault is caught either way. Its command, tests/projection.test, prints "projection missed" on a refused fit and on a beta outside the gate.
+     - ``[[fault]]`` stress_as_sense in signoff/hedrift.toml
+   * - The alpha-power hand check misses its factor of 1.5 by 0.01 with the aged corners' shifts (50 mV PMOS, 20 mV NMOS).
+     - low
+     - None: the estimate takes one mean threshold for two types. The case stands in tests/misses, and a case with equal shifts, added after it missed, passes at 1.27.
+     - tests/handsense.test: handsense-ratio-p50-n20 (listed miss), handsense-ratio-equal
+   * - A ring run stops at 1.25 times the expected time of its last measured crossing, so an expected period too short leaves the period unmeasured and fails the run.
+     - medium
+     - The sweep scales the tables' period by an alpha-power law with a steep exponent, which overestimates at every supply of the sweep, and the projection takes the tables' period at the sense supply.
+     - tests/sense.test

@@ -21,7 +21,7 @@ The timed-path gate (``hedrift paths``, run in CI) compares every ring's period 
 3. Results
 ==========
 
-The CI set holds the six 11-stage one-cell rings, a mixed ring of all six cells and a second clkinv_8 (7 stages), and two chains, at tt_025C_1v80 and tt_025C_1v40, fresh and aged by 50 mV (PMOS) and 20 mV (NMOS). The figures below come from ``bin/hedrift paths`` in the run of ``.ci/run`` named in build/reports/paths.txt and copied to reports/paths.txt (@RUN@). Each cell gives the tables' figure and the transient figure in ns and the error of the first against the second.
+The CI set holds the six 11-stage one-cell rings, a mixed ring of all six cells and a second clkinv_8 (7 stages), and two chains, at tt_025C_1v80 and tt_025C_1v40, fresh and aged by 50 mV (PMOS) and 20 mV (NMOS). The figures below come from ``bin/hedrift paths`` in the run of ``.ci/run`` at commit e94151c on a clean clone with an empty HOME and an empty cache, on two cores (``taskset -c 0,1``), whose report is committed as reports/paths.txt. Each cell gives the tables' figure and the transient figure in ns and the error of the first against the second.
 
 The ring periods are given below.
 
@@ -105,4 +105,4 @@ Two rows miss the bound and stand in rings/misses: ring_mux2i_1 at tt_025C_1v80 
 4. Cost
 =======
 
-On two cores the gate took 137 s for the four corners (the run of ``hedrift paths`` at the working tree of commit deb8d68, ``taskset -c 2,3``). A ring period from the tables took 3.5 ms and the transient base run of the same 11-stage clkinv_8 ring 13.4 s, 3,821 times as long, and a calculator lookup cost 25.7 us (``tclsh bench/lookup.tcl tt_025C_1v80`` at commit 1675790, reports/benchmark_lookup.txt; the machine's other cores were idle, and repeated runs gave 25 us to 50 us a lookup).
+On two cores the gate took 129 s for the four corners in that run. A ring period from the tables took 3.5 ms and the transient base run of the same 11-stage clkinv_8 ring 13.4 s, 3,821 times as long, and a calculator lookup cost 25.7 us (``tclsh bench/lookup.tcl tt_025C_1v80`` at commit 1675790, reports/benchmark_lookup.txt; the machine's other cores were idle, and repeated runs gave 25 us to 50 us a lookup).
