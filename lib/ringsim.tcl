@@ -24,9 +24,12 @@ namespace eval ::hedrift::ringsim {
     variable slewSpan    0.6
 
     variable fields {
-        name cells stages stress_voltage stress_temperature schedule
+        name cells stages stress_voltage stress_temperature schedule mode
         sense_supply sense_temperature fresh_frequency aged_frequency precision
+        uncertainty
     }
+    # stress modes of an aged ring
+    variable modes {uniform duty}
 }
 
 # ------------------------------------------------------------------
@@ -72,29 +75,65 @@ proc ::hedrift::ringsim::options_of {options defaults where} {
 }
 
 # Models, hashes and the netlist of every cell once, and the X lines
-# and wire capacitors of the stages
-proc ::hedrift::ringsim::circuit {corner stages} {
+# and wire capacitors of the stages. policy is {uniform} or {duty NP
+# NN}; with duty, each cell and side state of an aged corner gets a
+# subcircuit of its own, numbered in ring order.
+proc ::hedrift::ringsim::circuit {corner stages {policy uniform}} {
+    set aged [expr {[dict get $corner dvth_p] != 0 || [dict get $corner dvth_n] != 0}]
+    set duty [expr {[lindex $policy 0] eq "duty" && $aged}]
     set netlists {}
     set instances {}
     set wires {}
     set models ""
+    set variants {}
     foreach stage $stages {
         set cell [dict get $stage cell]
-        if {![dict exists $netlists $cell]} {
+        set subckt $cell
+        if {$duty} {
+            set variant [list $cell [dict get $stage input] [lsort -stride 2 -index 0 [dict get $stage ties]]]
+            if {![dict exists $variants $variant]} {
+                dict set variants $variant ${cell}__d[expr {[dict size $variants] + 1}]
+            }
+            set subckt [dict get $variants $variant]
+        }
+        if {![dict exists $netlists $subckt]} {
             set setting [::hedrift::deck::setting $corner $cell]
-            dict set netlists $cell [string trimright [dict get $setting netlist]]
-            dict set ports $cell [dict get $setting ports]
+            set netlist [dict get $setting netlist]
+            if {$duty} {
+                set netlist [duty_netlist $stage $corner $policy $subckt]
+            }
+            dict set netlists $subckt [string trimright $netlist]
+            dict set ports $subckt [dict get $setting ports]
             set models [dict get $setting models]
             set hashes [dict get $setting hashes]
         }
-        set nodes [stage_nodes $stage [dict get $ports $cell]]
-        lappend instances [format "%-6s %s %s" X[dict get $stage instance] $nodes $cell]
+        set nodes [stage_nodes $stage [dict get $ports $subckt]]
+        lappend instances [format "%-6s %s %s" X[dict get $stage instance] $nodes $subckt]
         set out [dict get $stage out]
         lappend wires [format "%-6s %-4s 0 %s" C$out $out \
                            [::hedrift::deck::num [expr {[dict get $stage wire] * 1e-12}]]]
     }
-    return [dict create models $models hashes $hashes netlists [join [dict values $netlists] \n\n] \
+    set netlists [join [dict values $netlists] \n\n]
+    if {$duty} {
+        set netlists "* duty policy, n_p [lindex $policy 1], n_n [lindex $policy 2]\n$netlists"
+    }
+    return [dict create models $models hashes $hashes netlists $netlists \
                 instances [join $instances \n] wires [join $wires \n]]
+}
+
+# The kit subcircuit of a stage aged by the duty of each transistor,
+# under its own name. The corner's shifts are the duty-1 shifts.
+proc ::hedrift::ringsim::duty_netlist {stage corner policy name} {
+    lassign $policy -> nP nN
+    set cell [dict get $stage cell]
+    set shifts [::hedrift::duty::shifts [dict get $stage key] [dict get $stage ties] [dict get $stage input] \
+                    $corner [dict get $corner dvth_p] [dict get $corner dvth_n] $nP $nN]
+    set netlist [::hedrift::netlist::aged [::hedrift::netlist::kit_subckt $cell] $shifts]
+    if {![regsub -nocase "^(\\.subckt\\s+)${cell}(\\s)" $netlist "\\1${name}\\2" netlist]} {
+        ::hedrift::fail "$cell: the kit netlist does not open with its .subckt card"
+    }
+    set state "[dict get $stage input] switching, [::hedrift::deck::state_text [dict get $stage ties]]"
+    return "* [dict get $stage key], $state\n$netlist"
 }
 
 proc ::hedrift::ringsim::stage_nodes {stage ports} {
@@ -110,7 +149,8 @@ proc ::hedrift::ringsim::stage_nodes {stage ports} {
 # ------------------------------------------------------------------
 # options: expected (period, ns, such as the calculator's), start
 # (first or second), step (full or half), sense_supply (V, the
-# corner's vdd by default)
+# corner's vdd by default), policy (uniform or duty) and, for duty,
+# n_p and n_n (the law's time exponents)
 proc ::hedrift::ringsim::ring_deck {description corner {options {}}} {
     variable skip
     variable count
@@ -120,7 +160,7 @@ proc ::hedrift::ringsim::ring_deck {description corner {options {}}} {
     set description [description_of $description ring]
     set name [dict get $description name]
     set options [options_of $options [dict create expected "" start first step full \
-                     sense_supply [dict get $corner vdd]] "ring $name"]
+                     sense_supply [dict get $corner vdd] policy uniform n_p "" n_n ""] "ring $name"]
     if {[dict get $options expected] eq ""} {
         ::hedrift::fail "ring $name: the deck needs an expected period (option expected, ns)"
     }
@@ -134,8 +174,10 @@ proc ::hedrift::ringsim::ring_deck {description corner {options {}}} {
         ::hedrift::fail "ring $name: step must be full or half, not '$step'"
     }
 
+    set policy [policy_of $options "ring $name"]
+
     set stages [::hedrift::ring::stages $description]
-    set circuit [circuit $corner $stages]
+    set circuit [circuit $corner $stages $policy]
 
     # Alternate nets start high and low. With an odd count the first
     # stage sees its input and output both high (or both low from the
@@ -165,6 +207,33 @@ proc ::hedrift::ringsim::ring_deck {description corner {options {}}} {
         @TMAX@ [::hedrift::deck::num $tmax] @TSTOP@ [::hedrift::deck::num $tstop] \
         @FIRST@ [expr {$skip + 1}] @LAST@ [expr {$skip + $count + 1}] @COUNT@ $count] \
         [::hedrift::deck::template_path ring.sp]]
+}
+
+# {uniform} or {duty NP NN} from the options
+proc ::hedrift::ringsim::policy_of {options where} {
+    set policy [dict get $options policy]
+    switch -- $policy {
+        uniform {
+            foreach key {n_p n_n} {
+                if {[dict get $options $key] ne ""} {
+                    ::hedrift::fail "$where: $key belongs to the duty policy"
+                }
+            }
+            return uniform
+        }
+        duty {
+            foreach key {n_p n_n} {
+                if {[dict get $options $key] eq ""} {
+                    ::hedrift::fail "$where: the duty policy needs $key (the law's n)"
+                }
+                ::hedrift::number [dict get $options $key] "$where: $key" above 0
+            }
+            return [list duty [dict get $options n_p] [dict get $options n_n]]
+        }
+        default {
+            ::hedrift::fail "$where: policy must be uniform or duty, not '$policy'"
+        }
+    }
 }
 
 # ------------------------------------------------------------------
@@ -322,8 +391,10 @@ proc ::hedrift::ringsim::chain_result {description results job} {
 # ------------------------------------------------------------------
 # A row from a fresh and an aged ring run (ringsim::run results) at
 # one sense supply. Frequencies in MHz, precision the larger of the
-# two runs' relative precisions.
-proc ::hedrift::ringsim::frequency_row {description stressVoltage stressTemperature schedule senseSupply fresh aged} {
+# two runs' relative precisions. mode is the policy of the aged run
+# and uncertainty the stated relative uncertainty of a measured
+# frequency.
+proc ::hedrift::ringsim::frequency_row {description stressVoltage stressTemperature schedule mode senseSupply fresh aged uncertainty} {
     set description [description_of $description ring]
     set name [dict get $description name]
     foreach {what run} [list fresh $fresh aged $aged] {
@@ -346,17 +417,20 @@ proc ::hedrift::ringsim::frequency_row {description stressVoltage stressTemperat
         stress_voltage     $stressVoltage \
         stress_temperature $stressTemperature \
         schedule           $schedule \
+        mode               $mode \
         sense_supply       $senseSupply \
         sense_temperature  [dict get $fresh temperature] \
         fresh_frequency    [format %.9g [expr {1e3 / [dict get $fresh period]}]] \
         aged_frequency     [format %.9g [expr {1e3 / [dict get $aged period]}]] \
-        precision          [format %.6g [expr {max([dict get $fresh precision], [dict get $aged precision])}]]]
+        precision          [format %.6g [expr {max([dict get $fresh precision], [dict get $aged precision])}]] \
+        uncertainty        $uncertainty]
     return [check_row $row "ring $name"]
 }
 
 # Problems of a row fail; the row comes back unchanged
 proc ::hedrift::ringsim::check_row {row where} {
     variable fields
+    variable modes
     foreach field $fields {
         if {![dict exists $row $field]} {
             ::hedrift::fail "$where: no $field"
@@ -390,7 +464,12 @@ proc ::hedrift::ringsim::check_row {row where} {
     foreach field {stress_temperature sense_temperature} {
         ::hedrift::number [dict get $row $field] "$where: $field" above -273.15
     }
-    ::hedrift::number [dict get $row precision] "$where: precision" atleast 0
+    if {[dict get $row mode] ni $modes} {
+        ::hedrift::fail "$where: mode must be [join $modes { or }], not '[dict get $row mode]'"
+    }
+    foreach field {precision uncertainty} {
+        ::hedrift::number [dict get $row $field] "$where: $field" atleast 0
+    }
     return $row
 }
 

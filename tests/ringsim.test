@@ -12,6 +12,11 @@ set aged    [::hedrift::corner tt_025C_1v80_aged_p50_n20]
 set ring    [::hedrift::ring::read [case_path ringsim_ring3.tcl]]
 set pair    [::hedrift::ring::read [case_path ringsim_chain_pair.tcl]]
 set chain   [::hedrift::ring::read [case_path ringsim_chain_inverters.tcl]]
+set three   [::hedrift::ring::read [case_path ring_three.tcl]]
+set mixed   [::hedrift::ring::read [file join $root rings ring_mixed.tcl]]
+set law     [::hedrift::stress::read_law [case_path law_example.txt]]
+set duty    [list policy duty n_p [::hedrift::stress::parameter $law pmos n] \
+                 n_n [::hedrift::stress::parameter $law nmos n]]
 set inverter sky130_fd_sc_hd__clkinv_8
 
 # ------------------------------------------------------------------
@@ -162,6 +167,66 @@ test ringsim-deck-kind {a chain is refused as a ring and a ring as a chain} -bod
 } -result {1 {ringsim_chain_pair is a chain, not a ring} 1 {ringsim_ring3 is a ring, not a chain}}
 
 # ------------------------------------------------------------------
+# stress policy of a ring deck
+# ------------------------------------------------------------------
+# The cache and the committed reports are keyed by the deck text, so
+# uniform decks must keep the bytes of the decks made before the duty
+# policy. The hashes were taken from those decks, with the build
+# folder (which holds the wrapper models) written as BUILD.
+proc deck_hash {text} {
+    return [::hedrift::models::sha256_text [string map [list [::hedrift::build] BUILD] $text]]
+}
+
+test ringsim-uniform-unchanged {uniform decks are those of the code before the duty policy} -body {
+    list [deck_hash [::hedrift::ringsim::ring_deck $ring $fresh {expected 0.18}]] \
+         [deck_hash [::hedrift::ringsim::ring_deck $ring $aged {expected 0.18 start second step half}]] \
+         [deck_hash [::hedrift::ringsim::ring_deck $mixed $aged {expected 0.9 sense_supply 1.4}]]
+} -result {ad948c133be7fd65d87877355de16d4185eba34e5949120172a611deb934d2c9 3bc3889c1f788eaaf078ee89702efb1e5efc35953b8c4830b89f4c2a0da08632 3ee3beeee724a01c594d49f546c5fabd819a1ebbb638c05c54f7f73485b5f485}
+
+test ringsim-policy-default {policy uniform is the default, and a fresh corner needs no duty} -body {
+    set plain [::hedrift::ringsim::ring_deck $mixed $aged {expected 0.9}]
+    set uniform [::hedrift::ringsim::ring_deck $mixed $aged {expected 0.9 policy uniform}]
+    set freshPlain [::hedrift::ringsim::ring_deck $mixed $fresh {expected 0.9}]
+    set freshDuty [::hedrift::ringsim::ring_deck $mixed $fresh [dict merge {expected 0.9} $duty]]
+    list [expr {$plain eq $uniform}] [expr {$freshPlain eq $freshDuty}]
+} -result {1 1}
+
+test ringsim-duty-subcircuits {one subcircuit for each cell and side state, in ring order} -body {
+    set deck [::hedrift::ringsim::ring_deck $mixed $aged [dict merge {expected 0.9} $duty]]
+    list [regexp -all -inline -line {^\.subckt \S+} $deck] \
+         [lmap line [regexp -all -inline -line {^XU[0-9]+ .*$} $deck] {lindex $line end}] \
+         [regexp -inline -line {^\* duty policy.*$} $deck] [regexp -inline -line {^\* o211ai_1,.*$} $deck] \
+         [expr {$deck eq [::hedrift::ringsim::ring_deck $mixed $aged [dict merge {expected 0.9} $duty]]}]
+} -result {{{.subckt sky130_fd_sc_hd__clkinv_8__d1} {.subckt sky130_fd_sc_hd__nand3_1__d2} {.subckt sky130_fd_sc_hd__a21oi_2__d3} {.subckt sky130_fd_sc_hd__o211ai_1__d4} {.subckt sky130_fd_sc_hd__mux2i_1__d5} {.subckt sky130_fd_sc_hd__xnor2_1__d6}} {sky130_fd_sc_hd__clkinv_8__d1 sky130_fd_sc_hd__nand3_1__d2 sky130_fd_sc_hd__a21oi_2__d3 sky130_fd_sc_hd__o211ai_1__d4 sky130_fd_sc_hd__mux2i_1__d5 sky130_fd_sc_hd__xnor2_1__d6 sky130_fd_sc_hd__clkinv_8__d1} {{* duty policy, n_p 0.16, n_n 0.2}} {{* o211ai_1, A1 switching, A2=0 B1=1 C1=1}} 1}
+
+# 0.05 * 0.5^0.16 = 0.0447513 and 0.02 * 0.5^0.2 = 0.017411 (duty.test)
+test ringsim-duty-shifts {the clkinv_8 ring takes the half-duty shifts} -body {
+    set deck [::hedrift::ringsim::ring_deck $three $aged [dict merge {expected 0.18} $duty]]
+    lsort -unique [regexp -all -inline {dvth=\S+} $deck]
+} -result {dvth=0.017411 dvth=0.0447513}
+
+test ringsim-duty-o211ai-1 {the o211ai_1 stage holds its PMOS at duty 1 and 0.5 in one ring} -body {
+    set deck [::hedrift::ringsim::ring_deck $mixed $aged [dict merge {expected 0.9} $duty]]
+    set block [regexp -inline {\.subckt sky130_fd_sc_hd__o211ai_1__d4 .*?\.ends} $deck]
+    lsort -unique [regexp -all -inline {pfet_01v8_hvt \S+ \S+ dvth=\S+} [lindex $block 0]]
+} -result {{pfet_01v8_hvt w=1e+06u l=150000u dvth=0} {pfet_01v8_hvt w=1e+06u l=150000u dvth=0.0447513} {pfet_01v8_hvt w=1e+06u l=150000u dvth=0.05}}
+
+test ringsim-policy-refused {a wrong policy or exponent fails} -body {
+    set result {}
+    foreach options {
+        {expected 0.18 policy both}
+        {expected 0.18 policy duty n_p 0.16}
+        {expected 0.18 policy duty n_p 0 n_n 0.2}
+        {expected 0.18 policy duty n_p 0.16 n_n 0.2x}
+        {expected 0.18 n_p 0.16}
+    } {
+        catch {::hedrift::ringsim::ring_deck $three $aged $options} message
+        lappend result $message
+    }
+    set result
+} -result {{ring ring_three: policy must be uniform or duty, not 'both'} {ring ring_three: the duty policy needs n_n (the law's n)} {ring ring_three: n_p must be above 0: 0} {ring ring_three: n_n is not a decimal number: '0.2x'} {ring ring_three: n_p belongs to the duty policy}}
+
+# ------------------------------------------------------------------
 # ring runs
 # ------------------------------------------------------------------
 test ringsim-run-fresh {3-stage clkinv_8 ring: period, precision and the hand estimate} -body {
@@ -186,6 +251,23 @@ test ringsim-run-aged {the aged ring is slower than the fresh one} -body {
               [dict get $::agedRun period] $estimate [expr {100 * [dict get $::agedRun precision]}]]
     list [expr {[dict get $::agedRun period] > [dict get $::freshRun period]}] \
         [expr {[dict get $::agedRun precision] < 0.005}]
+} -result {1 1}
+
+# ringsim_ring3 and ring_three hold the same stages and wires, so the
+# fresh run of the first stands for the second.
+test ringsim-run-duty {the duty ring lies between the fresh and the uniform ring} -body {
+    require_tool ngspice
+    set estimate [ring_estimate tt_025C_1v80_aged_p50_n20 3 0.002]
+    set started [clock milliseconds]
+    set uniform [::hedrift::ringsim::run $three $aged [list expected $estimate]]
+    set ::dutyRun [::hedrift::ringsim::run $three $aged [dict merge [list expected $estimate] $duty]]
+    set precision [expr {max([dict get $uniform precision], [dict get $::dutyRun precision], \
+                             [dict get $::freshRun precision])}]
+    puts [format "ring_three: uniform %.6f ns, duty %.6f ns, fresh %.6f ns, precision %.3g%%, %.1f s" \
+              [dict get $uniform period] [dict get $::dutyRun period] [dict get $::freshRun period] \
+              [expr {100 * $precision}] [expr {([clock milliseconds] - $started) / 1000.0}]]
+    list [expr {[dict get $uniform period] - [dict get $::dutyRun period] > $precision * [dict get $uniform period]}] \
+         [expr {[dict get $::dutyRun period] - [dict get $::freshRun period] > $precision * [dict get $::freshRun period]}]
 } -result {1 1}
 
 # A stop time of 0.165 ns ends before the eleventh rising crossing.
@@ -245,25 +327,48 @@ proc sample_run {period precision} {
 }
 
 test ringsim-row {a row from a fresh and an aged run} -body {
-    ::hedrift::ringsim::frequency_row $ring 2.1 125 {ramp 0.02 V every 10 s} 1.8 \
-        [sample_run 0.2 0.0004] [sample_run 0.25 0.0006]
-} -result {name ringsim_ring3 cells {clkinv_8 clkinv_8 clkinv_8} stages 3 stress_voltage 2.1 stress_temperature 125 schedule {ramp 0.02 V every 10 s} sense_supply 1.8 sense_temperature 25 fresh_frequency 5000 aged_frequency 4000 precision 0.0006}
+    ::hedrift::ringsim::frequency_row $ring 2.1 125 {ramp 0.02 V every 10 s} duty 1.8 \
+        [sample_run 0.2 0.0004] [sample_run 0.25 0.0006] 0.001
+} -result {name ringsim_ring3 cells {clkinv_8 clkinv_8 clkinv_8} stages 3 stress_voltage 2.1 stress_temperature 125 schedule {ramp 0.02 V every 10 s} mode duty sense_supply 1.8 sense_temperature 25 fresh_frequency 5000 aged_frequency 4000 precision 0.0006 uncertainty 0.001}
 
 test ringsim-row-precision-order {the larger precision is taken in either order} -body {
-    list [dict get [::hedrift::ringsim::frequency_row $ring 2.1 125 constant 1.8 \
-                        [sample_run 0.2 0.0007] [sample_run 0.25 0.0002]] precision] \
-         [dict get [::hedrift::ringsim::frequency_row $ring 2.1 125 constant 1.8 \
-                        [sample_run 0.2 0.0002] [sample_run 0.25 0.0007]] precision]
+    list [dict get [::hedrift::ringsim::frequency_row $ring 2.1 125 constant uniform 1.8 \
+                        [sample_run 0.2 0.0007] [sample_run 0.25 0.0002] 0] precision] \
+         [dict get [::hedrift::ringsim::frequency_row $ring 2.1 125 constant uniform 1.8 \
+                        [sample_run 0.2 0.0002] [sample_run 0.25 0.0007] 0] precision]
 } -result {0.0007 0.0007}
 
 test ringsim-row-sense-supply {runs at another sense supply than the row's are refused} -body {
-    ::hedrift::ringsim::frequency_row $ring 2.1 125 constant 1.4 [sample_run 0.2 0.0004] [sample_run 0.25 0.0006]
+    ::hedrift::ringsim::frequency_row $ring 2.1 125 constant uniform 1.4 [sample_run 0.2 0.0004] [sample_run 0.25 0.0006] 0
 } -returnCodes error -result {ring ringsim_ring3: the fresh run was at a sense supply of 1.8 V, not 1.4 V}
+
+test ringsim-row-mode {a mode other than uniform or duty is refused} -body {
+    set result {}
+    foreach mode {both Duty {}} {
+        catch {::hedrift::ringsim::frequency_row $ring 2.1 125 constant $mode 1.8 \
+                   [sample_run 0.2 0.0004] [sample_run 0.25 0.0006] 0} message
+        lappend result $message
+    }
+    set result
+} -result {{ring ringsim_ring3: mode must be uniform or duty, not 'both'} {ring ringsim_ring3: mode must be uniform or duty, not 'Duty'} {ring ringsim_ring3: mode must be uniform or duty, not ''}}
+
+test ringsim-row-uncertainty {an uncertainty of 0 is taken, one just below or garbled is refused} -body {
+    set result [dict get [::hedrift::ringsim::frequency_row $ring 2.1 125 constant uniform 1.8 \
+                              [sample_run 0.2 0.0004] [sample_run 0.25 0.0006] 0] uncertainty]
+    foreach uncertainty {-0.0001 0.1% {}} {
+        catch {::hedrift::ringsim::frequency_row $ring 2.1 125 constant uniform 1.8 \
+                   [sample_run 0.2 0.0004] [sample_run 0.25 0.0006] $uncertainty} message
+        lappend result $message
+    }
+    set result
+} -result {0 {ring ringsim_ring3: uncertainty must be at least 0: -0.0001} {ring ringsim_ring3: uncertainty is not a decimal number: '0.1%'} {ring ringsim_ring3: uncertainty is not a decimal number: ''}}
 
 test ringsim-file-round-trip {rows of the ring runs come back as written} -body {
     require_tool ngspice
-    set rows [list [::hedrift::ringsim::frequency_row $ring 2.1 125 {ramp 0.02 V every 10 s, 125 C} 1.8 \
-                        $::freshRun $::agedRun]]
+    set rows [list [::hedrift::ringsim::frequency_row $ring 2.1 125 {ramp 0.02 V every 10 s, 125 C} uniform 1.8 \
+                        $::freshRun $::agedRun 0.001] \
+                   [::hedrift::ringsim::frequency_row $three 2.1 125 {ramp 0.02 V every 10 s, 125 C} duty 1.8 \
+                        $::freshRun $::dutyRun 0]]
     set path [file join $::build frequencies.csv]
     ::hedrift::ringsim::write_frequencies $path $rows
     set back [::hedrift::ringsim::read_frequencies $path]
@@ -274,8 +379,28 @@ test ringsim-file-round-trip {rows of the ring runs come back as written} -body 
 test ringsim-file-read {a file of two rows, one schedule quoted} -body {
     set rows [::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_good.csv]]
     list [llength $rows] [dict get [lindex $rows 0] schedule] [dict get [lindex $rows 0] stress_voltage] \
-        [dict get [lindex $rows 0] sense_supply] [dict get [lindex $rows 1] cells]
-} -result {2 {ramp 0.02 V every 10 s, 125 C} 2.1 1.4 {clkinv_8 clkinv_8 clkinv_8}}
+        [dict get [lindex $rows 0] sense_supply] [dict get [lindex $rows 1] cells] \
+        [lmap row $rows {dict get $row mode}] [lmap row $rows {dict get $row uncertainty}]
+} -result {2 {ramp 0.02 V every 10 s, 125 C} 2.1 1.4 {clkinv_8 clkinv_8 clkinv_8} {duty uniform} {0.001 0}}
+
+test ringsim-file-no-mode {a file without the mode or the uncertainty field fails} -body {
+    list [catch {::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_no_mode.csv]} one] $one \
+         [catch {::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_no_uncertainty.csv]} two] $two
+} -match glob -result {1 {frequency file *ringsim_frequencies_no_mode.csv lacks the columns mode} 1 {frequency file *ringsim_frequencies_no_uncertainty.csv lacks the columns uncertainty}}
+
+test ringsim-file-mode {an empty or garbled mode fails} -body {
+    list [catch {::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_mode_empty.csv]} one] $one \
+         [catch {::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_mode_garbled.csv]} two] $two
+} -match glob -result {1 {frequency file *, line 2: mode must be uniform or duty, not ''} 1 {frequency file *, line 3: mode must be uniform or duty, not 'dutyy'}}
+
+test ringsim-file-uncertainty {an empty, garbled or negative uncertainty fails} -body {
+    set result {}
+    foreach name {uncertainty_empty uncertainty_garbled uncertainty_negative} {
+        catch {::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_$name.csv]} message
+        lappend result [regsub {^frequency file \S+, } $message {}]
+    }
+    set result
+} -result {{line 3: uncertainty is not a decimal number: ''} {line 2: uncertainty is not a decimal number: '0.5%'} {line 3: uncertainty must be at least 0: -0.0001}}
 
 test ringsim-file-missing-field {a file without the precision field fails} -body {
     ::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_missing_field.csv]

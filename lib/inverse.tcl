@@ -1,0 +1,943 @@
+# ------------------------------------------------------------------
+# inverse.tcl  threshold shifts from ring frequency shifts
+# ------------------------------------------------------------------
+
+namespace eval ::hedrift::inverse {
+    # shift grid of the response tables (mV), the same for both types
+    variable grid {0 40 80 120}
+
+    # default sense supply (V)
+    variable senseSupply 1.4
+
+    # Expected period of every run of a ring over its fresh period at
+    # the sense supply. The deck measures a period no more than about
+    # 1/0.85 of its expected one, and the slowest table point of the
+    # base set at 1.4 V runs PLACEHOLDER over the fresh period.
+    variable margin 1.35
+
+    # Newton polish on direct runs
+    variable stepLimit 0.2
+    variable steps     3
+
+    # Gauss-Newton on the tables
+    variable tableSteps 50
+    variable tableStop  1e-4
+
+    # ring sets
+    variable leastRings       3
+    variable uncertaintyLimit 1.5
+    variable conditionLimit   10.0
+
+    # planted cases (mV): the gate and the playback bound per mV of
+    # shift along the weakest direction
+    variable plantedBound 3.0
+    variable playbackShift 1.0
+    variable planted {
+        25 65
+        55 15
+        70 95
+        95 30
+        105 110
+        15 100
+    }
+
+    # shift step of the sensitivity of a ring outside the fit (mV)
+    variable sensitivityStep 10.0
+
+    # Newton iterates are rounded to this (mV) before they go into a
+    # deck, so that state names stay short
+    variable resolution 0.001
+
+    # minimal standard generator
+    variable modulus    2147483647
+    variable multiplier 48271
+}
+
+# ------------------------------------------------------------------
+# options
+# ------------------------------------------------------------------
+# sense_supply (V), policy (uniform or duty) and, for duty, law (a
+# law file whose n values scale each transistor)
+proc ::hedrift::inverse::options_of {options} {
+    variable senseSupply
+    if {[catch {dict size $options}]} {
+        ::hedrift::fail "inverse: options must be names and values, not '$options'"
+    }
+    set defaults [dict create sense_supply $senseSupply policy uniform law "" uncertainty 0]
+    # options already read come back with their deck options, which
+    # are made again
+    set options [dict remove $options deck]
+    dict for {key value} $options {
+        if {![dict exists $defaults $key]} {
+            ::hedrift::fail "inverse: unknown option $key (known: [join [dict keys $defaults] {, }])"
+        }
+    }
+    set options [dict merge $defaults $options]
+    ::hedrift::number [dict get $options sense_supply] "inverse: sense supply" above 0
+    ::hedrift::number [dict get $options uncertainty] "inverse: stated uncertainty" atleast 0
+
+    # deck options without the expected period
+    set deck [dict create sense_supply [dict get $options sense_supply]]
+    switch -- [dict get $options policy] {
+        uniform {
+            if {[dict get $options law] ne ""} {
+                ::hedrift::fail "inverse: a law is only read by the duty policy"
+            }
+        }
+        duty {
+            if {[dict get $options law] eq ""} {
+                ::hedrift::fail "inverse: the duty policy needs a law (its n values)"
+            }
+            set law [::hedrift::stress::read_law [dict get $options law]]
+            dict set deck policy duty
+            dict set deck n_p [::hedrift::stress::parameter $law pmos n]
+            dict set deck n_n [::hedrift::stress::parameter $law nmos n]
+        }
+        default {
+            ::hedrift::fail "inverse: policy must be uniform or duty, not '[dict get $options policy]'"
+        }
+    }
+    dict set options deck $deck
+    return $options
+}
+
+proc ::hedrift::inverse::fresh_corner {corner} {
+    set corner [::hedrift::ringsim::corner_of $corner]
+    if {[dict get $corner dvth_p] != 0 || [dict get $corner dvth_n] != 0} {
+        ::hedrift::fail "inverse: [dict get $corner name] is aged; the shifts are added to a fresh corner"
+    }
+    return $corner
+}
+
+# The aged state keeps the corner's supply, because the sense supply
+# reaches the deck only through its own option.
+proc ::hedrift::inverse::aged_corner {corner dvthP dvthN} {
+    if {$dvthP == 0 && $dvthN == 0} {
+        return $corner
+    }
+    return [::hedrift::calculator::state [dict get $corner process] [dict get $corner vdd] \
+                [dict get $corner temp] [expr {$dvthP / 1000.0}] [expr {$dvthN / 1000.0}]]
+}
+
+proc ::hedrift::inverse::check_pair {pair where} {
+    if {[catch {llength $pair} size] || $size != 2} {
+        ::hedrift::fail "$where: a shift pair is {dvth_p dvth_n} in mV, not '$pair'"
+    }
+    lassign $pair dvthP dvthN
+    ::hedrift::number $dvthP "$where: dvth_p (mV)" atleast 0
+    ::hedrift::number $dvthN "$where: dvth_n (mV)" atleast 0
+    return $pair
+}
+
+proc ::hedrift::inverse::rounded {value} {
+    variable resolution
+    return [expr {max(0.0, round($value / $resolution) * $resolution)}]
+}
+
+# ------------------------------------------------------------------
+# rings of a set
+# ------------------------------------------------------------------
+# A record per ring: name, description, expected period (ns) of every
+# run, fresh period at the sense supply (ns) and numerical precision.
+# One probe run a ring gives the fresh period, from an estimate scaled
+# from the tables at the corner's supply. The precision comes from the
+# half-step and second-start runs of ::hedrift::ringsim, fresh, once a
+# ring, and stands for the precision of every run of that ring.
+proc ::hedrift::inverse::prepare {paths corner {options {}}} {
+    variable margin
+    set corner [fresh_corner $corner]
+    set options [options_of $options]
+    set supply [dict get $options sense_supply]
+    if {[catch {llength $paths}] || ![llength $paths]} {
+        ::hedrift::fail "inverse: no rings given"
+    }
+    set header [::hedrift::kit::liberty_header [::hedrift::kit::liberty_path [dict get $corner name]]]
+
+    # probe runs
+    set descriptions {}
+    set jobs {}
+    set notes {}
+    foreach path $paths {
+        set description [::hedrift::ringsim::description_of [::hedrift::ring::read $path] ring]
+        set name [dict get $description name]
+        if {[dict exists $descriptions $name]} {
+            ::hedrift::fail "inverse: ring $name is given twice"
+        }
+        dict set descriptions $name $description
+        set base [dict get [::hedrift::ring::period $description $corner $header] period]
+        set estimate [::hedrift::sense::expected $base $corner $supply 0]
+        lappend notes [format "%s %.4g ns" $name $estimate]
+        lappend jobs [dict create name probe/$name expect period \
+                          text [::hedrift::ringsim::ring_deck $description $corner \
+                                    [dict merge [dict get $options deck] [dict create expected $estimate]]]]
+    }
+    if {[catch {::hedrift::pool::run $jobs} results]} {
+        ::hedrift::fail "inverse: probe runs: $results\nExpected periods: [join $notes {, }]"
+    }
+
+    # precision runs
+    set jobs {}
+    set expected {}
+    dict for {name description} $descriptions {
+        if {![dict exists $results probe/$name period]} {
+            ::hedrift::fail "inverse: ring $name: the probe run gave no period"
+        }
+        set probe [::hedrift::number [dict get $results probe/$name period] "ring $name: probe period" above 0]
+        dict set expected $name [format %.6g [expr {$probe * 1e9 * $margin}]]
+        lappend jobs {*}[::hedrift::ringsim::ring_jobs $description $corner \
+                             [dict merge [dict get $options deck] [dict create expected [dict get $expected $name]]] $name]
+    }
+    if {[catch {::hedrift::pool::run $jobs} results]} {
+        ::hedrift::fail "inverse: precision runs: $results"
+    }
+
+    set rings {}
+    dict for {name description} $descriptions {
+        set deck [dict merge [dict get $options deck] [dict create expected [dict get $expected $name]]]
+        set run [::hedrift::ringsim::ring_result $description $corner $deck $results $name]
+        lappend rings [dict create name $name description $description expected [dict get $expected $name] \
+                           fresh [dict get $run period] precision [dict get $run precision] \
+                           runs [dict get $run runs]]
+    }
+    return $rings
+}
+
+proc ::hedrift::inverse::check_rings {rings} {
+    if {[catch {llength $rings}] || ![llength $rings]} {
+        ::hedrift::fail "inverse: no rings given"
+    }
+    foreach ring $rings {
+        foreach key {name description expected precision} {
+            if {[catch {dict exists $ring $key} found] || !$found} {
+                ::hedrift::fail "inverse: a ring record has no $key"
+            }
+        }
+    }
+    return $rings
+}
+
+# ------------------------------------------------------------------
+# ring runs
+# ------------------------------------------------------------------
+# Frequency (GHz) of every ring at every shift pair (mV, duty-1 shifts
+# of each type), all decks in one pool call. Returns ring name -> list
+# of frequencies in the order of the pairs.
+proc ::hedrift::inverse::frequencies {rings corner shiftsList {options {}}} {
+    set corner [fresh_corner $corner]
+    set options [options_of $options]
+    set rings [check_rings $rings]
+    if {[catch {llength $shiftsList}] || ![llength $shiftsList]} {
+        ::hedrift::fail "inverse: no shift pairs to run"
+    }
+    set pairs [lmap pair $shiftsList {
+        check_pair $pair inverse
+        lmap value $pair {rounded $value}
+    }]
+
+    set jobs {}
+    set names {}
+    foreach ring $rings {
+        set name [dict get $ring name]
+        set deck [dict merge [dict get $options deck] [dict create expected [dict get $ring expected]]]
+        foreach pair $pairs {
+            set job $name/[join $pair /]
+            if {$job in $names} continue
+            lappend names $job
+            lappend jobs [dict create name $job expect period \
+                              text [::hedrift::ringsim::ring_deck [dict get $ring description] \
+                                        [aged_corner $corner {*}$pair] $deck]]
+        }
+    }
+    if {[catch {::hedrift::pool::run $jobs} results]} {
+        set notes [lmap ring $rings {format "%s %s ns" [dict get $ring name] [dict get $ring expected]}]
+        ::hedrift::fail "inverse: ring runs: $results\nExpected periods: [join $notes {, }]"
+    }
+
+    set found {}
+    foreach ring $rings {
+        set name [dict get $ring name]
+        dict set found $name [lmap pair $pairs {
+            set job $name/[join $pair /]
+            if {![dict exists $results $job period]} {
+                ::hedrift::fail "inverse: ring $name at [join $pair /] mV gave no period"
+            }
+            set period [::hedrift::number [dict get $results $job period] "ring $name at [join $pair /] mV: period" above 0]
+            expr {1e-9 / $period}
+        }]
+    }
+    return $found
+}
+
+# ------------------------------------------------------------------
+# response tables
+# ------------------------------------------------------------------
+# Ring name -> table of relative frequency shifts (f / f_fresh - 1) on
+# the shift grid, with the fresh frequency (GHz) and the ring's
+# precision. Rows of values follow axis_p, columns axis_n.
+proc ::hedrift::inverse::tables {rings corner {options {}}} {
+    variable grid
+    set options [options_of $options]
+    set pairs {}
+    foreach dvthP $grid {
+        foreach dvthN $grid {
+            lappend pairs [list $dvthP $dvthN]
+        }
+    }
+    set found [frequencies $rings $corner $pairs $options]
+
+    set tables {}
+    foreach ring $rings {
+        set name [dict get $ring name]
+        set values [dict get $found $name]
+        set fresh [lindex $values 0]
+        set rows {}
+        for {set row 0} {$row < [llength $grid]} {incr row} {
+            lappend rows [lmap value [lrange $values [expr {$row * [llength $grid]}] \
+                                          [expr {($row + 1) * [llength $grid] - 1}]] {
+                expr {$value / $fresh - 1.0}
+            }]
+        }
+        dict set tables $name [dict create axis_p $grid axis_n $grid values $rows fresh $fresh \
+                                   precision [dict get $ring precision] \
+                                   sense_supply [dict get $options sense_supply] policy [dict get $options policy]]
+    }
+    return $tables
+}
+
+proc ::hedrift::inverse::check_axis {axis what} {
+    if {[catch {llength $axis} size] || $size < 2 || $size > 4} {
+        ::hedrift::fail "bicubic: $what must hold 2 to 4 values, not '$axis'"
+    }
+    foreach value $axis {
+        ::hedrift::number $value "bicubic: $what value"
+    }
+    foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
+        if {$high <= $low} {
+            ::hedrift::fail "bicubic: $what must rise: $axis"
+        }
+    }
+    return $axis
+}
+
+proc ::hedrift::inverse::check_table {table} {
+    foreach key {axis_p axis_n values} {
+        if {[catch {dict exists $table $key} found] || !$found} {
+            ::hedrift::fail "bicubic: the table has no $key"
+        }
+    }
+    set axisP [check_axis [dict get $table axis_p] axis_p]
+    set axisN [check_axis [dict get $table axis_n] axis_n]
+    set values [dict get $table values]
+    if {[catch {llength $values} size] || $size != [llength $axisP]} {
+        ::hedrift::fail "bicubic: the table needs [llength $axisP] rows of values"
+    }
+    foreach row $values {
+        if {[catch {llength $row} size] || $size != [llength $axisN]} {
+            ::hedrift::fail "bicubic: every row of values needs [llength $axisN] values, not '$row'"
+        }
+        foreach value $row {
+            ::hedrift::number $value "bicubic: table value"
+        }
+    }
+    return $table
+}
+
+# ------------------------------------------------------------------
+# interpolation
+# ------------------------------------------------------------------
+# Lagrange weights of the nodes at x and their derivatives. With four
+# nodes this is the cubic through all four.
+proc ::hedrift::inverse::weights {nodes x} {
+    set weights {}
+    set slopes {}
+    set count [llength $nodes]
+    for {set k 0} {$k < $count} {incr k} {
+        set xk [lindex $nodes $k]
+        set weight 1.0
+        set slope 0.0
+        for {set m 0} {$m < $count} {incr m} {
+            if {$m == $k} continue
+            set xm [lindex $nodes $m]
+            set weight [expr {$weight * ($x - $xm) / ($xk - $xm)}]
+        }
+        for {set j 0} {$j < $count} {incr j} {
+            if {$j == $k} continue
+            set term [expr {1.0 / ($xk - [lindex $nodes $j])}]
+            for {set m 0} {$m < $count} {incr m} {
+                if {$m == $k || $m == $j} continue
+                set xm [lindex $nodes $m]
+                set term [expr {$term * ($x - $xm) / ($xk - $xm)}]
+            }
+            set slope [expr {$slope + $term}]
+        }
+        lappend weights $weight
+        lappend slopes $slope
+    }
+    return [list $weights $slopes]
+}
+
+# Tensor-product Lagrange interpolation: on a table of 4 x 4 nodes the
+# one bicubic polynomial through all 16 values, so every polynomial of
+# degree 3 or less in each axis comes back exactly. Returns {value
+# d/dx d/dy}. A point outside the table is refused.
+proc ::hedrift::inverse::bicubic {table x y} {
+    set table [check_table $table]
+    ::hedrift::number $x "bicubic: dvth_p"
+    ::hedrift::number $y "bicubic: dvth_n"
+    foreach value [list $x $y] axis [list [dict get $table axis_p] [dict get $table axis_n]] what {dvth_p dvth_n} {
+        if {$value < [lindex $axis 0] || $value > [lindex $axis end]} {
+            ::hedrift::fail "bicubic: $what $value lies outside the table ([lindex $axis 0] to [lindex $axis end])"
+        }
+    }
+    lassign [weights [dict get $table axis_p] $x] wx sx
+    lassign [weights [dict get $table axis_n] $y] wy sy
+    set value 0.0
+    set dx 0.0
+    set dy 0.0
+    foreach row [dict get $table values] a $wx da $sx {
+        foreach entry $row b $wy db $sy {
+            set value [expr {$value + $entry * $a * $b}]
+            set dx    [expr {$dx + $entry * $da * $b}]
+            set dy    [expr {$dy + $entry * $a * $db}]
+        }
+    }
+    return [list $value $dx $dy]
+}
+
+# the point moved onto the table where it lies outside
+proc ::hedrift::inverse::inside {table pair} {
+    set axisP [dict get $table axis_p]
+    set axisN [dict get $table axis_n]
+    lassign $pair x y
+    return [list [expr {min(max($x, [lindex $axisP 0]), [lindex $axisP end])}] \
+                 [expr {min(max($y, [lindex $axisN 0]), [lindex $axisN end])}]]
+}
+
+# ------------------------------------------------------------------
+# linear algebra of m x 2
+# ------------------------------------------------------------------
+proc ::hedrift::inverse::normal {jacobian} {
+    set a 0.0
+    set b 0.0
+    set c 0.0
+    foreach row $jacobian {
+        lassign $row p n
+        set a [expr {$a + $p * $p}]
+        set b [expr {$b + $p * $n}]
+        set c [expr {$c + $n * $n}]
+    }
+    return [list $a $b $c]
+}
+
+# singular values, largest first
+proc ::hedrift::inverse::singular {jacobian} {
+    lassign [normal $jacobian] a b c
+    set mean [expr {($a + $c) / 2.0}]
+    set spread [expr {hypot(($a - $c) / 2.0, $b)}]
+    return [list [expr {sqrt($mean + $spread)}] [expr {sqrt(max(0.0, $mean - $spread))}]]
+}
+
+# (J^T J)^-1 J^T, two rows
+proc ::hedrift::inverse::pseudo_inverse {jacobian} {
+    lassign [normal $jacobian] a b c
+    set determinant [expr {$a * $c - $b * $b}]
+    if {$determinant <= 0 || [lindex [singular $jacobian] 1] == 0} {
+        ::hedrift::fail "inverse: the Jacobian is singular"
+    }
+    set first {}
+    set second {}
+    foreach row $jacobian {
+        lassign $row p n
+        lappend first  [expr {( $c * $p - $b * $n) / $determinant}]
+        lappend second [expr {(-$b * $p + $a * $n) / $determinant}]
+    }
+    return [list $first $second]
+}
+
+# covariance of the shifts from independent uncertainties of the
+# relative frequency shifts
+proc ::hedrift::inverse::covariance {jacobian sigmas} {
+    lassign [pseudo_inverse $jacobian] first second
+    set pp 0.0
+    set pn 0.0
+    set nn 0.0
+    foreach a $first b $second sigma $sigmas {
+        set variance [expr {$sigma * $sigma}]
+        set pp [expr {$pp + $a * $a * $variance}]
+        set pn [expr {$pn + $a * $b * $variance}]
+        set nn [expr {$nn + $b * $b * $variance}]
+    }
+    return [list [list $pp $pn] [list $pn $nn]]
+}
+
+proc ::hedrift::inverse::propagate {jacobian sigmas} {
+    lassign [covariance $jacobian $sigmas] first second
+    return [list [expr {sqrt([lindex $first 0])}] [expr {sqrt([lindex $second 1])}]]
+}
+
+# least-squares step dx minimising |J dx + residual|
+proc ::hedrift::inverse::step {jacobian residual} {
+    lassign [pseudo_inverse $jacobian] first second
+    set dp 0.0
+    set dn 0.0
+    foreach a $first b $second r $residual {
+        set dp [expr {$dp - $a * $r}]
+        set dn [expr {$dn - $b * $r}]
+    }
+    return [list $dp $dn]
+}
+
+# Broyden's update: B + (dF - B dx) dx^T / (dx^T dx)
+proc ::hedrift::inverse::broyden {jacobian dx dF} {
+    lassign $dx dp dn
+    set length [expr {$dp * $dp + $dn * $dn}]
+    if {$length == 0} {
+        ::hedrift::fail "inverse: Broyden update with a zero step"
+    }
+    return [lmap row $jacobian change $dF {
+        lassign $row p n
+        set miss [expr {($change - $p * $dp - $n * $dn) / $length}]
+        list [expr {$p + $miss * $dp}] [expr {$n + $miss * $dn}]
+    }]
+}
+
+proc ::hedrift::inverse::norm {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# ------------------------------------------------------------------
+# ring sets
+# ------------------------------------------------------------------
+# The Jacobian's condition number is limited besides the uncertainty,
+# because an error that the stated uncertainty does not hold (the
+# tables' interpolation, a ring whose response differs from its model)
+# is amplified by up to the condition number. Newton steps that reuse
+# the table's Jacobian also contract by about the condition number
+# times the Jacobian's relative error each step. PLACEHOLDER
+proc ::hedrift::inverse::check_set {jacobian sigmas names} {
+    variable conditionLimit
+    variable uncertaintyLimit
+    lassign [singular $jacobian] largest smallest
+    if {$smallest == 0 || $largest / $smallest > $conditionLimit} {
+        set condition [expr {$smallest == 0 ? "infinite" : [format %.4g [expr {$largest / $smallest}]]}]
+        ::hedrift::fail "inverse: rings [join $names {, }] are ill-conditioned: condition number $condition\
+            exceeds $conditionLimit (singular values [format %.4g $largest] and [format %.4g $smallest] per mV)"
+    }
+    set uncertainty [propagate $jacobian $sigmas]
+    foreach value $uncertainty what {dvth_p dvth_n} {
+        if {$value > $uncertaintyLimit} {
+            ::hedrift::fail "inverse: rings [join $names {, }] give $what an uncertainty of\
+                [format %.3g $value] mV, above the limit of $uncertaintyLimit mV"
+        }
+    }
+    return [dict create singular [list $largest $smallest] condition [expr {$largest / $smallest}] \
+                uncertainty $uncertainty]
+}
+
+# ------------------------------------------------------------------
+# measurements
+# ------------------------------------------------------------------
+# ring name -> {shift R uncertainty U}, R the relative frequency shift
+# and U its stated relative uncertainty. Every ring needs a table.
+# Returns the names in order and the uncertainty of each ring, the
+# root sum of squares of the stated one and the ring's precision.
+proc ::hedrift::inverse::check_measured {tables measured} {
+    variable leastRings
+    if {[catch {dict size $measured} size]} {
+        ::hedrift::fail "inverse: a measurement must be ring names and values"
+    }
+    if {$size < $leastRings} {
+        ::hedrift::fail "inverse: $size ring(s) measured; two shifts and a residual need at least $leastRings"
+    }
+    set names {}
+    set shifts {}
+    set sigmas {}
+    dict for {name values} $measured {
+        if {![dict exists $tables $name]} {
+            ::hedrift::fail "inverse: ring $name has no response table"
+        }
+        foreach key {shift uncertainty} {
+            if {[catch {dict exists $values $key} found] || !$found} {
+                ::hedrift::fail "inverse: ring $name: no $key in the measurement"
+            }
+        }
+        set table [check_table [dict get $tables $name]]
+        if {![dict exists $table precision]} {
+            ::hedrift::fail "inverse: the table of ring $name has no precision"
+        }
+        set precision [::hedrift::number [dict get $table precision] "ring $name: precision" atleast 0]
+        set stated [::hedrift::number [dict get $values uncertainty] "ring $name: stated uncertainty" atleast 0]
+        lappend names $name
+        lappend shifts [::hedrift::number [dict get $values shift] "ring $name: relative frequency shift" above -1]
+        lappend sigmas [expr {hypot($precision, $stated)}]
+    }
+    set supplies [lsort -unique [lmap name $names {
+        expr {[dict exists $tables $name sense_supply] ? [dict get $tables $name sense_supply] : ""}
+    }]]
+    if {[llength $supplies] > 1} {
+        ::hedrift::fail "inverse: the tables were taken at different sense supplies ([join $supplies {, }] V)"
+    }
+    return [list $names $shifts $sigmas]
+}
+
+# A measurement from frequency-file rows, all at one sense supply
+proc ::hedrift::inverse::measurement {rows} {
+    set measured {}
+    set supply ""
+    foreach row $rows {
+        set row [::hedrift::ringsim::check_row $row "frequency row"]
+        set name [dict get $row name]
+        if {$supply eq ""} {
+            set supply [dict get $row sense_supply]
+        } elseif {abs([dict get $row sense_supply] - $supply) > 1e-9} {
+            ::hedrift::fail "inverse: ring $name was measured at [dict get $row sense_supply] V, the others at $supply V"
+        }
+        if {[dict exists $measured $name]} {
+            ::hedrift::fail "inverse: ring $name is measured twice"
+        }
+        dict set measured $name [dict create \
+            shift [expr {[dict get $row aged_frequency] / double([dict get $row fresh_frequency]) - 1.0}] \
+            uncertainty [dict get $row uncertainty]]
+    }
+    return [list $supply $measured]
+}
+
+# ------------------------------------------------------------------
+# table estimate
+# ------------------------------------------------------------------
+proc ::hedrift::inverse::table_point {tables names pair} {
+    set values {}
+    set jacobian {}
+    foreach name $names {
+        lassign [bicubic [dict get $tables $name] {*}$pair] value dx dy
+        lappend values $value
+        lappend jacobian [list $dx $dy]
+    }
+    return [list $values $jacobian]
+}
+
+# Gauss-Newton on the bicubic surfaces from the table's centre, kept
+# on the table, with the step halved while the misfit grows
+proc ::hedrift::inverse::estimate {tables names shifts} {
+    variable tableSteps
+    variable tableStop
+    set table [dict get $tables [lindex $names 0]]
+    set axisP [dict get $table axis_p]
+    set axisN [dict get $table axis_n]
+    foreach name $names {
+        foreach key {axis_p axis_n} {
+            if {[dict get $tables $name $key] ne [dict get $table $key]} {
+                ::hedrift::fail "inverse: the tables of [lindex $names 0] and $name have different grids"
+            }
+        }
+    }
+    set pair [list [expr {([lindex $axisP 0] + [lindex $axisP end]) / 2.0}] \
+                   [expr {([lindex $axisN 0] + [lindex $axisN end]) / 2.0}]]
+    lassign [table_point $tables $names $pair] values jacobian
+    set misfit [norm [lmap value $values shift $shifts {expr {$value - $shift}}]]
+    for {set round 0} {$round < $tableSteps} {incr round} {
+        set residual [lmap value $values shift $shifts {expr {$value - $shift}}]
+        lassign [step $jacobian $residual] dp dn
+        set scale 1.0
+        for {set halving 0} {$halving < 20} {incr halving} {
+            set next [inside $table [list [expr {[lindex $pair 0] + $scale * $dp}] \
+                                          [expr {[lindex $pair 1] + $scale * $dn}]]]
+            lassign [table_point $tables $names $next] nextValues nextJacobian
+            set nextMisfit [norm [lmap value $nextValues shift $shifts {expr {$value - $shift}}]]
+            if {$nextMisfit <= $misfit} break
+            set scale [expr {$scale / 2.0}]
+        }
+        set moved [expr {hypot([lindex $next 0] - [lindex $pair 0], [lindex $next 1] - [lindex $pair 1])}]
+        if {$nextMisfit > $misfit} {
+            return $pair
+        }
+        set pair $next
+        set values $nextValues
+        set jacobian $nextJacobian
+        set misfit $nextMisfit
+        if {$moved < $tableStop} {
+            return $pair
+        }
+    }
+    ::hedrift::fail "inverse: the table estimate still moved after $tableSteps steps"
+}
+
+# ------------------------------------------------------------------
+# solve
+# ------------------------------------------------------------------
+# One measurement; see solve_all
+proc ::hedrift::inverse::solve {tables measured run} {
+    return [lindex [solve_all $tables [list $measured] $run] 0]
+}
+
+# Shifts (mV) of each measurement by least squares on the relative
+# frequency shifts: a table estimate, then Newton steps on direct runs
+# with the table's Jacobian and Broyden updates, and a last run at the
+# answer (the playback). run is a command prefix called with a list of
+# shift pairs; it returns ring name -> relative frequency shifts in
+# pair order. The measurements advance together, so that each round
+# of runs is one call.
+proc ::hedrift::inverse::solve_all {tables measuredList run} {
+    variable stepLimit
+    variable steps
+    variable playbackShift
+
+    # table estimates and the checks of each set
+    set cases {}
+    foreach measured $measuredList {
+        lassign [check_measured $tables $measured] names shifts sigmas
+        set start [estimate $tables $names $shifts]
+        lassign [table_point $tables $names $start] values jacobian
+        check_set $jacobian $sigmas $names
+        lappend cases [dict create names $names shifts $shifts sigmas $sigmas estimate $start \
+                           pair $start jacobian $jacobian steps 0 state evaluate history {}]
+    }
+
+    # rounds of direct runs
+    for {set round 0} {$round <= $steps + 1} {incr round} {
+        set pending {}
+        for {set index 0} {$index < [llength $cases]} {incr index} {
+            if {[dict get [lindex $cases $index] state] in {evaluate playback}} {
+                lappend pending $index
+            }
+        }
+        if {![llength $pending]} break
+        set pairs [lmap index $pending {dict get [lindex $cases $index] pair}]
+        set results [{*}$run $pairs]
+
+        set position -1
+        foreach index $pending {
+            incr position
+            set case [lindex $cases $index]
+            set values [lmap name [dict get $case names] {
+                if {![dict exists $results $name]} {
+                    ::hedrift::fail "inverse: the run gave no frequency of ring $name"
+                }
+                ::hedrift::number [lindex [dict get $results $name] $position] "ring $name: relative frequency shift"
+            }]
+            set residual [lmap value $values shift [dict get $case shifts] {expr {$value - $shift}}]
+            if {[dict get $case state] eq "playback"} {
+                dict set case playback [norm $residual]
+                dict set case played $values
+                dict set case state done
+                lset cases $index $case
+                continue
+            }
+
+            # Broyden update from the previous point
+            if {[dict exists $case values]} {
+                set dx [lmap a [dict get $case pair] b [dict get $case previous] {expr {$a - $b}}]
+                set dF [lmap a $values b [dict get $case values] {expr {$a - $b}}]
+                dict set case jacobian [broyden [dict get $case jacobian] $dx $dF]
+            }
+            dict set case values $values
+
+            # Newton step
+            set dx [step [dict get $case jacobian] $residual]
+            set linear [lmap r $residual row [dict get $case jacobian] {
+                expr {$r + [lindex $row 0] * [lindex $dx 0] + [lindex $row 1] * [lindex $dx 1]}
+            }]
+            dict set case residual [norm $linear]
+            dict set case previous [dict get $case pair]
+            dict set case pair [lmap a [dict get $case pair] d $dx {rounded [expr {$a + $d}]}]
+            dict incr case steps
+            set length [expr {hypot([lindex $dx 0], [lindex $dx 1])}]
+            dict lappend case history [format %.4g $length]
+            dict set case last_step $length
+            if {$length < $stepLimit || [dict get $case steps] >= $steps} {
+                dict set case state playback
+                dict set case converged [expr {$length < $stepLimit}]
+            }
+            lset cases $index $case
+        }
+    }
+
+    # answers
+    set answers {}
+    foreach case $cases {
+        if {[dict get $case state] ne "done"} {
+            ::hedrift::fail "inverse: a measurement was left unsolved"
+        }
+        set table [dict get $tables [lindex [dict get $case names] 0]]
+        lassign [table_point $tables [dict get $case names] [inside $table [dict get $case pair]]] -> jacobian
+        set checked [check_set $jacobian [dict get $case sigmas] [dict get $case names]]
+        lassign [dict get $checked singular] largest smallest
+        lassign [dict get $case pair] dvthP dvthN
+        lassign [dict get $checked uncertainty] uncertaintyP uncertaintyN
+        lappend answers [dict create \
+            dvth_p        $dvthP \
+            dvth_n        $dvthN \
+            estimate      [dict get $case estimate] \
+            residual      [dict get $case residual] \
+            playback      [dict get $case playback] \
+            playback_bound [expr {$smallest * $playbackShift}] \
+            singular      [dict get $checked singular] \
+            condition     [dict get $checked condition] \
+            uncertainty_p $uncertaintyP \
+            uncertainty_n $uncertaintyN \
+            covariance    [covariance $jacobian [dict get $case sigmas]] \
+            jacobian      $jacobian \
+            rings         [dict get $case names] \
+            measured      [dict get $case shifts] \
+            played        [dict get $case played] \
+            steps         [dict get $case steps] \
+            step_lengths  [dict get $case history] \
+            converged     [dict get $case converged]]
+    }
+    return $answers
+}
+
+# Direct runs for solve: relative frequency shifts against the table's
+# fresh frequency, which comes from the same deck
+proc ::hedrift::inverse::direct {rings corner options tables pairs} {
+    set found [frequencies $rings $corner $pairs $options]
+    set shifts {}
+    dict for {name values} $found {
+        if {![dict exists $tables $name fresh]} {
+            ::hedrift::fail "inverse: the table of ring $name has no fresh frequency"
+        }
+        set fresh [dict get $tables $name fresh]
+        dict set shifts $name [lmap value $values {expr {$value / $fresh - 1.0}}]
+    }
+    return $shifts
+}
+
+# ------------------------------------------------------------------
+# planted cases
+# ------------------------------------------------------------------
+# Measurements simulated at the given pairs (the fixed list by
+# default), recovered and played back. One row a pair, mV throughout.
+proc ::hedrift::inverse::planted {rings tables corner {options {}} {pairs ""}} {
+    variable planted
+    variable plantedBound
+    if {$pairs eq ""} {
+        set pairs [lmap {dvthP dvthN} $planted {list $dvthP $dvthN}]
+    }
+    set options [options_of $options]
+    foreach pair $pairs {
+        check_pair $pair "inverse: planted"
+    }
+
+    # measurements, with a fresh run of each ring
+    set found [frequencies $rings $corner [linsert $pairs 0 {0 0}] $options]
+    set measuredList {}
+    for {set index 0} {$index < [llength $pairs]} {incr index} {
+        set measured {}
+        dict for {name values} $found {
+            set fresh [lindex $values 0]
+            dict set measured $name [dict create shift [expr {[lindex $values $index + 1] / $fresh - 1.0}] \
+                                         uncertainty [dict get $options uncertainty]]
+        }
+        lappend measuredList $measured
+    }
+
+    set answers [solve_all $tables $measuredList \
+                     [list ::hedrift::inverse::direct $rings $corner $options $tables]]
+    set rows {}
+    foreach pair $pairs answer $answers {
+        lassign $pair plantedP plantedN
+        set errorP [expr {[dict get $answer dvth_p] - $plantedP}]
+        set errorN [expr {[dict get $answer dvth_n] - $plantedN}]
+        set pass [expr {abs($errorP) <= $plantedBound && abs($errorN) <= $plantedBound
+                        && [dict get $answer playback] <= [dict get $answer playback_bound]}]
+        lappend rows [dict create \
+            planted_p      $plantedP \
+            planted_n      $plantedN \
+            recovered_p    [dict get $answer dvth_p] \
+            recovered_n    [dict get $answer dvth_n] \
+            error_p        $errorP \
+            error_n        $errorN \
+            uncertainty_p  [dict get $answer uncertainty_p] \
+            uncertainty_n  [dict get $answer uncertainty_n] \
+            residual       [dict get $answer residual] \
+            playback       [dict get $answer playback] \
+            pass           $pass \
+            playback_bound [dict get $answer playback_bound] \
+            steps          [dict get $answer steps] \
+            answer         $answer]
+    }
+    return $rows
+}
+
+# Pairs drawn uniformly inside the table's range by the minimal
+# standard generator, so that a seed gives the same pairs everywhere.
+# A score, never a gate.
+proc ::hedrift::inverse::random_planted {count seed {low ""} {high ""}} {
+    variable grid
+    variable modulus
+    variable multiplier
+    ::hedrift::count $count "inverse: count of random pairs" 1
+    ::hedrift::count $seed "inverse: seed" 1
+    if {$seed >= $modulus} {
+        ::hedrift::fail "inverse: seed must be below $modulus: $seed"
+    }
+    if {$low eq ""} {
+        set low [lindex $grid 0]
+    }
+    if {$high eq ""} {
+        set high [lindex $grid end]
+    }
+    ::hedrift::number $low "inverse: low end"
+    ::hedrift::number $high "inverse: high end" above $low
+    set state $seed
+    set pairs {}
+    for {set index 0} {$index < $count} {incr index} {
+        set pair {}
+        foreach type {p n} {
+            set state [expr {($state * $multiplier) % $modulus}]
+            lappend pair [format %.2f [expr {$low + ($high - $low) * double($state) / $modulus}]]
+        }
+        lappend pairs $pair
+    }
+    return $pairs
+}
+
+# ------------------------------------------------------------------
+# a ring outside the fit
+# ------------------------------------------------------------------
+# One pair planted and recovered with the rings of the fit, and the
+# relative frequency shift of another ring predicted at the recovered
+# shifts and compared with its measurement at the planted ones. The
+# prediction's uncertainty holds the recovered shifts' covariance
+# through the ring's sensitivity (finite differences of direct runs)
+# and the ring's own precision.
+proc ::hedrift::inverse::prediction {rings tables other corner pair {options {}}} {
+    variable sensitivityStep
+    set options [options_of $options]
+    set pair [check_pair $pair "inverse: planted"]
+    set row [lindex [planted $rings $tables $corner $options [list $pair]] 0]
+    set answer [dict get $row answer]
+    set recovered [list [dict get $answer dvth_p] [dict get $answer dvth_n]]
+
+    set other [check_rings $other]
+    if {[llength $other] != 1} {
+        ::hedrift::fail "inverse: the prediction takes one ring outside the fit"
+    }
+    set name [dict get [lindex $other 0] name]
+    lassign $recovered dvthP dvthN
+    set points [list {0 0} $pair $recovered \
+                    [list [expr {$dvthP + $sensitivityStep}] $dvthN] \
+                    [list $dvthP [expr {$dvthN + $sensitivityStep}]]]
+    lassign [dict get [frequencies $other $corner $points $options] $name] fresh measured predicted stepP stepN
+    set measuredShift  [expr {$measured / $fresh - 1.0}]
+    set predictedShift [expr {$predicted / $fresh - 1.0}]
+    set slope [list [expr {($stepP - $predicted) / $fresh / $sensitivityStep}] \
+                    [expr {($stepN - $predicted) / $fresh / $sensitivityStep}]]
+
+    set variance 0.0
+    foreach a $slope row [dict get $answer covariance] {
+        foreach b $slope entry $row {
+            set variance [expr {$variance + $a * $entry * $b}]
+        }
+    }
+    set precision [dict get [lindex $other 0] precision]
+    set uncertainty [expr {sqrt($variance + $precision * $precision)}]
+    set miss [expr {$predictedShift - $measuredShift}]
+    return [dict create ring $name planted $pair recovered $recovered row $row \
+                measured $measuredShift predicted $predictedShift miss $miss \
+                sensitivity $slope uncertainty $uncertainty pass [expr {abs($miss) <= $uncertainty}]]
+}
