@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------
 WORKERS ?= 2
 
-.PHONY: all install build gate plots paths sense project signoff test
+.PHONY: all install build gate plots paths sense project inverse signoff test
 
-all: install build gate plots paths sense project signoff
+all: install build gate plots paths sense project inverse signoff
 
 install:
 	bash .ci/install
@@ -31,6 +31,10 @@ project:
 	    -schedule "constant V 125 10000" -voltages "2.0 2.1 2.2 2.3" -nominal 1.8 -workers $(WORKERS)
 	python3 plots/sense.py --sweep build/reports/sense_ring_clkinv_8.csv \
 	    --projection build/reports/projection_ring_clkinv_8.csv --out build/reports
+
+# the six planted pairs of the inverse at 1.4 V, duty policy
+inverse:
+	bin/hedrift inverse -planted fixed -law tests/cases/law_example.txt -workers $(WORKERS)
 
 signoff: build
 	signoff run signoff/hedrift.toml

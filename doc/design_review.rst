@@ -30,17 +30,17 @@ The design review of the plan reported eleven findings. Each is listed below wit
      - The stress-voltage fault changes every ring deck, so its copy reruns about 70 ring runs.
      - high
      - The fault's command runs one ring fresh and at three stress voltages.
-     - Not built yet: rings and the fault stand on the pending list (plan:uc2-rings, plan:fault-stress-as-sense).
+     - The fault's command, tests/projection.test, runs ring_three fresh and at three stress voltages (4 runs); ``[[fault]]`` stress_as_sense in signoff/hedrift.toml (section 6).
    * - B4
      - With two rings a 3 mV miss moves the frequencies by 0.037%, so the playback tolerance accepts answers 4 mV to 25 mV off.
      - medium
      - Three rings, Newton polish on direct runs, measured and propagated frequency precision, refusal above 1.5 mV.
-     - Not built yet (plan:uc3-inverse).
+     - ``make inverse`` in CI (six planted pairs within 3 mV, each played back within the smallest singular value of its Jacobian times 1 mV); tests/inverse.test: inverse-uncertainty-past, inverse-uncertainty-inside, inverse-alike, inverse-condition-limit, inverse-playback-bound.
    * - B5
      - The inverse run count was undercounted and its sense supply unstated.
      - medium
      - Sense supply 1.4 V by default and the counts restated.
-     - Not built yet (plan:uc3-inverse).
+     - ``make inverse`` runs the 48 table runs, the six planted measurements with one fresh run a ring, their Newton steps and playbacks at 1.4 V; its time is in reports/ci_time.txt.
    * - D1
      - Derates written by output edge are applied by OpenSTA by input edge, so the aged rise delay of nand3_1 comes out about 5% low.
      - high
@@ -60,7 +60,7 @@ The design review of the plan reported eleven findings. Each is listed below wit
      - The stress-as-sense fault had no place to live, and in the projection it errs by only 1.8%.
      - high
      - Stress voltage and sense supply are separate everywhere; one function writes the supply into a ring deck; beta gated against gamma.
-     - Not built yet (plan:sense-projection, plan:fault-stress-as-sense).
+     - ``make project`` in CI; tests/ringsim.test (the supply line is the only one that changes with the sense supply); ``[[fault]]`` stress_as_sense (section 6).
    * - L4
      - Duty policy on a nand3_1 ring under the ramp computes 0/0 at step 2.
      - medium
@@ -75,7 +75,7 @@ The design review of the plan reported eleven findings. Each is listed below wit
 2. Cases of the second review
 =============================
 
-A second reading of the plan reported three cases. The first two concern the inverse, which is not built, so they have not been simulated; each rule below is part of the design of that part, and each case stands on the pending list until it is built. The third was built into the calculator.
+A second reading of the plan reported three cases. The first two concern the inverse, and their rules are built into it: the duty policy of tests/duty.test in the response tables, the Newton runs and the planted cases of ``make inverse``, and the stated uncertainty, a required field of the frequency file (tests/ringsim.test) that tests/inverse.test refuses when it is large (inverse-uncertainty-past). The third was built into the calculator.
 
 .. list-table::
    :header-rows: 1
@@ -87,11 +87,11 @@ A second reading of the plan reported three cases. The first two concern the inv
      - Rule for the part
    * - 6.1
      - The inverse fits one PMOS and one NMOS shift to all rings, but a stressed o211ai_1 ring holds PMOS at duty 0.5 and duty 1, so shifts differ by 3.2 mV between transistors of one type.
-     - not built yet (pending row case:inverse-duty)
+     - built
      - The inverse solves for the duty-1 shift of each type and scales every transistor by its duty to the power n in the response tables and the Newton runs. The frequency file records the stress mode, and planted cases use the duty policy.
    * - 6.2
      - The propagated uncertainty holds only the simulator's numerical precision, so measured frequencies that repeat to 0.1% are accepted with 1 mV instead of about 10 mV.
-     - not built yet (pending row case:inverse-uncertainty)
+     - built
      - The frequency file holds a required frequency uncertainty for every ring, combined with the numerical precision before it is propagated. A file with a large stated uncertainty is refused.
    * - 6.3
      - ``hedrift delay -arc A-Y -edge rise`` on xnor2_1 matches two timing groups and can not tell output from input edge.
@@ -271,3 +271,25 @@ Building the sense sweep and the projection brought up the findings below.
      - medium
      - The sweep scales the tables' period by an alpha-power law with a steep exponent, which overestimates at every supply of the sweep, and the projection takes the tables' period at the sense supply.
      - tests/sense.test
+
+7. Findings of the inverse work
+===============================
+
+Building the inverse brought up the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At the ring runs' own maximum step (one twentieth of the stage delay) the o211ai_1 ring's measured precision is 0.2%, and its share alone gave 1.9 mV of propagated uncertainty, so the base set was refused at 2.21 mV.
+     - high
+     - The inverse and its frequency files run at half that step (``step_share`` 0.025, ``hedrift ringsim -step_share 0.025``), where the propagated uncertainty of every planted pair is 0.43 mV to 0.65 mV.
+     - ``make inverse``; a frequency file made at the ring runs' own step is refused at 1.51 mV (``hedrift ringsim`` and ``hedrift inverse -frequencies`` outside CI)
+   * - The planted measurements come from the same simulator and deck settings as the tables and the Newton runs, so the recovery is exact to a few uV and does not test a model error.
+     - medium
+     - None within this issue: the stated uncertainty of the frequency file carries the measurement's own error, and a ring outside the fit (a21oi_2) is predicted from the recovered shifts within its propagated uncertainty.
+     - ``make inverse`` (the a21oi_2 prediction)

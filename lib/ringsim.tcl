@@ -150,7 +150,9 @@ proc ::hedrift::ringsim::stage_nodes {stage ports} {
 # options: expected (period, ns, such as the calculator's), start
 # (first or second), step (full or half), sense_supply (V, the
 # corner's vdd by default), policy (uniform or duty) and, for duty,
-# n_p and n_n (the law's time exponents)
+# n_p and n_n (the law's time exponents), step_share (the full step's
+# share of the expected stage delay; the inverse halves it for its
+# frequency precision)
 proc ::hedrift::ringsim::ring_deck {description corner {options {}}} {
     variable skip
     variable count
@@ -160,7 +162,9 @@ proc ::hedrift::ringsim::ring_deck {description corner {options {}}} {
     set description [description_of $description ring]
     set name [dict get $description name]
     set options [options_of $options [dict create expected "" start first step full \
-                     sense_supply [dict get $corner vdd] policy uniform n_p "" n_n ""] "ring $name"]
+                     sense_supply [dict get $corner vdd] policy uniform n_p "" n_n "" \
+                     step_share $stepShare] "ring $name"]
+    set share [::hedrift::number [dict get $options step_share] "ring $name: step share" above 0 atmost 0.1]
     if {[dict get $options expected] eq ""} {
         ::hedrift::fail "ring $name: the deck needs an expected period (option expected, ns)"
     }
@@ -191,7 +195,7 @@ proc ::hedrift::ringsim::ring_deck {description corner {options {}}} {
 
     # time settings in s
     set period [expr {$expected * 1e-9}]
-    set tmax [expr {$stepShare * $period / (2.0 * [llength $stages])}]
+    set tmax [expr {$share * $period / (2.0 * [llength $stages])}]
     if {$step eq "half"} {
         set tmax [expr {$tmax / 2.0}]
     }

@@ -1,0 +1,7 @@
+# ------------------------------------------------------------------
+# inverse_a21oi_2.tcl  five-stage a21oi_2 ring outside the inverse's fit
+# ------------------------------------------------------------------
+name   inverse_a21oi_2
+kind   ring
+cells  {a21oi_2 a21oi_2 a21oi_2 a21oi_2 a21oi_2}
+wire   0.002
