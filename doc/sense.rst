@@ -19,7 +19,7 @@ tests/handsense.test compares the ratio of the added delay at 1.2 V to that at 1
 3. Results
 ==========
 
-The figures below come from ``make sense`` and ``make project`` in @RUN@, on the 11-stage clkinv_8 ring of rings/ at tt_025C_1v80. The sweep with 50 mV on the PMOS and 20 mV on the NMOS is given below, in ps of added delay a gate.
+The figures below come from ``make sense`` and ``make project`` in the run of ``.ci/run`` at commit a3e35f4 on a clean clone with an empty HOME and an empty cache, on two cores (``taskset -c 0,1``), on the 11-stage clkinv_8 ring of rings/ at tt_025C_1v80. The sweep with 50 mV on the PMOS and 20 mV on the NMOS is given below, in ps of added delay a gate.
 
 .. list-table::
    :header-rows: 1
@@ -34,10 +34,16 @@ The figures below come from ``make sense`` and ``make project`` in @RUN@, on the
      - 1.7
      - 1.8
    * - Added delay (ps a gate)
-@SWEEP@
+     - 14.6800
+     - 7.8891
+     - 4.9245
+     - 3.4153
+     - 2.5560
+     - 2.0235
+     - 1.6711
 
 The added delay falls strictly, by a factor of 8.8 from 1.2 V to 1.8 V. The reference thesis reports the same trend for the delay added by oxide breakdown in its ring oscillators: the lower the sense voltage, the larger the measured degradation, and the degradation follows a power law in the stress voltage.
 
-The projection used tests/cases/law_projection.txt (one gamma of 4.0 for both types, illustrative values), the schedule ``constant V 125 10000`` and stress voltages of 2.0, 2.1, 2.2 and 2.3 V, with the nominal stress voltage and the sense supply at 1.8 V. @FIT@
+The projection used tests/cases/law_projection.txt (one gamma of 4.0 for both types, illustrative values), the schedule ``constant V 125 10000`` and stress voltages of 2.0, 2.1, 2.2 and 2.3 V, with the nominal stress voltage and the sense supply at 1.8 V. The fit gave alpha = 6.244e-5 (ns a gate, V) and beta = 4.233 against the law's gamma of 4.0 (5.8% over, inside the 10% gate). It projected 0.7518 ps a gate at 1.8 V against 0.7600 ps from the direct run, an error of -1.07% (gate 5%).
 
-The plots are written by ``python3 plots/sense.py --sweep build/reports/sense_ring_clkinv_8.csv --projection build/reports/projection_ring_clkinv_8.csv --out build/reports``, which ``make project`` runs, to build/reports/ (not committed). On two cores the sweep took @SENSE_S@ s and the projection @PROJECT_S@ s in the same run.
+The plots are written by ``python3 plots/sense.py --sweep build/reports/sense_ring_clkinv_8.csv --projection build/reports/projection_ring_clkinv_8.csv --out build/reports``, which ``make project`` runs, to build/reports/ (not committed). On two cores the sweep took 112 s and the projection 62 s in the same run.

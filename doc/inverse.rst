@@ -1,0 +1,44 @@
+=====================================
+hedrift inverse
+=====================================
+
+1. Design
+=========
+
+One ring frequency shift cannot give two threshold shifts, so ``hedrift inverse`` reads a set of rings measured at one sense supply (1.4 V by default) and solves for the duty-1 shift of each device type by least squares on the relative frequency shifts. The base set is three five-stage rings in rings/inverse/: nand3_1 (its NMOS stack sets the falling edge), o211ai_1 (its PMOS stack sets the rising edge) and clkinv_8. The reference thesis "Dedicated circuits for studying ageing mechanisms in advanced CMOS technologies: design and measurement", chapter 3, section II.2 (asymmetric ring oscillator), separates the two device types in hardware for the same reason.
+
+Every transistor's shift is the duty-1 shift of its type times its duty to the power n of the law (the duty policy of tests/duty.test), in the response tables, the Newton runs and the planted cases alike. A transistor whose gate switches with the ring has duty 0.5, and one whose gate is held by a tied input, or by an internal node that a tied input holds, has duty 1 or 0.
+
+The first estimate comes from a response table a ring: relative frequency shifts from ngspice runs at duty-1 shifts of 0, 40, 80 and 120 mV for each type (48 runs for the base set), interpolated by the bicubic polynomial through the 16 points, which also gives the Jacobian. Gauss-Newton on the tables from their centre gives the estimate, and Newton steps on direct ngspice runs of the rings polish it, reusing the tables' Jacobian with Broyden updates, until a step is below 0.2 mV, for at most 3 steps.
+
+The inverse reports both shifts, the residual and each shift's uncertainty. A ring's frequency uncertainty is the root sum of squares of the run's measured numerical precision (its period at half the step and from a second start state, once a ring) and the uncertainty that the frequency file states for that ring, a required field. It is propagated through the pseudo-inverse of the Jacobian. A ring set whose propagated uncertainty exceeds 1.5 mV for either type is refused with that figure, and so is a set whose Jacobian has a condition number above 10 (rows within about 11 degrees of each other). The ring runs of the inverse use half the maximum step of the other ring runs (one fortieth of the expected stage delay), because at the full step the o211ai_1 ring's precision of 0.2% gave 2.2 mV of propagated uncertainty and the base set was refused.
+
+The recovered shifts are projected to the nominal supply as the added delay a gate of the five-stage clkinv_8 ring at 1.8 V with those shifts. The projection to the nominal stress voltage from frequency files at several stress voltages is not built (plan:inverse-stress-projection on signoff/pending).
+
+2. Gates and checks
+===================
+
+Six planted pairs, a fixed list inside the table and off its grid, are simulated as measurements at 1.4 V (each ring fresh once and at each pair), recovered, and each must lie within 3 mV of its planted value. The recovered shifts are played back in ngspice and must reproduce the measured relative frequency shifts within the smallest singular value of the Jacobian times 1 mV. As a second simulation, the frequency shift of a five-stage a21oi_2 ring, which takes no part in the fit, is predicted from the first pair's recovered shifts and must lie within its propagated uncertainty. ``hedrift inverse -planted N -seed S`` draws N pairs from the table's range, which is a score and never a gate.
+
+3. Results
+==========
+
+The figures below come from ``make inverse`` in @RUN@. The six planted pairs are given below, in mV, with the playback miss and its bound as relative frequency shifts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 14 14 12 12 12 12
+
+   * - Planted p
+     - Planted n
+     - Recovered p
+     - Recovered n
+     - Error p
+     - Error n
+     - Uncertainty p
+     - Uncertainty n
+@PLANTED@
+
+Every pair converged after one Newton step, and every playback was within its bound (at most 1.5e-6 against bounds of 5.2e-4 to 5.9e-4). The errors are a few uV because the planted measurements come from the same simulator and deck settings as the tables, so the recovery does not test a model error. The a21oi_2 ring outside the fit was predicted at @PREDICTED@. The recovered pairs add @ADDED@ ps a gate to the clkinv_8 ring at 1.8 V.
+
+A frequency file made by ``hedrift ringsim`` at the ring runs' own step (0.05 of the stage delay) is refused at 1.51 mV, and one made with ``-step_share 0.025`` gave 45.12 mV and 24.93 mV (uncertainties 0.49 mV and 0.52 mV) for planted shifts of 45 mV and 25 mV (runs outside CI at commit c7f2a7f, ``hedrift ringsim -rings {rings/inverse/clkinv_8.tcl rings/inverse/nand3_1.tcl rings/inverse/o211ai_1.tcl} -corner tt_025C_1v80 -dvth_p 0.045 -dvth_n 0.025 -law tests/cases/law_example.txt -policy duty -sense_supply 1.4 -stress_voltage 2.0 -stress_temp 125 -uncertainty 0.0001``, then ``hedrift inverse -frequencies``). On two cores ``make inverse`` took @INVERSE_S@ s.
