@@ -8,11 +8,8 @@ import math
 import os
 import re
 import sys
-import tempfile
 
-# Matplotlib writes a font cache on first use; without MPLCONFIGDIR it
-# would go to the home folder, so a temporary folder is used instead.
-os.environ.setdefault("MPLCONFIGDIR", os.path.join(tempfile.gettempdir(), "hedrift-matplotlib"))
+from tables import Garbled, Missing, read_table, replace_file
 
 # ------------------------------------------------------------------
 # settings
@@ -29,63 +26,20 @@ BIN_WIDTH   = 0.5   # %
 LEAST_RANGE = 6.0   # %, keeps the 5% lines in view
 BOUND_PCT   = 5.0
 
-# decimal numbers only, as hedrift reads them: float() would also take
-# 1_000, " 1.5", nan and inf
-DECIMAL = re.compile(r"[+-]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?")
-
-
-class Garbled(Exception):
-    pass
-
-
-class Missing(Exception):
-    pass
-
-
 # ------------------------------------------------------------------
 # reading
 # ------------------------------------------------------------------
 def read_rows(path):
-    try:
-        handle = open(path, newline="")
-    except OSError as error:
-        raise Garbled(f"{path}: cannot open ({error.strerror})")
-    rows = []
-    with handle:
-        reader = csv.reader(handle, strict=True)
-        try:
-            header = next(reader, None)
-            if header is None:
-                raise Garbled(f"{path}: empty file")
-            missing = [column for column in COLUMNS if column not in header]
-            if missing:
-                raise Garbled(f"{path}: missing columns {', '.join(missing)}")
-            for fields in reader:
-                line = reader.line_num
-                if len(fields) != len(header):
-                    raise Garbled(f"{path} line {line}: {len(fields)} fields, the header has {len(header)}")
-                row = dict(zip(header, fields))
-                for column in NUMERIC:
-                    if not DECIMAL.fullmatch(row[column]):
-                        raise Garbled(f"{path} line {line}: {column} '{row[column]}' is not a decimal number")
-                    value = float(row[column])
-                    if not math.isfinite(value):
-                        raise Garbled(f"{path} line {line}: {column} '{row[column]}' is not finite")
-                    row[column] = value
-                if row["pass"] not in (0.0, 1.0):
-                    raise Garbled(f"{path} line {line}: pass '{row['pass']:g}' is not 0 or 1")
-                if row["class"] not in CLASSES:
-                    raise Garbled(f"{path} line {line}: class '{row['class']}' is not one of {', '.join(CLASSES)}")
-                if row["kind"] not in KINDS:
-                    raise Garbled(f"{path} line {line}: kind '{row['kind']}' is not one of {', '.join(KINDS)}")
-                if row["corner"] == "":
-                    raise Garbled(f"{path} line {line}: empty corner")
-                rows.append(row)
-        except csv.Error as error:
-            raise Garbled(f"{path} line {reader.line_num}: {error}")
-    if not rows:
-        raise Garbled(f"{path}: no rows")
-    return rows
+    def check(row, where):
+        if row["pass"] not in (0.0, 1.0):
+            raise Garbled(f"{where}: pass '{row['pass']:g}' is not 0 or 1")
+        if row["class"] not in CLASSES:
+            raise Garbled(f"{where}: class '{row['class']}' is not one of {', '.join(CLASSES)}")
+        if row["kind"] not in KINDS:
+            raise Garbled(f"{where}: kind '{row['kind']}' is not one of {', '.join(KINDS)}")
+        if row["corner"] == "":
+            raise Garbled(f"{where}: empty corner")
+    return read_table(path, COLUMNS, NUMERIC, check)
 
 
 # ------------------------------------------------------------------
@@ -103,18 +57,6 @@ def load_plotting():
         from matplotlib.ticker import MaxNLocator
     except ImportError as error:
         raise Missing(f"cannot load {error.name or 'matplotlib'} ({error}); python3 -m pip install numpy matplotlib")
-
-
-# Written to a temporary name and renamed, so that a run ended part way
-# leaves the old file or none
-def replace_file(path, write):
-    temporary = os.path.join(os.path.dirname(path) or ".", f".{os.path.basename(path)}.{os.getpid()}.tmp")
-    try:
-        write(temporary)
-        os.replace(temporary, path)
-    finally:
-        if os.path.exists(temporary):
-            os.remove(temporary)
 
 
 def bin_edges(errors):

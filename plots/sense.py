@@ -3,16 +3,10 @@
 # sense.py  sense sweep and stress-voltage projection plots
 # ------------------------------------------------------------------
 import argparse
-import csv
-import math
 import os
-import re
 import sys
-import tempfile
 
-# Matplotlib writes a font cache on first use; without MPLCONFIGDIR it
-# would go to the home folder, so a temporary folder is used instead.
-os.environ.setdefault("MPLCONFIGDIR", os.path.join(tempfile.gettempdir(), "hedrift-matplotlib"))
+from tables import Garbled, Missing, read_table, replace_file
 
 # ------------------------------------------------------------------
 # settings
@@ -27,60 +21,9 @@ KINDS = ["stress", "nominal"]
 LEAST_STRESS = 3
 PS_PER_NS = 1000.0
 
-# decimal numbers only, as hedrift reads them: float() would also take
-# 1_000, " 1.5", nan and inf
-DECIMAL = re.compile(r"[+-]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?")
-
-
-class Garbled(Exception):
-    pass
-
-
-class Missing(Exception):
-    pass
-
-
 # ------------------------------------------------------------------
 # reading
 # ------------------------------------------------------------------
-def read_table(path, columns, numeric):
-    try:
-        handle = open(path, newline="")
-    except OSError as error:
-        raise Garbled(f"{path}: cannot open ({error.strerror})")
-    rows = []
-    with handle:
-        reader = csv.reader(handle, strict=True)
-        try:
-            header = next(reader, None)
-            if header is None:
-                raise Garbled(f"{path}: empty file")
-            missing = [column for column in columns if column not in header]
-            if missing:
-                raise Garbled(f"{path}: missing columns {', '.join(missing)}")
-            if len(set(header)) != len(header):
-                raise Garbled(f"{path}: a column is repeated in the header")
-            for fields in reader:
-                line = reader.line_num
-                if len(fields) != len(header):
-                    raise Garbled(f"{path} line {line}: {len(fields)} fields, the header has {len(header)}")
-                row = dict(zip(header, fields))
-                for column in numeric:
-                    if not DECIMAL.fullmatch(row[column]):
-                        raise Garbled(f"{path} line {line}: {column} '{row[column]}' is not a decimal number")
-                    value = float(row[column])
-                    if not math.isfinite(value):
-                        raise Garbled(f"{path} line {line}: {column} '{row[column]}' is not finite")
-                    row[column] = value
-                row["line"] = line
-                rows.append(row)
-        except csv.Error as error:
-            raise Garbled(f"{path} line {reader.line_num}: {error}")
-    if not rows:
-        raise Garbled(f"{path}: no rows")
-    return rows
-
-
 def read_sweep(path):
     rows = read_table(path, SWEEP_COLUMNS, SWEEP_COLUMNS)
     if len(rows) < 2:
@@ -129,18 +72,6 @@ def load_plotting():
         from matplotlib.ticker import NullFormatter, ScalarFormatter
     except ImportError as error:
         raise Missing(f"cannot load {error.name or 'matplotlib'} ({error}); python3 -m pip install numpy matplotlib")
-
-
-# Written to a temporary name and renamed, so that a run ended part way
-# leaves the old file or none
-def replace_file(path, write):
-    temporary = os.path.join(os.path.dirname(path) or ".", f".{os.path.basename(path)}.{os.getpid()}.tmp")
-    try:
-        write(temporary)
-        os.replace(temporary, path)
-    finally:
-        if os.path.exists(temporary):
-            os.remove(temporary)
 
 
 def png_path(folder, source):
