@@ -45,17 +45,17 @@ The design review of the plan reported eleven findings. Each is listed below wit
      - Derates written by output edge are applied by OpenSTA by input edge, so the aged rise delay of nand3_1 comes out about 5% low.
      - high
      - One derate per cell and input edge, the largest ratio over the output edges that edge produces.
-     - Not built yet (plan:uc4-derates).
+     - tests/derate.test: derate-edges, derate-negative-unate, derate-positive-unate, derate-non-unate, derate-largest-first-arc, derate-largest-second-arc, derate-sta-check-clkinv (OpenSTA's derated delay at every grid point against the aged library). The CI gate of derates is not run (plan:uc4-derates, section 8).
    * - D2
      - Fresh and aged grids differ, so ratios need interpolation that may miss by 2%.
      - medium
      - Aged corners use the index vectors of the fresh corner; ratios only at shared simulated points.
-     - The aged corner files name the fresh grid (corners/tt_025C_1v80_aged_p50_n20.tcl), so both libraries share their index vectors. The derate recompute test is not built yet (plan:uc4-derates).
+     - The aged corner files name the fresh grid (corners/tt_025C_1v80_aged_p50_n20.tcl), so both libraries share their index vectors. tests/derate.test: derate-index-differs refuses tables on other indices, and derate-recompute finds three values from the built Liberty text equal to the file's to 4 digits.
    * - D3
      - a21oi_2 B1 fall at 1.5 ns slew has delays of -45.6 ps to +2.3 ps, so a ratio of 2.3 appears.
      - medium
      - Ratios only where the fresh delay is at least 5 ps, with the excluded region stated.
-     - Not built yet (plan:uc4-derates).
+     - tests/derate.test: derate-floor-points (-45.6, 2.3 and 4.9 ps excluded, 5.0 and 5.1 ps kept), derate-floor-value, derate-file-lines.
    * - F3
      - The stress-as-sense fault had no place to live, and in the projection it errs by only 1.8%.
      - high
@@ -293,3 +293,21 @@ Building the inverse brought up the findings below.
      - medium
      - None within this issue: the stated uncertainty of the frequency file carries the measurement's own error, and a ring outside the fit (a21oi_2) is predicted from the recovered shifts within its propagated uncertainty.
      - ``make inverse`` (the a21oi_2 prediction)
+
+8. Findings of the derate work
+==============================
+
+Building the derates brought up the finding below, and it leaves issue 13 open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - One derate a cell and input edge takes its largest ratio at slow input slews and small loads, where the fresh delay is 6 ps to 30 ps and a few ps of ageing doubles it. With tests/cases/law_example.txt, one year at 1.8 V and 25 C gives rising-input derates of 1.24 (mux2i_1) to 2.21 (nand3_1), and one year at 125 C up to 6.7. OpenSTA warns (469) on any derate above 2.0, and the derated nand3_1 delay at 1.5 ns and 0.14 pF is 3.53 ns against an aged 1.63 ns.
+     - high
+     - None yet: the floor of 5 ps is the design's, and one value a cell and input edge cannot serve both ends of the table. ``hedrift derate`` writes and checks the file, the CI gates of derates are not run, and the row plan:uc4-derates on signoff/pending says why.
+     - tests/derate.test: derate-sta-check (listed miss in tests/misses), derate-sta-read-above-two

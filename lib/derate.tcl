@@ -1,0 +1,682 @@
+# ------------------------------------------------------------------
+# derate.tcl  per-cell late derates of a stress age
+# ------------------------------------------------------------------
+
+namespace eval ::hedrift::derate {
+    # fresh delays below the floor (ns) give no ratio
+    variable floor     0.005
+
+    # significant digits of a written derate, rounded up
+    variable digits    7
+
+    # report_checks digits; unit roundoff of OpenSTA's 32-bit floats
+    variable report    10
+    variable roundoff  5.9604644775390625e-8
+
+    variable number    {-?[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?}
+    variable symbols   {^ rise v fall}
+}
+
+# ------------------------------------------------------------------
+# arcs and edges
+# ------------------------------------------------------------------
+# Input edges behind one output edge of an arc
+proc ::hedrift::derate::input_edges {sense output what} {
+    switch -- $sense {
+        positive_unate { return [list $output] }
+        negative_unate { return [list [expr {$output eq "rise" ? "fall" : "rise"}]] }
+        non_unate      { return {rise fall} }
+    }
+    ::hedrift::fail "derate: $what has timing_sense '$sense', expected positive_unate, negative_unate or non_unate"
+}
+
+proc ::hedrift::derate::describe {cell pin related when} {
+    set text "$cell $related to $pin"
+    if {$when ne ""} {
+        append text " when '$when'"
+    }
+    return $text
+}
+
+# Delay arcs of a cell by {pin related when}, each its timing group
+proc ::hedrift::derate::arcs {library cell what} {
+    if {![dict exists $library cells $cell]} {
+        ::hedrift::fail "derate: cell $cell is not in the $what library"
+    }
+    set found [dict create]
+    foreach timing [dict get $library cells $cell timing] {
+        set pin  [dict get $timing pin]
+        set when [dict get $timing when]
+        if {[dict get $timing timing_type] ni {"" combinational}} {
+            ::hedrift::fail "derate: $cell pin $pin has a [dict get $timing timing_type] timing group in the $what library, only combinational arcs take a derate"
+        }
+        if {[catch {llength [dict get $timing related_pin]} count] || !$count} {
+            ::hedrift::fail "derate: $cell pin $pin has a timing group without a related_pin in the $what library"
+        }
+        foreach related [dict get $timing related_pin] {
+            set key [list $pin $related $when]
+            if {[dict exists $found $key]} {
+                ::hedrift::fail "derate: [describe $cell $pin $related $when] is given twice in the $what library"
+            }
+            dict set found $key $timing
+        }
+    }
+    return $found
+}
+
+# Tables on the same points, compared as numbers so that 0.0050 and
+# 0.005 are one point
+proc ::hedrift::derate::same_axes {fresh aged what} {
+    foreach key {index_1 index_2} {
+        set first  [dict get $fresh $key]
+        set second [dict get $aged $key]
+        set same [expr {[llength $first] == [llength $second]}]
+        foreach a $first b $second {
+            if {!$same || $a != $b} {
+                set same 0
+                break
+            }
+        }
+        if {!$same} {
+            ::hedrift::fail "derate: $what $key differs between the libraries (fresh {$first}, aged {$second}), so no point is shared"
+        }
+    }
+}
+
+# ------------------------------------------------------------------
+# ratios
+# ------------------------------------------------------------------
+# Aged over fresh delay at every shared point of every arc and output
+# edge of a cell. Returns {points P excluded E}: each entry a dict of
+# cell pin related when sense output inputs slew load fresh aged row
+# column, and ratio for the points at or above the floor.
+proc ::hedrift::derate::ratios {fresh aged cell floor} {
+    ::hedrift::number $floor "derate: floor" above 0
+    set freshArcs [arcs $fresh $cell fresh]
+    set agedArcs  [arcs $aged  $cell aged]
+
+    # both libraries hold the same arcs
+    foreach {first second name} [list $freshArcs $agedArcs aged $agedArcs $freshArcs fresh] {
+        foreach key [dict keys $first] {
+            if {![dict exists $second $key]} {
+                ::hedrift::fail "derate: the $name library has no [describe $cell {*}$key]"
+            }
+        }
+    }
+    if {![dict size $freshArcs]} {
+        ::hedrift::fail "derate: $cell has no timing arcs"
+    }
+
+    set points   {}
+    set excluded {}
+    dict for {key timing} $freshArcs {
+        lassign $key pin related when
+        set arc   [describe $cell $pin $related $when]
+        set other [dict get $agedArcs $key]
+        set sense [dict get $timing timing_sense]
+        if {[dict get $other timing_sense] ne $sense} {
+            ::hedrift::fail "derate: $arc is $sense in the fresh library, [dict get $other timing_sense] in the aged one"
+        }
+
+        set tables 0
+        foreach output {rise fall} {
+            set name cell_$output
+            set inFresh [dict exists $timing $name]
+            set inAged  [dict exists $other $name]
+            if {$inFresh != $inAged} {
+                ::hedrift::fail "derate: $arc has a $name table in only the [expr {$inFresh ? "fresh" : "aged"}] library"
+            }
+            if {!$inFresh} continue
+            incr tables
+
+            set freshTable [dict get $timing $name]
+            set agedTable  [dict get $other $name]
+            same_axes $freshTable $agedTable "$arc $name"
+            set inputs [input_edges $sense $output $arc]
+
+            set row -1
+            foreach slew [dict get $freshTable index_1] freshRow [dict get $freshTable values] \
+                    agedRow [dict get $agedTable values] {
+                incr row
+                set column -1
+                foreach load [dict get $freshTable index_2] freshDelay $freshRow agedDelay $agedRow {
+                    incr column
+                    set point [dict create cell $cell pin $pin related $related when $when \
+                        sense $sense output $output inputs $inputs slew $slew load $load \
+                        fresh $freshDelay aged $agedDelay row $row column $column]
+                    if {$freshDelay < $floor} {
+                        lappend excluded $point
+                        continue
+                    }
+                    dict set point ratio [expr {double($agedDelay) / $freshDelay}]
+                    lappend points $point
+                }
+            }
+        }
+        if {!$tables} {
+            ::hedrift::fail "derate: $arc has neither a cell_rise nor a cell_fall table"
+        }
+    }
+    return [dict create points $points excluded $excluded]
+}
+
+# Both libraries in ns and pF, the units the floor and the file use
+proc ::hedrift::derate::check_units {library what} {
+    set header [dict get $library header]
+    if {![dict exists $header time_unit] || [string tolower [dict get $header time_unit]] ne "1ns"} {
+        ::hedrift::fail "derate: the $what library's time_unit is not 1ns"
+    }
+    set load ""
+    if {[dict exists $header capacitive_load_unit]} {
+        set load [dict get $header capacitive_load_unit]
+    }
+    if {[llength $load] != 2 || ![::hedrift::is_number [lindex $load 0]] || [lindex $load 0] != 1
+            || [string tolower [lindex $load 1]] ne "pf"} {
+        ::hedrift::fail "derate: the $what library's capacitive_load_unit is not (1, pf)"
+    }
+}
+
+# OpenSTA derates a cell delay by the edge of the arc's input pin
+# (Search::timingDerate takes the arc's from edge), so each input edge
+# takes the largest ratio over every arc and output edge it drives.
+# Returns {values {CELL {rise R fall F}} excluded E worst {CELL {rise
+# POINT fall POINT}}}; worst holds the first point of the largest ratio.
+proc ::hedrift::derate::values {fresh aged cells floor} {
+    check_units $fresh fresh
+    check_units $aged aged
+    if {![llength $cells]} {
+        ::hedrift::fail "derate: no cells to derate"
+    }
+
+    set values   [dict create]
+    set worst    [dict create]
+    set excluded {}
+    foreach cell $cells {
+        set found [ratios $fresh $aged $cell $floor]
+        lappend excluded {*}[dict get $found excluded]
+        foreach edge {rise fall} {
+            set best ""
+            foreach point [dict get $found points] {
+                if {$edge in [dict get $point inputs]
+                        && ($best eq "" || [dict get $point ratio] > [dict get $best ratio])} {
+                    set best $point
+                }
+            }
+            if {$best eq ""} {
+                ::hedrift::fail "derate: $cell has no delay at or above the [expr {1000.0 * $floor}] ps floor behind a $edge input"
+            }
+            dict set values $cell $edge [dict get $best ratio]
+            dict set worst  $cell $edge $best
+        }
+    }
+    return [dict create values $values excluded $excluded worst $worst]
+}
+
+# ------------------------------------------------------------------
+# libraries from files
+# ------------------------------------------------------------------
+# Cells of one or more Liberty files as one library; a cell given in
+# two files is refused. The header is that of the first file, and the
+# others must agree in their units.
+proc ::hedrift::derate::merged {paths} {
+    if {![llength $paths]} {
+        ::hedrift::fail "derate: no aged Liberty file"
+    }
+    set result ""
+    foreach path $paths {
+        set library [::hedrift::calculator::library $path]
+        check_units $library "aged ($path)"
+        if {$result eq ""} {
+            set result [dict create library [dict get $library library] \
+                header [dict get $library header] cells [dict create]]
+        }
+        dict for {cell data} [dict get $library cells] {
+            if {[dict exists $result cells $cell]} {
+                ::hedrift::fail "derate: cell $cell is in two aged Liberty files, the second $path"
+            }
+            dict set result cells $cell $data
+        }
+    }
+    return $result
+}
+
+# A cell of the library by its name or its key in the cell list
+proc ::hedrift::derate::cell_name {library cell} {
+    if {[dict exists $library cells $cell]} {
+        return $cell
+    }
+    set name [dict get [::hedrift::cell $cell] name]
+    if {![dict exists $library cells $name]} {
+        ::hedrift::fail "derate: cell $name is not in the fresh library"
+    }
+    return $name
+}
+
+proc ::hedrift::derate::compare {freshPath agedPaths cells floor} {
+    set fresh [::hedrift::calculator::library $freshPath]
+    set aged  [merged $agedPaths]
+    if {$cells eq ""} {
+        set cells [lsort [dict keys [dict get $fresh cells]]]
+    }
+    set names [lmap cell $cells {cell_name $fresh $cell}]
+    return [values $fresh $aged $names $floor]
+}
+
+# ------------------------------------------------------------------
+# SDC text
+# ------------------------------------------------------------------
+# Rounded up at the last written digit, so that the written derate is
+# never below the ratio it stands for
+proc ::hedrift::derate::written {value} {
+    variable digits
+    if {![::hedrift::is_number $value] || $value <= 0} {
+        ::hedrift::fail "derate: $value is not a positive derate"
+    }
+    set text [format %.*g $digits $value]
+    if {$text < $value} {
+        set step [expr {10.0 ** (floor(log10($value)) - $digits + 1)}]
+        set text [format %.*g $digits [expr {$text + $step}]]
+    }
+    return $text
+}
+
+proc ::hedrift::derate::span {low high} {
+    if {$low == $high} {
+        return [format %g $low]
+    }
+    return [format "%g to %g" $low $high]
+}
+
+# Count and range of the excluded points of each cell and input edge
+proc ::hedrift::derate::excluded_lines {excluded} {
+    set summary [dict create]
+    foreach point $excluded {
+        foreach edge [dict get $point inputs] {
+            set key [list [dict get $point cell] $edge]
+            set slew [dict get $point slew]
+            set load [dict get $point load]
+            if {![dict exists $summary $key]} {
+                dict set summary $key [list 0 $slew $slew $load $load]
+            }
+            lassign [dict get $summary $key] count slewLow slewHigh loadLow loadHigh
+            dict set summary $key [list [incr count] [expr {min($slewLow, $slew)}] [expr {max($slewHigh, $slew)}] \
+                                       [expr {min($loadLow, $load)}] [expr {max($loadHigh, $load)}]]
+        }
+    }
+    set lines {}
+    foreach key [lsort [dict keys $summary]] {
+        lassign $key cell edge
+        lassign [dict get $summary $key] count slewLow slewHigh loadLow loadHigh
+        lappend lines [format "#   %-26s %-4s input %4d points, slew %s ns, load %s pF" \
+                           $cell $edge $count [span $slewLow $slewHigh] [span $loadLow $loadHigh]]
+    }
+    return $lines
+}
+
+# In OpenSTA, -rise and -fall of set_timing_derate -cell_delay select
+# the edge of the arc's input pin. The source was read
+# (Search::timingDerate takes arc->fromEdge() for a cell delay), and a
+# one-instance xnor2_1 design with -rise 1.5 scaled A rise to Y fall
+# and left A fall to Y rise as it was.
+proc ::hedrift::derate::file_text {values libraryName law schedule shifts excluded {floor ""}} {
+    if {$floor eq ""} {
+        set floor $::hedrift::derate::floor
+    }
+    set lines [list \
+        "# Late cell-delay derates of a stress age, written by hedrift derate." \
+        "#" \
+        [format "# %-10s %s" law $law] \
+        [format "# %-10s %s" schedule $schedule] \
+        [format "# %-10s pmos %.6g mV, nmos %.6g mV" shifts \
+             [expr {1000.0 * [dict get $shifts pmos]}] [expr {1000.0 * [dict get $shifts nmos]}]] \
+        [format "# %-10s %g ns of fresh delay; points below it give no ratio" floor $floor] \
+        [format "# %-10s %d grid points below the floor" excluded [llength $excluded]]]
+    lappend lines {*}[excluded_lines $excluded]
+    lappend lines \
+        "#" \
+        "# Each value is the largest aged-to-fresh delay ratio over the arcs and" \
+        "# output edges that one input edge drives, rounded up at the last digit." \
+        "# -rise and -fall name the edge of the arc's input pin, as OpenSTA" \
+        "# applies a cell-delay derate." \
+        ""
+    dict for {cell edges} $values {
+        foreach edge {rise fall} {
+            if {![dict exists $edges $edge]} {
+                ::hedrift::fail "derate: $cell has no $edge input value"
+            }
+            lappend lines [format "set_timing_derate -cell_delay -late -%s %s \[get_lib_cells %s/%s\]" \
+                               $edge [written [dict get $edges $edge]] $libraryName $cell]
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+# ------------------------------------------------------------------
+# OpenSTA runs
+# ------------------------------------------------------------------
+# Lines naming a warning or an error before the marker line fail the
+# run, and so does an output without the marker, as a script that
+# OpenSTA stopped part way leaves. Returns the lines after the marker.
+proc ::hedrift::derate::clean_output {text marker what} {
+    set lines [split $text \n]
+    set index [lsearch -exact $lines $marker]
+    set before [expr {$index < 0 ? $lines : [lrange $lines 0 $index-1]}]
+    set complaints [lsearch -all -inline -regexp -nocase $before {\m(?:warning|error)\M}]
+    if {[llength $complaints]} {
+        ::hedrift::fail "derate: OpenSTA complained $what:\n[join $complaints \n]"
+    }
+    if {$index < 0} {
+        ::hedrift::fail "derate: OpenSTA stopped $what, before '$marker':\n[join [lrange $lines end-10 end] \n]"
+    }
+    return [join [lrange $lines $index+1 end] \n]
+}
+
+proc ::hedrift::derate::sta_read {libertyPath sdcPath} {
+    ::hedrift::require_file $libertyPath "Liberty file"
+    ::hedrift::require_file $sdcPath "derate file"
+    set script [::hedrift::build derate [file rootname [file tail $sdcPath]].read.sta.tcl]
+    ::hedrift::write_text $script [join [list \
+        [list read_liberty [file normalize $libertyPath]] \
+        [list read_sdc [file normalize $sdcPath]] \
+        {puts "hedrift sdc read"}] \n]\n
+    clean_output [::hedrift::sta::execute $script] "hedrift sdc read" "reading $sdcPath"
+    return $sdcPath
+}
+
+# Side inputs of an arc as the cell list sensitises it, the first
+# state of its group
+proc ::hedrift::derate::ties {cell pin related when} {
+    regsub {^sky130_fd_sc_hd__} $cell {} key
+    set cellDef [::hedrift::cell $key]
+    set group [::hedrift::calculator::arc_group $cellDef $related $pin $when]
+    return [lindex [dict get $group states] 0]
+}
+
+proc ::hedrift::derate::script {liberty verilog sdc arcs} {
+    variable report
+    set template [::hedrift::read_text [::hedrift::root templates derate_sta.tcl]]
+    set text [string map [list \
+        @LIBERTY@ [list [file normalize $liberty]] \
+        @VERILOG@ [list [file normalize $verilog]] \
+        @SDC@     [list [file normalize $sdc]] \
+        @TOP@     $::hedrift::sta::top \
+        @DIGITS@  $report \
+        @ARCS@    [list $arcs]] $template]
+    if {[regexp {@[A-Z]+@} $text field]} {
+        ::hedrift::fail "derate: template field $field is not filled in"
+    }
+    return $text
+}
+
+# The cell line of one report_checks block: {delay} of the arc from
+# RELATED to OUTPUT with the edges of the run
+proc ::hedrift::derate::path_delay {lines run} {
+    variable number
+    variable symbols
+    set what "[dict get $run cell] [dict get $run related] [dict get $run from] to [dict get $run pin] [dict get $run to] at slew [dict get $run slew] load [dict get $run load]"
+    set input ""
+    set cells {}
+    foreach line $lines {
+        if {[regexp "^\\s*($number)\\s+($number)\\s+(\[\\^v\])\\s+(\\S+) \\(in\\)\\s*\$" $line -> delay time symbol port]} {
+            set input [list $time [dict get $symbols $symbol] $port]
+        } elseif {[regexp "^\\s*($number)\\s+($number)\\s+(\[\\^v\])\\s+u1/(\\S+) \\((\\S+)\\)\\s*\$" $line -> delay time symbol pin cell]} {
+            lappend cells [list $delay [dict get $symbols $symbol] $pin $cell]
+        }
+    }
+    if {$input eq "" || [llength $cells] != 1} {
+        ::hedrift::fail "derate: report_checks gives no path for $what:\n[join $lines \n]"
+    }
+    lassign $input time edge port
+    if {$port ne [dict get $run related] || $edge ne [dict get $run from] || $time != 0} {
+        ::hedrift::fail "derate: report_checks for $what starts at $port $edge, time $time"
+    }
+    lassign [lindex $cells 0] delay edge pin cell
+    if {$pin ne [dict get $run pin] || $edge ne [dict get $run to] || $cell ne [dict get $run cell]} {
+        ::hedrift::fail "derate: report_checks for $what goes through $cell $pin $edge"
+    }
+    return $delay
+}
+
+# Runs of one script by their markers
+proc ::hedrift::derate::blocks {text} {
+    set blocks [dict create]
+    set current ""
+    foreach line [split $text \n] {
+        if {[regexp {^hedrift run (\S+)$} $line -> id]} {
+            if {$current ne "" || [dict exists $blocks $id]} {
+                ::hedrift::fail "derate: OpenSTA output opens run $id twice or inside another"
+            }
+            set current $id
+            set lines {}
+        } elseif {[regexp {^hedrift done (\S+)$} $line -> id]} {
+            if {$id ne $current} {
+                ::hedrift::fail "derate: OpenSTA output closes run $id outside it"
+            }
+            dict set blocks $id $lines
+            set current ""
+        } elseif {$current ne ""} {
+            lappend lines $line
+        }
+    }
+    if {$current ne ""} {
+        ::hedrift::fail "derate: OpenSTA output ends inside run $current"
+    }
+    return $blocks
+}
+
+# Change of a table's value over a small relative move of its point:
+# slew times the steeper slope of the two neighbouring slew intervals,
+# plus the same for load
+proc ::hedrift::derate::sensitivity {table row column} {
+    set slews  [dict get $table index_1]
+    set loads  [dict get $table index_2]
+    set values [dict get $table values]
+    set value  [lindex $values $row $column]
+
+    set slopeSlew 0.0
+    foreach other [list [expr {$row - 1}] [expr {$row + 1}]] {
+        if {$other >= 0 && $other < [llength $slews]} {
+            set slope [expr {([lindex $values $other $column] - $value) / ([lindex $slews $other] - [lindex $slews $row])}]
+            set slopeSlew [expr {max($slopeSlew, abs($slope))}]
+        }
+    }
+    set slopeLoad 0.0
+    foreach other [list [expr {$column - 1}] [expr {$column + 1}]] {
+        if {$other >= 0 && $other < [llength $loads]} {
+            set slope [expr {([lindex $values $row $other] - $value) / ([lindex $loads $other] - [lindex $loads $column])}]
+            set slopeLoad [expr {max($slopeLoad, abs($slope))}]
+        }
+    }
+    return [expr {abs([lindex $slews $row]) * $slopeSlew + abs([lindex $loads $column]) * $slopeLoad}]
+}
+
+# How far a derated delay may fall short of the aged one at a grid
+# point (ns). OpenSTA parses and scales the set slew and load to 32-bit
+# floats apart from the Liberty's indices, so the point it looks up can
+# sit up to four unit roundoffs (2^-24 each) of its value off the grid
+# line, and the delay moves by that share times the table's slope; at
+# clkinv_8 A rise, 1.08204 ns and 0.00159863 pF, this was 5e-9 ns. The
+# table value, its scaling to seconds and back, the derate and the
+# product round once each. Eight roundoffs of the derated delay and of
+# its sensitivity to the point bound both, and half the last printed
+# digit is added.
+proc ::hedrift::derate::tolerance {derated derate sensitivity} {
+    variable roundoff
+    variable report
+    return [expr {8 * $roundoff * (abs($derated) + $derate * $sensitivity) + 0.5 * 10.0 ** -$report}]
+}
+
+# Fresh Liberty with the derate file against the aged Liberty at every
+# grid point at or above the floor, on a one-instance design for each
+# cell, every arc and input edge. Returns {runs N excess {value V run R}
+# margin {value V run R} tolerance T edges {CELL {rise {runs N margin
+# M} ...}}}, T the widest tolerance of any run.
+proc ::hedrift::derate::sta_check {freshPath agedPaths sdcPath cells floor} {
+    ::hedrift::require_file $freshPath "fresh Liberty file"
+    ::hedrift::require_file $sdcPath "derate file"
+    set fresh [::hedrift::calculator::library $freshPath]
+    set aged  [merged $agedPaths]
+    check_units $fresh fresh
+    if {![llength $cells]} {
+        ::hedrift::fail "derate: no cells to check"
+    }
+
+    set all      {}
+    set failures {}
+    set edges    [dict create]
+    foreach cell [lmap cell $cells {cell_name $fresh $cell}] {
+        set inputs  {}
+        set outputs {}
+        dict for {pin attributes} [dict get $fresh cells $cell pins] {
+            switch -- [dict get $attributes direction] {
+                input  { lappend inputs  $pin }
+                output { lappend outputs $pin }
+            }
+        }
+
+        # runs grouped by arc, each arc with its side ties
+        set found [ratios $fresh $aged $cell $floor]
+        set freshArcs [arcs $fresh $cell fresh]
+        set arcs  [dict create]
+        set runs  [dict create]
+        set index 0
+        foreach point [dict get $found points] {
+            set key [list [dict get $point pin] [dict get $point related] [dict get $point when]]
+            if {![dict exists $arcs $key]} {
+                dict set arcs $key [list [ties $cell {*}$key] {}]
+            }
+            foreach from [dict get $point inputs] {
+                set id r$index
+                incr index
+                dict set runs $id [dict merge $point [dict create from $from to [dict get $point output]]]
+                lassign [dict get $arcs $key] tied steps
+                lappend steps [list $id $from [dict get $point output] [dict get $point slew] [dict get $point load]]
+                dict set arcs $key [list $tied $steps]
+            }
+        }
+        if {![dict size $runs]} {
+            ::hedrift::fail "derate: $cell has no grid point at or above the floor to check"
+        }
+        set arcList {}
+        dict for {key entry} $arcs {
+            lassign $key pin related
+            lappend arcList [list $related $pin {*}$entry]
+        }
+
+        set verilogPath [::hedrift::build derate check $cell.v]
+        set scriptPath  [::hedrift::build derate check $cell.sta.tcl]
+        ::hedrift::write_text $verilogPath [::hedrift::sta::verilog $cell $inputs $outputs]
+        ::hedrift::write_text $scriptPath [script $freshPath $verilogPath $sdcPath $arcList]
+        set text [::hedrift::sta::execute $scriptPath]
+        set rest [clean_output $text "hedrift sdc read" "reading $sdcPath for $cell"]
+        clean_output $rest "hedrift checks done" "checking $cell"
+
+        # derated against aged
+        set blocks [blocks $rest]
+        dict for {id run} $runs {
+            if {![dict exists $blocks $id]} {
+                ::hedrift::fail "derate: OpenSTA printed no report for $cell run $id"
+            }
+            set derated [path_delay [dict get $blocks $id] $run]
+            set margin  [expr {$derated - [dict get $run aged]}]
+            set table   [dict get $freshArcs [list [dict get $run pin] [dict get $run related] [dict get $run when]] \
+                             cell_[dict get $run to]]
+            set allowed [tolerance $derated [expr {$derated / [dict get $run fresh]}] \
+                             [sensitivity $table [dict get $run row] [dict get $run column]]]
+            dict set run derated   $derated
+            dict set run margin    $margin
+            dict set run tolerance $allowed
+            lappend all $run
+            if {$margin < -$allowed} {
+                lappend failures $run
+            }
+
+            set from [dict get $run from]
+            if {![dict exists $edges $cell $from]} {
+                dict set edges $cell $from [dict create runs 0 margin $margin]
+            }
+            dict set edges $cell $from runs [expr {[dict get $edges $cell $from runs] + 1}]
+            dict set edges $cell $from margin [expr {min([dict get $edges $cell $from margin], $margin)}]
+        }
+        if {[dict size $blocks] != [dict size $runs]} {
+            ::hedrift::fail "derate: OpenSTA printed [dict size $blocks] reports for the [dict size $runs] runs of $cell"
+        }
+    }
+
+    # largest excess and smallest margin; the first of equals
+    set high [lindex $all 0]
+    set low  [lindex $all 0]
+    set widest 0.0
+    foreach run $all {
+        set widest [expr {max($widest, [dict get $run tolerance])}]
+        if {[dict get $run margin] > [dict get $high margin]} {
+            set high $run
+        }
+        if {[dict get $run margin] < [dict get $low margin]} {
+            set low $run
+        }
+    }
+    if {[llength $failures]} {
+        set shown [lmap run [lrange $failures 0 9] {run_text $run}]
+        ::hedrift::fail "derate: [llength $failures] of [llength $all] derated delays fall below the aged Liberty's:\n[join $shown \n]"
+    }
+    return [dict create runs [llength $all] \
+        excess [dict create value [dict get $high margin] run $high] \
+        margin [dict create value [dict get $low margin] run $low] \
+        tolerance $widest edges $edges]
+}
+
+proc ::hedrift::derate::run_text {run} {
+    return [format "%s %s %s to %s %s at slew %s load %s: fresh %s, derated %s, aged %s ns (margin %.4g ps, tolerance %.3g ps)" \
+        [dict get $run cell] [dict get $run related] [dict get $run from] [dict get $run pin] [dict get $run to] \
+        [dict get $run slew] [dict get $run load] [dict get $run fresh] [dict get $run derated] \
+        [dict get $run aged] [expr {1000.0 * [dict get $run margin]}] [expr {1000.0 * [dict get $run tolerance]}]]
+}
+
+# ------------------------------------------------------------------
+# derates of a stress age
+# ------------------------------------------------------------------
+# The aged state of a fresh corner is characterised on demand, one
+# Liberty file a cell, on the fresh corner's grid. Returns a dict of
+# path state shifts values excluded worst check.
+proc ::hedrift::derate::make {law schedule cornerName {path ""} {cells ""}} {
+    variable floor
+    set corner [::hedrift::corner $cornerName]
+    if {[dict get $corner dvth_p] != 0 || [dict get $corner dvth_n] != 0} {
+        ::hedrift::fail "derate: -corner must be a fresh corner, not $cornerName"
+    }
+    set shifts [::hedrift::stress::uniform [::hedrift::stress::read_law $law] \
+                    [::hedrift::stress::parse_schedule $schedule]]
+    set freshPath [::hedrift::build lib hedrift_$cornerName.lib]
+    ::hedrift::require_file $freshPath "Liberty file of corner $cornerName (run hedrift characterise -corner $cornerName)"
+    if {$cells eq ""} {
+        set cells [dict keys [::hedrift::cells]]
+    }
+
+    # aged state, one library a cell
+    set state [::hedrift::calculator::state [dict get $corner process] [dict get $corner vdd] \
+                   [dict get $corner temp] [dict get $shifts pmos] [dict get $shifts nmos]]
+    set header [::hedrift::kit::liberty_header [::hedrift::kit::liberty_path tt_025C_1v80]]
+    set agedPaths {}
+    foreach key $cells {
+        regsub {^sky130_fd_sc_hd__} $key {} key
+        set agedPath [lindex [::hedrift::calculator::library_path $state $key $header] 0]
+        if {$agedPath ni $agedPaths} {
+            lappend agedPaths $agedPath
+        }
+    }
+
+    # values, file and checks
+    set fresh [::hedrift::calculator::library $freshPath]
+    set names [lmap key $cells {cell_name $fresh $key}]
+    set found [values $fresh [merged $agedPaths] $names $floor]
+    if {$path eq ""} {
+        set path [::hedrift::build derate derate_[dict get $state name].sdc]
+    }
+    ::hedrift::write_text $path [file_text [dict get $found values] [dict get $fresh library] \
+                                     $law $schedule $shifts [dict get $found excluded] $floor]
+    sta_read $freshPath $path
+    set check [sta_check $freshPath $agedPaths $path $names $floor]
+    return [dict merge $found [dict create path $path state [dict get $state name] \
+                shifts $shifts fresh $freshPath aged $agedPaths check $check]]
+}
