@@ -158,7 +158,7 @@ The calculator agrees with OpenSTA ``report_dcalc`` within the 0.1% or 0.01 ps g
 5. Cost
 =======
 
-The committed report reports/ci_time.txt gives the time of every CI step on two cores in the run of ``.ci/run`` at commit 17810a3, which took 1,054 s (17.6 min) in all, 890 s of it in ``hedrift build`` for the seven corners. The 19 groups of a tt_025C_1v80 library hold 1,609 grid points, each simulated for both input edges and every swept side state, and its decks sum to 252 s of ngspice.
+The committed report reports/ci_time.txt gives the time of every CI step on two cores in the run it names (``.ci/run`` at commit daa32f8, 1,319 s in all, with the steps of the rings, the sense sweep, the projection and the inverse). The run at commit 17810a3, the first of the seven corners and before those steps, took 1,054 s (17.6 min), 890 s of it in ``hedrift build``. Since commit deb8d68 the tests that need the tt_025C_1v80 library make it first, and the build takes it from the cache.
 
 The pool balance and the cost of a rerun were measured by ``tclsh bench/balance.tcl tt_025C_1v80`` under ``taskset -c 0,1`` at commit 04b1afe (reports/benchmark_tt_025C_1v80.txt). The table lists them.
 

@@ -23,7 +23,7 @@ Six planted pairs, a fixed list inside the table and off its grid, are simulated
 3. Results
 ==========
 
-The figures below come from ``make inverse`` in @RUN@. The six planted pairs are given below, in mV, with the playback miss and its bound as relative frequency shifts.
+The figures below come from ``make inverse`` in the run of ``.ci/run`` at commit daa32f8 on a clean clone with an empty HOME and an empty cache, on two cores (``taskset -c 0,1``). The six planted pairs are given below, in mV, with the playback miss and its bound as relative frequency shifts.
 
 .. list-table::
    :header-rows: 1
@@ -37,8 +37,55 @@ The figures below come from ``make inverse`` in @RUN@. The six planted pairs are
      - Error n
      - Uncertainty p
      - Uncertainty n
-@PLANTED@
+   * - 25
+     - 65
+     - 25.000
+     - 65.000
+     - +0.000
+     - +0.000
+     - 0.564
+     - 0.487
+   * - 55
+     - 15
+     - 55.003
+     - 14.996
+     - +0.003
+     - -0.004
+     - 0.461
+     - 0.514
+   * - 70
+     - 95
+     - 69.998
+     - 95.002
+     - -0.002
+     - +0.002
+     - 0.541
+     - 0.506
+   * - 95
+     - 30
+     - 94.998
+     - 30.003
+     - -0.002
+     - +0.003
+     - 0.435
+     - 0.546
+   * - 105
+     - 110
+     - 104.999
+     - 110.000
+     - -0.001
+     - +0.000
+     - 0.513
+     - 0.528
+   * - 15
+     - 100
+     - 15.001
+     - 100.000
+     - +0.001
+     - +0.000
+     - 0.646
+     - 0.481
 
-Every pair converged after one Newton step, and every playback was within its bound (at most 1.5e-6 against bounds of 5.2e-4 to 5.9e-4). The errors are a few uV because the planted measurements come from the same simulator and deck settings as the tables, so the recovery does not test a model error. The a21oi_2 ring outside the fit was predicted at @PREDICTED@. The recovered pairs add @ADDED@ ps a gate to the clkinv_8 ring at 1.8 V.
+Every pair converged after one Newton step, and every playback was within its bound (at most 1.5e-6 against bounds of 5.2e-4 to 5.9e-4). The errors are a few uV because the planted measurements come from the same simulator and deck settings as the tables, so the recovery does not test a model error. The a21oi_2 ring outside the fit was predicted at a relative frequency shift of -10.02270% against -10.02270% measured, with a propagated uncertainty of 0.06260%. The recovered pairs add 1.46 to 5.24 ps a gate to the clkinv_8 ring at 1.8 V.
 
-A frequency file made by ``hedrift ringsim`` at the ring runs' own step (0.05 of the stage delay) is refused at 1.51 mV, and one made with ``-step_share 0.025`` gave 45.12 mV and 24.93 mV (uncertainties 0.49 mV and 0.52 mV) for planted shifts of 45 mV and 25 mV (runs outside CI at commit c7f2a7f, ``hedrift ringsim -rings {rings/inverse/clkinv_8.tcl rings/inverse/nand3_1.tcl rings/inverse/o211ai_1.tcl} -corner tt_025C_1v80 -dvth_p 0.045 -dvth_n 0.025 -law tests/cases/law_example.txt -policy duty -sense_supply 1.4 -stress_voltage 2.0 -stress_temp 125 -uncertainty 0.0001``, then ``hedrift inverse -frequencies``). On two cores ``make inverse`` took @INVERSE_S@ s.
+A frequency file made by ``hedrift ringsim`` at the ring runs' own step (0.05 of the stage delay) is refused at 1.51 mV, and one made with ``-step_share 0.025`` gave 45.12 mV and 24.93 mV (uncertainties 0.49 mV and 0.52 mV) for planted shifts of 45 mV and 25 mV (runs outside CI at commit c7f2a7f, ``hedrift ringsim -rings {rings/inverse/clkinv_8.tcl rings/inverse/nand3_1.tcl rings/inverse/o211ai_1.tcl} -corner tt_025C_1v80 -dvth_p 0.045 -dvth_n 0.025 -law tests/cases/law_example.txt -policy duty -sense_supply 1.4 -stress_voltage 2.0 -stress_temp 125 -uncertainty 0.0001``, then ``hedrift inverse -frequencies``). On two cores ``make inverse`` took 186 s.
