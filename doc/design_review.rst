@@ -239,8 +239,8 @@ Building rings and chains brought up the findings below.
      - tests/ring.test (the OpenSTA read-back tests)
    * - Two on-demand libraries of one state carry the same library name, and OpenSTA warns (1140) when it reads both.
      - low
-     - The ring check gives OpenSTA copies renamed after their files, the values unchanged. A distinct name for each on-demand library is not built yet.
-     - tests/ring.test (the renamed-copy test)
+     - Each on-demand library is named after its state and cell. The ring check also gives OpenSTA copies renamed after their files, the values unchanged.
+     - tests/liberty.test: liberty-6.1, liberty-6.2; tests/calculator.test: calculator-ondemand-library-name; tests/ring.test (the renamed-copy test)
    * - A ring period from the tables took 113 ms, because the cell table, the validation rows and the library checks were read again for every stage.
      - low
      - Each is read once a run and again only when its file changes. A ring period now takes 3.5 ms and a lookup 26 us.

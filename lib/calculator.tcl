@@ -437,8 +437,11 @@ proc ::hedrift::calculator::build_library {corner cellKey header path csv} {
     lassign [::hedrift::characterise::corner $corner [list $cellKey] $header] cells sweeps results
     lassign [::hedrift::characterise::validation $corner [list $cellKey] $cells $header $results] cells rows
     ::hedrift::validate::write_csv $csv $rows
+    # one library name a file, so that OpenSTA can read several cells
+    # of one state together
     set comment "Generated on demand by `hedrift delay` for state $name, validated in [file tail $csv]; do not edit."
-    ::hedrift::liberty::write $path $header $corner $cells $comment
+    ::hedrift::liberty::write $path $header [dict merge $corner [dict create library hedrift_sky130_fd_sc_hd__${name}__$cellKey]] \
+        $cells $comment
     forget $path
 }
 

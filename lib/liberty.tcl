@@ -175,7 +175,11 @@ proc ::hedrift::liberty::check_corner {corner} {
     set vdd  [need_number $corner vdd $where]
     set temp [need_number $corner temp $where]
     ::hedrift::conditions $vdd $temp "$where $name"
-    return [dict create name $name vdd $vdd temp $temp]
+    set checked [dict create name $name vdd $vdd temp $temp]
+    if {[dict exists $corner library]} {
+        dict set checked library [dict get $corner library]
+    }
+    return $checked
 }
 
 # ------------------------------------------------------------------
@@ -478,9 +482,16 @@ proc ::hedrift::liberty::text {header corner cells {comment ""}} {
         lappend lines " */"
     }
 
-    # units and conditions
+    # units and conditions; a corner may name its library itself
     set cornerName [dict get $corner name]
-    lappend lines "library (\"hedrift_sky130_fd_sc_hd__$cornerName\") \{" \
+    set library hedrift_sky130_fd_sc_hd__$cornerName
+    if {[dict exists $corner library]} {
+        set library [dict get $corner library]
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $library]} {
+            ::hedrift::fail "liberty: library name must be a word of letters, digits and _: '$library'"
+        }
+    }
+    lappend lines "library (\"$library\") \{" \
                   "    technology (\"cmos\");" \
                   "    delay_model : \"[dict get $header delay_model]\";"
     foreach key $unit_keys {

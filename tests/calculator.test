@@ -328,6 +328,10 @@ proc centres {} {
     return [llength [::hedrift::validate::centre_points $entry]]
 }
 
+test calculator-ondemand-library-name {an on-demand library is named after its state and cell} -body {
+    lindex [regexp -inline {library \("[^"]*"\)} [::hedrift::read_text $ondemand]] 0
+} -result {library ("hedrift_sky130_fd_sc_hd__state_tt_025C_1v80_p30_n10__clkinv_8")}
+
 test calculator-ondemand-validated {an on-demand library is validated off the grid, its rows stored beside it} -body {
     set rows [::hedrift::validate::read_csv [file rootname $ondemand].csv]
     set groups [lsort -unique [lmap row $rows {list [dict get $row corner] [dict get $row cell] [dict get $row group]}]]
