@@ -13,7 +13,7 @@ The first estimate comes from a response table a ring: relative frequency shifts
 
 The inverse reports both shifts, the residual and each shift's uncertainty. A ring's frequency uncertainty is the root sum of squares of the run's measured numerical precision (its period at half the step and from a second start state, once a ring) and the uncertainty that the frequency file states for that ring, a required field. It is propagated through the pseudo-inverse of the Jacobian. A ring set whose propagated uncertainty exceeds 1.5 mV for either type is refused with that figure, and so is a set whose Jacobian has a condition number above 10 (rows within about 11 degrees of each other). The ring runs of the inverse use half the maximum step of the other ring runs (one fortieth of the expected stage delay), because at the full step the o211ai_1 ring's precision of 0.2% gave 2.2 mV of propagated uncertainty and the base set was refused.
 
-The recovered shifts are projected to the nominal supply as the added delay a gate of the five-stage clkinv_8 ring at 1.8 V with those shifts. The projection to the nominal stress voltage from frequency files at several stress voltages is not built (plan:inverse-stress-projection on signoff/pending).
+The recovered shifts are projected to the nominal supply as the added delay a gate of the five-stage clkinv_8 ring at 1.8 V with those shifts. Given frequency files at three or more stress voltages above nominal (``hedrift inverse -frequencies {F1 F2 F3}``), each file is solved on its own and the added delays at 1.8 V are fitted as alpha * V^beta over the stress voltages, as ``hedrift project`` does, and evaluated at the nominal stress voltage (``-nominal``, 1.8 V by default).
 
 2. Gates and checks
 ===================
@@ -89,3 +89,5 @@ The figures below come from ``make inverse`` in the run of ``.ci/run`` at commit
 Every pair converged after one Newton step, and every playback was within its bound (at most 1.5e-6 against bounds of 5.2e-4 to 5.9e-4). The errors are a few uV because the planted measurements come from the same simulator and deck settings as the tables, so the recovery does not test a model error. The a21oi_2 ring outside the fit was predicted at a relative frequency shift of -10.02270% against -10.02270% measured, with a propagated uncertainty of 0.06260%. The recovered pairs add 1.46 to 5.24 ps a gate to the clkinv_8 ring at 1.8 V.
 
 A frequency file made by ``hedrift ringsim`` at the ring runs' own step (0.05 of the stage delay) is refused at 1.51 mV, and one made with ``-step_share 0.025`` gave 45.12 mV and 24.93 mV (uncertainties 0.49 mV and 0.52 mV) for planted shifts of 45 mV and 25 mV (runs outside CI at commit c7f2a7f, ``hedrift ringsim -rings {rings/inverse/clkinv_8.tcl rings/inverse/nand3_1.tcl rings/inverse/o211ai_1.tcl} -corner tt_025C_1v80 -dvth_p 0.045 -dvth_n 0.025 -law tests/cases/law_example.txt -policy duty -sense_supply 1.4 -stress_voltage 2.0 -stress_temp 125 -uncertainty 0.0001``, then ``hedrift inverse -frequencies``). On two cores ``make inverse`` took 186 s.
+
+Three frequency files made by ``hedrift ringsim`` with the law tests/cases/law_example.txt and the schedule ``constant V 125 3600`` at V = 2.0, 2.2 and 2.4 V (duty policy, 1.4 V sense supply, ``-step_share 0.025``) gave back the law's shifts within 0.12 mV (16.998/13.040, 24.888/20.999 and 35.244/32.457 mV against 16.950/13.066, 24.816/21.043 and 35.147/32.512 mV, uncertainties 0.49 mV to 0.50 mV). The fit of their added delays at 1.8 V gave beta = 4.658 and projected 0.3852 ps a gate at the nominal stress voltage of 1.8 V, against 0.3897 ps from a ring run with the law's shifts at 1.8 V (11.121/7.715 mV), an error of -1.2%. These runs were made outside CI at commit @COMMIT@ (``hedrift ringsim`` for each file, then ``hedrift inverse -frequencies``), and the CI runs none of them.

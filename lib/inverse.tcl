@@ -1006,3 +1006,22 @@ proc ::hedrift::inverse::prediction {rings tables other corner pair {options {}}
                 measured $measuredShift predicted $predictedShift miss $miss \
                 sensitivity $slope uncertainty $uncertainty pass [expr {abs($miss) <= $uncertainty}]]
 }
+
+# ------------------------------------------------------------------
+# projection to the nominal stress voltage
+# ------------------------------------------------------------------
+# points: {stressVoltage addedDelay} of frequency files at three or
+# more stress voltages above nominal, the added delay a gate at the
+# nominal supply from each file's recovered shifts. The fit of the
+# stress-voltage projection (alpha * V^beta) gives the added delay at
+# the nominal stress voltage.
+proc ::hedrift::inverse::stress_projection {points nominal} {
+    ::hedrift::number $nominal "inverse: nominal stress voltage" above 0
+    foreach point $points {
+        if {[lindex $point 0] <= $nominal} {
+            ::hedrift::fail "inverse: stress voltage [lindex $point 0] V is not above the nominal $nominal V"
+        }
+    }
+    set fit [::hedrift::sense::fit $points]
+    return [dict merge $fit [dict create nominal $nominal projected [::hedrift::sense::fit_value $fit $nominal]]]
+}

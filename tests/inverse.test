@@ -473,4 +473,27 @@ test inverse-frequencies-negative {a negative shift is refused before any run} -
     ::hedrift::inverse::frequencies $rings tt_025C_1v80 {{0 0} {-5 10}} {policy uniform}
 } -returnCodes error -result {inverse: dvth_p (mV) must be at least 0: -5}
 
+# ------------------------------------------------------------------
+# projection to the nominal stress voltage
+# ------------------------------------------------------------------
+# added delay 2e-4 * V^4.5 ns at 2.0, 2.2 and 2.4 V: the fit gives the
+# law back and 2e-4 * 1.8^4.5 = 0.0028264 ns at 1.8 V
+test inverse-stress-projection {a power law through three files is found and evaluated at nominal} -body {
+    set points [lmap volts {2.0 2.2 2.4} {list $volts [expr {2e-4 * $volts ** 4.5}]}]
+    set result [::hedrift::inverse::stress_projection $points 1.8]
+    list [format %.4f [dict get $result beta]] [format %.5g [dict get $result alpha]] \
+        [format %.5g [dict get $result projected]]
+} -result {4.5000 0.0002 0.0028168}
+
+test inverse-stress-projection-order {the points in either order give one fit} -body {
+    set points [lmap volts {2.0 2.2 2.4} {list $volts [expr {2e-4 * $volts ** 4.5}]}]
+    expr {[format %.9g [dict get [::hedrift::inverse::stress_projection $points 1.8] projected]] eq
+          [format %.9g [dict get [::hedrift::inverse::stress_projection [lreverse $points] 1.8] projected]]}
+} -result 1
+
+test inverse-stress-projection-refused {two files, or a file at the nominal stress voltage, are refused} -body {
+    list [catch {::hedrift::inverse::stress_projection {{2.0 0.01} {2.2 0.02}} 1.8}] \
+        [catch {::hedrift::inverse::stress_projection {{1.8 0.005} {2.0 0.01} {2.2 0.02}} 1.8} message] $message
+} -result {1 1 {inverse: stress voltage 1.8 V is not above the nominal 1.8 V}}
+
 cleanupTests
