@@ -339,7 +339,11 @@ proc ::hedrift::characterise::nudged_before {jobs} {
     set keys [::hedrift::models::sha256_texts [lmap index $arcs {dict get [lindex $jobs $index] text}]]
     foreach index $arcs key $keys {
         set note [note_path $key]
-        if {![file exists $note]} continue
+        if {![file exists $note]} {
+            # the pool takes the hash made here
+            lset jobs $index [dict replace [lindex $jobs $index] key $key]
+            continue
+        }
         set text [::hedrift::read_text $note]
         if {![regexp {^nudge ([12])\n$} $text -> nudge]} {
             ::hedrift::fail "garbled nudge note $note"

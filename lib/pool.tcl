@@ -120,8 +120,14 @@ proc ::hedrift::pool::run {jobs {count ""}} {
             ::hedrift::fail "job [dict get $job name] has no deck text"
         }
     }
-    foreach job $jobs key [::hedrift::models::sha256_texts $texts] {
-        dict set job key $key
+    # a job may come with the hash of its text already made
+    set unhashed [lsearch -all -exact [lmap job $jobs {dict exists $job key}] 0]
+    set hashes [::hedrift::models::sha256_texts [lmap index $unhashed {lindex $texts $index}]]
+    foreach index $unhashed hash $hashes {
+        lset jobs $index [dict replace [lindex $jobs $index] key $hash]
+    }
+    foreach job $jobs {
+        set key [dict get $job key]
         set cached [cache_path $key]
         if {[file exists $cached]} {
             if {[catch {cache_values $cached} values]} {
