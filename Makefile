@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------
 WORKERS ?= 2
 
-.PHONY: all install build gate plots paths sense project inverse signoff test
+.PHONY: all install build gate plots paths sense project inverse derate signoff test
 
-all: install build gate plots paths sense project inverse signoff
+all: install build gate plots paths sense project inverse derate signoff
 
 install:
 	bash .ci/install
@@ -35,6 +35,20 @@ project:
 # the six planted pairs of the inverse at 1.4 V, duty policy
 inverse:
 	bin/hedrift inverse -planted fixed -law tests/cases/law_example.txt -workers $(WORKERS)
+
+# derates of one and ten years at 1.8 V and 25 C and of the ramp, at
+# tt_025C_1v80; a left-out edge must stand on signoff/pending
+DERATE = bin/hedrift derate -law tests/cases/law_example.txt -corner tt_025C_1v80 \
+	-pending signoff/pending -workers $(WORKERS)
+
+derate:
+	mkdir -p build/reports
+	$(DERATE) -schedule "constant 1.8 25 3.15576e7" > build/reports/derate_1y.txt || { cat build/reports/derate_1y.txt; exit 1; }
+	cat build/reports/derate_1y.txt
+	$(DERATE) -schedule "constant 1.8 25 3.15576e8" > build/reports/derate_10y.txt || { cat build/reports/derate_10y.txt; exit 1; }
+	cat build/reports/derate_10y.txt
+	$(DERATE) -schedule "ramp 1.8 2.4" > build/reports/derate_ramp.txt || { cat build/reports/derate_ramp.txt; exit 1; }
+	cat build/reports/derate_ramp.txt
 
 signoff: build
 	signoff run signoff/hedrift.toml

@@ -440,9 +440,13 @@ proc ::hedrift::calculator::build_library {corner cellKey header path csv} {
     # one library name a file, so that OpenSTA can read several cells
     # of one state together
     set comment "Generated on demand by `hedrift delay` for state $name, validated in [file tail $csv]; do not edit."
-    ::hedrift::liberty::write $path $header [dict merge $corner [dict create library hedrift_sky130_fd_sc_hd__${name}__$cellKey]] \
+    ::hedrift::liberty::write $path $header [dict merge $corner [dict create library [ondemand_name $name $cellKey]]] \
         $cells $comment
     forget $path
+}
+
+proc ::hedrift::calculator::ondemand_name {stateName cellKey} {
+    return hedrift_sky130_fd_sc_hd__${stateName}__$cellKey
 }
 
 # A built corner's Liberty when it holds the cell; otherwise the
@@ -463,8 +467,15 @@ proc ::hedrift::calculator::library_path {corner cellKey header} {
 
     set path [::hedrift::build lib ondemand hedrift_${name}__$cellKey.lib]
     set csv [file rootname $path].csv
+    set libraryName [ondemand_name $name $cellKey]
     if {[file exists $path]} {
         set problem [library_problem $path $csv $name $cellDef]
+
+        # a file of an older build may carry another library name, and
+        # OpenSTA refuses two libraries of one name
+        if {$problem eq "" && [set held [dict get [library $path] library]] ne $libraryName} {
+            set problem "its library is named $held, not $libraryName"
+        }
         if {$problem eq ""} {
             return [list $path $csv]
         }

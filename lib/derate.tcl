@@ -9,6 +9,11 @@ namespace eval ::hedrift::derate {
     # significant digits of a written derate, rounded up
     variable digits    7
 
+    # largest derate OpenSTA reads without a warning: set_timing_derate
+    # warns (469, "derating factor greater than 2.0") above it. A cell
+    # and input edge whose derate exceeds it gets no line.
+    variable sta_limit 2.0
+
     # report_checks digits; unit roundoff of OpenSTA's 32-bit floats
     variable report    10
     variable roundoff  5.9604644775390625e-8
@@ -212,6 +217,21 @@ proc ::hedrift::derate::values {fresh aged cells floor} {
     return [dict create values $values excluded $excluded worst $worst]
 }
 
+# Cell input edges whose written derate exceeds OpenSTA's limit, as
+# {CELL {EDGE VALUE ...} ...}
+proc ::hedrift::derate::left_out {values} {
+    variable sta_limit
+    set result [dict create]
+    dict for {cell edges} $values {
+        foreach edge {rise fall} {
+            if {[dict exists $edges $edge] && [written [dict get $edges $edge]] > $sta_limit} {
+                dict set result $cell $edge [dict get $edges $edge]
+            }
+        }
+    }
+    return $result
+}
+
 # ------------------------------------------------------------------
 # libraries from files
 # ------------------------------------------------------------------
@@ -313,14 +333,39 @@ proc ::hedrift::derate::excluded_lines {excluded} {
     return $lines
 }
 
+# Point of the largest ratio of a cell input edge, where WORST gives it
+proc ::hedrift::derate::point_text {cell edge worst} {
+    if {![dict exists $worst $cell $edge]} {
+        return ""
+    }
+    set point [dict get $worst $cell $edge]
+    return [format "%s to %s %s, slew %s ns, load %s pF, fresh %.4g ps, aged %.4g ps" \
+        [dict get $point related] [dict get $point pin] [dict get $point output] \
+        [dict get $point slew] [dict get $point load] \
+        [expr {1000.0 * [dict get $point fresh]}] [expr {1000.0 * [dict get $point aged]}]]
+}
+
+proc ::hedrift::derate::left_out_line {cell edge value worst} {
+    set where [point_text $cell $edge $worst]
+    return [format "#   %-26s %-4s input %s%s" $cell $edge [written $value] \
+                [expr {$where eq "" ? "" : " (largest ratio at $where)"}]]
+}
+
 # In OpenSTA, -rise and -fall of set_timing_derate -cell_delay select
 # the edge of the arc's input pin. The source was read
 # (Search::timingDerate takes arc->fromEdge() for a cell delay), and a
 # one-instance xnor2_1 design with -rise 1.5 scaled A rise to Y fall
-# and left A fall to Y rise as it was.
-proc ::hedrift::derate::file_text {values libraryName law schedule shifts excluded {floor ""}} {
+# and left A fall to Y rise as it was. A cell input edge whose derate
+# exceeds OpenSTA's limit is named in the comment and gets no line.
+proc ::hedrift::derate::file_text {values libraryName law schedule shifts excluded {floor ""} {worst ""}} {
+    variable sta_limit
     if {$floor eq ""} {
         set floor $::hedrift::derate::floor
+    }
+    set leftOut [left_out $values]
+    set count 0
+    dict for {cell edges} $leftOut {
+        incr count [dict size $edges]
     }
     set lines [list \
         "# Late cell-delay derates of a stress age, written by hedrift derate." \
@@ -332,6 +377,16 @@ proc ::hedrift::derate::file_text {values libraryName law schedule shifts exclud
         [format "# %-10s %g ns of fresh delay; points below it give no ratio" floor $floor] \
         [format "# %-10s %d grid points below the floor" excluded [llength $excluded]]]
     lappend lines {*}[excluded_lines $excluded]
+    lappend lines [format "# %-10s %d cell input edges above %.1f, the largest derate OpenSTA reads without a warning" \
+                       "left out" $count $sta_limit]
+    if {$count} {
+        lappend lines "#            These get no line and keep their fresh delays."
+    }
+    dict for {cell edges} $leftOut {
+        dict for {edge value} $edges {
+            lappend lines [left_out_line $cell $edge $value $worst]
+        }
+    }
     lappend lines \
         "#" \
         "# Each value is the largest aged-to-fresh delay ratio over the arcs and" \
@@ -343,6 +398,9 @@ proc ::hedrift::derate::file_text {values libraryName law schedule shifts exclud
         foreach edge {rise fall} {
             if {![dict exists $edges $edge]} {
                 ::hedrift::fail "derate: $cell has no $edge input value"
+            }
+            if {[dict exists $leftOut $cell $edge]} {
+                continue
             }
             lappend lines [format "set_timing_derate -cell_delay -late -%s %s \[get_lib_cells %s/%s\]" \
                                $edge [written [dict get $edges $edge]] $libraryName $cell]
@@ -508,9 +566,10 @@ proc ::hedrift::derate::tolerance {derated derate sensitivity} {
 
 # Fresh Liberty with the derate file against the aged Liberty at every
 # grid point at or above the floor, on a one-instance design for each
-# cell, every arc and input edge. Returns {runs N excess {value V run R}
-# margin {value V run R} tolerance T edges {CELL {rise {runs N margin
-# M} ...}}}, T the widest tolerance of any run.
+# cell, every arc and input edge that has a line. Returns {runs N excess
+# {value V run R} margin {value V run R} tolerance T edges {CELL {rise
+# {runs N margin M} ...}} left_out {CELL {EDGE VALUE}}}, T the widest
+# tolerance of any run.
 proc ::hedrift::derate::sta_check {freshPath agedPaths sdcPath cells floor} {
     ::hedrift::require_file $freshPath "fresh Liberty file"
     ::hedrift::require_file $sdcPath "derate file"
@@ -524,6 +583,7 @@ proc ::hedrift::derate::sta_check {freshPath agedPaths sdcPath cells floor} {
     set all      {}
     set failures {}
     set edges    [dict create]
+    set leftOut  [dict create]
     foreach cell [lmap cell $cells {cell_name $fresh $cell}] {
         set inputs  {}
         set outputs {}
@@ -532,6 +592,14 @@ proc ::hedrift::derate::sta_check {freshPath agedPaths sdcPath cells floor} {
                 input  { lappend inputs  $pin }
                 output { lappend outputs $pin }
             }
+        }
+
+        # input edges left out of the file are not checked
+        set cellLeft [left_out [dict get [values $fresh $aged [list $cell] $floor] values]]
+        set leftEdges {}
+        if {[dict exists $cellLeft $cell]} {
+            set leftEdges [dict keys [dict get $cellLeft $cell]]
+            dict set leftOut $cell [dict get $cellLeft $cell]
         }
 
         # runs grouped by arc, each arc with its side ties
@@ -546,6 +614,7 @@ proc ::hedrift::derate::sta_check {freshPath agedPaths sdcPath cells floor} {
                 dict set arcs $key [list [ties $cell {*}$key] {}]
             }
             foreach from [dict get $point inputs] {
+                if {$from in $leftEdges} continue
                 set id r$index
                 incr index
                 dict set runs $id [dict merge $point [dict create from $from to [dict get $point output]]]
@@ -555,6 +624,7 @@ proc ::hedrift::derate::sta_check {freshPath agedPaths sdcPath cells floor} {
             }
         }
         if {![dict size $runs]} {
+            if {[llength $leftEdges] == 2} continue
             ::hedrift::fail "derate: $cell has no grid point at or above the floor to check"
         }
         set arcList {}
@@ -616,6 +686,9 @@ proc ::hedrift::derate::sta_check {freshPath agedPaths sdcPath cells floor} {
             set low $run
         }
     }
+    if {![llength $all]} {
+        ::hedrift::fail "derate: every input edge of [join $cells {, }] is left out, so nothing was checked"
+    }
     if {[llength $failures]} {
         set shown [lmap run [lrange $failures 0 9] {run_text $run}]
         ::hedrift::fail "derate: [llength $failures] of [llength $all] derated delays fall below the aged Liberty's:\n[join $shown \n]"
@@ -623,7 +696,7 @@ proc ::hedrift::derate::sta_check {freshPath agedPaths sdcPath cells floor} {
     return [dict create runs [llength $all] \
         excess [dict create value [dict get $high margin] run $high] \
         margin [dict create value [dict get $low margin] run $low] \
-        tolerance $widest edges $edges]
+        tolerance $widest edges $edges left_out $leftOut]
 }
 
 proc ::hedrift::derate::run_text {run} {
@@ -634,12 +707,181 @@ proc ::hedrift::derate::run_text {run} {
 }
 
 # ------------------------------------------------------------------
+# pending list
+# ------------------------------------------------------------------
+proc ::hedrift::derate::pending_key {cell edge state} {
+    return derate:$cell/$edge/$state
+}
+
+# Rows for the left-out cell input edges of a state
+proc ::hedrift::derate::pending_lines {leftOut state {worst ""}} {
+    variable sta_limit
+    set lines {}
+    dict for {cell edges} $leftOut {
+        dict for {edge value} $edges {
+            set where [point_text $cell $edge $worst]
+            lappend lines [format "%-74s derate %s above OpenSTA's limit of %.1f, so the edge has no line%s" \
+                               [pending_key $cell $edge $state] [written $value] $sta_limit \
+                               [expr {$where eq "" ? "" : " (largest ratio at $where)"}]]
+        }
+    }
+    return $lines
+}
+
+# Every left-out cell input edge of the state must stand on the pending
+# list, and no row of the state may name an edge that has a line
+proc ::hedrift::derate::pending_problems {leftOut state cells pendingPath} {
+    ::hedrift::require_file $pendingPath "pending list"
+    set keys [::hedrift::validate::pending_keys $pendingPath]
+    set name [file tail $pendingPath]
+    set problems {}
+    foreach cell $cells {
+        foreach edge {rise fall} {
+            set key [pending_key $cell $edge $state]
+            set listed [expr {$key in $keys}]
+            set left [dict exists $leftOut $cell $edge]
+            if {$left && !$listed} {
+                lappend problems "$cell $edge input is left out of the derate file, and $name has no $key row"
+            } elseif {$listed && !$left} {
+                lappend problems "$name holds $key, but the $cell $edge input has a derate line"
+            }
+        }
+    }
+    foreach key $keys {
+        if {![string match derate:*/$state $key]} continue
+        if {![regexp {^derate:([^/]+)/(rise|fall)/} $key -> cell edge] || $cell ni $cells} {
+            lappend problems "$name holds $key, which names no cell input edge of the derated cells"
+        }
+    }
+    return $problems
+}
+
+# ------------------------------------------------------------------
+# mapped design
+# ------------------------------------------------------------------
+# The path of a report_checks block with input pins: {start S end E
+# arrival A points {{NAME EDGE DELAY} ...}}, the ports first and last.
+# Every line between the column titles and the arrival must be read.
+proc ::hedrift::derate::design_path {text what} {
+    variable number
+    variable symbols
+    set lines [split $text \n]
+    set title [lsearch -regexp $lines {^\s*Delay\s+Time\s+Description\s*$}]
+    if {$title < 0} {
+        ::hedrift::fail "derate: report_checks of $what has no path"
+    }
+    if {[llength [lsearch -all -regexp $lines {^\s*Delay\s+Time\s+Description\s*$}]] != 1} {
+        ::hedrift::fail "derate: report_checks of $what gives more than one path"
+    }
+    set points  {}
+    set arrival ""
+    foreach line [lrange $lines $title+1 end] {
+        if {[regexp {^-+$} [string trim $line]] || [regexp "^\\s*($number)\\s+($number)\\s+\[\\^v\]\\s+input external delay\\s*\$" $line]} {
+            continue
+        }
+        if {[regexp "^\\s*($number)\\s+($number)\\s+(\[\\^v\])\\s+(\\S+) \\((\\S+)\\)\\s*\$" $line -> delay time symbol name type]} {
+            lappend points [list $name [dict get $symbols $symbol] $delay $type]
+            continue
+        }
+        if {[regexp "^\\s*($number)\\s+data arrival time\\s*\$" $line -> arrival]} {
+            break
+        }
+        ::hedrift::fail "derate: report_checks of $what has a line that is not read: '$line'"
+    }
+    if {$arrival eq "" || [llength $points] < 2
+            || [lindex $points 0 3] ne "in" || [lindex $points end 3] ne "out"} {
+        ::hedrift::fail "derate: report_checks of $what gives no whole path from an input to an output"
+    }
+    return [dict create start [lindex $points 0 0] end [lindex $points end 0] arrival $arrival \
+                points [lmap point $points {lrange $point 0 2}]]
+}
+
+# report_checks of the longest path, or of PATH's pins and edges
+proc ::hedrift::derate::report_command {path} {
+    variable report
+    set words {report_checks}
+    if {$path ne ""} {
+        set points [dict get $path points]
+        lassign [lindex $points 0] name edge
+        lappend words -${edge}_from "\[get_ports [list $name]\]"
+        foreach point [lrange $points 1 end-1] {
+            lassign $point name edge
+            lappend words -${edge}_through "\[get_pins [list $name]\]"
+        }
+        lassign [lindex $points end] name edge
+        lappend words -${edge}_to "\[get_ports [list $name]\]"
+    }
+    lappend words -unconstrained -path_delay max -fields {{input_pin}} -digits $report
+    return [join $words " "]
+}
+
+proc ::hedrift::derate::design_run {name liberties netlist sdcs path} {
+    set folder [::hedrift::build derate design]
+    set text [string map [list \
+        @LIBERTIES@ [list [lmap liberty $liberties {file normalize $liberty}]] \
+        @NETLIST@   [list [file normalize $netlist]] \
+        @TOP@       [::hedrift::synth::top_of $netlist] \
+        @SLEW@      $::hedrift::synth::slew \
+        @LOAD@      $::hedrift::synth::load \
+        @SDC@       [list [lmap sdc $sdcs {file normalize $sdc}]] \
+        @REPORT@    [report_command $path]] \
+        [::hedrift::read_text [::hedrift::root templates derate_design.sta.tcl]]]
+    if {[regexp {@[A-Z]+@} $text field]} {
+        ::hedrift::fail "derate: template field $field is not filled in"
+    }
+    set script [::hedrift::write_text [file join $folder $name.sta.tcl] $text]
+    set output [::hedrift::sta::execute $script]
+    set rest [clean_output $output "hedrift design read" "reading the design for $name"]
+    clean_output $rest "hedrift checks done" "timing the design for $name"
+    set lines [split $rest \n]
+    set found [design_path [join [lrange $lines 0 [lsearch -exact $lines "hedrift checks done"]-1] \n] $name]
+    if {$path ne ""} {
+        set expected [lmap point [dict get $path points] {lrange $point 0 1}]
+        set got      [lmap point [dict get $found points] {lrange $point 0 1}]
+        if {$got ne $expected} {
+            ::hedrift::fail "derate: OpenSTA timed another path for $name:\n$got\nagainst\n$expected"
+        }
+    }
+    return $found
+}
+
+# Longest paths of the design mapped on the fresh library: derated,
+# aged and fresh, each timed along its pins and edges with the other
+# two. Returns {derated {derated P fresh P aged P} aged {...} fresh
+# {...} cells C}, each P a path as design_path gives it.
+proc ::hedrift::derate::design_paths {freshPath agedPaths sdcPath name {design ""}} {
+    ::hedrift::require_file $sdcPath "derate file"
+    set mapped  [::hedrift::synth::map $freshPath $design]
+    set netlist [dict get $mapped netlist]
+    set views [dict create \
+        derated [list [list $freshPath] [list $sdcPath]] \
+        aged    [list $agedPaths {}] \
+        fresh   [list [list $freshPath] {}]]
+
+    set result [dict create cells [dict get $mapped cells]]
+    dict for {longest view} $views {
+        lassign $view liberties sdcs
+        set path [design_run ${name}_$longest $liberties $netlist $sdcs ""]
+        dict set result $longest $longest $path
+        dict for {other otherView} $views {
+            if {$other ne $longest} {
+                lassign $otherView liberties sdcs
+                dict set result $longest $other [design_run ${name}_${longest}_$other $liberties $netlist $sdcs $path]
+            }
+        }
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------
 # derates of a stress age
 # ------------------------------------------------------------------
 # The aged state of a fresh corner is characterised on demand, one
-# Liberty file a cell, on the fresh corner's grid. Returns a dict of
-# path state shifts values excluded worst check.
-proc ::hedrift::derate::make {law schedule cornerName {path ""} {cells ""}} {
+# Liberty file a cell, on the fresh corner's grid. The mapped design is
+# timed when every cell is derated, and the pending list is checked
+# when PENDINGPATH is given. Returns a dict of path state shifts values
+# excluded worst left_out check design law schedule corner.
+proc ::hedrift::derate::make {law schedule cornerName {path ""} {cells ""} {pendingPath ""}} {
     variable floor
     set corner [::hedrift::corner $cornerName]
     if {[dict get $corner dvth_p] != 0 || [dict get $corner dvth_n] != 0} {
@@ -649,7 +891,11 @@ proc ::hedrift::derate::make {law schedule cornerName {path ""} {cells ""}} {
                     [::hedrift::stress::parse_schedule $schedule]]
     set freshPath [::hedrift::build lib hedrift_$cornerName.lib]
     ::hedrift::require_file $freshPath "Liberty file of corner $cornerName (run hedrift characterise -corner $cornerName)"
-    if {$cells eq ""} {
+    if {$pendingPath ne ""} {
+        ::hedrift::require_file $pendingPath "pending list"
+    }
+    set whole [expr {$cells eq ""}]
+    if {$whole} {
         set cells [dict keys [::hedrift::cells]]
     }
 
@@ -670,13 +916,99 @@ proc ::hedrift::derate::make {law schedule cornerName {path ""} {cells ""}} {
     set fresh [::hedrift::calculator::library $freshPath]
     set names [lmap key $cells {cell_name $fresh $key}]
     set found [values $fresh [merged $agedPaths] $names $floor]
+    set stateName [dict get $state name]
     if {$path eq ""} {
-        set path [::hedrift::build derate derate_[dict get $state name].sdc]
+        set path [::hedrift::build derate derate_$stateName.sdc]
     }
     ::hedrift::write_text $path [file_text [dict get $found values] [dict get $fresh library] \
-                                     $law $schedule $shifts [dict get $found excluded] $floor]
+                                     $law $schedule $shifts [dict get $found excluded] $floor \
+                                     [dict get $found worst]]
     sta_read $freshPath $path
     set check [sta_check $freshPath $agedPaths $path $names $floor]
-    return [dict merge $found [dict create path $path state [dict get $state name] \
-                shifts $shifts fresh $freshPath aged $agedPaths check $check]]
+    set design {}
+    if {$whole} {
+        set design [design_paths $freshPath $agedPaths $path $stateName]
+    }
+    set leftOut [left_out [dict get $found values]]
+    set result [dict merge $found [dict create path $path state $stateName shifts $shifts \
+        fresh $freshPath aged $agedPaths check $check design $design left_out $leftOut \
+        law $law schedule $schedule corner $cornerName]]
+    ::hedrift::write_text [::hedrift::build reports derate_$stateName.txt] "[join [report $result] \n]\n"
+
+    # left-out edges stand on the pending list
+    if {$pendingPath ne ""} {
+        set problems [pending_problems $leftOut $stateName $names $pendingPath]
+        if {[llength $problems]} {
+            set rows [pending_lines $leftOut $stateName [dict get $found worst]]
+            ::hedrift::fail "derate: [join $problems \n]\nRows of the left-out edges:\n[join $rows \n]"
+        }
+    }
+    return $result
+}
+
+proc ::hedrift::derate::report {result} {
+    variable floor
+    variable sta_limit
+    set shifts [dict get $result shifts]
+    set lines [list \
+        "# derates of a stress age, written by hedrift derate" \
+        [format "%-10s %s" law [dict get $result law]] \
+        [format "%-10s %s" schedule [dict get $result schedule]] \
+        [format "%-10s %s" corner [dict get $result corner]] \
+        [format "%-10s %s" state [dict get $result state]] \
+        [format "%-10s pmos %.4f mV, nmos %.4f mV" shifts \
+             [expr {1000.0 * [dict get $shifts pmos]}] [expr {1000.0 * [dict get $shifts nmos]}]] \
+        [format "%-10s %s" file [dict get $result path]] \
+        [format "%-10s %d grid points below the %g ps floor" excluded [llength [dict get $result excluded]] \
+             [expr {1000.0 * $floor}]] \
+        "" \
+        "The derate of each cell and input edge, the grid points checked in OpenSTA and the" \
+        "smallest margin of the derated over the aged delay:" \
+        "" \
+        [format "%-26s %-5s %-9s %7s %11s  %s" cell input derate checked "margin ps" "largest ratio at"]]
+    set check [dict get $result check]
+    dict for {cell edges} [dict get $result values] {
+        foreach edge {rise fall} {
+            set value [written [dict get $edges $edge]]
+            set where [point_text $cell $edge [dict get $result worst]]
+            if {[dict exists $result left_out $cell $edge]} {
+                lappend lines [format "%-26s %-5s %-9s %7s %11s  %s" $cell $edge $value "left out" \
+                                   "above [format %.1f $sta_limit]" $where]
+                continue
+            }
+            set edgeCheck [dict get $check edges $cell $edge]
+            lappend lines [format "%-26s %-5s %-9s %7d %11.4f  %s" $cell $edge $value \
+                               [dict get $edgeCheck runs] [expr {1000.0 * [dict get $edgeCheck margin]}] $where]
+        }
+    }
+    lappend lines "" \
+        [format "%-10s %d derated delays, none below the aged Liberty's (widest tolerance %.3g ps)" checked \
+             [dict get $check runs] [expr {1000.0 * [dict get $check tolerance]}]] \
+        [format "%-10s %s" excess [run_text [dict get $check excess run]]]
+
+    set design [dict get $result design]
+    if {[llength $design]} {
+        set counts {}
+        set total 0
+        dict for {type number} [dict get $design cells] {
+            incr total $number
+            lappend counts "$number [string map {sky130_fd_sc_hd__ {}} $type]"
+        }
+        lappend lines "" \
+            [format "%-10s %d cells mapped on the fresh library ([join $counts {, }])." design $total] \
+            "Each view's longest path, timed along its pins and edges in the other two views. The" \
+            "excess is the derated arrival less the aged one:" "" \
+            [format "%-8s %-26s %9s %11s %8s %10s %9s" longest path "fresh ns" "derated ns" "aged ns" "excess ps" "excess %"]
+        foreach longest {derated aged fresh} {
+            set paths [dict get $design $longest]
+            set points [dict get $paths $longest points]
+            set agedArrival [dict get $paths aged arrival]
+            set excess [expr {[dict get $paths derated arrival] - $agedArrival}]
+            lappend lines [format "%-8s %-26s %9.4f %11.4f %8.4f %+10.2f %+9.2f" $longest \
+                "[lindex $points 0 0] [lindex $points 0 1] to [lindex $points end 0] [lindex $points end 1]" \
+                [dict get $paths fresh arrival] [dict get $paths derated arrival] $agedArrival \
+                [expr {1000.0 * $excess}] [expr {100.0 * $excess / $agedArrival}]]
+        }
+    }
+    return $lines
 }

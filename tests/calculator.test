@@ -274,7 +274,8 @@ proc miss_library {} {
     dict set cell timing $timing
     set path [::hedrift::build lib ondemand hedrift_[dict get $corner name]__xnor2_1.lib]
     ::hedrift::validate::write_csv [file rootname $path].csv $rows
-    ::hedrift::liberty::write $path $::header $corner [list $cell]
+    set name [::hedrift::calculator::ondemand_name [dict get $corner name] xnor2_1]
+    ::hedrift::liberty::write $path $::header [dict merge $corner [dict create library $name]] [list $cell]
     return $path
 }
 
@@ -357,6 +358,20 @@ test calculator-ondemand-cut {a library cut part way is built again from the cac
          [expr {[dict get [::hedrift::pool::counts] runs] - $before}] \
          [dict exists [::hedrift::nldm::read_liberty $ondemand] cells sky130_fd_sc_hd__clkinv_8]
 } -result {1 0 1}
+
+test calculator-ondemand-other-name {a library of an older build with another library name is built again} -body {
+    set whole [::hedrift::calculator::query $query $header]
+    set text [::hedrift::read_text $ondemand]
+    set name [::hedrift::calculator::ondemand_name state_tt_025C_1v80_p30_n10 clkinv_8]
+    ::hedrift::write_text $ondemand [string map [list "library (\"$name\")" {library ("hedrift_sky130_fd_sc_hd__state_tt_025C_1v80_p30_n10")}] $text]
+    set renamed [dict get [::hedrift::nldm::read_liberty $ondemand] library]
+
+    set before [dict get [::hedrift::pool::counts] runs]
+    set again [::hedrift::calculator::query $query $header]
+    list $renamed [expr {[dict get $again delay] == [dict get $whole delay]}] \
+         [expr {[dict get [::hedrift::pool::counts] runs] - $before}] \
+         [expr {[dict get [::hedrift::nldm::read_liberty $ondemand] library] eq $name}]
+} -result {hedrift_sky130_fd_sc_hd__state_tt_025C_1v80_p30_n10 1 0 1}
 
 test calculator-ondemand-cut-rows {validation rows cut part way are built again} -body {
     set csv [file rootname $ondemand].csv

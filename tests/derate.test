@@ -261,27 +261,94 @@ test derate-file-lines {one line per cell and input edge, the comment states the
     set lines [split [string trimright $text \n] \n]
     list [lsearch -inline -glob $lines {# law *}] [lsearch -inline -glob $lines {# schedule *}] \
          [lsearch -inline -glob $lines {# shifts *}] [lsearch -inline -glob $lines {# floor *}] \
-         [lsearch -inline -glob $lines {#   floor *}] [lsearch -all -inline -glob $lines set_*]
+         [lsearch -inline -glob $lines {#   floor *}] [lsearch -inline -glob $lines {# left out *}] \
+         [lsearch -all -inline -glob $lines set_*]
 } -result [list {# law        law_example.txt} {# schedule   constant 1.8 25 3.15576e7} \
     {# shifts     pmos 14.7067 mV, nmos 12.0654 mV} \
     {# floor      0.005 ns of fresh delay; points below it give no ratio} \
     {#   floor                      rise input    3 points, slew 1.5 ns, load 0.001 to 0.004 pF} \
+    {# left out   0 cell input edges above 2.0, the largest derate OpenSTA reads without a warning} \
     [list {set_timing_derate -cell_delay -late -rise 1.25 [get_lib_cells hedrift_test_derate/inv]} \
           {set_timing_derate -cell_delay -late -fall 1.15 [get_lib_cells hedrift_test_derate/inv]} \
           {set_timing_derate -cell_delay -late -rise 1.2 [get_lib_cells hedrift_test_derate/floor]} \
           {set_timing_derate -cell_delay -late -fall 1.05 [get_lib_cells hedrift_test_derate/floor]}]]
 
+# ------------------------------------------------------------------
+# OpenSTA's limit
+# ------------------------------------------------------------------
+test derate-left-out-limit {2.0 is written, a ratio a hair above it and 2.5 are left out} -body {
+    ::hedrift::derate::left_out {
+        a {rise 2.0 fall 1.0}
+        b {rise 2.0000001 fall 2.5}
+        c {rise 1.999999 fall 0.5}
+    }
+} -result {b {rise 2.0000001 fall 2.5}}
+
+test derate-file-left-out {a left-out edge gets no line and is named with its point} -body {
+    set found [::hedrift::derate::values $fresh $aged {inv floor} $floor]
+    set values [dict get $found values]
+    dict set values inv rise 2.4
+    set text [::hedrift::derate::file_text $values hedrift_test_derate law_example.txt {constant 1.8 25 1} \
+        {pmos 0.01 nmos 0.01} [dict get $found excluded] $floor [dict get $found worst]]
+    set lines [split [string trimright $text \n] \n]
+    list [lsearch -inline -glob $lines {# left out *}] [lsearch -inline -glob $lines {#   inv *}] \
+        [lsearch -all -inline -glob $lines {set_* hedrift_test_derate/inv\]}]
+} -result [list {# left out   1 cell input edges above 2.0, the largest derate OpenSTA reads without a warning} \
+    {#   inv                        rise input 2.4 (largest ratio at A to Y fall, slew 0.01 ns, load 0.01 pF, fresh 80 ps, aged 100 ps)} \
+    {{set_timing_derate -cell_delay -late -fall 1.15 [get_lib_cells hedrift_test_derate/inv]}}]
+
+# ------------------------------------------------------------------
+# pending list
+# ------------------------------------------------------------------
+proc pending_file {name text} {
+    return [::hedrift::write_text [::hedrift::build $name] $text]
+}
+
+set leftCase {inv {rise 2.4}}
+
+test derate-pending-listed {a left-out edge on the list passes} -body {
+    set path [pending_file listed.txt "plan:other  not built\nderate:inv/rise/state_x  derate 2.4\n"]
+    ::hedrift::derate::pending_problems $leftCase state_x {inv buf} $path
+} -result {}
+
+test derate-pending-missing {a left-out edge without a row fails} -body {
+    set path [pending_file missing.txt "derate:inv/rise/state_y  derate 2.4\n"]
+    ::hedrift::derate::pending_problems $leftCase state_x {inv buf} $path
+} -result {{inv rise input is left out of the derate file, and missing.txt has no derate:inv/rise/state_x row}}
+
+test derate-pending-stale {a row for an edge that has a line fails} -body {
+    set path [pending_file stale.txt "derate:inv/rise/state_x  a\nderate:inv/fall/state_x  b\n"]
+    ::hedrift::derate::pending_problems $leftCase state_x {inv buf} $path
+} -result {{stale.txt holds derate:inv/fall/state_x, but the inv fall input has a derate line}}
+
+test derate-pending-unknown {a row of the state naming another cell or edge fails} -body {
+    set path [pending_file unknown.txt "derate:inv/rise/state_x  a\nderate:nand9/rise/state_x  b\nderate:inv/up/state_x  c\n"]
+    ::hedrift::derate::pending_problems $leftCase state_x {inv buf} $path
+} -result {{unknown.txt holds derate:nand9/rise/state_x, which names no cell input edge of the derated cells} {unknown.txt holds derate:inv/up/state_x, which names no cell input edge of the derated cells}}
+
+test derate-pending-file-missing {a missing pending list fails} -body {
+    ::hedrift::derate::pending_problems $leftCase state_x {inv} [::hedrift::build absent_pending.txt]
+} -returnCodes error -match glob -result {*pending list not found*}
+
+test derate-pending-lines {a row names the key, the derate and its point} -body {
+    set found [::hedrift::derate::values $fresh $aged inv $floor]
+    ::hedrift::derate::pending_lines $leftCase state_x [dict get $found worst]
+} -result [list [format "%-74s %s" derate:inv/rise/state_x \
+    {derate 2.4 above OpenSTA's limit of 2.0, so the edge has no line (largest ratio at A to Y fall, slew 0.01 ns, load 0.01 pF, fresh 80 ps, aged 100 ps)}]]
+
+# xnor2_1 takes 2.138 for a rising input at p50_n20, so it has no line
 test derate-recompute {three values from the built Liberty text agree with the file to 4 digits} -body {
-    set text [::hedrift::read_text [built_file recompute.sdc {clkinv_8 nand3_1 xnor2_1}]]
+    set text [::hedrift::read_text [built_file recompute.sdc {clkinv_8 nand3_1 o211ai_1 xnor2_1}]]
     set result {}
-    foreach {cell edge} {clkinv_8 rise nand3_1 fall xnor2_1 rise} {
+    foreach {cell edge} {clkinv_8 rise nand3_1 fall o211ai_1 rise} {
         set name sky130_fd_sc_hd__$cell
         set expected [text_derate $builtFresh $builtAged $name $edge]
         set value [written_value $text $name $edge]
         lappend result [expr {abs($value - $expected) <= 5e-4 * $expected}]
     }
-    set result
-} -result {1 1 1}
+    set expected [text_derate $builtFresh $builtAged sky130_fd_sc_hd__xnor2_1 rise]
+    lappend result [expr {$expected > 2.0}] [catch {written_value $text sky130_fd_sc_hd__xnor2_1 rise}]
+} -result {1 1 1 1 1}
 
 # ------------------------------------------------------------------
 # OpenSTA reading the file
@@ -296,13 +363,14 @@ test derate-sta-read-two {a derate of exactly 2.0 reads clean} -body {
     require_tool sta
     set path [derate_file two.sdc [::hedrift::derate::file_text \
         {sky130_fd_sc_hd__clkinv_8 {rise 2.0 fall 1.0}} $builtName law.txt {constant 1.8 25 1} {pmos 0 nmos 0} {}]]
-    file tail [::hedrift::derate::sta_read $builtFresh $path]
-} -result two.sdc
+    list [file tail [::hedrift::derate::sta_read $builtFresh $path]] \
+        [regexp -line {^set_timing_derate -cell_delay -late -rise 2 } [::hedrift::read_text $path]]
+} -result {two.sdc 1}
 
+# written by hand, as the writer leaves such a line out
 test derate-sta-read-above-two {OpenSTA warns of a derate just above 2.0, which fails} -body {
     require_tool sta
-    set path [derate_file above_two.sdc [::hedrift::derate::file_text \
-        {sky130_fd_sc_hd__clkinv_8 {rise 2.000001 fall 1.0}} $builtName law.txt {constant 1.8 25 1} {pmos 0 nmos 0} {}]]
+    set path [derate_file above_two.sdc "set_timing_derate -cell_delay -late -rise 2.000001 \[get_lib_cells $builtName/sky130_fd_sc_hd__clkinv_8\]\n"]
     ::hedrift::derate::sta_read $builtFresh $path
 } -returnCodes error -match glob -result {*OpenSTA complained*Warning*derating factor greater than 2.0*}
 
@@ -334,6 +402,24 @@ test derate-sta-check {clkinv_8 and nand3_1 derated never fall below the aged de
         [lsort [dict keys [dict get $check edges]]]
 } -result {737 1 {sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nand3_1}}
 
+# nand3_1 takes 2.023 for a rising input at p50_n20
+test derate-sta-check-left-out {the written edges of clkinv_8 and nand3_1 never fall below, nand3_1 rise is left out} -body {
+    require_tool sta
+    set cells {clkinv_8 nand3_1}
+    set check [::hedrift::derate::sta_check $builtFresh [list $builtAged] [built_file left.sdc $cells] $cells $floor]
+    list [dict get $check runs] [expr {[dict get $check margin value] >= -[dict get $check margin run tolerance]}] \
+        [dict keys [dict get $check edges sky130_fd_sc_hd__nand3_1]] \
+        [format %.4f [dict get $check left_out sky130_fd_sc_hd__nand3_1 rise]]
+} -result {497 1 fall 2.0231}
+
+test derate-sta-check-line-dropped {a file without a line that is not left out fails} -body {
+    require_tool sta
+    set text [::hedrift::read_text [built_file dropped.sdc clkinv_8]]
+    set kept [lsearch -all -inline -not -glob [split $text \n] {*-fall *clkinv_8\]}]
+    set path [derate_file dropped.sdc [join $kept \n]]
+    ::hedrift::derate::sta_check $builtFresh [list $builtAged] $path clkinv_8 $floor
+} -returnCodes error -match glob -result {*of 257 derated delays fall below the aged Liberty's:*clkinv_8 A fall to Y rise*}
+
 test derate-sta-check-clkinv {clkinv_8 alone, every grid point at or above the floor} -body {
     require_tool sta
     set check [::hedrift::derate::sta_check $builtFresh [list $builtAged] [built_file clkinv.sdc clkinv_8] clkinv_8 $floor]
@@ -360,6 +446,88 @@ test derate-sta-check-missing-sdc {a missing derate file fails} -body {
 test derate-sta-check-missing-aged {a missing aged library fails} -body {
     ::hedrift::derate::sta_check $builtFresh [list [case_path derate_absent.lib]] [built_file clkinv.sdc clkinv_8] clkinv_8 $floor
 } -returnCodes error -match glob -result {*not found*derate_absent.lib}
+
+# ------------------------------------------------------------------
+# mapped design
+# ------------------------------------------------------------------
+set pathText {Startpoint: a[0] (input port)
+Endpoint: cout (output port)
+Path Group: unconstrained
+Path Type: max
+
+      Delay        Time   Description
+-----------------------------------------------------------------
+   0.000000    0.000000 v input external delay
+   0.000000    0.000000 v a[0] (in)
+   0.000000    0.000000 v _31_/A (sky130_fd_sc_hd__xnor2_1)
+   0.110285    0.110285 v _31_/Y (sky130_fd_sc_hd__xnor2_1)
+   0.000000    0.110285 v _32_/A2 (sky130_fd_sc_hd__o211ai_1)
+   0.175843    0.286128 ^ _32_/Y (sky130_fd_sc_hd__o211ai_1)
+   0.000000    0.286128 ^ cout (out)
+               0.286128   data arrival time
+-----------------------------------------------------------------
+(Path is unconstrained)
+}
+
+test derate-design-path {a report_checks path with input pins is read} -body {
+    set path [::hedrift::derate::design_path $pathText test]
+    list [dict get $path start] [dict get $path end] [dict get $path arrival] [dict get $path points]
+} -result {{a[0]} cout 0.286128 {{{a[0]} fall 0.000000} {_31_/A fall 0.000000} {_31_/Y fall 0.110285} {_32_/A2 fall 0.000000} {_32_/Y rise 0.175843} {cout rise 0.000000}}}
+
+test derate-design-path-garbled {a line of the path that is not read fails} -body {
+    ::hedrift::derate::design_path [string map {"v _31_/Y" "v _31_/Y extra"} $pathText] test
+} -returnCodes error -match glob -result {*report_checks of test has a line that is not read: '*_31_/Y extra*'}
+
+test derate-design-path-cut {a path without its arrival fails} -body {
+    ::hedrift::derate::design_path [lindex [split [string map {"data arrival time" \x01} $pathText] \x01] 0] test
+} -returnCodes error -match glob -result {*has a line that is not read*}
+
+test derate-design-path-none {no path fails} -body {
+    ::hedrift::derate::design_path "No paths found.\n" test
+} -returnCodes error -match glob -result {*report_checks of test has no path}
+
+test derate-design-path-two {two paths fail} -body {
+    ::hedrift::derate::design_path "$pathText\n$pathText" test
+} -returnCodes error -match glob -result {*gives more than one path}
+
+test derate-design-command {the path's pins and edges pin down the report} -body {
+    ::hedrift::derate::report_command [::hedrift::derate::design_path $pathText test]
+} -result {report_checks -fall_from [get_ports {a[0]}] -fall_through [get_pins _31_/A] -fall_through [get_pins _31_/Y] -fall_through [get_pins _32_/A2] -rise_through [get_pins _32_/Y] -rise_to [get_ports cout] -unconstrained -path_delay max -fields {input_pin} -digits 10}
+
+# Each cell delay of the path at fresh times the derate of its input
+# pin's edge, summed by hand, against OpenSTA's derated arrival
+test derate-design-hand {the derated path is the fresh path with each delay scaled by its input edge} -body {
+    require_tool sta
+    require_tool yosys
+    set lines {}
+    foreach cell {a21oi_2 clkinv_8 nand3_1 o211ai_1 mux2i_1 xnor2_1} {
+        lappend lines "set_timing_derate -cell_delay -late -rise 1.5 \[get_lib_cells $builtName/sky130_fd_sc_hd__$cell\]" \
+                      "set_timing_derate -cell_delay -late -fall 1.1 \[get_lib_cells $builtName/sky130_fd_sc_hd__$cell\]"
+    }
+    set sdc [derate_file hand.sdc "[join $lines \n]\n"]
+    set paths [::hedrift::derate::design_paths $builtFresh [list $builtAged] $sdc hand]
+    set sum 0.0
+    set previous ""
+    foreach point [dict get $paths fresh points] {
+        lassign $point name edge delay
+        if {[string match */Y $name]} {
+            set sum [expr {$sum + $delay * ($previous eq "rise" ? 1.5 : 1.1)}]
+        }
+        set previous $edge
+    }
+    set derated [dict get $paths derated arrival]
+    list [expr {abs($derated - $sum) < 1e-6}] [expr {$derated > [dict get $paths fresh arrival]}] \
+        [expr {[dict get $paths derated points] eq [dict get $paths fresh points] ? "same delays" : "same pins"}]
+} -result {1 1 {same pins}}
+
+test derate-design-no-path {a path through edges that cannot occur fails} -body {
+    require_tool sta
+    require_tool yosys
+    set netlist [dict get [::hedrift::synth::map $builtFresh] netlist]
+    set path [::hedrift::derate::design_path $pathText test]
+    dict set path points [lreplace [dict get $path points] 2 2 {_31_/Y rise 0.0}]
+    ::hedrift::derate::design_run impossible [list $builtFresh] $netlist {} $path
+} -returnCodes error -match glob -result {*report_checks of impossible has no path}
 
 # ------------------------------------------------------------------
 # make
