@@ -49,6 +49,7 @@ derate:
 	cat build/reports/derate_10y.txt
 	$(DERATE) -schedule "ramp 1.8 2.4" > build/reports/derate_ramp.txt || { cat build/reports/derate_ramp.txt; exit 1; }
 	cat build/reports/derate_ramp.txt
+	cat build/reports/derate_1y.txt build/reports/derate_10y.txt build/reports/derate_ramp.txt > build/reports/derate.txt
 
 signoff: build
 	signoff run signoff/hedrift.toml

@@ -45,7 +45,7 @@ The design review of the plan reported eleven findings. Each is listed below wit
      - Derates written by output edge are applied by OpenSTA by input edge, so the aged rise delay of nand3_1 comes out about 5% low.
      - high
      - One derate per cell and input edge, the largest ratio over the output edges that edge produces.
-     - tests/derate.test: derate-edges, derate-negative-unate, derate-positive-unate, derate-non-unate, derate-largest-first-arc, derate-largest-second-arc, derate-sta-check-clkinv (OpenSTA's derated delay at every grid point against the aged library). The CI gate of derates is not run (plan:uc4-derates, section 8).
+     - tests/derate.test: derate-edges, derate-negative-unate, derate-positive-unate, derate-non-unate, derate-largest-first-arc, derate-largest-second-arc, derate-sta-check-clkinv and derate-sta-check-left-out (OpenSTA's derated delay at every grid point against the aged library). ``make derate`` in CI runs the same check on three stress ages (doc/derate.rst, section 3); edges above OpenSTA's 2.0 are left out (section 8).
    * - D2
      - Fresh and aged grids differ, so ratios need interpolation that may miss by 2%.
      - medium
@@ -297,7 +297,7 @@ Building the inverse brought up the findings below.
 8. Findings of the derate work
 ==============================
 
-Building the derates brought up the finding below, and it leaves issue 13 open.
+Building the derates brought up the finding below.
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +307,7 @@ Building the derates brought up the finding below, and it leaves issue 13 open.
      - Severity
      - Fix
      - Covered by
-   * - One derate a cell and input edge takes its largest ratio at slow input slews and small loads, where the fresh delay is 6 ps to 30 ps and a few ps of ageing doubles it. With tests/cases/law_example.txt, one year at 1.8 V and 25 C gives rising-input derates of 1.24 (mux2i_1) to 2.21 (nand3_1), and one year at 125 C up to 6.7. OpenSTA warns (469) on any derate above 2.0, and the derated nand3_1 delay at 1.5 ns and 0.14 pF is 3.53 ns against an aged 1.63 ns.
+   * - One derate a cell and input edge takes its largest ratio at slow input slews and small loads, where the fresh delay is 6 ps to 48 ps and the aged delay is 5 ps to 24 ps longer. With tests/cases/law_example.txt at tt_025C_1v80, one year at 1.8 V and 25 C gives nand3_1 a rising-input derate of 2.208, ten years gives 3.050, and the ramp from 1.8 V to 2.4 V gives 2.360. OpenSTA warns (469) of any derate above 2.0, and a derate that serves the slow-slew points makes the large delays up to 1.5 ns too long.
      - high
-     - None yet: the floor of 5 ps is the design's, and one value a cell and input edge cannot serve both ends of the table. ``hedrift derate`` writes and checks the file, the CI gates of derates are not run, and the row plan:uc4-derates on signoff/pending says why.
-     - tests/derate.test: derate-sta-check (listed miss in tests/misses), derate-sta-read-above-two
+     - A cell input edge whose derate exceeds 2.0 gets no line, is named in the file's comment, and stands on signoff/pending by name with its derate (eight edges over the three ages of ``make derate``). The floor of 5 ps is the design's (D3) and is not changed. A floor that follows the size of the shift, or derates limited to the slews a design uses, is left to a change of the design.
+     - tests/derate.test: derate-left-out-limit, derate-file-left-out, derate-sta-read-above-two, derate-sta-check-left-out, derate-pending-*; derate-sta-check (all grid points of clkinv_8 and nand3_1 at p50_n20, where nand3_1 rise is left out at 2.023) is a listed miss in tests/misses. ``make derate`` in CI; doc/derate.rst, sections 4 to 6.

@@ -505,7 +505,7 @@ test derate-design-hand {the derated path is the fresh path with each delay scal
                       "set_timing_derate -cell_delay -late -fall 1.1 \[get_lib_cells $builtName/sky130_fd_sc_hd__$cell\]"
     }
     set sdc [derate_file hand.sdc "[join $lines \n]\n"]
-    set paths [::hedrift::derate::design_paths $builtFresh [list $builtAged] $sdc hand]
+    set paths [dict get [::hedrift::derate::design_paths $builtFresh [list $builtAged] $sdc hand] derated]
     set sum 0.0
     set previous ""
     foreach point [dict get $paths fresh points] {
