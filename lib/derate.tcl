@@ -585,14 +585,7 @@ proc ::hedrift::derate::sta_check {freshPath agedPaths sdcPath cells floor} {
     set edges    [dict create]
     set leftOut  [dict create]
     foreach cell [lmap cell $cells {cell_name $fresh $cell}] {
-        set inputs  {}
-        set outputs {}
-        dict for {pin attributes} [dict get $fresh cells $cell pins] {
-            switch -- [dict get $attributes direction] {
-                input  { lappend inputs  $pin }
-                output { lappend outputs $pin }
-            }
-        }
+        lassign [::hedrift::sta::ports $fresh $cell] inputs outputs
 
         # input edges left out of the file are not checked
         set cellLeft [left_out [dict get [values $fresh $aged [list $cell] $floor] values]]
@@ -889,11 +882,11 @@ proc ::hedrift::derate::make {law schedule cornerName {path ""} {cells ""} {pend
     }
     set shifts [::hedrift::stress::uniform [::hedrift::stress::read_law $law] \
                     [::hedrift::stress::parse_schedule $schedule]]
-    set freshPath [::hedrift::build lib hedrift_$cornerName.lib]
-    ::hedrift::require_file $freshPath "Liberty file of corner $cornerName (run hedrift characterise -corner $cornerName)"
     if {$pendingPath ne ""} {
         ::hedrift::require_file $pendingPath "pending list"
     }
+    set freshPath [::hedrift::build lib hedrift_$cornerName.lib]
+    ::hedrift::require_file $freshPath "Liberty file of corner $cornerName (run hedrift characterise -corner $cornerName)"
     set whole [expr {$cells eq ""}]
     if {$whole} {
         set cells [dict keys [::hedrift::cells]]

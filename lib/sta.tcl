@@ -407,14 +407,8 @@ proc ::hedrift::sta::execute {path} {
     ::hedrift::fail "sta: cannot run OpenSTA ($command): $output"
 }
 
-# ARCS is a list of {pin related when points ?sense?}, points as made
-# by points. Returns, for each arc, a list of
-# {slew S load L rise {delay D slew S} fall {delay D slew S}} a point.
-proc ::hedrift::sta::dcalc {path cell arcs} {
-    set liberty [::hedrift::calculator::library $path]
-    if {![dict exists $liberty cells $cell]} {
-        ::hedrift::fail "sta: cell $cell is not in $path"
-    }
+# Input and output pins of a cell of a read library, as {INPUTS OUTPUTS}
+proc ::hedrift::sta::ports {liberty cell} {
     set inputs  {}
     set outputs {}
     dict for {pin attributes} [dict get $liberty cells $cell pins] {
@@ -423,6 +417,18 @@ proc ::hedrift::sta::dcalc {path cell arcs} {
             output { lappend outputs $pin }
         }
     }
+    return [list $inputs $outputs]
+}
+
+# ARCS is a list of {pin related when points ?sense?}, points as made
+# by points. Returns, for each arc, a list of
+# {slew S load L rise {delay D slew S} fall {delay D slew S}} a point.
+proc ::hedrift::sta::dcalc {path cell arcs} {
+    set liberty [::hedrift::calculator::library $path]
+    if {![dict exists $liberty cells $cell]} {
+        ::hedrift::fail "sta: cell $cell is not in $path"
+    }
+    lassign [ports $liberty $cell] inputs outputs
 
     # one run for each arc and point
     set runs {}

@@ -540,4 +540,11 @@ test derate-make-law-missing {a missing law file fails before any run} -body {
     ::hedrift::derate::make [case_path law_absent.txt] {constant 1.8 25 1} tt_025C_1v80
 } -returnCodes error -match glob -result {*not found*law_absent.txt}
 
+test derate-make-pending-missing {a missing pending list fails before any run} -body {
+    set before [::hedrift::pool::counts]
+    set code [catch {::hedrift::derate::make [case_path law_example.txt] {constant 1.8 25 1} tt_025C_1v80 "" "" \
+                         [::hedrift::build absent_pending]} message]
+    list $code [string match {*pending list not found*absent_pending} $message] [expr {[::hedrift::pool::counts] eq $before}]
+} -result {1 1 1}
+
 cleanupTests
