@@ -43,7 +43,7 @@ proc characterise_cells {cells} {
         ::hedrift::netlist::write [dict get $::corner name] [dict get [::hedrift::cell $key] name] \
             [dict get $::corner dvth_p] [dict get $::corner dvth_n]
     }
-    lassign [::hedrift::characterise::corner $::corner $cells $::header] library sweeps results
+    lassign [::hedrift::characterise::corner $::corner $cells $::header] library results
     ::hedrift::characterise::validation $::corner $cells $library $::header $results
 }
 

@@ -31,7 +31,7 @@ Thresholds, slew derate and units are read from the header of the kit's tt Liber
    * - leakage
      - supply current at a DC operating point of every static input state, with gmin 1e-15 so that the figure is the devices' own current
 
-A group sensitised by several side states (a21oi_2 B1, o211ai_1 B1 and C1, mux2i_1 A0 and A1) is first simulated in each state at the four grid corners. The slowest state is swept alone when it is the slowest at all four corners on both edges. Otherwise every state is swept and the table takes the largest value at each point. Non-unate pins (mux2i_1 S, xnor2_1 A and B) get one timing group per side state with ``when`` and ``sdf_cond``.
+Every timing group is swept in exactly one side state. Where several side states sensitise one pin (a21oi_2 B1 and o211ai_1 B1 and C1 with three states each, mux2i_1 A0 and A1 with two, and the non-unate pins mux2i_1 S and xnor2_1 A and B), each state has a timing group of its own, with a ``when`` and an ``sdf_cond`` that fix every side input, and its own delay, transition and power tables. The cell loader checks that each such ``when`` and ``sdf_cond`` is exactly that of the group's state, and tests/states.test checks that every sensitising state of every pin has one group. A ring, chain or design whose side inputs are tied takes the group of its tied state, and OpenSTA, with no constant on a side input, times every conditional arc and keeps the worst.
 
 3. Grids and numerical settings
 ===============================

@@ -311,3 +311,48 @@ Building the derates brought up the finding below.
      - high
      - A cell input edge whose derate exceeds 2.0 gets no line, is named in the file's comment, and stands on signoff/pending by name with its derate (eight edges over the three ages of ``make derate``). The floor of 5 ps is the design's (D3) and is not changed. A floor that follows the size of the shift, or derates limited to the slews a design uses, is left to a change of the design.
      - tests/derate.test: derate-left-out-limit, derate-file-left-out, derate-sta-read-above-two, derate-sta-check-left-out, derate-pending-*; derate-sta-check (all grid points of clkinv_8 and nand3_1 at p50_n20, where nand3_1 rise is left out at 2.023) is a listed miss in tests/misses. ``make derate`` in CI; doc/derate.rst, sections 4 to 6.
+
+9. Findings of the third design review
+======================================
+
+The third design review of the plan reported five findings on the ring side, the inverse, the derates, the budget and the later releases. Each is listed below with the state of its fix in this repository. A finding whose part is not built yet stands on signoff/pending under the row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 29 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Three rings leave one degree of freedom, so a file aged uniformly but labelled with the duty policy passes a chi-square test with NMOS errors of 3.4 to 8.2 mV, and at 0.1% on each frequency every file is refused at 1.9 to 2.2 mV.
+     - high
+     - A base set of at least five rings, each file also solved in the other stress mode (design section 11). Not built yet.
+     - signoff/pending: plan:inverse-base-set
+   * - V2
+     - A design-window derate file used later with a 1.5 ns input into nand3_1 gives 13.9 ps against an aged 21.3 ps, with no warning.
+     - high
+     - Windows from the aged run's slews, instance ratios, the file bound to its netlist and SDC by hash, and ``hedrift derate -check`` (design section 12). Not built yet.
+     - signoff/pending: plan:derate-design-window
+   * - V3 (A)
+     - The locked sg13g2 limits file fails ``signoff lock`` in every CI run until the project holds a copy.
+     - high
+     - signoff/hedrift_sg13g2.limits.toml is copied from the lock, unchanged, in commit 2952bfe.
+     - ``signoff lock``, the second step of .ci/run
+   * - V3 (B)
+     - sg13g2 wrappers written as on sky130 put ``-dvth`` on the PMOS, although PSP's ``delvto`` already raises the threshold magnitude of both types, and BSIM4's ``mulu0`` has no PSP counterpart by that name.
+     - high
+     - A kit description with each type's sign and parameter names, and a one-transistor sign run per kit and type at the start of every build (design section 15.4). Not built yet.
+     - signoff/pending: plan:sg13g2
+   * - V4
+     - The budget rows summed wrongly, and one group a side state raises the sweeps of a corner from 21 to 27.
+     - medium
+     - Each issue records every CI step's time on two cores.
+     - reports/ci_time.txt, written from the log of the run it names
+   * - V5
+     - With receiver capacitances used only by the ring walk, OpenSTA and the walk load a clkinv_8 stage differently, and a chain driven by a linear ramp adds a further 10%.
+     - high
+     - Receiver capacitance per timing group and a run that settles whether OpenSTA's ``ccs_ceff`` uses it, with transient chains driven by the declared edge (design sections 6.2 and 9). Not built yet.
+     - signoff/pending: plan:receiver-capacitance, plan:driver-waveform

@@ -434,7 +434,7 @@ proc ::hedrift::calculator::build_library {corner cellKey header path csv} {
         ::hedrift::grid::write $grid $chosen "hedrift delay (on-demand state $name)" [::hedrift::build grids]
     }
 
-    lassign [::hedrift::characterise::corner $corner [list $cellKey] $header] cells sweeps results
+    lassign [::hedrift::characterise::corner $corner [list $cellKey] $header] cells results
     lassign [::hedrift::characterise::validation $corner [list $cellKey] $cells $header $results] cells rows
     ::hedrift::validate::write_csv $csv $rows
     # one library name a file, so that OpenSTA can read several cells

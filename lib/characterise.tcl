@@ -477,11 +477,8 @@ proc ::hedrift::characterise::leakage_states {values corner cellDef header} {
 # ------------------------------------------------------------------
 # tables of a group
 # ------------------------------------------------------------------
-# When several side states sensitise one group, the table takes the
-# largest value of every swept state at each point. A state that is
-# the slowest at all four grid corners is swept alone, so its slew and
-# energy stand for the group.
-proc ::hedrift::characterise::group_tables {entry group perState} {
+# found: the point values of the group's one side state
+proc ::hedrift::characterise::group_tables {entry group found} {
     set rows [llength [dict get $entry index_1]]
     set columns [llength [dict get $entry index_2]]
     set tables {}
@@ -492,14 +489,7 @@ proc ::hedrift::characterise::group_tables {entry group perState} {
             for {set i 0} {$i < $rows} {incr i} {
                 set row {}
                 for {set j 0} {$j < $columns} {incr j} {
-                    set worst ""
-                    foreach found $perState {
-                        set value [dict get $found [string index $edge 0]_${i}_$j $kind]
-                        if {$worst eq "" || $value > $worst} {
-                            set worst $value
-                        }
-                    }
-                    lappend row $worst
+                    lappend row [dict get $found [string index $edge 0]_${i}_$j $kind]
                 }
                 lappend values $row
             }
@@ -510,133 +500,13 @@ proc ::hedrift::characterise::group_tables {entry group perState} {
 }
 
 # ------------------------------------------------------------------
-# side states
-# ------------------------------------------------------------------
-# The four corners of a grid entry, both input edges.
-proc ::hedrift::characterise::corner_points {entry header} {
-    set last1 [expr {[llength [dict get $entry index_1]] - 1}]
-    set last2 [expr {[llength [dict get $entry index_2]] - 1}]
-    set corners {}
-    foreach point [grid_points $entry $header] {
-        if {[dict get $point row] in [list 0 $last1] && [dict get $point column] in [list 0 $last2]} {
-            lappend corners $point
-        }
-    }
-    return $corners
-}
-
-# delays: one dict a state, point id -> delay. Returns the index of the
-# state that is slowest at every point, or "" when the slowest state
-# changes from point to point.
-proc ::hedrift::characterise::slowest {delays} {
-    if {![llength $delays]} {
-        ::hedrift::fail "no side state to choose from"
-    }
-    set ids [dict keys [lindex $delays 0]]
-    set index 0
-    foreach found $delays {
-        foreach id $ids {
-            if {![dict exists $found $id]} {
-                ::hedrift::fail "side state $index has no delay at point $id"
-            }
-        }
-        if {[dict size $found] != [llength $ids]} {
-            ::hedrift::fail "side state $index has delays at [dict size $found] points, side state 0 at [llength $ids]"
-        }
-        incr index
-    }
-    set chosen ""
-    foreach id $ids {
-        set best ""
-        set index 0
-        foreach found $delays {
-            set value [dict get $found $id]
-            if {$best eq "" || $value > $bestValue} {
-                set best $index
-                set bestValue $value
-            }
-            incr index
-        }
-        if {$chosen eq ""} {
-            set chosen $best
-        } elseif {$chosen != $best} {
-            return ""
-        }
-    }
-    return $chosen
-}
-
-# For every group with several side states, each state is simulated at
-# the four grid corners. The slowest state is swept alone when it is the
-# slowest at all four and on both edges; otherwise every state is swept.
-# Returns dict cellKey/groupId -> list of state indices to sweep.
-proc ::hedrift::characterise::choose_states {corner cellKeys grids header} {
-    set jobs {}
-    set sweeps {}
-    foreach key $cellKeys {
-        set cellDef [::hedrift::cell $key]
-        set grid [dict get $grids $key]
-        foreach group [dict get $cellDef groups] {
-            set id [dict get $group id]
-            set states [dict get $group states]
-            if {[llength $states] == 1} {
-                dict set sweeps $key/$id 0
-                continue
-            }
-            set points [corner_points [dict get $grid $id] $header]
-            set index 0
-            foreach state $states {
-                lappend jobs [arc_job $key/$id/corners/$index $corner $cellDef $group $state $points $header]
-                incr index
-            }
-        }
-    }
-    if {![llength $jobs]} {
-        return $sweeps
-    }
-    set results [run_jobs $jobs]
-    foreach key $cellKeys {
-        set cellDef [::hedrift::cell $key]
-        set grid [dict get $grids $key]
-        foreach group [dict get $cellDef groups] {
-            set id [dict get $group id]
-            if {[dict exists $sweeps $key/$id]} continue
-            set points [corner_points [dict get $grid $id] $header]
-            set delays {}
-            set count [llength [dict get $group states]]
-            for {set index 0} {$index < $count} {incr index} {
-                set found [point_values [dict get $results $key/$id/corners/$index] $points $corner $group $header]
-                set delay {}
-                dict for {point values} $found {
-                    dict set delay $point [dict get $values delay]
-                }
-                lappend delays $delay
-            }
-            set best [slowest $delays]
-            if {$best eq ""} {
-                set all {}
-                for {set index 0} {$index < $count} {incr index} {
-                    lappend all $index
-                }
-                dict set sweeps $key/$id $all
-            } else {
-                dict set sweeps $key/$id $best
-            }
-        }
-    }
-    return $sweeps
-}
-
-# ------------------------------------------------------------------
 # cells of a corner
 # ------------------------------------------------------------------
-# Returns a list of Liberty cell dicts. Every deck of every cell goes
-# to the pool in one call so that both workers stay busy.
-# Returns {cells sweeps validationResults}. The validation decks go to
-# the pool with the sweeps, so that the two workers finish together.
+# Returns {cells results}: the Liberty cell dicts and every run. Every
+# deck of every cell, the validation decks too, goes to the pool in one
+# call so that both workers finish together.
 proc ::hedrift::characterise::corner {corner cellKeys header} {
     set grids [read_grids [dict get $corner grid] $cellKeys]
-    set sweeps [choose_states $corner $cellKeys $grids $header]
     set jobs {}
     set plan {}
     foreach key $cellKeys {
@@ -648,12 +518,9 @@ proc ::hedrift::characterise::corner {corner cellKeys header} {
                 ::hedrift::fail "grid of $key at [dict get $corner grid] has no group $id"
             }
             set points [grid_points [dict get $grid $id] $header]
-            foreach stateIndex [dict get $sweeps $key/$id] {
-                set name $key/$id/$stateIndex
-                lappend jobs [arc_job $name $corner $cellDef $group [lindex [dict get $group states] $stateIndex] \
-                                  $points $header]
-                dict lappend plan $key [list $id $name $points]
-            }
+            set name $key/$id
+            lappend jobs [arc_job $name $corner $cellDef $group [dict get $group state] $points $header]
+            dict lappend plan $key [list $id $name $points]
         }
         lappend jobs [leakage_job $key/leakage $corner $cellDef]
     }
@@ -666,7 +533,7 @@ proc ::hedrift::characterise::corner {corner cellKeys header} {
         lappend cells [assemble $key [::hedrift::cell $key] [dict get $grids $key] [dict get $plan $key] \
                            $results $corner $header]
     }
-    return [list $cells $sweeps $results]
+    return [list $cells $results]
 }
 
 proc ::hedrift::characterise::validation_jobs {corner cellKeys grids header} {
@@ -691,14 +558,17 @@ proc ::hedrift::characterise::assemble {key cellDef grid plan results corner hea
     foreach group [dict get $cellDef groups] {
         set id [dict get $group id]
         set entry [dict get $grid $id]
-        set perState {}
+        set found ""
         foreach item $plan {
             lassign $item groupId name points
             if {$groupId eq $id} {
-                lappend perState [point_values [dict get $results $name] $points $corner $group $header]
+                set found [point_values [dict get $results $name] $points $corner $group $header]
             }
         }
-        set tables [group_tables $entry $group $perState]
+        if {$found eq ""} {
+            ::hedrift::fail "$key: group $id was not swept"
+        }
+        set tables [group_tables $entry $group $found]
 
         # timing and power groups
         set common [dict create pin $output related_pin [dict get $group related] \
@@ -721,14 +591,12 @@ proc ::hedrift::characterise::assemble {key cellDef grid plan results corner hea
         dict set energy fall_power [dict get $tables fall_power]
         lappend power $energy
 
-        # pin capacitance at the first grid point, largest over states
+        # pin capacitance at the first grid point, largest over groups
         set pin [dict get $group related]
-        foreach found $perState {
-            foreach edge {rise fall} {
-                set value [dict get $found [string index $edge 0]_0_0 cin]
-                if {![dict exists $capacitance $pin $edge] || $value > [dict get $capacitance $pin $edge]} {
-                    dict set capacitance $pin $edge $value
-                }
+        foreach edge {rise fall} {
+            set value [dict get $found [string index $edge 0]_0_0 cin]
+            if {![dict exists $capacitance $pin $edge] || $value > [dict get $capacitance $pin $edge]} {
+                dict set capacitance $pin $edge $value
             }
         }
         set maxLoad [expr {max($maxLoad, [lindex [dict get $entry index_2] end])}]

@@ -441,13 +441,12 @@ proc ::hedrift::derate::sta_read {libertyPath sdcPath} {
     return $sdcPath
 }
 
-# Side inputs of an arc as the cell list sensitises it, the first
-# state of its group
+# Side inputs of an arc, the side state of its group
 proc ::hedrift::derate::ties {cell pin related when} {
     regsub {^sky130_fd_sc_hd__} $cell {} key
     set cellDef [::hedrift::cell $key]
     set group [::hedrift::calculator::arc_group $cellDef $related $pin $when]
-    return [lindex [dict get $group states] 0]
+    return [dict get $group state]
 }
 
 proc ::hedrift::derate::script {liberty verilog sdc arcs} {

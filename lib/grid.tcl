@@ -79,36 +79,21 @@ proc ::hedrift::grid::simulate {corner requests header workers} {
         }
         if {![llength $points]} continue
 
-        # Groups with several side states take the largest value of all
-        # states at each point, as their tables will.
-        set names {}
-        foreach state [dict get $group states] {
-            set jobName "$cellKey/$groupId/[llength $jobs]"
-            lappend jobs [::hedrift::characterise::arc_job $jobName $corner $cellDef $group $state $points $header]
-            lappend names $jobName
-        }
-        dict set pointSets $names [list $name $group $points]
+        set jobName "$cellKey/$groupId"
+        lappend jobs [::hedrift::characterise::arc_job $jobName $corner $cellDef $group [dict get $group state] \
+                          $points $header]
+        dict set pointSets $jobName [list $name $group $points]
     }
     if {![llength $jobs]} {
         return
     }
     set results [::hedrift::characterise::run_jobs $jobs $workers]
-    dict for {jobNames set} $pointSets {
+    dict for {jobName set} $pointSets {
         lassign $set name group points
-        set perState {}
-        foreach jobName $jobNames {
-            lappend perState [::hedrift::characterise::point_values [dict get $results $jobName] $points $corner $group $header]
-        }
+        set found [::hedrift::characterise::point_values [dict get $results $jobName] $points $corner $group $header]
         foreach point $points {
-            set id [dict get $point id]
-            set merged [dict get [lindex $perState 0] $id]
-            foreach found [lrange $perState 1 end] {
-                foreach kind {delay slew} {
-                    dict set merged $kind [expr {max([dict get $merged $kind], [dict get $found $id $kind])}]
-                }
-            }
             lassign [dict get $point grid] edge slew load
-            dict set values [key $name $edge $slew $load] $merged
+            dict set values [key $name $edge $slew $load] [dict get $found [dict get $point id]]
         }
     }
 }

@@ -233,9 +233,92 @@ proc ::hedrift::cells {} {
     set path [root cells sky130_fd_sc_hd.tcl]
     set stamp [list [file size $path] [file mtime $path]]
     if {![info exists cellFile] || [lindex $cellFile 0] ne $stamp} {
-        set cellFile [list $stamp [read_dict $path]]
+        set cells [read_dict $path]
+        check_cells $cells
+        set cellFile [list $stamp $cells]
     }
     return [lindex $cellFile 1]
+}
+
+# when and sdf_cond of a side state, in the state's pin order
+proc ::hedrift::state_when {state} {
+    set terms {}
+    dict for {pin level} $state {
+        lappend terms [expr {$level ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}
+
+proc ::hedrift::state_sdf_cond {state} {
+    set terms {}
+    dict for {pin level} $state {
+        lappend terms "$pin == 1'b$level"
+    }
+    return [join $terms " && "]
+}
+
+# Every group holds one side state that sets every other input to 0 or
+# 1. A pin with several groups gives each a when and an sdf_cond equal
+# to its state's, so that no two groups of a pin share a state.
+proc ::hedrift::check_cells {cells} {
+    dict for {key cellDef} $cells {
+        foreach field {name inputs output function groups ring} {
+            if {![dict exists $cellDef $field]} {
+                fail "cell $key lacks $field"
+            }
+        }
+        set inputs [dict get $cellDef inputs]
+        set counts {}
+        set ids {}
+        foreach group [dict get $cellDef groups] {
+            foreach field {id related sense state} {
+                if {![dict exists $group $field]} {
+                    fail "cell $key: a group lacks $field"
+                }
+            }
+            set id [dict get $group id]
+            if {$id in $ids} {
+                fail "cell $key: group $id is given twice"
+            }
+            lappend ids $id
+            set related [dict get $group related]
+            if {$related ni $inputs} {
+                fail "cell $key group $id: related pin $related is not an input"
+            }
+            set state [dict get $group state]
+            if {[llength $state] % 2} {
+                fail "cell $key group $id: state {$state} is not pin and level pairs"
+            }
+            set others [lsearch -all -inline -exact -not $inputs $related]
+            if {[lsort [dict keys $state]] ne [lsort $others] || [llength [dict keys $state]] != [llength $others]} {
+                fail "cell $key group $id: state {$state} must set exactly the side inputs {$others}"
+            }
+            dict for {pin level} $state {
+                if {$level ni {0 1}} {
+                    fail "cell $key group $id: $pin is $level in its state, not 0 or 1"
+                }
+            }
+            dict incr counts $related
+        }
+        foreach group [dict get $cellDef groups] {
+            set id [dict get $group id]
+            set state [dict get $group state]
+            if {[dict get $counts [dict get $group related]] == 1} {
+                if {[dict exists $group when] || [dict exists $group sdf_cond]} {
+                    fail "cell $key group $id: the only group of its pin takes no when or sdf_cond"
+                }
+                continue
+            }
+            foreach {field expected} [list when [state_when $state] sdf_cond [state_sdf_cond $state]] {
+                if {![dict exists $group $field]} {
+                    fail "cell $key group $id: its pin has several groups, so it needs $field \"$expected\""
+                }
+                if {[dict get $group $field] ne $expected} {
+                    fail "cell $key group $id: $field \"[dict get $group $field]\" differs from its state's \"$expected\""
+                }
+            }
+        }
+    }
 }
 
 proc ::hedrift::cell {key} {

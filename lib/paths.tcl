@@ -7,7 +7,7 @@ namespace eval ::hedrift::paths {
     variable bound 0.10
     # input ramp of the chains (ns)
     variable slew  0.05
-    # corners of the CI set, taken where built
+    # corners of the CI set, every one built
     variable corners {tt_025C_1v80 tt_025C_1v80_aged_p50_n20 tt_025C_1v40 tt_025C_1v40_aged_p50_n20}
 }
 
@@ -20,6 +20,25 @@ proc ::hedrift::paths::descriptions {} {
         ::hedrift::fail "no ring or chain description in rings/"
     }
     return $found
+}
+
+# The CI corners in their own order. A CI corner missing from the
+# built list fails, so that the gate never runs on fewer corners.
+proc ::hedrift::paths::ci_corners {built} {
+    variable corners
+    if {![string is list $built] || ![llength $built]} {
+        ::hedrift::fail "timed paths: no list of built corners: '$built'"
+    }
+    foreach name $built {
+        if {![regexp {^[A-Za-z0-9_]+$} $name]} {
+            ::hedrift::fail "timed paths: '$name' in the built list is not a corner name"
+        }
+    }
+    set missing [lmap name $corners {expr {$name in $built ? [continue] : $name}}]
+    if {[llength $missing]} {
+        ::hedrift::fail "timed paths: CI corner(s) [join $missing {, }] not in corners/built.tcl"
+    }
+    return $corners
 }
 
 # ------------------------------------------------------------------
@@ -110,60 +129,24 @@ proc ::hedrift::paths::report {rows} {
     return $lines
 }
 
-# ------------------------------------------------------------------
-# listed misses
-# ------------------------------------------------------------------
-# rings/misses: NAME CORNER FIGURE then the measured error and the
-# reason. A listed row is printed and does not fail the gate; a listed
-# row that now passes fails it, so that the list stays true.
-proc ::hedrift::paths::read_misses {path} {
-    set misses {}
-    set number 0
-    foreach line [split [::hedrift::read_text $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {![regexp {^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S.*)$} $line -> name corner figure measured reason]} {
-            ::hedrift::fail "$path line $number: not NAME CORNER FIGURE ERROR REASON: $line"
-        }
-        if {![regexp {^[+-][0-9]+\.[0-9]+%$} $measured]} {
-            ::hedrift::fail "$path line $number: measured error must read like +10.08%, not '$measured'"
-        }
-        dict set misses [list $name $corner $figure] [dict create measured $measured reason $reason]
-    }
-    return $misses
-}
-
-# Returns {passed listed}; fails on a miss that is not listed and on a
-# listed row that passes.
-proc ::hedrift::paths::judge {rows misses} {
+# Returns the number of rows passed; every row outside the bound fails
+# the gate, named with its figures.
+proc ::hedrift::paths::judge {rows} {
     variable bound
     if {![llength $rows]} {
         ::hedrift::fail "timed paths: no rows to judge"
     }
-    set unlisted {}
-    set stale {}
-    set listed {}
+    set misses {}
     foreach row $rows {
-        set key [list [dict get $row name] [dict get $row corner] [dict get $row figure]]
-        set known [dict exists $misses $key]
-        if {![dict get $row pass] && !$known} {
-            lappend unlisted [describe $row]
-        } elseif {[dict get $row pass] && $known} {
-            lappend stale "[describe $row] passes but stands on the list of misses"
-        } elseif {$known} {
-            set measured [format %+.2f%% [expr {100.0 * [dict get $row error]}]]
-            if {$measured ne [dict get $misses $key measured]} {
-                lappend stale "[describe $row] stands on the list of misses at [dict get $misses $key measured]"
-            } else {
-                lappend listed "[describe $row] (listed: [dict get $misses $key reason])"
-            }
+        set error [::hedrift::number [dict get $row error] "timed paths: error of [dict get $row name]"]
+        if {!(abs($error) <= $bound)} {
+            lappend misses [describe $row]
         }
     }
-    if {[llength $unlisted] || [llength $stale]} {
-        ::hedrift::fail "timed paths: [llength $unlisted] row(s) outside [expr {100 * $bound}]% and not listed, [llength $stale] listed row(s) not as listed:\n[join [concat $unlisted $stale] \n]"
+    if {[llength $misses]} {
+        ::hedrift::fail "timed paths: [llength $misses] of [llength $rows] row(s) outside [format %g [expr {100 * $bound}]]%:\n[join $misses \n]"
     }
-    return [list [expr {[llength $rows] - [llength $listed]}] $listed]
+    return [llength $rows]
 }
 
 proc ::hedrift::paths::write_csv {path rows} {
@@ -172,6 +155,78 @@ proc ::hedrift::paths::write_csv {path rows} {
     set lines [list [::csv::join $columns]]
     foreach row $rows {
         lappend lines [::csv::join [lmap column $columns {dict get $row $column}]]
+    }
+    return [::hedrift::write_text $path "[join $lines \n]\n"]
+}
+
+# ------------------------------------------------------------------
+# ageing shift
+# ------------------------------------------------------------------
+# The fresh corner of an aged one: its name without _aged_pP_nN, or
+# "" for a fresh corner.
+proc ::hedrift::paths::fresh_corner {name} {
+    if {![regexp {^(.+)_aged_p[0-9]+_n[0-9]+$} $name -> fresh]} {
+        return ""
+    }
+    return $fresh
+}
+
+# Aged less fresh of every aged row and its fresh row of the same name
+# and figure, paired by name. The error is the tables' shift over the
+# transient shift, less one. An aged row without its fresh row, or a
+# transient shift of zero, fails.
+proc ::hedrift::paths::shifts {rows} {
+    set found [dict create]
+    foreach row $rows {
+        set key [list [dict get $row corner] [dict get $row name] [dict get $row figure]]
+        if {[dict exists $found $key]} {
+            ::hedrift::fail "ageing shift: two rows of [join $key { }]"
+        }
+        dict set found $key $row
+    }
+
+    set shifted {}
+    foreach row $rows {
+        set aged  [dict get $row corner]
+        set fresh [fresh_corner $aged]
+        if {$fresh eq ""} continue
+        set name   [dict get $row name]
+        set figure [dict get $row figure]
+        set key [list $fresh $name $figure]
+        if {![dict exists $found $key]} {
+            ::hedrift::fail "ageing shift: $aged $name $figure has no row at $fresh"
+        }
+        set base [dict get $found $key]
+        set tables    [expr {[dict get $row tables]    - [dict get $base tables]}]
+        set transient [expr {[dict get $row transient] - [dict get $base transient]}]
+        if {$transient == 0} {
+            ::hedrift::fail "ageing shift: $aged $name $figure: no transient shift from $fresh\
+                             ([dict get $base transient] ns at both), so no shift error"
+        }
+        lappend shifted [dict create fresh $fresh aged $aged name $name figure $figure \
+                             tables_shift $tables transient_shift $transient \
+                             error [expr {$tables / $transient - 1.0}]]
+    }
+    return $shifted
+}
+
+proc ::hedrift::paths::shift_report {shifts} {
+    set format "%-26s %-26s %-14s %-11s %11s %11s %8s"
+    set lines [list [format $format fresh aged name figure "tables ns" "transient" "error %"]]
+    foreach shift $shifts {
+        lappend lines [format $format [dict get $shift fresh] [dict get $shift aged] [dict get $shift name] \
+            [dict get $shift figure] [format %+.5f [dict get $shift tables_shift]] \
+            [format %+.5f [dict get $shift transient_shift]] [format %+.2f [expr {100.0 * [dict get $shift error]}]]]
+    }
+    return $lines
+}
+
+proc ::hedrift::paths::write_shift_csv {path shifts} {
+    package require csv
+    set columns {fresh aged name figure tables_shift transient_shift error}
+    set lines [list [::csv::join $columns]]
+    foreach shift $shifts {
+        lappend lines [::csv::join [lmap column $columns {dict get $shift $column}]]
     }
     return [::hedrift::write_text $path "[join $lines \n]\n"]
 }

@@ -98,15 +98,13 @@ proc ::hedrift::ring::stages {description} {
 proc ::hedrift::ring::ring_group {cellDef input ties} {
     foreach group [dict get $cellDef groups] {
         if {[dict get $group related] ne $input} continue
-        foreach state [dict get $group states] {
-            if {[same_state $state $ties]} {
-                if {[dict get $group sense] ne "negative_unate"} {
-                    ::hedrift::fail "[dict get $cellDef name]: input $input with ties {$ties} does not invert"
-                }
-                set when [expr {[dict exists $group when] ? [dict get $group when] : ""}]
-                set sdf [expr {[dict exists $group sdf_cond] ? [dict get $group sdf_cond] : ""}]
-                return [dict create id [dict get $group id] sense [dict get $group sense] when $when sdf_cond $sdf]
+        if {[same_state [dict get $group state] $ties]} {
+            if {[dict get $group sense] ne "negative_unate"} {
+                ::hedrift::fail "[dict get $cellDef name]: input $input with ties {$ties} does not invert"
             }
+            set when [expr {[dict exists $group when] ? [dict get $group when] : ""}]
+            set sdf [expr {[dict exists $group sdf_cond] ? [dict get $group sdf_cond] : ""}]
+            return [dict create id [dict get $group id] sense [dict get $group sense] when $when sdf_cond $sdf]
         }
     }
     ::hedrift::fail "[dict get $cellDef name]: no timing group of input $input with side state {$ties}"

@@ -18,7 +18,7 @@ namespace eval ::hedrift::validate {
         slew load table_value simulated_value error_ns error_pct bound_ns pass
     }
     variable numeric {slew load table_value simulated_value error_ns error_pct bound_ns pass}
-    variable classes {unate multi_state non_unate}
+    variable classes {unate side_state non_unate}
 }
 
 # ------------------------------------------------------------------
@@ -220,50 +220,34 @@ proc ::hedrift::validate::touching {axis value} {
     return $found
 }
 
-proc ::hedrift::validate::job_name {cellKey group stateIndex} {
-    return validate/$cellKey/[dict get $group id]/$stateIndex
+proc ::hedrift::validate::job_name {cellKey group} {
+    return validate/$cellKey/[dict get $group id]
 }
 
 proc ::hedrift::validate::jobs {corner cellKey group entry header} {
     set cellDef [::hedrift::cell $cellKey]
     set points [deck_points $entry $header]
-    set result {}
-    set stateIndex 0
-    foreach state [dict get $group states] {
-        lappend result [::hedrift::characterise::arc_job [job_name $cellKey $group $stateIndex] \
-                            $corner $cellDef $group $state $points $header]
-        incr stateIndex
-    }
-    return $result
+    return [list [::hedrift::characterise::arc_job [job_name $cellKey $group] \
+                      $corner $cellDef $group [dict get $group state] $points $header]]
 }
 
-# Per point: {edge out_edge input_slew load delay slew}, the largest
-# delay and slew over the side states, in library units.
+# Per point: {edge out_edge input_slew load delay slew} of the group's
+# side state, in library units.
 proc ::hedrift::validate::simulated {results corner cellKey group entry header} {
     set points [deck_points $entry $header]
+    set name [job_name $cellKey $group]
+    if {![dict exists $results $name]} {
+        ::hedrift::fail "validate: no results for job $name"
+    }
+    set found [::hedrift::characterise::point_values [dict get $results $name] $points $corner $group $header]
     set result {}
-    for {set stateIndex 0} {$stateIndex < [llength [dict get $group states]]} {incr stateIndex} {
-        set name [job_name $cellKey $group $stateIndex]
-        if {![dict exists $results $name]} {
-            ::hedrift::fail "validate: no results for job $name"
-        }
-        set found [::hedrift::characterise::point_values [dict get $results $name] $points $corner $group $header]
-        foreach point $points {
-            set id [dict get $point id]
-            set values [dict get $found $id]
-            if {![dict exists $result $id]} {
-                dict set result $id [dict create edge [dict get $point edge] \
-                    out_edge [dict get $values out_edge] input_slew [dict get $point index_slew] \
-                    load [dict get $point index_load] \
-                    delay [dict get $values delay] slew [dict get $values slew]]
-                continue
-            }
-            foreach kind {delay slew} {
-                if {[dict get $values $kind] > [dict get $result $id $kind]} {
-                    dict set result $id $kind [dict get $values $kind]
-                }
-            }
-        }
+    foreach point $points {
+        set id [dict get $point id]
+        set values [dict get $found $id]
+        dict set result $id [dict create edge [dict get $point edge] \
+            out_edge [dict get $values out_edge] input_slew [dict get $point index_slew] \
+            load [dict get $point index_load] \
+            delay [dict get $values delay] slew [dict get $values slew]]
     }
     return $result
 }
@@ -278,14 +262,22 @@ proc ::hedrift::validate::corner_name {corner} {
     return $corner
 }
 
-proc ::hedrift::validate::arc_class {group} {
-    if {[dict exists $group when] && [dict get $group when] ne ""} {
+# unate, side_state (one of several groups of a unate pin) or
+# non_unate (a pin whose groups differ in sense)
+proc ::hedrift::validate::arc_class {cellDef group} {
+    if {![dict exists $group when] || [dict get $group when] eq ""} {
+        return unate
+    }
+    set senses {}
+    foreach other [dict get $cellDef groups] {
+        if {[dict get $other related] eq [dict get $group related]} {
+            lappend senses [dict get $other sense]
+        }
+    }
+    if {[llength [lsort -unique $senses]] > 1} {
         return non_unate
     }
-    if {[llength [dict get $group states]] > 1} {
-        return multi_state
-    }
-    return unate
+    return side_state
 }
 
 proc ::hedrift::validate::bound {simulated} {
@@ -298,7 +290,7 @@ proc ::hedrift::validate::compare {corner cellKey group tables simulated} {
     set cellName [dict get [::hedrift::cell $cellKey] name]
     set when [expr {[dict exists $group when] ? [dict get $group when] : ""}]
     set common [dict create corner [corner_name $corner] cell $cellName group [dict get $group id] \
-                    related [dict get $group related] when $when class [arc_class $group]]
+                    related [dict get $group related] when $when class [arc_class [::hedrift::cell $cellKey] $group]]
     set rows {}
     foreach id [lsort -dictionary [dict keys $simulated]] {
         set point [dict get $simulated $id]

@@ -19,7 +19,7 @@ COLUMNS = [
     "slew", "load", "table_value", "simulated_value", "error_ns", "error_pct", "bound_ns", "pass",
 ]
 NUMERIC = ["slew", "load", "table_value", "simulated_value", "error_ns", "error_pct", "bound_ns", "pass"]
-CLASSES = ["unate", "multi_state", "non_unate"]
+CLASSES = ["unate", "side_state", "non_unate"]
 KINDS   = ["delay", "slew"]
 
 BIN_WIDTH   = 0.5   # %

@@ -130,6 +130,16 @@ test calculator-when-needed {a non-unate arc without -when fails before any run,
     refused {cell xnor2_1}
 } -match glob -result {1 0 *give -when as one of '!B', 'B'*}
 
+test calculator-side-state-needs-when {a unate pin with a group a side state fails without -when, listing them} -body {
+    list [refused {cell mux2i_1 arc A0-Y}] [refused {cell a21oi_2 arc B1-Y}] [refused {cell o211ai_1 arc C1-Y}]
+} -match glob -result {{1 0 *A0-Y depends on the side inputs; give -when as one of '!A1&!S', 'A1&!S'} {1 0 *B1-Y depends on the side inputs; give -when as one of '!A1&!A2', '!A1&A2', 'A1&!A2'} {1 0 *C1-Y depends on the side inputs; give -when as one of '!A1&A2&B1', 'A1&!A2&B1', 'A1&A2&B1'}}
+
+test calculator-side-state-when {-when selects the group of that side state} -body {
+    lmap when {!A1&!S A1&!S} {
+        dict get [::hedrift::calculator::check_query [dict merge $query [list cell mux2i_1 arc A0-Y when $when]]] group id
+    }
+} -result {A0_A1_0_S_0 A0_A1_1_S_0}
+
 test calculator-when-unknown {a -when state the arc does not have fails before any run} -body {
     refused {cell xnor2_1 when C}
 } -match glob -result {1 0 *no state -when 'C'*}

@@ -336,11 +336,12 @@ test derate-pending-lines {a row names the key, the derate and its point} -body 
 } -result [list [format "%-74s %s" derate:inv/rise/state_x \
     {derate 2.4 above OpenSTA's limit of 2.0, so the edge has no line (largest ratio at A to Y fall, slew 0.01 ns, load 0.01 pF, fresh 80 ps, aged 100 ps)}]]
 
-# xnor2_1 takes 2.138 for a rising input at p50_n20, so it has no line
+# xnor2_1 takes 2.138 for a rising input at p50_n20, so it has no line;
+# o211ai_1 takes 2.028 for a rising input, so its falling input is read
 test derate-recompute {three values from the built Liberty text agree with the file to 4 digits} -body {
     set text [::hedrift::read_text [built_file recompute.sdc {clkinv_8 nand3_1 o211ai_1 xnor2_1}]]
     set result {}
-    foreach {cell edge} {clkinv_8 rise nand3_1 fall o211ai_1 rise} {
+    foreach {cell edge} {clkinv_8 rise nand3_1 fall o211ai_1 fall} {
         set name sky130_fd_sc_hd__$cell
         set expected [text_derate $builtFresh $builtAged $name $edge]
         set value [written_value $text $name $edge]
@@ -353,7 +354,8 @@ test derate-recompute {three values from the built Liberty text agree with the f
 # ------------------------------------------------------------------
 # OpenSTA reading the file
 # ------------------------------------------------------------------
-# clkinv_8, mux2i_1 and o211ai_1 stay below 2.0 at p50_n20
+# clkinv_8 stays below 2.0 at p50_n20; the rising inputs of mux2i_1
+# (2.001) and o211ai_1 (2.028) are left out of the file
 test derate-sta-read {OpenSTA reads a written file with no warning} -body {
     require_tool sta
     file tail [::hedrift::derate::sta_read $builtFresh [built_file read.sdc {clkinv_8 mux2i_1 o211ai_1}]]

@@ -279,28 +279,29 @@ test grid-largest-none-above {slew below 1.5 ns at 10 pF fails} -body {
 } -returnCodes error -result {clkinv_8/A: output slew stays below 1.5 ns at every load tried, up to 10.0 pF}
 
 # ------------------------------------------------------------------
-# side states of a point
+# side state of a point
 # ------------------------------------------------------------------
-# mux2i_1 A0 has two side states. The pool is replaced: state K
-# measures delay DELAYS(K) and slew SLEWS(K), in seconds.
-proc merged_point {delays slews} {
+# mux2i_1 A0 has a group for each level of A1. The pool is replaced:
+# it records each job's side state and gives delay DELAY and slew SLEW
+# in seconds.
+proc state_point {groupId delay slew} {
     set corner [::hedrift::corner tt_025C_1v80]
     set header [::hedrift::kit::liberty_header [::hedrift::kit::liberty_path tt_025C_1v80]]
     set ::hedrift::grid::values {}
-    with_proc ::hedrift::pool::run {jobs args} [string map [list DELAYS [list $delays] SLEWS [list $slews]] {
+    set ::seenStates {}
+    with_proc ::hedrift::pool::run {jobs args} [string map [list DELAY $delay SLEW $slew] {
         set results {}
-        set index 0
         foreach job $jobs {
+            lappend ::seenStates [lindex [dict get $job arc] 3]
             set found {}
             foreach name [dict get $job expect] {
                 switch -glob -- $name {
-                    d_*     { dict set found $name [lindex DELAYS $index] }
-                    s_*     { dict set found $name [lindex SLEWS $index] }
+                    d_*     { dict set found $name DELAY }
+                    s_*     { dict set found $name SLEW }
                     default { dict set found $name 0.0 }
                 }
             }
             dict set results [dict get $job name] $found
-            incr index
         }
         return $results
     }] {
@@ -308,25 +309,29 @@ proc merged_point {delays slews} {
         set slack $::hedrift::characterise::stepSlack
         set ::hedrift::characterise::stepSlack 1e9
         try {
-            ::hedrift::grid::simulate $corner [dict create {mux2i_1 A0} {{rise 0.1 0.01 0.05 0.05}}] $header 1
+            ::hedrift::grid::simulate $corner [dict create [list mux2i_1 $groupId] {{rise 0.1 0.01 0.05 0.05}}] $header 1
         } finally {
             set ::hedrift::characterise::stepSlack $slack
         }
     }
-    set point [::hedrift::grid::value {mux2i_1 A0} rise 0.1 0.01]
+    set point [::hedrift::grid::value [list mux2i_1 $groupId] rise 0.1 0.01]
     set time [dict get $header time_scale]
     set derate [dict get $header slew_derate_from_library]
-    return [list [format %.4f [expr {[dict get $point delay] * $time / 1e-12}]] \
+    return [list $::seenStates [format %.4f [expr {[dict get $point delay] * $time / 1e-12}]] \
                  [format %.4f [expr {[dict get $point slew] * $derate * $time / 1e-12}]]]
 }
 
-test grid-states-second-slower {delay of the second state, slew of the first} -body {
-    merged_point {20e-12 30e-12} {50e-12 40e-12}
-} -result {30.0000 50.0000}
+test grid-state-a1-low {the A1=0 group of mux2i_1 A0 runs its own state alone} -body {
+    state_point A0_A1_0_S_0 20e-12 50e-12
+} -result {{{A1 0 S 0}} 20.0000 50.0000}
 
-test grid-states-first-slower {delay of the first state, slew of the second} -body {
-    merged_point {30e-12 20e-12} {40e-12 50e-12}
-} -result {30.0000 50.0000}
+test grid-state-a1-high {the A1=1 group of mux2i_1 A0 runs its own state alone} -body {
+    state_point A0_A1_1_S_0 30e-12 40e-12
+} -result {{{A1 1 S 0}} 30.0000 40.0000}
+
+test grid-state-unknown-group {a group that the cell lacks fails} -body {
+    state_point A0 20e-12 50e-12
+} -returnCodes error -match glob -result {*has no group A0*}
 
 # ------------------------------------------------------------------
 # grid files

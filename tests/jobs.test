@@ -23,7 +23,7 @@ proc points {count {expected 30e-12}} {
 
 proc xnor_job {name count {expected 30e-12}} {
     set group [lindex [dict get $::xnor groups] 1]
-    return [::hedrift::characterise::arc_job $name $::corner $::xnor $group [lindex [dict get $group states] 0] \
+    return [::hedrift::characterise::arc_job $name $::corner $::xnor $group [dict get $group state] \
                 [points $count $expected] $::header]
 }
 
@@ -119,7 +119,7 @@ test jobs-step-unsettled {a slew that keeps shrinking fails after three new runs
 test jobs-step-xnor {xnor2_1 A with B=1 at a slow input and a tiny load, guessed slew 0.36 ns} -body {
     set group [lindex [dict get $xnor groups] 1]
     set point [dict create id r0 edge rise slew 0.71632e-9 load 0.577555e-15 expected 0.358e-9 delay 0.6e-9]
-    set job [::hedrift::characterise::arc_job xnor $corner $xnor $group [lindex [dict get $group states] 0] \
+    set job [::hedrift::characterise::arc_job xnor $corner $xnor $group [dict get $group state] \
                  [list $point] $header]
     set slew [dict get [::hedrift::characterise::run_jobs [list $job]] xnor s_r0]
     expr {abs($slew / 29.69e-12 - 1.0) < 0.005}

@@ -12,8 +12,15 @@ proc made_row {name error {corner tt_025C_1v80} {figure period}} {
                 $figure [expr {$transient * (1.0 + $error)}] $transient]
 }
 
-proc misses_file {text} {
-    return [::hedrift::write_text [::hedrift::build tests paths misses] $text]
+proc timed_row {corner name tables transient {figure period}} {
+    return [::hedrift::paths::row [dict create corner $corner name $name kind ring readback_ps 0.0] \
+                $figure $tables $transient]
+}
+
+proc shift_figures {shift} {
+    list [dict get $shift fresh] [dict get $shift aged] [dict get $shift name] [dict get $shift figure] \
+        [format %.4f [dict get $shift tables_shift]] [format %.4f [dict get $shift transient_shift]] \
+        [format %+.2f [expr {100.0 * [dict get $shift error]}]]
 }
 
 # ------------------------------------------------------------------
@@ -36,53 +43,114 @@ test paths-worst {the row furthest from its run is picked in both orders} -body 
 } -result {large large}
 
 # ------------------------------------------------------------------
-# judging with the list of misses
+# judging
 # ------------------------------------------------------------------
-test paths-judge-pass {rows within the bound pass with an empty list} -body {
-    ::hedrift::paths::judge [list [made_row a 0.05] [made_row b -0.03]] {}
-} -result {2 {}}
+test paths-judge-pass {rows at +9.99% and at -9.99% pass} -body {
+    list [::hedrift::paths::judge [list [made_row a 0.0999]]] \
+        [::hedrift::paths::judge [list [made_row b -0.0999]]] \
+        [::hedrift::paths::judge [list [made_row a 0.05] [made_row b -0.03]]]
+} -result {1 1 2}
 
-test paths-judge-unlisted {a miss that is not listed fails} -body {
-    list [catch {::hedrift::paths::judge [list [made_row a 0.05] [made_row b 0.12]] {}} message] \
-        [string match "*1 row(s) outside 10.0% and not listed*tt_025C_1v80 b period*+12.00%*" $message]
+test paths-judge-over {a row at +10.01% fails and is named} -body {
+    list [catch {::hedrift::paths::judge [list [made_row b 0.1001]]} message] \
+        [string match "*1 of 1 row(s) outside 10%*tt_025C_1v80 b period*+10.01%*" $message]
 } -result {1 1}
 
-test paths-judge-listed {a listed miss at its listed error is printed and passes} -body {
-    set misses [::hedrift::paths::read_misses [misses_file "b tt_025C_1v80 period +12.00% a made-up reason\n"]]
-    lassign [::hedrift::paths::judge [list [made_row a 0.05] [made_row b 0.12]] $misses] passed listed
-    list $passed [llength $listed] [string match "*(listed: a made-up reason)" [lindex $listed 0]]
-} -result {1 1 1}
-
-test paths-judge-listed-moved {a listed miss whose error moved fails} -body {
-    set misses [::hedrift::paths::read_misses [misses_file "b tt_025C_1v80 period +12.00% reason\n"]]
-    list [catch {::hedrift::paths::judge [list [made_row b 0.125]] $misses} message] \
-        [string match "*stands on the list of misses at +12.00%*" $message]
+test paths-judge-under {a row at -10.01% fails and is named} -body {
+    list [catch {::hedrift::paths::judge [list [made_row b -0.1001]]} message] \
+        [string match "*1 of 1 row(s) outside 10%*tt_025C_1v80 b period*-10.01%*" $message]
 } -result {1 1}
 
-test paths-judge-listed-passing {a listed row that passes fails, so that the list stays true} -body {
-    set misses [::hedrift::paths::read_misses [misses_file "b tt_025C_1v80 period +12.00% reason\n"]]
-    list [catch {::hedrift::paths::judge [list [made_row b 0.02]] $misses} message] \
-        [string match "*passes but stands on the list of misses*" $message]
+test paths-judge-mixed {a passing and a failing row fail in both orders, naming the failing one} -body {
+    set good [made_row good 0.05]
+    set bad  [made_row bad -0.12 tt_025C_1v40 period]
+    lmap rows [list [list $good $bad] [list $bad $good]] {
+        list [catch {::hedrift::paths::judge $rows} message] \
+            [string match "*1 of 2 row(s)*tt_025C_1v40 bad period*-12.00%*" $message] \
+            [string match "*good*" $message]
+    }
+} -result {{1 1 0} {1 1 0}}
+
+test paths-judge-every-miss {every row outside the bound is named} -body {
+    set rows [list [made_row first 0.11] [made_row fine 0.0] [made_row second -0.2 tt_025C_1v40]]
+    list [catch {::hedrift::paths::judge $rows} message] \
+        [string match "*2 of 3 row(s)*tt_025C_1v80 first period*tt_025C_1v40 second period*" $message]
 } -result {1 1}
 
 test paths-judge-empty {no rows fail} -body {
-    list [catch {::hedrift::paths::judge {} {}} message] $message
+    list [catch {::hedrift::paths::judge {}} message] $message
 } -result {1 {timed paths: no rows to judge}}
 
-test paths-misses-garbled {a list line without its reason or with a bare error fails} -body {
-    list [catch {::hedrift::paths::read_misses [misses_file "b tt_025C_1v80 period +12.00%\n"]}] \
-        [catch {::hedrift::paths::read_misses [misses_file "b tt_025C_1v80 period 12 reason\n"]}] \
-        [catch {::hedrift::paths::read_misses [::hedrift::build tests paths no_such_file]}]
-} -result {1 1 1}
+test paths-misses-gone {the list of misses is gone} -body {
+    file exists [::hedrift::root rings misses]
+} -result 0
 
-test paths-misses-committed {the committed list reads} -body {
-    expr {[dict size [::hedrift::paths::read_misses [::hedrift::root rings misses]]] >= 0}
+# ------------------------------------------------------------------
+# CI corners
+# ------------------------------------------------------------------
+test paths-ci-corners {every CI corner built gives the CI list} -body {
+    set built [dict keys [::hedrift::read_dict [::hedrift::root corners built.tcl]]]
+    expr {[::hedrift::paths::ci_corners $built] eq $::hedrift::paths::corners}
 } -result 1
 
-test paths-descriptions {the CI set holds seven rings and two chains} -body {
+test paths-ci-corner-missing {a CI corner missing from the built list fails and is named} -body {
+    set built [lsearch -all -inline -not -exact $::hedrift::paths::corners tt_025C_1v40_aged_p50_n20]
+    list [catch {::hedrift::paths::ci_corners [concat $built ss_100C_1v60]} message] \
+        [string match "*tt_025C_1v40_aged_p50_n20 not in corners/built.tcl*" $message]
+} -result {1 1}
+
+test paths-ci-corners-garbled {an empty or garbled built list fails} -body {
+    list [catch {::hedrift::paths::ci_corners {}}] \
+        [catch {::hedrift::paths::ci_corners "tt_025C_1v80 \{tt_025C_1v40"}] \
+        [catch {::hedrift::paths::ci_corners [list tt_025C_1v80 "tt 025C"]}]
+} -result {1 1 1}
+
+# ------------------------------------------------------------------
+# ageing shift
+# ------------------------------------------------------------------
+test paths-shift-hand {a shift worked by hand: 0.05 ns from the tables, 0.1 ns from the runs} -body {
+    set fresh [timed_row tt_025C_1v80 r 1.0 1.1]
+    set aged  [timed_row tt_025C_1v80_aged_p50_n20 r 1.05 1.2]
+    lmap shift [::hedrift::paths::shifts [list $fresh $aged]] {shift_figures $shift}
+} -result {{tt_025C_1v80 tt_025C_1v80_aged_p50_n20 r period 0.0500 0.1000 -50.00}}
+
+test paths-shift-swapped {the aged row ahead of its fresh row gives the same shift} -body {
+    set fresh [timed_row tt_025C_1v80 r 1.0 1.1]
+    set aged  [timed_row tt_025C_1v80_aged_p50_n20 r 1.05 1.2]
+    lmap shift [::hedrift::paths::shifts [list $aged $fresh]] {shift_figures $shift}
+} -result {{tt_025C_1v80 tt_025C_1v80_aged_p50_n20 r period 0.0500 0.1000 -50.00}}
+
+test paths-shift-pairs {rows pair by corner, name and figure} -body {
+    set rows [list [timed_row tt_025C_1v40_aged_p50_n20 c 2.2 2.4 rise_input] \
+                  [timed_row tt_025C_1v80 r 1.0 1.1] \
+                  [timed_row tt_025C_1v40 c 2.0 2.0 rise_input] \
+                  [timed_row tt_025C_1v40 c 3.0 3.0 fall_input] \
+                  [timed_row tt_025C_1v40_aged_p50_n20 c 3.3 3.2 fall_input]]
+    lmap shift [::hedrift::paths::shifts $rows] {shift_figures $shift}
+} -result {{tt_025C_1v40 tt_025C_1v40_aged_p50_n20 c rise_input 0.2000 0.4000 -50.00} {tt_025C_1v40 tt_025C_1v40_aged_p50_n20 c fall_input 0.3000 0.2000 +50.00}}
+
+test paths-shift-zero {a transient shift of zero fails} -body {
+    set rows [list [timed_row tt_025C_1v80 r 1.0 1.1] [timed_row tt_025C_1v80_aged_p50_n20 r 1.05 1.1]]
+    list [catch {::hedrift::paths::shifts $rows} message] \
+        [string match "*tt_025C_1v80_aged_p50_n20 r period: no transient shift*" $message]
+} -result {1 1}
+
+test paths-shift-no-fresh {an aged row without its fresh row fails} -body {
+    set rows [list [timed_row tt_025C_1v80 other 1.0 1.1] [timed_row tt_025C_1v80_aged_p50_n20 r 1.05 1.2]]
+    list [catch {::hedrift::paths::shifts $rows} message] \
+        [string match "*tt_025C_1v80_aged_p50_n20 r period has no row at tt_025C_1v80*" $message]
+} -result {1 1}
+
+test paths-shift-report {the shift table holds a heading and one line a shift} -body {
+    set rows [list [timed_row tt_025C_1v80 r 1.0 1.1] [timed_row tt_025C_1v80_aged_p50_n20 r 1.05 1.2]]
+    set lines [::hedrift::paths::shift_report [::hedrift::paths::shifts $rows]]
+    list [llength $lines] [lindex $lines 1 end]
+} -result {2 -50.00}
+
+test paths-descriptions {the CI set holds eleven rings and two chains} -body {
     set kinds [lmap description [::hedrift::paths::descriptions] {dict get $description kind}]
     list [llength [lsearch -all $kinds ring]] [llength [lsearch -all $kinds chain]]
-} -result {7 2}
+} -result {11 2}
 
 # ------------------------------------------------------------------
 # one corner end to end

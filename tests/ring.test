@@ -337,6 +337,25 @@ test ring-sdf-cond {a stage with a when takes its sdf_cond} -body {
         [regexp -all {\(INTERCONNECT } $text]
 } -match glob -result {[1-9]* 3}
 
+# The mux2i_1 ring ties A1=0 and S=0, so each stage takes the A0 group
+# of that state, never that of A1=1
+test ring-side-state-group {a mux2i_1 stage takes the group, delays and sdf_cond of its tied state} -body {
+    set path [built_library]
+    set description [description ring_mux_three]
+    set result [::hedrift::ring::period $description $corner $header]
+    set text [::hedrift::ring::sdf $description $result]
+    set stage [stage_of $result U1]
+    set slew [dict get $stage fall input_slew]
+    set load [dict get $stage load]
+    set tied  [::hedrift::calculator::lookup $path sky130_fd_sc_hd__mux2i_1 Y A0 fall $slew $load !A1&!S]
+    set other [::hedrift::calculator::lookup $path sky130_fd_sc_hd__mux2i_1 Y A0 fall $slew $load A1&!S]
+    set rise [format %.10f [dict get $stage rise delay]]
+    list [lsort -unique [lmap each [::hedrift::ring::stages $description] {dict get $each group id}]] \
+        [expr {[dict get $stage fall delay] == [dict get $tied delay]}] \
+        [expr {abs([dict get $other delay] / [dict get $tied delay] - 1) > 0.01}] \
+        [regexp -all "\\(COND A1 == 1'b0 && S == 1'b0 \\(IOPATH A0 Y \\($rise:" $text]
+} -result {A0_A1_0_S_0 1 1 3}
+
 test ring-sdf-mismatch {a result of another description is refused} -body {
     built_library
     set result [::hedrift::ring::period [description ring_three] $corner $header]

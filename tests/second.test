@@ -94,7 +94,7 @@ proc cin_jobs {corner header} {
     foreach cellKey $cinCells {
         set cellDef [::hedrift::cell $cellKey]
         set group   [lindex [dict get $cellDef groups] 0]
-        set state   [lindex [dict get $group states] 0]
+        set state   [dict get $group state]
         set related [dict get $group related]
         set fast    [fastest_slew $cellKey $group $header]
         set points {}

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# states.test  side-state choice and when conditions of the cells
+# states.test  side states, when conditions and tables of groups
 # ------------------------------------------------------------------
 source [file join [file dirname [info script]] common.tcl]
 set ::env(HEDRIFT_BUILD) [file join [file dirname [file dirname [file normalize [info script]]]] build tests states]
@@ -16,89 +16,7 @@ proc holds {when state} {
 }
 
 # ------------------------------------------------------------------
-# slowest state
-# ------------------------------------------------------------------
-test states-slowest-first {the first state slowest at every point} -body {
-    ::hedrift::characterise::slowest {{a 3.0 b 5.0 c 7.0} {a 2.0 b 4.0 c 6.0}}
-} -result 0
-
-test states-slowest-second {the second state slowest at every point} -body {
-    ::hedrift::characterise::slowest {{a 2.0 b 4.0 c 6.0} {a 3.0 b 5.0 c 7.0}}
-} -result 1
-
-test states-slowest-changes {the slowest state differs between grid corners} -body {
-    ::hedrift::characterise::slowest {{a 3.0 b 4.0 c 7.0} {a 2.0 b 5.0 c 6.0} {a 1.0 b 1.0 c 1.0}}
-} -result {}
-
-test states-slowest-last-point {only the last point changes the choice} -body {
-    ::hedrift::characterise::slowest {{a 3.0 b 5.0 c 6.0} {a 2.0 b 4.0 c 6.5}}
-} -result {}
-
-test states-slowest-missing {a state without one of the points fails} -body {
-    ::hedrift::characterise::slowest {{a 3.0 b 5.0} {a 2.0}}
-} -returnCodes error -match glob -result {*no delay at point b*}
-
-test states-slowest-none {no state fails} -body {
-    ::hedrift::characterise::slowest {}
-} -returnCodes error -match glob -result {*no side state*}
-
-test states-slowest-extra-point {a state with a point the first lacks fails} -body {
-    ::hedrift::characterise::slowest {{a 3.0} {a 2.0 b 4.0}}
-} -returnCodes error -result {side state 1 has delays at 2 points, side state 0 at 1}
-
-# ------------------------------------------------------------------
-# state choice of a cell
-# ------------------------------------------------------------------
-# mux2i_1 A0 and A1 have two side states each, S_A0 and S_A1 one. The
-# pool is replaced: side state K measures delay RISE(K) at the rising
-# input points and FALL(K) at the falling ones, in seconds.
-proc chosen_states {rise fall} {
-    set corner [::hedrift::corner tt_025C_1v80]
-    set grids [::hedrift::characterise::read_grids tt_025C_1v80 mux2i_1]
-    rename ::hedrift::pool::run ::hedrift::pool::run_saved
-    proc ::hedrift::pool::run {jobs args} [string map [list RISE [list $rise] FALL [list $fall]] {
-        set results {}
-        foreach job $jobs {
-            set index [lindex [split [dict get $job name] /] end]
-            set found {}
-            foreach name [dict get $job expect] {
-                switch -glob -- $name {
-                    d_r_*   { dict set found $name [lindex RISE $index] }
-                    d_f_*   { dict set found $name [lindex FALL $index] }
-                    default { dict set found $name 1e-12 }
-                }
-            }
-            dict set results [dict get $job name] $found
-        }
-        return $results
-    }]
-    # the made-up slews are not what a step check expects
-    set slack $::hedrift::characterise::stepSlack
-    set ::hedrift::characterise::stepSlack 1e9
-    try {
-        set sweeps [::hedrift::characterise::choose_states $corner mux2i_1 $grids $::header]
-    } finally {
-        set ::hedrift::characterise::stepSlack $slack
-        rename ::hedrift::pool::run {}
-        rename ::hedrift::pool::run_saved ::hedrift::pool::run
-    }
-    return [lmap id {A0 A1 S_A0 S_A1} {dict get $sweeps mux2i_1/$id}]
-}
-
-test states-choose-second {the second state slower on both edges is swept alone} -body {
-    chosen_states {20e-12 30e-12} {25e-12 35e-12}
-} -result {1 1 0 0}
-
-test states-choose-first {the first state slower on both edges is swept alone} -body {
-    chosen_states {30e-12 20e-12} {35e-12 25e-12}
-} -result {0 0 0 0}
-
-test states-choose-both {each state slower on one edge: both are swept} -body {
-    chosen_states {30e-12 20e-12} {25e-12 35e-12}
-} -result {{0 1} {0 1} 0 0}
-
-# ------------------------------------------------------------------
-# points of a grid entry
+# tables of a group
 # ------------------------------------------------------------------
 # Entries of made-up values; ns and pF become seconds and farads.
 set units {time_scale 1e-9 cap_scale 1e-12}
@@ -109,20 +27,43 @@ proc entry {slews loads delay} {
                 delay [dict create rise $delay fall $delay]]
 }
 
-proc corner_list {entry} {
-    lmap point [::hedrift::characterise::corner_points $entry $::units] {
-        list [dict get $point id] [format %.3g [dict get $point slew]] [format %.3g [dict get $point load]]
+# point values whose every entry differs: edge digit, kind digit, row, column
+proc made_values {rows columns} {
+    set found {}
+    foreach edge {r f} edgeDigit {1 2} {
+        for {set i 0} {$i < $rows} {incr i} {
+            for {set j 0} {$j < $columns} {incr j} {
+                foreach kind {delay slew energy} kindDigit {1 2 3} {
+                    dict set found ${edge}_${i}_$j $kind $edgeDigit$kindDigit$i$j
+                }
+            }
+        }
     }
+    return $found
 }
 
-test states-corner-points-rows {three slews and two loads: the first and last of each} -body {
-    corner_list [entry {0.01 0.1 1.0} {0.002 0.2} [lrepeat 3 {0.1 0.1}]]
-} -result {{r_0_0 1e-11 2e-15} {r_0_1 1e-11 2e-13} {r_2_0 1e-09 2e-15} {r_2_1 1e-09 2e-13} {f_0_0 1e-11 2e-15} {f_0_1 1e-11 2e-13} {f_2_0 1e-09 2e-15} {f_2_1 1e-09 2e-13}}
+test states-tables-negative {a negative-unate group puts a rising input in cell_fall, fall_transition and fall_power} -body {
+    set group {id A related A sense negative_unate state {}}
+    set tables [::hedrift::characterise::group_tables [entry {0.01 1.0} {0.002 0.2 0.5} {}] $group [made_values 2 3]]
+    list [dict get $tables cell_fall] [dict get $tables fall_transition] [dict get $tables rise_power] \
+        [lsort [dict keys $tables]]
+} -result {{{1100 1101 1102} {1110 1111 1112}} {{1200 1201 1202} {1210 1211 1212}} {{2300 2301 2302} {2310 2311 2312}} {cell_fall cell_rise fall_power fall_transition rise_power rise_transition}}
 
-test states-corner-points-columns {two slews and three loads: the first and last of each} -body {
-    corner_list [entry {0.01 1.0} {0.002 0.02 0.2} [lrepeat 2 {0.1 0.1 0.1}]]
-} -result {{r_0_0 1e-11 2e-15} {r_0_2 1e-11 2e-13} {r_1_0 1e-09 2e-15} {r_1_2 1e-09 2e-13} {f_0_0 1e-11 2e-15} {f_0_2 1e-11 2e-13} {f_1_0 1e-09 2e-15} {f_1_2 1e-09 2e-13}}
+test states-tables-positive {a positive-unate group puts a rising input in cell_rise} -body {
+    set group {id S_A0 related S sense positive_unate when "A0&!A1" state {A0 1 A1 0}}
+    set tables [::hedrift::characterise::group_tables [entry {0.01 1.0} {0.002 0.2} {}] $group [made_values 2 2]]
+    list [dict get $tables cell_rise] [dict get $tables cell_fall]
+} -result {{{1100 1101} {1110 1111}} {{2100 2101} {2110 2111}}}
 
+test states-tables-missing-point {a point missing from the run fails} -body {
+    set group {id A related A sense negative_unate state {}}
+    set found [dict remove [made_values 2 2] f_1_1]
+    ::hedrift::characterise::group_tables [entry {0.01 1.0} {0.002 0.2} {}] $group $found
+} -returnCodes error -match glob -result {*f_1_1*}
+
+# ------------------------------------------------------------------
+# points of a grid entry
+# ------------------------------------------------------------------
 # A negative table delay (input ramp trailing the output) gives the
 # deck a delay hint of zero.
 proc delay_hints {delay} {
@@ -143,14 +84,16 @@ test states-delay-hint-negative-first {negative delay in the first row} -body {
 # ------------------------------------------------------------------
 # cell descriptions
 # ------------------------------------------------------------------
-test states-when-holds {every when holds in the state its group simulates} -body {
+test states-when-holds {every when holds in the state its group simulates, and in no other group's of its pin} -body {
     set wrong {}
     dict for {key cellDef} [::hedrift::cells] {
         foreach group [dict get $cellDef groups] {
             if {![dict exists $group when]} continue
-            foreach state [dict get $group states] {
-                if {![holds [dict get $group when] $state]} {
-                    lappend wrong "$key/[dict get $group id]"
+            foreach other [dict get $cellDef groups] {
+                if {[dict get $other related] ne [dict get $group related]} continue
+                set held [holds [dict get $group when] [dict get $other state]]
+                if {$held != ([dict get $other id] eq [dict get $group id])} {
+                    lappend wrong "$key/[dict get $group id] in [dict get $other id]"
                 }
             }
         }
@@ -162,21 +105,129 @@ test states-function-sense {each state makes the output follow the group's sense
     set wrong {}
     dict for {key cellDef} [::hedrift::cells] {
         foreach group [dict get $cellDef groups] {
-            foreach state [dict get $group states] {
-                set levels {}
-                foreach input {0 1} {
-                    set full [dict merge $state [list [dict get $group related] $input]]
-                    lappend levels [holds [dict get $cellDef function] $full]
+            set state [dict get $group state]
+            set levels {}
+            foreach input {0 1} {
+                set full [dict merge $state [list [dict get $group related] $input]]
+                lappend levels [holds [dict get $cellDef function] $full]
+            }
+            set expected [expr {[dict get $group sense] eq "negative_unate" ? {1 0} : {0 1}}]
+            if {$levels ne $expected} {
+                lappend wrong "$key/[dict get $group id] [list $state] gives $levels"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+# Every side state that sensitises a pin has a group of its own: the
+# states are counted from the function over every level of the side
+# inputs.
+test states-every-state-grouped {each sensitising side state of each pin has exactly one group} -body {
+    set wrong {}
+    dict for {key cellDef} [::hedrift::cells] {
+        set inputs [dict get $cellDef inputs]
+        foreach pin $inputs {
+            set others [lsearch -all -inline -exact -not $inputs $pin]
+            set count [llength $others]
+            for {set code 0} {$code < (1 << $count)} {incr code} {
+                set state {}
+                set index 0
+                foreach other $others {
+                    dict set state $other [expr {($code >> ($count - 1 - $index)) & 1}]
+                    incr index
                 }
-                set expected [expr {[dict get $group sense] eq "negative_unate" ? {1 0} : {0 1}}]
-                if {$levels ne $expected} {
-                    lappend wrong "$key/[dict get $group id] [list $state] gives $levels"
+                set low  [holds [dict get $cellDef function] [dict merge $state [list $pin 0]]]
+                set high [holds [dict get $cellDef function] [dict merge $state [list $pin 1]]]
+                set groups 0
+                foreach group [dict get $cellDef groups] {
+                    if {[dict get $group related] eq $pin && [::hedrift::ring::same_state [dict get $group state] $state]} {
+                        incr groups
+                    }
+                }
+                if {$groups != ($low != $high)} {
+                    lappend wrong "$key $pin {$state}: $groups groups"
                 }
             }
         }
     }
     set wrong
 } -result {}
+
+test states-split-groups {the side-state pins of the three cells have a group a state} -body {
+    lmap {key pin} {a21oi_2 B1 o211ai_1 B1 o211ai_1 C1 mux2i_1 A0 mux2i_1 A1} {
+        llength [lsearch -all -index 3 [lmap group [dict get [::hedrift::cell $key] groups] {
+            list id [dict get $group id] related [dict get $group related]}] $pin]
+    }
+} -result {3 3 3 2 2}
+
+# ------------------------------------------------------------------
+# cell file checks
+# ------------------------------------------------------------------
+# one made-up cell, changed one field at a time
+proc check_made {groups} {
+    set cellDef [dict create name made inputs {A B} output Y function "!(A&B)" groups $groups \
+                     ring {input A ties {B 1}}]
+    ::hedrift::check_cells [dict create made $cellDef]
+    return ok
+}
+
+set goodA {id A related A sense negative_unate state {B 1}}
+set goodB {id B related B sense negative_unate state {A 1}}
+
+test states-check-good {a cell of one group a pin passes} -body {
+    check_made [list $goodA $goodB]
+} -result ok
+
+test states-check-no-state {a group without its state fails} -body {
+    check_made [list {id A related A sense negative_unate} $goodB]
+} -returnCodes error -result {cell made: a group lacks state}
+
+test states-check-missing-side {a state that leaves a side input open fails} -body {
+    check_made [list {id A related A sense negative_unate state {}} $goodB]
+} -returnCodes error -match glob -result {*state {} must set exactly the side inputs {B}*}
+
+test states-check-own-pin {a state that sets the related pin fails} -body {
+    check_made [list {id A related A sense negative_unate state {A 1 B 1}} $goodB]
+} -returnCodes error -match glob -result {*must set exactly the side inputs*}
+
+test states-check-level {a level other than 0 or 1 fails} -body {
+    check_made [list {id A related A sense negative_unate state {B 2}} $goodB]
+} -returnCodes error -match glob -result {*B is 2 in its state*}
+
+test states-check-garbled-state {a state of odd length fails} -body {
+    check_made [list {id A related A sense negative_unate state {B}} $goodB]
+} -returnCodes error -match glob -result {*not pin and level pairs*}
+
+test states-check-no-when {two groups of one pin without when fail} -body {
+    check_made [list $goodA {id A0 related A sense negative_unate state {B 0}} $goodB]
+} -returnCodes error -match glob -result {*needs when "B"*}
+
+test states-check-wrong-when {a when that differs from the state fails, in either group} -body {
+    set second {id A_B0 related A sense negative_unate when "!B" sdf_cond "B == 1'b0" state {B 0}}
+    set first  {id A_B1 related A sense negative_unate when "!B" sdf_cond "B == 1'b1" state {B 1}}
+    list [catch {check_made [list $first $second $goodB]} one] [catch {check_made [list $second $first $goodB]} two] \
+        [string match {*A_B1: when "!B" differs from its state's "B"*} $one] \
+        [string match {*A_B1: when "!B" differs from its state's "B"*} $two]
+} -result {1 1 1 1}
+
+test states-check-wrong-sdf {an sdf_cond that differs from the state fails} -body {
+    set first  {id A_B1 related A sense negative_unate when "B" sdf_cond "B == 1'b0" state {B 1}}
+    set second {id A_B0 related A sense negative_unate when "!B" sdf_cond "B == 1'b0" state {B 0}}
+    check_made [list $first $second $goodB]
+} -returnCodes error -match glob -result {*A_B1: sdf_cond "B == 1'b0" differs from its state's "B == 1'b1"*}
+
+test states-check-lone-when {the only group of a pin with a when fails} -body {
+    check_made [list {id A related A sense negative_unate when "B" sdf_cond "B == 1'b1" state {B 1}} $goodB]
+} -returnCodes error -match glob -result {*the only group of its pin takes no when*}
+
+test states-check-same-id {two groups of one id fail} -body {
+    check_made [list $goodA $goodB [dict replace $goodB related A state {B 1}]]
+} -returnCodes error -match glob -result {*group B is given twice*}
+
+test states-check-unknown-pin {a related pin that is no input fails} -body {
+    check_made [list $goodA $goodB {id C related C sense negative_unate state {A 1 B 1}}]
+} -returnCodes error -match glob -result {*related pin C is not an input*}
 
 # xnor2_1 A: B=0 makes the inverting group and B=1 the following one,
 # and the deck of each group ties B as its when says
@@ -187,7 +238,7 @@ test states-xnor2-a-decks {xnor2_1 A groups tie B as their when says and switch 
     set found {}
     foreach group [dict get $cellDef groups] {
         if {[dict get $group related] ne "A"} continue
-        set state [lindex [dict get $group states] 0]
+        set state [dict get $group state]
         set points [list [dict create id r0 edge rise slew 50e-12 load 5e-15 expected 40e-12] \
                          [dict create id f0 edge fall slew 50e-12 load 5e-15 expected 40e-12]]
         set job [::hedrift::characterise::arc_job [dict get $group id] $corner $cellDef $group $state $points $header]

@@ -557,40 +557,32 @@ test validate-7.2 {histogram.py writes a plot and bin counts of every corner and
 # ------------------------------------------------------------------
 # simulation
 # ------------------------------------------------------------------
-test validate-4.1 {the largest value over two side states is kept in either order} -body {
+test validate-4.1 {the values of the group's one run are kept, and a missing run fails} -body {
     set header  [::hedrift::kit::liberty_header [::hedrift::kit::liberty_path tt_025C_1v80]]
     set corner  [::hedrift::corner tt_025C_1v80]
     set entry   [inverter_entry]
-    set group   {id A related A sense negative_unate states {{} {}}}
-    # state values: delay and slew in seconds, rise ids then fall ids
-    set states  {{10e-12 40e-12 30e-12 15e-12} {20e-12 25e-12 5e-12 60e-12}}
-    set result {}
-    foreach order {{0 1} {1 0}} {
-        set results {}
-        foreach stateIndex {0 1} source $order {
-            lassign [lindex $states $source] riseDelay riseSlew fallDelay fallSlew
-            set values {}
-            foreach point [::hedrift::validate::deck_points $entry $header] {
-                if {[dict get $point edge] eq "rise"} {
-                    set delay $riseDelay
-                    set slew $riseSlew
-                } else {
-                    set delay $fallDelay
-                    set slew $fallSlew
-                }
-                foreach {kind value} [list d $delay s $slew q 0 qi 0 ia 0 ib 0 w 1e-9] {
-                    dict set values ${kind}_[dict get $point id] $value
-                }
-            }
-            dict set results validate/clkinv_8/A/$stateIndex $values
+    set group   {id A related A sense negative_unate state {}}
+    # delay and slew in seconds, rise then fall
+    lassign {10e-12 40e-12 30e-12 15e-12} riseDelay riseSlew fallDelay fallSlew
+    set values {}
+    foreach point [::hedrift::validate::deck_points $entry $header] {
+        if {[dict get $point edge] eq "rise"} {
+            set delay $riseDelay
+            set slew $riseSlew
+        } else {
+            set delay $fallDelay
+            set slew $fallSlew
         }
-        set found [::hedrift::validate::simulated $results $corner clkinv_8 $group $entry $header]
-        lappend result [lmap id {v_r_3 v_f_3} {
-            list [format %.3f [dict get $found $id delay]] [format %.3f [dict get $found $id slew]]
-        }]
+        foreach {kind value} [list d $delay s $slew q 0 qi 0 ia 0 ib 0 w 1e-9] {
+            dict set values ${kind}_[dict get $point id] $value
+        }
     }
-    set result
-} -result {{{0.020 0.040} {0.030 0.060}} {{0.020 0.040} {0.030 0.060}}}
+    set found [::hedrift::validate::simulated [dict create validate/clkinv_8/A $values] $corner clkinv_8 \
+                   $group $entry $header]
+    list [lmap id {v_r_3 v_f_3} {
+            list [format %.3f [dict get $found $id delay]] [format %.3f [dict get $found $id slew]]
+        }] [catch {::hedrift::validate::simulated {} $corner clkinv_8 $group $entry $header} message] $message
+} -result {{{0.010 0.040} {0.030 0.015}} 1 {validate: no results for job validate/clkinv_8/A}}
 
 test validate-4.2 {clkinv_8 off the grid: positive values, input rise gives output fall} -body {
     require_tool ngspice
@@ -619,6 +611,6 @@ test validate-4.2 {clkinv_8 off the grid: positive values, input rise gives outp
     set centres [llength [::hedrift::validate::centre_points $entry]]
     list [lmap job $jobs {dict get $job name}] [expr {[dict size $found] - 2 * $centres}] $nonPositive \
         [dict get $edges v_r] [dict get $tables v_r] [dict get $edges v_f] [dict get $tables v_f]
-} -result {validate/clkinv_8/A/0 16 {} fall {delay cell_fall slew fall_transition} rise {delay cell_rise slew rise_transition}}
+} -result {validate/clkinv_8/A 16 {} fall {delay cell_fall slew fall_transition} rise {delay cell_rise slew rise_transition}}
 
 cleanupTests

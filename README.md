@@ -45,12 +45,12 @@ The commands of `bin/hedrift` built so far are listed below. One table in bin/he
 | `hedrift gate` | the validation gate: every group in a written library passes, and every group left out stands on signoff/pending |
 | `hedrift build` | netlists of every cell at every corner, then `characterise` for every corner of corners/built.tcl, printing decks done of total and cache hits as it goes |
 | `hedrift netlists -corner C` | the cell netlists that hedrift and `signoff` both simulate, in build/netlists/C/ |
-| `hedrift delay -cell C -arc A-Y -edge rise -dvth_p 0.05 -dvth_n 0.02 -vdd 1.8 -temp 25 -slew 0.1 -load 0.01` | delay and slew of one arc (UC1) in the library's units; `-edge` is the output edge and `-when` selects the side state of a non-unate pin |
+| `hedrift delay -cell C -arc A-Y -edge rise -dvth_p 0.05 -dvth_n 0.02 -vdd 1.8 -temp 25 -slew 0.1 -load 0.01` | delay and slew of one arc (UC1) in the library's units; `-edge` is the output edge and `-when` selects the side state of a pin with several timing groups |
 | `hedrift dcalc` | the calculator against OpenSTA `report_dcalc` on one-instance designs of every cell of every built corner |
 | `hedrift map` | a 4-bit adder and parity tree mapped by Yosys with every built library and timed by OpenSTA |
 | `hedrift ring -ring rings/ring_mixed.tcl -corner tt_025C_1v80 -dvth_p 0.05 -dvth_n 0.02` | a ring's period or a chain's delays from the tables, fresh and aged, with its Verilog, SPEF, SDF and ngspice views in build/rings/ (UC2) |
 | `hedrift ringsim -rings {...} -corner C -dvth_p V -dvth_n V -stress_voltage V -stress_temp C -schedule S -out F` | transient runs of rings, fresh and aged, with their measured precision, written as a frequency file |
-| `hedrift paths` | the timed-path gate: every ring and chain of rings/ against its transient run, within 10% |
+| `hedrift paths` | the timed-path gate: every ring and chain of rings/ against its transient run at the four CI corners, within 10% with no list of excused rows, and the ageing shift of each from the tables against the transient shift |
 | `hedrift shift -law tests/cases/law_example.txt -schedule {ramp 1.8 2.4}` | the threshold shift of each device type after a stress history |
 | `hedrift sense -ring rings/ring_clkinv_8.tcl -corner tt_025C_1v80 -dvth_p 0.05 -dvth_n 0.02` | the apparent added delay per gate at sense supplies of 1.2 V to 1.8 V; it must fall strictly as the supply rises |
 | `hedrift project -ring F -corner C -law F -schedule {constant V 125 10000} -voltages {2.0 2.1 2.2 2.3} -nominal 1.8` | the added delay at several stress voltages, fitted as alpha * V^beta and projected to the nominal stress voltage, against a direct run (5%) and the law's gamma (10%) |
@@ -73,10 +73,10 @@ The repository is laid out as follows.
 | bin/hedrift | command line |
 | lib/ | Tcl package hedrift, one file a stage |
 | templates/ | ngspice deck templates, the ngspice start-up file, OpenSTA script templates |
-| cells/sky130_fd_sc_hd.tcl | the six cells: pins, function, timing groups, sensitising side states, ring ties |
+| cells/sky130_fd_sc_hd.tcl | the six cells: pins, function, one timing group a sensitising side state, ring ties |
 | corners/ | one file a corner, and built.tcl |
 | grids/ | index vectors per corner, cell and timing group, written by `hedrift grid` |
-| rings/ | ring and chain descriptions of the timed-path gate, and misses, its list of rows outside the bound; rings/inverse/ holds the five-stage rings of the inverse |
+| rings/ | ring and chain descriptions of the timed-path gate; rings/inverse/ holds the five-stage rings of the inverse |
 | liberty/ | the committed one-cell samples, written by `hedrift characterise` |
 | reports/ | short committed reports, each naming the command that made it |
 | plots/ | Python plotting scripts (error histograms of the validation) |
