@@ -42,7 +42,7 @@ ngspice runs with ``method=gear`` and ``reltol=1e-4``. The maximum step is one t
 
 A deck holds at most 60 points, and the decks of a corner, its validation decks among them, go to the two workers longest first.
 
-The grids of the four fresh corners were chosen by ``hedrift grid -corner C`` at commit 2e1e58d, the first with the step check, and every group met the refinement target. The sizes (slews x loads) are given below.
+The grids of the four fresh corners were chosen by ``hedrift grid -corner C`` at commit 2e1e58d, the first with the step check, and the groups of the split side states of a21oi_2, o211ai_1 and mux2i_1 by ``hedrift grid -corner C -cells {a21oi_2 o211ai_1 mux2i_1}`` on the tree of commit cab218b, which chose the other groups of those cells again with the same vectors. Every group met the refinement target, and none reached the 20-point limit. The sizes (slews x loads) are given below.
 
 .. list-table::
    :header-rows: 1
@@ -64,37 +64,37 @@ The grids of the four fresh corners were chosen by ``hedrift grid -corner C`` at
      - A, B, C 10 x 8
      - A, C 11 x 11, B 11 x 10
    * - a21oi_2
-     - A1, A2 10 x 8, B1 12 x 11
-     - A1 10 x 8, A2 8 x 8, B1 11 x 8
-     - A1 10 x 8, A2 9 x 8, B1 10 x 8
-     - A1, A2 11 x 10, B1 12 x 14
+     - A1, A2 10 x 8, B1 (each of three states) 12 x 11
+     - A1 10 x 8, A2 8 x 8, B1 (each state) 11 x 8
+     - A1 10 x 8, A2 9 x 8, B1_A1_0_A2_0 11 x 8, other B1 10 x 8
+     - A1, A2 11 x 10, B1_A1_0_A2_0 11 x 14, B1_A1_0_A2_1 14 x 14, B1_A1_1_A2_0 12 x 14
    * - o211ai_1
-     - A1, A2, B1, C1 10 x 8
-     - A1 8 x 8, A2, C1 9 x 8, B1 10 x 8
-     - A1, B1 8 x 8, A2, C1 9 x 8
-     - A1, B1 11 x 8, A2 11 x 10, C1 11 x 9
+     - C1_A1_1_A2_1_B1_1 11 x 8, the other seven 10 x 8
+     - A1 8 x 8, A2 and B1 and C1 (six groups) 9 x 8 or 10 x 8
+     - A1, B1_A1_1_A2_0_C1_1 8 x 8, A2, C1_A1_1_A2_0_B1_1 9 x 8, the other four 10 x 8
+     - A1, B1_A1_1_A2_0_C1_1 11 x 8, C1_A1_1_A2_0_B1_1 11 x 9, the other five 11 x 10 or 11 x 11
    * - mux2i_1
-     - A0, A1, S_A1 10 x 8, S_A0 8 x 8
-     - all 8 x 8
-     - A0, A1, S_A1 9 x 8, S_A0 8 x 8
-     - A0, A1, S_A1 11 x 9, S_A0 9 x 8
+     - A0_A1_0_S_0, A1_A0_0_S_1, S_A1 10 x 8, A0_A1_1_S_0, A1_A0_1_S_1 10 x 9, S_A0 8 x 8
+     - A0 and A1 (four groups) 9 x 8, S_A0, S_A1 8 x 8
+     - A0_A1_0_S_0, A1_A0_0_S_1 10 x 8, A0_A1_1_S_0, A1_A0_1_S_1, S_A1 9 x 8, S_A0 8 x 8
+     - A0_A1_0_S_0, A1_A0_0_S_1, S_A1 11 x 9, A0_A1_1_S_0, A1_A0_1_S_1 12 x 11, S_A0 9 x 8
    * - xnor2_1
      - A_B0 10 x 8, A_B1, B_A1 9 x 8, B_A0 11 x 9
      - A_B0, A_B1, B_A1 8 x 8, B_A0 9 x 8
      - A_B0, B_A0 9 x 8, A_B1, B_A1 8 x 8
      - A_B0 11 x 10, A_B1, B_A1 10 x 8, B_A0 11 x 11
    * - points a corner
-     - 1,609
-     - 1,362
-     - 1,384
-     - 2,035
+     - 2,381
+     - 2,002
+     - 2,032
+     - 3,122
 
-Group ids are those of cells/sky130_fd_sc_hd.tcl (S_A0 is S with A0=1 and A1=0, A_B1 is A with B=1). Before the step check, the positive-unate groups S_A0, A_B1 and B_A1 stopped at the 20 x 20 limit at tt_025C_1v80, tt_025C_1v40 and ss_100C_1v60 with midpoint misses of 2.4 to 3.3 times the target, and the tt_025C_1v80 grids held 2,626 points (grids/ at commit e0416b5).
+Group ids are those of cells/sky130_fd_sc_hd.tcl (S_A0 is S with A0=1 and A1=0, A_B1 is A with B=1, and B1_A1_0_A2_1 is B1 with A1=0 and A2=1). Before the step check, the positive-unate groups S_A0, A_B1 and B_A1 stopped at the 20 x 20 limit at tt_025C_1v80, tt_025C_1v40 and ss_100C_1v60 with midpoint misses of 2.4 to 3.3 times the target, and the tt_025C_1v80 grids held 2,626 points (grids/ at commit e0416b5).
 
 4. Accuracy
 ===========
 
-The figures below come from the run of ``.ci/run`` at commit 17810a3 on a clean clone with an empty HOME, two workers on two cores (``taskset -c 0,1``) and an empty cache, through its steps ``make build`` (validation), ``signoff run signoff/hedrift.toml`` (arc shares and kit median), ``hedrift dcalc`` and ``hedrift map``. Validation off the grid simulates, for every group and edge, 8 Halton points, none within 10% of a grid line and one in the last interval of each axis, and the centres of the grid cells next to the group's worst midpoint in the grid file. The bound is 5% or 2 ps, whichever is larger. No group missed it, so no group was left out, and ``signoff`` passed all 1,368 arc items and all three kit comparisons (verdict SIGNOFF PASS).
+The figures below come from the run of ``.ci/run`` at commit be7796a on a clean clone with an empty HOME, two workers on two cores (``taskset -c 0,1``) and an empty cache, through its steps ``make build`` (validation), ``signoff run signoff/hedrift.toml`` (arc shares and kit median), ``hedrift dcalc`` and ``hedrift map``. Validation off the grid simulates, for every group and edge, 8 Halton points, none within 10% of a grid line and one in the last interval of each axis, and the centres of the grid cells next to the group's worst midpoint in the grid file. The bound is 5% or 2 ps, whichever is larger. No group missed it, so no group was left out for accuracy off the grid, and ``signoff`` passed all 1,743 arc items and all three kit comparisons. Its verdict was SIGNOFF OPEN, because o211ai_1 is left out of ss_100C_1v60 (below).
 
 The table gives, for each corner, the worst error off the grid in percent and in ps (from different points), the worst of the centre points alone, the largest share of the bound, and the median error of the tables against the kit's own tables.
 
@@ -109,26 +109,26 @@ The table gives, for each corner, the worst error off the grid in percent and in
      - Share of bound
      - Kit median
    * - tt_025C_1v80
-     - 3.80 (clkinv_8)
-     - 15.54 (a21oi_2 B1)
-     - 3.80, 15.54
-     - 0.74
-     - 9.6%
+     - 5.07 (a21oi_2 B1_A1_0_A2_1, 1.6 ps)
+     - 19.24 (a21oi_2 B1_A1_0_A2_0)
+     - 5.07, 19.24
+     - 0.78
+     - 11.5%
    * - tt_025C_1v80_aged_p50_n20
-     - 3.84 (clkinv_8)
-     - 14.30 (a21oi_2 B1)
-     - 3.84, 14.30
-     - 0.73
+     - 4.16 (a21oi_2 B1_A1_0_A2_1)
+     - 18.40 (a21oi_2 B1_A1_0_A2_0)
+     - 4.16, 18.40
+     - 0.83
      - not compared (aged)
    * - tt_025C_1v40
      - 4.40 (clkinv_8)
-     - 18.03 (o211ai_1 B1)
+     - 18.03 (o211ai_1 B1_A1_1_A2_0_C1_1)
      - 4.40, 18.03
      - 0.88
      - no kit table
    * - tt_025C_1v40_aged_p50_n20
      - 4.65 (clkinv_8)
-     - 16.11 (o211ai_1 B1)
+     - 16.11 (o211ai_1 B1_A1_1_A2_0_C1_1)
      - 4.65, 16.11
      - 0.93
      - not compared (aged)
@@ -137,28 +137,30 @@ The table gives, for each corner, the worst error off the grid in percent and in
      - 10.89 (clkinv_8)
      - 3.24, 8.72
      - 0.65
-     - 23.7%
+     - 23.6% (without o211ai_1)
    * - ss_100C_1v60_aged_p50_n20
-     - 3.32 (a21oi_2 B1)
+     - 3.40 (a21oi_2 B1_A1_0_A2_1)
      - 11.15 (clkinv_8)
-     - 3.23, 9.24
-     - 0.66
+     - 3.40, 9.24
+     - 0.68
      - not compared (aged)
    * - ff_n40C_1v95
      - 32.02 (clkinv_8, a 2.8 ps delay)
-     - 10.42 (nand3_1 B)
-     - 9.83, 10.42
+     - 17.26 (o211ai_1 C1_A1_1_A2_1_B1_1)
+     - 16.71, 17.26
      - 0.94
-     - 11.0%
+     - 10.8%
 
-The share of bound is the largest error over max(5%, 2 ps). The 32% at ff_n40C_1v95 is 0.9 ps on a delay of -2.8 ps at a 1.26 ns input, inside the 2 ps floor. Where the centre figures equal the overall worst, the worst point was a centre point, so the eight Halton points alone would have reported less. The kit median is ``signoff``'s reference check on plain netlists (bound 25%). The kit's tables come from extracted layouts, so plain netlists give smaller delays at small loads, and the ss_100C_1v60 median of 23.7% leaves little margin (o211ai_1 is furthest, at 26.7%).
+The share of bound is the largest error over max(5%, 2 ps). The 32% at ff_n40C_1v95 is 0.9 ps on a delay of -2.8 ps at a 1.26 ns input, inside the 2 ps floor, and the 5.07% at tt_025C_1v80 is 1.6 ps, inside it too. Where the centre figures equal the overall worst, the worst point was a centre point, so the eight Halton points alone would have reported less. The kit median is ``signoff``'s reference check on plain netlists (bound 25%). The kit's tables come from extracted layouts, so plain netlists give smaller delays at small loads.
+
+The kit has one unconditional B1 (and C1) table for a21oi_2 and o211ai_1, and ``signoff`` compares every side-state group of a pin with it. With one group a side state, o211ai_1 has eight groups and sits 30.2% from the kit's ss tables at the median, which put the ss_100C_1v60 median at 25.36%, over the bound (``signoff run`` on the seven-corner build of the tree of commit cab218b, against 23.66% with four groups at commit 17810a3). o211ai_1 is therefore left out of the ss_100C_1v60 library (corners/built.tcl) and stands on signoff/pending by name with that error, and the corner's median without it is 23.65%. It stays in the aged ss corner, which is not compared with the kit.
 
 The calculator agrees with OpenSTA ``report_dcalc`` within the 0.1% or 0.01 ps gate at every built corner (``hedrift dcalc``), and the 4-bit adder and parity tree maps and times with every library (``hedrift map``).
 
 5. Cost
 =======
 
-The committed report reports/ci_time.txt gives the time of every CI step on two cores in the run it names (``.ci/run`` at commit daa32f8, 1,319 s in all, with the steps of the rings, the sense sweep, the projection and the inverse). The run at commit 17810a3, the first of the seven corners and before those steps, took 1,054 s (17.6 min), 890 s of it in ``hedrift build``. Since commit deb8d68 the tests that need the tt_025C_1v80 library make it first, and the build takes it from the cache.
+The committed report reports/ci_time.txt gives the time of every CI step on two cores in the run it names (``.ci/run`` at commit be7796a, 1,486 s in all, with one timing group a side state, 27 groups a corner). In that run ``hedrift build`` took 401 s and ``signoff run`` 44 s, against 669 s and 95 s at commit 5c4eea4 with 21 groups and a sweep of every side state at the four grid corners; ``make test`` took 295 s. The machine's other six cores ran other work of this project during both runs, so step times differ by up to 1.4 times between runs of the same work. Since commit deb8d68 the tests that need the tt_025C_1v80 library make it first, and the build takes it from the cache.
 
 The pool balance and the cost of a rerun were measured by ``tclsh bench/balance.tcl tt_025C_1v80`` under ``taskset -c 0,1`` at commit 04b1afe (reports/benchmark_tt_025C_1v80.txt). The table lists them.
 

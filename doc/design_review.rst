@@ -227,8 +227,8 @@ Building rings and chains brought up the findings below.
      - Covered by
    * - The mux2i_1 ring's period from the tables is 10.08% over its transient run at tt_025C_1v80 and 10.46% aged. The A0 table holds the larger value of its two side states at every point, and the ring ties the faster one (A1=0).
      - medium
-     - None in the library: an arc without ``when`` must hold the worst state. The rows stand in rings/misses with their errors, and the gate fails if either moves or passes. State-dependent tables for multi-state unate arcs would serve the ring's own state.
-     - ``hedrift paths`` in CI; tests/paths.test: paths-judge-listed, paths-judge-listed-moved, paths-judge-listed-passing
+     - One timing group a side state (section 10). rings/misses is gone, and no list excuses a ring.
+     - ``hedrift paths`` in CI (-0.22% and -0.19% in the run at commit be7796a); tests/ring.test: ring-side-state-group
    * - A ring gate run at twice the maximum step moved the mux2i_1 ring by 0.2% and passed it at +9.87%.
      - medium
      - The gate uses the base run of ``hedrift ringsim``, whose precision ``ringsim`` measures (below 0.13% on every ring of the set), never a coarser run.
@@ -356,3 +356,37 @@ The third design review of the plan reported five findings on the ring side, the
      - high
      - Receiver capacitance per timing group and a run that settles whether OpenSTA's ``ccs_ceff`` uses it, with transient chains driven by the declared edge (design sections 6.2 and 9). Not built yet.
      - signoff/pending: plan:receiver-capacitance, plan:driver-waveform
+
+10. Findings of the side-state work
+===================================
+
+Splitting the multi-state pins into one timing group a side state brought up the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A group sensitised by several side states (a21oi_2 B1, o211ai_1 B1 and C1, mux2i_1 A0 and A1) held the largest value of its states at every point, so the mux2i_1 ring, which ties the faster state, was timed 10.08% over its transient run, and a state swept alone gave transition and power tables that were not the largest (case:state-sweep-tables on signoff/pending).
+     - high
+     - Each side state has a timing group of its own with a ``when`` and an ``sdf_cond`` that fix every side input, and the cell loader checks both against the state. The ring walk, the chain path and the SDF take the group of the tied state, and a ``hedrift delay`` query of such a pin without ``-when`` fails, listing the states. The grids of the new groups were chosen by ``hedrift grid``. case:state-sweep-tables is closed.
+     - tests/states.test (states-every-state-grouped, states-check-*); tests/calculator.test: calculator-side-state-needs-when, calculator-side-state-when; tests/grid.test: grid-state-*; tests/ring.test: ring-side-state-group; ``hedrift paths`` in CI
+   * - rings/misses excused two rows of the timed-path gate, an accuracy gate, and the gate ran on fewer corners without a word when a CI corner was missing from corners/built.tcl.
+     - high
+     - The list is gone and any row outside 10% fails CI. A CI corner missing from corners/built.tcl fails the gate.
+     - tests/paths.test: paths-judge-over, paths-judge-under, paths-judge-mixed, paths-judge-every-miss, paths-ci-corners, paths-ci-corner-missing, paths-ci-corners-garbled
+   * - With eight groups, o211ai_1 weighs 2,112 of 7,252 entries of the ss_100C_1v60 kit comparison at a median of 30.2% (the kit's single B1 and C1 tables against each side state), and the corner's kit median rose from 23.66% to 25.36%, over its 25% bound.
+     - high
+     - o211ai_1 is left out of the ss_100C_1v60 library and stands on signoff/pending by name with its measured error, as the rule for a model that misses says. The corner's median without it is 23.65%. No bound was changed.
+     - ``signoff run`` in CI (reference and liberty checks)
+   * - With the side states split, faster states have smaller fresh delays at slow input slews, so more cell input edges take a derate above 2.0: a21oi_2 and o211ai_1 rise at one year (2.60 and 2.21), mux2i_1 rise at ten years (2.39).
+     - medium
+     - The edges stand on signoff/pending by name with their derates (13 rows over the three ages of ``make derate``). The design-window derates of the design's section 12 are not built yet (plan:derate-design-window).
+     - ``make derate`` in CI (the pending check of ``hedrift derate -pending``)
+   * - The tables' ageing shift of the clkinv_8 and nand3_1 rings is 9% to 11% short of the transient shift (ring_clkinv_8 -11.35% at 1.8 V in the run at commit be7796a), while the mixed rings are within 2.1%.
+     - medium
+     - Reported by ``hedrift paths`` and not gated in this step. The stage model fitted to rings (plan:driver-waveform, plan:receiver-capacitance) addresses it.
+     - reports/paths.txt; doc/rings.rst, section 3

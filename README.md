@@ -4,7 +4,7 @@ hedrift is an ageing-aware delay calculator for ring-oscillator correlation on s
 
 ## 1. Commands on a fresh machine
 
-The main job installs what hedrift uses, characterises the six cells at all seven corners of corners/built.tcl, runs the gates of the four use cases and runs the sign-off:
+The main job installs what hedrift uses, characterises the six cells at the seven corners of corners/built.tcl (o211ai_1 is left out at ss_100C_1v60 and stands on signoff/pending), runs the gates of the four use cases and runs the sign-off:
 
     make
 
