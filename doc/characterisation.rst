@@ -12,7 +12,7 @@ One deck sweeps at most 60 points of one timing group of one cell at one corner,
 2. Measurements
 ===============
 
-Thresholds, slew derate and units are read from the header of the kit's tt Liberty file. The input is a linear ramp whose 20% to 80% time is the table slew. The figures are taken as follows.
+Thresholds, slew derate and units are read from the header of the kit's tt Liberty file. The input is the declared edge of templates/edge.tcl, scaled so that its 20% and 80% crossings lie one table slew apart, and its points are the breakpoints of the input source. The edge is 0.15 of the way from a linear ramp to the mean edge of the nets of ring_clkinv_8 at tt_025C_1v80 (``hedrift edge -blend 0.15``), the blend that brought the rings closest in the study of the rings and chains datasheet (hedrift rings and chains), section 4. The same edge is declared to ``signoff`` as its ``[models] waveform`` and written in every Liberty file as its ``normalized_driver_waveform``. The figures are taken as follows.
 
 .. list-table::
    :header-rows: 1
@@ -26,6 +26,8 @@ Thresholds, slew derate and units are read from the header of the kit's tt Liber
      - output 20% to 80% time, divided by the derate (1.0)
    * - pin capacitance
      - charge delivered by the input source over the swing at the first grid point, for each input edge; the largest over the pin's timing groups
+   * - receiver capacitance
+     - charge delivered by the input source from the start of the edge to its 50% crossing, over that voltage step (receiver_capacitance1), and from there to the end of the window, over the rest (receiver_capacitance2), for each input edge and every grid point of the timing group
    * - internal energy
      - supply charge times the supply, less the leakage over the window and, on a rising output, the load's C times Vdd squared
    * - leakage
@@ -38,7 +40,7 @@ Every timing group is swept in exactly one side state. Where several side states
 
 ``hedrift grid`` starts each timing group from 8 slews (5 ps to 1.5 ns) and 8 loads (0.5 fF to the load at which the slower output edge reaches 1.5 ns at the first slew, found by a bisection of 12 runs). Every interval's midpoint is simulated, and an interval whose midpoint misses bilinear interpolation by more than 3% or 1.2 ps is split, for at most 4 passes and 20 points an axis. Aged corners use the index vectors of the fresh corner.
 
-ngspice runs with ``method=gear`` and ``reltol=1e-4``. The maximum step is one twentieth of the expected output slew, at most 20 ps and at least 0.1 ps. A point whose step was more than 1.25 times the step of the output slew it measured is simulated again with that slew, for at most three rounds, because a new grid point starts from a generous guess of its slew and a step set by that guess gave slews up to 15% high. The stop time is the end of the input ramp plus ten output slews and twice the expected delay. A step floor of 1 ps left about four steps on the fastest output edge and missed a run with ten times smaller steps and ``reltol=1e-5`` by 1.19% in slew, so the floor is 0.1 ps (tests/step.test as run at commit 9aede3b). A deck that ends in "Timestep too small" exactly at a stop time, after every measurement of the point was taken, is simulated again with its stop times moved by 1e-5.
+ngspice runs with ``method=gear`` and ``reltol=1e-4``. The maximum step is one twentieth of the expected output slew, at most 20 ps and at least 0.1 ps. A point whose step was more than 1.25 times the step of the output slew it measured is simulated again with that slew, for at most three rounds, because a new grid point starts from a generous guess of its slew and a step set by that guess gave slews up to 15% high. The stop time is the end of the input edge plus ten output slews and twice the expected delay. A step floor of 1 ps left about four steps on the fastest output edge and missed a run with ten times smaller steps and ``reltol=1e-5`` by 1.19% in slew, so the floor is 0.1 ps (tests/step.test as run at commit 9aede3b). A deck that ends in "Timestep too small" exactly at a stop time, after every measurement of the point was taken, is simulated again with its stop times moved by 1e-5.
 
 A deck holds at most 60 points, and the decks of a corner, its validation decks among them, go to the two workers longest first.
 

@@ -354,8 +354,8 @@ The third design review of the plan reported five findings on the ring side, the
    * - V5
      - With receiver capacitances used only by the ring walk, OpenSTA and the walk load a clkinv_8 stage differently, and a chain driven by a linear ramp adds a further 10%.
      - high
-     - Receiver capacitance per timing group and a run that settles whether OpenSTA's ``ccs_ceff`` uses it, with transient chains driven by the declared edge (design sections 6.2 and 9). Not built yet.
-     - signoff/pending: plan:receiver-capacitance, plan:driver-waveform
+     - Receiver capacitance per timing group and a run that settles whether OpenSTA's ``ccs_ceff`` uses it, with transient chains driven by the declared edge (design sections 6.2 and 9). Built (section 11). OpenSTA 3.1.0 does not use the receiver tables with NLDM delay tables, and the study of section 11 found the pin capacitance the better load for the ring walk, so the walk and OpenSTA load a stage alike. Chains are timed by OpenSTA with the walk's SDF, and OpenSTA without the SDF is reported beside them.
+     - the timed-path gate on chains (``hedrift paths`` in CI); tests/receiver.test: receiver-sta-two-stage (a clkinv_8 into a clkinv_8, OpenSTA's driver delay against the calculator at the receiving pin's capacitance, under both delay calculators and with the receiver tables scaled); tests/ringsim.test: ringsim-chain-edge
 
 10. Findings of the side-state work
 ===================================
@@ -389,4 +389,4 @@ Splitting the multi-state pins into one timing group a side state brought up the
    * - The tables' ageing shift of the clkinv_8 and nand3_1 rings is 9% to 11% short of the transient shift (ring_clkinv_8 -11.35% at 1.8 V in the run at commit be7796a), while the mixed rings are within 2.1%.
      - medium
      - Reported by ``hedrift paths`` and not gated in this step. The stage model fitted to rings (plan:driver-waveform, plan:receiver-capacitance) addresses it.
-     - reports/paths.txt; doc/rings.rst, section 3
+     - reports/paths.txt; hedrift rings and chains, section 3

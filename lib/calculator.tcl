@@ -127,6 +127,39 @@ proc ::hedrift::calculator::lookup {path cell pin related edge slew load {when "
     return $result
 }
 
+# edge is the input edge, as in the Liberty table names, unlike the
+# output edge of lookup. Returns {first C1 second C2}, the receiver
+# capacitance before and after the input threshold in the library's
+# capacitance unit, interpolated as lookup does.
+proc ::hedrift::calculator::receiver {path cell pin related edge slew load {when ""}} {
+    if {!([::hedrift::is_number $slew] && $slew >= 0 && [::hedrift::is_number $load] && $load >= 0)} {
+        check_point $slew $load
+    }
+    if {$edge ni {rise fall}} {
+        ::hedrift::fail "edge must be rise or fall (the input edge), not '$edge'"
+    }
+
+    lassign [held $path] stamp liberty
+    if {![dict exists $liberty cells $cell]} {
+        ::hedrift::fail "cell $cell is not in $path"
+    }
+    set arc [::hedrift::nldm::find_arc $liberty $cell $pin $related {*}[expr {$when eq "" ? {} : [list $when]}]]
+
+    set result {}
+    foreach {key name} [list first receiver_capacitance1_$edge second receiver_capacitance2_$edge] {
+        if {![dict exists $arc $name]} {
+            set where "$cell $related to $pin"
+            if {$when ne ""} {
+                append where " when '$when'"
+            }
+            ::hedrift::fail "$where has no $name table in $path"
+        }
+        lassign [::hedrift::nldm::prepare [dict get $arc $name]] index_1 index_2 values
+        dict set result $key [lindex [::hedrift::nldm::interpolate $index_1 $index_2 [list $values] $slew $load] 0]
+    }
+    return $result
+}
+
 # ------------------------------------------------------------------
 # arguments of a query
 # ------------------------------------------------------------------

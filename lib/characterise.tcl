@@ -415,7 +415,8 @@ proc ::hedrift::characterise::refined_job {job points} {
 }
 
 # Per point: delay and output slew (library time unit), internal
-# energy (V times the capacitance unit), input capacitance (cap unit).
+# energy (V times the capacitance unit), input capacitance and the
+# receiver capacitance of both halves of the input edge (cap unit).
 proc ::hedrift::characterise::point_values {values points corner group header} {
     set vdd    [dict get $corner vdd]
     set time   [dict get $header time_scale]
@@ -425,21 +426,31 @@ proc ::hedrift::characterise::point_values {values points corner group header} {
     set found {}
     foreach point $points {
         set id [dict get $point id]
-        foreach kind {d s q qi ia ib w} {
+        set edge [dict get $point edge]
+        foreach kind {d s q qi qh ia ib w} {
             set $kind [dict get $values ${kind}_$id]
         }
-        set outEdge [::hedrift::deck::output_edge [dict get $point edge] [dict get $group sense]]
+        set outEdge [::hedrift::deck::output_edge $edge [dict get $group sense]]
 
         # supply energy less leakage and, on the charging edge, the load's CV2
         set supplied [expr {-$q * $vdd}]
         set leaked   [expr {-($ia + $ib) / 2.0 * $vdd * $w}]
         set stored   [expr {$outEdge eq "rise" ? [dict get $point load] * $vdd * $vdd : 0.0}]
+
+        # input charge before and after the input threshold
+        lassign [expr {$edge eq "rise" ? [list 0.0 $vdd] : [list $vdd 0.0]}] v0 v1
+        set threshold [expr {$vdd * [dict get $header input_threshold_pct_$edge] / 100.0}]
+        if {!($threshold > 0.0 && $threshold < $vdd)} {
+            ::hedrift::fail "point $id: input threshold $threshold V does not lie inside the swing 0 to $vdd V"
+        }
         dict set found $id [dict create \
-            delay    [expr {$d / $time}] \
-            slew     [expr {$s / $derate / $time}] \
-            energy   [expr {($supplied - $leaked - $stored) / $energy}] \
-            cin      [expr {abs($qi) / $vdd / $cap}] \
-            out_edge $outEdge]
+            delay     [expr {$d / $time}] \
+            slew      [expr {$s / $derate / $time}] \
+            energy    [expr {($supplied - $leaked - $stored) / $energy}] \
+            cin       [expr {abs($qi) / $vdd / $cap}] \
+            receiver1 [expr {abs($qh) / abs($threshold - $v0) / $cap}] \
+            receiver2 [expr {abs($qi - $qh) / abs($v1 - $threshold) / $cap}] \
+            out_edge  $outEdge]
     }
     return $found
 }
@@ -477,14 +488,17 @@ proc ::hedrift::characterise::leakage_states {values corner cellDef header} {
 # ------------------------------------------------------------------
 # tables of a group
 # ------------------------------------------------------------------
-# found: the point values of the group's one side state
+# found: the point values of the group's one side state. Delay, slew
+# and power tables are named by the output edge, receiver tables by
+# the input edge.
 proc ::hedrift::characterise::group_tables {entry group found} {
     set rows [llength [dict get $entry index_1]]
     set columns [llength [dict get $entry index_2]]
     set tables {}
     foreach edge {rise fall} {
         set outEdge [::hedrift::deck::output_edge $edge [dict get $group sense]]
-        foreach {table kind} [list cell_$outEdge delay ${outEdge}_transition slew ${outEdge}_power energy] {
+        foreach {table kind} [list cell_$outEdge delay ${outEdge}_transition slew ${outEdge}_power energy \
+                                  receiver_capacitance1_$edge receiver1 receiver_capacitance2_$edge receiver2] {
             set values {}
             for {set i 0} {$i < $rows} {incr i} {
                 set row {}
@@ -579,7 +593,9 @@ proc ::hedrift::characterise::assemble {key cellDef grid plan results corner hea
                 dict set arc $attribute [dict get $group $attribute]
             }
         }
-        foreach table {cell_rise cell_fall rise_transition fall_transition} {
+        foreach table {cell_rise cell_fall rise_transition fall_transition
+                       receiver_capacitance1_rise receiver_capacitance2_rise
+                       receiver_capacitance1_fall receiver_capacitance2_fall} {
             dict set arc $table [dict get $tables $table]
         }
         lappend timing $arc

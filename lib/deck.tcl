@@ -178,15 +178,15 @@ proc ::hedrift::deck::arc {corner cell related output state sense points header 
     set highFall [expr {$vdd * [dict get $header slew_upper_threshold_pct_fall] / 100.0}]
     set pointTemplate [template arc_point.sp]
 
-    # The table slew is the 20-80% time of a linear ramp, so the full
-    # ramp lasts slew/0.6 when the thresholds are 20% and 80%.
+    # The input is the declared edge, whose slew thresholds are crossed
+    # one table slew apart; its points are breakpoints of the source.
     set blocks {}
     foreach point $points {
         set edge [dict get $point edge]
         set slew [dict get $point slew]
         set expected [dict get $point expected]
-        set span [expr {$edge eq "rise" ? ($highRise - $lowRise) / $vdd : ($highFall - $lowFall) / $vdd}]
-        set t1 [expr {$start + $slew / $span}]
+        lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
+        lassign [::hedrift::edge::pwl $start $slew $v0 $v1 {*}[::hedrift::edge::thresholds $header $edge]] pairs t1
         set tmax [step_of $expected $scale]
         # A cell of two stages can take many output slews to respond,
         # so the expected delay is waited for twice as well.
@@ -194,7 +194,6 @@ proc ::hedrift::deck::arc {corner cell related output state sense points header 
         set tstop [expr {($t1 + $settle * $expected + 2.0 * $delay) * (1.0 + 1e-5 * $nudge)}]
         # the last time point may fall just short of the stop time
         set tlast [expr {$tstop - 0.5 * $tmax}]
-        lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
         set outEdge [output_edge $edge $sense]
         if {$outEdge eq "rise"} {
             set slew0 $lowRise
@@ -206,7 +205,7 @@ proc ::hedrift::deck::arc {corner cell related output state sense points header 
             set vout $outFall
         }
         lappend blocks [fill $pointTemplate [list \
-            @V0@ [num $v0] @V1@ [num $v1] @T0@ [num $start] @T1@ [num $t1] \
+            @PWL@ [join [lmap value $pairs {num $value}] " "] @T0@ [num $start] \
             @LOAD@ [num [dict get $point load]] @TMAX@ [num $tmax] @TSTOP@ [num $tstop] \
             @VIN@ [num [expr {$edge eq "rise" ? $inRise : $inFall}]] @INEDGE@ $edge \
             @VOUT@ [num $vout] @OUTEDGE@ $outEdge @VSLEW0@ [num $slew0] @VSLEW1@ [num $slew1] \
@@ -236,7 +235,7 @@ proc ::hedrift::deck::arc_names {points} {
     set names {}
     foreach point $points {
         set id [dict get $point id]
-        foreach kind {d s q qi ia ib w} {
+        foreach kind {d s q qi qh ia ib w} {
             lappend names ${kind}_$id
         }
     }

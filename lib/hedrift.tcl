@@ -341,7 +341,7 @@ proc ::hedrift::require_file {path what} {
 # ------------------------------------------------------------------
 # stages
 # ------------------------------------------------------------------
-foreach stage {stress kit nldm models netlist duty deck pool measure grid characterise liberty validate calculator sta synth ring ringsim paths sense inverse derate} {
+foreach stage {stress kit nldm models netlist duty edge deck pool measure grid characterise liberty validate calculator sta synth ring ringsim paths sense inverse derate} {
     set path [file join $::hedrift::lib $stage.tcl]
     if {[file exists $path]} {
         source $path

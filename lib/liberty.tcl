@@ -12,7 +12,11 @@ namespace eval ::hedrift::liberty {
         slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise
         slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise
     }
-    variable timing_tables {cell_rise cell_fall rise_transition fall_transition}
+    variable receiver_tables {
+        receiver_capacitance1_rise receiver_capacitance2_rise
+        receiver_capacitance1_fall receiver_capacitance2_fall
+    }
+    variable timing_tables [concat {cell_rise cell_fall rise_transition fall_transition} $receiver_tables]
     variable power_tables  {rise_power fall_power}
     variable senses        {positive_unate negative_unate non_unate}
 
@@ -115,6 +119,19 @@ proc ::hedrift::liberty::table_rows {rows count1 count2 where} {
         lappend result $entries
     }
     return $result
+}
+
+proc ::hedrift::liberty::nonnegative_rows {rows where} {
+    set number 0
+    foreach row $rows {
+        incr number
+        foreach value $row {
+            if {$value < 0} {
+                ::hedrift::fail "$where row $number: negative entry $value"
+            }
+        }
+    }
+    return $rows
 }
 
 # ------------------------------------------------------------------
@@ -221,6 +238,7 @@ proc ::hedrift::liberty::check_pin {cell pin values} {
 # numbers; kind is timing or power.
 proc ::hedrift::liberty::check_arc {cell pins kind group tables} {
     variable senses
+    variable receiver_tables
 
     set where "cell $cell $kind group"
     set pin [need $group pin $where]
@@ -260,8 +278,12 @@ proc ::hedrift::liberty::check_arc {cell pins kind group tables} {
     dict set result index_1 $index1
     dict set result index_2 $index2
     foreach table $tables {
-        dict set result $table [table_rows [need $group $table $where] \
+        set rows [table_rows [need $group $table $where] \
             [llength $index1] [llength $index2] "$where: $table"]
+        if {$table in $receiver_tables} {
+            nonnegative_rows $rows "$where: $table"
+        }
+        dict set result $table $rows
     }
     return $result
 }
@@ -544,12 +566,58 @@ proc ::hedrift::liberty::text {header corner cells {comment ""}} {
                       "    \}"
     }
 
+    # declared input edge over the library's slews
+    lappend lines {*}[driver_waveform_lines $header $checked]
+
     # cells, sorted by name as in the kit
     foreach name [lsort [dict keys $checked]] {
         lappend lines "" [cell_text [dict get $checked $name]]
     }
     lappend lines "\}"
     return "[join $lines \n]\n"
+}
+
+# The edge every arc deck drives, as Liberty's normalized_driver_waveform:
+# the time (library units) at which an edge of each slew reaches each
+# share of the swing. The times scale with the slew, so the first and
+# last slew of the library describe every slew between them. A library
+# without timing groups drives no edge and gets none.
+proc ::hedrift::liberty::driver_waveform_lines {header cells} {
+    set slews {}
+    dict for {name cell} $cells {
+        foreach arc [dict get $cell timing] {
+            lappend slews {*}[dict get $arc index_1]
+        }
+    }
+    if {![llength $slews]} {
+        return {}
+    }
+    set slews [lsort -real -unique $slews]
+    set slews [list [lindex $slews 0] [lindex $slews end]]
+    if {[lindex $slews 0] == [lindex $slews 1] || [lindex $slews 0] <= 0} {
+        ::hedrift::fail "liberty: the driver waveform needs two positive slews, not $slews"
+    }
+    set points [::hedrift::edge::points]
+    lassign [::hedrift::edge::thresholds $header rise] lower upper
+    set shares [lmap point $points {lindex $point 1}]
+    set rows {}
+    foreach slew $slews {
+        set times [lmap point [::hedrift::edge::scaled $points $slew $lower $upper] {format %.6g [lindex $point 0]}]
+        lappend rows "\"[join $times {, }]\""
+    }
+    set size "2x[llength $shares]"
+    return [list \
+        "    lu_table_template (\"driver_waveform_$size\") \{" \
+        "        variable_1 : \"input_net_transition\";" \
+        "        variable_2 : \"normalized_voltage\";" \
+        "        index_1(\"[placeholders 2]\");" \
+        "        index_2(\"[placeholders [llength $shares]]\");" \
+        "    \}" \
+        "    normalized_driver_waveform (\"driver_waveform_$size\") \{" \
+        "        index_1(\"[join $slews {, }]\");" \
+        "        index_2(\"[join $shares {, }]\");" \
+        "        values([join $rows ", \\\n               "]);" \
+        "    \}"]
 }
 
 proc ::hedrift::liberty::write {path header corner cells {comment ""}} {

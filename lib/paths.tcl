@@ -45,9 +45,12 @@ proc ::hedrift::paths::ci_corners {built} {
 # rows of one corner
 # ------------------------------------------------------------------
 # Every ring and chain of the set at one corner: the tables' figure
-# through the calculator (rings) or OpenSTA (chains), the OpenSTA
-# read-back of the views, and the transient runs, all decks of the
-# corner in one pool call. One row a ring and one a chain edge.
+# through the calculator (rings) or OpenSTA with the walk's SDF
+# (chains), the OpenSTA read-back of the views, and the transient runs,
+# all decks of the corner in one pool call. One row a ring and one a
+# chain edge, and for each chain edge a reported row of OpenSTA's own
+# delay calculation without the SDF, which uses the pin capacitance and
+# not the receiver capacitance.
 proc ::hedrift::paths::corner_rows {descriptions corner header} {
     variable slew
     set checks {}
@@ -84,18 +87,22 @@ proc ::hedrift::paths::corner_rows {descriptions corner header} {
         } else {
             set delays [::hedrift::ringsim::chain_result $description $results $name]
             foreach edge {rise fall} {
-                lappend rows [row $common ${edge}_input [dict get $check paths $edge sta] [dict get $delays $edge]]
+                lappend rows [row $common ${edge}_input [dict get $check paths $edge sta_sdf] [dict get $delays $edge]]
+            }
+            foreach edge {rise fall} {
+                lappend rows [row $common ${edge}_nosdf [dict get $check paths $edge sta] [dict get $delays $edge] 0]
             }
         }
     }
     return $rows
 }
 
-proc ::hedrift::paths::row {common figure tables transient} {
+# gated 0: a row that is reported and never judged
+proc ::hedrift::paths::row {common figure tables transient {gated 1}} {
     variable bound
     set error [expr {$tables / $transient - 1.0}]
     return [dict merge $common [dict create figure $figure tables $tables transient $transient \
-                error $error pass [expr {abs($error) <= $bound}]]]
+                error $error pass [expr {abs($error) <= $bound}] gated $gated]]
 }
 
 # ------------------------------------------------------------------
@@ -119,12 +126,13 @@ proc ::hedrift::paths::describe {row} {
 }
 
 proc ::hedrift::paths::report {rows} {
-    set format "%-26s %-14s %-11s %11s %11s %8s %9s"
-    set lines [list [format $format corner name figure "tables ns" "transient" "error %" "SDF ps"]]
+    set format "%-26s %-14s %-11s %11s %11s %8s %9s %5s"
+    set lines [list [format $format corner name figure "tables ns" "transient" "error %" "SDF ps" gated]]
     foreach row $rows {
         lappend lines [format $format [dict get $row corner] [dict get $row name] [dict get $row figure] \
             [format %.5f [dict get $row tables]] [format %.5f [dict get $row transient]] \
-            [format %+.2f [expr {100.0 * [dict get $row error]}]] [format %.2g [dict get $row readback_ps]]]
+            [format %+.2f [expr {100.0 * [dict get $row error]}]] [format %.2g [dict get $row readback_ps]] \
+            [expr {[dict get $row gated] ? "yes" : "no"}]]
     }
     return $lines
 }
@@ -137,21 +145,27 @@ proc ::hedrift::paths::judge {rows} {
         ::hedrift::fail "timed paths: no rows to judge"
     }
     set misses {}
+    set judged 0
     foreach row $rows {
+        if {[dict exists $row gated] && ![dict get $row gated]} continue
+        incr judged
         set error [::hedrift::number [dict get $row error] "timed paths: error of [dict get $row name]"]
         if {!(abs($error) <= $bound)} {
             lappend misses [describe $row]
         }
     }
-    if {[llength $misses]} {
-        ::hedrift::fail "timed paths: [llength $misses] of [llength $rows] row(s) outside [format %g [expr {100 * $bound}]]%:\n[join $misses \n]"
+    if {!$judged} {
+        ::hedrift::fail "timed paths: no gated row among [llength $rows]"
     }
-    return [llength $rows]
+    if {[llength $misses]} {
+        ::hedrift::fail "timed paths: [llength $misses] of $judged row(s) outside [format %g [expr {100 * $bound}]]%:\n[join $misses \n]"
+    }
+    return $judged
 }
 
 proc ::hedrift::paths::write_csv {path rows} {
     package require csv
-    set columns {corner name kind figure tables transient error readback_ps pass}
+    set columns {corner name kind figure tables transient error readback_ps pass gated}
     set lines [list [::csv::join $columns]]
     foreach row $rows {
         lappend lines [::csv::join [lmap column $columns {dict get $row $column}]]

@@ -131,6 +131,13 @@ namespace eval ::hedrift::ring {
     variable slew      0.05
     variable digits    10
 
+    # what a stage's input presents to its driver: pin, first (receiver
+    # capacitance before the input threshold) or whole (the mean of both
+    # halves), and the settling of a stage's load on it
+    variable receiver   pin
+    variable loadRounds 8
+    variable loadSettle 1e-4
+
     # SDF values against OpenSTA's reading of them, ns
     variable agreement 1e-5
 
@@ -247,7 +254,57 @@ proc ::hedrift::ring::step {stage path edge slew load} {
     set when [dict get $stage group when]
     set found [::hedrift::calculator::lookup $path [dict get $stage cell] [dict get $stage output] \
         [dict get $stage input] $edge $slew $load {*}[expr {$when eq "" ? "" : [list $when]}]]
-    return [dict create input_slew $slew delay [dict get $found delay] slew [dict get $found slew]]
+    return [dict create input_slew $slew delay [dict get $found delay] slew [dict get $found slew] load $load]
+}
+
+# Capacitance that a stage's input presents to an edge of its driver:
+# the pin capacitance, or the receiver capacitance of the edge's first
+# half (before the input threshold) or of the whole edge, at the input
+# slew and the stage's own load.
+proc ::hedrift::ring::receiving {stage path edge slew load pinLoad} {
+    variable receiver
+    switch -- $receiver {
+        pin {
+            return $pinLoad
+        }
+        first - whole {
+            set when [dict get $stage group when]
+            set found [::hedrift::calculator::receiver $path [dict get $stage cell] [dict get $stage output] \
+                [dict get $stage input] $edge $slew $load {*}[expr {$when eq "" ? "" : [list $when]}]]
+            if {$receiver eq "first"} {
+                return [dict get $found first]
+            }
+            return [expr {([dict get $found first] + [dict get $found second]) / 2.0}]
+        }
+        default {
+            ::hedrift::fail "ring: receiver model must be pin, first or whole, not '$receiver'"
+        }
+    }
+}
+
+# Load of stage INDEX for its output EDGE at output slew SLEW: its wire
+# and what the next stage's input presents to that edge. The next
+# stage's own load is taken from the last wave that reached it, or
+# from the pin capacitances before any did.
+proc ::hedrift::ring::edge_load {description stages paths pinLoads values index edge slew} {
+    set count [llength $stages]
+    set wire [dict get [lindex $stages $index] wire]
+    set next [expr {$index + 1}]
+    if {$next == $count} {
+        if {[dict get $description kind] ne "ring"} {
+            return $wire
+        }
+        set next 0
+    }
+    set stage [lindex $stages $next]
+    set path  [lindex $paths $next]
+    set pinLoad [pin_capacitance $path [dict get $stage cell] [dict get $stage input]]
+    set nextLoad [lindex $pinLoads $next]
+    set output [opposite $edge]
+    if {[dict exists $values [dict get $stage instance] $output load]} {
+        set nextLoad [dict get $values [dict get $stage instance] $output load]
+    }
+    return [expr {$wire + [receiving $stage $path $edge $slew $nextLoad $pinLoad]}]
 }
 
 # Largest relative change between two lists of {instance edge slew};
@@ -294,16 +351,39 @@ proc ::hedrift::ring::stage_results {stages loads paths values} {
 }
 
 # One wave from stage 1 with input EDGE and SLEW, once round the
-# stages. Returns {values edge slew delay}, edge and slew those at the
+# stages. A stage's load depends on its own output slew through the
+# next input's receiver capacitance, so each stage repeats its lookup
+# until the load moves by less than loadSettle, at most loadRounds
+# times. Returns {values edge slew delay}, edge and slew those at the
 # last output.
-proc ::hedrift::ring::wave {stages loads paths values edge slew} {
+proc ::hedrift::ring::wave {description stages loads paths values edge slew} {
+    variable loadRounds
+    variable loadSettle
     set delay 0.0
-    foreach stage $stages load $loads path $paths {
+    set index 0
+    foreach stage $stages pinLoad $loads path $paths {
         set edge [opposite $edge]
-        set result [step $stage $path $edge $slew $load]
-        dict set values [dict get $stage instance] $edge $result
+        set instance [dict get $stage instance]
+        set load $pinLoad
+        if {[dict exists $values $instance $edge load]} {
+            set load [dict get $values $instance $edge load]
+        }
+        for {set round 1} {1} {incr round} {
+            set result [step $stage $path $edge $slew $load]
+            set next [edge_load $description $stages $paths $loads $values $index $edge [dict get $result slew]]
+            if {abs($next - $load) <= $loadSettle * $load} {
+                break
+            }
+            if {$round == $loadRounds} {
+                ::hedrift::fail [format "ring: the load of %s %s still moves by %.3g%% after %d lookups" \
+                    $instance $edge [expr {100.0 * abs($next - $load) / $load}] $loadRounds]
+            }
+            set load $next
+        }
+        dict set values $instance $edge $result
         set slew [dict get $result slew]
         set delay [expr {$delay + [dict get $result delay]}]
+        incr index
     }
     return [list $values $edge $slew $delay]
 }
@@ -327,7 +407,7 @@ proc ::hedrift::ring::walk {description paths args} {
     if {[dict get $description kind] eq "chain"} {
         set result [dict create name $name kind chain input_slew $start]
         foreach edge {rise fall} {
-            lassign [wave $stages $loads $paths $values $edge $start] values output slew delay
+            lassign [wave $description $stages $loads $paths $values $edge $start] values output slew delay
             dict set result paths $edge [dict create delay $delay output $output]
         }
         dict set result stages [stage_results $stages $loads $paths $values]
@@ -340,7 +420,7 @@ proc ::hedrift::ring::walk {description paths args} {
     set previous {}
     for {set round 1} {$round <= $rounds} {incr round} {
         foreach half {rising falling} {
-            lassign [wave $stages $loads $paths $values $edge $slew] values edge slew
+            lassign [wave $description $stages $loads $paths $values $edge $slew] values edge slew
         }
         set current [slews $stages $values]
         if {[llength $previous]} {
@@ -857,18 +937,26 @@ proc ::hedrift::ring::sta_compare {description result text} {
     set checked [dict create instances $instances \
         largest_ps [expr {1000.0 * [lindex $largest 0]}] largest_at [lrange $largest 1 2]]
 
-    # chain paths from OpenSTA's own delay calculation
+    # chain paths from OpenSTA's own delay calculation and with the SDF
     if {[dict get $description kind] eq "chain"} {
         foreach edge {rise fall} {
             set path [read_path [block $blocks path_$edge] $edge]
+            set annotated [read_path [block $blocks sdf_path_$edge] $edge]
             set calculated [dict get $result paths $edge]
-            if {[dict get $path output] ne [dict get $calculated output]} {
-                ::hedrift::fail "ring: OpenSTA ends the $edge path with a [dict get $path output] output, the walk with [dict get $calculated output]"
+            foreach {found how} [list $path "OpenSTA" $annotated "OpenSTA with the SDF"] {
+                if {[dict get $found output] ne [dict get $calculated output]} {
+                    ::hedrift::fail "ring: $how ends the $edge path with a [dict get $found output] output, the walk with [dict get $calculated output]"
+                }
+            }
+            if {abs([dict get $annotated delay] - [dict get $calculated delay]) > $agreement * [llength [dict get $result stages]]} {
+                ::hedrift::fail [format "ring: OpenSTA with the SDF times the %s path at %s ns, the walk at %.10f ns" \
+                    $edge [dict get $annotated delay] [dict get $calculated delay]]
             }
             set difference [expr {[dict get $calculated delay] - [dict get $path delay]}]
             dict set checked paths $edge [dict create \
                 calculator     [dict get $calculated delay] \
                 sta            [dict get $path delay] \
+                sta_sdf        [dict get $annotated delay] \
                 output         [dict get $path output] \
                 difference_ps  [expr {1000.0 * $difference}] \
                 difference_pct [expr {100.0 * $difference / [dict get $path delay]}]]

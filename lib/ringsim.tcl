@@ -18,10 +18,8 @@ namespace eval ::hedrift::ringsim {
     # too short leaves the output crossing unmeasured, so the run fails.
     variable stageWindow 0.5
     variable chainStep   0.001
-    # input ramp start (ns)
+    # input edge start (ns)
     variable rampStart   0.01
-    # a 20-80% slew is 0.6 of a linear ramp
-    variable slewSpan    0.6
 
     variable fields {
         name cells stages stress_voltage stress_temperature schedule mode
@@ -313,7 +311,6 @@ proc ::hedrift::ringsim::chain_deck {description corner slew {options {}}} {
     variable stageWindow
     variable chainStep
     variable rampStart
-    variable slewSpan
     variable stepShare
     set corner [corner_of $corner]
     set description [description_of $description chain]
@@ -333,8 +330,12 @@ proc ::hedrift::ringsim::chain_deck {description corner slew {options {}}} {
     set riseOut [expr {$inverting % 2 ? "fall" : "rise"}]
     set fallOut [expr {$inverting % 2 ? "rise" : "fall"}]
 
-    # ramps and windows in ns
-    set ramp [expr {$slew / $slewSpan}]
+    # declared edges and windows in ns; the source's levels are shares
+    # of the deck's own supply parameter
+    set header [::hedrift::kit::liberty_header [::hedrift::kit::liberty_path tt_025C_1v80]]
+    set rising  [::hedrift::edge::scaled [::hedrift::edge::points] $slew {*}[::hedrift::edge::thresholds $header rise]]
+    set falling [::hedrift::edge::scaled [::hedrift::edge::points] $slew {*}[::hedrift::edge::thresholds $header fall]]
+    set ramp [lindex $rising end 0]
     if {[dict get $options expected] eq ""} {
         set window [expr {$stageWindow * [llength $stages]}]
         set tmax $chainStep
@@ -344,12 +345,19 @@ proc ::hedrift::ringsim::chain_deck {description corner slew {options {}}} {
         set tmax [expr {min($chainStep, $stepShare * $expected / [llength $stages])}]
     }
     set t0 $rampStart
-    set t1 [expr {$t0 + $ramp}]
-    set t2 [expr {$t1 + $window}]
-    set t3 [expr {$t2 + $ramp}]
-    set tstop [expr {$t3 + $window}]
-    set times {}
-    foreach {field value} [list @T0@ $t0 @T1@ $t1 @T2@ $t2 @T3@ $t3 @TSTOP@ $tstop @TMAX@ $tmax] {
+    set t2 [expr {$t0 + $ramp + $window}]
+    set tstop [expr {$t2 + [lindex $falling end 0] + $window}]
+    set pwl [list 0 0]
+    foreach point $rising {
+        lassign $point time share
+        lappend pwl [::hedrift::deck::num [expr {($t0 + $time) * 1e-9}]] [format {{vdd*%.6g}} $share]
+    }
+    foreach point $falling {
+        lassign $point time share
+        lappend pwl [::hedrift::deck::num [expr {($t2 + $time) * 1e-9}]] [format {{vdd*%.6g}} [expr {1.0 - $share}]]
+    }
+    set times [list @PWL@ [join $pwl " "]]
+    foreach {field value} [list @TSTOP@ $tstop @TMAX@ $tmax] {
         lappend times $field [::hedrift::deck::num [expr {$value * 1e-9}]]
     }
 

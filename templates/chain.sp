@@ -13,7 +13,7 @@
 @NETLISTS@
 
 * chain
-Vin in 0 pwl(0 0 @T0@ 0 @T1@ {vdd} @T2@ {vdd} @T3@ 0)
+Vin in 0 pwl(@PWL@)
 @INSTANCES@
 
 * wires

@@ -34,6 +34,16 @@ if {$slew ne ""} {
 # annotated delays
 read_sdf @SDF@
 
+# path delays of a chain with the SDF, which the timed-path gate takes
+if {$slew ne ""} {
+    foreach edge {rise fall} {
+        puts "hedrift begin sdf_path_$edge"
+        report_checks -${edge}_from [get_ports in] -to [get_ports out] -unconstrained \
+            -format full -digits $digits
+        puts "hedrift end sdf_path_$edge"
+    }
+}
+
 puts "hedrift begin interconnect"
 report_annotated_delay -net -from_in_ports -to_out_ports -report_unannotated
 puts "hedrift end interconnect"

@@ -336,8 +336,7 @@ test derate-pending-lines {a row names the key, the derate and its point} -body 
 } -result [list [format "%-74s %s" derate:inv/rise/state_x \
     {derate 2.4 above OpenSTA's limit of 2.0, so the edge has no line (largest ratio at A to Y fall, slew 0.01 ns, load 0.01 pF, fresh 80 ps, aged 100 ps)}]]
 
-# xnor2_1 takes 2.138 for a rising input at p50_n20, so it has no line;
-# o211ai_1 takes 2.028 for a rising input, so its falling input is read
+# xnor2_1 takes 2.065 for a rising input at p50_n20, so it has no line
 test derate-recompute {three values from the built Liberty text agree with the file to 4 digits} -body {
     set text [::hedrift::read_text [built_file recompute.sdc {clkinv_8 nand3_1 o211ai_1 xnor2_1}]]
     set result {}
@@ -354,8 +353,7 @@ test derate-recompute {three values from the built Liberty text agree with the f
 # ------------------------------------------------------------------
 # OpenSTA reading the file
 # ------------------------------------------------------------------
-# clkinv_8 stays below 2.0 at p50_n20; the rising inputs of mux2i_1
-# (2.001) and o211ai_1 (2.028) are left out of the file
+# clkinv_8, mux2i_1 and o211ai_1 stay below 2.0 at p50_n20
 test derate-sta-read {OpenSTA reads a written file with no warning} -body {
     require_tool sta
     file tail [::hedrift::derate::sta_read $builtFresh [built_file read.sdc {clkinv_8 mux2i_1 o211ai_1}]]
@@ -404,15 +402,15 @@ test derate-sta-check {clkinv_8 and nand3_1 derated never fall below the aged de
         [lsort [dict keys [dict get $check edges]]]
 } -result {737 1 {sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nand3_1}}
 
-# nand3_1 takes 2.023 for a rising input at p50_n20
-test derate-sta-check-left-out {the written edges of clkinv_8 and nand3_1 never fall below, nand3_1 rise is left out} -body {
+# xnor2_1 takes 2.065 for a rising input at p50_n20
+test derate-sta-check-left-out {the written edges of clkinv_8 and xnor2_1 never fall below, xnor2_1 rise is left out} -body {
     require_tool sta
-    set cells {clkinv_8 nand3_1}
+    set cells {clkinv_8 xnor2_1}
     set check [::hedrift::derate::sta_check $builtFresh [list $builtAged] [built_file left.sdc $cells] $cells $floor]
     list [dict get $check runs] [expr {[dict get $check margin value] >= -[dict get $check margin run tolerance]}] \
-        [dict keys [dict get $check edges sky130_fd_sc_hd__nand3_1]] \
-        [format %.4f [dict get $check left_out sky130_fd_sc_hd__nand3_1 rise]]
-} -result {497 1 fall 2.0231}
+        [dict keys [dict get $check edges sky130_fd_sc_hd__xnor2_1]] \
+        [format %.4f [dict get $check left_out sky130_fd_sc_hd__xnor2_1 rise]]
+} -result {580 1 fall 2.0646}
 
 test derate-sta-check-line-dropped {a file without a line that is not left out fails} -body {
     require_tool sta

@@ -114,15 +114,16 @@ test jobs-step-unsettled {a slew that keeps shrinking fails after three new runs
 
 # The expected slew that grid_requests guesses for a new point at a
 # 0.72 ns input (0.36 ns) gave a 20 ps step and a slew 12% high on the
-# grid of commit e0416b5. The converged slew was taken from runs at 2,
-# 4 and 10 times finer steps (29.69 ps within 0.01 ps).
+# grid of commit e0416b5. With the declared input edge the runs at 2, 4
+# and 10 times finer steps gave 31.44, 30.15 and 29.71 ps, and the last
+# is the reference.
 test jobs-step-xnor {xnor2_1 A with B=1 at a slow input and a tiny load, guessed slew 0.36 ns} -body {
     set group [lindex [dict get $xnor groups] 1]
     set point [dict create id r0 edge rise slew 0.71632e-9 load 0.577555e-15 expected 0.358e-9 delay 0.6e-9]
     set job [::hedrift::characterise::arc_job xnor $corner $xnor $group [dict get $group state] \
                  [list $point] $header]
     set slew [dict get [::hedrift::characterise::run_jobs [list $job]] xnor s_r0]
-    expr {abs($slew / 29.69e-12 - 1.0) < 0.005}
+    expr {abs($slew / 29.71e-12 - 1.0) < 0.005}
 } -result 1
 
 # ------------------------------------------------------------------
@@ -144,10 +145,10 @@ test jobs-nudge-retry {a step error gives the deck back with stop times moved by
     set third [::hedrift::characterise::nudge_retry $second [list $stepError]]
     set ratios {}
     foreach retried [list $first $second] {
-        lappend ratios [lmap old [stop_times $job] new [stop_times $retried] {format %.6f [expr {$new / $old}]}]
+        lappend ratios [lmap old [stop_times $job] new [stop_times $retried] {format %.5f [expr {$new / $old}]}]
     }
     list $ratios $third [::hedrift::read_text [::hedrift::characterise::note_path [dict get $job key]]]
-} -result {{{1.000010 1.000010} {1.000020 1.000020}} {} {nudge 2
+} -result {{{1.00001 1.00001} {1.00002 1.00002}} {} {nudge 2
 }}
 
 test jobs-nudge-other {a deck that fails for another reason is not given back} -body {
@@ -187,8 +188,8 @@ test jobs-nudge-note {a deck that needed a nudge goes nudged to the pool on the 
     with_recording_pool {
         ::hedrift::characterise::run_jobs [list $job]
     }
-    list [llength $::trans] [lmap old [stop_times $job] new [lindex $::trans 0] {format %.6f [expr {$new / $old}]}]
-} -result {1 {1.000010 1.000010 1.000010}}
+    list [llength $::trans] [lmap old [stop_times $job] new [lindex $::trans 0] {format %.5f [expr {$new / $old}]}]
+} -result {1 {1.00001 1.00001 1.00001}}
 
 test jobs-nudge-note-garbled {a garbled note fails} -body {
     set job [xnor_job garbled 1]

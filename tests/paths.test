@@ -77,6 +77,14 @@ test paths-judge-every-miss {every row outside the bound is named} -body {
         [string match "*2 of 3 row(s)*tt_025C_1v80 first period*tt_025C_1v40 second period*" $message]
 } -result {1 1}
 
+test paths-judge-reported {a reported row outside the bound is not judged; a gated one is} -body {
+    set reported [::hedrift::paths::row {corner c name n kind chain readback_ps 0} rise_nosdf 1.2 1.0 0]
+    set gated    [::hedrift::paths::row {corner c name n kind chain readback_ps 0} rise_input 1.2 1.0]
+    list [::hedrift::paths::judge [list [made_row a 0.05] $reported]] \
+        [catch {::hedrift::paths::judge [list $reported $gated]}] \
+        [catch {::hedrift::paths::judge [list $reported]} message] $message
+} -result {1 1 1 {timed paths: no gated row among 1}}
+
 test paths-judge-empty {no rows fail} -body {
     list [catch {::hedrift::paths::judge {}} message] $message
 } -result {1 {timed paths: no rows to judge}}
@@ -157,7 +165,7 @@ test paths-descriptions {the CI set holds eleven rings and two chains} -body {
 # ------------------------------------------------------------------
 # A three-stage clkinv_8 ring and a two-cell chain at tt_025C_1v80,
 # tables against transient runs; needs the built library.
-test paths-corner-rows {a small ring and chain at tt_025C_1v80 are within the bound} -body {
+test paths-corner-rows {a small ring and chain at tt_025C_1v80, the chain with and without the SDF, are within the bound} -body {
     lassign [built_corner_library tt_025C_1v80] library rows
     file mkdir [::hedrift::build lib] [::hedrift::build reports]
     file copy -force $library [::hedrift::build lib]
@@ -168,6 +176,6 @@ test paths-corner-rows {a small ring and chain at tt_025C_1v80 are within the bo
     set rows [::hedrift::paths::corner_rows $descriptions [::hedrift::corner tt_025C_1v80] $header]
     list [llength $rows] [lmap row $rows {dict get $row pass}] \
         [lmap row $rows {expr {[dict get $row transient] > 0}}]
-} -result {3 {1 1 1} {1 1 1}}
+} -result {5 {1 1 1 1 1} {1 1 1 1 1}}
 
 cleanupTests

@@ -34,6 +34,17 @@ proc close_share {first second share} {
     return [expr {abs($first - $second) <= $share * abs($second)}]
 }
 
+# The walk with another model of the receiving input
+proc with_receiver {model script} {
+    set saved $::hedrift::ring::receiver
+    set ::hedrift::ring::receiver $model
+    try {
+        uplevel 1 $script
+    } finally {
+        set ::hedrift::ring::receiver $saved
+    }
+}
+
 proc stage_of {result instance} {
     foreach stage [dict get $result stages] {
         if {[dict get $stage instance] eq $instance} {
@@ -145,10 +156,15 @@ proc settle_rounds {a b start stages} {
 # ------------------------------------------------------------------
 # walk
 # ------------------------------------------------------------------
-test ring-walk-three {three-stage ring: loads, slews handed on, period the sum of delays} -body {
+# The three-stage ring with a model of the receiving input: each
+# stage's load for an output edge must be the wire and the next input's
+# pin capacitance (pin), or its receiver capacitance before the input
+# threshold at the slew this edge hands on and the next stage's own load
+# (first).
+proc walk_three {model} {
     set path [built_library]
     set description [description ring_three]
-    set result [::hedrift::ring::period $description $corner $header]
+    set result [with_receiver $model {::hedrift::ring::period $description $::corner $::header}]
     set liberty [::hedrift::calculator::library $path]
     set capacitance [dict get $liberty cells sky130_fd_sc_hd__clkinv_8 pins A capacitance]
 
@@ -157,6 +173,7 @@ test ring-walk-three {three-stage ring: loads, slews handed on, period the sum o
     set stages [dict get $result stages]
     foreach stage $stages index {0 1 2} {
         set previous [lindex $stages [expr {($index + 2) % 3}]]
+        set next [lindex $stages [expr {($index + 1) % 3}]]
         if {abs([dict get $stage load] - ($capacitance + 0.002)) > 1e-12} {
             lappend problems "[dict get $stage instance] load [dict get $stage load]"
         }
@@ -168,8 +185,18 @@ test ring-walk-three {three-stage ring: loads, slews handed on, period the sum o
             if {![close_share $taken $handed $share]} {
                 lappend problems "[dict get $stage instance] $edge input slew $taken, $handed handed on"
             }
-            set looked [::hedrift::calculator::lookup $path sky130_fd_sc_hd__clkinv_8 Y A $edge \
-                $taken [dict get $stage load]]
+            if {$model eq "pin"} {
+                set expected [expr {$capacitance + 0.002}]
+            } else {
+                set receiver [::hedrift::calculator::receiver $path sky130_fd_sc_hd__clkinv_8 Y A $edge \
+                    [dict get $stage $edge slew] [dict get $next $other load]]
+                set expected [expr {0.002 + [dict get $receiver first]}]
+            }
+            set load [dict get $stage $edge load]
+            if {![close_share $load $expected 0.001]} {
+                lappend problems "[dict get $stage instance] $edge load $load, $expected expected"
+            }
+            set looked [::hedrift::calculator::lookup $path sky130_fd_sc_hd__clkinv_8 Y A $edge $taken $load]
             if {[dict get $looked delay] != [dict get $stage $edge delay]} {
                 lappend problems "[dict get $stage instance] $edge delay"
             }
@@ -177,8 +204,24 @@ test ring-walk-three {three-stage ring: loads, slews handed on, period the sum o
         }
     }
     set rounds [dict get $result rounds]
-    list $problems [expr {$rounds >= 2 && $rounds <= 20}] [expr {abs([dict get $result period] - $sum) < 1e-12}]
+    return [list $problems [expr {$rounds >= 2 && $rounds <= 20}] [expr {abs([dict get $result period] - $sum) < 1e-12}] \
+                [dict get $result period]]
+}
+
+test ring-walk-three {three-stage ring: pin loads, slews handed on, period the sum of delays} -body {
+    lrange [walk_three pin] 0 2
 } -result {{} 1 1}
+
+test ring-walk-three-receiver {the same ring loaded by receiver capacitance is faster, as the first half draws less} -body {
+    lassign [walk_three pin] -> -> -> pinPeriod
+    lassign [walk_three first] problems rounds sum period
+    list $problems $rounds $sum [expr {$period < $pinPeriod}]
+} -result {{} 1 1 1}
+
+test ring-receiver-model {a receiver model other than pin, first or whole fails} -body {
+    built_library
+    with_receiver half {::hedrift::ring::period [description ring_three] $corner $header}
+} -returnCodes error -match glob -result {*receiver model must be pin, first or whole, not 'half'*}
 
 test ring-walk-chain {two-cell chain: one ramp each way, the side state's when, the last stage's wire only} -body {
     set path [built_library]
@@ -209,17 +252,19 @@ test ring-walk-chain {two-cell chain: one ramp each way, the side state's when, 
 # ------------------------------------------------------------------
 # settling
 # ------------------------------------------------------------------
-# Linear slew tables whose slews settle at round 20 and at round 21
+# Linear slew tables whose slews settle at round 20 and at round 21;
+# they hold no receiver tables, so the stages load each other with the
+# pin capacitance
 test ring-settle-limit {slews that settle at the twentieth round pass} -body {
     set path [file normalize [case_path ring_settle_20.lib]]
-    set result [::hedrift::ring::walk [description ring_settle] [list $path $path $path]]
+    set result [with_receiver pin {::hedrift::ring::walk [description ring_settle] [list $path $path $path]}]
     list [dict get $result rounds] [settle_rounds 0.955 0.0045 0.05 3]
 } -result {20 20}
 
 test ring-settle-past {slews that need a twenty-first round fail} -body {
     set path [file normalize [case_path ring_settle_21.lib]]
     list [settle_rounds 0.958 0.0042 0.05 3] \
-        [catch {::hedrift::ring::walk [description ring_settle] [list $path $path $path]} message] $message
+        [catch {with_receiver pin {::hedrift::ring::walk [description ring_settle] [list $path $path $path]}} message] $message
 } -match glob -result {21 1 {*ring_settle did not settle in 20 rounds, slews still change by 0.106% a round*}}
 
 test ring-largest-change-order {the largest slew change is found in either order} -body {

@@ -289,10 +289,31 @@ test ringsim-chain-edges {the chain deck measures the output edge each input edg
          [regexp -all -inline -line {targ v\(\S+\) \S+ \S+$} [::hedrift::ringsim::chain_deck $odd $fresh 0.05]]
 } -result {{{targ v(n2) val=$&half rise=1} {targ v(n2) val=$&half fall=1}} {{targ v(n3) val=$&half fall=1} {targ v(n3) val=$&half rise=1}}}
 
-# A 0.05 ns 20-80% slew is a 0.0833 ns ramp.
-test ringsim-chain-ramp {the full ramp is the slew over 0.6} -body {
-    regexp -inline -line {^Vin .*$} [::hedrift::ringsim::chain_deck $pair $fresh 0.05]
-} -result {{Vin in 0 pwl(0 0 1e-11 0 9.33333e-11 {vdd} 1.09333e-09 {vdd} 1.17667e-09 0)}}
+# The source follows the declared edge both ways: the 20% and 80%
+# crossings of each edge, interpolated from its PWL pairs, lie one
+# input slew (0.05 ns) apart.
+proc pwl_crossing {pairs level rising} {
+    foreach {time value} $pairs {
+        if {[info exists last]} {
+            lassign $last time0 value0
+            if {($rising && $value0 < $level && $value >= $level) || (!$rising && $value0 > $level && $value <= $level)} {
+                return [expr {$time0 + ($level - $value0) / ($value - $value0) * ($time - $time0)}]
+            }
+        }
+        set last [list $time $value]
+    }
+    error "level $level never crossed"
+}
+
+test ringsim-chain-edge {the chain is driven by the declared edge, 0.05 ns between its 20% and 80% crossings} -body {
+    regexp -line {^Vin in 0 pwl\((.*)\)$} [::hedrift::ringsim::chain_deck $pair $fresh 0.05] -> text
+    set pairs [string map {"{vdd*" "" "}" ""} $text]
+    set count [llength [::hedrift::edge::points]]
+    list [expr {[llength $pairs] / 2}] [lrange $pairs 0 1] [lindex $pairs end] \
+        [format %.4f [expr {([pwl_crossing $pairs 0.8 1] - [pwl_crossing $pairs 0.2 1]) * 1e9}]] \
+        [format %.4f [expr {([pwl_crossing $pairs 0.2 0] - [pwl_crossing $pairs 0.8 0]) * 1e9}]] \
+        [expr {2 * $count + 1}]
+} -result {39 {0 0} 0 0.0500 0.0500 39}
 
 test ringsim-chain-pair {a 2-cell chain has a positive delay for both input edges} -body {
     require_tool ngspice

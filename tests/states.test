@@ -33,7 +33,7 @@ proc made_values {rows columns} {
     foreach edge {r f} edgeDigit {1 2} {
         for {set i 0} {$i < $rows} {incr i} {
             for {set j 0} {$j < $columns} {incr j} {
-                foreach kind {delay slew energy} kindDigit {1 2 3} {
+                foreach kind {delay slew energy receiver1 receiver2} kindDigit {1 2 3 4 5} {
                     dict set found ${edge}_${i}_$j $kind $edgeDigit$kindDigit$i$j
                 }
             }
@@ -47,7 +47,7 @@ test states-tables-negative {a negative-unate group puts a rising input in cell_
     set tables [::hedrift::characterise::group_tables [entry {0.01 1.0} {0.002 0.2 0.5} {}] $group [made_values 2 3]]
     list [dict get $tables cell_fall] [dict get $tables fall_transition] [dict get $tables rise_power] \
         [lsort [dict keys $tables]]
-} -result {{{1100 1101 1102} {1110 1111 1112}} {{1200 1201 1202} {1210 1211 1212}} {{2300 2301 2302} {2310 2311 2312}} {cell_fall cell_rise fall_power fall_transition rise_power rise_transition}}
+} -result {{{1100 1101 1102} {1110 1111 1112}} {{1200 1201 1202} {1210 1211 1212}} {{2300 2301 2302} {2310 2311 2312}} {cell_fall cell_rise fall_power fall_transition receiver_capacitance1_fall receiver_capacitance1_rise receiver_capacitance2_fall receiver_capacitance2_rise rise_power rise_transition}}
 
 test states-tables-positive {a positive-unate group puts a rising input in cell_rise} -body {
     set group {id S_A0 related S sense positive_unate when "A0&!A1" state {A0 1 A1 0}}

@@ -13,12 +13,16 @@ file mkdir $outDir
 # ------------------------------------------------------------------
 # Hand-made tables of one clkinv_8 group, every corner different
 set handTables {
-    index_1         {0.01 0.5}
-    index_2         {0.001 0.1}
-    cell_rise       {{0.020 0.110} {0.060 0.180}}
-    cell_fall       {{0.018 0.100} {0.050 0.160}}
-    rise_transition {{0.012 0.150} {0.040 0.170}}
-    fall_transition {{0.010 0.140} {0.035 0.155}}
+    index_1                    {0.01 0.5}
+    index_2                    {0.001 0.1}
+    cell_rise                  {{0.020 0.110} {0.060 0.180}}
+    cell_fall                  {{0.018 0.100} {0.050 0.160}}
+    rise_transition            {{0.012 0.150} {0.040 0.170}}
+    fall_transition            {{0.010 0.140} {0.035 0.155}}
+    receiver_capacitance1_rise {{0.0165 0.0171} {0.0168 0.0176}}
+    receiver_capacitance2_rise {{0.0188 0.0193} {0.0185 0.0191}}
+    receiver_capacitance1_fall {{0.0126 0.0131} {0.0129 0.0135}}
+    receiver_capacitance2_fall {{0.0229 0.0234} {0.0226 0.0232}}
 }
 
 # Large values near the far corner (5% is more than 2 ps) and small
@@ -573,7 +577,7 @@ test validate-4.1 {the values of the group's one run are kept, and a missing run
             set delay $fallDelay
             set slew $fallSlew
         }
-        foreach {kind value} [list d $delay s $slew q 0 qi 0 ia 0 ib 0 w 1e-9] {
+        foreach {kind value} [list d $delay s $slew q 0 qi 0 qh 0 ia 0 ib 0 w 1e-9] {
             dict set values ${kind}_[dict get $point id] $value
         }
     }

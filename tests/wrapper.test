@@ -74,20 +74,19 @@ proc bench_nodes {ports cellDef} {
     return $nodes
 }
 
-# Transient runs of both edges; d_rise and d_fall are the delays of
-# the output edges in seconds.
+# Transient runs of both edges, each driven by the declared input edge
+# that the arc decks drive; d_rise and d_fall are the delays of the
+# output edges in seconds.
 proc bench_runs {vdd header} {
     global slew load start step settle
     set lines {}
     foreach inEdge {rise fall} outEdge {fall rise} {
-        set span   [expr {([dict get $header slew_upper_threshold_pct_$inEdge] \
-                          - [dict get $header slew_lower_threshold_pct_$inEdge]) / 100.0}]
-        set end    [expr {$start + $slew / $span}]
         set vin    [expr {$vdd * [dict get $header input_threshold_pct_$inEdge] / 100.0}]
         set vout   [expr {$vdd * [dict get $header output_threshold_pct_$outEdge] / 100.0}]
         lassign [expr {$inEdge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
+        lassign [::hedrift::edge::pwl $start $slew $v0 $v1 {*}[::hedrift::edge::thresholds $header $inEdge]] pairs end
         lappend lines \
-            "alter @vin\[pwl\] = \[ 0 $v0 $start $v0 $end $v1 \]" \
+            "alter @vin\[pwl\] = \[ [join [lmap value $pairs {format %.6g $value}] { }] \]" \
             "alter cload = $load" \
             "tran $step [expr {$end + $settle}] 0 $step" \
             "meas tran d trig v(in) val=$vin $inEdge=1 targ v(out) val=$vout $outEdge=1" \
