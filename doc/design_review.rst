@@ -390,3 +390,45 @@ Splitting the multi-state pins into one timing group a side state brought up the
      - medium
      - Reported by ``hedrift paths`` and not gated in this step. The stage model fitted to rings (plan:driver-waveform, plan:receiver-capacitance) addresses it.
      - reports/paths.txt; hedrift rings and chains, section 3
+
+11. Findings of the stage-model work
+====================================
+
+Fitting the stage model to the rings brought up the findings below. The study is that of the rings and chains datasheet (hedrift rings and chains), section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With a linear input ramp and the pin capacitance as the load, the one-cell rings of clkinv_8 and nand3_1 ran 3% to 9% short of their transient runs and their tables' ageing shifts 9% to 11% short (run at commit be7796a).
+     - medium
+     - Every arc deck, the chains' transient runs and ``signoff``'s arcs check drive the declared edge of templates/edge.tcl, 0.15 of the way from a linear ramp to the mean edge of the nets of ring_clkinv_8 (``hedrift edge -blend 0.15``), the blend that brought the CI rings closest in the study. The load stays the pin capacitance.
+     - ``hedrift paths`` in CI; ``signoff run`` (arcs with ``[models] waveform``); tests/edge.test: edge-signoff-waveform, edge-arc-deck; tests/ringsim.test: ringsim-chain-edge
+   * - The ring net's own edge (blend 1) made every mixed ring 5% to 14% slow with the pin load. With the receiver capacitance before the input threshold as the load it brought the clkinv_8 ring within 2.3% but left the rings of the larger cells 3% to 7% slow and the ageing shifts up to 20% off, because each stage's real input edge follows its own driver, and one library edge serves every driver.
+     - medium
+     - None in this step beyond the fitted blend. A driver-dependent input edge would need another table axis. The unmet goal of 3% a figure and 5% a shift stands on signoff/pending as plan:ring-stage-goal.
+     - bench/stage_model.tcl (reports/stage_model.txt)
+   * - OpenSTA 3.1.0 ignores the timing groups' receiver capacitance tables with NLDM delay tables, under its default and its ``ccs_ceff`` delay calculators, and ``report_dcalc`` under ``ccs_ceff`` ends it with a segmentation fault on these libraries.
+     - medium
+     - The ring walk loads a stage with the pin capacitance, as OpenSTA does, so one Liberty gives one answer. The project's OpenSTA runs keep the default delay calculator. The receiver tables are written and tested, for tools that use them.
+     - tests/receiver.test: receiver-sta-two-stage (delays read by ``report_checks``)
+   * - Measuring each share of a ring net's edge by counting that level's own crossings took a Miller dip near a rail for an edge, and the 99% crossing came before the 98% one.
+     - low
+     - Every share is measured as the last crossing before, or the first after, the 50% crossing of the counted edge.
+     - tests/edge.test: edge-measures, edge-normalise-order
+   * - A net of ring_mixed (the xnor2_1 output) never reaches 98% of the supply before its next edge, so a mixed ring gives no whole edge to normalise.
+     - low
+     - The declared edge comes from ring_clkinv_8, whose nets reach both rails.
+     - ``hedrift edge`` fails with the missing measurement
+   * - With the declared edge the kit medians moved from 11.48%, 25.36% (with o211ai_1) and 10.83% to 10.97%, 24.79% and 11.09% (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), so o211ai_1 meets the ss bound again.
+     - low
+     - o211ai_1 is back in the ss_100C_1v60 library and its pending row is gone.
+     - ``signoff run`` in CI (reference)
+   * - With the declared edge, nand3_1 rise at the aged corner (p50_n20) takes a derate of 1.898 and stays in the file, while xnor2_1 rise at 2.065 is left out, and the derate rows of ``make derate`` change to 12.
+     - low
+     - tests/derate.test follows the new values (derate-sta-check-left-out on xnor2_1), derate-sta-check passes and leaves tests/misses, and signoff/pending holds the 12 rows.
+     - ``make derate`` in CI; tests/derate.test

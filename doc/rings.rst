@@ -5,27 +5,27 @@ hedrift rings and chains
 1. Design
 =========
 
-A ring is an odd list of cells of cells/sky130_fd_sc_hd.tcl, each driven at its ring input with its side inputs tied as that file gives, with a wire capacitance on every net. A chain is the same list left open and driven by a ramp. Both are described by a small file in rings/, and four views are written from one description: Verilog, SPEF of the wire capacitances, SDF, and an ngspice deck of the whole ring or chain at transistor level with fresh or aged netlists.
+A ring is an odd list of cells of cells/sky130_fd_sc_hd.tcl, each driven at its ring input with its side inputs tied as that file gives, with a wire capacitance on every net. A chain is the same list left open and driven by the declared input edge of the characterisation (templates/edge.tcl). Both are described by a small file in rings/, and four views are written from one description: Verilog, SPEF of the wire capacitances, SDF, and an ngspice deck of the whole ring or chain at transistor level with fresh or aged netlists.
 
-``hedrift ring`` computes the period from the tables. The calculator walks the ring with a rising and a falling wave, each stage's input slew being the previous stage's output slew of the opposite edge and its load the next input's pin capacitance plus the wire, in the timing group of its tied side state, until no slew moves by 0.1% between rounds, for at most 20 rounds. The period is the sum of every stage's rise and fall delays. A chain is walked once for a rising and once for a falling input ramp. The SDF holds every instance's IOPATH rise and fall delays at the converged slews, with ``COND`` where the arc has a ``when``, and zero interconnect delays.
+``hedrift ring`` computes the period from the tables. The calculator walks the ring with a rising and a falling wave, each stage's input slew being the previous stage's output slew of the opposite edge and its load the next input's pin capacitance plus the wire, in the timing group of its tied side state, until no slew moves by 0.1% between rounds, for at most 20 rounds. The period is the sum of every stage's rise and fall delays. A chain is walked once for a rising and once for a falling input edge. The walk can also load a stage with the next input's receiver capacitance of the first half of the edge, or of the whole edge, looked up at the slew the stage hands on and the next stage's own load, and it repeats each stage's lookup until its load moves by less than 0.01%. The study of section 4 chose the pin capacitance, which is also the load that OpenSTA takes. The SDF holds every instance's IOPATH rise and fall delays at the converged slews, with ``COND`` where the arc has a ``when``, and zero interconnect delays.
 
 ``hedrift ringsim`` runs the ring deck from an initial condition, skips two periods and takes the mean period over the next eight, at a maximum step of one twentieth of the expected stage delay. The same ring is run again at half the step and from a second start state, and the larger relative difference is the run's precision. The fresh and aged runs are written as a frequency file (CSV) with the fields of the design's section 11 and that precision. The stress voltage and the sense supply are separate fields and separate arguments, and one function writes the supply into every ring and chain deck, taking only the sense supply.
 
 2. Checks
 =========
 
-OpenSTA reads every Verilog, SPEF and SDF file written, and any warning or error line fails the check. The SPEF joins each net's driver and load pins by a zero-ohm resistor, so that OpenSTA keeps the wire as one lumped capacitance. With the SDF annotated, OpenSTA's ``report_edges`` gives back every instance's delays, which must match what the calculator wrote within 0.01 ps. This is the second computation of the SDF values. For a chain, OpenSTA with the Liberty and the SPEF alone reports the path delay for both input edges.
+OpenSTA reads every Verilog, SPEF and SDF file written, and any warning or error line fails the check. The SPEF joins each net's driver and load pins by a zero-ohm resistor, so that OpenSTA keeps the wire as one lumped capacitance. With the SDF annotated, OpenSTA's ``report_edges`` gives back every instance's delays, which must match what the calculator wrote within 0.01 ps. This is the second computation of the SDF values. For a chain, OpenSTA reports the path delay for both input edges twice: with the Liberty and the SPEF alone, and with the SDF annotated, which must equal the walk's sum.
 
 Each stage takes the timing group of its tied side state, so a mux2i_1 stage (A1=0, S=0) takes the group A0_A1_0_S_0, whose ``when`` is ``!A1&!S``, and its SDF IOPATH carries that group's ``sdf_cond`` (tests/ring.test, ring-side-state-group). OpenSTA propagates the tied constants of the Verilog and times a chain through the group whose ``when`` holds.
 
-The timed-path gate (``hedrift paths``, run in CI) compares every ring's period from the tables with its transient run, and every chain's OpenSTA path delay with its transient run, at the four CI corners below, fresh and aged. The bound is 10%, and a row outside it fails the gate. No list excuses a row. The gate also fails when a CI corner is missing from corners/built.tcl. A ring whose cell model cannot be brought inside the bound leaves that arc, in that state, out of the written library and stands on signoff/pending by name with its measured error. The hand calculation of tests/ring.test checks the 11-stage clkinv_8 ring's period against 2 N times the mean of its rise and fall stage delays, looked up by hand from the Liberty tables.
+The timed-path gate (``hedrift paths``, run in CI) compares every ring's period from the tables with its transient run, and every chain's delay from OpenSTA with the walk's SDF with its transient run, at the four CI corners below, fresh and aged. The bound is 10%, and a row outside it fails the gate. No list excuses a row. The gate also fails when a CI corner is missing from corners/built.tcl. OpenSTA's own chain delay without the SDF is reported beside each chain row and not gated. A ring whose cell model cannot be brought inside the bound leaves that arc, in that state, out of the written library and stands on signoff/pending by name with its measured error. The hand calculation of tests/ring.test checks the 11-stage clkinv_8 ring's period against 2 N times the mean of its rise and fall stage delays, looked up by hand from the Liberty tables.
 
 For ring-oscillator correlation the figure that counts is the ageing shift, so ``hedrift paths`` also reports, for every ring and chain, the shift from the tables (aged less fresh) against the transient shift, as a percentage of the transient shift. The shift is reported and not gated.
 
 3. Results
 ==========
 
-The CI set holds the six 11-stage one-cell rings, a mixed ring of all six cells and a second clkinv_8 (7 stages), four mixed rings of 5 to 13 stages with wires from 0.5 fF to 20 fF (ring_mixed_5, ring_mixed_9, ring_mixed_13 and ring_wire_7), and two chains, at tt_025C_1v80 and tt_025C_1v40, fresh and aged by 50 mV (PMOS) and 20 mV (NMOS). The figures below come from ``bin/hedrift paths`` in the run of ``.ci/run`` at commit be7796a on a clean clone with an empty HOME and an empty cache, on two cores (``taskset -c 0,1``), whose report is committed as reports/paths.txt. Each cell gives the tables' figure and the transient figure in ns and the error of the first against the second.
+The CI set holds the six 11-stage one-cell rings, a mixed ring of all six cells and a second clkinv_8 (7 stages), four mixed rings of 5 to 13 stages with wires from 0.5 fF to 20 fF (ring_mixed_5, ring_mixed_9, ring_mixed_13 and ring_wire_7), and two chains, at tt_025C_1v80 and tt_025C_1v40, fresh and aged by 50 mV (PMOS) and 20 mV (NMOS). The figures below come from ``bin/hedrift paths`` in the run of ``.ci/run`` at commit 0b8af6d on a clean clone with an empty HOME and an empty cache, on two cores (``taskset -c 0,1``), whose report is committed as reports/paths.txt. Each cell gives the tables' figure and the transient figure in ns and the error of the first against the second.
 
 The ring periods are given below.
 
@@ -33,7 +33,7 @@ The ring periods are given below.
    :header-rows: 1
    :widths: 20 20 20 20 20
 
-The chain delays, from OpenSTA with each Liberty and the SPEF against the transient run, are given below.
+The chain delays against the transient runs are given below, from OpenSTA with the walk's SDF (gated) and from OpenSTA with the Liberty and the SPEF alone (reported).
 
    * - Ring
      - tt_025C_1v80
@@ -41,60 +41,60 @@ The chain delays, from OpenSTA with each Liberty and the SPEF against the transi
      - tt_025C_1v40
      - tt_025C_1v40_aged_p50_n20
    * - ring_a21oi_2
-     - 1.82191 / 1.79810 (+1.32%)
-     - 1.95211 / 1.92233 (+1.55%)
-     - 3.45691 / 3.44860 (+0.24%)
-     - 3.88681 / 3.86690 (+0.51%)
+     - 1.84750 / 1.79815 (+2.74%)
+     - 1.97942 / 1.92239 (+2.97%)
+     - 3.53597 / 3.44879 (+2.53%)
+     - 3.97773 / 3.86715 (+2.86%)
    * - ring_clkinv_8
-     - 0.65108 / 0.67359 (-3.34%)
-     - 0.68372 / 0.71041 (-3.76%)
-     - 1.07073 / 1.15205 (-7.06%)
-     - 1.16817 / 1.26057 (-7.33%)
+     - 0.67208 / 0.67362 (-0.23%)
+     - 0.70658 / 0.71044 (-0.54%)
+     - 1.11179 / 1.15209 (-3.50%)
+     - 1.21587 / 1.26062 (-3.55%)
    * - ring_mixed
-     - 1.71477 / 1.71169 (+0.18%)
-     - 1.84170 / 1.83945 (+0.12%)
-     - 3.34442 / 3.36547 (-0.63%)
-     - 3.76102 / 3.78713 (-0.69%)
+     - 1.73086 / 1.71170 (+1.12%)
+     - 1.85943 / 1.83950 (+1.08%)
+     - 3.39542 / 3.36520 (+0.90%)
+     - 3.82191 / 3.78700 (+0.92%)
    * - ring_mixed_13
-     - 3.79460 / 3.81369 (-0.50%)
-     - 4.07965 / 4.09983 (-0.49%)
-     - 7.51871 / 7.57816 (-0.78%)
-     - 8.48477 / 8.55282 (-0.80%)
+     - 3.83449 / 3.81372 (+0.54%)
+     - 4.12384 / 4.10009 (+0.58%)
+     - 7.63096 / 7.57779 (+0.70%)
+     - 8.61837 / 8.55288 (+0.77%)
    * - ring_mixed_5
-     - 1.72856 / 1.64936 (+4.80%)
-     - 1.85859 / 1.78088 (+4.36%)
-     - 3.42267 / 3.35187 (+2.11%)
-     - 3.84768 / 3.78596 (+1.63%)
+     - 1.74233 / 1.64938 (+5.64%)
+     - 1.87395 / 1.78092 (+5.22%)
+     - 3.46341 / 3.35195 (+3.33%)
+     - 3.89657 / 3.78606 (+2.92%)
    * - ring_mixed_9
-     - 2.68384 / 2.69900 (-0.56%)
-     - 2.88212 / 2.89916 (-0.59%)
-     - 5.21872 / 5.28880 (-1.33%)
-     - 5.86386 / 5.94759 (-1.41%)
+     - 2.71760 / 2.69904 (+0.69%)
+     - 2.92021 / 2.89922 (+0.72%)
+     - 5.31979 / 5.28900 (+0.58%)
+     - 5.98272 / 5.94789 (+0.59%)
    * - ring_mux2i_1
-     - 2.20667 / 2.21159 (-0.22%)
-     - 2.35986 / 2.36429 (-0.19%)
-     - 4.21612 / 4.30277 (-2.01%)
-     - 4.73839 / 4.82730 (-1.84%)
+     - 2.23830 / 2.21163 (+1.21%)
+     - 2.39486 / 2.36433 (+1.29%)
+     - 4.30618 / 4.30285 (+0.08%)
+     - 4.83868 / 4.82742 (+0.23%)
    * - ring_nand3_1
-     - 1.47262 / 1.57015 (-6.21%)
-     - 1.56274 / 1.67156 (-6.51%)
-     - 2.66091 / 2.91258 (-8.64%)
-     - 2.93925 / 3.21875 (-8.68%)
+     - 1.51936 / 1.57021 (-3.24%)
+     - 1.61419 / 1.67163 (-3.44%)
+     - 2.77351 / 2.91269 (-4.78%)
+     - 3.06530 / 3.21886 (-4.77%)
    * - ring_o211ai_1
-     - 2.94261 / 2.90345 (+1.35%)
-     - 3.15571 / 3.11719 (+1.24%)
-     - 5.66110 / 5.64130 (+0.35%)
-     - 6.36448 / 6.34610 (+0.29%)
+     - 2.96199 / 2.90349 (+2.01%)
+     - 3.17896 / 3.11725 (+1.98%)
+     - 5.74714 / 5.64157 (+1.87%)
+     - 6.46932 / 6.34644 (+1.94%)
    * - ring_wire_7
-     - 3.41592 / 3.42762 (-0.34%)
-     - 3.67487 / 3.68712 (-0.33%)
-     - 6.65533 / 6.72980 (-1.11%)
-     - 7.46004 / 7.55759 (-1.29%)
+     - 3.45583 / 3.42763 (+0.82%)
+     - 3.71846 / 3.68704 (+0.85%)
+     - 6.75742 / 6.72974 (+0.41%)
+     - 7.58187 / 7.55752 (+0.32%)
    * - ring_xnor2_1
-     - 2.98664 / 2.98604 (+0.02%)
-     - 3.21306 / 3.21059 (+0.08%)
-     - 5.83658 / 5.83002 (+0.11%)
-     - 6.57919 / 6.57720 (+0.03%)
+     - 3.01070 / 2.98610 (+0.82%)
+     - 3.24060 / 3.21065 (+0.93%)
+     - 5.92387 / 5.83027 (+1.61%)
+     - 6.68538 / 6.57754 (+1.64%)
 
 The ageing shifts, aged by 50 mV (PMOS) and 20 mV (NMOS) less fresh, are given below with the error of the tables' shift against the transient shift.
 
@@ -102,7 +102,94 @@ The ageing shifts, aged by 50 mV (PMOS) and 20 mV (NMOS) less fresh, are given b
    :header-rows: 1
    :widths: 20 20 20 20 20
 
-Every row is inside the 10% bound. The worst period error is that of ring_nand3_1 at tt_025C_1v40_aged_p50_n20 (-8.68%), and the worst shift error that of ring_clkinv_8 at 1.8 V (-11.35%). The mux2i_1 ring was 10.08% over its transient run at tt_025C_1v80 and 10.46% aged (run at commit e94151c), because its A0 table held the larger value of its two side states while the ring ties the faster one (A1=0). With one timing group a side state it is -0.22% and -0.19%. The one-cell rings of clkinv_8 and nand3_1 run 3% to 9% slower than their tables, more at 1.4 V, and their tables' shifts are 9% to 11% short of the transient shifts. Their loads are the pin capacitance of the next input, measured with a ramp into a fixed load, while a ring's input sees a gate-shaped edge and its own output switching.
+The table below gives every error before and after the stage model of section 4: before is the run of ``.ci/run`` at commit be7796a (a linear input ramp, one timing group a side state), after the run at commit 0b8af6d. Each cell gives the error in %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Ring or chain, figure
+     - error at 1.8 V, fresh / aged
+     - error at 1.4 V, fresh / aged
+     - shift error at 1.8 V
+     - shift error at 1.4 V
+   * - chain_mixed, fall input
+     - -1.73 / -1.81 to -0.78 / -0.80
+     - -2.75 / -3.12 to -1.18 / -1.40
+     - -3.17 to -1.09
+     - -6.55 to -3.55
+   * - chain_mixed, rise input
+     - +0.19 / +0.34 to +0.89 / +1.00
+     - +0.07 / +0.11 to +1.09 / +1.10
+     - +2.20 to +2.44
+     - +0.37 to +1.16
+   * - chain_stack, fall input
+     - +0.22 / -0.16 to +1.19 / +0.90
+     - -2.32 / -2.84 to -0.36 / -0.78
+     - -6.25 to -3.78
+     - -7.88 to -4.83
+   * - chain_stack, rise input
+     - -0.31 / -0.22 to +0.50 / +0.63
+     - -0.17 / -0.18 to +1.26 / +1.32
+     - +0.95 to +2.32
+     - -0.23 to +1.81
+   * - ring_a21oi_2
+     - +1.32 / +1.55 to +2.74 / +2.97
+     - +0.24 / +0.51 to +2.53 / +2.86
+     - +4.81 to +6.18
+     - +2.77 to +5.59
+   * - ring_clkinv_8
+     - -3.34 / -3.76 to -0.23 / -0.54
+     - -7.06 / -7.33 to -3.50 / -3.55
+     - -11.35 to -6.30
+     - -10.21 to -4.10
+   * - ring_mixed
+     - +0.18 / +0.12 to +1.12 / +1.08
+     - -0.63 / -0.69 to +0.90 / +0.92
+     - -0.65 to +0.60
+     - -1.20 to +1.11
+   * - ring_mixed_13
+     - -0.50 / -0.49 to +0.54 / +0.58
+     - -0.78 / -0.80 to +0.70 / +0.77
+     - -0.38 to +1.04
+     - -0.88 to +1.26
+   * - ring_mixed_5
+     - +4.80 / +4.36 to +5.64 / +5.22
+     - +2.11 / +1.63 to +3.33 / +2.92
+     - -1.14 to +0.06
+     - -2.09 to -0.22
+   * - ring_mixed_9
+     - -0.56 / -0.59 to +0.69 / +0.72
+     - -1.33 / -1.41 to +0.58 / +0.59
+     - -0.94 to +1.21
+     - -2.07 to +0.61
+   * - ring_mux2i_1
+     - -0.22 / -0.19 to +1.21 / +1.29
+     - -2.01 / -1.84 to +0.08 / +0.23
+     - +0.32 to +2.52
+     - -0.43 to +1.51
+   * - ring_nand3_1
+     - -6.21 / -6.51 to -3.24 / -3.44
+     - -8.64 / -8.68 to -4.78 / -4.77
+     - -11.13 to -6.50
+     - -9.09 to -4.70
+   * - ring_o211ai_1
+     - +1.35 / +1.24 to +2.01 / +1.98
+     - +0.35 / +0.29 to +1.87 / +1.94
+     - -0.30 to +1.50
+     - -0.20 to +2.45
+   * - ring_wire_7
+     - -0.34 / -0.33 to +0.82 / +0.85
+     - -1.11 / -1.29 to +0.41 / +0.32
+     - -0.21 to +1.24
+     - -2.79 to -0.40
+   * - ring_xnor2_1
+     - +0.02 / +0.08 to +0.82 / +0.93
+     - +0.11 / +0.03 to +1.61 / +1.64
+     - +0.84 to +2.38
+     - -0.61 to +1.91
+
+Every row is inside the 10% bound. The worst period error is that of ring_mixed_5 at tt_025C_1v80 (+5.64%, +4.53% before), and the worst shift error that of ring_nand3_1 at 1.8 V (-6.50%, -11.07% before). Rows between 3% and 10% are ring_mixed_5 (+3.3% to +5.6%), ring_nand3_1 (-3.2% to -4.8%) and ring_clkinv_8 at 1.4 V (-3.5%), and shifts over 5% are those of ring_a21oi_2 (+5.6% and +6.2%), ring_clkinv_8 and ring_nand3_1 at 1.8 V (-6.3% and -6.5%). In ring_mixed_5 the nand3_1 stage, driven by xnor2_1 into 20 fF of wire and a clkinv_8 input, is 16% slower in the tables than in the ring on its falling output, and the xnor2_1 stage, whose output carries 0.5 fF of wire, 6% to 8% slower (the tables' stage delays against the 50% crossings of a transient run of the ring at tt_025C_1v80, a diagnostic run outside CI on libraries built from the tree of commit 0b8af6d). The ring was 4.5% over with the linear ramp as well, so the declared edge is not the cause, and the cause was not found. The one-cell rings of clkinv_8 and nand3_1 are driven in the ring by an edge with a longer tail than the declared edge, which section 4 explains.
 
 4. Cost
 =======

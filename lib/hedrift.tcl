@@ -42,7 +42,12 @@ proc ::hedrift::read_text {path} {
 
 # Written to a temporary name in the same folder and renamed, so that
 # a run ended part way leaves the old file or none, never half a file.
+# A target that is a folder is refused first, because file rename
+# would move the temporary file into it and report success.
 proc ::hedrift::write_text {path text} {
+    if {[file isdirectory $path]} {
+        fail "cannot write $path: it is a folder"
+    }
     set folder [file dirname $path]
     file mkdir $folder
     set temporary [file join $folder .[file tail $path].[pid].tmp]
@@ -52,7 +57,10 @@ proc ::hedrift::write_text {path text} {
         file delete -- $temporary
         fail "cannot write $path: $message"
     }
-    file rename -force -- $temporary $path
+    if {[catch {file rename -force -- $temporary $path} message]} {
+        file delete -- $temporary
+        fail "cannot write $path: $message"
+    }
     return $path
 }
 
@@ -341,12 +349,21 @@ proc ::hedrift::require_file {path what} {
 # ------------------------------------------------------------------
 # stages
 # ------------------------------------------------------------------
-foreach stage {stress kit nldm models netlist duty edge deck pool measure grid characterise liberty validate calculator sta synth ring ringsim paths sense inverse derate} {
-    set path [file join $::hedrift::lib $stage.tcl]
-    if {[file exists $path]} {
-        source $path
+# A stage without its file fails, so that a lost or misspelt stage
+# never leaves its procs out unnoticed.
+proc ::hedrift::load_stages {folder names} {
+    foreach name $names {
+        set path [file join $folder $name.tcl]
+        if {![file isfile $path]} {
+            fail "stage $name has no file $path"
+        }
+        uplevel #0 [list source $path]
     }
 }
-unset -nocomplain stage path
+
+::hedrift::load_stages $::hedrift::lib {
+    stress kit nldm models netlist duty edge deck pool grid characterise liberty validate
+    calculator sta synth ring ringsim paths sense inverse derate
+}
 
 package provide hedrift 0.1

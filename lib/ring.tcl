@@ -14,8 +14,39 @@ namespace eval ::hedrift::ring {
 # for every net or one value a net). A ring has an odd number of
 # inverting stages; the nets are n1..nN, nN feeding stage 1. A chain
 # is driven at net in and ends at nN.
+#
+# The file ends with a line holding only the closing word, as a law
+# file does. Without it a file cut inside its last value (wire 0.00
+# for 0.002) reads as a whole description with another period.
 proc ::hedrift::ring::read {path} {
-    set description [::hedrift::read_dict $path]
+    set closing end
+    set lines {}
+    set closed 0
+    set number 0
+    foreach line [split [::hedrift::read_text $path] \n] {
+        incr number
+        set trimmed [string trim $line]
+        if {$trimmed eq ""} continue
+
+        # nothing but blank lines after the closing line
+        if {$closed} {
+            ::hedrift::fail "$path line $number: text after the closing '$closing' line: '$trimmed'"
+        }
+        if {[string index $trimmed 0] eq "#"} continue
+        if {$trimmed eq $closing} {
+            set closed 1
+            continue
+        }
+        lappend lines $line
+    }
+    if {!$closed} {
+        ::hedrift::fail "$path: no closing '$closing' line, the description may be cut short"
+    }
+
+    set description [join $lines \n]
+    if {[catch {dict size $description}]} {
+        ::hedrift::fail "$path is not a list of names and values"
+    }
     return [check $description $path]
 }
 

@@ -315,8 +315,10 @@ proc ::hedrift::ringsim::chain_deck {description corner slew {options {}}} {
     set corner [corner_of $corner]
     set description [description_of $description chain]
     set name [dict get $description name]
-    set options [options_of $options [dict create expected "" sense_supply [dict get $corner vdd]] "chain $name"]
+    set options [options_of $options [dict create expected "" sense_supply [dict get $corner vdd] nudge 0] "chain $name"]
     ::hedrift::number $slew "chain $name: input slew" above 0
+    set nudge [dict get $options nudge]
+    ::hedrift::count $nudge "chain $name: stop-time nudge"
     set stages [::hedrift::ring::stages $description]
     set circuit [circuit $corner $stages]
 
@@ -346,7 +348,7 @@ proc ::hedrift::ringsim::chain_deck {description corner slew {options {}}} {
     }
     set t0 $rampStart
     set t2 [expr {$t0 + $ramp + $window}]
-    set tstop [expr {$t2 + [lindex $falling end 0] + $window}]
+    set tstop [expr {($t2 + [lindex $falling end 0] + $window) * (1.0 + 1e-5 * $nudge)}]
     set pwl [list 0 0]
     foreach point $rising {
         lassign $point time share
@@ -381,7 +383,27 @@ proc ::hedrift::ringsim::chain_delay {description corner slew {options {}}} {
 
 proc ::hedrift::ringsim::chain_job {description corner slew options name} {
     return [dict create name $name expect {rise_delay fall_delay} \
-                text [chain_deck $description $corner $slew $options]]
+                text [chain_deck $description $corner $slew $options] \
+                chain [list $description $corner $slew $options] retry ::hedrift::ringsim::chain_retry]
+}
+
+# A chain deck that ends in "Timestep too small" at its stop time, as
+# arc decks now and then do, is given back with its stop time moved by
+# 1e-5, then 2e-5, and not again; the measured crossings lie well
+# before the stop time.
+proc ::hedrift::ringsim::chain_retry {job problems} {
+    foreach problem $problems {
+        if {![regexp {Timestep too small|simulation\(s\) aborted} $problem]} {
+            return ""
+        }
+    }
+    lassign [dict get $job chain] description corner slew options
+    set nudge [expr {[dict exists $options nudge] ? [dict get $options nudge] + 1 : 1}]
+    if {$nudge > 2} {
+        return ""
+    }
+    dict set options nudge $nudge
+    return [chain_job $description $corner $slew $options [dict get $job name]]
 }
 
 proc ::hedrift::ringsim::chain_result {description results job} {

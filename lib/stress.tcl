@@ -19,6 +19,20 @@ namespace eval ::hedrift::stress {
         tref   {above -273.15}
     }
 
+    # the stress model's own limits on a step (V, C, s), the longest
+    # step about 300 years
+    variable limits {
+        volts    {above 0        atmost 10}
+        tempC    {above -273.15  atmost 400}
+        seconds  {above 0        atmost 1e10}
+    }
+
+    # Hourly steps over ten years are 87,600, so a mission profile of
+    # that grain still fits. A schedule of more steps is refused before
+    # stepping, because a mistyped ramp step of 1e-7 V gives millions
+    # of steps and most of an hour of work.
+    variable step_limit 100000
+
     # standard ramp
     variable ramp_step  0.02
     variable ramp_dwell 10
@@ -61,8 +75,15 @@ proc ::hedrift::stress::check_duty {duty} {
     return $duty
 }
 
+# stress voltage and temperature within the model's limits
+proc ::hedrift::stress::check_conditions {where volts tempC} {
+    variable limits
+    number "$where: stress voltage"  $volts {*}[dict get $limits volts]
+    number "$where: temperature (C)" $tempC {*}[dict get $limits tempC]
+}
+
 proc ::hedrift::stress::check_step {step} {
-    variable kelvin
+    variable limits
     if {[catch {llength $step} count] || $count != 3} {
         ::hedrift::fail "stress: a step must be {volts tempC seconds}: '$step'"
     }
@@ -71,16 +92,28 @@ proc ::hedrift::stress::check_step {step} {
     foreach name {volts tempC seconds} value $step {
         number "$where: $name" $value
     }
-    number "$where: stress voltage"  $volts   atleast 0
-    number "$where: temperature (C)" $temp    above -$kelvin
-    number "$where: duration (s)"    $seconds atleast 0
+    check_conditions $where $volts $temp
+    number "$where: duration (s)" $seconds {*}[dict get $limits seconds]
     return $step
 }
 
+# the step count is checked before any step
+proc ::hedrift::stress::check_count {count what} {
+    variable step_limit
+    if {$count > $step_limit} {
+        ::hedrift::fail "stress: $what of [format %.15g $count] steps, more than the $step_limit a schedule can hold"
+    }
+    return $count
+}
+
 proc ::hedrift::stress::check_steps {steps} {
-    if {[catch {llength $steps}]} {
+    if {[catch {llength $steps} count]} {
         ::hedrift::fail "stress: steps are not a list: '$steps'"
     }
+    if {$count == 0} {
+        ::hedrift::fail "stress: the steps list is empty, a schedule needs at least one step {volts tempC seconds}"
+    }
+    check_count $count "steps list"
     foreach step $steps {
         check_step $step
     }
@@ -171,7 +204,7 @@ proc ::hedrift::stress::prefactor {law type volts tempC} {
 
     number "stress: VOLTS" $volts
     number "stress: TEMPC" $tempC
-    check_step [list $volts $tempC 0]
+    check_conditions "stress: step at {$volts $tempC}" $volts $tempC
     set A     [parameter $law $type A]
     set gamma [parameter $law $type gamma]
     set Ea    [parameter $law $type Ea]
@@ -209,28 +242,27 @@ proc ::hedrift::stress::constant {volts tempC seconds} {
 }
 
 proc ::hedrift::stress::ramp {start end step dwell tempC} {
-    variable kelvin
+    variable limits
     number "stress: START" $start
     number "stress: END"   $end
     number "stress: STEP"  $step
     number "stress: DWELL" $dwell
     number "stress: TEMPC" $tempC
-    if {$start < 0} {
-        ::hedrift::fail "stress: ramp START must be a magnitude >= 0: $start"
-    }
-    if {$step <= 0} {
-        ::hedrift::fail "stress: ramp STEP must be > 0: $step"
-    }
-    if {$dwell <= 0} {
-        ::hedrift::fail "stress: ramp DWELL must be > 0: $dwell"
-    }
+    number "stress: ramp START" $start {*}[dict get $limits volts]
+    number "stress: ramp END"   $end   {*}[dict get $limits volts]
+    number "stress: ramp STEP"  $step  above 0
+    number "stress: ramp DWELL" $dwell {*}[dict get $limits seconds]
     if {$end < $start} {
         ::hedrift::fail "stress: ramp END below START: $end < $start"
     }
-    number "stress: ramp TEMPC" $tempC above -$kelvin
+    number "stress: ramp TEMPC" $tempC {*}[dict get $limits tempC]
+
+    # The count is checked as a double before rounding, because a step
+    # of 1e-320 V makes the ratio Inf, which round() refuses.
+    set ratio [expr {($end - $start) / double($step)}]
+    check_count [expr {floor($ratio + 1e-9) + 1}] ramp
 
     # count steps as integers, so 1.8 to 1.9 in 0.02 ends on 1.9
-    set ratio [expr {($end - $start) / double($step)}]
     set count [expr {round($ratio)}]
     if {$count > $ratio + 1e-9} {
         incr count -1

@@ -513,10 +513,19 @@ proc ::hedrift::validate::pending_keys {path} {
     return $keys
 }
 
-# Cell keys that corners/built.tcl lists for a corner
+# The built list, corners/built.tcl unless HEDRIFT_BUILT names
+# another file
+proc ::hedrift::validate::built_path {} {
+    if {[info exists ::env(HEDRIFT_BUILT)]} {
+        return [file normalize $::env(HEDRIFT_BUILT)]
+    }
+    return [::hedrift::root corners built.tcl]
+}
+
+# Cell keys that the built list gives a corner
 proc ::hedrift::validate::built_cells {cornerName {path ""}} {
     if {$path eq ""} {
-        set path [::hedrift::root corners built.tcl]
+        set path [built_path]
     }
     set built [::hedrift::read_dict $path]
     if {![dict exists $built $cornerName]} {

@@ -5,3 +5,5 @@ name   ring_a21oi_2
 kind   ring
 cells  {a21oi_2 a21oi_2 a21oi_2 a21oi_2 a21oi_2 a21oi_2 a21oi_2 a21oi_2 a21oi_2 a21oi_2 a21oi_2}
 wire   0.002
+
+end

@@ -5,3 +5,5 @@ name   ring_mux2i_1
 kind   ring
 cells  {mux2i_1 mux2i_1 mux2i_1 mux2i_1 mux2i_1 mux2i_1 mux2i_1 mux2i_1 mux2i_1 mux2i_1 mux2i_1}
 wire   0.002
+
+end

@@ -5,3 +5,5 @@ name   ring_o211ai_1
 kind   ring
 cells  {o211ai_1 o211ai_1 o211ai_1 o211ai_1 o211ai_1 o211ai_1 o211ai_1 o211ai_1 o211ai_1 o211ai_1 o211ai_1}
 wire   0.002
+
+end

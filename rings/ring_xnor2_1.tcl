@@ -5,3 +5,5 @@ name   ring_xnor2_1
 kind   ring
 cells  {xnor2_1 xnor2_1 xnor2_1 xnor2_1 xnor2_1 xnor2_1 xnor2_1 xnor2_1 xnor2_1 xnor2_1 xnor2_1}
 wire   0.002
+
+end

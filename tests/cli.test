@@ -295,6 +295,116 @@ test cli-error-internal {an internal error stays one line with its trace in the 
          [file exists [file join $folder hedrift-error.log]]
 } -result {1 1 {hedrift: internal error: query broke on purpose} 1}
 
+# ------------------------------------------------------------------
+# output paths that are folders
+# ------------------------------------------------------------------
+# An empty folder, made afresh, for -out
+proc out_folder {name} {
+    set folder [file join $::outDir $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# Temporary files of write_text left in a folder
+proc temporary_files {folder} {
+    lsort [glob -nocomplain -tails -directory $folder .*.tmp *.tmp]
+}
+
+test cli-ringsim-out-folder {ringsim refuses a folder as -out before any ngspice run} -body {
+    set folder [out_folder ringsim_out]
+    lassign [hedrift ringsim_folder ringsim -rings [case_path ringsim_ring3.tcl] -corner tt_025C_1v80 \
+                 -dvth_p 0.05 -dvth_n 0.02 -stress_voltage 2.0 -stress_temp 125 -out $folder -workers 1] \
+        status out err ran
+    list $status $out $err $ran [string match *ngspice:* $out$err] [glob -nocomplain -directory $folder * .*.tmp]
+} -result [list 1 {} "hedrift-007: -out [file join $outDir ringsim_out] is a folder, not a file" 0 0 {}]
+
+test cli-derate-out-folder {derate refuses a folder as -out before any ngspice run} -body {
+    set folder [out_folder derate_out]
+    lassign [hedrift derate_folder derate -law [case_path law_example.txt] -schedule {constant 1.8 25 1} \
+                 -out $folder -workers 1] status out err ran
+    list $status $out $err $ran [string match *ngspice:* $out$err] [glob -nocomplain -directory $folder * .*.tmp]
+} -result [list 1 {} "hedrift-007: -out [file join $outDir derate_out] is a folder, not a file" 0 0 {}]
+
+test cli-write-text-folder {write_text refuses a folder and leaves no temporary file beside it or in it} -body {
+    set parent [out_folder write_parent]
+    set folder [file join $parent target]
+    file mkdir $folder
+    set code [catch {::hedrift::write_text $folder "text\n"} message]
+    list $code $message [temporary_files $folder] [temporary_files $parent] [file isdirectory $folder]
+} -result [list 1 "cannot write [file join $outDir write_parent target]: it is a folder" {} {} 1]
+
+test cli-write-text-file {write_text writes a file and leaves no temporary file} -body {
+    set parent [out_folder write_file]
+    set path [::hedrift::write_text [file join $parent data.csv] "a,b\n"]
+    list [::hedrift::read_text $path] [temporary_files $parent]
+} -result [list "a,b\n" {}]
+
+# ------------------------------------------------------------------
+# built list
+# ------------------------------------------------------------------
+# bin/hedrift COMMAND with HEDRIFT_BUILT naming a list of no corner
+proc empty_built {command} {
+    set path [::hedrift::write_text [file join $::outDir empty_built.tcl] "# no corner is built\n"]
+    set ::env(HEDRIFT_BUILT) $path
+    try {
+        lassign [hedrift empty_$command $command] status output errors ran
+    } finally {
+        unset ::env(HEDRIFT_BUILT)
+    }
+    list $status $output [string map [list $path EMPTY] $errors] $ran
+}
+
+test cli-built-gate {gate with an empty built list fails, as no corner was checked} -body {
+    empty_built gate
+} -result {1 {} {hedrift-007: no corner was checked, because EMPTY lists none} 0}
+
+test cli-built-dcalc {dcalc with an empty built list fails, as no corner was checked} -body {
+    empty_built dcalc
+} -result {1 {} {hedrift-007: no corner was checked, because EMPTY lists none} 0}
+
+test cli-built-map {map with an empty built list fails, as no corner was checked} -body {
+    empty_built map
+} -result {1 {} {hedrift-007: no corner was checked, because EMPTY lists none} 0}
+
+test cli-built-chosen {the corners given stand, else those of the list HEDRIFT_BUILT names} -setup {
+    set ::env(HEDRIFT_BUILT) [::hedrift::write_text [file join $outDir one_built.tcl] "tt_025C_1v80 {clkinv_8}\n"]
+} -body {
+    list [::hedrift::cli::chosen_corners ""] [::hedrift::cli::chosen_corners {ff_n40C_1v95}] \
+         [::hedrift::validate::built_cells tt_025C_1v80]
+} -cleanup {
+    unset ::env(HEDRIFT_BUILT)
+} -result {tt_025C_1v80 ff_n40C_1v95 clkinv_8}
+
+# ------------------------------------------------------------------
+# stage loader
+# ------------------------------------------------------------------
+test cli-stages-missing {a stage without its file fails, naming the file} -setup {
+    set folder [file join $outDir stages_missing]
+    file delete -force $folder
+    ::hedrift::write_text [file join $folder first.tcl] "lappend ::stageProbe first\n"
+    set ::stageProbe {}
+} -body {
+    list [catch {::hedrift::load_stages $folder {first second}} message] \
+         [string map [list $folder FOLDER] $message] $::stageProbe
+} -cleanup {
+    unset -nocomplain ::stageProbe
+} -result {1 {stage second has no file FOLDER/second.tcl} first}
+
+test cli-stages-present {every stage with its file is sourced in order at the global level} -setup {
+    set folder [file join $outDir stages_present]
+    file delete -force $folder
+    foreach name {first second} {
+        ::hedrift::write_text [file join $folder $name.tcl] "lappend ::stageProbe $name \[info level\]\n"
+    }
+    set ::stageProbe {}
+} -body {
+    ::hedrift::load_stages $folder {first second}
+    set ::stageProbe
+} -cleanup {
+    unset -nocomplain ::stageProbe
+} -result {first 0 second 0}
+
 test cli-no-runs {no test of this file started ngspice} -body {
     glob -nocomplain -types d -directory $outDir */runs */cache
 } -result {}

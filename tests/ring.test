@@ -330,6 +330,30 @@ test ring-garbled-negative-wire {a negative wire fails} -body {
     description ring_negative_wire
 } -returnCodes error -match glob -result {*wire must be at least 0: -0.001}
 
+test ring-garbled-cut {a file cut inside its last value, without end, is refused naming the file} -body {
+    description ring_cut
+} -returnCodes error -result "[case_path ring_cut.tcl]: no closing 'end' line, the description may be cut short"
+
+test ring-garbled-after-end {a value after the closing line is refused} -body {
+    description ring_after_end
+} -returnCodes error -result "[case_path ring_after_end.tcl] line 9: text after the closing 'end' line: 'wire   0.002'"
+
+test ring-closed-reads {a whole file with its closing line reads} -body {
+    description ring_three
+} -result {name ring_three kind ring cells {clkinv_8 clkinv_8 clkinv_8} wire {0.002 0.002 0.002}}
+
+test ring-every-file-closed {every ring and chain description of the project reads} -body {
+    set faults {}
+    foreach folder [list [file join $root rings] [file join $root rings inverse] [file join $root bench rings]] {
+        foreach path [glob -directory $folder *.tcl] {
+            if {[catch {::hedrift::ring::read $path} message]} {
+                lappend faults $message
+            }
+        }
+    }
+    set faults
+} -result {}
+
 test ring-garbled-period {the period checks a description given as a dict} -body {
     ::hedrift::ring::period {name bad kind ring cells {clkinv_8 clkinv_8} wire 0.002} $corner $header
 } -returnCodes error -match glob -result {*a ring needs an odd number of stages, at least 3, not 2}

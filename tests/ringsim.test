@@ -315,6 +315,28 @@ test ringsim-chain-edge {the chain is driven by the declared edge, 0.05 ns betwe
         [expr {2 * $count + 1}]
 } -result {39 {0 0} 0 0.0500 0.0500 39}
 
+# a stand-in for the step error of ngspice at a stop time
+set chainStepError {doAnalyses: TRAN:  Timestep too small; time = 2.9e-09, timestep = 1.25e-24: trouble with node "vin#branch"}
+
+proc chain_stop {job} {
+    regexp -line {^tran \S+ (\S+)} [dict get $job text] -> stop
+    return $stop
+}
+
+test ringsim-chain-retry {a chain deck that fails on its step at the stop time comes back nudged by 1e-5, then 2e-5, then not} -body {
+    set job [::hedrift::ringsim::chain_job $pair $fresh 0.05 {} chain]
+    set first [::hedrift::ringsim::chain_retry $job [list $chainStepError {tran simulation(s) aborted}]]
+    set second [::hedrift::ringsim::chain_retry $first [list $chainStepError]]
+    set third [::hedrift::ringsim::chain_retry $second [list $chainStepError]]
+    list [format %.5f [expr {[chain_stop $first] / [chain_stop $job]}]] \
+        [format %.5f [expr {[chain_stop $second] / [chain_stop $job]}]] $third [dict get $second name]
+} -result {1.00001 1.00002 {} chain}
+
+test ringsim-chain-retry-other {a chain deck that fails for another reason is not given back} -body {
+    set job [::hedrift::ringsim::chain_job $pair $fresh 0.05 {} chain]
+    ::hedrift::ringsim::chain_retry $job [list $chainStepError {1 measurement(s) missing, first rise_delay}]
+} -result {}
+
 test ringsim-chain-pair {a 2-cell chain has a positive delay for both input edges} -body {
     require_tool ngspice
     set delays [::hedrift::ringsim::chain_delay $pair $fresh 0.05]

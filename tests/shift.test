@@ -53,6 +53,28 @@ test shift-garbled-schedule {a garbled schedule is refused before any work} -bod
     list $status [string match "hedrift-006:*constant V TEMPC SECONDS*" $output]
 } -result {1 1}
 
+# The run is ended after 60 s, so that a ramp that steps fails the
+# test instead of holding the suite for most of an hour.
+test shift-long-ramp {a ramp of six million steps is refused in well under a second} -body {
+    require_tool timeout
+    set start [clock milliseconds]
+    set status [catch {exec timeout 60 [info nameofexecutable] $::bin shift -law [case_path law_example.txt] \
+                           -schedule {ramp 1.8 2.4 1e-7} 2>@1} output]
+    list $status [expr {[clock milliseconds] - $start < 1000}] [lindex [split $output \n] 0]
+} -result {1 1 {hedrift-006: stress: garbled schedule 'ramp 1.8 2.4 1e-7': stress: ramp of 6000001 steps, more than the 100000 a schedule can hold}}
+
+test shift-empty-steps {an empty steps list is refused, not an internal error} -body {
+    lassign [run_shift -law [case_path law_example.txt] -schedule {steps {}}] status output
+    list $status [lindex [split $output \n] 0]
+} -result {1 {hedrift-006: stress: garbled schedule 'steps {}': stress: the steps list is empty, a schedule needs at least one step {volts tempC seconds}}}
+
+test shift-limits {a supply of 1e9 V and a duration of 1e300 s are refused} -body {
+    lmap schedule {{constant 1e9 25 100} {constant 1.8 25 1e300}} {
+        lassign [run_shift -law [case_path law_example.txt] -schedule $schedule] status output
+        list $status [lindex [split $output \n] 0]
+    }
+} -result {{1 {hedrift-006: stress: garbled schedule 'constant 1e9 25 100': stress: step {1e9 25 100}: stress voltage must be at most 10: 1e9}} {1 {hedrift-006: stress: garbled schedule 'constant 1.8 25 1e300': stress: step {1.8 25 1e300}: duration (s) must be at most 1e10: 1e300}}}
+
 test shift-missing-law {a missing law file fails} -body {
     lassign [run_shift -law [case_path no_such_law.txt] -schedule {constant 2.0 125 3600}] status output
     list $status [string match "hedrift-007:*no_such_law.txt*" $output]

@@ -109,7 +109,7 @@ test stress-caller-n-limit {caller law: n 0.001 accepted, n 0 refused} -body {
 
 test stress-caller-gamma-limit {caller law: gamma 0.001 accepted, gamma 0 refused} -body {
     list [lindex [outcome {::hedrift::stress::shift [law_with $law pmos gamma 0.001] pmos 1.8 125 1 10}] 0] \
-        [outcome {::hedrift::stress::shift [law_with $law pmos gamma 0] pmos 0 125 1 10}]
+        [outcome {::hedrift::stress::shift [law_with $law pmos gamma 0] pmos 1.8 125 1 10}]
 } -result {ok {error HEDRIFT {stress law: pmos gamma must be above 0: 0}}}
 
 test stress-caller-ea-limit {caller law: Ea 0 accepted, Ea -0.001 refused} -body {
@@ -167,31 +167,43 @@ test stress-shift-hex-octal {0x2 V and 0125 C are refused} -body {
         [outcome {::hedrift::stress::shift $law pmos 1.8 0125 1 10}]
 } -result {{error HEDRIFT {stress: VOLTS is not a number: '0x2'}} {error HEDRIFT {stress: TEMPC is not a number: '0125'}}}
 
-test stress-shift-overflow {1e100 V overflows and is refused, not Inf} -body {
-    ::hedrift::stress::shift $law pmos 1e100 125 1 10
-} -returnCodes error -match glob -result {stress: pmos prefactor at 1e100 V, 125 C is not a finite number: Inf}
+test stress-shift-overflow {gamma 1000 at 10 V overflows and is refused, not Inf} -body {
+    ::hedrift::stress::shift [law_with $law pmos gamma 1000] pmos 10 125 1 10
+} -returnCodes error -match glob -result {stress: pmos prefactor at 10 V, 125 C is not a finite number: Inf}
 
 # ------------------------------------------------------------------
 # schedule limits
 # ------------------------------------------------------------------
-test stress-volts-limit {0 V accepted, -0.001 V refused} -body {
-    list [outcome {::hedrift::stress::shift $law pmos 0 125 1 10}] \
-        [outcome {::hedrift::stress::shift $law pmos -0.001 125 1 10}]
-} -result {{ok 0.0} {error HEDRIFT {stress: step {-0.001 125 10}: stress voltage must be at least 0: -0.001}}}
+test stress-volts-limit {0.001 V and 10 V accepted, 0 V and 10.001 V refused} -body {
+    list [lindex [outcome {::hedrift::stress::shift $law pmos 0.001 125 1 10}] 0] \
+        [outcome {::hedrift::stress::shift $law pmos 0 125 1 10}] \
+        [lindex [outcome {::hedrift::stress::shift $law pmos 10 125 1 10}] 0] \
+        [outcome {::hedrift::stress::shift $law pmos 10.001 125 1 10}]
+} -result {ok {error HEDRIFT {stress: step {0 125 10}: stress voltage must be above 0: 0}} ok {error HEDRIFT {stress: step {10.001 125 10}: stress voltage must be at most 10: 10.001}}}
 
-test stress-duration-limit {0 s accepted, -0.001 s refused} -body {
-    list [outcome {::hedrift::stress::shift $law pmos 1.8 125 1 0}] \
-        [outcome {::hedrift::stress::shift $law pmos 1.8 125 1 -0.001}]
-} -result {{ok 0.0} {error HEDRIFT {stress: step {1.8 125 -0.001}: duration (s) must be at least 0: -0.001}}}
+test stress-duration-limit {0.001 s and 1e10 s accepted, 0 s and 1.0001e10 s refused} -body {
+    list [lindex [outcome {::hedrift::stress::shift $law pmos 1.8 125 1 0.001}] 0] \
+        [outcome {::hedrift::stress::shift $law pmos 1.8 125 1 0}] \
+        [lindex [outcome {::hedrift::stress::shift $law pmos 1.8 125 1 1e10}] 0] \
+        [outcome {::hedrift::stress::shift $law pmos 1.8 125 1 1.0001e10}]
+} -result {ok {error HEDRIFT {stress: step {1.8 125 0}: duration (s) must be above 0: 0}} ok {error HEDRIFT {stress: step {1.8 125 1.0001e10}: duration (s) must be at most 1e10: 1.0001e10}}}
 
-test stress-temperature-limit {-273.149 C accepted, -273.15 C refused} -body {
+test stress-temperature-limit {-273.149 C and 400 C accepted, -273.15 C and 400.001 C refused} -body {
     list [outcome {::hedrift::stress::shift $law pmos 1.8 -273.149 1 10}] \
-        [outcome {::hedrift::stress::shift $law pmos 1.8 -273.15 1 10}]
-} -result {{ok 0.0} {error HEDRIFT {stress: step {1.8 -273.15 10}: temperature (C) must be above -273.15: -273.15}}}
+        [outcome {::hedrift::stress::shift $law pmos 1.8 -273.15 1 10}] \
+        [lindex [outcome {::hedrift::stress::shift $law pmos 1.8 400 1 10}] 0] \
+        [outcome {::hedrift::stress::shift $law pmos 1.8 400.001 1 10}]
+} -result {{ok 0.0} {error HEDRIFT {stress: step {1.8 -273.15 10}: temperature (C) must be above -273.15: -273.15}} ok {error HEDRIFT {stress: step {1.8 400.001 10}: temperature (C) must be at most 400: 400.001}}}
+
+test stress-prefactor-limits {the prefactor takes the supply and temperature limits of a step} -body {
+    list [lindex [outcome {::hedrift::stress::prefactor $law nmos 10 400}] 0] \
+        [outcome {::hedrift::stress::prefactor $law nmos 10.001 125}] \
+        [outcome {::hedrift::stress::prefactor $law nmos 1.8 400.001}]
+} -result {ok {error HEDRIFT {stress: step at {10.001 125}: stress voltage must be at most 10: 10.001}} {error HEDRIFT {stress: step at {1.8 400.001}: temperature (C) must be at most 400: 400.001}}}
 
 test stress-dv0-limit {starting shift 0 accepted, -0.001 refused} -body {
-    list [outcome {::hedrift::stress::accumulate $law pmos {{1.8 125 0}} 1 0}] \
-        [outcome {::hedrift::stress::accumulate $law pmos {{1.8 125 0}} 1 -0.001}]
+    list [outcome {::hedrift::stress::accumulate $law pmos {{1.8 125 10}} 0 0}] \
+        [outcome {::hedrift::stress::accumulate $law pmos {{1.8 125 10}} 0 -0.001}]
 } -result {{ok 0.0} {error HEDRIFT {stress: DV0 must be >= 0: -0.001}}}
 
 # ------------------------------------------------------------------
@@ -268,31 +280,40 @@ test stress-ramp-short-end {end between steps stops below it} -body {
 test stress-ramp-step-limit {step 0.001 accepted, step 0 refused} -body {
     list [outcome {::hedrift::stress::ramp 1.8 1.802 0.001 10 125}] \
         [outcome {::hedrift::stress::ramp 1.8 1.802 0 10 125}]
-} -result {{ok {{1.8 125 10} {1.801 125 10} {1.802 125 10}}} {error HEDRIFT {stress: ramp STEP must be > 0: 0}}}
+} -result {{ok {{1.8 125 10} {1.801 125 10} {1.802 125 10}}} {error HEDRIFT {stress: ramp STEP must be above 0: 0}}}
 
 test stress-ramp-step-zero {step 0 is refused} -body {
     ::hedrift::stress::ramp 1.8 1.9 0 10 125
-} -returnCodes error -match glob -result {*STEP must be > 0*}
+} -returnCodes error -match glob -result {*STEP must be above 0*}
 
-test stress-ramp-dwell-limit {dwell 0.001 s accepted, dwell 0 refused} -body {
+test stress-ramp-dwell-limit {dwell 0.001 s and 1e10 s accepted, dwell 0 and 1.0001e10 s refused} -body {
     list [outcome {::hedrift::stress::ramp 1.8 1.8 0.02 0.001 125}] \
-        [outcome {::hedrift::stress::ramp 1.8 1.8 0.02 0 125}]
-} -result {{ok {{1.8 125 0.001}}} {error HEDRIFT {stress: ramp DWELL must be > 0: 0}}}
+        [outcome {::hedrift::stress::ramp 1.8 1.8 0.02 0 125}] \
+        [outcome {::hedrift::stress::ramp 1.8 1.8 0.02 1e10 125}] \
+        [outcome {::hedrift::stress::ramp 1.8 1.8 0.02 1.0001e10 125}]
+} -result {{ok {{1.8 125 0.001}}} {error HEDRIFT {stress: ramp DWELL must be above 0: 0}} {ok {{1.8 125 1e10}}} {error HEDRIFT {stress: ramp DWELL must be at most 1e10: 1.0001e10}}}
 
 test stress-ramp-end-limit {end equal to start accepted, 1 mV below refused} -body {
     list [outcome {::hedrift::stress::ramp 1.8 1.8 0.02 10 125}] \
         [outcome {::hedrift::stress::ramp 1.8 1.799 0.02 10 125}]
 } -result {{ok {{1.8 125 10}}} {error HEDRIFT {stress: ramp END below START: 1.799 < 1.8}}}
 
-test stress-ramp-start-limit {start 0 V accepted, -0.001 V refused} -body {
-    list [outcome {::hedrift::stress::ramp 0 0.02 0.02 10 125}] \
-        [outcome {::hedrift::stress::ramp -0.001 0.02 0.02 10 125}]
-} -result {{ok {{0.0 125 10} {0.02 125 10}}} {error HEDRIFT {stress: ramp START must be a magnitude >= 0: -0.001}}}
+test stress-ramp-start-limit {start 0.001 V accepted, 0 V refused} -body {
+    list [outcome {::hedrift::stress::ramp 0.001 0.021 0.02 10 125}] \
+        [outcome {::hedrift::stress::ramp 0 0.02 0.02 10 125}]
+} -result {{ok {{0.001 125 10} {0.021 125 10}}} {error HEDRIFT {stress: ramp START must be above 0: 0}}}
 
-test stress-ramp-temperature-limit {-273.149 C accepted, -273.15 C refused} -body {
+test stress-ramp-end-limit-supply {end 10 V accepted, 10.001 V refused} -body {
+    list [outcome {::hedrift::stress::ramp 9.98 10 0.02 10 125}] \
+        [outcome {::hedrift::stress::ramp 9.98 10.001 0.02 10 125}]
+} -result {{ok {{9.98 125 10} {10.0 125 10}}} {error HEDRIFT {stress: ramp END must be at most 10: 10.001}}}
+
+test stress-ramp-temperature-limit {-273.149 C and 400 C accepted, -273.15 C and 400.001 C refused} -body {
     list [outcome {::hedrift::stress::ramp 1.8 1.8 0.02 10 -273.149}] \
-        [outcome {::hedrift::stress::ramp 1.8 1.8 0.02 10 -273.15}]
-} -result {{ok {{1.8 -273.149 10}}} {error HEDRIFT {stress: ramp TEMPC must be above -273.15: -273.15}}}
+        [outcome {::hedrift::stress::ramp 1.8 1.8 0.02 10 -273.15}] \
+        [outcome {::hedrift::stress::ramp 1.8 1.8 0.02 10 400}] \
+        [outcome {::hedrift::stress::ramp 1.8 1.8 0.02 10 400.001}]
+} -result {{ok {{1.8 -273.149 10}}} {error HEDRIFT {stress: ramp TEMPC must be above -273.15: -273.15}} {ok {{1.8 400 10}}} {error HEDRIFT {stress: ramp TEMPC must be at most 400: 400.001}}}
 
 test stress-parse-constant {constant form} -body {
     ::hedrift::stress::parse_schedule {constant 2.0 125 1e4}
@@ -310,6 +331,17 @@ test stress-parse-steps {steps form} -body {
     ::hedrift::stress::parse_schedule {steps {{1.8 125 10} {2.0 100 20}}}
 } -result {{1.8 125 10} {2.0 100 20}}
 
+test stress-parse-limits {the supply, temperature and duration limits hold in every form} -body {
+    lmap spec {{constant 1e9 25 100} {constant 1.8 25 1e300} {constant 1.8 401 100}
+               {steps {{1.8 125 10} {11 125 10}}} {ramp 1.8 12}} {
+        lindex [outcome {::hedrift::stress::parse_schedule $spec}] 2
+    }
+} -result {{stress: garbled schedule 'constant 1e9 25 100': stress: step {1e9 25 100}: stress voltage must be at most 10: 1e9} {stress: garbled schedule 'constant 1.8 25 1e300': stress: step {1.8 25 1e300}: duration (s) must be at most 1e10: 1e300} {stress: garbled schedule 'constant 1.8 401 100': stress: step {1.8 401 100}: temperature (C) must be at most 400: 401} {stress: garbled schedule 'steps {{1.8 125 10} {11 125 10}}': stress: step {11 125 10}: stress voltage must be at most 10: 11} {stress: garbled schedule 'ramp 1.8 12': stress: ramp END must be at most 10: 12}}
+
+test stress-parse-steps-empty {an empty steps list is refused, named} -body {
+    ::hedrift::stress::parse_schedule {steps {}}
+} -returnCodes error -result {stress: garbled schedule 'steps {}': stress: the steps list is empty, a schedule needs at least one step {volts tempC seconds}}
+
 test stress-parse-garbled {garbled specs are named} -body {
     set messages {}
     foreach spec {{ramp 1.8} {pulse 1 2 3} {constant 1.8 hot 10} {steps {{1.8 125}}}} {
@@ -318,5 +350,35 @@ test stress-parse-garbled {garbled specs are named} -body {
     }
     set messages
 } -result {1 1 1 1}
+
+# ------------------------------------------------------------------
+# step count
+# ------------------------------------------------------------------
+test stress-step-limit-value {a schedule holds at most 100000 steps} -body {
+    set ::hedrift::stress::step_limit
+} -result 100000
+
+test stress-ramp-count-limit {a ramp of 100000 steps accepted, one of 100001 refused} -body {
+    set inside [::hedrift::stress::parse_schedule {ramp 0.00001 1.0 0.00001}]
+    list [llength $inside] [lindex $inside end] \
+        [outcome {::hedrift::stress::parse_schedule {ramp 0.00001 1.00001 0.00001}}]
+} -result {100000 {1.0 125 10} {error HEDRIFT {stress: garbled schedule 'ramp 0.00001 1.00001 0.00001': stress: ramp of 100001 steps, more than the 100000 a schedule can hold}}}
+
+test stress-steps-count-limit {a steps list of 100000 accepted, one of 100001 refused} -body {
+    set inside [lrepeat 100000 {1.8 125 10}]
+    list [llength [::hedrift::stress::check_steps $inside]] \
+        [outcome {::hedrift::stress::check_steps [lappend inside {1.8 125 10}]}]
+} -result {100000 {error HEDRIFT {stress: steps list of 100001 steps, more than the 100000 a schedule can hold}}}
+
+# 1.8 V to 2.4 V in 1e-7 V is six million steps
+test stress-ramp-long-refused {the six-million-step ramp is refused before stepping} -body {
+    set start [clock milliseconds]
+    set result [outcome {::hedrift::stress::parse_schedule {ramp 1.8 2.4 1e-7}}]
+    list [expr {[clock milliseconds] - $start < 200}] $result
+} -result {1 {error HEDRIFT {stress: garbled schedule 'ramp 1.8 2.4 1e-7': stress: ramp of 6000001 steps, more than the 100000 a schedule can hold}}}
+
+test stress-ramp-tiny-step {a step so small that the count is Inf is refused} -body {
+    ::hedrift::stress::ramp 0.001 10 1e-320 10 125
+} -returnCodes error -result {stress: ramp of inf steps, more than the 100000 a schedule can hold}
 
 cleanupTests

@@ -5,3 +5,5 @@ name   study_clkinv_8_5
 kind   ring
 cells  {clkinv_8 clkinv_8 clkinv_8 clkinv_8 clkinv_8}
 wire   0.0005
+
+end

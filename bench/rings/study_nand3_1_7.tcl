@@ -5,3 +5,5 @@ name   study_nand3_1_7
 kind   ring
 cells  {nand3_1 nand3_1 nand3_1 nand3_1 nand3_1 nand3_1 nand3_1}
 wire   0.01
+
+end

@@ -5,3 +5,5 @@ name   inverse_clkinv_8
 kind   ring
 cells  {clkinv_8 clkinv_8 clkinv_8 clkinv_8 clkinv_8}
 wire   0.002
+
+end

@@ -5,3 +5,5 @@ name   inverse_nand3_1
 kind   ring
 cells  {nand3_1 nand3_1 nand3_1 nand3_1 nand3_1}
 wire   0.002
+
+end

@@ -5,3 +5,5 @@ name   chain_two
 kind   chain
 cells  {clkinv_8 xnor2_1}
 wire   {0.002 0.004}
+
+end

@@ -5,3 +5,5 @@ name   ring_unknown_cell
 kind   ring
 cells  {clkinv_8 nokit clkinv_8}
 wire   0.002
+
+end

@@ -5,3 +5,5 @@ name   ringsim_chain_inverters
 kind   chain
 cells  {clkinv_8 clkinv_8}
 wire   {0.05 0.002}
+
+end

@@ -5,3 +5,5 @@ name   ringsim_chain_pair
 kind   chain
 cells  {nand3_1 o211ai_1}
 wire   0.002
+
+end
