@@ -77,7 +77,13 @@ say "# ring stage models against transient runs, written by `tclsh bench/stage_m
 say "# commit $commit$dirty; corners [join $corners {, }]; error % of the tables' figure against the transient run"
 say ""
 
-set summary {}
+# errors: dict {kind corner name figure} -> dict model -> error, kind
+# period (a gated figure) or shift; study rings are those of bench/
+set errors {}
+set models {}
+set studyNames [lmap description [lrange $descriptions [llength [::hedrift::paths::descriptions]] end] {
+    dict get $description name
+}]
 dict for {edgeName points} $edges {
     set ::env(HEDRIFT_BUILD) [::hedrift::root build study $edgeName]
     file mkdir [::hedrift::root build study cache] [::hedrift::build]
@@ -86,7 +92,6 @@ dict for {edgeName points} $edges {
     }
     set saved $::hedrift::edge::file
     set edgePath [::hedrift::build edge.tcl]
-    file mkdir [file dirname $edgePath]
     ::hedrift::edge::write $edgePath $points "tclsh bench/stage_model.tcl"
     set ::hedrift::edge::file $edgePath
     foreach name $corners {
@@ -96,42 +101,49 @@ dict for {edgeName points} $edges {
 
     foreach receiver $receivers {
         set ::hedrift::ring::receiver $receiver
+        set model "[string range $edgeName 6 end] $receiver"
+        lappend models $model
         set rows {}
         foreach name $corners {
             lappend rows {*}[::hedrift::paths::corner_rows $descriptions [::hedrift::corner $name] $header]
         }
-        set shifts [::hedrift::paths::shifts $rows]
-        say "## input edge $edgeName, receiving input $receiver"
-        say [format "%-26s %-18s %-11s %8s" corner name figure "error %"]
-        set worst 0.0
         foreach row $rows {
-            say [format "%-26s %-18s %-11s %+8.2f" [dict get $row corner] [dict get $row name] [dict get $row figure] \
-                     [expr {100.0 * [dict get $row error]}]]
-            if {[dict get $row gated]} {
-                set worst [expr {max($worst, abs([dict get $row error]))}]
-            }
+            if {![dict get $row gated]} continue
+            dict set errors [list figure [dict get $row corner] [dict get $row name] [dict get $row figure]] $model \
+                [dict get $row error]
         }
-        set worstShift 0.0
-        say [format "%-26s %-18s %-11s %8s" "shift of" name figure "error %"]
-        foreach shift $shifts {
-            say [format "%-26s %-18s %-11s %+8.2f" [dict get $shift aged] [dict get $shift name] [dict get $shift figure] \
-                     [expr {100.0 * [dict get $shift error]}]]
-            if {![string match *_nosdf [dict get $shift figure]]} {
-                set worstShift [expr {max($worstShift, abs([dict get $shift error]))}]
-            }
+        foreach shift [::hedrift::paths::shifts $rows] {
+            if {[string match *_nosdf [dict get $shift figure]]} continue
+            dict set errors [list shift [dict get $shift fresh] [dict get $shift name] [dict get $shift figure]] $model \
+                [dict get $shift error]
         }
-        say ""
-        dict set summary "$edgeName $receiver" [list $worst $worstShift]
     }
     set ::hedrift::edge::file $saved
 }
 
-say "## worst gated figure and worst shift, each model"
-say [format "%-10s %-8s %10s %10s" edge input "figure %" "shift %"]
-dict for {model worst} $summary {
-    lassign $model edgeName receiver
-    lassign $worst figure shift
-    say [format "%-10s %-8s %10.2f %10.2f" $edgeName $receiver [expr {100.0 * $figure}] [expr {100.0 * $shift}]]
+# every error in %, a column a model (blend and receiving load)
+say "## error % of every gated figure (at its corner) and ageing shift (from its fresh corner), each model"
+say [format "%-6s %-26s %-22s %-11s %s" kind corner name figure [join [lmap model $models {format %11s [string map {" " "/"} $model]}] ""]]
+dict for {key values} $errors {
+    lassign $key kind corner name figure
+    say [format "%-6s %-26s %-22s %-11s %s" $kind $corner $name $figure \
+             [join [lmap model $models {format %+11.2f [expr {100.0 * [dict get $values $model]}]}] ""]]
+}
+say ""
+
+say "## largest error % of each model, CI rings and chains and the study's own"
+say [format "%-8s %-6s %10s %10s %10s %10s" blend input "CI figure" "CI shift" "study fig" "study shift"]
+foreach model $models {
+    set worst [dict create figure,ci 0.0 shift,ci 0.0 figure,study 0.0 shift,study 0.0]
+    dict for {key values} $errors {
+        lassign $key kind corner name
+        set set [expr {$name in $studyNames ? "study" : "ci"}]
+        dict set worst $kind,$set [expr {max([dict get $worst $kind,$set], abs([dict get $values $model]))}]
+    }
+    lassign $model blend receiver
+    say [format "%-8s %-6s %10.2f %10.2f %10.2f %10.2f" $blend $receiver \
+             [expr {100.0 * [dict get $worst figure,ci]}] [expr {100.0 * [dict get $worst shift,ci]}] \
+             [expr {100.0 * [dict get $worst figure,study]}] [expr {100.0 * [dict get $worst shift,study]}]]
 }
 if {$reportPath ne ""} {
     ::hedrift::write_text $reportPath "[join $lines \n]\n"

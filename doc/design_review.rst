@@ -432,3 +432,47 @@ Fitting the stage model to the rings brought up the findings below. The study is
      - low
      - tests/derate.test follows the new values (derate-sta-check-left-out on xnor2_1), derate-sta-check passes and leaves tests/misses, and signoff/pending holds the 12 rows.
      - ``make derate`` in CI; tests/derate.test
+
+12. Cases of the repair of misses and bad inputs
+================================================
+
+A reading of main at commit 26c65d1 and a probe of bad inputs found the cases below. Those repaired so far are listed with their fix and the test that covers them; each test fails on the code before the repair. The cases not yet repaired are listed after the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A listed test miss that now crashes still counted as a listed miss, and one that passes or no longer exists went unreported.
+     - high
+     - A listed case that passes, ends in an error or exists in no test file fails the run; a misses line without its reason fails it too. tests/misses lost derate-sta-check, which passes since the declared input edge.
+     - tests/runner.test: runner-miss-result, runner-miss-passed, runner-miss-error, runner-miss-nowhere, runner-miss-unjudged, runner-miss-garbled, runner-miss-whole
+   * - With an empty corners/built.tcl, ``gate``, ``dcalc`` and ``map`` looped over nothing and exited 0, and the stage loader skipped a missing file and listed lib/measure.tcl, which does not exist.
+     - high
+     - A command that would check no corner fails with a numbered error. The stage list has no measure, and a missing stage file is an error naming it.
+     - tests/cli.test: cli-built-gate, cli-built-dcalc, cli-built-map, cli-built-chosen, cli-stages-missing, cli-stages-present
+   * - tests/faults/inverted_sign.patch no longer applied without fuzz.
+     - medium
+     - The patch is made again against the present files, with the same change and its first lines.
+     - tests/faults.test: faults-apply, faults-deliberate, faults-garbled
+   * - A ring description cut inside its last value (``wire 0.002`` cut to ``wire 0.00``) gave a period of 0.16572 ns instead of 0.17757 ns with exit status 0.
+     - high
+     - Every ring and chain description closes with an ``end`` line, and one without it, or with text after it, is refused.
+     - tests/ring.test: ring-garbled-cut, ring-garbled-after-end, and the test that every committed description reads
+   * - ``ringsim -out DIR`` and ``derate -out DIR`` with DIR an existing folder exited 0, their data left in a hidden temporary file inside DIR.
+     - high
+     - Both commands refuse a folder as ``-out`` before any run, and ``write_text`` refuses a folder and leaves no temporary file on a failed rename.
+     - tests/cli.test: cli-ringsim-out-folder, cli-derate-out-folder, cli-write-text-folder
+   * - ``shift -schedule 'ramp 1.8 2.4 1e-7'`` (6 million steps) gave no answer for most of an hour, ``steps {}`` ended in an internal error, and ``constant 1e9 25 100`` and ``constant 1.8 25 1e300`` printed shifts of 1.8e32 V and 9.3e44 V with exit status 0.
+     - high
+     - A schedule holds at most 100,000 steps, counted before any step is taken; an empty steps list is refused by name; a step's voltage lies above 0 V and at most 10 V, its temperature above -273.15 C and at most 400 C, its duration above 0 s and at most 1e10 s.
+     - tests/stress.test: stress-volts-limit, stress-duration-limit, stress-temperature-limit, stress-parse-limits, stress-parse-steps-empty, stress-ramp-count-limit, stress-steps-count-limit, stress-ramp-tiny-step; tests/shift.test: shift-long-ramp, shift-empty-steps, shift-limits
+   * - A chain deck of the stage-model study failed with "Timestep too small" at its stop time, which arc decks already survive by a nudge.
+     - medium
+     - A chain deck that ends in that error comes back with its stop time moved by 1e-5, then 2e-5.
+     - tests/ringsim.test: ringsim-chain-retry, ringsim-chain-retry-other
+
+The cases of the same reading not yet repaired are: the sense sweep's and the projection's second simulation with unequal shifts, the hash key of an on-demand library, an ngspice that stops answering, arguments of ``ringsim`` and ``inverse`` checked only after some decks ran, a bad file in corners/ failing every query, the SDF read-back limit just inside and just past, make test's reuse of the build's simulations (finding V4: make test took 334 s in the run of ``.ci/run`` at commit 0b8af6d), one reader a format, the kit header chosen one way, and the documents and long procedures named by the reading.

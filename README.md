@@ -61,7 +61,7 @@ The commands of `bin/hedrift` built so far are listed below. One table in bin/he
 
 A `hedrift delay` query selects the library of the corner that holds its state (process, supply, temperature and shifts). Every argument is checked before any simulation starts. Any other state is characterised on demand through the ngspice pool, on the committed grid of the fresh corner with the same process, supply and temperature. Where no committed grid exists, a grid is chosen for the state and kept in build/grids/ under the fresh state's name (state_tt_025C_1v40_p0_n0, for example), so that it can never stand in for a named corner's committed grid. The on-demand library is validated off the grid as a built corner is, with its rows in a CSV file beside it in build/lib/ondemand/, and a group that misses is refused with its measured error. A library that does not read back is rebuilt once from the cache. A repeated query runs no simulation. The lookup is bilinear in the two index axes and linear beyond the last index point, as in OpenSTA.
 
-`hedrift shift -law FILE -schedule SPEC` turns a stress history into the shift of each device type with the power law of lib/stress.tcl, whose parameters come only from the law file (tests/cases/law_example.txt is an example). A schedule is `constant V C SECONDS`, `ramp START END ?STEP DWELL C?` (20 mV steps of 10 s at 125 C by default, as in the reference thesis) or `steps {{V C SECONDS} ...}`. `delay`, `ring` and `ringsim` take `-law` and `-schedule` in place of `-dvth_p` and `-dvth_n`, with every transistor of a type given its type's shift (duty 1).
+`hedrift shift -law FILE -schedule SPEC` turns a stress history into the shift of each device type with the power law of lib/stress.tcl, whose parameters come only from the law file (tests/cases/law_example.txt is an example). A schedule is `constant V C SECONDS`, `ramp START END ?STEP DWELL C?` (20 mV steps of 10 s at 125 C by default, as in the reference thesis) or `steps {{V C SECONDS} ...}`. Each step's voltage must lie above 0 V and at most 10 V, its temperature above -273.15 C and at most 400 C and its duration above 0 s and at most 1e10 s, and a schedule holds at most 100,000 steps, counted before any step is taken. `delay`, `ring` and `ringsim` take `-law` and `-schedule` in place of `-dvth_p` and `-dvth_n`, with every transistor of a type given its type's shift (duty 1).
 
 Yosys maps the design with `abc -g` over the gate types that the six cells can give (clkinv_8 as NOT, nand3_1 with two pins tied as NAND, a21oi_2 as NOR and AOI3, o211ai_1 as OAI3, mux2i_1 as NMUX, xnor2_1 as XNOR) and a generated techmap onto the cells. `abc -liberty` is not used: its mappers stop or crash without a buffer and a two-input AND-type cell, which none of the six cells is. The test of `abc -liberty` stays in tests/synth.test as a listed miss (tests/misses).
 
@@ -77,12 +77,12 @@ The repository is laid out as follows.
 | cells/sky130_fd_sc_hd.tcl | the six cells: pins, function, one timing group a sensitising side state, ring ties |
 | corners/ | one file a corner, and built.tcl |
 | grids/ | index vectors per corner, cell and timing group, written by `hedrift grid` |
-| rings/ | ring and chain descriptions of the timed-path gate; rings/inverse/ holds the five-stage rings of the inverse |
+| rings/ | ring and chain descriptions of the timed-path gate, each closed by an `end` line so that a cut file is refused; rings/inverse/ holds the five-stage rings of the inverse |
 | liberty/ | the committed one-cell samples, written by `hedrift characterise` |
 | reports/ | short committed reports, each naming the command that made it |
 | plots/ | Python plotting scripts (error histograms of the validation) |
 | bench/ | measurement scripts that are not tests: pool balance and rerun cost (balance.tcl), CI step times from a CI log (ci_steps.sh), the stage-model study of the rings (stage_model.tcl, with its own rings in bench/rings/) |
 | signoff/ | hedrift.toml, the locked hedrift.limits.toml, pending |
-| tests/ | tcltest files; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ the planted test bugs; `tclsh tests/all.tcl ?FILE.test ...?` runs them, and a name that matches no file or a run of no test fails |
+| tests/ | tcltest files; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ the planted test bugs (each applies with `git apply --check`); `tclsh tests/all.tcl ?FILE.test ...?` runs them, and a name that matches no file or a run of no test fails; tests/misses lists the self-made cases that fail by their assertion, and a listed case that passes, ends in an error or exists nowhere fails the run |
 | doc/ | design review table and datasheet-style documents |
 | build/ | everything generated, ignored by git |
