@@ -96,7 +96,7 @@ Group ids are those of cells/sky130_fd_sc_hd.tcl (S_A0 is S with A0=1 and A1=0, 
 4. Accuracy
 ===========
 
-The figures below come from the run of ``.ci/run`` at commit be7796a on a clean clone with an empty HOME, two workers on two cores (``taskset -c 0,1``) and an empty cache, through its steps ``make build`` (validation), ``signoff run signoff/hedrift.toml`` (arc shares and kit median), ``hedrift dcalc`` and ``hedrift map``. Validation off the grid simulates, for every group and edge, 8 Halton points, none within 10% of a grid line and one in the last interval of each axis, and the centres of the grid cells next to the group's worst midpoint in the grid file. The bound is 5% or 2 ps, whichever is larger. No group missed it, so no group was left out for accuracy off the grid, and ``signoff`` passed all 1,743 arc items and all three kit comparisons. Its verdict was SIGNOFF OPEN, because o211ai_1 is left out of ss_100C_1v60 (below).
+The figures below come from the run of ``.ci/run`` at commit 0b8af6d on a clean clone with an empty HOME, two workers on two cores (``taskset -c 0,1``) and an empty cache, through its steps ``make build`` (validation), ``signoff run signoff/hedrift.toml`` (arc shares and kit median), ``hedrift dcalc`` and ``hedrift map``. Every table was measured with the declared input edge, and ``signoff`` simulated its arcs with the same edge. Validation off the grid simulates, for every group and edge, 8 Halton points, none within 10% of a grid line and one in the last interval of each axis, and the centres of the grid cells next to the group's worst midpoint in the grid file. The bound is 5% or 2 ps, whichever is larger. No group missed it, so no group was left out, and ``signoff`` passed all 1,816 arc items and all three kit comparisons (verdict SIGNOFF PASS).
 
 The table gives, for each corner, the worst error off the grid in percent and in ps (from different points), the worst of the centre points alone, the largest share of the bound, and the median error of the tables against the kit's own tables.
 
@@ -111,58 +111,58 @@ The table gives, for each corner, the worst error off the grid in percent and in
      - Share of bound
      - Kit median
    * - tt_025C_1v80
-     - 5.07 (a21oi_2 B1_A1_0_A2_1, 1.6 ps)
-     - 19.24 (a21oi_2 B1_A1_0_A2_0)
-     - 5.07, 19.24
-     - 0.78
-     - 11.5%
+     - 4.93 (a21oi_2 B1_A1_0_A2_1, 1.5 ps)
+     - 16.59 (a21oi_2 B1_A1_0_A2_0)
+     - 4.93, 16.59
+     - 0.77
+     - 10.97%
    * - tt_025C_1v80_aged_p50_n20
-     - 4.16 (a21oi_2 B1_A1_0_A2_1)
-     - 18.40 (a21oi_2 B1_A1_0_A2_0)
-     - 4.16, 18.40
-     - 0.83
+     - 4.06 (a21oi_2 B1_A1_0_A2_1)
+     - 15.71 (a21oi_2 B1_A1_0_A2_0)
+     - 4.06, 15.71
+     - 0.81
      - not compared (aged)
    * - tt_025C_1v40
-     - 4.40 (clkinv_8)
-     - 18.03 (o211ai_1 B1_A1_1_A2_0_C1_1)
-     - 4.40, 18.03
-     - 0.88
+     - 3.89 (clkinv_8)
+     - 14.44 (o211ai_1 B1_A1_1_A2_0_C1_1)
+     - 3.89, 14.44
+     - 0.78
      - no kit table
    * - tt_025C_1v40_aged_p50_n20
-     - 4.65 (clkinv_8)
-     - 16.11 (o211ai_1 B1_A1_1_A2_0_C1_1)
-     - 4.65, 16.11
-     - 0.93
+     - 3.66 (clkinv_8)
+     - 13.15 (o211ai_1 B1_A1_1_A2_0_C1_1)
+     - 3.66, 13.15
+     - 0.73
      - not compared (aged)
    * - ss_100C_1v60
-     - 3.24 (nand3_1 C)
-     - 10.89 (clkinv_8)
-     - 3.24, 8.72
-     - 0.65
-     - 23.6% (without o211ai_1)
+     - 3.13 (clkinv_8)
+     - 10.47 (o211ai_1 C1_A1_1_A2_0_B1_1)
+     - 3.13, 8.63
+     - 0.63
+     - 24.79%
    * - ss_100C_1v60_aged_p50_n20
-     - 3.40 (a21oi_2 B1_A1_0_A2_1)
-     - 11.15 (clkinv_8)
-     - 3.40, 9.24
-     - 0.68
+     - 3.22 (clkinv_8)
+     - 10.98 (o211ai_1 C1_A1_1_A2_0_B1_1)
+     - 3.22, 9.22
+     - 0.64
      - not compared (aged)
    * - ff_n40C_1v95
-     - 32.02 (clkinv_8, a 2.8 ps delay)
-     - 17.26 (o211ai_1 C1_A1_1_A2_1_B1_1)
-     - 16.71, 17.26
-     - 0.94
-     - 10.8%
+     - 47.49 (clkinv_8, a -1.9 ps delay)
+     - 15.37 (o211ai_1 C1_A1_1_A2_1_B1_1)
+     - 19.77, 15.37
+     - 0.93
+     - 11.09%
 
-The share of bound is the largest error over max(5%, 2 ps). The 32% at ff_n40C_1v95 is 0.9 ps on a delay of -2.8 ps at a 1.26 ns input, inside the 2 ps floor, and the 5.07% at tt_025C_1v80 is 1.6 ps, inside it too. Where the centre figures equal the overall worst, the worst point was a centre point, so the eight Halton points alone would have reported less. The kit median is ``signoff``'s reference check on plain netlists (bound 25%). The kit's tables come from extracted layouts, so plain netlists give smaller delays at small loads.
+The share of bound is the largest error over max(5%, 2 ps). The 47% at ff_n40C_1v95 is 0.9 ps on a delay of -1.9 ps at a slow input, inside the 2 ps floor, and the 4.93% at tt_025C_1v80 is 1.5 ps. Where the centre figures equal the overall worst, the worst point was a centre point, so the eight Halton points alone would have reported less. The kit median is ``signoff``'s reference check on plain netlists (bound 25%). The kit's tables come from extracted layouts, so plain netlists give smaller delays at small loads.
 
-The kit has one unconditional B1 (and C1) table for a21oi_2 and o211ai_1, and ``signoff`` compares every side-state group of a pin with it. With one group a side state, o211ai_1 has eight groups and sits 30.2% from the kit's ss tables at the median, which put the ss_100C_1v60 median at 25.36%, over the bound (``signoff run`` on the seven-corner build of the tree of commit cab218b, against 23.66% with four groups at commit 17810a3). o211ai_1 is therefore left out of the ss_100C_1v60 library (corners/built.tcl) and stands on signoff/pending by name with that error, and the corner's median without it is 23.65%. It stays in the aged ss corner, which is not compared with the kit.
+The kit has one unconditional B1 (and C1) table for a21oi_2 and o211ai_1, and ``signoff`` compares every side-state group of a pin with it. With one group a side state and a linear input ramp, o211ai_1 had eight groups at 30.2% from the kit's ss tables at the median, which put the ss_100C_1v60 median at 25.36%, over the bound (``signoff run`` on the seven-corner build of the tree of commit cab218b, against 23.66% with four groups at commit 17810a3), so o211ai_1 was left out of that corner at commit be7796a. The declared input edge makes the tables slower and closer to the kit's, and the medians moved from 11.48%, 23.65% (without o211ai_1) and 10.83% in the run at commit be7796a to 10.97%, 24.79% (with o211ai_1) and 11.09% in the run at commit 0b8af6d, so o211ai_1 is back in the ss_100C_1v60 library. Its margin of 0.21% is thin.
 
 The calculator agrees with OpenSTA ``report_dcalc`` within the 0.1% or 0.01 ps gate at every built corner (``hedrift dcalc``), and the 4-bit adder and parity tree maps and times with every library (``hedrift map``).
 
 5. Cost
 =======
 
-The committed report reports/ci_time.txt gives the time of every CI step on two cores in the run it names (``.ci/run`` at commit be7796a, 1,486 s in all, with one timing group a side state, 27 groups a corner). In that run ``hedrift build`` took 401 s and ``signoff run`` 44 s, against 669 s and 95 s at commit 5c4eea4 with 21 groups and a sweep of every side state at the four grid corners; ``make test`` took 295 s. The machine's other six cores ran other work of this project during both runs, so step times differ by up to 1.4 times between runs of the same work. Since commit deb8d68 the tests that need the tt_025C_1v80 library make it first, and the build takes it from the cache.
+The committed report reports/ci_time.txt gives the time of every CI step on two cores in the run it names. With one timing group a side state (27 groups a corner) and a linear ramp, the run at commit be7796a took 1,486 s, ``hedrift build`` 401 s and ``signoff run`` 44 s, against 669 s and 95 s at commit 5c4eea4 with 21 groups and a sweep of every side state at the four grid corners. The declared input edge lasts 2.05 table slews from its start to the rail, where a ramp lasts 1.67, so every point runs longer: the run at commit 0b8af6d took 2,035 s, ``hedrift build`` 596 s and ``signoff run`` 83 s, while the machine's other six cores ran the stage-model study. The machine's other cores ran other work of this project during every one of these runs, so step times differ by up to 1.4 times between runs of the same work. Since commit deb8d68 the tests that need the tt_025C_1v80 library make it first, and the build takes it from the cache.
 
 The pool balance and the cost of a rerun were measured by ``tclsh bench/balance.tcl tt_025C_1v80`` under ``taskset -c 0,1`` at commit 04b1afe (reports/benchmark_tt_025C_1v80.txt). The table lists them.
 

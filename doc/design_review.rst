@@ -408,7 +408,7 @@ Fitting the stage model to the rings brought up the findings below. The study is
      - medium
      - Every arc deck, the chains' transient runs and ``signoff``'s arcs check drive the declared edge of templates/edge.tcl, 0.15 of the way from a linear ramp to the mean edge of the nets of ring_clkinv_8 (``hedrift edge -blend 0.15``), the blend that brought the CI rings closest in the study. The load stays the pin capacitance.
      - ``hedrift paths`` in CI; ``signoff run`` (arcs with ``[models] waveform``); tests/edge.test: edge-signoff-waveform, edge-arc-deck; tests/ringsim.test: ringsim-chain-edge
-   * - The ring net's own edge (blend 1) made every mixed ring 5% to 14% slow with the pin load. With the receiver capacitance before the input threshold as the load it brought the clkinv_8 ring within 2.3% but left the rings of the larger cells 3% to 7% slow and the ageing shifts up to 20% off, because each stage's real input edge follows its own driver, and one library edge serves every driver.
+   * - The ring net's own edge (blend 1) made every mixed ring 5% to 14% slow with the pin load. With the receiver capacitance before the input threshold as the load it brought the clkinv_8 ring within 2.3% but left the rings of the larger cells 2.9% to 6.8% slow and the ageing shifts up to 20% off, because each stage's real input edge follows its own driver, and one library edge serves every driver.
      - medium
      - None in this step beyond the fitted blend. A driver-dependent input edge would need another table axis. The unmet goal of 3% a figure and 5% a shift stands on signoff/pending as plan:ring-stage-goal.
      - bench/stage_model.tcl (reports/stage_model.txt)

@@ -191,7 +191,91 @@ The table below gives every error before and after the stage model of section 4:
 
 Every row is inside the 10% bound. The worst period error is that of ring_mixed_5 at tt_025C_1v80 (+5.64%, +4.53% before), and the worst shift error that of ring_nand3_1 at 1.8 V (-6.50%, -11.07% before). Rows between 3% and 10% are ring_mixed_5 (+3.3% to +5.6%), ring_nand3_1 (-3.2% to -4.8%) and ring_clkinv_8 at 1.4 V (-3.5%), and shifts over 5% are those of ring_a21oi_2 (+5.6% and +6.2%), ring_clkinv_8 and ring_nand3_1 at 1.8 V (-6.3% and -6.5%). In ring_mixed_5 the nand3_1 stage, driven by xnor2_1 into 20 fF of wire and a clkinv_8 input, is 16% slower in the tables than in the ring on its falling output, and the xnor2_1 stage, whose output carries 0.5 fF of wire, 6% to 8% slower (the tables' stage delays against the 50% crossings of a transient run of the ring at tt_025C_1v80, a diagnostic run outside CI on libraries built from the tree of commit 0b8af6d). The ring was 4.5% over with the linear ramp as well, so the declared edge is not the cause, and the cause was not found. The one-cell rings of clkinv_8 and nand3_1 are driven in the ring by an edge with a longer tail than the declared edge, which section 4 explains.
 
-4. Cost
+4. Stage model
+==============
+
+A ring stage is driven by the output edge of the stage before and loads it with its own input, while the tables are measured with a source edge into a linear load. The stage model is therefore the input edge that characterisation drives and the load that a receiving input presents in the walk. A study chose both on the rings, by ``tclsh bench/stage_model.tcl 8 REPORT {0 0.15 0.25 0.5 1} {pin first}`` at commit f38f006, whose report is reports/stage_model.txt. The study characterises the four CI corners with each input edge in a build folder of its own, walks every ring and chain of the CI set and four rings and a chain of its own (bench/rings/: seven nand3_1 stages on 10 fF wires, five clkinv_8 stages on 0.5 fF, nine stages of clkinv_8 and nand3_1, and a chain of both), and compares every figure and ageing shift with the transient runs.
+
+The input edges run from a linear ramp (blend 0) to the mean rising and falling edge of the nets of ring_clkinv_8 at tt_025C_1v80 (blend 1), normalised to its 20% to 80% time. That edge reaches 90% of the swing 0.89 times the 20-80% time after its 50% crossing and 98% only 2.40 times after it, where a ramp reaches them at 0.67 and 0.80 times, so it has a long tail. A blend B takes each share's time, counted from the 50% crossing in 20-80% times, B of the way from the ramp's to the ring edge's. The receiving load is the pin capacitance (pin) or the receiver capacitance of the edge's first half, up to the input threshold (first), which every timing group now carries with that of the second half (``receiver_capacitance1`` and ``receiver_capacitance2`` for each input edge).
+
+The table gives the largest error of each model over the CI set and over the study's own rings and chain, in %, from that report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 19 19 19 19
+
+   * - Blend
+     - Load
+     - CI figure
+     - CI shift
+     - study figure
+     - study shift
+   * - 0
+     - pin
+     - 8.63
+     - 11.41
+     - 9.65
+     - 11.23
+   * - 0
+     - first
+     - 16.35
+     - 16.23
+     - 16.88
+     - 18.90
+   * - 0.15
+     - pin
+     - 5.64
+     - 6.49
+     - 8.86
+     - 6.04
+   * - 0.15
+     - first
+     - 13.44
+     - 11.56
+     - 14.03
+     - 16.24
+   * - 0.25
+     - pin
+     - 6.04
+     - 7.00
+     - 9.32
+     - 4.41
+   * - 0.25
+     - first
+     - 11.35
+     - 9.18
+     - 11.96
+     - 14.97
+   * - 0.5
+     - pin
+     - 6.99
+     - 10.01
+     - 10.26
+     - 8.23
+   * - 0.5
+     - first
+     - 6.85
+     - 6.25
+     - 7.43
+     - 12.08
+   * - 1
+     - pin
+     - 13.61
+     - 24.49
+     - 13.95
+     - 24.26
+   * - 1
+     - first
+     - 6.83
+     - 18.92
+     - 9.74
+     - 20.15
+
+The ring edge with the receiver load (blend 1, first) brings the clkinv_8 ring within 2.3% of its transient run, but leaves the rings of the larger cells (a21oi_2, mux2i_1, o211ai_1, xnor2_1) 2.9% to 6.8% slow and the shifts up to 20% off, and with the pin load the ring edge makes the rings up to 14% slow. Each stage's real input edge follows its own driver, a strong clkinv_8 giving a longer tail than a weak a21oi_2 or mux2i_1, and one library edge must serve every driver. Blend 0.15 with the pin load gave the smallest largest error over the CI set, figures and shifts together (6.49%). Blends of 0.2 and 0.35 with the pin load, run in an earlier pass of the study at commit 0a30084 with the study script not yet committed, gave 5.44% and 6.04% on the CI figures and 6.55% and 8.10% on the CI shifts. The study's own rings were not used in the choice, and its largest errors there are 8.86% (the chain's rising input, 7.56% with the ramp too) and 6.04%.
+
+The chosen model is thus the declared edge of templates/edge.tcl, written by ``hedrift edge -ring rings/ring_clkinv_8.tcl -corner tt_025C_1v80 -blend 0.15``, with the pin capacitance as the load. The same edge drives the chains' transient runs and ``signoff``'s arcs check, and each Liberty file states it as its ``normalized_driver_waveform``. With the pin load, the walk and OpenSTA load a stage alike. OpenSTA 3.1.0 does not use the receiver tables with NLDM delay tables, under its default or its ``ccs_ceff`` delay calculator, which tests/receiver.test checks on a clkinv_8 driving a clkinv_8 (receiver-sta-two-stage), so the receiver tables would have given OpenSTA and the walk two answers from one Liberty. The goal of 3% a figure and 5% a shift is not met, and stands on signoff/pending as plan:ring-stage-goal.
+
+5. Cost
 =======
 
 On two cores the gate took 151 s for the four corners and thirteen rings and chains in that run (129 s for nine at commit e94151c). A ring period from the tables took 3.5 ms and the transient base run of the same 11-stage clkinv_8 ring 13.4 s, 3,821 times as long, and a calculator lookup cost 25.7 us (``tclsh bench/lookup.tcl tt_025C_1v80`` at commit 1675790, reports/benchmark_lookup.txt; the machine's other cores were idle, and repeated runs gave 25 us to 50 us a lookup).
