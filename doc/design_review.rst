@@ -470,9 +470,25 @@ A reading of main at commit 26c65d1 and a probe of bad inputs found the cases be
      - high
      - A schedule holds at most 100,000 steps, counted before any step is taken; an empty steps list is refused by name; a step's voltage lies above 0 V and at most 10 V, its temperature above -273.15 C and at most 400 C, its duration above 0 s and at most 1e10 s.
      - tests/stress.test: stress-volts-limit, stress-duration-limit, stress-temperature-limit, stress-parse-limits, stress-parse-steps-empty, stress-ramp-count-limit, stress-steps-count-limit, stress-ramp-tiny-step; tests/shift.test: shift-long-ramp, shift-empty-steps, shift-limits
+   * - ``ringsim -stress_temp -300`` was refused only after 6 ring decks had run, and ``inverse -planted 0`` only after 57.
+     - medium
+     - Both commands check these values, and the seed of a random draw, before any run. The stress temperature takes the stress model's own limits.
+     - tests/cli.test: cli-ringsim-stress-temp, cli-ringsim-stress-temp-limits, cli-inverse-planted, cli-inverse-seed, cli-inverse-planted-accepted
+   * - A bad file in corners/ made every ``hedrift delay`` query fail, even at a built corner.
+     - medium
+     - A query reads only the corner files that could hold its state, the one named after it first, so a bad file fails only a query that needs it, and is named there.
+     - tests/calculator.test: calculator-corner-garbled-served, calculator-corner-garbled-fresh, calculator-corner-garbled-needed, calculator-corner-garbled-unnamed, calculator-corner-garbled-other
+   * - The SDF read-back limit of 1e-5 ns was tested only at 2e-5 ns.
+     - low
+     - Tests just inside and just past it, both above and below what was written.
+     - tests/ring.test: ring-sta-agreement-inside, ring-sta-agreement-past
+   * - The inverse read the kit header from the corner's own kit Liberty, so ``inverse -corner tt_025C_1v40`` failed, while other stages took that of tt_025C_1v80.
+     - medium
+     - One proc, ``::hedrift::kit::header``, gives the tt_025C_1v80 header, read once a process, to the inverse, the chain decks and the command line. lib/derate.tcl and lib/sense.tcl still choose their own, the same file.
+     - tests/kit.test: kit-header-once; tests/inverse.test: inverse-header-low-supply
    * - A chain deck of the stage-model study failed with "Timestep too small" at its stop time, which arc decks already survive by a nudge.
      - medium
      - A chain deck that ends in that error comes back with its stop time moved by 1e-5, then 2e-5.
      - tests/ringsim.test: ringsim-chain-retry, ringsim-chain-retry-other
 
-The cases of the same reading not yet repaired are: the sense sweep's and the projection's second simulation with unequal shifts, the hash key of an on-demand library, an ngspice that stops answering, arguments of ``ringsim`` and ``inverse`` checked only after some decks ran, a bad file in corners/ failing every query, the SDF read-back limit just inside and just past, make test's reuse of the build's simulations (finding V4: make test took 334 s in the run of ``.ci/run`` at commit 0b8af6d), one reader a format, the kit header chosen one way, and the documents and long procedures named by the reading.
+The cases of the same reading not yet repaired are: the sense sweep's and the projection's second simulation with unequal shifts, the hash key of an on-demand library, an ngspice that stops answering, ring files and frequency files that ``ringsim`` and ``inverse`` still read between runs, the stress model's 10 V limit on ``ringsim -stress_voltage``, make test's reuse of the build's simulations (finding V4: make test took 334 s in the run of ``.ci/run`` at commit 0b8af6d), one reader a format, the kit header of lib/derate.tcl and lib/sense.tcl, and the documents and long procedures named by the reading.

@@ -5,6 +5,8 @@
 namespace eval ::hedrift::calculator {
     variable libraries {}
     variable processes {tt ss ff sf fs}
+    # folder of the corner files, corners/ when empty
+    variable cornerFolder ""
 }
 
 # ------------------------------------------------------------------
@@ -235,15 +237,58 @@ proc ::hedrift::calculator::same {a b} {
     return [expr {abs($a - $b) < 1e-9}]
 }
 
-proc ::hedrift::calculator::corners {} {
-    set found {}
-    foreach path [lsort [glob -nocomplain [::hedrift::root corners *.tcl]]] {
+# Process, supply, temperature and shifts that a corner name gives, in
+# the form ::hedrift::check_corner_name holds every corner file to, or
+# "" for a name of another form
+proc ::hedrift::calculator::named_state {name} {
+    if {![regexp {^([a-z]+)_(n?)([0-9]+)C_([0-9]+)v([0-9]+)(?:_aged_p([0-9]+)_n([0-9]+))?$} $name \
+              -> process minus degrees volts hundredths shiftP shiftN]} {
+        return ""
+    }
+
+    # scan %d reads 025 as decimal, where expr would take it as octal
+    scan $degrees %d degrees
+    scan $volts %d volts
+    scan $hundredths %d hundredths
+    set named [dict create process $process temp [expr {$minus eq "n" ? -$degrees : $degrees}] \
+                   vdd [expr {$volts + $hundredths / 100.0}] dvth_p 0 dvth_n 0]
+    if {$shiftP ne ""} {
+        scan $shiftP %d shiftP
+        scan $shiftN %d shiftN
+        dict set named dvth_p [expr {$shiftP / 1000.0}]
+        dict set named dvth_n [expr {$shiftN / 1000.0}]
+    }
+    return $named
+}
+
+# Names of the corner files a state can need, in the order they are
+# read: the one named after the state, any whose name is not of the
+# corner form, as it could hold any state, then the fresh corner of the
+# same process, supply and temperature for its grid. Files named after
+# other states are left unread, so that a bad one fails only the
+# queries that need it.
+proc ::hedrift::calculator::corners {process vdd temp dvthP dvthN} {
+    variable cornerFolder
+    set folder [expr {$cornerFolder eq "" ? [::hedrift::root corners] : $cornerFolder}]
+    set exact   {}
+    set unknown {}
+    set fresh   {}
+    foreach path [lsort [glob -nocomplain -directory $folder *.tcl]] {
         set name [file rootname [file tail $path]]
-        if {$name ne "built"} {
-            lappend found [::hedrift::corner $name]
+        if {$name eq "built"} continue
+        set named [named_state $name]
+        if {$named eq ""} {
+            lappend unknown $name
+        } elseif {[dict get $named process] ne $process || ![same [dict get $named vdd] $vdd]
+                  || ![same [dict get $named temp] $temp]} {
+            continue
+        } elseif {[same [dict get $named dvth_p] $dvthP] && [same [dict get $named dvth_n] $dvthN]} {
+            lappend exact $name
+        } elseif {[dict get $named dvth_p] == 0 && [dict get $named dvth_n] == 0} {
+            lappend fresh $name
         }
     }
-    return $found
+    return [concat $exact $unknown $fresh]
 }
 
 # Plain decimal text without trailing zeros (25, 1.805, 0.0025). Nine
@@ -289,6 +334,7 @@ proc ::hedrift::calculator::state_name {process vdd temp dvthP dvthN} {
 # temperature, or, when there is none, one named after the fresh state.
 proc ::hedrift::calculator::state {process vdd temp dvthP dvthN} {
     variable processes
+    variable cornerFolder
     if {$process ni $processes} {
         ::hedrift::fail "unknown process '$process' ([join $processes {, }])"
     }
@@ -297,7 +343,8 @@ proc ::hedrift::calculator::state {process vdd temp dvthP dvthN} {
     ::hedrift::number $dvthN dvth_n
 
     set grid ""
-    foreach corner [corners] {
+    foreach name [corners $process $vdd $temp $dvthP $dvthN] {
+        set corner [::hedrift::corner $name $cornerFolder]
         if {[dict get $corner process] ne $process || ![same [dict get $corner vdd] $vdd]
                 || ![same [dict get $corner temp] $temp]} continue
         if {[same [dict get $corner dvth_p] $dvthP] && [same [dict get $corner dvth_n] $dvthN]} {

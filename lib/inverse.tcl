@@ -163,7 +163,7 @@ proc ::hedrift::inverse::prepare {paths corner {options {}}} {
     if {[catch {llength $paths}] || ![llength $paths]} {
         ::hedrift::fail "inverse: no rings given"
     }
-    set header [::hedrift::kit::liberty_header [::hedrift::kit::liberty_path [dict get $corner name]]]
+    set header [::hedrift::kit::header]
 
     # probe runs
     set descriptions {}

@@ -6,6 +6,9 @@ namespace eval ::hedrift::kit {
     variable library  sky130_fd_sc_hd
     variable lef_size [dict create]
 
+    # header of the tt_025C_1v80 Liberty, once read
+    variable header   {}
+
     variable required_header {
         time_unit voltage_unit current_unit leakage_power_unit
         pulling_resistance_unit capacitive_load_unit
@@ -274,6 +277,17 @@ proc ::hedrift::kit::liberty_header {path} {
     }
     dict set header cap_scale [cap_scale $path [dict get $header capacitive_load_unit]]
     dict set header library $name
+    return $header
+}
+
+# The one header of every deck, table and library, whatever the
+# corner: that of the kit's tt_025C_1v80 Liberty, because the kit ships
+# no Liberty at some corners (tt_025C_1v40).
+proc ::hedrift::kit::header {} {
+    variable header
+    if {$header eq ""} {
+        set header [liberty_header [liberty_path tt_025C_1v80]]
+    }
     return $header
 }
 

@@ -334,7 +334,7 @@ proc ::hedrift::ringsim::chain_deck {description corner slew {options {}}} {
 
     # declared edges and windows in ns; the source's levels are shares
     # of the deck's own supply parameter
-    set header [::hedrift::kit::liberty_header [::hedrift::kit::liberty_path tt_025C_1v80]]
+    set header [::hedrift::kit::header]
     set rising  [::hedrift::edge::scaled [::hedrift::edge::points] $slew {*}[::hedrift::edge::thresholds $header rise]]
     set falling [::hedrift::edge::scaled [::hedrift::edge::points] $slew {*}[::hedrift::edge::thresholds $header fall]]
     set ramp [lindex $rising end 0]

@@ -72,6 +72,91 @@ test calculator-state-process {an unknown process fails} -body {
 } -returnCodes error -match glob -result {*unknown process 'nokit'*}
 
 # ------------------------------------------------------------------
+# garbled corner files
+# ------------------------------------------------------------------
+# A corner folder of the test's own: the committed tt_025C_1v80 corners
+# and garbled files, one named as a corner and one named as none
+proc corner_folder {name garbled} {
+    set folder [file join $::build $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach corner {tt_025C_1v80 tt_025C_1v80_aged_p50_n20} {
+        file copy [::hedrift::root corners $corner.tcl] $folder
+    }
+    foreach file $garbled {
+        ::hedrift::write_text [file join $folder $file] "name \{tt_025C_1v40\nprocess tt\n"
+    }
+    return $folder
+}
+
+# The state's corner, or the error, with the folder's path left out
+proc state_in {folder args} {
+    set saved $::hedrift::calculator::cornerFolder
+    set ::hedrift::calculator::cornerFolder $folder
+    try {
+        set code [catch {::hedrift::calculator::state {*}$args} result]
+    } finally {
+        set ::hedrift::calculator::cornerFolder $saved
+    }
+    if {$code} {
+        return [list $code [string map [list $folder FOLDER] $result]]
+    }
+    return [list $code [dict get $result name] [dict get $result grid]]
+}
+
+# Validation rows of the sample's clkinv_8 at a corner, every simulated
+# value that of its own table
+proc sample_rows {corner path} {
+    set group [lindex [dict get [::hedrift::cell clkinv_8] groups] 0]
+    set arc [lindex [dict get [lindex [dict get $::sample cells] 0] timing] 0]
+    set simulated {}
+    foreach {id edge} {v_f_0 fall v_r_0 rise} {
+        set outEdge [::hedrift::deck::output_edge $edge [dict get $group sense]]
+        set looked [::hedrift::calculator::lookup $::samplePath sky130_fd_sc_hd__clkinv_8 Y A $outEdge 0.05 0.02]
+        dict set simulated $id [dict create edge $edge out_edge $outEdge input_slew 0.05 load 0.02 \
+                                    delay [dict get $looked delay] slew [dict get $looked slew]]
+    }
+    return [::hedrift::validate::write_csv $path [::hedrift::validate::compare $corner clkinv_8 $group $arc $simulated]]
+}
+
+set garbled [corner_folder corners_garbled {tt_025C_1v40.tcl zz_bad.tcl}]
+
+test calculator-corner-garbled-served {a query at a good corner's state answers beside garbled corner files} -setup {
+    set ::hedrift::calculator::cornerFolder $garbled
+    set asked {}
+    rename ::hedrift::calculator::library_path ::hedrift::calculator::library_path_kept
+    proc ::hedrift::calculator::library_path {corner cellKey header} {
+        lappend ::asked [dict get $corner name]
+        set rows [sample_rows $corner [file join $::build sample_[dict get $corner name].csv]]
+        return [list $::samplePath $rows]
+    }
+} -body {
+    set before [::hedrift::pool::counts]
+    set result [::hedrift::calculator::query [dict merge $query {dvth_p 0.05 dvth_n 0.02 slew 0.05 load 0.02}] $header]
+    list $asked [dict get $result corner] [dict get $result sense] [expr {[::hedrift::pool::counts] eq $before}]
+} -cleanup {
+    rename ::hedrift::calculator::library_path {}
+    rename ::hedrift::calculator::library_path_kept ::hedrift::calculator::library_path
+    set ::hedrift::calculator::cornerFolder ""
+} -result {tt_025C_1v80_aged_p50_n20 tt_025C_1v80_aged_p50_n20 negative_unate 1}
+
+test calculator-corner-garbled-fresh {the fresh corner beside garbled files holds its own state} -body {
+    state_in $garbled tt 1.8 25 0 0
+} -result {0 tt_025C_1v80 tt_025C_1v80}
+
+test calculator-corner-garbled-needed {a state whose own corner file is garbled fails naming the file} -body {
+    state_in $garbled tt 1.4 25 0 0
+} -result {1 {FOLDER/tt_025C_1v40.tcl is not a list of names and values}}
+
+test calculator-corner-garbled-unnamed {a state no good corner holds fails naming a garbled file that is named as no corner} -body {
+    state_in $garbled tt 1.8 25 0.03 0.01
+} -result {1 {FOLDER/zz_bad.tcl is not a list of names and values}}
+
+test calculator-corner-garbled-other {a garbled corner of another supply leaves an on-demand state and its grid alone} -body {
+    state_in [corner_folder corners_other tt_025C_1v40.tcl] tt 1.8 25 0.03 0.01
+} -result {0 state_tt_025C_1v80_p30_n10 tt_025C_1v80}
+
+# ------------------------------------------------------------------
 # grids of on-demand states
 # ------------------------------------------------------------------
 # A grid file under build/grids/ named after a named corner, as an

@@ -326,6 +326,73 @@ test cli-derate-out-folder {derate refuses a folder as -out before any ngspice r
     list $status $out $err $ran [string match *ngspice:* $out$err] [glob -nocomplain -directory $folder * .*.tmp]
 } -result [list 1 {} "hedrift-007: -out [file join $outDir derate_out] is a folder, not a file" 0 0 {}]
 
+# ------------------------------------------------------------------
+# values checked before any run
+# ------------------------------------------------------------------
+# ringsim of the three-stage case ring at one stress temperature, with
+# a file as -out, or a folder, which stops a value that passes before
+# any run
+proc ringsim_at {folder temp out} {
+    if {$out eq "folder"} {
+        set out [out_folder ${folder}_out]
+    } else {
+        set out [file join $::outDir $folder.csv]
+    }
+    lassign [hedrift $folder ringsim -rings [case_path ringsim_ring3.tcl] -corner tt_025C_1v80 \
+                 -dvth_p 0.05 -dvth_n 0.02 -stress_voltage 2.0 -stress_temp $temp -out $out -workers 1] \
+        status output errors ran
+    list $status [string map [list $::outDir OUT] $errors] $ran [string match *ngspice:* $output$errors] \
+        [file exists [file join $::outDir $folder.csv]]
+}
+
+# inverse with planted pairs and a law file, or a missing one, which
+# stops a value that passes before any run
+proc inverse_at {folder law args} {
+    if {$law eq "missing"} {
+        set law [file join $::outDir no_law.txt]
+    } else {
+        set law [case_path law_example.txt]
+    }
+    lassign [hedrift $folder inverse -law $law -workers 1 {*}$args] status output errors ran
+    list $status [string map [list $::outDir OUT] $errors] $ran [string match *ngspice:* $output$errors]
+}
+
+test cli-ringsim-stress-temp {ringsim refuses a stress temperature outside the stress model's limits before any run} -body {
+    list [ringsim_at temp_cold -300 file] [ringsim_at temp_hot 500 file]
+} -result {{1 {hedrift-006: -stress_temp must be above -273.15: -300} 0 0 0} {1 {hedrift-006: -stress_temp must be at most 400: 500} 0 0 0}}
+
+test cli-ringsim-stress-temp-limits {stress temperatures just inside and just past both limits} -body {
+    lmap {name temp} {temp_zero -273.15 temp_above -273.149 temp_top 400 temp_past 400.001} {
+        ringsim_at $name $temp folder
+    }
+} -result [list \
+    {1 {hedrift-006: -stress_temp must be above -273.15: -273.15} 0 0 0} \
+    {1 {hedrift-007: -out OUT/temp_above_out is a folder, not a file} 0 0 0} \
+    {1 {hedrift-007: -out OUT/temp_top_out is a folder, not a file} 0 0 0} \
+    {1 {hedrift-006: -stress_temp must be at most 400: 400.001} 0 0 0}]
+
+test cli-inverse-planted {inverse refuses a -planted other than fixed or a count of at least 1 before any run} -body {
+    lmap {name value} {planted_zero 0 planted_negative -1 planted_fraction 2.5 planted_word Fixed} {
+        inverse_at $name law -planted $value
+    }
+} -result [list \
+    {1 {hedrift-006: -planted must be fixed or a whole number of at least 1, not '0'} 0 0} \
+    {1 {hedrift-006: -planted must be fixed or a whole number of at least 1, not '-1'} 0 0} \
+    {1 {hedrift-006: -planted must be fixed or a whole number of at least 1, not '2.5'} 0 0} \
+    {1 {hedrift-006: -planted must be fixed or a whole number of at least 1, not 'Fixed'} 0 0}]
+
+test cli-inverse-seed {inverse refuses a seed past the generator's modulus before any run} -body {
+    inverse_at seed_past law -planted 3 -seed 2147483647
+} -result {1 {hedrift-007: inverse: seed must be below 2147483647: 2147483647} 0 0}
+
+test cli-inverse-planted-accepted {-planted 1, fixed and the highest seed pass on to the law file, read before any run} -body {
+    list [inverse_at planted_one missing -planted 1] [inverse_at planted_fixed missing -planted fixed] \
+         [inverse_at seed_top missing -planted 3 -seed 2147483646]
+} -result [list \
+    {1 {hedrift-007: file not found or unreadable: OUT/no_law.txt} 0 0} \
+    {1 {hedrift-007: file not found or unreadable: OUT/no_law.txt} 0 0} \
+    {1 {hedrift-007: file not found or unreadable: OUT/no_law.txt} 0 0}]
+
 test cli-write-text-folder {write_text refuses a folder and leaves no temporary file beside it or in it} -body {
     set parent [out_folder write_parent]
     set folder [file join $parent target]

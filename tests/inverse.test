@@ -459,6 +459,21 @@ test inverse-frequencies {ngspice: shifts slow the ring, and the duty policy slo
         [expr {$uniformN < $dutyN && $dutyN < $fresh}]
 } -result {1 1 1}
 
+# The ring period that follows the header is replaced by a stop that
+# names the header, so that the rings reach no run.
+test inverse-header-low-supply {rings prepared at tt_025C_1v40, which has no kit Liberty, take the tt_025C_1v80 header} -setup {
+    rename ::hedrift::ring::period ::hedrift::ring::period_kept
+    proc ::hedrift::ring::period {description corner header args} {
+        ::hedrift::fail "stopped at the period of [dict get $corner name] with the header of [dict get $header library]"
+    }
+} -body {
+    ::hedrift::inverse::prepare [list [case_path inverse_three_clkinv_8.tcl]] tt_025C_1v40 \
+        [list policy duty law [case_path law_example.txt]]
+} -cleanup {
+    rename ::hedrift::ring::period {}
+    rename ::hedrift::ring::period_kept ::hedrift::ring::period
+} -returnCodes error -result {stopped at the period of tt_025C_1v40 with the header of sky130_fd_sc_hd__tt_025C_1v80}
+
 test inverse-frequencies-supply {a ring prepared at another sense supply is refused} -body {
     set description [::hedrift::ring::read [case_path inverse_three_clkinv_8.tcl]]
     set rings [list [dict create name inverse_three_clkinv_8 description $description expected 0.42 \

@@ -100,6 +100,26 @@ test kit-header-units {unit spellings and their scales} -body {
         [dict get $header delay_model] [dict get $header library]
 } -result {1ns {1.0000000000 pf} 1 1 1 1 1 table_lookup sky130_fd_sc_hd__tt_025C_1v80}
 
+test kit-header-once {the kit header is that of the tt_025C_1v80 Liberty, read once a process} -setup {
+    set ::hedrift::kit::header {}
+    set reads 0
+    rename ::hedrift::kit::liberty_header ::hedrift::kit::liberty_header_kept
+    proc ::hedrift::kit::liberty_header {path} {
+        incr ::reads
+        return [liberty_header_kept $path]
+    }
+} -body {
+    set first [::hedrift::kit::header]
+    set second [::hedrift::kit::header]
+    list $reads [expr {$first eq $second}] [dict get $first library] \
+        [expr {double([dict get $first input_threshold_pct_rise])}] \
+        [expr {double([dict get $first slew_upper_threshold_pct_fall])}] \
+        [dict get $first time_unit] [expr {[dict get $first cap_scale] == 1e-12}]
+} -cleanup {
+    rename ::hedrift::kit::liberty_header {}
+    rename ::hedrift::kit::liberty_header_kept ::hedrift::kit::liberty_header
+} -result {1 1 sky130_fd_sc_hd__tt_025C_1v80 50.0 80.0 1ns 1}
+
 test kit-header-missing-attribute {header without the slew derate} -body {
     set lines [lsearch -all -inline -not [kit_header_lines] {*slew_derate_from_library*}]
     ::hedrift::kit::liberty_header [header_copy kit_no_derate.lib $lines]

@@ -484,6 +484,59 @@ test ring-sta-changed-value {an SDF delay OpenSTA reads otherwise fails} -body {
     ::hedrift::ring::sta_compare $description [dict get $checked result] $text
 } -returnCodes error -match glob -result {*OpenSTA reads U2 fall delay (min) as * ns, the SDF holds * ns}
 
+# OpenSTA's output for ring_three as a run of ring_sta.tcl prints it,
+# every delay read back as the walk wrote it but U2's fall, read OFFSET
+# ns off. The walk's result holds only what sta_compare reads.
+set written {rise 0.0302412715 fall 0.0308573563}
+proc sta_output {offset} {
+    set lines {
+        "hedrift begin parasitics"
+        "Found 0 unannotated drivers."
+        "Found 0 partially unannotated drivers."
+        "hedrift end parasitics"
+        "hedrift begin interconnect"
+        "                                                          Not   "
+        "Delay type                        Total    Annotated   Annotated"
+        "----------------------------------------------------------------"
+        "internal net arcs                     3           3           0"
+        "net arcs from primary inputs          0           0           0"
+        "net arcs to primary outputs           0           0           0"
+        "----------------------------------------------------------------"
+        "                                      3           3           0"
+        ""
+        "Unannotated Arcs"
+        "hedrift end interconnect"
+    }
+    foreach instance {U1 U2 U3} {
+        set rise [dict get $::written rise]
+        set fall [dict get $::written fall]
+        if {$instance eq "U2"} {
+            set fall [format %.10f [expr {$fall + $offset}]]
+        }
+        lappend lines "hedrift begin edges_$instance" "A -> Y combinational" \
+            "  ^ -> v $fall:$fall" "  v -> ^ $rise:$rise" "hedrift end edges_$instance"
+    }
+    return "[join $lines \n]\n"
+}
+
+proc sta_read_back {offset} {
+    set stage [dict create rise [dict create delay [dict get $::written rise]] \
+                   fall [dict create delay [dict get $::written fall]]]
+    set result [dict create kind ring stages [list $stage $stage $stage]]
+    if {[catch {::hedrift::ring::sta_compare [description ring_three] $result [sta_output $offset]} checked]} {
+        return [list 1 $checked]
+    }
+    return [list 0 [format %.4f [dict get $checked largest_ps]] [dict get $checked largest_at]]
+}
+
+test ring-sta-agreement-inside {an SDF delay read 0.9e-5 ns above or below what was written passes} -body {
+    list [sta_read_back 0.9e-5] [sta_read_back -0.9e-5]
+} -result {{0 0.0090 {U2 fall}} {0 0.0090 {U2 fall}}}
+
+test ring-sta-agreement-past {an SDF delay read 1.1e-5 ns above or below what was written fails} -body {
+    list [sta_read_back 1.1e-5] [sta_read_back -1.1e-5]
+} -result {{1 {ring: OpenSTA reads U2 fall delay (min) as 0.0308683563 ns, the SDF holds 0.0308573563 ns}} {1 {ring: OpenSTA reads U2 fall delay (min) as 0.0308463563 ns, the SDF holds 0.0308573563 ns}}}
+
 test ring-sta-warning {a warning line in OpenSTA's output fails} -body {
     require_tool sta
     built_library
