@@ -237,30 +237,6 @@ proc ::hedrift::calculator::same {a b} {
     return [expr {abs($a - $b) < 1e-9}]
 }
 
-# Process, supply, temperature and shifts that a corner name gives, in
-# the form ::hedrift::check_corner_name holds every corner file to, or
-# "" for a name of another form
-proc ::hedrift::calculator::named_state {name} {
-    if {![regexp {^([a-z]+)_(n?)([0-9]+)C_([0-9]+)v([0-9]+)(?:_aged_p([0-9]+)_n([0-9]+))?$} $name \
-              -> process minus degrees volts hundredths shiftP shiftN]} {
-        return ""
-    }
-
-    # scan %d reads 025 as decimal, where expr would take it as octal
-    scan $degrees %d degrees
-    scan $volts %d volts
-    scan $hundredths %d hundredths
-    set named [dict create process $process temp [expr {$minus eq "n" ? -$degrees : $degrees}] \
-                   vdd [expr {$volts + $hundredths / 100.0}] dvth_p 0 dvth_n 0]
-    if {$shiftP ne ""} {
-        scan $shiftP %d shiftP
-        scan $shiftN %d shiftN
-        dict set named dvth_p [expr {$shiftP / 1000.0}]
-        dict set named dvth_n [expr {$shiftN / 1000.0}]
-    }
-    return $named
-}
-
 # Names of the corner files a state can need, in the order they are
 # read: the one named after the state, any whose name is not of the
 # corner form, as it could hold any state, then the fresh corner of the
@@ -276,7 +252,7 @@ proc ::hedrift::calculator::corners {process vdd temp dvthP dvthN} {
     foreach path [lsort [glob -nocomplain -directory $folder *.tcl]] {
         set name [file rootname [file tail $path]]
         if {$name eq "built"} continue
-        set named [named_state $name]
+        set named [::hedrift::corner_name_state $name]
         if {$named eq ""} {
             lappend unknown $name
         } elseif {[dict get $named process] ne $process || ![same [dict get $named vdd] $vdd]

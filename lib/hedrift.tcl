@@ -201,31 +201,40 @@ proc ::hedrift::corner {name {folder ""}} {
     return $corner
 }
 
-# The name line equals the file name, and the process, supply,
-# temperature and shifts agree with the name: tt_025C_1v80,
-# ff_n40C_1v95, or tt_025C_1v80_aged_p50_n20 with shifts in mV.
-proc ::hedrift::check_corner_name {corner file} {
-    set name [dict get $corner name]
-    if {$name ne $file} {
-        fail "corners/$file.tcl names itself $name; the name line must equal the file name"
-    }
+# Process, supply, temperature and shifts that a corner name gives
+# (tt_025C_1v80, ff_n40C_1v95, or tt_025C_1v80_aged_p50_n20 with shifts
+# in mV), or "" for a name of another form
+proc ::hedrift::corner_name_state {name} {
     if {![regexp {^([a-z]+)_(n?)([0-9]+)C_([0-9]+)v([0-9]+)(?:_aged_p([0-9]+)_n([0-9]+))?$} $name \
               -> process minus degrees volts hundredths shiftP shiftN]} {
-        fail "corner name $name is not of the form tt_025C_1v80 or tt_025C_1v80_aged_p50_n20"
+        return ""
     }
 
     # scan %d reads 025 as decimal, where expr would take it as octal
     scan $degrees %d degrees
     scan $volts %d volts
     scan $hundredths %d hundredths
-    set expected [dict create process $process \
-                      temp [expr {$minus eq "n" ? -$degrees : $degrees}] \
-                      vdd  [expr {$volts + $hundredths / 100.0}] dvth_p 0 dvth_n 0]
+    set named [dict create process $process temp [expr {$minus eq "n" ? -$degrees : $degrees}] \
+                   vdd [expr {$volts + $hundredths / 100.0}] dvth_p 0 dvth_n 0]
     if {$shiftP ne ""} {
         scan $shiftP %d shiftP
         scan $shiftN %d shiftN
-        dict set expected dvth_p [expr {$shiftP / 1000.0}]
-        dict set expected dvth_n [expr {$shiftN / 1000.0}]
+        dict set named dvth_p [expr {$shiftP / 1000.0}]
+        dict set named dvth_n [expr {$shiftN / 1000.0}]
+    }
+    return $named
+}
+
+# The name line equals the file name, and the process, supply,
+# temperature and shifts agree with the name.
+proc ::hedrift::check_corner_name {corner file} {
+    set name [dict get $corner name]
+    if {$name ne $file} {
+        fail "corners/$file.tcl names itself $name; the name line must equal the file name"
+    }
+    set expected [corner_name_state $name]
+    if {$expected eq ""} {
+        fail "corner name $name is not of the form tt_025C_1v80 or tt_025C_1v80_aged_p50_n20"
     }
     dict for {key value} $expected {
         set actual [dict get $corner $key]

@@ -163,9 +163,9 @@ proc ::hedrift::paths::judge {rows} {
     return $judged
 }
 
-proc ::hedrift::paths::write_csv {path rows} {
+# rows: dicts holding at least the columns, written in their order
+proc ::hedrift::paths::write_csv {path rows {columns {corner name kind figure tables transient error readback_ps pass gated}}} {
     package require csv
-    set columns {corner name kind figure tables transient error readback_ps pass gated}
     set lines [list [::csv::join $columns]]
     foreach row $rows {
         lappend lines [::csv::join [lmap column $columns {dict get $row $column}]]
@@ -235,12 +235,3 @@ proc ::hedrift::paths::shift_report {shifts} {
     return $lines
 }
 
-proc ::hedrift::paths::write_shift_csv {path shifts} {
-    package require csv
-    set columns {fresh aged name figure tables_shift transient_shift error}
-    set lines [list [::csv::join $columns]]
-    foreach shift $shifts {
-        lappend lines [::csv::join [lmap column $columns {dict get $shift $column}]]
-    }
-    return [::hedrift::write_text $path "[join $lines \n]\n"]
-}
