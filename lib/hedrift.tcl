@@ -23,6 +23,16 @@ proc ::hedrift::build {args} {
     return [root build {*}$args]
 }
 
+# The deck cache sits in the build folder unless HEDRIFT_CACHE names
+# another, so that the tests can take the build's runs and the build
+# the tests' while each writes its own libraries.
+proc ::hedrift::cache {args} {
+    if {[info exists ::env(HEDRIFT_CACHE)] && $::env(HEDRIFT_CACHE) ne ""} {
+        return [file join [file normalize $::env(HEDRIFT_CACHE)] {*}$args]
+    }
+    return [build cache {*}$args]
+}
+
 # ------------------------------------------------------------------
 # errors and small helpers
 # ------------------------------------------------------------------

@@ -47,7 +47,7 @@ proc ::hedrift::pool::parse {text} {
 }
 
 proc ::hedrift::pool::cache_path {key} {
-    return [::hedrift::build cache [string range $key 0 1] $key.out]
+    return [::hedrift::cache [string range $key 0 1] $key.out]
 }
 
 # A cache entry holds the measured lines under a header with their

@@ -65,7 +65,9 @@ set outcomes {}
 foreach file $files {
     set name [file tail $file]
     puts "==== $name"
+    set begun [clock milliseconds]
     set status [catch {exec [info nameofexecutable] $file -verbose pe 2>@1} output]
+    puts [format "==== %s ran in %.1f s" $name [expr {([clock milliseconds] - $begun) / 1000.0}]]
     puts [join [lsearch -all -inline -not -regexp [split $output \n] {^\+\+\+\+ \S+ PASSED$}] \n]
     set total ""
     foreach line [split $output \n] {

@@ -24,19 +24,29 @@ proc require_tool {name} {
     }
 }
 
-# The library of a built corner and its validation rows in the main
-# build folder, characterised there when missing, so that the main
-# build that follows in CI finds the runs in its cache
+# Every test file shares the deck cache of the main build, so that the
+# build and the tests never run one deck twice in a CI run. A test of
+# the cache itself names a cache of its own.
+if {![info exists ::env(HEDRIFT_CACHE)]} {
+    set ::env(HEDRIFT_CACHE) [file join [file dirname $testsDir] build cache]
+}
+
+# The library of a built corner and its validation rows, characterised
+# in the tests' own corner folder when missing. Its runs come from the
+# shared cache, so the build finds them there and the tests find the
+# build's, and no test writes the product's build folder.
 proc built_corner_library {corner} {
     set root [file dirname $::testsDir]
-    set library [file join $root build lib hedrift_$corner.lib]
-    set rows [file join $root build reports validation_$corner.csv]
+    set folder [file join $root build tests corners]
+    set library [file join $folder lib hedrift_$corner.lib]
+    set rows [file join $folder reports validation_$corner.csv]
     if {![file exists $library] || ![file exists $rows]} {
         set saved [array get ::env HEDRIFT_BUILD]
-        unset -nocomplain ::env(HEDRIFT_BUILD)
+        set ::env(HEDRIFT_BUILD) $folder
         try {
             exec [info nameofexecutable] [file join $root bin hedrift] characterise -corner $corner >@ stdout 2>@ stderr
         } finally {
+            unset -nocomplain ::env(HEDRIFT_BUILD)
             array set ::env $saved
         }
     }

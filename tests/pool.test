@@ -9,6 +9,7 @@ require_tool sha256sum
 # The cache starts empty on every run, so that the first run of a deck
 # is a real ngspice run and not a hit left by an earlier run.
 set env(HEDRIFT_BUILD) [::hedrift::root build tests pool]
+set env(HEDRIFT_CACHE) [::hedrift::root build tests pool cache]
 file delete -force $env(HEDRIFT_BUILD)
 
 set header   [::hedrift::kit::liberty_header [::hedrift::kit::liberty_path tt_025C_1v80]]

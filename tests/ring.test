@@ -9,14 +9,12 @@ set build $::env(HEDRIFT_BUILD)
 
 set header [::hedrift::kit::liberty_header [::hedrift::kit::liberty_path tt_025C_1v80]]
 set corner [::hedrift::corner tt_025C_1v80]
-set built  [file join $root build lib hedrift_tt_025C_1v80.lib]
-set rows   [file join $root build reports validation_tt_025C_1v80.csv]
 
-# The built library and its validation rows, made in the main build
+# The built library and its validation rows, made in the tests' corner
 # folder when missing and copied into the test's own build folder
 set copied 0
 proc built_library {} {
-    built_corner_library tt_025C_1v80
+    lassign [built_corner_library tt_025C_1v80] ::built ::rows
     if {!$::copied} {
         file mkdir [file join $::build lib] [file join $::build reports]
         file copy -force $::built [file join $::build lib]
