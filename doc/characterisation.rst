@@ -1,6 +1,6 @@
-=====================================
+===========================================
 hedrift characterisation of sky130_fd_sc_hd
-=====================================
+===========================================
 
 1. Design
 =========
@@ -162,7 +162,7 @@ The calculator agrees with OpenSTA ``report_dcalc`` within the 0.1% or 0.01 ps g
 5. Cost
 =======
 
-The committed report reports/ci_time.txt gives the time of every CI step on two cores in the run it names. With one timing group a side state (27 groups a corner) and a linear ramp, the run at commit be7796a took 1,486 s, ``hedrift build`` 401 s and ``signoff run`` 44 s, against 669 s and 95 s at commit 5c4eea4 with 21 groups and a sweep of every side state at the four grid corners. The declared input edge lasts 2.05 table slews from its start to the rail, where a ramp lasts 1.67, so every point runs longer: the run at commit 47f3bf1, with the machine's other cores nearly idle, took 1,810 s (30.2 min), ``make test`` 333 s, ``hedrift build`` 527 s and ``signoff run`` 78 s (reports/ci_time.txt). The run at commit 0b8af6d took 2,035 s while the other six cores ran the stage-model study, so step times differ by up to 1.4 times between runs of the same work. Since commit deb8d68 the tests that need the tt_025C_1v80 library make it first, and the build takes it from the cache.
+The committed report reports/ci_time.txt gives the time of every CI step on two cores in the run it names. With one timing group a side state (27 groups a corner) and a linear ramp, the run of ``.ci/run`` at commit be7796a took 1,486 s, ``hedrift build`` 401 s and ``signoff run`` 44 s (reports/ci_time.txt as committed at 0a30084), against 669 s and 95 s in the run at commit 5c4eea4 with 21 groups and a sweep of every side state at the four grid corners (reports/ci_time.txt as committed at 26c65d1). The declared input edge lasts 2.05 table slews from its start to the rail (templates/edge.tcl), where a ramp lasts 1.67, so every point runs longer. The run at commit 47f3bf1, with the machine's other six cores running a few light tests in its first minutes, took 1,810 s (30.2 min), ``make test`` 333 s, ``hedrift build`` 527 s and ``signoff run`` 78 s (reports/ci_time.txt). Each of these runs tested before it built. Since commit 7910515 ``.ci/run`` builds the libraries first, and the tests take the build's ngspice runs from the shared deck cache, so no committed report gives the step times of the present order.
 
 The pool balance and the cost of a rerun were measured by ``tclsh bench/balance.tcl tt_025C_1v80`` under ``taskset -c 0,1`` at commit 04b1afe (reports/benchmark_tt_025C_1v80.txt). The table lists them.
 

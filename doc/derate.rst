@@ -63,7 +63,7 @@ Every derate file is checked by the runs in the table below. ``make derate`` run
      - tests/derate.test (derate-floor-points, derate-floor-value)
    * - Left-out edges against the pending list
      - every one listed, no row for an edge with a line
-     - ``hedrift derate -pending``; tests/derate.test (derate-pending-*)
+     - ``hedrift derate -pending``; tests/derate.test (derate-pending-\*)
    * - The mapped design's derated path against the sum of its fresh cell delays times the derate of each input edge, by hand
      - within 1e-6 ns
      - tests/derate.test (derate-design-hand)
@@ -92,7 +92,7 @@ The derates below come from tests/cases/law_example.txt, whose values are illust
      - 17.8033
      - 13.8937
 
-The derates of each cell and input edge are listed below, from ``make derate`` in the run of ``.ci/run`` at commit 5c4eea4 on a clean clone with an empty HOME and an empty cache, on two cores (reports/derate.txt). The step took 400 s, most of it the on-demand characterisation of the three aged states. A value marked left out is above 2.0 and has no line.
+The derates of each cell and input edge are listed below, from ``make derate`` in the run of ``.ci/run`` at commit 5c4eea4 on a clean clone with an empty HOME and an empty cache, on two cores (reports/derate.txt). The step took 400 s in that run (reports/ci_time.txt as committed at 26c65d1), most of it the on-demand characterisation of the three aged states. A value marked left out is above 2.0 and has no line. Sections 4 to 6 give the figures of that run, which came before one timing group a side state (commit cab218b) and the declared input edge (commit 0b8af6d). The libraries of the present code give other derates, and no report of them is committed.
 
 .. list-table::
    :header-rows: 1
@@ -230,9 +230,9 @@ The design tests/cases/adder_parity.v is mapped by Yosys on the fresh library (3
      - 0.7788
      - +3.35 (+0.43%)
 
-With the derates, the aged longest path is timed above its aged arrival in all three ages, even where edges of its cells are left out. The derated view makes another path the longest, at 0.87 ns to 0.90 ns against an aged longest path of 0.775 ns to 0.784 ns, because the rising-input derates that the slow-slew points set also scale the large delays of that path.
+With the derates, the aged longest path is timed above its aged arrival in all three ages, even where edges of its cells are left out. The derated view makes another path the longest, at 0.83 ns to 0.90 ns against an aged longest path of 0.775 ns to 0.784 ns, because the rising-input derates that the slow-slew points set also scale the large delays of that path.
 
 6. Limits
 =========
 
-One derate a cell and input edge cannot follow a shift that adds a nearly fixed delay at slow input slews. With the 5 ps floor, the rising-input derates run from 1.24 to 3.05 over the three ages, eight cell input edges are left out, and the derated delays exceed the aged ones by up to 1.5 ns on the grid and by up to 45% on the mapped design's longest path. A floor that follows the size of the shift, or derates limited to the slews a design uses, would narrow both, and either is a change of the design's floor (finding D3) that is not made here. The eight left-out edges stand on signoff/pending, and doc/design_review.rst, section 8, gives the finding.
+One derate a cell and input edge cannot follow a shift that adds a nearly fixed delay at slow input slews. With the 5 ps floor, in the run of section 4, the rising-input derates run from 1.24 to 3.05 over the three ages, eight cell input edges are left out, and the derated delays exceed the aged ones by up to 1.5 ns on the grid and by up to 45% on the mapped design's longest path. A floor that follows the size of the shift, or derates limited to the slews a design uses, would narrow both, and either is a change of the design's floor (finding D3) that is not made here. The left-out edges stand on signoff/pending, whose derate rows were last written at commit 0b8af6d. They name twelve edges, with the derates of the libraries of that commit, which differ from those of section 4. Section 8 of the design review findings table gives the finding.

@@ -20,7 +20,7 @@ The design review of the plan reported eleven findings. Each is listed below wit
      - Seven corners of 25 swept states at 113 points, with a maximum step of slew/40 and reltol 1e-4, cost about 100 min on two workers.
      - high
      - The maximum step is one twentieth of the expected output slew, at most 20 ps, the input ramp's corners are breakpoints, the stop time follows the expected slew, and the grids are chosen once by ``hedrift grid`` and committed with the output slews they measured.
-     - tests/step.test (four grid corners and the point at 5 ps and the largest load, against ten times smaller steps and reltol 1e-5, within 0.5%). With the planned 1 ps floor on the step, the clkinv_8 output slew at 5 ps and 0.5 fF missed the finer run by 1.19% (rise) and 0.70% (fall), so the floor was lowered to 0.1 ps and the test passes. The CI time of every step with all seven corners on two cores is in reports/ci_time.txt, written from the log of the run it names.
+     - tests/step.test (four grid corners and the point at 5 ps and the largest load, against ten times smaller steps and reltol 1e-5, within 0.5%). With the planned 1 ps floor on the step, the clkinv_8 output slew at 5 ps and 0.5 fF missed the finer run by 1.19% (rise) and 0.70% (fall) in tests/step.test on the code of commit 7ec0a34, so the floor was lowered to 0.1 ps at commit 9aede3b and the test passes. The CI time of every step with all seven corners on two cores is in reports/ci_time.txt, written from the log of the run it names.
    * - B2
      - clkinv_8 needs about 22 points an axis to meet a 2% midpoint rule, so whole cells would be dropped although they pass validation.
      - high
@@ -187,7 +187,7 @@ Building the five remaining corners brought up the findings below. Each has the 
      - Severity
      - Fix
      - Covered by
-   * - The grids of mux2i_1 S with A0=1 and of xnor2_1 A with B=1 and B with A=1 stopped at 20 points an axis with midpoint misses of 2.4 to 3.3 times the target, at every corner. A point first simulated with the generous guess of its output slew (0.36 ns for a 0.72 ns input) got an 18 ps step, and its 30 ps output slew came out up to 15% high, so the tables held scattered high points that no refinement could meet.
+   * - The grids of mux2i_1 S with A0=1 and of xnor2_1 A with B=1 and B with A=1 stopped at 20 points an axis with midpoint misses of 2.40 to 2.97 times the target at tt_025C_1v80 (the grid files of grids/ as committed at 1494d0b). A point first simulated with the generous guess of its output slew (0.36 ns for a 0.72 ns input) got a step set from that guess, and its output slew came out 12% high on the grid of commit e0416b5 (the note of tests/jobs.test, jobs-step-xnor), so the tables held scattered high points that no refinement could meet.
      - high
      - Every point whose maximum step was more than 1.25 times the step of its measured output slew is simulated again with that slew as the expected one, for at most three rounds (``characterise::run_jobs``). With it, ``hedrift grid`` met the target for every group of the four fresh corners, and no grid reaches the 20-point limit.
      - tests/jobs.test: jobs-step-xnor (the point above, within 0.5% of runs at 2 to 10 times finer steps), jobs-slack-limit, jobs-step-again, jobs-step-unsettled. The grid runs of grids/ (each file names its command).
@@ -199,10 +199,10 @@ Building the five remaining corners brought up the findings below. Each has the 
      - medium
      - Arc jobs are cut into decks of at most 60 points, and the decks go to the pool longest first.
      - tests/jobs.test: jobs-cut-sizes, jobs-cut-limit, jobs-merge, jobs-longest-first. bench/balance.tcl measures the balance (reports/benchmark_tt_025C_1v80.txt).
-   * - ``deck::setting`` hashed 14 model files and rebuilt the wrapper text for every deck, 0.15 s a call for an aged cell.
+   * - ``deck::setting`` hashed 14 model files and rebuilt the wrapper text for every deck.
      - low
      - Each file is hashed once a run (again when its size or time of change moves), and the wrappers are made once a run.
-     - bench/balance.tcl (deck::setting time a call); tests/pool.test: pool-sha256-file-change, pool-include-change-misses
+     - bench/balance.tcl (deck::setting time a call, 0.0071 s for an aged nand3_1 at commit 04b1afe, reports/benchmark_tt_025C_1v80.txt); tests/pool.test: pool-sha256-file-change, pool-include-change-misses
    * - A deck of nand3_1 at tt_025C_1v80 failed with "Timestep too small" at exactly the stop time of one point, after every measurement of that point was taken: the last step rounded to nothing.
      - medium
      - A deck that fails only so is simulated again with every stop time moved by 1e-5, at most twice; its values come from that complete run, and any other failure stands.
@@ -225,13 +225,13 @@ Building rings and chains brought up the findings below.
      - Severity
      - Fix
      - Covered by
-   * - The mux2i_1 ring's period from the tables is 10.08% over its transient run at tt_025C_1v80 and 10.46% aged. The A0 table holds the larger value of its two side states at every point, and the ring ties the faster one (A1=0).
+   * - The mux2i_1 ring's period from the tables was 10.08% over its transient run at tt_025C_1v80 and 10.46% aged (the run of ``.ci/run`` at commit e94151c, reports/paths.txt as committed at a3e35f4). The A0 table holds the larger value of its two side states at every point, and the ring ties the faster one (A1=0).
      - medium
      - One timing group a side state (section 10). rings/misses is gone, and no list excuses a ring.
      - ``hedrift paths`` in CI (-0.22% and -0.19% in the run at commit be7796a); tests/ring.test: ring-side-state-group
-   * - A ring gate run at twice the maximum step moved the mux2i_1 ring by 0.2% and passed it at +9.87%.
+   * - A ring gate run at a coarser step than the base run of ``hedrift ringsim`` can move a ring near the bound across it, and the mux2i_1 ring stood at +10.08% in the run at commit e94151c. A run at twice the maximum step, made outside CI with no report committed, passed that ring.
      - medium
-     - The gate uses the base run of ``hedrift ringsim``, whose precision ``ringsim`` measures (below 0.13% on every ring of the set), never a coarser run.
+     - The gate uses the base run of ``hedrift ringsim``, whose precision ``ringsim`` measures against a run at half the step and a run from the second start state, never a coarser run.
      - tests/ringsim.test: ringsim-deck-times
    * - OpenSTA dropped a wire capacitance placed on a SPEF node named after the net (warning 1656), and left it out of the load without a warning when it sat on the driver pin alone.
      - medium
@@ -241,9 +241,9 @@ Building rings and chains brought up the findings below.
      - low
      - Each on-demand library is named after its state and cell. The ring check also gives OpenSTA copies renamed after their files, the values unchanged.
      - tests/liberty.test: liberty-6.1, liberty-6.2; tests/calculator.test: calculator-ondemand-library-name; tests/ring.test (the renamed-copy test)
-   * - A ring period from the tables took 113 ms, because the cell table, the validation rows and the library checks were read again for every stage.
+   * - A ring period from the tables was slow, because the cell table, the validation rows and the library checks were read again for every stage. With the cell table still read for every lookup, it took 20.1 ms and a lookup 49.4 us (``tclsh bench/lookup.tcl tt_025C_1v80`` at commit deb8d68, reports/benchmark_lookup.txt as committed at 9ca6077).
      - low
-     - Each is read once a run and again only when its file changes. A ring period now takes 3.5 ms and a lookup 26 us.
+     - Each is read once a run and again only when its file changes. A ring period then took 3.5 ms and a lookup 25.7 us (the same benchmark at commit 9ca6077, reports/benchmark_lookup.txt).
      - bench/lookup.tcl (reports/benchmark_lookup.txt)
 
 6. Findings of the sense and projection work
@@ -259,13 +259,13 @@ Building the sense sweep and the projection brought up the findings below.
      - Severity
      - Fix
      - Covered by
-   * - The design expects the stress-as-sense fault to move beta by about 2. With the fault as planted (the aged decks at the stress voltage, the fresh deck at the sense supply) the added delays turn negative and the fit refuses them, so beta is never formed. Beta moves from 4.21 to 1.88 only when the fresh deck is also at the stress voltage.
+   * - The design expects the stress-as-sense fault to move beta by about 2. With the fault as planted (the aged decks at the stress voltage, the fresh deck at the sense supply) the added delays turn negative and the fit refuses them, so beta is never formed.
      - low
      - The fault is caught either way. Its command, tests/projection.test, prints "projection missed" on a refused fit and on a beta outside the gate.
      - ``[[fault]]`` stress_as_sense in signoff/hedrift.toml
-   * - The alpha-power hand check misses its factor of 1.5 by 0.01 with the aged corners' shifts (50 mV PMOS, 20 mV NMOS).
+   * - The alpha-power hand check misses its factor of 1.5 with the aged corners' shifts (50 mV PMOS, 20 mV NMOS). The measured ratio was 1.51 times the estimate in a run of tests/handsense.test at commit 7910515.
      - low
-     - None: the estimate takes one mean threshold for two types. The case stands in tests/misses, and a case with equal shifts, added after it missed, passes at 1.27.
+     - None: the estimate takes one mean threshold for two types. The case stands in tests/misses, and a case with equal shifts, added after it missed, passes at 1.27 in the same run.
      - tests/handsense.test: handsense-ratio-p50-n20 (listed miss), handsense-ratio-equal
    * - A ring run stops at 1.25 times the expected time of its last measured crossing, so an expected period too short leaves the period unmeasured and fails the run.
      - medium
@@ -285,10 +285,10 @@ Building the inverse brought up the findings below.
      - Severity
      - Fix
      - Covered by
-   * - At the ring runs' own maximum step (one twentieth of the stage delay) the o211ai_1 ring's measured precision is 0.2%, and its share alone gave 1.9 mV of propagated uncertainty, so the base set was refused at 2.21 mV.
+   * - At the ring runs' own maximum step (one twentieth of the stage delay) the o211ai_1 ring's measured precision set most of the propagated uncertainty, so the base set was refused.
      - high
-     - The inverse and its frequency files run at half that step (``step_share`` 0.025, ``hedrift ringsim -step_share 0.025``), where the propagated uncertainty of every planted pair is 0.43 mV to 0.65 mV.
-     - ``make inverse``; a frequency file made at the ring runs' own step is refused at 1.51 mV (``hedrift ringsim`` and ``hedrift inverse -frequencies`` outside CI)
+     - The inverse and its frequency files run at half that step (``step_share`` 0.025, ``hedrift ringsim -step_share 0.025``), where the propagated uncertainty of every planted pair was 0.43 mV to 0.65 mV in the run of ``.ci/run`` at commit daa32f8.
+     - ``make inverse``; a frequency file made at the ring runs' own step is refused at 1.51 mV (``hedrift ringsim`` and ``hedrift inverse -frequencies``, outside CI at commit c7f2a7f)
    * - The planted measurements come from the same simulator and deck settings as the tables and the Newton runs, so the recovery is exact to a few uV and does not test a model error.
      - medium
      - None within this issue: the stated uncertainty of the frequency file carries the measurement's own error, and a ring outside the fit (a21oi_2) is predicted from the recovered shifts within its propagated uncertainty.
@@ -307,10 +307,10 @@ Building the derates brought up the finding below.
      - Severity
      - Fix
      - Covered by
-   * - One derate a cell and input edge takes its largest ratio at slow input slews and small loads, where the fresh delay is 6 ps to 48 ps and the aged delay is 5 ps to 24 ps longer. With tests/cases/law_example.txt at tt_025C_1v80, one year at 1.8 V and 25 C gives nand3_1 a rising-input derate of 2.208, ten years gives 3.050, and the ramp from 1.8 V to 2.4 V gives 2.360. OpenSTA warns (469) of any derate above 2.0, and a derate that serves the slow-slew points makes the large delays up to 1.5 ns too long.
+   * - One derate a cell and input edge takes its largest ratio at slow input slews and small loads, where the fresh delay is 6 ps to 48 ps and the aged delay is 5 ps to 24 ps longer (``make derate`` in the run of ``.ci/run`` at commit 5c4eea4, reports/derate.txt). With tests/cases/law_example.txt at tt_025C_1v80, in that run, one year at 1.8 V and 25 C gives nand3_1 a rising-input derate of 2.208, ten years gives 3.050, and the ramp from 1.8 V to 2.4 V gives 2.360. OpenSTA warns (469) of any derate above 2.0, and a derate that serves the slow-slew points makes the large delays up to 1.5 ns too long.
      - high
-     - A cell input edge whose derate exceeds 2.0 gets no line, is named in the file's comment, and stands on signoff/pending by name with its derate (eight edges over the three ages of ``make derate``). The floor of 5 ps is the design's (D3) and is not changed. A floor that follows the size of the shift, or derates limited to the slews a design uses, is left to a change of the design.
-     - tests/derate.test: derate-left-out-limit, derate-file-left-out, derate-sta-read-above-two, derate-sta-check-left-out, derate-pending-*; derate-sta-check (all grid points of clkinv_8 and nand3_1 at p50_n20, where nand3_1 rise is left out at 2.023) is a listed miss in tests/misses. ``make derate`` in CI; doc/derate.rst, sections 4 to 6.
+     - A cell input edge whose derate exceeds 2.0 gets no line, is named in the file's comment, and stands on signoff/pending by name with its derate (eight edges over the three ages in the run at commit 5c4eea4, twelve on signoff/pending since commit 0b8af6d). The floor of 5 ps is the design's (D3) and is not changed. A floor that follows the size of the shift, or derates limited to the slews a design uses, is left to a change of the design.
+     - tests/derate.test: derate-left-out-limit, derate-file-left-out, derate-sta-read-above-two, derate-sta-check-left-out, derate-pending-\*; derate-sta-check (all grid points of clkinv_8 and nand3_1 at p50_n20) was a listed miss while nand3_1 rise was left out at 2.023 (tests/misses as committed at 26c65d1), and left the list with the declared input edge (section 11). ``make derate`` in CI; hedrift derate, sections 4 to 6.
 
 9. Findings of the third design review
 ======================================
@@ -370,7 +370,7 @@ Splitting the multi-state pins into one timing group a side state brought up the
      - Severity
      - Fix
      - Covered by
-   * - A group sensitised by several side states (a21oi_2 B1, o211ai_1 B1 and C1, mux2i_1 A0 and A1) held the largest value of its states at every point, so the mux2i_1 ring, which ties the faster state, was timed 10.08% over its transient run, and a state swept alone gave transition and power tables that were not the largest (case:state-sweep-tables on signoff/pending).
+   * - A group sensitised by several side states (a21oi_2 B1, o211ai_1 B1 and C1, mux2i_1 A0 and A1) held the largest value of its states at every point, so the mux2i_1 ring, which ties the faster state, was timed 10.08% over its transient run (the run at commit e94151c), and a state swept alone gave transition and power tables that were not the largest (case:state-sweep-tables on signoff/pending).
      - high
      - Each side state has a timing group of its own with a ``when`` and an ``sdf_cond`` that fix every side input, and the cell loader checks both against the state. The ring walk, the chain path and the SDF take the group of the tied state, and a ``hedrift delay`` query of such a pin without ``-when`` fails, listing the states. The grids of the new groups were chosen by ``hedrift grid``. case:state-sweep-tables is closed.
      - tests/states.test (states-every-state-grouped, states-check-*); tests/calculator.test: calculator-side-state-needs-when, calculator-side-state-when; tests/grid.test: grid-state-*; tests/ring.test: ring-side-state-group; ``hedrift paths`` in CI
@@ -378,15 +378,15 @@ Splitting the multi-state pins into one timing group a side state brought up the
      - high
      - The list is gone and any row outside 10% fails CI. A CI corner missing from corners/built.tcl fails the gate.
      - tests/paths.test: paths-judge-over, paths-judge-under, paths-judge-mixed, paths-judge-every-miss, paths-ci-corners, paths-ci-corner-missing, paths-ci-corners-garbled
-   * - With eight groups, o211ai_1 weighs 2,112 of 7,252 entries of the ss_100C_1v60 kit comparison at a median of 30.2% (the kit's single B1 and C1 tables against each side state), and the corner's kit median rose from 23.66% to 25.36%, over its 25% bound.
+   * - With eight groups, o211ai_1 weighs 2,112 of 7,252 entries of the ss_100C_1v60 kit comparison at a median of 30.2% (the kit's single B1 and C1 tables against each side state), and the corner's kit median rose from 23.66% (commit 17810a3) to 25.36%, over its 25% bound (``signoff run`` on the seven-corner build of the tree of commit cab218b).
      - high
-     - o211ai_1 is left out of the ss_100C_1v60 library and stands on signoff/pending by name with its measured error, as the rule for a model that misses says. The corner's median without it is 23.65%. No bound was changed.
+     - o211ai_1 is left out of the ss_100C_1v60 library and stands on signoff/pending by name with its measured error, as the rule for a model that misses says. The corner's median without it was 23.65% in the run of ``.ci/run`` at commit be7796a. No bound was changed.
      - ``signoff run`` in CI (reference and liberty checks)
-   * - With the side states split, faster states have smaller fresh delays at slow input slews, so more cell input edges take a derate above 2.0: a21oi_2 and o211ai_1 rise at one year (2.60 and 2.21), mux2i_1 rise at ten years (2.39).
+   * - With the side states split, faster states have smaller fresh delays at slow input slews, so more cell input edges take a derate above 2.0: a21oi_2 and o211ai_1 rise at one year (2.60 and 2.21), mux2i_1 rise at ten years (2.39), in the derate rows of signoff/pending as committed at cab218b.
      - medium
-     - The edges stand on signoff/pending by name with their derates (13 rows over the three ages of ``make derate``). The design-window derates of the design's section 12 are not built yet (plan:derate-design-window).
+     - The edges stand on signoff/pending by name with their derates (13 rows over the three ages of ``make derate`` at commit cab218b). The design-window derates of the design's section 12 are not built yet (plan:derate-design-window).
      - ``make derate`` in CI (the pending check of ``hedrift derate -pending``)
-   * - The tables' ageing shift of the clkinv_8 and nand3_1 rings is 9% to 11% short of the transient shift (ring_clkinv_8 -11.35% at 1.8 V in the run at commit be7796a), while the mixed rings are within 2.1%.
+   * - The tables' ageing shift of the clkinv_8 and nand3_1 rings was 9% to 11% short of the transient shift (ring_clkinv_8 -11.35% at 1.8 V), while the mixed rings (ring_mixed, ring_mixed_5, ring_mixed_9, ring_mixed_13 and ring_wire_7) were within 2.8%, in the run of ``.ci/run`` at commit be7796a.
      - medium
      - Reported by ``hedrift paths`` and not gated in this step. The stage model fitted to rings (plan:driver-waveform, plan:receiver-capacitance) addresses it.
      - reports/paths.txt; hedrift rings and chains, section 3
@@ -408,7 +408,7 @@ Fitting the stage model to the rings brought up the findings below. The study is
      - medium
      - Every arc deck, the chains' transient runs and ``signoff``'s arcs check drive the declared edge of templates/edge.tcl, 0.15 of the way from a linear ramp to the mean edge of the nets of ring_clkinv_8 (``hedrift edge -blend 0.15``), the blend that brought the CI rings closest in the study. The load stays the pin capacitance.
      - ``hedrift paths`` in CI; ``signoff run`` (arcs with ``[models] waveform``); tests/edge.test: edge-signoff-waveform, edge-arc-deck; tests/ringsim.test: ringsim-chain-edge
-   * - The ring net's own edge (blend 1) made every mixed ring 5% to 14% slow with the pin load. With the receiver capacitance before the input threshold as the load it brought the clkinv_8 ring within 2.3% but left the rings of the larger cells 2.9% to 6.8% slow and the ageing shifts up to 20% off, because each stage's real input edge follows its own driver, and one library edge serves every driver.
+   * - The ring net's own edge (blend 1) made every CI ring 4.6% to 13.6% slow with the pin load (the study at commit f38f006, reports/stage_model.txt). With the receiver capacitance before the input threshold as the load it brought the clkinv_8 ring within 2.3% but left the rings of the larger cells 2.9% to 6.8% slow and the ageing shifts up to 20% off, because each stage's real input edge follows its own driver, and one library edge serves every driver.
      - medium
      - None in this step beyond the fitted blend. A driver-dependent input edge would need another table axis. The unmet goal of 3% a figure and 5% a shift stands on signoff/pending as plan:ring-stage-goal.
      - bench/stage_model.tcl (reports/stage_model.txt)
@@ -424,11 +424,11 @@ Fitting the stage model to the rings brought up the findings below. The study is
      - low
      - The declared edge comes from ring_clkinv_8, whose nets reach both rails.
      - ``hedrift edge`` fails with the missing measurement
-   * - With the declared edge the kit medians moved from 11.48%, 25.36% (with o211ai_1) and 10.83% to 10.97%, 24.79% and 11.09% (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), so o211ai_1 meets the ss bound again.
+   * - With the declared edge the kit medians moved from 11.48% and 10.83% (tt_025C_1v80 and ff_n40C_1v95, the run of ``.ci/run`` at commit be7796a) and 25.36% (ss_100C_1v60 with o211ai_1, ``signoff run`` on the build of the tree of commit cab218b) to 10.97%, 24.79% and 11.09% (the run of ``.ci/run`` at commit 0b8af6d), so o211ai_1 meets the ss bound again.
      - low
      - o211ai_1 is back in the ss_100C_1v60 library and its pending row is gone.
      - ``signoff run`` in CI (reference)
-   * - With the declared edge, nand3_1 rise at the aged corner (p50_n20) takes a derate of 1.898 and stays in the file, while xnor2_1 rise at 2.065 is left out, and the derate rows of ``make derate`` change to 12.
+   * - With the declared edge, nand3_1 rise at the aged corner (p50_n20) takes a derate below 2.0 and stays in the file, while xnor2_1 rise at 2.065 is left out (2.0646 in tests/derate.test, derate-sta-check-left-out, since commit 0b8af6d), and the derate rows of ``make derate`` change to 12.
      - low
      - tests/derate.test follows the new values (derate-sta-check-left-out on xnor2_1), derate-sta-check passes and leaves tests/misses, and signoff/pending holds the 12 rows.
      - ``make derate`` in CI; tests/derate.test

@@ -18,7 +18,7 @@ OpenSTA reads every Verilog, SPEF and SDF file written, and any warning or error
 
 Each stage takes the timing group of its tied side state, so a mux2i_1 stage (A1=0, S=0) takes the group A0_A1_0_S_0, whose ``when`` is ``!A1&!S``, and its SDF IOPATH carries that group's ``sdf_cond`` (tests/ring.test, ring-side-state-group). OpenSTA propagates the tied constants of the Verilog and times a chain through the group whose ``when`` holds.
 
-The timed-path gate (``hedrift paths``, run in CI) compares every ring's period from the tables with its transient run, and every chain's delay from OpenSTA with the walk's SDF with its transient run, at the four CI corners below, fresh and aged. The bound is 10%, and a row outside it fails the gate. No list excuses a row. The gate also fails when a CI corner is missing from corners/built.tcl. OpenSTA's own chain delay without the SDF is reported beside each chain row and not gated. A ring whose cell model cannot be brought inside the bound leaves that arc, in that state, out of the written library and stands on signoff/pending by name with its measured error. The hand calculation of tests/ring.test checks the 11-stage clkinv_8 ring's period against 2 N times the mean of its rise and fall stage delays, looked up by hand from the Liberty tables.
+The timed-path gate (``hedrift paths``, run in CI) compares every ring's period from the tables with its transient run, and every chain's delay from OpenSTA with the walk's SDF with its transient run, at the four CI corners below, fresh and aged. The bound is 10%, and a row outside it fails the gate. No list excuses a row. The gate also fails when a CI corner is missing from corners/built.tcl. OpenSTA's own chain delay without the SDF is reported beside each chain row and not gated. A cell whose model cannot be brought inside the bound can be left out of a corner only as a whole, in corners/built.tcl, with a row on signoff/pending naming it and its measured error. The hand calculation of tests/ring.test checks the 11-stage clkinv_8 ring's period against 2 N times the mean of its rise and fall stage delays, looked up by hand from the Liberty tables.
 
 For ring-oscillator correlation the figure that counts is the ageing shift, so ``hedrift paths`` also reports, for every ring and chain, the shift from the tables (aged less fresh) against the transient shift, as a percentage of the transient shift. The shift is reported and not gated.
 
@@ -32,8 +32,6 @@ The ring periods are given below.
 .. list-table::
    :header-rows: 1
    :widths: 20 20 20 20 20
-
-The chain delays against the transient runs are given below, from OpenSTA with the walk's SDF (gated) and from OpenSTA with the Liberty and the SPEF alone (reported).
 
    * - Ring
      - tt_025C_1v80
@@ -96,13 +94,126 @@ The chain delays against the transient runs are given below, from OpenSTA with t
      - 5.92387 / 5.83027 (+1.61%)
      - 6.68538 / 6.57754 (+1.64%)
 
-The ageing shifts, aged by 50 mV (PMOS) and 20 mV (NMOS) less fresh, are given below with the error of the tables' shift against the transient shift.
+The chain delays against the transient runs are given below, from OpenSTA with the walk's SDF (gated) and from OpenSTA with the Liberty and the SPEF alone (no SDF, reported and not gated).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 24 19 19 19 19
 
-The table below gives every error before and after the stage model of section 4: before is the run of ``.ci/run`` at commit be7796a (a linear input ramp, one timing group a side state), after the run at commit 0b8af6d. Each cell gives the error in %.
+   * - Chain, figure
+     - tt_025C_1v80
+     - tt_025C_1v80_aged_p50_n20
+     - tt_025C_1v40
+     - tt_025C_1v40_aged_p50_n20
+   * - chain_mixed, rise input
+     - 0.68185 / 0.67583 (+0.89%)
+     - 0.73648 / 0.72916 (+1.00%)
+     - 1.31365 / 1.29946 (+1.09%)
+     - 1.49019 / 1.47397 (+1.10%)
+   * - chain_mixed, fall input
+     - 0.59454 / 0.59923 (-0.78%)
+     - 0.63173 / 0.63683 (-0.80%)
+     - 1.10962 / 1.12284 (-1.18%)
+     - 1.22430 / 1.24173 (-1.40%)
+   * - chain_mixed, rise input, no SDF
+     - 0.68386 / 0.67583 (+1.19%)
+     - 0.73887 / 0.72916 (+1.33%)
+     - 1.31928 / 1.29946 (+1.53%)
+     - 1.49703 / 1.47397 (+1.56%)
+   * - chain_mixed, fall input, no SDF
+     - 0.59471 / 0.59923 (-0.75%)
+     - 0.63190 / 0.63683 (-0.77%)
+     - 1.11003 / 1.12284 (-1.14%)
+     - 1.22477 / 1.24173 (-1.37%)
+   * - chain_stack, rise input
+     - 0.64658 / 0.64335 (+0.50%)
+     - 0.69601 / 0.69166 (+0.63%)
+     - 1.26758 / 1.25181 (+1.26%)
+     - 1.42925 / 1.41060 (+1.32%)
+   * - chain_stack, fall input
+     - 0.47018 / 0.46463 (+1.19%)
+     - 0.49792 / 0.49346 (+0.90%)
+     - 0.84644 / 0.84950 (-0.36%)
+     - 0.93020 / 0.93751 (-0.78%)
+   * - chain_stack, rise input, no SDF
+     - 0.64616 / 0.64335 (+0.44%)
+     - 0.69555 / 0.69166 (+0.56%)
+     - 1.26648 / 1.25181 (+1.17%)
+     - 1.42796 / 1.41060 (+1.23%)
+   * - chain_stack, fall input, no SDF
+     - 0.47047 / 0.46463 (+1.26%)
+     - 0.49823 / 0.49346 (+0.97%)
+     - 0.84719 / 0.84950 (-0.27%)
+     - 0.93105 / 0.93751 (-0.69%)
+
+The ageing shifts, aged by 50 mV (PMOS) and 20 mV (NMOS) less fresh, are given below. Each cell gives the tables' shift and the transient shift in ns and the error of the first against the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Ring or chain, figure
+     - shift at 1.8 V
+     - shift at 1.4 V
+   * - chain_mixed, rise input
+     - +0.05463 / +0.05332 (+2.44%)
+     - +0.17654 / +0.17451 (+1.16%)
+   * - chain_mixed, fall input
+     - +0.03719 / +0.03760 (-1.09%)
+     - +0.11467 / +0.11889 (-3.55%)
+   * - chain_mixed, rise input, no SDF
+     - +0.05501 / +0.05332 (+3.16%)
+     - +0.17774 / +0.17451 (+1.85%)
+   * - chain_mixed, fall input, no SDF
+     - +0.03719 / +0.03760 (-1.08%)
+     - +0.11474 / +0.11889 (-3.49%)
+   * - chain_stack, rise input
+     - +0.04943 / +0.04831 (+2.32%)
+     - +0.16166 / +0.15879 (+1.81%)
+   * - chain_stack, fall input
+     - +0.02773 / +0.02882 (-3.78%)
+     - +0.08376 / +0.08801 (-4.83%)
+   * - chain_stack, rise input, no SDF
+     - +0.04939 / +0.04831 (+2.23%)
+     - +0.16149 / +0.15879 (+1.70%)
+   * - chain_stack, fall input, no SDF
+     - +0.02776 / +0.02882 (-3.69%)
+     - +0.08386 / +0.08801 (-4.72%)
+   * - ring_a21oi_2
+     - +0.13192 / +0.12424 (+6.18%)
+     - +0.44176 / +0.41836 (+5.59%)
+   * - ring_clkinv_8
+     - +0.03450 / +0.03682 (-6.30%)
+     - +0.10408 / +0.10853 (-4.10%)
+   * - ring_mixed
+     - +0.12857 / +0.12780 (+0.60%)
+     - +0.42650 / +0.42180 (+1.11%)
+   * - ring_mixed_13
+     - +0.28935 / +0.28637 (+1.04%)
+     - +0.98741 / +0.97509 (+1.26%)
+   * - ring_mixed_5
+     - +0.13162 / +0.13154 (+0.06%)
+     - +0.43316 / +0.43411 (-0.22%)
+   * - ring_mixed_9
+     - +0.20261 / +0.20018 (+1.21%)
+     - +0.66293 / +0.65889 (+0.61%)
+   * - ring_mux2i_1
+     - +0.15655 / +0.15270 (+2.52%)
+     - +0.53250 / +0.52457 (+1.51%)
+   * - ring_nand3_1
+     - +0.09483 / +0.10142 (-6.50%)
+     - +0.29179 / +0.30617 (-4.70%)
+   * - ring_o211ai_1
+     - +0.21698 / +0.21376 (+1.50%)
+     - +0.72217 / +0.70487 (+2.45%)
+   * - ring_wire_7
+     - +0.26263 / +0.25941 (+1.24%)
+     - +0.82446 / +0.82778 (-0.40%)
+   * - ring_xnor2_1
+     - +0.22990 / +0.22455 (+2.38%)
+     - +0.76152 / +0.74727 (+1.91%)
+
+The table below gives every error before and after the stage model of section 4: before is the run of ``.ci/run`` at commit be7796a (a linear input ramp, one timing group a side state, reports/paths.txt as committed at 0a30084), after the run at commit 0b8af6d. Each cell gives the error in %.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +300,7 @@ The table below gives every error before and after the stage model of section 4:
      - +0.84 to +2.38
      - -0.61 to +1.91
 
-Every row is inside the 10% bound. The worst period error is that of ring_mixed_5 at tt_025C_1v80 (+5.64%, +4.53% before), and the worst shift error that of ring_nand3_1 at 1.8 V (-6.50%, -11.07% before). Rows between 3% and 10% are ring_mixed_5 (+3.3% to +5.6%), ring_nand3_1 (-3.2% to -4.8%) and ring_clkinv_8 at 1.4 V (-3.5%), and shifts over 5% are those of ring_a21oi_2 (+5.6% and +6.2%), ring_clkinv_8 and ring_nand3_1 at 1.8 V (-6.3% and -6.5%). In ring_mixed_5 the nand3_1 stage, driven by xnor2_1 into 20 fF of wire and a clkinv_8 input, is 16% slower in the tables than in the ring on its falling output, and the xnor2_1 stage, whose output carries 0.5 fF of wire, 6% to 8% slower (the tables' stage delays against the 50% crossings of a transient run of the ring at tt_025C_1v80, a diagnostic run outside CI on libraries built from the tree of commit 0b8af6d). The ring was 4.5% over with the linear ramp as well, so the declared edge is not the cause, and the cause was not found. The one-cell rings of clkinv_8 and nand3_1 are driven in the ring by an edge with a longer tail than the declared edge, which section 4 explains.
+Every row is inside the 10% bound. The worst period error is that of ring_mixed_5 at tt_025C_1v80 (+5.64%, +4.80% before), and the worst shift error that of ring_nand3_1 at 1.8 V (-6.50%, -11.13% before). Rows between 3% and 10% are ring_mixed_5 (+3.3% to +5.6%), ring_nand3_1 (-3.2% to -4.8%) and ring_clkinv_8 at 1.4 V (-3.5%), and shifts over 5% are those of ring_a21oi_2 (+5.6% and +6.2%), ring_clkinv_8 and ring_nand3_1 at 1.8 V (-6.3% and -6.5%). With the linear ramp, ring_mixed_5 was also 4.80% over at tt_025C_1v80 (the run at commit be7796a), so the declared edge is not the cause, and the cause was not found. The one-cell rings of clkinv_8 and nand3_1 are driven in the ring by an edge with a longer tail than the declared edge, which section 4 explains.
 
 4. Stage model
 ==============
@@ -271,11 +382,11 @@ The table gives the largest error of each model over the CI set and over the stu
      - 9.74
      - 20.15
 
-The ring edge with the receiver load (blend 1, first) brings the clkinv_8 ring within 2.3% of its transient run, but leaves the rings of the larger cells (a21oi_2, mux2i_1, o211ai_1, xnor2_1) 2.9% to 6.8% slow and the shifts up to 20% off, and with the pin load the ring edge makes the rings up to 14% slow. Each stage's real input edge follows its own driver, a strong clkinv_8 giving a longer tail than a weak a21oi_2 or mux2i_1, and one library edge must serve every driver. Blend 0.15 with the pin load gave the smallest largest error over the CI set, figures and shifts together (6.49%). Blends of 0.2 and 0.35 with the pin load, run in an earlier pass of the study at commit 0a30084 with the study script not yet committed, gave 5.44% and 6.04% on the CI figures and 6.55% and 8.10% on the CI shifts. The study's own rings were not used in the choice, and its largest errors there are 8.86% (the chain's rising input, 7.56% with the ramp too) and 6.04%.
+The ring edge with the receiver load (blend 1, first) brings the clkinv_8 ring within 2.3% of its transient run, but leaves the rings of the larger cells (a21oi_2, mux2i_1, o211ai_1, xnor2_1) 2.9% to 6.8% slow and the shifts up to 20% off, and with the pin load the ring edge makes the rings up to 14% slow. Each stage's real input edge follows its own driver, a strong clkinv_8 giving a longer tail than a weak a21oi_2 or mux2i_1, and one library edge must serve every driver. Blend 0.15 with the pin load gave the smallest largest error over the CI set, figures and shifts together (6.49%). The study's own rings were not used in the choice, and its largest errors there are 8.86% (the chain's rising input, 7.56% with the ramp too) and 6.04%.
 
 The chosen model is thus the declared edge of templates/edge.tcl, written by ``hedrift edge -ring rings/ring_clkinv_8.tcl -corner tt_025C_1v80 -blend 0.15``, with the pin capacitance as the load. The same edge drives the chains' transient runs and ``signoff``'s arcs check, and each Liberty file states it as its ``normalized_driver_waveform``. With the pin load, the walk and OpenSTA load a stage alike. OpenSTA 3.1.0 does not use the receiver tables with NLDM delay tables, under its default or its ``ccs_ceff`` delay calculator, which tests/receiver.test checks on a clkinv_8 driving a clkinv_8 (receiver-sta-two-stage), so the receiver tables would have given OpenSTA and the walk two answers from one Liberty. The goal of 3% a figure and 5% a shift is not met, and stands on signoff/pending as plan:ring-stage-goal.
 
 5. Cost
 =======
 
-On two cores the gate took 151 s for the four corners and thirteen rings and chains in that run (129 s for nine at commit e94151c). A ring period from the tables took 3.5 ms and the transient base run of the same 11-stage clkinv_8 ring 13.4 s, 3,821 times as long, and a calculator lookup cost 25.7 us (``tclsh bench/lookup.tcl tt_025C_1v80`` at commit 1675790, reports/benchmark_lookup.txt; the machine's other cores were idle, and repeated runs gave 25 us to 50 us a lookup).
+On two cores the gate took 156 s for the four corners and thirteen rings and chains in the run of ``.ci/run`` at commit 47f3bf1 (reports/ci_time.txt). A ring period from the tables took 3.5 ms and the transient base run of the same 11-stage clkinv_8 ring 13.4 s, 3,821 times as long, and a calculator lookup cost 25.7 us, with its 20 rounds from 21.4 us to 43.5 us a lookup. These figures come from ``tclsh bench/lookup.tcl tt_025C_1v80`` at commit 9ca6077 on two cores, on a library of the linear input ramp (reports/benchmark_lookup.txt, committed at 1675790).
