@@ -17,9 +17,6 @@ namespace eval ::hedrift::derate {
     # report_checks digits; unit roundoff of OpenSTA's 32-bit floats
     variable report    10
     variable roundoff  5.9604644775390625e-8
-
-    variable number    {-?[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?}
-    variable symbols   {^ rise v fall}
 }
 
 # ------------------------------------------------------------------
@@ -43,7 +40,7 @@ proc ::hedrift::derate::describe {cell pin related when} {
     return $text
 }
 
-# Delay arcs of a cell by {pin related when}, each its timing group
+# delay arcs by {pin related when}
 proc ::hedrift::derate::arcs {library cell what} {
     if {![dict exists $library cells $cell]} {
         ::hedrift::fail "derate: cell $cell is not in the $what library"
@@ -260,7 +257,7 @@ proc ::hedrift::derate::merged {paths} {
     return $result
 }
 
-# A cell of the library by its name or its key in the cell list
+# cell by name or cell-list key
 proc ::hedrift::derate::cell_name {library cell} {
     if {[dict exists $library cells $cell]} {
         return $cell
@@ -307,7 +304,7 @@ proc ::hedrift::derate::span {low high} {
     return [format "%g to %g" $low $high]
 }
 
-# Count and range of the excluded points of each cell and input edge
+# excluded points by cell and input edge
 proc ::hedrift::derate::excluded_lines {excluded} {
     set summary [dict create]
     foreach point $excluded {
@@ -351,12 +348,11 @@ proc ::hedrift::derate::left_out_line {cell edge value worst} {
                 [expr {$where eq "" ? "" : " (largest ratio at $where)"}]]
 }
 
-# In OpenSTA, -rise and -fall of set_timing_derate -cell_delay select
-# the edge of the arc's input pin. The source was read
-# (Search::timingDerate takes arc->fromEdge() for a cell delay), and a
-# one-instance xnor2_1 design with -rise 1.5 scaled A rise to Y fall
-# and left A fall to Y rise as it was. A cell input edge whose derate
-# exceeds OpenSTA's limit is named in the comment and gets no line.
+# -rise and -fall of set_timing_derate -cell_delay select the edge of
+# the arc's input pin in OpenSTA (Search::timingDerate takes the arc's
+# from edge); derate-design-hand checks this on the mapped design. A
+# cell input edge whose derate exceeds OpenSTA's limit is named in the
+# comment and gets no line.
 proc ::hedrift::derate::file_text {values libraryName law schedule shifts excluded {floor ""} {worst ""}} {
     variable sta_limit
     if {$floor eq ""} {
@@ -441,7 +437,7 @@ proc ::hedrift::derate::sta_read {libertyPath sdcPath} {
     return $sdcPath
 }
 
-# Side inputs of an arc, the side state of its group
+# side state of an arc's group
 proc ::hedrift::derate::ties {cell pin related when} {
     regsub {^sky130_fd_sc_hd__} $cell {} key
     set cellDef [::hedrift::cell $key]
@@ -465,36 +461,42 @@ proc ::hedrift::derate::script {liberty verilog sdc arcs} {
     return $text
 }
 
-# The cell line of one report_checks block: {delay} of the arc from
-# RELATED to OUTPUT with the edges of the run
+# Cell delay of one report_checks block, the arc from RELATED to
+# OUTPUT with the edges of the run
 proc ::hedrift::derate::path_delay {lines run} {
-    variable number
-    variable symbols
     set what "[dict get $run cell] [dict get $run related] [dict get $run from] to [dict get $run pin] [dict get $run to] at slew [dict get $run slew] load [dict get $run load]"
+    set paths [::hedrift::sta::report_paths [join $lines \n] "derate: report_checks for $what"]
     set input ""
     set cells {}
-    foreach line $lines {
-        if {[regexp "^\\s*($number)\\s+($number)\\s+(\[\\^v\])\\s+(\\S+) \\(in\\)\\s*\$" $line -> delay time symbol port]} {
-            set input [list $time [dict get $symbols $symbol] $port]
-        } elseif {[regexp "^\\s*($number)\\s+($number)\\s+(\[\\^v\])\\s+u1/(\\S+) \\((\\S+)\\)\\s*\$" $line -> delay time symbol pin cell]} {
-            lappend cells [list $delay [dict get $symbols $symbol] $pin $cell]
+    if {[llength $paths] == 1} {
+        foreach point [dict get [lindex $paths 0] points] {
+            if {[dict get $point type] eq "in"} {
+                set input $point
+            } elseif {[string match u1/* [dict get $point name]]} {
+                lappend cells $point
+            }
         }
     }
     if {$input eq "" || [llength $cells] != 1} {
         ::hedrift::fail "derate: report_checks gives no path for $what:\n[join $lines \n]"
     }
-    lassign $input time edge port
+    set port [dict get $input name]
+    set edge [dict get $input edge]
+    set time [dict get $input time]
     if {$port ne [dict get $run related] || $edge ne [dict get $run from] || $time != 0} {
         ::hedrift::fail "derate: report_checks for $what starts at $port $edge, time $time"
     }
-    lassign [lindex $cells 0] delay edge pin cell
+    set point [lindex $cells 0]
+    set pin   [string range [dict get $point name] 3 end]
+    set edge  [dict get $point edge]
+    set cell  [dict get $point type]
     if {$pin ne [dict get $run pin] || $edge ne [dict get $run to] || $cell ne [dict get $run cell]} {
         ::hedrift::fail "derate: report_checks for $what goes through $cell $pin $edge"
     }
-    return $delay
+    return [dict get $point delay]
 }
 
-# Runs of one script by their markers
+# report blocks by run marker
 proc ::hedrift::derate::blocks {text} {
     set blocks [dict create]
     set current ""
@@ -551,8 +553,7 @@ proc ::hedrift::derate::sensitivity {table row column} {
 # point (ns). OpenSTA parses and scales the set slew and load to 32-bit
 # floats apart from the Liberty's indices, so the point it looks up can
 # sit up to four unit roundoffs (2^-24 each) of its value off the grid
-# line, and the delay moves by that share times the table's slope; at
-# clkinv_8 A rise, 1.08204 ns and 0.00159863 pF, this was 5e-9 ns. The
+# line, and the delay moves by that share times the table's slope. The
 # table value, its scaling to seconds and back, the derate and the
 # product round once each. Eight roundoffs of the derated delay and of
 # its sensitivity to the point bound both, and half the last printed
@@ -584,8 +585,6 @@ proc ::hedrift::derate::sta_check {freshPath agedPaths sdcPath cells floor} {
     set edges    [dict create]
     set leftOut  [dict create]
     foreach cell [lmap cell $cells {cell_name $fresh $cell}] {
-        lassign [::hedrift::sta::ports $fresh $cell] inputs outputs
-
         # input edges left out of the file are not checked
         set cellLeft [left_out [dict get [values $fresh $aged [list $cell] $floor] values]]
         set leftEdges {}
@@ -594,66 +593,27 @@ proc ::hedrift::derate::sta_check {freshPath agedPaths sdcPath cells floor} {
             dict set leftOut $cell [dict get $cellLeft $cell]
         }
 
-        # runs grouped by arc, each arc with its side ties
-        set found [ratios $fresh $aged $cell $floor]
-        set freshArcs [arcs $fresh $cell fresh]
-        set arcs  [dict create]
-        set runs  [dict create]
-        set index 0
-        foreach point [dict get $found points] {
-            set key [list [dict get $point pin] [dict get $point related] [dict get $point when]]
-            if {![dict exists $arcs $key]} {
-                dict set arcs $key [list [ties $cell {*}$key] {}]
-            }
-            foreach from [dict get $point inputs] {
-                if {$from in $leftEdges} continue
-                set id r$index
-                incr index
-                dict set runs $id [dict merge $point [dict create from $from to [dict get $point output]]]
-                lassign [dict get $arcs $key] tied steps
-                lappend steps [list $id $from [dict get $point output] [dict get $point slew] [dict get $point load]]
-                dict set arcs $key [list $tied $steps]
-            }
-        }
+        lassign [check_runs $fresh $aged $cell $floor $leftEdges] arcList runs
         if {![dict size $runs]} {
             if {[llength $leftEdges] == 2} continue
             ::hedrift::fail "derate: $cell has no grid point at or above the floor to check"
         }
-        set arcList {}
-        dict for {key entry} $arcs {
-            lassign $key pin related
-            lappend arcList [list $related $pin {*}$entry]
-        }
-
-        set verilogPath [::hedrift::build derate check $cell.v]
-        set scriptPath  [::hedrift::build derate check $cell.sta.tcl]
-        ::hedrift::write_text $verilogPath [::hedrift::sta::verilog $cell $inputs $outputs]
-        ::hedrift::write_text $scriptPath [script $freshPath $verilogPath $sdcPath $arcList]
-        set text [::hedrift::sta::execute $scriptPath]
-        set rest [clean_output $text "hedrift sdc read" "reading $sdcPath for $cell"]
-        clean_output $rest "hedrift checks done" "checking $cell"
+        set blocks [check_output $fresh $freshPath $sdcPath $cell $arcList]
 
         # derated against aged
-        set blocks [blocks $rest]
+        set freshArcs [arcs $fresh $cell fresh]
         dict for {id run} $runs {
             if {![dict exists $blocks $id]} {
                 ::hedrift::fail "derate: OpenSTA printed no report for $cell run $id"
             }
-            set derated [path_delay [dict get $blocks $id] $run]
-            set margin  [expr {$derated - [dict get $run aged]}]
-            set table   [dict get $freshArcs [list [dict get $run pin] [dict get $run related] [dict get $run when]] \
-                             cell_[dict get $run to]]
-            set allowed [tolerance $derated [expr {$derated / [dict get $run fresh]}] \
-                             [sensitivity $table [dict get $run row] [dict get $run column]]]
-            dict set run derated   $derated
-            dict set run margin    $margin
-            dict set run tolerance $allowed
+            set run [checked_run $run [dict get $blocks $id] $freshArcs]
             lappend all $run
-            if {$margin < -$allowed} {
+            if {[dict get $run margin] < -[dict get $run tolerance]} {
                 lappend failures $run
             }
 
-            set from [dict get $run from]
+            set from   [dict get $run from]
+            set margin [dict get $run margin]
             if {![dict exists $edges $cell $from]} {
                 dict set edges $cell $from [dict create runs 0 margin $margin]
             }
@@ -664,8 +624,69 @@ proc ::hedrift::derate::sta_check {freshPath agedPaths sdcPath cells floor} {
             ::hedrift::fail "derate: OpenSTA printed [dict size $blocks] reports for the [dict size $runs] runs of $cell"
         }
     }
+    return [check_summary $all $failures $cells $edges $leftOut]
+}
 
-    # largest excess and smallest margin; the first of equals
+# Runs of one cell grouped by arc, each arc with its side ties, but the
+# input edges left out. Returns {ARCS RUNS}: ARCS as the script takes
+# them, RUNS a dict of run id to its grid point, from and to.
+proc ::hedrift::derate::check_runs {fresh aged cell floor leftEdges} {
+    set found [ratios $fresh $aged $cell $floor]
+    set arcs  [dict create]
+    set runs  [dict create]
+    set index 0
+    foreach point [dict get $found points] {
+        set key [list [dict get $point pin] [dict get $point related] [dict get $point when]]
+        if {![dict exists $arcs $key]} {
+            dict set arcs $key [list [ties $cell {*}$key] {}]
+        }
+        foreach from [dict get $point inputs] {
+            if {$from in $leftEdges} continue
+            set id r$index
+            incr index
+            dict set runs $id [dict merge $point [dict create from $from to [dict get $point output]]]
+            lassign [dict get $arcs $key] tied steps
+            lappend steps [list $id $from [dict get $point output] [dict get $point slew] [dict get $point load]]
+            dict set arcs $key [list $tied $steps]
+        }
+    }
+    set arcList {}
+    dict for {key entry} $arcs {
+        lassign $key pin related
+        lappend arcList [list $related $pin {*}$entry]
+    }
+    return [list $arcList $runs]
+}
+
+# OpenSTA run of one cell, blocks by run id
+proc ::hedrift::derate::check_output {fresh freshPath sdcPath cell arcList} {
+    lassign [::hedrift::sta::ports $fresh $cell] inputs outputs
+    set verilogPath [::hedrift::build derate check $cell.v]
+    set scriptPath  [::hedrift::build derate check $cell.sta.tcl]
+    ::hedrift::write_text $verilogPath [::hedrift::sta::verilog $cell $inputs $outputs]
+    ::hedrift::write_text $scriptPath [script $freshPath $verilogPath $sdcPath $arcList]
+    set text [::hedrift::sta::execute $scriptPath]
+    set rest [clean_output $text "hedrift sdc read" "reading $sdcPath for $cell"]
+    clean_output $rest "hedrift checks done" "checking $cell"
+    return [blocks $rest]
+}
+
+# derated delay, margin and tolerance of a run
+proc ::hedrift::derate::checked_run {run lines freshArcs} {
+    set derated [path_delay $lines $run]
+    set margin  [expr {$derated - [dict get $run aged]}]
+    set table   [dict get $freshArcs [list [dict get $run pin] [dict get $run related] [dict get $run when]] \
+                     cell_[dict get $run to]]
+    set allowed [tolerance $derated [expr {$derated / [dict get $run fresh]}] \
+                     [sensitivity $table [dict get $run row] [dict get $run column]]]
+    dict set run derated   $derated
+    dict set run margin    $margin
+    dict set run tolerance $allowed
+    return $run
+}
+
+# largest excess and smallest margin; the first of equals
+proc ::hedrift::derate::check_summary {all failures cells edges leftOut} {
     set high [lindex $all 0]
     set low  [lindex $all 0]
     set widest 0.0
@@ -705,7 +726,7 @@ proc ::hedrift::derate::pending_key {cell edge state} {
     return derate:$cell/$edge/$state
 }
 
-# Rows for the left-out cell input edges of a state
+# pending rows of the left-out edges
 proc ::hedrift::derate::pending_lines {leftOut state {worst ""}} {
     variable sta_limit
     set lines {}
@@ -751,44 +772,34 @@ proc ::hedrift::derate::pending_problems {leftOut state cells pendingPath} {
 # ------------------------------------------------------------------
 # mapped design
 # ------------------------------------------------------------------
-# The path of a report_checks block with input pins: {start S end E
-# arrival A points {{NAME EDGE DELAY} ...}}, the ports first and last.
-# Every line between the column titles and the arrival must be read.
+# The one path of a report_checks text with input pins: {start S end
+# E arrival A points {{NAME EDGE DELAY} ...}}, the ports first and last
 proc ::hedrift::derate::design_path {text what} {
-    variable number
-    variable symbols
-    set lines [split $text \n]
-    set title [lsearch -regexp $lines {^\s*Delay\s+Time\s+Description\s*$}]
-    if {$title < 0} {
+    if {[string trim $text] eq ""} {
         ::hedrift::fail "derate: report_checks of $what has no path"
     }
-    if {[llength [lsearch -all -regexp $lines {^\s*Delay\s+Time\s+Description\s*$}]] != 1} {
+    set paths [::hedrift::sta::report_paths $text "derate: report_checks of $what"]
+    if {![llength $paths]} {
+        ::hedrift::fail "derate: report_checks of $what has no path"
+    }
+    if {[llength $paths] > 1} {
         ::hedrift::fail "derate: report_checks of $what gives more than one path"
     }
-    set points  {}
-    set arrival ""
-    foreach line [lrange $lines $title+1 end] {
-        if {[regexp {^-+$} [string trim $line]] || [regexp "^\\s*($number)\\s+($number)\\s+\[\\^v\]\\s+input external delay\\s*\$" $line]} {
-            continue
-        }
-        if {[regexp "^\\s*($number)\\s+($number)\\s+(\[\\^v\])\\s+(\\S+) \\((\\S+)\\)\\s*\$" $line -> delay time symbol name type]} {
-            lappend points [list $name [dict get $symbols $symbol] $delay $type]
-            continue
-        }
-        if {[regexp "^\\s*($number)\\s+data arrival time\\s*\$" $line -> arrival]} {
-            break
-        }
-        ::hedrift::fail "derate: report_checks of $what has a line that is not read: '$line'"
-    }
-    if {$arrival eq "" || [llength $points] < 2
-            || [lindex $points 0 3] ne "in" || [lindex $points end 3] ne "out"} {
+    set path   [lindex $paths 0]
+    set points [lmap point [dict get $path points] {
+        if {[dict get $point name] eq ""} continue
+        set point
+    }]
+    if {[llength $points] < 2
+            || [dict get [lindex $points 0] type] ne "in" || [dict get [lindex $points end] type] ne "out"} {
         ::hedrift::fail "derate: report_checks of $what gives no whole path from an input to an output"
     }
-    return [dict create start [lindex $points 0 0] end [lindex $points end 0] arrival $arrival \
-                points [lmap point $points {lrange $point 0 2}]]
+    return [dict create start [dict get [lindex $points 0] name] end [dict get [lindex $points end] name] \
+                arrival [dict get $path arrival] \
+                points [lmap point $points {list [dict get $point name] [dict get $point edge] [dict get $point delay]}]]
 }
 
-# report_checks of the longest path, or of PATH's pins and edges
+# longest path, or PATH's pins and edges
 proc ::hedrift::derate::report_command {path} {
     variable report
     set words {report_checks}
@@ -894,7 +905,7 @@ proc ::hedrift::derate::make {law schedule cornerName {path ""} {cells ""} {pend
     # aged state, one library a cell
     set state [::hedrift::calculator::state [dict get $corner process] [dict get $corner vdd] \
                    [dict get $corner temp] [dict get $shifts pmos] [dict get $shifts nmos]]
-    set header [::hedrift::kit::liberty_header [::hedrift::kit::liberty_path tt_025C_1v80]]
+    set header [::hedrift::kit::header]
     set agedPaths {}
     foreach key $cells {
         regsub {^sky130_fd_sc_hd__} $key {} key

@@ -71,22 +71,6 @@ proc ::hedrift::kit::liberty_path {corner} {
 # ------------------------------------------------------------------
 # Liberty header
 # ------------------------------------------------------------------
-proc ::hedrift::kit::unquote {text} {
-    set text [string trim $text]
-    if {[regexp {^"(.*)"$} $text -> inner]} {
-        return $inner
-    }
-    return $text
-}
-
-proc ::hedrift::kit::split_arguments {text} {
-    set words {}
-    foreach word [regexp -all -inline {"[^"]*"|[^,\s"]+} $text] {
-        lappend words [unquote $word]
-    }
-    return $words
-}
-
 # seconds, volts, ... per header unit, from spellings such as 1ns or 1kohm
 proc ::hedrift::kit::unit_scale {path attribute text base} {
     variable prefix
@@ -138,102 +122,44 @@ proc ::hedrift::kit::check_numbers {path header} {
     ::hedrift::number [dict get $header nom_process] "kit: $path: nom_process"
 }
 
-proc ::hedrift::kit::liberty_header {path} {
-    variable required_header
-    variable unit_keys
-
-    set item  {(?:"[^"]*"|[-+.\w]+)}
-    set items [string map [list ITEM $item] {ITEM(?:\s*,\s*ITEM)*}]
-    set forms {}
-    foreach {form pattern} {
-        simple    {^\s*(\w+)\s*:\s*("[^"]*"|[^";]*[^";\s])\s*;\s*$}
-        complex   {^\s*(\w+)\s*\(\s*(ITEMS)?\s*\)\s*;\s*$}
-        open      {^\s*(\w+)\s*\(\s*(ITEMS)?\s*\)\s*\{\s*$}
-        close     {^\s*\}\s*$}
-        continues {^\s*(\w+)\s*\(\s*(ITEMS)\s*,\s*\\\s*$}
-        more      {^\s*(ITEMS)\s*,\s*\\\s*$}
-        last      {^\s*(ITEMS)\s*\)\s*;\s*$}
-    } {
-        dict set forms $form [string map [list ITEMS $items] $pattern]
-    }
-    set continued_forms [dict filter $forms key more last]
-    set forms [dict remove $forms more last]
-
+# Lines of a Liberty file before its first cell group, and the count
+# of lines read (the cell line too). The cells are never read.
+proc ::hedrift::kit::header_lines {path} {
     if {![file isfile $path]} {
         ::hedrift::fail "kit: Liberty file not found: $path"
     }
     set channel [open $path r]
-    set header  [dict create]
-    set name    ""
-    set depth   0
-    set number  0
-    set comment 0
-    set continued 0
-    set closed  0
-
+    set lines {}
+    set count 0
     while {[gets $channel line] >= 0} {
-        incr number
+        incr count
         if {[regexp {^\s*cell\s*\(} $line]} {
             break
         }
+        lappend lines $line
+    }
+    close $channel
+    return [list $lines $count]
+}
 
-        # comments, possibly spread over lines
-        set text $line
-        if {$comment} {
-            set end [string first */ $text]
-            if {$end < 0} {
-                continue
-            }
-            set text [string range $text $end+2 end]
-            set comment 0
+# Library name and top-level attributes of the header, as {NAME
+# ATTRIBUTES}, from the statements of the Liberty reader. Only the
+# library group may open at the top, and nothing may follow it.
+proc ::hedrift::kit::header_attributes {path lines count} {
+    set scanned [::hedrift::nldm::scan_lines $path $lines]
+    set header  [dict create]
+    set name    ""
+    set depth   0
+    set closed  0
+    foreach statement [dict get $scanned statements] {
+        lassign $statement number kind word value
+        if {$closed || ($depth == 0 && ($kind ne "open" || $word ne "library"))} {
+            ::hedrift::fail "kit: $path: unparsed header line $number: [string trim [lindex $lines $number-1]]"
         }
-        regsub -all {/\*.*?\*/} $text { } text
-        set start [string first /* $text]
-        if {$start >= 0} {
-            set text [string range $text 0 $start-1]
-            set comment 1
-        }
-        if {[string trim $text] eq ""} {
-            continue
-        }
-
-        # rows of a table continued with a backslash
-        if {$continued} {
-            set kind ""
-            foreach {form pattern} $continued_forms {
-                if {[regexp $pattern $text]} {
-                    set kind $form
-                    break
-                }
-            }
-            if {$kind eq ""} {
-                close $channel
-                ::hedrift::fail "kit: $path: unparsed header line $number: [string trim $line]"
-            }
-            set continued [expr {$kind eq "more"}]
-            continue
-        }
-
-        set kind ""
-        foreach {form pattern} $forms {
-            if {[regexp $pattern $text -> word value]} {
-                set kind $form
-                break
-            }
-        }
-        if {$kind eq "" || $closed || ($depth == 0 && $kind ne "open")} {
-            close $channel
-            ::hedrift::fail "kit: $path: unparsed header line $number: [string trim $line]"
-        }
-
         switch -- $kind {
             open {
                 if {$depth == 0} {
-                    if {$word ne "library"} {
-                        close $channel
-                        ::hedrift::fail "kit: $path: unparsed header line $number: [string trim $line]"
-                    }
-                    set name [lindex [split_arguments $value] 0]
+                    set name [lindex $value 0]
                 }
                 incr depth
             }
@@ -243,27 +169,38 @@ proc ::hedrift::kit::liberty_header {path} {
             }
             simple {
                 if {$depth == 1} {
-                    dict set header $word [unquote $value]
+                    dict set header $word $value
                 }
             }
             complex {
                 if {$depth == 1 && $word eq "capacitive_load_unit"} {
-                    dict set header $word [split_arguments $value]
+                    dict set header $word [lmap item [::hedrift::nldm::arguments $path $number $value] {
+                        ::hedrift::nldm::unquote $item
+                    }]
                 }
-            }
-            continues {
-                set continued 1
             }
         }
     }
-    close $channel
 
+    if {[dict get $scanned unread] ne ""} {
+        set number [lindex [dict get $scanned unread] 0]
+        ::hedrift::fail "kit: $path: unparsed header line $number: [string trim [lindex $lines $number-1]]"
+    }
     if {$name eq ""} {
         ::hedrift::fail "kit: $path: no library group in the header"
     }
-    if {$continued || $comment} {
-        ::hedrift::fail "kit: $path: header ends inside a continued statement or comment at line $number"
+    if {[llength [dict get $scanned pieces]] || [dict get $scanned comment]} {
+        ::hedrift::fail "kit: $path: header ends inside a continued statement or comment at line $count"
     }
+    return [list $name $header]
+}
+
+proc ::hedrift::kit::liberty_header {path} {
+    variable required_header
+    variable unit_keys
+
+    lassign [header_lines $path] lines count
+    lassign [header_attributes $path $lines $count] name header
 
     # required attributes and unit scales
     foreach attribute $required_header {

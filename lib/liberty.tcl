@@ -458,16 +458,38 @@ proc ::hedrift::liberty::cell_text {cell} {
 # library
 # ------------------------------------------------------------------
 proc ::hedrift::liberty::text {header corner cells {comment ""}} {
-    variable unit_keys
-    variable percent_keys
-    variable pg_pins
-
     # checks first, so nothing is written from bad data
     set header [check_header $header]
     set corner [check_corner $corner]
     if {[string first */ $comment] >= 0} {
         ::hedrift::fail "comment holds \"*/\""
     }
+    set checked [checked_cells $cells]
+
+    set lines {}
+    if {[string trim $comment] ne ""} {
+        lappend lines "/*"
+        foreach line [split [string trim $comment] \n] {
+            lappend lines [string trimright " * $line"]
+        }
+        lappend lines " */"
+    }
+    lappend lines {*}[library_lines $header $corner]
+    lappend lines {*}[template_lines $checked]
+
+    # declared input edge over the library's slews
+    lappend lines {*}[driver_waveform_lines $header $checked]
+
+    # cells, sorted by name as in the kit
+    foreach name [lsort [dict keys $checked]] {
+        lappend lines "" [cell_text [dict get $checked $name]]
+    }
+    lappend lines "\}"
+    return "[join $lines \n]\n"
+}
+
+# Checked cells by name
+proc ::hedrift::liberty::checked_cells {cells} {
     if {[catch {llength $cells} count] || $count == 0} {
         ::hedrift::fail "no cells to write"
     }
@@ -480,29 +502,14 @@ proc ::hedrift::liberty::text {header corner cells {comment ""}} {
         }
         dict set checked $name $cell
     }
+    return $checked
+}
 
-    # table sizes in use
-    set delaySizes {}
-    set powerSizes {}
-    dict for {name cell} $checked {
-        foreach arc [dict get $cell timing] {
-            dict set delaySizes [size_name $arc] [list \
-                [llength [dict get $arc index_1]] [llength [dict get $arc index_2]]]
-        }
-        foreach arc [dict get $cell power] {
-            dict set powerSizes [size_name $arc] [list \
-                [llength [dict get $arc index_1]] [llength [dict get $arc index_2]]]
-        }
-    }
-
-    set lines {}
-    if {[string trim $comment] ne ""} {
-        lappend lines "/*"
-        foreach line [split [string trim $comment] \n] {
-            lappend lines [string trimright " * $line"]
-        }
-        lappend lines " */"
-    }
+# Opening of the library group: units, conditions and thresholds
+proc ::hedrift::liberty::library_lines {header corner} {
+    variable unit_keys
+    variable percent_keys
+    variable pg_pins
 
     # units and conditions; a corner may name its library itself
     set cornerName [dict get $corner name]
@@ -513,9 +520,9 @@ proc ::hedrift::liberty::text {header corner cells {comment ""}} {
             ::hedrift::fail "liberty: library name must be a word of letters, digits and _: '$library'"
         }
     }
-    lappend lines "library (\"$library\") \{" \
-                  "    technology (\"cmos\");" \
-                  "    delay_model : \"[dict get $header delay_model]\";"
+    set lines [list "library (\"$library\") \{" \
+                    "    technology (\"cmos\");" \
+                    "    delay_model : \"[dict get $header delay_model]\";"]
     foreach key $unit_keys {
         lappend lines "    $key : \"[dict get $header $key]\";"
     }
@@ -545,8 +552,25 @@ proc ::hedrift::liberty::text {header corner cells {comment ""}} {
         lappend lines "    $key : [dict get $header $key];"
     }
     lappend lines "    slew_derate_from_library : [dict get $header slew_derate_from_library];" ""
+    return $lines
+}
 
-    # templates
+# Delay and power templates of the table sizes in use
+proc ::hedrift::liberty::template_lines {checked} {
+    set delaySizes {}
+    set powerSizes {}
+    dict for {name cell} $checked {
+        foreach arc [dict get $cell timing] {
+            dict set delaySizes [size_name $arc] [list \
+                [llength [dict get $arc index_1]] [llength [dict get $arc index_2]]]
+        }
+        foreach arc [dict get $cell power] {
+            dict set powerSizes [size_name $arc] [list \
+                [llength [dict get $arc index_1]] [llength [dict get $arc index_2]]]
+        }
+    }
+
+    set lines {}
     foreach size [lsort -integer -index 0 [lsort -integer -index 1 [dict values $delaySizes]]] {
         lassign $size count1 count2
         lappend lines "    lu_table_template (\"del_${count1}x${count2}\") \{" \
@@ -565,16 +589,7 @@ proc ::hedrift::liberty::text {header corner cells {comment ""}} {
                       "        index_2(\"[placeholders $count2]\");" \
                       "    \}"
     }
-
-    # declared input edge over the library's slews
-    lappend lines {*}[driver_waveform_lines $header $checked]
-
-    # cells, sorted by name as in the kit
-    foreach name [lsort [dict keys $checked]] {
-        lappend lines "" [cell_text [dict get $checked $name]]
-    }
-    lappend lines "\}"
-    return "[join $lines \n]\n"
+    return $lines
 }
 
 # The edge every arc deck drives, as Liberty's normalized_driver_waveform:

@@ -224,15 +224,37 @@ proc ::hedrift::nldm::classify {text} {
 # joining the next line. Each statement is {line kind name value pieces},
 # where pieces holds the line and text of every joined line.
 proc ::hedrift::nldm::statements {path text} {
+    set lines [split $text \n]
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    set scanned [scan_lines $path $lines]
+    set pieces  [dict get $scanned pieces]
+    set number  [llength $lines]
+    if {[dict get $scanned unread] ne ""} {
+        lassign [dict get $scanned unread] first text
+        ::hedrift::fail "nldm: $path line $first: cannot read '$text'"
+    }
+    if {[llength $pieces]} {
+        ::hedrift::fail "nldm: $path line $number: file ends inside a statement continued from line [lindex $pieces 0 0]"
+    }
+    if {[dict get $scanned comment]} {
+        ::hedrift::fail "nldm: $path line $number: file ends inside a comment"
+    }
+    return [dict get $scanned statements]
+}
+
+# Statements of LINES, the first line 1, up to the first line that
+# cannot be read. Returns {statements S unread U comment C pieces P}:
+# U is {LINE TEXT} of that line or empty, C is 1 when the lines end
+# inside a comment, P the joined lines of a statement still continued
+# at the end.
+proc ::hedrift::nldm::scan_lines {path lines} {
     set result  {}
     set number  0
     set comment 0
     set pieces  {}
 
-    set lines [split $text \n]
-    if {[lindex $lines end] eq ""} {
-        set lines [lrange $lines 0 end-1]
-    }
     foreach line $lines {
         incr number
 
@@ -279,7 +301,8 @@ proc ::hedrift::nldm::statements {path text} {
         lassign [classify $line] name kind value
         switch -- $kind {
             "" {
-                ::hedrift::fail "nldm: $path line $first: cannot read '[string trim $line]'"
+                return [dict create statements $result unread [list $first [string trim $line]] \
+                    comment $comment pieces {}]
             }
             close {
                 lappend result [list $first close "" "" {}]
@@ -298,14 +321,7 @@ proc ::hedrift::nldm::statements {path text} {
         }
         set pieces {}
     }
-
-    if {[llength $pieces]} {
-        ::hedrift::fail "nldm: $path line $number: file ends inside a statement continued from line [lindex $pieces 0 0]"
-    }
-    if {$comment} {
-        ::hedrift::fail "nldm: $path line $number: file ends inside a comment"
-    }
-    return $result
+    return [dict create statements $result unread "" comment $comment pieces $pieces]
 }
 
 # Groups as nested dicts {name args line attributes complex groups};

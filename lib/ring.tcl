@@ -179,8 +179,7 @@ proc ::hedrift::ring::opposite {edge} {
     return [expr {$edge eq "rise" ? "fall" : "rise"}]
 }
 
-# options of period: -slew, the ring's first input slew or the chain's
-# input ramp (ns)
+# -slew: the ring's first input slew or the chain's input ramp (ns)
 proc ::hedrift::ring::options {arguments} {
     variable slew
     set options [dict create slew $slew]
@@ -280,7 +279,7 @@ proc ::hedrift::ring::loads {description stages paths} {
     return $loads
 }
 
-# Output edge of one stage at an input slew
+# one stage's output edge
 proc ::hedrift::ring::step {stage path edge slew load} {
     set when [dict get $stage group when]
     set found [::hedrift::calculator::lookup $path [dict get $stage cell] [dict get $stage output] \
@@ -359,7 +358,7 @@ proc ::hedrift::ring::largest_change {previous current} {
     return $largest
 }
 
-# Stage values as a list of {instance edge slew}
+# stage slews as {instance edge slew}
 proc ::hedrift::ring::slews {stages values} {
     set list {}
     foreach stage $stages {
@@ -419,7 +418,7 @@ proc ::hedrift::ring::wave {description stages loads paths values edge slew} {
     return [list $values $edge $slew $delay]
 }
 
-# The walk on given stage libraries
+# walk on given stage libraries
 proc ::hedrift::ring::walk {description paths args} {
     variable rounds
     variable settle
@@ -487,7 +486,7 @@ proc ::hedrift::ring::period {description corner header args} {
 # ------------------------------------------------------------------
 # views
 # ------------------------------------------------------------------
-# A chain's last net is its output port out.
+# a chain's last net is port out
 proc ::hedrift::ring::view_stages {description} {
     set stages [stages [check $description]]
     if {[dict get $description kind] eq "chain"} {
@@ -610,8 +609,7 @@ proc ::hedrift::ring::sdf_number {value} {
     return "($value:$value:$value)"
 }
 
-# IOPATH delays of every instance at the walk's values, interconnect
-# delays zero.
+# IOPATH delays at the walk's values, interconnect delays zero
 proc ::hedrift::ring::sdf {description result} {
     set description [check $description]
     set name   [dict get $description name]
@@ -697,19 +695,34 @@ proc ::hedrift::ring::sta_libraries {paths folder} {
         lappend seen $path
         set name [dict get [::hedrift::calculator::library $path] library]
         if {[dict exists $names $name]} {
-            set text [::hedrift::read_text $path]
             set renamed [file rootname [file tail $path]]
-            if {![regsub {(?n)^(\s*library\s*\(\s*)"?[^")]*"?(\s*\))} $text "\\1\"$renamed\"\\2" text]
-                    || [dict exists $names $renamed]} {
+            if {[dict exists $names $renamed]} {
                 ::hedrift::fail "ring: cannot give $path a library name of its own for OpenSTA"
             }
-            set path [::hedrift::write_text [file join $folder $renamed.lib] $text]
+            set path [::hedrift::write_text [file join $folder $renamed.lib] [renamed_text $path $renamed]]
             set name $renamed
         }
         dict set names $name $path
         lappend read $path
     }
     return $read
+}
+
+# Text of a Liberty file with its library group named NAME. The
+# reader finds the group's line, which is written afresh; a line that
+# holds more than the group's opening is refused.
+proc ::hedrift::ring::renamed_text {path name} {
+    set text  [::hedrift::read_text $path]
+    set lines [split $text \n]
+    lassign [lindex [::hedrift::nldm::statements $path $text] 0] number kind word
+    set line [lindex $lines $number-1]
+    if {$kind ne "open" || $word ne "library"
+            || [lrange [::hedrift::nldm::classify $line] 0 1] ne {library open}} {
+        ::hedrift::fail "ring: cannot give $path a library name of its own for OpenSTA"
+    }
+    regexp {^\s*} $line indent
+    lset lines $number-1 "${indent}library (\"$name\") \{"
+    return [join $lines \n]
 }
 
 proc ::hedrift::ring::sta_script {description libraries files slew} {
@@ -778,7 +791,7 @@ proc ::hedrift::ring::block {blocks name} {
     return [dict get $blocks $name]
 }
 
-# Every driver of the SPEF annotated
+# SPEF annotation of every driver
 proc ::hedrift::ring::read_parasitics {lines} {
     set found {}
     foreach entry $lines {
@@ -796,7 +809,7 @@ proc ::hedrift::ring::read_parasitics {lines} {
     }
 }
 
-# Every net arc annotated by the SDF
+# SDF annotation of every net arc
 proc ::hedrift::ring::read_interconnect {lines} {
     set rows 0
     set listing 0
@@ -898,46 +911,38 @@ proc ::hedrift::ring::read_edges {lines stage} {
     return [dict create rise [dict get $result rise] fall [dict get $result fall]]
 }
 
-# Input and output rows of a report_checks path. Returns
+# Input and output points of a report_checks path. Returns
 # {delay D output EDGE}.
 proc ::hedrift::ring::read_path {lines edge} {
-    variable number
-    set rows {}
-    set arrival ""
-    foreach entry $lines {
-        lassign $entry lineNumber line
-        if {[regexp "^\\s*($number)\\s+($number) (\[\\^v\]) (.+)\$" $line -> delay time sign what]} {
-            lappend rows [list $time $sign $what]
-        } elseif {[regexp "^\\s+($number)\\s+data arrival time\$" $line -> arrival]} {
-        } elseif {![regexp {^(Startpoint|Endpoint|Path Group|Path Type): |^\s*Delay\s+Time\s+Description$|^-+$|^\(Path is unconstrained\)$} $line]} {
-            ::hedrift::fail "ring: OpenSTA output line $lineNumber: path report: cannot read '$line'"
-        }
-    }
+    set paths [::hedrift::sta::read_paths $lines "ring: OpenSTA output"]
     set start ""
     set end   ""
-    foreach row $rows {
-        lassign $row time sign what
-        if {$what eq "in (in)"} {
-            set start $row
-        }
-        if {$what eq "out (out)"} {
-            set end $row
+    if {[llength $paths] == 1} {
+        set path [lindex $paths 0]
+        foreach point [dict get $path points] {
+            if {[dict get $point description] eq "in (in)"} {
+                set start $point
+            }
+            if {[dict get $point description] eq "out (out)"} {
+                set end $point
+            }
         }
     }
-    if {$start eq "" || $end eq "" || $arrival eq ""} {
+    if {$start eq "" || $end eq ""} {
         ::hedrift::fail "ring: OpenSTA printed no path from in to out for a $edge input"
     }
-    if {[lindex $start 1] ne [expr {$edge eq "rise" ? "^" : "v"}]} {
-        ::hedrift::fail "ring: OpenSTA path for a $edge input starts [lindex $start 1]"
+    if {[dict get $start edge] ne $edge} {
+        ::hedrift::fail "ring: OpenSTA path for a $edge input starts [expr {[dict get $start edge] eq "rise" ? "^" : "v"}]"
     }
-    if {abs($arrival - [lindex $end 0]) > 1e-9} {
-        ::hedrift::fail "ring: OpenSTA path arrival $arrival is not the time at out, [lindex $end 0]"
+    set arrival [dict get $path arrival]
+    if {abs($arrival - [dict get $end time]) > 1e-9} {
+        ::hedrift::fail "ring: OpenSTA path arrival $arrival is not the time at out, [dict get $end time]"
     }
-    return [dict create delay [expr {[lindex $end 0] - [lindex $start 0]}] \
-        output [expr {[lindex $end 1] eq "^" ? "rise" : "fall"}]]
+    return [dict create delay [expr {[dict get $end time] - [dict get $start time]}] \
+        output [dict get $end edge]]
 }
 
-# OpenSTA output against the walk's result
+# OpenSTA output against the walk
 proc ::hedrift::ring::sta_compare {description result text} {
     variable agreement
     set blocks [sta_blocks $text]
@@ -996,7 +1001,7 @@ proc ::hedrift::ring::sta_compare {description result text} {
     return $checked
 }
 
-# Views of a walk written to FOLDER and read by OpenSTA
+# views of a walk through OpenSTA
 proc ::hedrift::ring::sta_run {description corner paths result folder} {
     set description [check $description]
     set name  [dict get $description name]

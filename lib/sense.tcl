@@ -35,10 +35,6 @@ namespace eval ::hedrift::sense {
 # ------------------------------------------------------------------
 # shared parts
 # ------------------------------------------------------------------
-proc ::hedrift::sense::kit_header {} {
-    return [::hedrift::kit::liberty_header [::hedrift::kit::liberty_path tt_025C_1v80]]
-}
-
 proc ::hedrift::sense::fresh_corner {corner} {
     set corner [::hedrift::ringsim::corner_of $corner]
     if {[dict get $corner dvth_p] != 0 || [dict get $corner dvth_n] != 0} {
@@ -131,7 +127,7 @@ proc ::hedrift::sense::sweep {description corner dvthP dvthN {supplies ""}} {
 
     # decks
     set aged [aged_corner $corner $dvthP $dvthN]
-    set base [dict get [::hedrift::ring::period $description $corner [kit_header]] period]
+    set base [dict get [::hedrift::ring::period $description $corner [::hedrift::kit::header]] period]
     set shift [expr {max($dvthP, $dvthN)}]
     set jobs {}
     set notes {}
@@ -307,7 +303,7 @@ proc ::hedrift::sense::stress_runs {description corner law template voltages nom
 
     # One expected period serves every deck, so the fresh and aged runs
     # share their step.
-    set base [dict get [::hedrift::ring::period $description $corner [kit_header]] period]
+    set base [dict get [::hedrift::ring::period $description $corner [::hedrift::kit::header]] period]
     set estimate [expected $base $corner $senseSupply $largest]
     set jobs [list [ring_job fresh $description $corner $estimate $senseSupply]]
     foreach volts $stressed {

@@ -90,8 +90,6 @@ proc ::hedrift::sta::close_to {printed wanted} {
 # Arc sets of one run as a list of {library cell sense type arcs},
 # each arc {from from_edge to to_edge delay slew}.
 proc ::hedrift::sta::arc_sets {lines run} {
-    variable number
-
     set sets    {}
     set current ""
     set arc     ""
@@ -157,49 +155,7 @@ proc ::hedrift::sta::arc_sets {lines run} {
         if {$arc eq ""} {
             ::hedrift::fail "sta: $where: cannot read '$line' outside an arc"
         }
-
-        # results
-        if {[regexp "^(Delay|Slew) = ($number)\$" $line -> kind value]} {
-            set kind [string tolower $kind]
-            if {[dict exists $arc $kind]} {
-                ::hedrift::fail "sta: $where: second $kind in one arc"
-            }
-            dict set arc $kind [::hedrift::number $value "sta: $where: $kind"]
-            continue
-        }
-
-        # table axes, which must hold the point that was set
-        if {[regexp "^(?:-------|\\|)\\s+(\\w+) = ($number)\$" $line -> axis value]} {
-            if {![dict exists $axes $axis]} {
-                ::hedrift::fail "sta: $where: unknown table axis $axis"
-            }
-            ::hedrift::number $value "sta: $where: $axis"
-            if {![close_to $value [dict get $axes $axis]]} {
-                ::hedrift::fail "sta: $where: $axis is $value, [dict get $axes $axis] was set"
-            }
-            dict set arc $axis $value
-            continue
-        }
-
-        # lines read and left
-        set patterns [list \
-            "^P = $number V = $number T = $number\$" \
-            "^\\|(\\s+$number)+\$" \
-            {^v\s+-+$} \
-            "^$number \\|(\\s+$number)+\$" \
-            "^Table value = $number\$" \
-            "^PVT scale factor = $number\$" \
-            "^Driver waveform slew = $number\$"]
-        set known 0
-        foreach pattern $patterns {
-            if {[regexp $pattern $line]} {
-                set known 1
-                break
-            }
-        }
-        if {!$known} {
-            ::hedrift::fail "sta: $where: cannot read '$line'"
-        }
+        set arc [arc_line $arc $line $where $axes]
     }
 
     if {$arc ne ""} {
@@ -209,6 +165,51 @@ proc ::hedrift::sta::arc_sets {lines run} {
         lappend sets $current
     }
     return $sets
+}
+
+# One line inside an arc: a result, a table axis, which must hold the
+# point that was set, or a line read and left. Returns the arc.
+proc ::hedrift::sta::arc_line {arc line where axes} {
+    variable number
+
+    # results
+    if {[regexp "^(Delay|Slew) = ($number)\$" $line -> kind value]} {
+        set kind [string tolower $kind]
+        if {[dict exists $arc $kind]} {
+            ::hedrift::fail "sta: $where: second $kind in one arc"
+        }
+        dict set arc $kind [::hedrift::number $value "sta: $where: $kind"]
+        return $arc
+    }
+
+    # table axes
+    if {[regexp "^(?:-------|\\|)\\s+(\\w+) = ($number)\$" $line -> axis value]} {
+        if {![dict exists $axes $axis]} {
+            ::hedrift::fail "sta: $where: unknown table axis $axis"
+        }
+        ::hedrift::number $value "sta: $where: $axis"
+        if {![close_to $value [dict get $axes $axis]]} {
+            ::hedrift::fail "sta: $where: $axis is $value, [dict get $axes $axis] was set"
+        }
+        dict set arc $axis $value
+        return $arc
+    }
+
+    # lines read and left
+    set patterns [list \
+        "^P = $number V = $number T = $number\$" \
+        "^\\|(\\s+$number)+\$" \
+        {^v\s+-+$} \
+        "^$number \\|(\\s+$number)+\$" \
+        "^Table value = $number\$" \
+        "^PVT scale factor = $number\$" \
+        "^Driver waveform slew = $number\$"]
+    foreach pattern $patterns {
+        if {[regexp $pattern $line]} {
+            return $arc
+        }
+    }
+    ::hedrift::fail "sta: $where: cannot read '$line'"
 }
 
 # Delay and slew of each output edge for one run.
@@ -352,6 +353,144 @@ proc ::hedrift::sta::parse {text cell runs} {
         }
     }
     return $result
+}
+
+# ------------------------------------------------------------------
+# report_checks output
+# ------------------------------------------------------------------
+# report_checks text, its lines numbered from 1
+proc ::hedrift::sta::report_paths {text where} {
+    set entries {}
+    set lineNumber 0
+    foreach line [split $text \n] {
+        lappend entries [list [incr lineNumber] $line]
+    }
+    return [read_paths $entries $where]
+}
+
+# Paths of report_checks lines, each line {NUMBER TEXT}. A path is a
+# dict of start, end, start_kind and end_kind (the words in brackets),
+# group, type, points, arrival, unconstrained and line (that of its
+# Startpoint); a point is {delay D time T edge E name N type T
+# description D line L}, name and type empty for the input external
+# delay. Only unconstrained paths are read, as no script sets a clock.
+proc ::hedrift::sta::read_paths {entries where} {
+    set paths {}
+    set path  ""
+    set blank 1
+    foreach entry $entries {
+        lassign $entry lineNumber line
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set blank 0
+        set at "$where line $lineNumber"
+
+        # path headers
+        if {[regexp {^Startpoint: (\S+)(?: \((.+)\))?$} $line -> name kind]} {
+            if {$path ne ""} {
+                lappend paths [path_end $path $where]
+            }
+            set path [dict create start $name start_kind $kind end "" end_kind "" \
+                group "" type "" points {} arrival "" unconstrained 0 line $lineNumber]
+            continue
+        }
+        if {$line eq "No paths found." && $path eq ""} {
+            continue
+        }
+        if {$path eq ""} {
+            ::hedrift::fail "$at: cannot read '$line' outside a path"
+        }
+        if {[regexp {^Endpoint: (\S+)(?: \((.+)\))?$} $line -> name kind]} {
+            path_once $path end $at
+            dict set path end $name
+            dict set path end_kind $kind
+            continue
+        }
+        if {[regexp {^Path (Group|Type): (\S.*)$} $line -> key value]} {
+            set key [string tolower $key]
+            path_once $path $key $at
+            dict set path $key $value
+            continue
+        }
+
+        # column titles and rules
+        if {[regexp {^\s*Delay\s+Time\s+Description\s*$} $line] || [regexp {^\s*-+\s*$} $line]} {
+            continue
+        }
+
+        # points, arrival and the closing line
+        set point [report_point $line $lineNumber]
+        if {$point ne ""} {
+            if {[dict get $path arrival] ne ""} {
+                ::hedrift::fail "$at: point after the data arrival time of the path from line [dict get $path line]"
+            }
+            dict lappend path points $point
+            continue
+        }
+        if {[regexp {^\s*(\S+)\s+data arrival time\s*$} $line -> arrival]} {
+            path_once $path arrival $at "data arrival time"
+            dict set path arrival [::hedrift::number $arrival "$at: data arrival time"]
+            continue
+        }
+        if {$line eq "(Path is unconstrained)"} {
+            dict set path unconstrained 1
+            continue
+        }
+        ::hedrift::fail "$at: cannot read '$line'"
+    }
+
+    if {$blank} {
+        ::hedrift::fail "$where: no report_checks output"
+    }
+    if {$path ne ""} {
+        lappend paths [path_end $path $where]
+    }
+    return $paths
+}
+
+# each header line and the arrival once a path
+proc ::hedrift::sta::path_once {path key at {words ""}} {
+    if {[dict get $path $key] ne ""} {
+        if {$words eq ""} {
+            set words [string map {end endpoint group {path group} type {path type}} $key]
+        }
+        ::hedrift::fail "$at: second $words of the path from line [dict get $path line]"
+    }
+}
+
+# point of a line, empty for another line
+proc ::hedrift::sta::report_point {line lineNumber} {
+    variable number
+    if {![regexp "^\\s*($number)\\s+($number)\\s+(\[\\^v\])\\s+(\\S.*?)\\s*\$" $line -> delay time symbol description]} {
+        return ""
+    }
+    if {![::hedrift::is_number $delay] || ![::hedrift::is_number $time]} {
+        return ""
+    }
+    set name ""
+    set type ""
+    if {$description ne "input external delay"
+            && ![regexp {^(\S+) \(([^()\s]+)\)$} $description -> name type]} {
+        return ""
+    }
+    return [dict create delay $delay time $time edge [expr {$symbol eq "^" ? "rise" : "fall"}] \
+        name $name type $type description $description line $lineNumber]
+}
+
+# a whole path: endpoint, points and arrival
+proc ::hedrift::sta::path_end {path where} {
+    set at "$where line [dict get $path line]"
+    if {[dict get $path end] eq ""} {
+        ::hedrift::fail "$at: the path has no endpoint"
+    }
+    if {![llength [dict get $path points]]} {
+        ::hedrift::fail "$at: the path has no points"
+    }
+    if {[dict get $path arrival] eq ""} {
+        ::hedrift::fail "$at: the path has no data arrival time"
+    }
+    return $path
 }
 
 # ------------------------------------------------------------------

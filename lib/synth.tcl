@@ -376,7 +376,7 @@ proc ::hedrift::synth::top_of {netlist} {
 # ------------------------------------------------------------------
 proc ::hedrift::synth::map {liberty {design ""}} {
     if {$design eq ""} {
-        set design [::hedrift::root tests cases adder_parity.v]
+        set design [::hedrift::root designs adder_parity.v]
     }
     set liberty [file normalize [::hedrift::require_file $liberty "Liberty file"]]
     set design  [file normalize [::hedrift::require_file $design "design"]]
@@ -424,51 +424,15 @@ proc ::hedrift::synth::check {liberty netlist} {
 }
 
 # Paths of a report_checks output, each {startpoint S endpoint E
-# arrival A}. The slack lines of a timed path repeat the arrival with
-# a minus sign, so a repeat must have the same magnitude.
+# arrival A}
 proc ::hedrift::synth::paths {output where} {
-    set paths {}
-    set path  {}
-    set number 0
-    foreach line [split $output \n] {
-        incr number
-        if {[regexp {^Startpoint:\s+(\S+)} $line -> start]} {
-            if {[llength $path]} {
-                lappend paths $path
-            }
-            set path [dict create startpoint $start line $number]
-            continue
-        }
-        if {![llength $path]} {
-            continue
-        }
-        if {[regexp {^Endpoint:\s+(\S+)} $line -> end]} {
-            if {[dict exists $path endpoint]} {
-                ::hedrift::fail "sta: $where line $number: second endpoint of the path from line [dict get $path line]"
-            }
-            dict set path endpoint $end
-        } elseif {[regexp {^\s*(\S+)\s+data arrival time\s*$} $line -> arrival]} {
-            ::hedrift::number $arrival "sta: $where line $number: data arrival time"
-            if {![dict exists $path arrival]} {
-                dict set path arrival $arrival
-            } elseif {abs($arrival) != abs([dict get $path arrival])} {
-                ::hedrift::fail "sta: $where line $number: data arrival time $arrival, the path gave [dict get $path arrival] before"
-            }
-        }
+    if {[string trim $output] eq ""} {
+        ::hedrift::fail "sta: no path reported in $where"
     }
-    if {[llength $path]} {
-        lappend paths $path
-    }
-
-    set result {}
-    foreach path $paths {
-        foreach key {endpoint arrival} {
-            if {![dict exists $path $key]} {
-                ::hedrift::fail "sta: $where line [dict get $path line]: the path has no [string map {arrival {data arrival time}} $key]"
-            }
-        }
-        lappend result [dict remove $path line]
-    }
+    set result [lmap path [::hedrift::sta::report_paths $output "sta: $where"] {
+        dict create startpoint [dict get $path start] endpoint [dict get $path end] \
+            arrival [dict get $path arrival]
+    }]
     if {![llength $result]} {
         ::hedrift::fail "sta: no path reported in $where"
     }

@@ -476,11 +476,19 @@ test derate-design-path {a report_checks path with input pins is read} -body {
 
 test derate-design-path-garbled {a line of the path that is not read fails} -body {
     ::hedrift::derate::design_path [string map {"v _31_/Y" "v _31_/Y extra"} $pathText] test
-} -returnCodes error -match glob -result {*report_checks of test has a line that is not read: '*_31_/Y extra*'}
+} -returnCodes error -match glob -result {derate: report_checks of test line 11: cannot read '*_31_/Y extra*'}
 
-test derate-design-path-cut {a path without its arrival fails} -body {
+test derate-design-path-cut {a path cut inside its arrival line fails} -body {
     ::hedrift::derate::design_path [lindex [split [string map {"data arrival time" \x01} $pathText] \x01] 0] test
-} -returnCodes error -match glob -result {*has a line that is not read*}
+} -returnCodes error -match glob -result {derate: report_checks of test line 15: cannot read '*0.286128*'}
+
+test derate-design-path-no-arrival {a path without its arrival line fails} -body {
+    ::hedrift::derate::design_path [regsub -line {^.*data arrival time.*$} $pathText ""] test
+} -returnCodes error -result {derate: report_checks of test line 1: the path has no data arrival time}
+
+test derate-design-path-empty {an empty report has no path} -body {
+    ::hedrift::derate::design_path "\n\n" test
+} -returnCodes error -result {derate: report_checks of test has no path}
 
 test derate-design-path-none {no path fails} -body {
     ::hedrift::derate::design_path "No paths found.\n" test

@@ -149,6 +149,39 @@ test kit-header-stops-at-cells {cell contents are never read} -body {
     file delete [::hedrift::build tests kit_cell_text.lib]
 } -result 1.8000000000
 
+# The kit's own reader missed a capacitive_load_unit continued with a
+# backslash, and refused the header as lacking one
+test kit-header-continued-unit {a capacitive_load_unit continued on a second line is read} -body {
+    set lines {}
+    foreach line [kit_header_lines] {
+        if {[regexp {^(\s*)capacitive_load_unit\((\S+), ("pf")\);$} $line -> indent scale unit]} {
+            lappend lines "${indent}capacitive_load_unit($scale, \\" "$indent    $unit);"
+        } else {
+            lappend lines $line
+        }
+    }
+    set header [::hedrift::kit::liberty_header [header_copy kit_continued.lib $lines]]
+    list [llength $lines] [dict get $header capacitive_load_unit] [expr {[dict get $header cap_scale] == 1e-12}]
+} -cleanup {
+    file delete [::hedrift::build tests kit_continued.lib]
+} -result {163 {1.0000000000 pf} 1}
+
+test kit-header-open-comment {a header that ends inside a comment is refused at its last line} -body {
+    set lines [kit_header_lines]
+    lappend lines {    /* comment left open}
+    ::hedrift::kit::liberty_header [header_copy kit_open_comment.lib $lines]
+} -cleanup {
+    file delete [::hedrift::build tests kit_open_comment.lib]
+} -returnCodes error -match glob -result {kit: *kit_open_comment.lib: header ends inside a continued statement or comment at line 164}
+
+test kit-header-after-library {a statement after the library group is refused} -body {
+    set lines [kit_header_lines]
+    lappend lines "\}" {time_unit : "1ns";}
+    ::hedrift::kit::liberty_header [header_copy kit_after.lib $lines]
+} -cleanup {
+    file delete [::hedrift::build tests kit_after.lib]
+} -returnCodes error -match glob -result {kit: *kit_after.lib: unparsed header line 164: time_unit : "1ns";}
+
 # ------------------------------------------------------------------
 # Liberty header numbers
 # ------------------------------------------------------------------

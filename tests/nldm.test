@@ -284,6 +284,27 @@ test nldm-read-garbled-entry {non-numeric entry names its line} -body {
     file delete [::hedrift::build tests nldm_garbled.lib]
 } -returnCodes error -match glob -result "*nldm_garbled.lib line [expr {$garbled_row + 1}]: values entry is not a number: '0.01g1105000'"
 
+# ------------------------------------------------------------------
+# statement scanner shared with the kit header
+# ------------------------------------------------------------------
+test nldm-scan-unread-line {the scan stops at the first line it cannot read and names it} -body {
+    set lines [split "library (\"case\") \{\n    time_unit : \"1ns\";\n    not liberty at all\n    voltage_unit : \"1V\";" \n]
+    set scanned [::hedrift::nldm::scan_lines case.lib $lines]
+    list [llength [dict get $scanned statements]] [dict get $scanned unread] \
+        [dict get $scanned comment] [dict get $scanned pieces]
+} -result {2 {3 {not liberty at all}} 0 {}}
+
+test nldm-scan-open-ends {lines ending inside a comment or a continued statement say so} -body {
+    set comment   [::hedrift::nldm::scan_lines case.lib [split "library (case) \{\n  /* open" \n]]
+    set continued [::hedrift::nldm::scan_lines case.lib [split "library (case) \{\n  capacitive_load_unit(1, \\" \n]]
+    list [dict get $comment comment] [dict get $comment unread] \
+        [dict get $continued pieces] [llength [dict get $continued statements]]
+} -result {1 {} {{2 {  capacitive_load_unit(1, }}} 1}
+
+test nldm-statements-unread-line {the whole-file reader fails on the line the scan could not read} -body {
+    ::hedrift::nldm::statements case.lib "library (case) \{\n  time_unit : \"1ns\";\n  garbled line\n\}\n"
+} -returnCodes error -result {nldm: case.lib line 3: cannot read 'garbled line'}
+
 # fixture copy with the first line matching PATTERN mapped by MAP
 proc fixture_edit {name pattern map} {
     set lines [fixture_lines]

@@ -565,6 +565,71 @@ test ring-sta-partial-spef {a SPEF net whose load no resistor reaches fails} -bo
     ::hedrift::ring::sta_compare $description [dict get $checked result] $text
 } -returnCodes error -match glob -result {*OpenSTA found 1 partially unannotated drivers in the SPEF}
 
+# Small library texts of one name, quoted and bare, for the renaming
+proc named_library {file opening} {
+    return [::hedrift::write_text [file join $::build names_case $file] \
+        "/* hedrift ring test */\n$opening\n    time_unit : \"1ns\";\n\}\n"]
+}
+
+test ring-renamed-quoted {a quoted library name is replaced on its own line only} -body {
+    set path [named_library quoted.lib "library (\"hedrift_case\") \{"]
+    ::hedrift::ring::renamed_text $path quoted
+} -result "/* hedrift ring test */\nlibrary (\"quoted\") \{\n    time_unit : \"1ns\";\n\}\n"
+
+test ring-renamed-bare {a bare library name with its own spacing is replaced} -body {
+    set path [named_library bare.lib "  library(hedrift_case)\{"]
+    ::hedrift::ring::renamed_text $path bare
+} -result "/* hedrift ring test */\n  library (\"bare\") \{\n    time_unit : \"1ns\";\n\}\n"
+
+test ring-renamed-refused {a library line that holds a comment as well is refused} -body {
+    set path [named_library commented.lib "library (hedrift_case) \{ /* kept */"]
+    ::hedrift::ring::renamed_text $path commented
+} -returnCodes error -match glob -result {ring: cannot give *commented.lib a library name of its own for OpenSTA}
+
+test ring-sta-libraries-names {the second file of a name, quoted or bare, is read from a renamed copy} -body {
+    set first  [named_library first.lib "library (\"hedrift_case\") \{"]
+    set second [named_library second.lib "library (hedrift_case) \{"]
+    set read [::hedrift::ring::sta_libraries [list $first $second $first] [file join $build names_case copies]]
+    list [llength $read] [expr {[lindex $read 0] eq [file normalize $first]}] [file tail [lindex $read 1]] \
+        [dict get [::hedrift::nldm::read_liberty [lindex $read 1]] library]
+} -result {2 1 second.lib second}
+
+# report_checks block of a chain path as sta_blocks gives it
+proc path_block {edge} {
+    set symbol [expr {$edge eq "rise" ? "^" : "v"}]
+    set other  [expr {$edge eq "rise" ? "v" : "^"}]
+    set lines [list "Startpoint: in (input port)" "Endpoint: out (output port)" \
+        "Path Group: unconstrained" "Path Type: max" \
+        "          Delay            Time   Description" \
+        "   0.0000000000    0.0000000000 $symbol input external delay" \
+        "   0.0000000000    0.0000000000 $symbol in (in)" \
+        "   0.0264807120    0.0264807120 $other U1/Y (sky130_fd_sc_hd__clkinv_8)" \
+        "   0.0000000000    0.0264807120 $other out (out)" \
+        "                   0.0264807120   data arrival time" \
+        "(Path is unconstrained)"]
+    set number 40
+    return [lmap line $lines {list [incr number] $line}]
+}
+
+test ring-read-path {the delay and output edge of a chain path} -body {
+    list [::hedrift::ring::read_path [path_block rise] rise] [::hedrift::ring::read_path [path_block fall] fall]
+} -result {{delay 0.026480712 output fall} {delay 0.026480712 output rise}}
+
+test ring-read-path-garbled {a path line that cannot be read fails with its output line} -body {
+    set block [path_block rise]
+    lset block 7 1 "   0.0264807120    0.0264807120 v U1/Y (sky130_fd_sc_hd__clkinv_8) slow"
+    ::hedrift::ring::read_path $block rise
+} -returnCodes error -result {ring: OpenSTA output line 48: cannot read '   0.0264807120    0.0264807120 v U1/Y (sky130_fd_sc_hd__clkinv_8) slow'}
+
+test ring-read-path-checks {a path of the other edge, or without out, fails} -body {
+    set result {}
+    catch {::hedrift::ring::read_path [path_block fall] rise} message
+    lappend result $message
+    set block [lsearch -all -inline -not -glob [path_block rise] {*out (out)*}]
+    catch {::hedrift::ring::read_path $block rise} message
+    lappend result $message
+} -result {{ring: OpenSTA path for a rise input starts v} {ring: OpenSTA printed no path from in to out for a rise input}}
+
 # Two files of one library name, as on-demand libraries of one state
 # are, read with no warning
 test ring-sta-library-names {libraries of one name are read from renamed copies} -body {

@@ -272,6 +272,102 @@ test sta-5.8 {a report value that is not a decimal number fails, naming the line
 } -result {{sta: output line 100: delay is not a decimal number: '010'} {sta: output line 100: delay is not a decimal number: '00.0697419047'} {sta: output line 13: input_net_transition is not a decimal number: '00.0999999940'}}
 
 # ------------------------------------------------------------------
+# report_checks paths
+# ------------------------------------------------------------------
+# Rising path of chain_two as OpenSTA prints it with -format full
+set chainReport {Startpoint: in (input port)
+Endpoint: out (output port)
+Path Group: unconstrained
+Path Type: max
+
+          Delay            Time   Description
+-------------------------------------------------------------------------
+   0.0000000000    0.0000000000 ^ input external delay
+   0.0000000000    0.0000000000 ^ in (in)
+   0.0264807120    0.0264807120 v U1/Y (sky130_fd_sc_hd__clkinv_8)
+   0.1248453707    0.1513260752 ^ U2/Y (sky130_fd_sc_hd__xnor2_1)
+   0.0000000000    0.1513260752 ^ out (out)
+                   0.1513260752   data arrival time
+-------------------------------------------------------------------------
+(Path is unconstrained)
+
+}
+
+# Second path, as report_checks prints one a path group
+set shortReport {Startpoint: a[0] (input port)
+Endpoint: cout (output port)
+Path Group: unconstrained
+Path Type: max
+
+   0.0000    0.0000 v a[0] (in)
+   0.4120    0.4120 ^ cout (out)
+             0.4120   data arrival time
+}
+
+proc path_fields {path} {
+    set result [lmap key {start start_kind end end_kind group type arrival unconstrained line} {
+        dict get $path $key
+    }]
+    lappend result [lmap point [dict get $path points] {
+        lmap key {delay time edge name type line} {dict get $point $key}
+    }]
+    return $result
+}
+
+test sta-7.1 {a report_checks path is read with its exact values} -body {
+    path_fields [lindex [::hedrift::sta::report_paths $chainReport test] 0]
+} -result {in {input port} out {output port} unconstrained max 0.1513260752 1 1 {{0.0000000000 0.0000000000 rise {} {} 8} {0.0000000000 0.0000000000 rise in in 9} {0.0264807120 0.0264807120 fall U1/Y sky130_fd_sc_hd__clkinv_8 10} {0.1248453707 0.1513260752 rise U2/Y sky130_fd_sc_hd__xnor2_1 11} {0.0000000000 0.1513260752 rise out out 12}}}
+
+test sta-7.2 {two paths in one text are read in their order} -body {
+    lmap path [::hedrift::sta::report_paths "$chainReport\n$shortReport" test] {
+        list [dict get $path start] [dict get $path end] [dict get $path arrival] \
+            [llength [dict get $path points]] [dict get $path line]
+    }
+} -result {{in out 0.1513260752 5 1} {{a[0]} cout 0.4120 2 18}}
+
+test sta-7.3 {a path without its arrival line fails, naming its Startpoint line} -body {
+    set text [regsub -line {^.*data arrival time.*$} $chainReport ""]
+    list [catch {::hedrift::sta::report_paths $text test} message] $message \
+        [catch {::hedrift::sta::report_paths "$text\n$shortReport" test} message] $message
+} -result {1 {test line 1: the path has no data arrival time} 1 {test line 1: the path has no data arrival time}}
+
+test sta-7.4 {a garbled line fails, naming the line} -body {
+    set result {}
+    foreach {from to} {
+        {0.0264807120 v U1/Y}   {0.02648O7120 v U1/Y}
+        {U2/Y (sky130_fd_sc_hd__xnor2_1)} {U2/Y (sky130_fd_sc_hd__xnor2_1) extra}
+        {(Path is unconstrained)} {(Path is constrained)}
+        {0.1513260752   data}  {0.15132607.52   data}
+    } {
+        catch {::hedrift::sta::report_paths [string map [list $from $to] $chainReport] test} message
+        lappend result $message
+    }
+    set result
+} -result {{test line 10: cannot read '   0.0264807120    0.02648O7120 v U1/Y (sky130_fd_sc_hd__clkinv_8)'} {test line 11: cannot read '   0.1248453707    0.1513260752 ^ U2/Y (sky130_fd_sc_hd__xnor2_1) extra'} {test line 15: cannot read '(Path is constrained)'} {test line 13: data arrival time is not a decimal number: '0.15132607.52'}}
+
+test sta-7.5 {an empty text or one of blank lines fails} -body {
+    lmap text [list "" "\n   \n\n"] {
+        list [catch {::hedrift::sta::report_paths $text test} message] $message
+    }
+} -result {{1 {test: no report_checks output}} {1 {test: no report_checks output}}}
+
+test sta-7.6 {no path found gives an empty list, which the callers refuse} -body {
+    ::hedrift::sta::report_paths "No paths found.\n" test
+} -result {}
+
+test sta-7.7 {a point after the arrival, a second endpoint or a line before any path fails} -body {
+    set result {}
+    foreach text [list \
+            [string map {"(Path is unconstrained)" "   0.0000000000    0.1513260752 ^ out (out)"} $chainReport] \
+            [string map {"Path Group:" "Endpoint: other (output port)\nPath Group:"} $chainReport] \
+            "Warn nothing\n$chainReport"] {
+        catch {::hedrift::sta::report_paths $text test} message
+        lappend result $message
+    }
+    set result
+} -result {{test line 15: point after the data arrival time of the path from line 1} {test line 3: second endpoint of the path from line 1} {test line 1: cannot read 'Warn nothing' outside a path}}
+
+# ------------------------------------------------------------------
 # agreement limits
 # ------------------------------------------------------------------
 # At 0.1 ns the 0.1% share (0.1 ps) is above the 0.01 ps floor; at

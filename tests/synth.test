@@ -7,7 +7,7 @@ set ::env(HEDRIFT_BUILD) [file join [file dirname $testsDir] build tests synth]
 
 set case   [source [case_path liberty_cells.tcl]]
 set extra  [source [case_path synth_cells.tcl]]
-set design [case_path adder_parity.v]
+set design [::hedrift::root designs adder_parity.v]
 set three  {sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__xnor2_1}
 
 # ------------------------------------------------------------------
@@ -155,12 +155,13 @@ test synth-1.7 {a garbled or missing arrival time, or no path, fails the read} -
             [string map {{1.0221   data} {1.02.21   data}} [two_paths {a b 0.4} $late]] \
             [string map {{1.0221   data} {01   data}} [two_paths {a b 0.4} $late]] \
             [string map {{data arrival time} {}} [two_paths {a b 0.4} $late]] \
+            [regsub -all -line {^.*data arrival time.*$} [two_paths {a b 0.4} $late] ""] \
             "No paths found."] {
         catch {::hedrift::synth::paths $text "log test"} message
         lappend result $message
     }
     set result
-} -result {{sta: log test line 17: data arrival time is not a decimal number: '1.02.21'} {sta: log test line 17: data arrival time is not a decimal number: '01'} {sta: log test line 1: the path has no data arrival time} {sta: no path reported in log test}}
+} -result {{sta: log test line 17: data arrival time is not a decimal number: '1.02.21'} {sta: log test line 17: data arrival time is not a decimal number: '01'} {sta: log test line 8: cannot read '             0.4   '} {sta: log test line 1: the path has no data arrival time} {sta: no path reported in log test}}
 
 # ------------------------------------------------------------------
 # mapping and read-back
@@ -279,7 +280,7 @@ test synth-3.8 {the check takes the latest of the reported paths and refuses a g
         }
     }
     set result
-} -result {{cin cout 1.0221} {sta: log line 17: data arrival time is not a decimal number: '1.02.21'}}
+} -result {{cin cout 1.0221} {sta: log line 16: cannot read '   1.02.21    1.02.21 ^ cout (out)'}}
 
 # ------------------------------------------------------------------
 # abc -liberty
