@@ -174,7 +174,7 @@ Every falling-input derate lies between 1.03 and 1.06. Every rising-input derate
 5. Mapped design
 ================
 
-The design tests/cases/adder_parity.v is mapped by Yosys on the fresh library (30 cells: 3 a21oi_2, 4 clkinv_8, 5 nand3_1, 2 o211ai_1 and 16 xnor2_1) and timed in OpenSTA with an input slew of 0.05 ns and an output load of 0.005 pF in three views: the fresh library with the derate file, the six aged libraries, and the fresh library alone. The longest path of each view is then timed along the same pins and edges in the other two. The table below gives the derated view's and the aged view's longest paths (the fresh view's longest path is the aged one in every age), from the same run as section 4. The excess is the derated arrival less the aged one.
+The design designs/adder_parity.v (tests/cases/adder_parity.v at that run) is mapped by Yosys on the fresh library (30 cells: 3 a21oi_2, 4 clkinv_8, 5 nand3_1, 2 o211ai_1 and 16 xnor2_1) and timed in OpenSTA with an input slew of 0.05 ns and an output load of 0.005 pF in three views: the fresh library with the derate file, the six aged libraries, and the fresh library alone. The longest path of each view is then timed along the same pins and edges in the other two. The table below gives the derated view's and the aged view's longest paths (the fresh view's longest path is the aged one in every age), from the same run as section 4. The excess is the derated arrival less the aged one.
 
 .. list-table::
    :header-rows: 1
