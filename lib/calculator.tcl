@@ -7,6 +7,9 @@ namespace eval ::hedrift::calculator {
     variable processes {tt ss ff sf fs}
     # folder of the corner files, corners/ when empty
     variable cornerFolder ""
+    # dependency inputs and keys of on-demand libraries, made once a run
+    variable inputs {}
+    variable keys   {}
 }
 
 # ------------------------------------------------------------------
@@ -476,6 +479,235 @@ proc ::hedrift::calculator::check_served {csv cornerName cellDef group pin} {
 }
 
 # ------------------------------------------------------------------
+# dependency key of an on-demand library
+# ------------------------------------------------------------------
+# Files and settings that the decks and tables of an on-demand library
+# are made from. OVERRIDES names other files or folders under the same
+# keys, and the grid file and the ngspice version as grid and version.
+proc ::hedrift::calculator::sources {{overrides {}}} {
+    set sources [dict create \
+        models    [::hedrift::models::combined sky130.lib.spice] \
+        wrapper   [::hedrift::models::combined continuous models_fet.spice] \
+        netlist   [::hedrift::netlist::kit_spice] \
+        lef       [::hedrift::kit::library_dir lef $::hedrift::kit::library.lef] \
+        templates $::hedrift::deck::templates \
+        spiceinit [::hedrift::root templates spiceinit] \
+        edge      $::hedrift::edge::file \
+        cells     [::hedrift::root cells sky130_fd_sc_hd.tcl] \
+        code      $::hedrift::lib \
+        grid      "" \
+        version   ""]
+    dict for {key value} $overrides {
+        if {![dict exists $sources $key]} {
+            ::hedrift::fail "unknown input $key of a dependency key ([join [dict keys $sources] {, }])"
+        }
+        dict set sources $key $value
+    }
+    if {[dict get $sources version] eq ""} {
+        dict set sources version [::hedrift::deck::ngspice_version]
+    }
+    return $sources
+}
+
+# sha256 of each file by one sha256sum run
+proc ::hedrift::calculator::file_hashes {paths} {
+    foreach path $paths {
+        ::hedrift::require_file $path "input of an on-demand library"
+    }
+    set lines [split [string trim [exec sha256sum -- {*}$paths]] \n]
+    if {[llength $lines] != [llength $paths]} {
+        ::hedrift::fail "sha256sum gave [llength $lines] hashes for [llength $paths] files"
+    }
+    set hashes {}
+    foreach line $lines path $paths {
+        if {![regexp {^([0-9a-f]{64}) [ *](.*)$} $line -> hash named] || $named ne $path} {
+            ::hedrift::fail "sha256sum line not understood: $line"
+        }
+        lappend hashes $hash
+    }
+    return $hashes
+}
+
+proc ::hedrift::calculator::relative {folder path} {
+    set path [file normalize $path]
+    if {[string first $folder/ $path] == 0} {
+        return [string range $path [string length $folder/] end]
+    }
+    return $path
+}
+
+# Every file of a folder that matches PATTERN, at least one
+proc ::hedrift::calculator::folder_files {folder pattern what} {
+    set files [lsort [glob -nocomplain -types f -directory $folder $pattern]]
+    if {![llength $files]} {
+        ::hedrift::fail "no $what in $folder"
+    }
+    return $files
+}
+
+# Input lines that every cell of a process shares, each a name and a
+# value. The model library is hashed whole, and every file its section
+# includes on its own. The wrapper text is made by models.tcl from the
+# kit's models_fet.spice, so the file and the code stand for it; making
+# the text itself takes 130 ms.
+proc ::hedrift::calculator::shared_inputs {process header sources} {
+    variable inputs
+    set cacheKey [list $process $header $sources]
+    if {[dict exists $inputs $cacheKey]} {
+        return [dict get $inputs $cacheKey]
+    }
+
+    # files, each under the name it is listed by
+    set models [dict get $sources models]
+    set folder [file dirname [file normalize $models]]
+    set names  [list "models [file tail $models]"]
+    set paths  [list $models]
+    foreach file [::hedrift::models::included_files [::hedrift::models::section_lines $process $models]] {
+        lappend names "model [relative $folder $file]"
+        lappend paths $file
+    }
+    foreach key {wrapper netlist lef spiceinit edge cells} {
+        lappend names "$key [file tail [dict get $sources $key]]"
+        lappend paths [dict get $sources $key]
+    }
+    foreach file [folder_files [dict get $sources templates] * "deck templates"] {
+        lappend names "template [file tail $file]"
+        lappend paths $file
+    }
+    foreach file [folder_files [dict get $sources code] *.tcl "code files"] {
+        lappend names "code [file tail $file]"
+        lappend paths $file
+    }
+
+    set lines [list "ngspice [dict get $sources version]" \
+                    "header [::hedrift::models::sha256_text $header]"]
+    foreach name $names hash [file_hashes $paths] {
+        lappend lines "$name $hash"
+    }
+    dict set inputs $cacheKey $lines
+    return $lines
+}
+
+# Input lines of the library of a cell at a state: the shared ones,
+# then the state, the cell and the grid. The grid is hashed again when
+# its file changes, because the first query at a state writes it.
+proc ::hedrift::calculator::dependency_inputs {corner cellKey header {overrides {}}} {
+    set sources [sources $overrides]
+    set lines [shared_inputs [dict get $corner process] $header [dict remove $sources grid]]
+
+    set grid [grid_name $corner $cellKey]
+    set path [dict get $sources grid]
+    if {$path eq ""} {
+        set path [::hedrift::characterise::find_grid $grid $cellKey]
+    }
+    set hash [expr {$path eq "" ? "none" : [::hedrift::models::sha256_file $path]}]
+    lappend lines "state [dict get $corner name]" "cell $cellKey" "grid $grid/$cellKey.tcl $hash"
+    return $lines
+}
+
+proc ::hedrift::calculator::dependency_key {lines} {
+    variable keys
+    set text [join $lines \n]
+    if {![dict exists $keys $text]} {
+        dict set keys $text [::hedrift::models::sha256_text $text]
+    }
+    return [dict get $keys $text]
+}
+
+# Lines of a library's header comment that carry its key and inputs
+proc ::hedrift::calculator::key_comment {inputs} {
+    set lines [list "dependency key [dependency_key $inputs]"]
+    foreach line $inputs {
+        lappend lines "input $line"
+    }
+    return [join $lines \n]
+}
+
+# Key lines and input lines of a library's header comment, which is
+# read on every query, because a key rewritten within the same second
+# keeps the file's size and time. closed is 0 when the comment has no
+# end in the first 64 kB.
+proc ::hedrift::calculator::stored_inputs {path} {
+    set channel [open $path r]
+    set head ""
+    set end -1
+    while {$end < 0 && [string length $head] < 65536 && ![eof $channel]} {
+        append head [read $channel 8192]
+        set end [string first "\n */\n" $head]
+    }
+    close $channel
+    set found [dict create keys {} inputs {} closed [expr {$end >= 0}]]
+    if {[string range $head 0 2] ne "/*\n"} {
+        return $found
+    }
+    if {$end >= 0} {
+        set head [string range $head 0 $end]
+    }
+    # string match, as a regexp on every line takes 0.6 ms
+    foreach line [lrange [split $head \n] 1 end] {
+        if {[string match { \* dependency key*} $line]} {
+            dict lappend found keys [string range $line 17 end]
+        } elseif {[string match { \* input *} $line]} {
+            dict lappend found inputs [string range $line 9 end]
+        }
+    }
+    return $found
+}
+
+# Inputs by name, the value being the last word of each line
+proc ::hedrift::calculator::input_values {lines} {
+    set values [dict create]
+    foreach line $lines {
+        set split [string last " " $line]
+        dict set values [string range $line 0 [expr {$split - 1}]] [string range $line [expr {$split + 1}] end]
+    }
+    return $values
+}
+
+# Why a library's stored key does not stand for these inputs, or ""
+proc ::hedrift::calculator::key_problem {path key lines} {
+    set stored [stored_inputs $path]
+    set found [dict get $stored keys]
+    if {![llength $found]} {
+        return "it carries no dependency key"
+    }
+    if {[llength $found] > 1 || ![regexp {^ ([0-9a-f]{64})$} [lindex $found 0] -> storedKey]
+            || ![dict get $stored closed]} {
+        return "its dependency key is garbled ('[string range [string trim [lindex $found 0]] 0 79]')"
+    }
+    if {$storedKey eq $key} {
+        if {[dict get $stored inputs] ne $lines} {
+            return "its input lines do not match its dependency key"
+        }
+        return ""
+    }
+
+    # the inputs that differ, named
+    set before [input_values [dict get $stored inputs]]
+    set now [input_values $lines]
+    set changes {}
+    dict for {name value} $now {
+        if {![dict exists $before $name]} {
+            lappend changes "$name is new"
+        } elseif {[dict get $before $name] ne $value} {
+            lappend changes "$name changed"
+        }
+    }
+    foreach name [dict keys $before] {
+        if {![dict exists $now $name]} {
+            lappend changes "$name is gone"
+        }
+    }
+    if {![llength $changes]} {
+        return "its dependency key differs from that of its own input lines"
+    }
+    if {[llength $changes] > 4} {
+        set changes [linsert [lrange $changes 0 3] end "[expr {[llength $changes] - 4}] more"]
+    }
+    return "its dependency key differs: [join $changes {, }]"
+}
+
+# ------------------------------------------------------------------
 # library of a state
 # ------------------------------------------------------------------
 # The cell characterised at an on-demand state and validated off the
@@ -490,12 +722,15 @@ proc ::hedrift::calculator::build_library {corner cellKey header path csv} {
         ::hedrift::grid::write $grid $chosen "hedrift delay (on-demand state $name)" [::hedrift::build grids]
     }
 
+    set inputs [dependency_inputs $corner $cellKey $header]
+
     lassign [::hedrift::characterise::corner $corner [list $cellKey] $header] cells results
     lassign [::hedrift::characterise::validation $corner [list $cellKey] $cells $header $results] cells rows
     ::hedrift::validate::write_csv $csv $rows
     # one library name a file, so that OpenSTA can read several cells
     # of one state together
     set comment "Generated on demand by `hedrift delay` for state $name, validated in [file tail $csv]; do not edit."
+    append comment \n[key_comment $inputs]
     ::hedrift::liberty::write $path $header [dict merge $corner [dict create library [ondemand_name $name $cellKey]]] \
         $cells $comment
     forget $path
@@ -506,8 +741,11 @@ proc ::hedrift::calculator::ondemand_name {stateName cellKey} {
 }
 
 # A built corner's Liberty when it holds the cell; otherwise the
-# on-demand library of the state, built when it is missing or does not
-# read back with its validation rows. Returns {library csv}.
+# on-demand library of the state, built when it is missing, when its
+# dependency key differs from that of today's inputs, or when it does
+# not read back with its validation rows. A rebuild takes its runs from
+# the deck cache, so only a deck whose text changed is simulated.
+# Returns {library csv}.
 proc ::hedrift::calculator::library_path {corner cellKey header} {
     set name [dict get $corner name]
     set cellDef [::hedrift::cell $cellKey]
@@ -525,7 +763,13 @@ proc ::hedrift::calculator::library_path {corner cellKey header} {
     set csv [file rootname $path].csv
     set libraryName [ondemand_name $name $cellKey]
     if {[file exists $path]} {
-        set problem [library_problem $path $csv $name $cellDef]
+        set inputs [dependency_inputs $corner $cellKey $header]
+        set problem [key_problem $path [dependency_key $inputs] $inputs]
+        set words "is out of date"
+        if {$problem eq ""} {
+            set words "does not read back"
+            set problem [string range [regsub -all {\s+} [library_problem $path $csv $name $cellDef] " "] 0 199]
+        }
 
         # a file of an older build may carry another library name, and
         # OpenSTA refuses two libraries of one name
@@ -535,13 +779,16 @@ proc ::hedrift::calculator::library_path {corner cellKey header} {
         if {$problem eq ""} {
             return [list $path $csv]
         }
-        set shown [string range [regsub -all {\s+} $problem " "] 0 199]
-        puts stderr "hedrift: on-demand library $path does not read back ($shown); building it again"
+        puts stderr "hedrift: on-demand library $path $words ($problem); building it again"
         file delete -- $path $csv
         forget $path
     }
     build_library $corner $cellKey $header $path $csv
-    set problem [library_problem $path $csv $name $cellDef]
+    set inputs [dependency_inputs $corner $cellKey $header]
+    set problem [key_problem $path [dependency_key $inputs] $inputs]
+    if {$problem eq ""} {
+        set problem [library_problem $path $csv $name $cellDef]
+    }
     if {$problem ne ""} {
         ::hedrift::fail "on-demand library $path does not read back after it was built: $problem"
     }

@@ -338,9 +338,10 @@ test calculator-worst-row-bound {the share of the bound decides, not the error a
 # a group that missed validation
 # ------------------------------------------------------------------
 # An on-demand library of xnor2_1 at 40 mV/10 mV, written by the test
-# from the sample tables: the rows of group A_B0 are simulated 25%
-# (delay) and 10% (slew) slower than its tables at one point, so the
-# group misses and is left out; the other groups match their tables.
+# from the sample tables with the key of today's inputs: the rows of
+# group A_B0 are simulated 25% (delay) and 10% (slew) slower than its
+# tables at one point, so the group misses and is left out; the other
+# groups match their tables.
 proc miss_library {} {
     set corner [::hedrift::calculator::state tt 1.8 25 0.04 0.01]
     set cellDef [::hedrift::cell xnor2_1]
@@ -370,7 +371,8 @@ proc miss_library {} {
     set path [::hedrift::build lib ondemand hedrift_[dict get $corner name]__xnor2_1.lib]
     ::hedrift::validate::write_csv [file rootname $path].csv $rows
     set name [::hedrift::calculator::ondemand_name [dict get $corner name] xnor2_1]
-    ::hedrift::liberty::write $path $::header [dict merge $corner [dict create library $name]] [list $cell]
+    set key [::hedrift::calculator::key_comment [::hedrift::calculator::dependency_inputs $corner xnor2_1 $::header]]
+    ::hedrift::liberty::write $path $::header [dict merge $corner [dict create library $name]] [list $cell] $key
     return $path
 }
 
@@ -478,6 +480,250 @@ test calculator-ondemand-cut-rows {validation rows cut part way are built again}
     set result [::hedrift::calculator::query $query $header]
     list [dict get $result corner] [expr {[llength [::hedrift::validate::read_csv $csv]] - 4 * [centres]}]
 } -result {state_tt_025C_1v80_p30_n10 32}
+
+# ------------------------------------------------------------------
+# dependency key of an on-demand library
+# ------------------------------------------------------------------
+set keyFolder [file join $build keys]
+set keyState [::hedrift::calculator::state tt 1.8 25 0.03 0.01]
+
+proc key_of {overrides {corner ""} {header ""}} {
+    if {$corner eq ""} {
+        set corner $::keyState
+    }
+    if {$header eq ""} {
+        set header $::header
+    }
+    return [::hedrift::calculator::dependency_key \
+                [::hedrift::calculator::dependency_inputs $corner clkinv_8 $header $overrides]]
+}
+
+# A byte-for-byte copy of FILE in FOLDER, its middle byte changed when
+# CHANGE is 1
+proc copy_input {file folder change} {
+    file mkdir $folder
+    set copy [file join $folder [file tail $file]]
+    set channel [open $file rb]
+    set bytes [read $channel]
+    close $channel
+    if {$change} {
+        set middle [expr {[string length $bytes] / 2}]
+        set bytes [string replace $bytes $middle $middle [expr {[string index $bytes $middle] eq "0" ? "1" : "0"}]]
+    }
+    set channel [open $copy wb]
+    puts -nonewline $channel $bytes
+    close $channel
+    return $copy
+}
+
+# A copy of every file of FOLDER, MEMBER's middle byte changed when
+# CHANGE is 1
+proc copy_folder {folder target member change} {
+    file delete -force $target
+    foreach file [glob -types f -directory $folder *] {
+        copy_input $file $target [expr {$change && [file tail $file] eq $member}]
+    }
+    return $target
+}
+
+# The key and input lines of a library's comment replaced by LINES, as
+# key_comment gives them
+proc replace_key_lines {path lines} {
+    set kept {}
+    foreach line [split [::hedrift::read_text $path] \n] {
+        if {[regexp {^ \* (dependency key|input) } $line]} {
+            if {[llength $lines]} {
+                set lines [lassign $lines line]
+                lappend kept " * $line"
+            }
+            continue
+        }
+        lappend kept $line
+    }
+    ::hedrift::write_text $path [join $kept \n]
+}
+
+proc stored_key {path} {
+    set found [dict get [::hedrift::calculator::stored_inputs $path] keys]
+    return [string trim [lindex $found 0]]
+}
+
+proc current_key {} {
+    return [key_of {}]
+}
+
+test calculator-key-inputs {the dependency key follows one changed byte of every kind of input and no copy that is unchanged} -body {
+    set base [key_of {}]
+    set kinds {}
+
+    # files of the kit and of the project
+    foreach {kind file} [list \
+            wrapper   [::hedrift::models::combined continuous models_fet.spice] \
+            netlist   [::hedrift::netlist::kit_spice] \
+            lef       [::hedrift::kit::library_dir lef sky130_fd_sc_hd.lef] \
+            spiceinit [::hedrift::root templates spiceinit] \
+            edge      [::hedrift::root templates edge.tcl] \
+            cells     [::hedrift::root cells sky130_fd_sc_hd.tcl] \
+            grid      [::hedrift::characterise::grid_path tt_025C_1v80 clkinv_8]] {
+        set same    [copy_input $file [file join $keyFolder $kind same] 0]
+        set changed [copy_input $file [file join $keyFolder $kind changed] 1]
+        lappend kinds [list $kind [expr {[key_of [list $kind $same]] eq $base}] \
+                           [expr {[key_of [list $kind $changed]] ne $base}]]
+    }
+
+    # folders of deck templates and of code
+    foreach {kind folder member} [list templates [::hedrift::root templates] arc_point.sp \
+                                       code $::hedrift::lib pool.tcl] {
+        set same    [copy_folder $folder [file join $keyFolder $kind same] $member 0]
+        set changed [copy_folder $folder [file join $keyFolder $kind changed] $member 1]
+        lappend kinds [list $kind [expr {[key_of [list $kind $same]] eq $base}] \
+                           [expr {[key_of [list $kind $changed]] ne $base}]]
+    }
+
+    # a model file that the section includes, in copies of the case library
+    set fine [dict replace $keyState process fine]
+    set cases {}
+    foreach {name change} {same 0 changed 1} {
+        set folder [file join $keyFolder models $name]
+        set library [copy_input [case_path models_sections.lib.spice] $folder 0]
+        copy_input [case_path models_card.spice] $folder $change
+        dict set cases $name [key_of [list models $library] $fine]
+    }
+    set caseBase [key_of [list models [case_path models_sections.lib.spice]] $fine]
+    lappend kinds [list models [expr {[dict get $cases same] eq $caseBase}] [expr {[dict get $cases changed] ne $caseBase}]]
+
+    # ngspice version, kit header and state
+    set version [::hedrift::deck::ngspice_version]
+    lappend kinds [list version [expr {[key_of [list version $version]] eq $base}] \
+                       [expr {[key_of [list version $version.1]] ne $base}]]
+    set otherHeader [dict replace $header slew_derate_from_library 0.5]
+    lappend kinds [list header [expr {[key_of {} "" $header] eq $base}] [expr {[key_of {} "" $otherHeader] ne $base}]]
+    set other [::hedrift::calculator::state tt 1.8 25 0.03 0.011]
+    lappend kinds [list state [expr {[key_of {} $keyState] eq $base}] [expr {[key_of {} $other] ne $base}]]
+} -result {{wrapper 1 1} {netlist 1 1} {lef 1 1} {spiceinit 1 1} {edge 1 1} {cells 1 1} {grid 1 1} {templates 1 1} {code 1 1} {models 1 1} {version 1 1} {header 1 1} {state 1 1}}
+
+test calculator-key-unknown-input {an input a dependency key does not know fails} -body {
+    key_of {template /tmp}
+} -returnCodes error -match glob -result {unknown input template of a dependency key (models, *)}
+
+test calculator-key-stored {an on-demand library carries the key of today's inputs} -body {
+    ::hedrift::calculator::query $query $header
+    list [expr {[stored_key $ondemand] eq [current_key]}] \
+         [::hedrift::calculator::key_problem $ondemand [current_key] \
+              [::hedrift::calculator::dependency_inputs $keyState clkinv_8 $header]]
+} -result {1 {}}
+
+test calculator-key-repeat {a repeated query with an unchanged key leaves the library as it is and runs no simulation} -body {
+    ::hedrift::calculator::query $query $header
+    set text [::hedrift::read_text $ondemand]
+    set before [::hedrift::pool::counts]
+    set result [::hedrift::calculator::query [dict merge $query {slew 0.2 load 0.05}] $header]
+    list [expr {[::hedrift::pool::counts] eq $before}] [expr {[::hedrift::read_text $ondemand] eq $text}] \
+         [expr {[stored_key $ondemand] eq [current_key]}] [dict get $result corner]
+} -errorOutput {} -result {1 1 1 state_tt_025C_1v80_p30_n10}
+
+# The inputs are hashed and the key made once a run: the counts of
+# both hash procs after three queries, the first with empty caches.
+test calculator-key-once {the dependency key of a state is made once a run} -setup {
+    set ::hedrift::calculator::inputs {}
+    set ::hedrift::calculator::keys {}
+    set hashed {file_hashes 0 sha256_text 0}
+    rename ::hedrift::calculator::file_hashes ::hedrift::calculator::file_hashes_kept
+    proc ::hedrift::calculator::file_hashes {paths} {
+        dict incr ::hashed file_hashes
+        return [::hedrift::calculator::file_hashes_kept $paths]
+    }
+    rename ::hedrift::models::sha256_text ::hedrift::models::sha256_text_kept
+    proc ::hedrift::models::sha256_text {text} {
+        dict incr ::hashed sha256_text
+        return [::hedrift::models::sha256_text_kept $text]
+    }
+} -body {
+    foreach slew {0.05 0.1 0.2} {
+        ::hedrift::calculator::query [dict merge $query [list slew $slew]] $header
+    }
+    set hashed
+} -cleanup {
+    rename ::hedrift::calculator::file_hashes {}
+    rename ::hedrift::calculator::file_hashes_kept ::hedrift::calculator::file_hashes
+    rename ::hedrift::models::sha256_text {}
+    rename ::hedrift::models::sha256_text_kept ::hedrift::models::sha256_text
+} -result {file_hashes 1 sha256_text 2}
+
+# The committed edge with one letter of its title changed, so that the
+# points and every deck stay as they were while the file's hash moves
+test calculator-key-changed-input {a library built before an input changed is built again from the cache, naming the input, and once more when it changes back} -setup {
+    set whole [::hedrift::calculator::query $query $header]
+    set edited [file join $keyFolder edge_title edge.tcl]
+    file mkdir [file dirname $edited]
+    set text [::hedrift::read_text [::hedrift::root templates edge.tcl]]
+    ::hedrift::write_text $edited [string map {"edge.tcl  declared" "edge.tcl  Declared"} $text]
+    set saved $::hedrift::edge::file
+} -body {
+    set before [dict get [::hedrift::pool::counts] runs]
+    set ::hedrift::edge::file $edited
+    set changed [::hedrift::calculator::query $query $header]
+    set changedKey [expr {[stored_key $ondemand] eq [current_key]}]
+    set ::hedrift::edge::file $saved
+    set back [::hedrift::calculator::query $query $header]
+    list [expr {[dict get $changed delay] == [dict get $whole delay]}] [expr {[dict get $back slew] == [dict get $whole slew]}] \
+         $changedKey [expr {[stored_key $ondemand] eq [current_key]}] \
+         [expr {[dict get [::hedrift::pool::counts] runs] - $before}]
+} -cleanup {
+    set ::hedrift::edge::file $saved
+} -errorOutput "hedrift: on-demand library $ondemand is out of date (its dependency key differs: edge edge.tcl changed); building it again
+hedrift: on-demand library $ondemand is out of date (its dependency key differs: edge edge.tcl changed); building it again
+" -result {1 1 1 1 0}
+
+# A library made from other model cards: its stored line of the kit's
+# models_fet.spice and its key say so, as a library built before a
+# change of the kit would.
+test calculator-key-old-models {a library built from other model files is built again, naming the file, and answers} -body {
+    set whole [::hedrift::calculator::query $query $header]
+    set inputs [::hedrift::calculator::dependency_inputs $keyState clkinv_8 $header]
+    set index [lsearch -glob $inputs "model continuous/models_fet.spice *"]
+    set old [lreplace $inputs $index $index "model continuous/models_fet.spice [string repeat 0 64]"]
+    replace_key_lines $ondemand [split [::hedrift::calculator::key_comment $old] \n]
+    set planted [stored_key $ondemand]
+
+    set before [dict get [::hedrift::pool::counts] runs]
+    set again [::hedrift::calculator::query $query $header]
+    list [expr {$planted ne [current_key]}] [expr {[dict get $again delay] == [dict get $whole delay]}] \
+         [expr {[dict get [::hedrift::pool::counts] runs] - $before}] [expr {[stored_key $ondemand] eq [current_key]}]
+} -errorOutput "hedrift: on-demand library $ondemand is out of date (its dependency key differs: model continuous/models_fet.spice changed); building it again
+" -result {1 1 0 1}
+
+test calculator-key-missing {a library without a key line, as written before the key, is built again} -body {
+    set whole [::hedrift::calculator::query $query $header]
+    replace_key_lines $ondemand {}
+    set before [dict get [::hedrift::pool::counts] runs]
+    set again [::hedrift::calculator::query $query $header]
+    list [expr {[dict get $again delay] == [dict get $whole delay]}] \
+         [expr {[dict get [::hedrift::pool::counts] runs] - $before}] [expr {[stored_key $ondemand] eq [current_key]}]
+} -errorOutput "hedrift: on-demand library $ondemand is out of date (it carries no dependency key); building it again
+" -result {1 0 1}
+
+test calculator-key-garbled {a library whose key line is garbled is built again} -body {
+    set whole [::hedrift::calculator::query $query $header]
+    set lines [split [::hedrift::calculator::key_comment [::hedrift::calculator::dependency_inputs $keyState clkinv_8 $header]] \n]
+    replace_key_lines $ondemand [lreplace $lines 0 0 "dependency key [string range [current_key] 0 31]"]
+    set before [dict get [::hedrift::pool::counts] runs]
+    set again [::hedrift::calculator::query $query $header]
+    list [expr {[dict get $again delay] == [dict get $whole delay]}] \
+         [expr {[dict get [::hedrift::pool::counts] runs] - $before}] [expr {[stored_key $ondemand] eq [current_key]}]
+} -match glob -errorOutput "hedrift: on-demand library $ondemand is out of date (its dependency key is garbled ('\[0-9a-f\]*')); building it again
+" -result {1 0 1}
+
+test calculator-key-lines-changed {a library whose input lines were edited under a key that still matches is built again} -body {
+    set whole [::hedrift::calculator::query $query $header]
+    set lines [split [::hedrift::calculator::key_comment [::hedrift::calculator::dependency_inputs $keyState clkinv_8 $header]] \n]
+    replace_key_lines $ondemand [lreplace $lines end end "input grid tt_025C_1v80/clkinv_8.tcl none"]
+    set before [dict get [::hedrift::pool::counts] runs]
+    set again [::hedrift::calculator::query $query $header]
+    list [expr {[dict get $again delay] == [dict get $whole delay]}] \
+         [expr {[dict get [::hedrift::pool::counts] runs] - $before}] [expr {[stored_key $ondemand] eq [current_key]}]
+} -errorOutput "hedrift: on-demand library $ondemand is out of date (its input lines do not match its dependency key); building it again
+" -result {1 0 1}
 
 # ------------------------------------------------------------------
 # command line
