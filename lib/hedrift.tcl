@@ -6,6 +6,10 @@ package require Tcl 8.6
 namespace eval ::hedrift {
     variable lib  [file normalize [file dirname [info script]]]
     variable root [file dirname $lib]
+    # folders this process has written temporary files into, and its
+    # lists of them
+    variable written {}
+    variable lists   {}
 }
 
 # ------------------------------------------------------------------
@@ -60,6 +64,7 @@ proc ::hedrift::write_text {path text} {
     }
     set folder [file dirname $path]
     file mkdir $folder
+    note_folder $folder
     set temporary [file join $folder .[file tail $path].[pid].tmp]
     set channel [open $temporary w]
     if {[catch {puts -nonewline $channel $text; close $channel} message]} {
@@ -72,6 +77,85 @@ proc ::hedrift::write_text {path text} {
         fail "cannot write $path: $message"
     }
     return $path
+}
+
+# ------------------------------------------------------------------
+# temporary files of ended processes
+# ------------------------------------------------------------------
+# A signal can end a process between the write of a temporary file and
+# its rename, and Tcl cannot catch one. Each process therefore lists in
+# build/temporaries/PID every folder it writes temporary files into,
+# before the first one, and every command starts by sweeping the
+# folders listed by processes that have ended.
+
+# Without /proc no process can be judged, so each counts as running.
+proc ::hedrift::ended {pid} {
+    return [expr {[file isdirectory /proc/[pid]] && ![file exists /proc/$pid]}]
+}
+
+# The temporary files of write_text (.NAME.PID.tmp) in a folder whose
+# process has ended
+proc ::hedrift::sweep_folder {folder} {
+    foreach path [glob -nocomplain -types f -directory $folder .*.tmp] {
+        if {[regexp {^\..+\.([1-9][0-9]*)\.tmp$} [file tail $path] -> pid] && [ended $pid]} {
+            file delete -- $path
+        }
+    }
+}
+
+# The first write into a folder sweeps it and adds it to the list. The
+# list goes when the process calls exit, as no temporary file is left
+# open then.
+proc ::hedrift::note_folder {folder} {
+    variable written
+    variable lists
+    set list [build temporaries [pid]]
+    if {[dict exists $written [list $list $folder]]} {
+        return
+    }
+    sweep_folder $folder
+    if {$list ni $lists} {
+        file mkdir [file dirname $list]
+        trace add execution exit enter [list ::hedrift::drop_list $list]
+        lappend lists $list
+    }
+    set channel [open $list a]
+    puts $channel [file normalize $folder]
+    close $channel
+    dict set written [list $list $folder] 1
+}
+
+proc ::hedrift::drop_list {list args} {
+    file delete -- $list
+}
+
+# Temporary files listed by processes that have ended, and the ngspice
+# run folders (build/runs/processPID) those processes left. Another
+# command may sweep at the same time, so a list or folder that has
+# just gone is passed over.
+proc ::hedrift::sweep {} {
+    foreach list [glob -nocomplain -types f -directory [build temporaries] *] {
+        if {![regexp {^[1-9][0-9]*$} [file tail $list]] || ![ended [file tail $list]]} continue
+        if {[catch {read_text $list} text]} {
+            if {[file exists $list]} {
+                fail $text
+            }
+            continue
+        }
+        foreach folder [split $text \n] {
+            if {$folder ne "" && [file isdirectory $folder]} {
+                sweep_folder $folder
+            }
+        }
+        file delete -- $list
+    }
+    foreach folder [glob -nocomplain -types d -directory [build runs] process*] {
+        if {[regexp {^process([1-9][0-9]*)$} [file tail $folder] -> pid] && [ended $pid]} {
+            if {[catch {file delete -force -- $folder} message] && [file exists $folder]} {
+                fail "cannot remove the run folder $folder of ended process $pid: $message"
+            }
+        }
+    }
 }
 
 # ------------------------------------------------------------------

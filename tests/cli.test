@@ -408,6 +408,70 @@ test cli-write-text-file {write_text writes a file and leaves no temporary file}
 } -result [list "a,b\n" {}]
 
 # ------------------------------------------------------------------
+# temporary files of ended processes
+# ------------------------------------------------------------------
+# the pid of a shell that has exited
+proc ended_pid {} {
+    return [exec sh -c {echo $$}]
+}
+
+# Files of a folder, the pids shown as DEAD, LIVE and CHILD
+proc files_in {folder pids} {
+    set names [glob -nocomplain -tails -types {f d} -directory $folder * .*]
+    lsort [string map $pids [lsearch -all -inline -not -regexp $names {^\.\.?$}]]
+}
+
+test cli-sweep-folder {a sweep removes the temporary files of ended processes and leaves those of running ones and names without a pid} -body {
+    set folder [out_folder sweep_folder]
+    set dead [ended_pid]
+    foreach name [list .a.lib.$dead.tmp .b.csv.[pid].tmp .c.tmp .d.lib.tmp .e.lib.x$dead.tmp \
+                      .f.lib.0$dead.tmp g.lib.$dead.tmp .h.lib.$dead.tmp.x] {
+        close [open [file join $folder $name] w]
+    }
+    ::hedrift::sweep_folder $folder
+    files_in $folder [list $dead DEAD [pid] LIVE]
+} -result {.b.csv.LIVE.tmp .c.tmp .d.lib.tmp .e.lib.xDEAD.tmp .f.lib.0DEAD.tmp .h.lib.DEAD.tmp.x g.lib.DEAD.tmp}
+
+# A child process killed by SIGTERM half way through write_text, then
+# a refused delay command in the same build folder
+test cli-sweep-killed {a write ended by SIGTERM leaves its temporary file, and the next command removes it and the process's run folder} -setup {
+    set build [file join $outDir sweep_killed]
+    file delete -force $build
+    set folder [file join $build lib ondemand]
+    file mkdir $folder [file join $build runs process[pid]]
+    close [open [file join $folder .kept.lib.[pid].tmp] w]
+    set saved $::env(HEDRIFT_BUILD)
+    set ::env(HEDRIFT_BUILD) $build
+} -body {
+    catch {exec [info nameofexecutable] [case_path write_killed.tcl] [file join $folder hedrift_x.lib]} message options
+    lassign [dict get $options -errorcode] kind child signal
+    set pids [list $child CHILD [pid] LIVE]
+    set killed [list $kind $signal [file size [file join $folder .hedrift_x.lib.$child.tmp]] [files_in $folder $pids] \
+                    [files_in [file join $build temporaries] $pids] [files_in [file join $build runs] $pids]]
+
+    set code [catch {exec [info nameofexecutable] $bin delay -cell clkinv_8} message]
+    list $killed [list $code $message [files_in $folder $pids] [files_in [file join $build temporaries] $pids] \
+                      [files_in [file join $build runs] $pids]]
+} -cleanup {
+    set ::env(HEDRIFT_BUILD) $saved
+    file delete -force $build
+} -result {{CHILDKILLED SIGTERM 8192 {.hedrift_x.lib.CHILD.tmp .kept.lib.LIVE.tmp} CHILD {processCHILD processLIVE}} {1 {hedrift-005: delay needs -arc} .kept.lib.LIVE.tmp {} processLIVE}}
+
+test cli-sweep-list-dropped {a command that writes and ends normally leaves no list of its folders} -setup {
+    set build [file join $outDir sweep_list]
+    file delete -force $build
+    set saved $::env(HEDRIFT_BUILD)
+    set ::env(HEDRIFT_BUILD) $build
+} -body {
+    exec [info nameofexecutable] $bin netlists -corner tt_025C_1v80 -cells clkinv_8
+    list [llength [glob -nocomplain -directory [file join $build netlists tt_025C_1v80] -types f *]] \
+         [file isdirectory [file join $build temporaries]] [glob -nocomplain -directory [file join $build temporaries] *]
+} -cleanup {
+    set ::env(HEDRIFT_BUILD) $saved
+    file delete -force $build
+} -result {1 1 {}}
+
+# ------------------------------------------------------------------
 # built list
 # ------------------------------------------------------------------
 # bin/hedrift COMMAND with HEDRIFT_BUILT naming a list of no corner
