@@ -86,13 +86,19 @@ proc ::hedrift::deck::ngspice_version {} {
 # a complete cache key.
 proc ::hedrift::deck::setting {corner cell} {
     set models [::hedrift::models::section_lines [dict get $corner process]]
-    set aged [expr {[dict get $corner dvth_p] != 0 || [dict get $corner dvth_n] != 0}]
-    if {$aged} {
-        lappend models ".include [::hedrift::models::wrapper_path]"
-    }
     set hashes {}
     foreach file [::hedrift::models::included_files $models] {
         lappend hashes "[file tail $file]=[string range [::hedrift::models::sha256_file $file] 0 15]"
+    }
+
+    # The wrapper file is included by its bare name, which the pool
+    # places in every run folder, so that no deck holds a path of the
+    # checkout or build folder and a copied tree keeps its cache keys.
+    set aged [expr {[dict get $corner dvth_p] != 0 || [dict get $corner dvth_n] != 0}]
+    if {$aged} {
+        set wrapper [::hedrift::models::wrapper_path]
+        lappend models ".include [file tail $wrapper]"
+        lappend hashes "[file tail $wrapper]=[string range [::hedrift::models::sha256_file $wrapper] 0 15]"
     }
     lappend hashes "spiceinit=[string range [::hedrift::models::sha256_file [::hedrift::root templates spiceinit]] 0 15]"
     set netlist [::hedrift::netlist::text $cell [dict get $corner dvth_p] [dict get $corner dvth_n]]

@@ -274,11 +274,15 @@ proc ::hedrift::models::wrapper_text {{path ""}} {
     return $out
 }
 
+proc ::hedrift::models::wrapper_file {} {
+    return hedrift_wrappers.spice
+}
+
 # The file is read back only when its size or time of change differs
 # from the last write, so a hand edit is still written over.
 proc ::hedrift::models::wrapper_path {} {
     variable wrapperStamp
-    set path [::hedrift::build models hedrift_wrappers.spice]
+    set path [::hedrift::build models [wrapper_file]]
     set text [wrapper_text]
     set stamp [expr {[file exists $path] ? [list $path [file size $path] [file mtime $path] $text] : ""}]
     if {[info exists wrapperStamp] && $stamp eq $wrapperStamp} {

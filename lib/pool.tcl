@@ -145,11 +145,15 @@ proc ::hedrift::pool::run {jobs {count ""}} {
     # Run folders belong to this process, so that two runs sharing a
     # build folder never touch each other's decks.
     set spiceinit [::hedrift::root templates spiceinit]
+    set wrapper [wrapper_needed $queue]
     set own [::hedrift::build runs process[pid]]
     for {set index 0} {$index < $count} {incr index} {
         set folder [file join $own worker$index]
         file mkdir $folder
         file copy -force $spiceinit [file join $folder .spiceinit]
+        if {$wrapper ne ""} {
+            file copy -force $wrapper [file join $folder [file tail $wrapper]]
+        }
         dict set busy $index ""
     }
     variable quiet
@@ -176,6 +180,17 @@ proc ::hedrift::pool::run {jobs {count ""}} {
         ::hedrift::fail "[llength $failures] ngspice run(s) failed:\n[join $failures \n]"
     }
     return $results
+}
+
+# The wrapper file when a deck includes it by its bare name
+proc ::hedrift::pool::wrapper_needed {jobs} {
+    set card "^\\.include [string map {. \\.} [::hedrift::models::wrapper_file]]\\s*\$"
+    foreach job $jobs {
+        if {[regexp -line -- $card [dict get $job text]]} {
+            return [::hedrift::models::wrapper_path]
+        }
+    }
+    return ""
 }
 
 proc ::hedrift::pool::active {} {

@@ -275,4 +275,33 @@ test wrapper-nmos-20mv {20 mV on every NMOS: wrapper equals delvto alter} -body 
     state_problems nmos
 } -result {}
 
+# ------------------------------------------------------------------
+# deck text of two build folders
+# ------------------------------------------------------------------
+# An aged deck made in two build folders is the same text, so that a
+# copied checkout or the tests' own build folder hits the cache of
+# the main build. Neither text names a build folder.
+proc aged_deck_in {folder} {
+    set saved $::env(HEDRIFT_BUILD)
+    set ::env(HEDRIFT_BUILD) $folder
+    try {
+        set corner [::hedrift::corner tt_025C_1v80_aged_p50_n20]
+        set setting [::hedrift::deck::setting $corner [dict get [::hedrift::cell clkinv_8] name]]
+        return [dict get $setting models]\n[dict get $setting hashes]
+    } finally {
+        set ::env(HEDRIFT_BUILD) $saved
+    }
+}
+
+test wrapper-deck-folders {an aged deck made in two build folders is the same text and names neither} -body {
+    set first  [file join $::env(HEDRIFT_BUILD) one]
+    set second [file join $::env(HEDRIFT_BUILD) two]
+    set textOne [aged_deck_in $first]
+    set textTwo [aged_deck_in $second]
+    list [expr {$textOne eq $textTwo}] [string first $first $textOne] [string first $second $textTwo] \
+        [string first [file dirname $::testsDir] $textOne] \
+        [regexp -line {^\.include hedrift_wrappers\.spice$} $textOne] \
+        [regexp {hedrift_wrappers\.spice=[0-9a-f]{16}} $textOne]
+} -result {1 -1 -1 -1 1 1}
+
 cleanupTests
