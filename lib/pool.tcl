@@ -18,6 +18,13 @@ namespace eval ::hedrift::pool {
     variable reported 0
     variable quiet   10
     variable durations {}
+
+    # Seconds a run may give no output before the watchdog ends it. The
+    # longest deck of `hedrift characterise -corner tt_025C_1v80` at
+    # 7910515 (123 decks, two workers, empty cache) took 8.74 s, the
+    # a21oi_2 B1 arc; 300 s is 34 times that, for slower machines and
+    # longer decks, because ngspice may print nothing before its end.
+    variable silence 300
 }
 
 # Lines of an ngspice log that make its results worthless. A failed
@@ -194,6 +201,7 @@ proc ::hedrift::pool::stop_all {} {
     variable queue {}
     dict for {index job} $busy {
         if {$job eq "" || ![dict exists $job channel]} continue
+        after cancel [dict get $job watch]
         set channel [dict get $job channel]
         catch {exec kill -TERM {*}[pid $channel]}
         catch {close $channel}
@@ -235,17 +243,57 @@ proc ::hedrift::pool::start {index} {
     fconfigure $channel -blocking 0 -translation auto
     dict set job channel $channel
     dict set job started [clock milliseconds]
+    dict set job watch [watch $index]
     dict set busy $index $job
     incr runs
-    fileevent $channel readable [list ::hedrift::pool::collect $index]
+    fileevent $channel readable [list ::hedrift::pool::guarded collect_run $index]
 }
 
-# An error inside the event handler would otherwise go to bgerror and
+# ------------------------------------------------------------------
+# watchdog
+# ------------------------------------------------------------------
+# The one limit by time: a run that gives no output for the silence is
+# ended and fails, so that a hung ngspice becomes a named failure. It
+# never changes a result, because a run ended so is never stored or
+# retried.
+proc ::hedrift::pool::watch {index} {
+    variable silence
+    return [after [expr {round($silence * 1000)}] [list ::hedrift::pool::guarded silent_run $index]]
+}
+
+# Only the ngspice process is killed, not a process group, so that it
+# stays in hedrift's group and an interrupt at the terminal still
+# reaches it. The channel is closed without waiting for the process.
+proc ::hedrift::pool::silent_run {index} {
+    variable busy
+    variable silence
+    set job [dict get $busy $index]
+    set channel [dict get $job channel]
+    fileevent $channel readable {}
+    catch {exec kill -KILL {*}[pid $channel]}
+    catch {dict append job output [read $channel]}
+    catch {close $channel}
+    dict unset job channel
+    dict set busy $index $job
+    settle $index $job [list "no output from ngspice for $silence s, ended by the watchdog"] 0
+}
+
+# Seconds of silence before a run is ended, or the present value when
+# none is given
+proc ::hedrift::pool::silence {{seconds ""}} {
+    variable silence
+    if {$seconds ne ""} {
+        set silence [::hedrift::number $seconds "watchdog silence (s)" above 0]
+    }
+    return $silence
+}
+
+# An error inside an event handler would otherwise go to bgerror and
 # leave vwait waiting for ever, so it ends the run instead.
-proc ::hedrift::pool::collect {index} {
+proc ::hedrift::pool::guarded {step index} {
     variable fatal
     variable finished
-    if {[catch {collect_run $index} message options]} {
+    if {[catch {$step $index} message options]} {
         set fatal "[dict get $options -errorinfo]"
         if {[dict get $options -errorcode] eq "HEDRIFT"} {
             set fatal $message
@@ -256,25 +304,24 @@ proc ::hedrift::pool::collect {index} {
 
 proc ::hedrift::pool::collect_run {index} {
     variable busy
-    variable results
-    variable failures
-    variable finished
     set job [dict get $busy $index]
     set channel [dict get $job channel]
-    dict append job output [read $channel]
+    set text [read $channel]
+    dict append job output $text
     if {![eof $channel]} {
+        if {$text ne ""} {
+            after cancel [dict get $job watch]
+            dict set job watch [watch $index]
+        }
         dict set busy $index $job
         return
     }
+    after cancel [dict get $job watch]
     fconfigure $channel -blocking 1
     set status [catch {close $channel} message options]
-    variable durations
-    lappend durations [list [dict get $job name] [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]]
     dict unset job channel
     dict set busy $index $job
     set output [dict get $job output]
-    set name [dict get $job name]
-    set deck [dict get $job deck]
 
     # A run counts only when ngspice exited by itself with status 0
     # and printed its closing line; a run ended by a signal may have
@@ -292,15 +339,28 @@ proc ::hedrift::pool::collect_run {index} {
         lappend problems "no closing line from ngspice"
     }
     lappend problems {*}[lrange [log_errors $output] 0 2]
-    set values [parse $output]
-    set absent [missing $values [dict get $job expect]]
+    set absent [missing [parse $output] [dict get $job expect]]
     if {[llength $absent]} {
         lappend problems "[llength $absent] measurement(s) missing, first [lindex $absent 0]"
     }
+    settle $index $job $problems 1
+}
 
-    # a job may offer a changed deck for some failures, which then
-    # runs next on this worker
-    if {[llength $problems] && [dict exists $job retry]} {
+# Stores a good run or keeps the deck of a failed one, then starts the
+# next deck on the worker. A job may offer a changed deck for some
+# failures (retry 1), which then runs next on this worker.
+proc ::hedrift::pool::settle {index job problems retry} {
+    variable busy
+    variable results
+    variable failures
+    variable finished
+    variable durations
+    set name [dict get $job name]
+    set deck [dict get $job deck]
+    set output [dict get $job output]
+    lappend durations [list $name [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]]
+
+    if {$retry && [llength $problems] && [dict exists $job retry]} {
         set again [{*}[dict get $job retry] $job $problems]
         if {$again ne ""} {
             say "hedrift: $name: [lindex $problems 0]; running a changed deck"
@@ -325,6 +385,7 @@ proc ::hedrift::pool::collect_run {index} {
         ::hedrift::write_text [file rootname $kept].log $output
         lappend failures "$name: [join $problems {; }]; deck $kept"
     } else {
+        set values [parse $output]
         ::hedrift::write_text [cache_path [dict get $job key]] [cache_text $values]
         dict set results $name $values
         file delete $deck

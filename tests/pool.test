@@ -314,6 +314,101 @@ test pool-closing-line {only ngspice's own last line counts as closing} -body {
 } -result {1 0 0 0}
 
 # ------------------------------------------------------------------
+# a run that stops answering
+# ------------------------------------------------------------------
+# Runs one stand-in deck in MODE with the watchdog's silence set to
+# SECONDS and the stand-in's variables VALUES (names without STANDIN_).
+# Returns {status message stored runFolder elapsed}, elapsed in s.
+proc watched_run {mode seconds name {values {}}} {
+    set saved [::hedrift::pool::silence]
+    set path $::env(PATH)
+    set ::env(PATH) [case_path standin]:$path
+    set ::env(STANDIN_MODE) $mode
+    dict for {key value} $values {
+        set ::env(STANDIN_$key) $value
+    }
+    set job [dict create name $name text "* stand-in $mode [clock microseconds]\n" expect {w_a}]
+    set started [clock milliseconds]
+    try {
+        ::hedrift::pool::silence $seconds
+        set status [catch {::hedrift::pool::run [list $job]} message]
+    } finally {
+        ::hedrift::pool::silence $saved
+        set ::env(PATH) $path
+        unset ::env(STANDIN_MODE)
+        dict for {key value} $values {
+            unset ::env(STANDIN_$key)
+        }
+    }
+    list $status $message [file exists [cache_file [dict get $job text]]] \
+        [file exists [::hedrift::build runs process[pid]]] \
+        [expr {([clock milliseconds] - $started) / 1000.0}]
+}
+
+# the kept deck of a watchdog failure of job NAME, or an error
+proc watchdog_deck {message name seconds} {
+    set pattern "^$name: no output from ngspice for $seconds s, ended by the watchdog; deck (\\S+)\$"
+    if {![regexp -line $pattern $message -> deck]} {
+        error "no watchdog line for $name in: $message"
+    }
+    return $deck
+}
+
+test pool-watchdog-silent {a run silent past the watchdog's limit fails naming its deck and keeps nothing else} -body {
+    lassign [watched_run silent 1.5 hung] status message stored folder elapsed
+    set deck [watchdog_deck $message hung 1.5]
+    list $status [under_failed $deck] [file isfile [file rootname $deck].log] $stored $folder \
+        [expr {$elapsed < 10}]
+} -result {1 1 1 0 0 1}
+
+test pool-watchdog-inside {gaps of output just inside the limit, longer together, are left to finish} -body {
+    lassign [watched_run gaps 1.5 talking {GAP 1.0 GAPS 3}] status message stored folder elapsed
+    list $status $message $stored $folder [expr {$elapsed > 1.5}]
+} -result {0 {talking {w_a 2.1106e-08}} 1 0 1}
+
+test pool-watchdog-past {one silence just past the limit ends a run that would have finished cleanly} -body {
+    lassign [watched_run gaps 1.5 late {GAP 2.0 GAPS 1}] status message stored folder elapsed
+    set deck [watchdog_deck $message late 1.5]
+    list $status [under_failed $deck] $stored $folder
+} -result {1 1 0 0}
+
+test pool-watchdog-setting {a silence of zero, below zero or not a decimal number is refused and the old one kept} -body {
+    set before [::hedrift::pool::silence]
+    set refused [lmap value {0 -1 1s 0x10} {
+        list [catch {::hedrift::pool::silence $value} message] $message
+    }]
+    list $refused [expr {[::hedrift::pool::silence] == $before}]
+} -result {{{1 {watchdog silence (s) must be above 0: 0}} {1 {watchdog silence (s) must be above 0: -1}} {1 {watchdog silence (s) is not a decimal number: '1s'}} {1 {watchdog silence (s) is not a decimal number: '0x10'}}} 1}
+
+# bin/hedrift run by a script that sets the silence first, with the
+# silent stand-in first on PATH and a cache of its own
+test pool-watchdog-command {at the command line a silent run is error 007 naming the deck} -body {
+    set build [::hedrift::build watchdog_command]
+    file delete -force $build
+    set script [::hedrift::write_text [::hedrift::build watchdog_command.tcl] [string map \
+        [list @LIB@ [::hedrift::root lib] @BIN@ [::hedrift::root bin hedrift]] {
+            lappend auto_path @LIB@
+            package require hedrift
+            ::hedrift::pool::silence 1
+            set argv {characterise -corner tt_025C_1v80 -cells clkinv_8 -workers 2}
+            source @BIN@
+        }]]
+    set saved [list $::env(PATH) $::env(HEDRIFT_BUILD) $::env(HEDRIFT_CACHE)]
+    set ::env(PATH) [case_path standin]:$::env(PATH)
+    set ::env(STANDIN_MODE) silent
+    set ::env(HEDRIFT_BUILD) $build
+    set ::env(HEDRIFT_CACHE) [file join $build cache]
+    set status [catch {exec [info nameofexecutable] $script 2>@1} output options]
+    lassign $saved ::env(PATH) ::env(HEDRIFT_BUILD) ::env(HEDRIFT_CACHE)
+    unset ::env(STANDIN_MODE)
+    set lines [split $output \n]
+    set first [lsearch -inline $lines hedrift-*]
+    set decks [regexp -all -line {^\S+: no output from ngspice for 1 s, ended by the watchdog; deck \S+/runs/failed/[0-9a-f]+\.sp$} $output]
+    list $status [lindex [dict get $options -errorcode] end] [string match "hedrift-007: *" $first] \
+        [expr {$decks > 0}] [llength [glob -nocomplain -directory [file join $build cache] *]]
+} -result {1 1 1 1 0}
+
+# ------------------------------------------------------------------
 # cache entries with a checksum
 # ------------------------------------------------------------------
 # Returns {runs rejected value} of a second run of JOB after EDIT has
