@@ -492,12 +492,15 @@ proc ::hedrift::ringsim::check_row {row where} {
     if {[string trim [dict get $row schedule]] eq ""} {
         ::hedrift::fail "$where: empty schedule"
     }
-    foreach field {stress_voltage sense_supply fresh_frequency aged_frequency} {
+    foreach field {sense_supply fresh_frequency aged_frequency} {
         ::hedrift::number [dict get $row $field] "$where: $field" above 0
     }
-    foreach field {stress_temperature sense_temperature} {
-        ::hedrift::number [dict get $row $field] "$where: $field" above -273.15
-    }
+    ::hedrift::number [dict get $row sense_temperature] "$where: sense_temperature" above -273.15
+
+    # the stress within the stress model's own limits
+    set limits $::hedrift::stress::limits
+    ::hedrift::number [dict get $row stress_voltage] "$where: stress_voltage" {*}[dict get $limits volts]
+    ::hedrift::number [dict get $row stress_temperature] "$where: stress_temperature" {*}[dict get $limits tempC]
     if {[dict get $row mode] ni $modes} {
         ::hedrift::fail "$where: mode must be [join $modes { or }], not '[dict get $row mode]'"
     }

@@ -371,6 +371,27 @@ test cli-ringsim-stress-temp-limits {stress temperatures just inside and just pa
     {1 {hedrift-007: -out OUT/temp_top_out is a folder, not a file} 0 0 0} \
     {1 {hedrift-006: -stress_temp must be at most 400: 400.001} 0 0 0}]
 
+# ringsim of the three-stage case ring at one stress voltage with a
+# folder as -out, which stops a value that passes before any run
+proc ringsim_volts {folder volts} {
+    set out [out_folder ${folder}_out]
+    lassign [hedrift $folder ringsim -rings [case_path ringsim_ring3.tcl] -corner tt_025C_1v80 \
+                 -dvth_p 0.05 -dvth_n 0.02 -stress_voltage $volts -stress_temp 125 -out $out -workers 1] \
+        status output errors ran
+    list $status [string map [list $::outDir OUT] $errors] $ran [string match *ngspice:* $output$errors]
+}
+
+test cli-ringsim-stress-voltage-limits {stress voltages just inside and just past both limits of the stress model} -body {
+    lmap {name volts} {volts_zero 0 volts_above 0.001 volts_top 10 volts_past 10.001 volts_eleven 11} {
+        ringsim_volts $name $volts
+    }
+} -result [list \
+    {1 {hedrift-006: -stress_voltage must be above 0: 0} 0 0} \
+    {1 {hedrift-007: -out OUT/volts_above_out is a folder, not a file} 0 0} \
+    {1 {hedrift-007: -out OUT/volts_top_out is a folder, not a file} 0 0} \
+    {1 {hedrift-006: -stress_voltage must be at most 10: 10.001} 0 0} \
+    {1 {hedrift-006: -stress_voltage must be at most 10: 11} 0 0}]
+
 test cli-inverse-planted {inverse refuses a -planted other than fixed or a count of at least 1 before any run} -body {
     lmap {name value} {planted_zero 0 planted_negative -1 planted_fraction 2.5 planted_word Fixed} {
         inverse_at $name law -planted $value

@@ -474,4 +474,19 @@ test ringsim-file-limits {a negative precision and a zero sense supply are refus
          [file exists [file join $::build limits.csv]]
 } -result {1 {frequency row 1: precision must be at least 0: -0.0001} 1 {frequency row 1: sense_supply must be above 0: 0} 0}
 
+# The stress of a row is held to the stress model's own limits, as the
+# command line holds -stress_voltage and -stress_temp.
+test ringsim-file-stress-limits {a row's stress voltage and temperature just inside and just past the stress model's limits} -body {
+    set row [lindex [::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_good.csv]] 0]
+    lmap {field value} {stress_voltage 0 stress_voltage 0.001 stress_voltage 10 stress_voltage 10.001
+                        stress_temperature -273.15 stress_temperature -273.149
+                        stress_temperature 400 stress_temperature 400.001} {
+        if {[catch {::hedrift::ringsim::check_row [dict replace $row $field $value] row} message]} {
+            set message
+        } else {
+            dict get $message $field
+        }
+    }
+} -result {{row: stress_voltage must be above 0: 0} 0.001 10 {row: stress_voltage must be at most 10: 10.001} {row: stress_temperature must be above -273.15: -273.15} -273.149 400 {row: stress_temperature must be at most 400: 400.001}}
+
 cleanupTests
