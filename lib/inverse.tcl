@@ -742,20 +742,8 @@ proc ::hedrift::inverse::solve {tables measured run} {
 # pair order. The measurements advance together, so that each round
 # of runs is one call.
 proc ::hedrift::inverse::solve_all {tables measuredList run} {
-    variable stepLimit
     variable steps
-    variable playbackShift
-
-    # table estimates and the checks of each set
-    set cases {}
-    foreach measured $measuredList {
-        lassign [check_measured $tables $measured] names shifts sigmas
-        set start [estimate $tables $names $shifts]
-        lassign [table_point $tables $names $start] -> jacobian
-        check_set $jacobian $sigmas $names
-        lappend cases [dict create names $names shifts $shifts sigmas $sigmas estimate $start \
-                           pair $start jacobian $jacobian steps 0 state evaluate history {}]
-    }
+    set cases [lmap measured $measuredList {start_case $tables $measured}]
 
     # rounds of direct runs
     for {set round 0} {$round <= $steps + 1} {incr round} {
@@ -779,76 +767,95 @@ proc ::hedrift::inverse::solve_all {tables measuredList run} {
                 }
                 ::hedrift::number [lindex [dict get $results $name] $position] "ring $name: relative frequency shift"
             }]
-            set residual [lmap value $values shift [dict get $case shifts] {expr {$value - $shift}}]
-            if {[dict get $case state] eq "playback"} {
-                dict set case playback [norm $residual]
-                dict set case played $values
-                dict set case state done
-                lset cases $index $case
-                continue
-            }
-
-            # Broyden update from the previous point
-            if {[dict exists $case values]} {
-                set dx [lmap a [dict get $case pair] b [dict get $case previous] {expr {$a - $b}}]
-                set dF [lmap a $values b [dict get $case values] {expr {$a - $b}}]
-                dict set case jacobian [broyden [dict get $case jacobian] $dx $dF]
-            }
-            dict set case values $values
-
-            # Newton step
-            set dx [step [dict get $case jacobian] $residual]
-            set linear [lmap r $residual row [dict get $case jacobian] {
-                expr {$r + [lindex $row 0] * [lindex $dx 0] + [lindex $row 1] * [lindex $dx 1]}
-            }]
-            dict set case residual [norm $linear]
-            dict set case previous [dict get $case pair]
-            dict set case pair [lmap a [dict get $case pair] d $dx {rounded [expr {$a + $d}]}]
-            dict incr case steps
-            set length [expr {hypot([lindex $dx 0], [lindex $dx 1])}]
-            dict lappend case history [format %.4g $length]
-            dict set case last_step $length
-            if {$length < $stepLimit || [dict get $case steps] >= $steps} {
-                dict set case state playback
-                dict set case converged [expr {$length < $stepLimit}]
-            }
-            lset cases $index $case
+            lset cases $index [advance_case $case $values]
         }
     }
 
-    # answers
-    set answers {}
-    foreach case $cases {
-        if {[dict get $case state] ne "done"} {
-            ::hedrift::fail "inverse: a measurement was left unsolved"
-        }
-        set table [dict get $tables [lindex [dict get $case names] 0]]
-        lassign [table_point $tables [dict get $case names] [inside $table [dict get $case pair]]] -> jacobian
-        set checked [check_set $jacobian [dict get $case sigmas] [dict get $case names]]
-        lassign [dict get $checked singular] largest smallest
-        lassign [dict get $case pair] dvthP dvthN
-        lassign [dict get $checked uncertainty] uncertaintyP uncertaintyN
-        lappend answers [dict create \
-            dvth_p        $dvthP \
-            dvth_n        $dvthN \
-            estimate      [dict get $case estimate] \
-            residual      [dict get $case residual] \
-            playback      [dict get $case playback] \
-            playback_bound [expr {$smallest * $playbackShift}] \
-            singular      [dict get $checked singular] \
-            condition     [dict get $checked condition] \
-            uncertainty_p $uncertaintyP \
-            uncertainty_n $uncertaintyN \
-            covariance    [covariance $jacobian [dict get $case sigmas]] \
-            jacobian      $jacobian \
-            rings         [dict get $case names] \
-            measured      [dict get $case shifts] \
-            played        [dict get $case played] \
-            steps         [dict get $case steps] \
-            step_lengths  [dict get $case history] \
-            converged     [dict get $case converged]]
+    return [lmap case $cases {case_answer $tables $case}]
+}
+
+# table estimate and the checks of one measurement's set
+proc ::hedrift::inverse::start_case {tables measured} {
+    lassign [check_measured $tables $measured] names shifts sigmas
+    set start [estimate $tables $names $shifts]
+    lassign [table_point $tables $names $start] -> jacobian
+    check_set $jacobian $sigmas $names
+    return [dict create names $names shifts $shifts sigmas $sigmas estimate $start \
+                pair $start jacobian $jacobian steps 0 state evaluate history {}]
+}
+
+# A case after the direct runs at its pair gave VALUES: the playback
+# recorded, or a Newton step taken and the playback set when the step
+# is short or the steps are used up
+proc ::hedrift::inverse::advance_case {case values} {
+    variable stepLimit
+    variable steps
+    set residual [lmap value $values shift [dict get $case shifts] {expr {$value - $shift}}]
+    if {[dict get $case state] eq "playback"} {
+        dict set case playback [norm $residual]
+        dict set case played $values
+        dict set case state done
+        return $case
     }
-    return $answers
+
+    # Broyden update from the previous point
+    if {[dict exists $case values]} {
+        set dx [lmap a [dict get $case pair] b [dict get $case previous] {expr {$a - $b}}]
+        set dF [lmap a $values b [dict get $case values] {expr {$a - $b}}]
+        dict set case jacobian [broyden [dict get $case jacobian] $dx $dF]
+    }
+    dict set case values $values
+
+    # Newton step
+    set dx [step [dict get $case jacobian] $residual]
+    set linear [lmap r $residual row [dict get $case jacobian] {
+        expr {$r + [lindex $row 0] * [lindex $dx 0] + [lindex $row 1] * [lindex $dx 1]}
+    }]
+    dict set case residual [norm $linear]
+    dict set case previous [dict get $case pair]
+    dict set case pair [lmap a [dict get $case pair] d $dx {rounded [expr {$a + $d}]}]
+    dict incr case steps
+    set length [expr {hypot([lindex $dx 0], [lindex $dx 1])}]
+    dict lappend case history [format %.4g $length]
+    dict set case last_step $length
+    if {$length < $stepLimit || [dict get $case steps] >= $steps} {
+        dict set case state playback
+        dict set case converged [expr {$length < $stepLimit}]
+    }
+    return $case
+}
+
+# The answer of a solved case, with the set checked again at its pair
+proc ::hedrift::inverse::case_answer {tables case} {
+    variable playbackShift
+    if {[dict get $case state] ne "done"} {
+        ::hedrift::fail "inverse: a measurement was left unsolved"
+    }
+    set table [dict get $tables [lindex [dict get $case names] 0]]
+    lassign [table_point $tables [dict get $case names] [inside $table [dict get $case pair]]] -> jacobian
+    set checked [check_set $jacobian [dict get $case sigmas] [dict get $case names]]
+    lassign [dict get $checked singular] largest smallest
+    lassign [dict get $case pair] dvthP dvthN
+    lassign [dict get $checked uncertainty] uncertaintyP uncertaintyN
+    return [dict create \
+        dvth_p        $dvthP \
+        dvth_n        $dvthN \
+        estimate      [dict get $case estimate] \
+        residual      [dict get $case residual] \
+        playback      [dict get $case playback] \
+        playback_bound [expr {$smallest * $playbackShift}] \
+        singular      [dict get $checked singular] \
+        condition     [dict get $checked condition] \
+        uncertainty_p $uncertaintyP \
+        uncertainty_n $uncertaintyN \
+        covariance    [covariance $jacobian [dict get $case sigmas]] \
+        jacobian      $jacobian \
+        rings         [dict get $case names] \
+        measured      [dict get $case shifts] \
+        played        [dict get $case played] \
+        steps         [dict get $case steps] \
+        step_lengths  [dict get $case history] \
+        converged     [dict get $case converged]]
 }
 
 # Direct runs for solve: relative frequency shifts against the table's
@@ -1016,12 +1023,28 @@ proc ::hedrift::inverse::prediction {rings tables other corner pair {options {}}
 # stress-voltage projection (alpha * V^beta) gives the added delay at
 # the nominal stress voltage.
 proc ::hedrift::inverse::stress_projection {points nominal} {
-    ::hedrift::number $nominal "inverse: nominal stress voltage" above 0
-    foreach point $points {
-        if {[lindex $point 0] <= $nominal} {
-            ::hedrift::fail "inverse: stress voltage [lindex $point 0] V is not above the nominal $nominal V"
-        }
-    }
+    check_projection [lmap point $points {lindex $point 0}] $nominal
     set fit [::hedrift::sense::fit $points]
     return [dict merge $fit [dict create nominal $nominal projected [::hedrift::sense::fit_value $fit $nominal]]]
+}
+
+# Stress voltages of a projection: each above the nominal, and as many
+# different ones as the fit needs. The command line checks them before
+# any run.
+proc ::hedrift::inverse::check_projection {voltages nominal} {
+    ::hedrift::number $nominal "inverse: nominal stress voltage" above 0
+    foreach volts $voltages {
+        ::hedrift::number $volts "inverse: stress voltage" above 0
+        if {$volts <= $nominal} {
+            ::hedrift::fail "inverse: stress voltage $volts V is not above the nominal $nominal V"
+        }
+    }
+    set least $::hedrift::sense::leastVoltages
+    set different [llength [lsort -unique -real $voltages]]
+    if {$different < $least} {
+        ::hedrift::fail "inverse: the projection needs frequency files at $least or more stress voltages, not $different"
+    }
+    if {$different != [llength $voltages]} {
+        ::hedrift::fail "inverse: two frequency files of the projection share a stress voltage ([join $voltages {, }] V)"
+    }
 }

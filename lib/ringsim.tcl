@@ -6,8 +6,10 @@ namespace eval ::hedrift::ringsim {
     # periods skipped after the start, then periods averaged
     variable skip      2
     variable count     8
-    # stop time over the time of the last crossing expected; the
-    # tables' period is within 10% of the run's on every ring of rings/
+    # Stop time over the time of the last measured crossing at the
+    # expected period, so that a run may be slower than expected by
+    # about this margin, less its start before the first crossing. A
+    # slower ring stops before that crossing, gives no period and fails.
     variable margin    1.25
     # maximum step as a share of the expected stage delay
     variable stepShare 0.05

@@ -414,6 +414,38 @@ test cli-inverse-planted-accepted {-planted 1, fixed and the highest seed pass o
     {1 {hedrift-007: file not found or unreadable: OUT/no_law.txt} 0 0} \
     {1 {hedrift-007: file not found or unreadable: OUT/no_law.txt} 0 0}]
 
+# ------------------------------------------------------------------
+# files of the command line read before any run
+# ------------------------------------------------------------------
+test cli-ringsim-second-ring-cut {ringsim refuses a cut second ring before the first ring runs} -body {
+    set out [file join $outDir ring_cut.csv]
+    lassign [hedrift ring_cut ringsim -rings [list [case_path ringsim_ring3.tcl] [case_path ring_cut.tcl]] \
+                 -corner tt_025C_1v80 -dvth_p 0.05 -dvth_n 0.02 -stress_voltage 2.0 -stress_temp 125 \
+                 -out $out -workers 1] status output errors ran
+    list $status $output [string map [list [case_path {}] CASES] $errors] $ran \
+        [string match *ngspice:* $output$errors] [file exists $out]
+} -result {1 {} {hedrift-007: CASES/ring_cut.tcl: no closing 'end' line, the description may be cut short} 0 0 0}
+
+test cli-inverse-second-file-garbled {inverse refuses a garbled second frequency file before any run} -body {
+    lassign [hedrift frequencies_garbled inverse -law [case_path law_example.txt] -workers 1 \
+                 -frequencies [list [case_path inverse_frequencies_good.csv] [case_path ringsim_frequencies_garbled.csv]]] \
+        status output errors ran
+    list $status $output [string map [list [case_path {}] CASES] $errors] $ran [string match *ngspice:* $output$errors]
+} -result {1 {} {hedrift-007: frequency file CASES/ringsim_frequencies_garbled.csv, line 2: fresh_frequency is not a decimal number: '1234.5.0'} 0 0}
+
+test cli-inverse-other-rings {inverse refuses a frequency file of rings outside its set before any run} -body {
+    lassign [hedrift frequencies_other inverse -law [case_path law_example.txt] -workers 1 \
+                 -frequencies [case_path ringsim_frequencies_good.csv]] status output errors ran
+    list $status $output [string map [list [case_path {}] CASES] $errors] $ran [string match *ngspice:* $output$errors]
+} -result {1 {} {hedrift-007: CASES/ringsim_frequencies_good.csv measures ring_nand3_1, which is not a ring of the inverse set (inverse_clkinv_8, inverse_nand3_1, inverse_o211ai_1)} 0 0}
+
+test cli-inverse-projection-voltages {inverse refuses files at fewer stress voltages than the projection needs before any run} -body {
+    set good [case_path inverse_frequencies_good.csv]
+    lassign [hedrift frequencies_two inverse -law [case_path law_example.txt] -workers 1 \
+                 -frequencies [list $good $good]] status output errors ran
+    list $status $output $errors $ran [string match *ngspice:* $output$errors]
+} -result {1 {} {hedrift-007: inverse: the projection needs frequency files at 3 or more stress voltages, not 1} 0 0}
+
 test cli-write-text-folder {write_text refuses a folder and leaves no temporary file beside it or in it} -body {
     set parent [out_folder write_parent]
     set folder [file join $parent target]

@@ -492,7 +492,7 @@ test inverse-frequencies-negative {a negative shift is refused before any run} -
 # projection to the nominal stress voltage
 # ------------------------------------------------------------------
 # added delay 2e-4 * V^4.5 ns at 2.0, 2.2 and 2.4 V: the fit gives the
-# law back and 2e-4 * 1.8^4.5 = 0.0028264 ns at 1.8 V
+# law back and 2e-4 * 1.8^4.5 = 0.0028168 ns at 1.8 V
 test inverse-stress-projection {a power law through three files is found and evaluated at nominal} -body {
     set points [lmap volts {2.0 2.2 2.4} {list $volts [expr {2e-4 * $volts ** 4.5}]}]
     set result [::hedrift::inverse::stress_projection $points 1.8]
@@ -510,5 +510,15 @@ test inverse-stress-projection-refused {two files, or a file at the nominal stre
     list [catch {::hedrift::inverse::stress_projection {{2.0 0.01} {2.2 0.02}} 1.8}] \
         [catch {::hedrift::inverse::stress_projection {{1.8 0.005} {2.0 0.01} {2.2 0.02}} 1.8} message] $message
 } -result {1 1 {inverse: stress voltage 1.8 V is not above the nominal 1.8 V}}
+
+# The command line checks the files' stress voltages so before any run.
+test inverse-projection-check {voltages just above the nominal pass; too few, a repeated one or the nominal itself are refused} -body {
+    set result [list [::hedrift::inverse::check_projection {1.801 2.0 2.2} 1.8]]
+    foreach voltages {{2.0 2.2} {2.0 2.2 2.2 2.4} {1.8 2.0 2.2} {2.0 2,2 2.4}} {
+        catch {::hedrift::inverse::check_projection $voltages 1.8} message
+        lappend result $message
+    }
+    set result
+} -result {{} {inverse: the projection needs frequency files at 3 or more stress voltages, not 2} {inverse: two frequency files of the projection share a stress voltage (2.0, 2.2, 2.2, 2.4 V)} {inverse: stress voltage 1.8 V is not above the nominal 1.8 V} {inverse: stress voltage is not a decimal number: '2,2'}}
 
 cleanupTests

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# inverse_a21oi_2.tcl  five-stage a21oi_2 ring outside the inverse's fit
+# a21oi_2.tcl  five-stage a21oi_2 ring outside the inverse's fit
 # ------------------------------------------------------------------
 name   inverse_a21oi_2
 kind   ring
