@@ -6,8 +6,10 @@ namespace eval ::hedrift::ringsim {
     # periods skipped after the start, then periods averaged
     variable skip      2
     variable count     8
-    # stop time over the time of the last crossing expected; the
-    # tables' period is within 10% of the run's on every ring of rings/
+    # Stop time over the time of the last measured crossing at the
+    # expected period, so that a run may be slower than expected by
+    # about this margin, less its start before the first crossing. A
+    # slower ring stops before that crossing, gives no period and fails.
     variable margin    1.25
     # maximum step as a share of the expected stage delay
     variable stepShare 0.05
@@ -492,12 +494,15 @@ proc ::hedrift::ringsim::check_row {row where} {
     if {[string trim [dict get $row schedule]] eq ""} {
         ::hedrift::fail "$where: empty schedule"
     }
-    foreach field {stress_voltage sense_supply fresh_frequency aged_frequency} {
+    foreach field {sense_supply fresh_frequency aged_frequency} {
         ::hedrift::number [dict get $row $field] "$where: $field" above 0
     }
-    foreach field {stress_temperature sense_temperature} {
-        ::hedrift::number [dict get $row $field] "$where: $field" above -273.15
-    }
+    ::hedrift::number [dict get $row sense_temperature] "$where: sense_temperature" above -273.15
+
+    # the stress within the stress model's own limits
+    set limits $::hedrift::stress::limits
+    ::hedrift::number [dict get $row stress_voltage] "$where: stress_voltage" {*}[dict get $limits volts]
+    ::hedrift::number [dict get $row stress_temperature] "$where: stress_temperature" {*}[dict get $limits tempC]
     if {[dict get $row mode] ni $modes} {
         ::hedrift::fail "$where: mode must be [join $modes { or }], not '[dict get $row mode]'"
     }
