@@ -362,13 +362,13 @@ test pool-watchdog-silent {a run silent past the watchdog's limit fails naming i
 } -result {1 1 1 0 0 1}
 
 test pool-watchdog-inside {gaps of output just inside the limit, longer together, are left to finish} -body {
-    lassign [watched_run gaps 1.5 talking {GAP 1.0 GAPS 3}] status message stored folder elapsed
-    list $status $message $stored $folder [expr {$elapsed > 1.5}]
+    lassign [watched_run gaps 2.0 talking {GAP 1.0 GAPS 3}] status message stored folder elapsed
+    list $status $message $stored $folder [expr {$elapsed > 2.0}]
 } -result {0 {talking {w_a 2.1106e-08}} 1 0 1}
 
 test pool-watchdog-past {one silence just past the limit ends a run that would have finished cleanly} -body {
-    lassign [watched_run gaps 1.5 late {GAP 2.0 GAPS 1}] status message stored folder elapsed
-    set deck [watchdog_deck $message late 1.5]
+    lassign [watched_run gaps 2.0 late {GAP 3.0 GAPS 1}] status message stored folder elapsed
+    set deck [watchdog_deck $message late 2.0]
     list $status [under_failed $deck] $stored $folder
 } -result {1 1 0 0}
 

@@ -14,6 +14,8 @@ The tests install the same packages and run every tcltest file, ending with a li
 
 `.ci/run` runs both, writes the libraries afresh with an empty cache, prints the pending list and ends with its own `N passed, N failed` line.
 
+Every ngspice run is cached under the sha256 of its whole deck text in build/cache (or in the folder that HEDRIFT_CACHE names). The tests share that cache and write their own libraries under build/tests/, so after `make build` they take the build's runs instead of simulating them again, and `.ci/run` builds first. A run that prints nothing for 300 s is ended by a watchdog and fails with its deck named, which is the one limit set by time.
+
 ## 2. Tools
 
 The tools below are used where the machine has them. Nothing of the tools or of the kit is copied into the repository.
@@ -59,7 +61,7 @@ The commands of `bin/hedrift` built so far are listed below. One table in bin/he
 | `hedrift derate -law F -schedule {constant 1.8 25 3.15576e7}` | one `set_timing_derate -cell_delay -late` line a cell and input edge for a stress age (UC4), checked in OpenSTA against the aged library at every grid point, with the mapped design's longest paths derated and aged; an edge above 2.0 gets no line and must stand on the list given by `-pending` (doc/derate.rst) |
 | `hedrift help ?COMMAND?` | the commands, or the usage of one; every error prints a number (hedrift-001 to hedrift-007, listed in bin/hedrift) |
 
-A `hedrift delay` query selects the library of the corner that holds its state (process, supply, temperature and shifts). Every argument is checked before any simulation starts. Any other state is characterised on demand through the ngspice pool, on the committed grid of the fresh corner with the same process, supply and temperature. Where no committed grid exists, a grid is chosen for the state and kept in build/grids/ under the fresh state's name (state_tt_025C_1v40_p0_n0, for example), so that it can never stand in for a named corner's committed grid. The on-demand library is validated off the grid as a built corner is, with its rows in a CSV file beside it in build/lib/ondemand/, and a group that misses is refused with its measured error. A library that does not read back is rebuilt once from the cache. A repeated query runs no simulation. The lookup is bilinear in the two index axes and linear beyond the last index point, as in OpenSTA.
+A `hedrift delay` query selects the library of the corner that holds its state (process, supply, temperature and shifts). Every argument is checked before any simulation starts. Any other state is characterised on demand through the ngspice pool, on the committed grid of the fresh corner with the same process, supply and temperature. Where no committed grid exists, a grid is chosen for the state and kept in build/grids/ under the fresh state's name (state_tt_025C_1v40_p0_n0, for example), so that it can never stand in for a named corner's committed grid. The on-demand library is validated off the grid as a built corner is, with its rows in a CSV file beside it in build/lib/ondemand/, and a group that misses is refused with its measured error. Each on-demand library carries a dependency key, the sha256 of everything its decks and tables depend on (the ngspice version, the kit's model, cell and LEF files, the deck templates and declared edge, the cell list, the grid and the code), and is rebuilt from the cache when the key differs or when the library does not read back. A repeated query runs no simulation. The lookup is bilinear in the two index axes and linear beyond the last index point, as in OpenSTA.
 
 `hedrift shift -law FILE -schedule SPEC` turns a stress history into the shift of each device type with the power law of lib/stress.tcl, whose parameters come only from the law file (tests/cases/law_example.txt is an example). A schedule is `constant V C SECONDS`, `ramp START END ?STEP DWELL C?` (20 mV steps of 10 s at 125 C by default, as in the reference thesis) or `steps {{V C SECONDS} ...}`. Each step's voltage must lie above 0 V and at most 10 V, its temperature above -273.15 C and at most 400 C and its duration above 0 s and at most 1e10 s, and a schedule holds at most 100,000 steps, counted before any step is taken. `delay`, `ring` and `ringsim` take `-law` and `-schedule` in place of `-dvth_p` and `-dvth_n`, with every transistor of a type given its type's shift (duty 1).
 
@@ -77,11 +79,12 @@ The repository is laid out as follows.
 | cells/sky130_fd_sc_hd.tcl | the six cells: pins, function, one timing group a sensitising side state, ring ties |
 | corners/ | one file a corner, and built.tcl |
 | grids/ | index vectors per corner, cell and timing group, written by `hedrift grid` |
-| rings/ | ring and chain descriptions of the timed-path gate, each closed by an `end` line so that a cut file is refused; rings/inverse/ holds the five-stage rings of the inverse |
+| rings/ | ring and chain descriptions of the timed-path gate, each closed by an `end` line so that a cut file is refused; rings/inverse/ holds the five-stage rings of the inverse, and rings/inverse/outside/ the ring that takes no part in its fit |
 | liberty/ | the committed one-cell samples, written by `hedrift characterise` |
 | reports/ | short committed reports, each naming the command that made it |
 | plots/ | Python plotting scripts (error histograms of the validation) |
 | bench/ | measurement scripts that are not tests: pool balance and rerun cost (balance.tcl), CI step times from a CI log (ci_steps.sh), the stage-model study of the rings (stage_model.tcl, with its own rings in bench/rings/) |
+| designs/ | the small design that Yosys maps and OpenSTA times (a 4-bit adder and parity tree) |
 | signoff/ | hedrift.toml, the locked hedrift.limits.toml, pending |
 | tests/ | tcltest files; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ the planted test bugs (each applies with `git apply --check`); `tclsh tests/all.tcl ?FILE.test ...?` runs them, and a name that matches no file or a run of no test fails; tests/misses lists the self-made cases that fail by their assertion, and a listed case that passes, ends in an error or exists nowhere fails the run |
 | doc/ | design review table and datasheet-style documents |
