@@ -436,7 +436,7 @@ Fitting the stage model to the rings brought up the findings below. The study is
 12. Cases of the repair of misses and bad inputs
 ================================================
 
-A reading of main at commit 26c65d1 and a probe of bad inputs found the cases below. Those repaired so far are listed with their fix and the test that covers them; each test fails on the code before the repair. The cases not yet repaired are listed after the table.
+A reading of main at commit 26c65d1 and a probe of bad inputs found the cases below, each listed with its fix and the test that covers it. Each test fails on the code before the repair, except where the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -490,5 +490,44 @@ A reading of main at commit 26c65d1 and a probe of bad inputs found the cases be
      - medium
      - A chain deck that ends in that error comes back with its stop time moved by 1e-5, then 2e-5.
      - tests/ringsim.test: ringsim-chain-retry, ringsim-chain-retry-other
+   * - The sense sweep and the stress-voltage projection could not see a PMOS/NMOS swap: the one gating hand check used equal shifts, and the projection's direct run went through the same call as its fitted points.
+     - high
+     - A second ring deck, written by the test from the kit's clkinv_8 subcircuit, ages every kit device by an ``alter`` of its own ``delvto`` with its type's shift, never through the aged netlist or corner of the product. The sweep's added delay at 1.2 V with 50 mV on the PMOS and 20 mV on the NMOS, and the projection's direct run at the law's shifts, must agree with it within 1%, and the same deck with the types swapped must lie more than 2% away. With tests/faults/swapped_type.patch applied, the sweep and direct-run cases fail at -12.40% and -5.33% (runs of tests/sensesecond.test on a copy of the tree at 7910515 with the patch).
+     - tests/sensesecond.test: sensesecond-sweep-p50-n20, sensesecond-sweep-swap-seen, sensesecond-direct-law, sensesecond-direct-swap-seen, sensesecond-law-shifts, sensesecond-alters, sensesecond-fresh, sensesecond-within-edges, sensesecond-hand-law, sensesecond-hand-law-garbled
+   * - An on-demand library was reused whenever it agreed with its own validation rows, so after a change of the models, the wrapper, the templates, the declared edge or the code, ``hedrift delay`` printed the old values with exit status 0.
+     - high
+     - Each on-demand library carries a dependency key in its header comment, the sha256 of one line an input (ngspice version, kit header, model files of the process section, the kit's models_fet.spice, cell netlist and LEF, every file of templates/, the cell list, every file lib/\*.tcl, the state, the cell and its grid file), and is rebuilt from the deck cache when the key is missing, garbled or differs, with a message naming the inputs that changed.
+     - tests/calculator.test: calculator-key-inputs, calculator-key-unknown-input, calculator-key-stored, calculator-key-repeat, calculator-key-once, calculator-key-changed-input, calculator-key-old-models, calculator-key-missing, calculator-key-garbled, calculator-key-lines-changed
+   * - After a SIGTERM an 8192-byte temporary file stayed in build/lib/ondemand/, and a killed run left its run folder.
+     - medium
+     - Each process lists the folders it writes temporaries into under build/temporaries/, and every command starts by removing the temporaries and run folders of processes that have ended (judged by /proc). Files of a live process, and names that carry no process number, are left alone.
+     - tests/cli.test: cli-sweep-folder, cli-sweep-killed, cli-sweep-list-dropped
+   * - An ngspice that stopped answering made hedrift wait for ever.
+     - medium
+     - A run that prints nothing for 300 s (34 times the longest deck, 8.74 s, of ``hedrift characterise -corner tt_025C_1v80`` at 7910515) is ended by a watchdog, its deck kept under build/runs/failed, nothing cached, and the call fails naming the deck (hedrift-007 at the command line). ngspice 45 offers no count on the steps of a transient (its ITL5 option is read and ignored), so no count bound was added.
+     - tests/pool.test: pool-watchdog-silent, pool-watchdog-inside, pool-watchdog-past, pool-watchdog-setting, pool-watchdog-command
+   * - ``ringsim -stress_voltage 11`` ran six decks and wrote a frequency file at 11 V with exit status 0.
+     - medium
+     - ``ringsim`` holds the stress voltage to the stress model's limits (above 0 V, at most 10 V) before any run, and a frequency file's rows are held to the same limits when read.
+     - tests/cli.test: cli-ringsim-stress-voltage-limits; tests/ringsim.test: ringsim-file-stress-limits
+   * - ``ringsim`` ran the first ring's decks before it refused a cut second ring, and the inverse read its frequency files between runs.
+     - medium
+     - Every ring, law and frequency file named to ``ringsim`` and ``inverse`` is read and checked before any run, together with the rings a file names and the stress voltages of a projection.
+     - tests/cli.test: cli-ringsim-second-ring-cut, cli-inverse-second-file-garbled, cli-inverse-other-rings, cli-inverse-projection-voltages; tests/inverse.test: inverse-projection-check
+   * - make test simulated what the build simulates again, and took 421 s of the 1,997 s run of ``.ci/run`` at 50af07a on two cores (finding V4). The tests also wrote the product's build folder, and aged decks named the wrapper file by its absolute path in the build folder, so a deck made in another folder missed the cache.
+     - medium
+     - The deck cache is named by HEDRIFT_CACHE, which every test file sets to the main build's cache unless it tests the cache itself (tests/pool.test keeps its own). The tests write their built corners under build/tests/corners/, and ``.ci/run`` builds before the tests. Aged decks include the wrapper file by its bare name, which the pool places in every run folder, so a deck made in any build folder or checkout is the same text.
+     - tests/wrapper.test: wrapper-deck-folders; the time of make test in reports/ci_time.txt
+   * - OpenSTA's ``report_checks`` output was parsed in four places and Liberty in two, and lib/ring.tcl renamed a library by a regular expression on its text.
+     - low
+     - One reader of ``report_checks`` (``::hedrift::sta::report_paths``) serves the derates, the ring check and the mapped design, and fails on any line it does not read. The kit header comes from the Liberty reader of lib/nldm.tcl, which now also reads a value continued with a backslash. A library is renamed through that reader.
+     - tests/sta.test: sta-7.1 to sta-7.7; tests/kit.test: kit-header-continued-unit; tests/nldm.test: nldm-scan-unread-line, nldm-scan-open-ends; tests/ring.test: ring-renamed-quoted, ring-renamed-bare, ring-renamed-refused, ring-read-path-garbled; tests/derate.test: derate-design-path-no-arrival, derate-design-path-empty
+   * - Product code read test inputs (the inverse's a21oi_2 ring and the mapped design from tests/cases/), and lib/derate.tcl and lib/sense.tcl chose the kit header their own way.
+     - low
+     - The ring outside the inverse's fit is rings/inverse/outside/a21oi_2.tcl and the design is designs/adder_parity.v. Every stage takes ``::hedrift::kit::header``.
+     - the inverse and derate steps of ``.ci/run``
+   * - Datasheets named the wrong run or gave figures without one, tables of the rings datasheet were empty, and five procedures were over 100 lines.
+     - low
+     - Each figure names its run or committed report, or was taken out; the rings tables were restored from reports/paths.txt. kit::liberty_header, liberty::text, sta::arc_sets, derate::sta_check, inverse::solve_all and the inverse command are split into named steps, each under 100 lines.
+     - the documents parse under docutils 0.19 (a run at 1000e11)
 
-The cases of the same reading not yet repaired are: the sense sweep's and the projection's second simulation with unequal shifts, the hash key of an on-demand library, an ngspice that stops answering, ring files and frequency files that ``ringsim`` and ``inverse`` still read between runs, the stress model's 10 V limit on ``ringsim -stress_voltage``, make test's reuse of the build's simulations (finding V4: make test took 334 s in the run of ``.ci/run`` at commit 0b8af6d), one reader a format, the kit header of lib/derate.tcl and lib/sense.tcl, and the documents and long procedures named by the reading.
