@@ -91,3 +91,61 @@ Every pair converged after one Newton step, and every playback was within its bo
 A frequency file made by ``hedrift ringsim`` at the ring runs' own step (0.05 of the stage delay) is refused at 1.51 mV, and one made with ``-step_share 0.025`` gave 45.12 mV and 24.93 mV (uncertainties 0.49 mV and 0.52 mV) for planted shifts of 45 mV and 25 mV (runs outside CI at commit c7f2a7f, ``hedrift ringsim -rings {rings/inverse/clkinv_8.tcl rings/inverse/nand3_1.tcl rings/inverse/o211ai_1.tcl} -corner tt_025C_1v80 -dvth_p 0.045 -dvth_n 0.025 -law tests/cases/law_example.txt -policy duty -sense_supply 1.4 -stress_voltage 2.0 -stress_temp 125 -uncertainty 0.0001``, then ``hedrift inverse -frequencies``). On two cores ``make inverse`` took 186 s.
 
 Three frequency files made by ``hedrift ringsim`` with the law tests/cases/law_example.txt and the schedule ``constant V 125 3600`` at V = 2.0, 2.2 and 2.4 V (duty policy, 1.4 V sense supply, ``-step_share 0.025``) gave back the law's shifts within 0.12 mV (16.998/13.040, 24.888/20.999 and 35.244/32.457 mV against 16.950/13.066, 24.816/21.043 and 35.147/32.512 mV, uncertainties 0.49 mV to 0.50 mV). The fit of their added delays at 1.8 V gave beta = 4.658 and projected 0.3852 ps a gate at the nominal stress voltage of 1.8 V, against 0.3897 ps from a ring run with the law's shifts at 1.8 V (11.121/7.715 mV), an error of -1.2%. These runs were made outside CI at commit 0fa8b7e (``hedrift ringsim`` for each file, then ``hedrift inverse -frequencies``), and the CI runs none of them.
+
+4. Frequency file
+=================
+
+A frequency file is written by ``hedrift ringsim`` and read by ``hedrift inverse -frequencies``. It is a CSV file with a header line of the field names, one row a ring and a closing line that holds only ``end``. A file without the closing line, or with text other than blank lines after it, is refused, because a file cut inside its last value (an uncertainty of 0.0003 cut to 0.000) would otherwise read as complete.
+
+The fields of a row are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Field
+     - Unit
+     - Meaning
+   * - name
+     -
+     - Name of the ring description
+   * - cells
+     -
+     - Cell keys of the stages in ring order, separated by blanks
+   * - stages
+     -
+     - Number of stages, equal to the number of cells
+   * - stress_voltage
+     - V
+     - Highest step voltage of the schedule
+   * - stress_temperature
+     - C
+     - Highest step temperature of the schedule
+   * - schedule
+     -
+     - Stress schedule (``constant``, ``ramp`` or ``steps``), or ``planted`` when the shifts were given directly
+   * - mode
+     -
+     - Stress policy of the aged run (``uniform`` or ``duty``)
+   * - sense_supply
+     - V
+     - Supply of the fresh and the aged measurement
+   * - sense_temperature
+     - C
+     - Temperature of the fresh and the aged measurement
+   * - fresh_frequency
+     - MHz
+     - Frequency of the fresh ring
+   * - aged_frequency
+     - MHz
+     - Frequency of the aged ring
+   * - precision
+     - 1
+     - Numerical relative precision that ``hedrift ringsim`` measured for its own runs, the larger of the fresh and the aged run's (each the largest relative change of the period at half the maximum step and from the second start state)
+   * - uncertainty
+     - 1
+     - Stated relative uncertainty, one standard deviation, of each measured frequency, fresh and aged alike
+
+A file holds one stress voltage and one stress temperature. With a schedule they are its highest step voltage and its highest step temperature, each taken on its own, so a constant schedule gives its own values, a ramp gives its end voltage and its temperature, and a steps list gives the largest voltage and the largest temperature of its steps, which may belong to different steps. ``hedrift ringsim`` takes both from ``-schedule`` and refuses a ``-stress_voltage`` or ``-stress_temp`` that differs, and a row whose stress differs from its schedule is refused when it is written or read. With planted shifts and no schedule, ``-stress_voltage`` and ``-stress_temp`` are required and the schedule reads ``planted``.
+
+Before any run the inverse refuses a file in which a ring is not a ring of rings/inverse/ with the same cells, is measured twice, was aged in another mode than the duty policy of the tables, or has an aged frequency that is not below its fresh one. A ring measured more than 1 C from the corner's temperature is refused too, because a sense temperature 10 C above the corner's moved the recovered PMOS shift by 2.8 mV and the NMOS shift by 0.2 mV (ngspice runs of the base set at tt_025C_1v80 and 1.4 V with 60 mV on each type, duty policy, outside CI at commit a4aa7a3). A file must hold at least three rings, all at one sense supply and one stress voltage, and its tables are taken at that sense supply. Each message names the file, and the ring where one ring is at fault.

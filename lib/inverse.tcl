@@ -649,6 +649,69 @@ proc ::hedrift::inverse::measurement {rows} {
     return [list $supply $measured]
 }
 
+namespace eval ::hedrift::inverse {
+    # Sense temperature of a frequency file against the corner's (C).
+    # Rings 10 C warmer than tt_025C_1v80 moved the recovered PMOS
+    # shift by 2.8 mV and the NMOS shift by 0.2 mV (base set at 1.4 V,
+    # 60 mV on each type, duty policy, runs outside the tests), so 1 C
+    # stays near a fifth of the 1.5 mV uncertainty limit.
+    variable temperatureTolerance 1.0
+}
+
+# Rows of the frequency file PATH checked before any run against what
+# they are solved with. RINGS holds the ring set's descriptions by
+# name, CORNER gives the temperature of every run and POLICY the stress
+# mode of the tables. Each message names the file.
+proc ::hedrift::inverse::check_file {path rows rings corner policy} {
+    variable temperatureTolerance
+    variable leastRings
+    set corner [::hedrift::ringsim::corner_of $corner]
+    if {[catch {llength $rows}] || ![llength $rows]} {
+        ::hedrift::fail "$path: no frequency rows"
+    }
+    set names {}
+    foreach row $rows {
+        set row [::hedrift::ringsim::check_row $row "frequency file $path"]
+        set name [dict get $row name]
+
+        # the ring set's own ring, once
+        if {![dict exists $rings $name]} {
+            ::hedrift::fail "$path measures $name, which is not a ring of the inverse set ([join [dict keys $rings] {, }])"
+        }
+        if {$name in $names} {
+            ::hedrift::fail "$path: ring $name is measured twice"
+        }
+        lappend names $name
+        set cells [lrange [dict get $rings $name cells] 0 end]
+        set listed [lrange [dict get $row cells] 0 end]
+        if {$listed ne $cells} {
+            ::hedrift::fail "$path: ring $name lists [dict get $row stages] stages of {$listed},\
+                the ring set's description [llength $cells] stages of {$cells}"
+        }
+
+        # the runs' stress mode and temperature
+        if {[dict get $row mode] ne $policy} {
+            ::hedrift::fail "$path: ring $name was aged in mode [dict get $row mode], the inverse solves with the $policy policy"
+        }
+        set measured [dict get $row sense_temperature]
+        if {abs($measured - [dict get $corner temp]) > $temperatureTolerance} {
+            ::hedrift::fail "$path: ring $name was measured at $measured C, the corner [dict get $corner name]\
+                runs at [dict get $corner temp] C (tolerance $temperatureTolerance C)"
+        }
+
+        # A ring that did not slow down has no shift to solve for.
+        set fresh [dict get $row fresh_frequency]
+        set aged [dict get $row aged_frequency]
+        if {$aged >= $fresh} {
+            ::hedrift::fail "$path: ring $name: aged frequency $aged MHz is not below its fresh frequency $fresh MHz"
+        }
+    }
+    if {[llength $names] < $leastRings} {
+        ::hedrift::fail "$path measures [llength $names] ring(s), and two shifts and a residual need at least $leastRings"
+    }
+    return $rows
+}
+
 # Runs for a set of tables must share their policy and sense supply.
 proc ::hedrift::inverse::check_options {tables options} {
     dict for {name table} $tables {

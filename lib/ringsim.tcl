@@ -30,6 +30,12 @@ namespace eval ::hedrift::ringsim {
     }
     # stress modes of an aged ring
     variable modes {uniform duty}
+
+    # last line of a frequency file
+    variable closing end
+
+    # schedule of a row whose shifts were planted
+    variable planted planted
 }
 
 # ------------------------------------------------------------------
@@ -425,6 +431,17 @@ proc ::hedrift::ringsim::chain_result {description results job} {
 # ------------------------------------------------------------------
 # frequency files
 # ------------------------------------------------------------------
+# The one stress voltage and temperature of a file whose rings aged
+# under a schedule: the highest step voltage and the highest step
+# temperature, each on its own. A constant schedule gives its own
+# values and a ramp its END and temperature. Returns {volts tempC}.
+proc ::hedrift::ringsim::stress_of {schedule} {
+    set steps [::hedrift::stress::parse_schedule $schedule]
+    set volts [lindex [lsort -real -decreasing -index 0 $steps] 0 0]
+    set tempC [lindex [lsort -real -decreasing -index 1 $steps] 0 1]
+    return [list $volts $tempC]
+}
+
 # A row from a fresh and an aged ring run (ringsim::run results) at
 # one sense supply. Frequencies in MHz, precision the larger of the
 # two runs' relative precisions. mode is the policy of the aged run
@@ -467,6 +484,7 @@ proc ::hedrift::ringsim::frequency_row {description stressVoltage stressTemperat
 proc ::hedrift::ringsim::check_row {row where} {
     variable fields
     variable modes
+    variable planted
     foreach field $fields {
         if {![dict exists $row $field]} {
             ::hedrift::fail "$where: no $field"
@@ -499,10 +517,22 @@ proc ::hedrift::ringsim::check_row {row where} {
     }
     ::hedrift::number [dict get $row sense_temperature] "$where: sense_temperature" above -273.15
 
-    # the stress within the stress model's own limits
+    # the stress within the stress model's own limits, and that of the
+    # schedule unless the shifts were planted
     set limits $::hedrift::stress::limits
     ::hedrift::number [dict get $row stress_voltage] "$where: stress_voltage" {*}[dict get $limits volts]
     ::hedrift::number [dict get $row stress_temperature] "$where: stress_temperature" {*}[dict get $limits tempC]
+    if {[dict get $row schedule] ne $planted} {
+        if {[catch {stress_of [dict get $row schedule]} stress]} {
+            ::hedrift::fail "$where: schedule is neither '$planted' nor a stress schedule: $stress"
+        }
+        foreach field {stress_voltage stress_temperature} value $stress unit {V C} what {voltage temperature} {
+            if {abs([dict get $row $field] - $value) > 1e-9} {
+                ::hedrift::fail "$where: $field is [dict get $row $field] $unit, but the highest step $what\
+                    of the schedule is $value $unit"
+            }
+        }
+    }
     if {[dict get $row mode] ni $modes} {
         ::hedrift::fail "$where: mode must be [join $modes { or }], not '[dict get $row mode]'"
     }
@@ -514,6 +544,7 @@ proc ::hedrift::ringsim::check_row {row where} {
 
 proc ::hedrift::ringsim::write_frequencies {path rows} {
     variable fields
+    variable closing
     package require csv
     if {![llength $rows]} {
         ::hedrift::fail "frequency file $path: no rows to write"
@@ -525,14 +556,41 @@ proc ::hedrift::ringsim::write_frequencies {path rows} {
         check_row $row "frequency row $number"
         lappend lines [::csv::join [lmap field $fields {dict get $row $field}]]
     }
+    lappend lines $closing
     return [::hedrift::write_text $path "[join $lines \n]\n"]
 }
 
+# A frequency file ends with a line holding only the closing word.
+# Without it a file cut inside its last value (an uncertainty of
+# 0.0003 cut to 0.000) would read as complete, so a missing closing
+# line is refused. Only blank lines may follow it.
 proc ::hedrift::ringsim::read_frequencies {path} {
     variable fields
+    variable closing
     lassign [::hedrift::csv_rows $path $fields "frequency file"] numbered problems
-    if {[llength $problems]} {
-        ::hedrift::fail "frequency file $path: [lindex $problems 0 1]"
+
+    # the closing line
+    set closed 0
+    set number 0
+    foreach line [split [::hedrift::read_text $path] \n] {
+        incr number
+        set trimmed [string trim $line]
+        if {$closed && $trimmed ne ""} {
+            ::hedrift::fail "frequency file $path, line $number: text after the closing '$closing' line: '[string range $trimmed 0 79]'"
+        }
+        if {$trimmed eq $closing} {
+            set closed $number
+        }
+    }
+    if {!$closed} {
+        ::hedrift::fail "frequency file $path: no closing '$closing' line, the file may be cut short"
+    }
+
+    # the closing line and the blank lines after it are no rows
+    foreach problem $problems {
+        if {[lindex $problem 0] < $closed} {
+            ::hedrift::fail "frequency file $path: [lindex $problem 1]"
+        }
     }
     if {![llength $numbered]} {
         ::hedrift::fail "frequency file $path has no rows"

@@ -628,4 +628,90 @@ test cli-parse-flags {a flag reads 1 when given and 0 when not, takes no value a
     dict unset ::hedrift::cli::commands probe
 } -result {{count 3 quiet 0} {count 4 quiet 1} {004 {option -count has no value}} {003 {option -quiet given twice}} {002 {unknown option: 1 (options: -count -quiet)}} 1}
 
+# ------------------------------------------------------------------
+# stress of a ringsim file and frequency files of the inverse
+# ------------------------------------------------------------------
+# ringsim of the three-stage case ring with planted shifts and the
+# stress options ARGS, into a frequency file of its own
+proc ringsim_stress_at {folder args} {
+    set out [file join $::outDir $folder.csv]
+    file delete $out
+    lassign [hedrift $folder ringsim -rings [case_path ringsim_ring3.tcl] -corner tt_025C_1v80 \
+                 -dvth_p 0.05 -dvth_n 0.02 {*}$args -out $out -workers 1] status output errors ran
+    list $status $errors $ran [string match *ngspice:* $output$errors] [file exists $out]
+}
+
+# inverse of one frequency file
+proc inverse_file {folder name} {
+    lassign [hedrift $folder inverse -law [case_path law_example.txt] -workers 1 -frequencies [case_path $name]] \
+        status output errors ran
+    list $status $output [string map [list [case_path {}] CASES] $errors] $ran [string match *ngspice:* $output$errors]
+}
+
+test cli-ringsim-schedule-voltage {ringsim refuses a -stress_voltage of 2.0 V against a constant schedule at 2.2 V before any run} -body {
+    ringsim_stress_at schedule_voltage -schedule {constant 2.2 125 3600} -stress_voltage 2.0 -stress_temp 125
+} -result {1 {hedrift-007: -stress_voltage 2.0 V disagrees with -schedule 'constant 2.2 125 3600', whose highest step voltage is 2.2 V} 0 0 0}
+
+test cli-ringsim-schedule-temperature {ringsim refuses a -stress_temp of 124.9 C against a constant schedule at 125 C before any run} -body {
+    ringsim_stress_at schedule_temperature -schedule {constant 2.2 125 3600} -stress_voltage 2.2 -stress_temp 124.9
+} -result {1 {hedrift-007: -stress_temp 124.9 C disagrees with -schedule 'constant 2.2 125 3600', whose highest step temperature is 125 C} 0 0 0}
+
+test cli-ringsim-stress-needed {planted shifts without a schedule need -stress_voltage and -stress_temp} -body {
+    list [ringsim_stress_at no_voltage -stress_temp 125] [ringsim_stress_at no_temperature -stress_voltage 2.0]
+} -result {{1 {hedrift-005: ringsim needs -stress_voltage when no -schedule is given} 0 0 0} {1 {hedrift-005: ringsim needs -stress_temp when no -schedule is given} 0 0 0}}
+
+# The highest step voltage and the highest step temperature of steps
+# in either order; a ramp's START or a step's lower temperature is
+# refused.
+test cli-ringsim-stress-rule {the stress of a constant, a ramp and a steps schedule, given, left out or disagreeing} -body {
+    set result {}
+    foreach {schedule volts tempC} {
+        {constant 2.2 125 3600}                  {}   {}
+        {constant 2.2 125 3600}                  2.2  125
+        {ramp 2.0 2.4 0.1 10 100}                {}   {}
+        {ramp 2.0 2.4 0.1 10 100}                2.4  100
+        {ramp 2.0 2.4 0.1 10 100}                2.0  {}
+        {steps {{2.0 150 10} {2.4 100 10}}}      2.4  150
+        {steps {{2.4 100 10} {2.0 150 10}}}      2.4  150
+        {steps {{2.4 100 10} {2.0 150 10}}}      {}   100
+        {steps {{2.0 150 10} {2.4 100 10}}}      {}   100
+    } {
+        if {[catch {::hedrift::cli::ringsim_stress $schedule $volts $tempC} message]} {
+            lappend result [regsub { disagrees with -schedule '[^']*',} $message { disagrees:}]
+        } else {
+            lappend result $message
+        }
+    }
+    set result
+} -result {{2.2 125} {2.2 125} {2.4 100} {2.4 100} {-stress_voltage 2.0 V disagrees: whose highest step voltage is 2.4 V} {2.4 150} {2.4 150} {-stress_temp 100 C disagrees: whose highest step temperature is 150 C} {-stress_temp 100 C disagrees: whose highest step temperature is 150 C}}
+
+test cli-ringsim-schedule-written {ngspice: ringsim writes the ramp's end voltage and temperature, then the closing line} -body {
+    require_tool ngspice
+    set status [ringsim_stress_at schedule_written -schedule {ramp 2.0 2.2 0.1 10 125}]
+    set path [file join $outDir schedule_written.csv]
+    set row [lindex [::hedrift::ringsim::read_frequencies $path] 0]
+    list $status [dict get $row stress_voltage] [dict get $row stress_temperature] [dict get $row schedule] \
+        [lindex [split [string trimright [::hedrift::read_text $path]] \n] end]
+} -result {{0 {} 1 0 1} 2.2 125 {ramp 2.0 2.2 0.1 10 125} end}
+
+test cli-inverse-cut-file {inverse refuses a file cut inside its last value (0.0003 cut to 0.000) before any run} -body {
+    inverse_file frequencies_cut inverse_frequencies_cut.csv
+} -result {1 {} {hedrift-007: frequency file CASES/inverse_frequencies_cut.csv: no closing 'end' line, the file may be cut short} 0 0}
+
+test cli-inverse-faster-one {inverse refuses a file with one ring faster when aged, naming the file and the ring, before any run} -body {
+    inverse_file frequencies_faster_one inverse_frequencies_faster_one.csv
+} -result {1 {} {hedrift-007: CASES/inverse_frequencies_faster_one.csv: ring inverse_nand3_1: aged frequency 1520 MHz is not below its fresh frequency 1500 MHz} 0 0}
+
+test cli-inverse-faster-all {inverse refuses a file with every ring faster when aged before any run} -body {
+    inverse_file frequencies_faster_all inverse_frequencies_faster_all.csv
+} -result {1 {} {hedrift-007: CASES/inverse_frequencies_faster_all.csv: ring inverse_clkinv_8: aged frequency 2510 MHz is not below its fresh frequency 2500 MHz} 0 0}
+
+test cli-inverse-sense-temperature {inverse refuses a file measured at 85 C for the corner at 25 C before any run} -body {
+    inverse_file frequencies_hot inverse_frequencies_sense_85.csv
+} -result {1 {} {hedrift-007: CASES/inverse_frequencies_sense_85.csv: ring inverse_clkinv_8 was measured at 85 C, the corner tt_025C_1v80 runs at 25 C (tolerance 1.0 C)} 0 0}
+
+test cli-inverse-stages {inverse refuses a file whose nand3_1 ring has 3 stages against its description's 5 before any run} -body {
+    inverse_file frequencies_stages inverse_frequencies_stages.csv
+} -result {1 {} {hedrift-007: CASES/inverse_frequencies_stages.csv: ring inverse_nand3_1 lists 3 stages of {nand3_1 nand3_1 nand3_1}, the ring set's description 5 stages of {nand3_1 nand3_1 nand3_1 nand3_1 nand3_1}} 0 0}
+
 cleanupTests

@@ -521,4 +521,64 @@ test inverse-projection-check {voltages just above the nominal pass; too few, a 
     set result
 } -result {{} {inverse: the projection needs frequency files at 3 or more stress voltages, not 2} {inverse: two frequency files of the projection share a stress voltage (2.0, 2.2, 2.2, 2.4 V)} {inverse: stress voltage 1.8 V is not above the nominal 1.8 V} {inverse: stress voltage is not a decimal number: '2,2'}}
 
+# ------------------------------------------------------------------
+# frequency files against the ring set, the corner and the policy
+# ------------------------------------------------------------------
+set inverseRings {}
+foreach path [lsort [glob [file join $root rings inverse *.tcl]]] {
+    set description [::hedrift::ring::read $path]
+    dict set inverseRings [dict get $description name] $description
+}
+set goodRows [::hedrift::ringsim::read_frequencies [case_path inverse_frequencies_good.csv]]
+
+# The good rows with FIELD set to VALUE in the row of ring NAME,
+# checked as the file good.csv at tt_025C_1v80 with the duty policy.
+# Returns the message of a refusal, or ok.
+proc checked_file {name args} {
+    set rows [lmap row $::goodRows {
+        expr {[dict get $row name] eq $name ? [dict replace $row {*}$args] : $row}
+    }]
+    if {[catch {::hedrift::inverse::check_file good.csv $rows $::inverseRings tt_025C_1v80 duty} message]} {
+        return $message
+    }
+    return ok
+}
+
+test inverse-file-good {the committed good file passes and comes back unchanged} -body {
+    expr {[::hedrift::inverse::check_file good.csv $goodRows $inverseRings tt_025C_1v80 duty] eq $goodRows}
+} -result 1
+
+test inverse-file-faster {a ring whose aged frequency is not below its fresh one is refused, one just below passes} -body {
+    list [checked_file inverse_nand3_1 aged_frequency 1499.999] \
+         [checked_file inverse_nand3_1 aged_frequency 1500] \
+         [checked_file inverse_nand3_1 aged_frequency 1500.001] \
+         [checked_file inverse_o211ai_1 fresh_frequency 850]
+} -result {ok {good.csv: ring inverse_nand3_1: aged frequency 1500 MHz is not below its fresh frequency 1500 MHz} {good.csv: ring inverse_nand3_1: aged frequency 1500.001 MHz is not below its fresh frequency 1500 MHz} {good.csv: ring inverse_o211ai_1: aged frequency 860 MHz is not below its fresh frequency 850 MHz}}
+
+test inverse-file-sense-temperature {sense temperatures 1 C either side of the corner's pass, 1.001 C either side and 85 C are refused} -body {
+    lmap temperature {26 24 26.001 23.999 85} {
+        checked_file inverse_clkinv_8 sense_temperature $temperature
+    }
+} -result {ok ok {good.csv: ring inverse_clkinv_8 was measured at 26.001 C, the corner tt_025C_1v80 runs at 25 C (tolerance 1.0 C)} {good.csv: ring inverse_clkinv_8 was measured at 23.999 C, the corner tt_025C_1v80 runs at 25 C (tolerance 1.0 C)} {good.csv: ring inverse_clkinv_8 was measured at 85 C, the corner tt_025C_1v80 runs at 25 C (tolerance 1.0 C)}}
+
+test inverse-file-cells {a ring with fewer stages or another cell than its description is refused} -body {
+    list [checked_file inverse_nand3_1 cells {nand3_1 nand3_1 nand3_1} stages 3] \
+         [checked_file inverse_nand3_1 cells {nand3_1 nand3_1 nand3_1 nand3_1 nand3_1 nand3_1 nand3_1} stages 7] \
+         [checked_file inverse_nand3_1 cells {nand3_1 nand3_1 clkinv_8 nand3_1 nand3_1}]
+} -result {{good.csv: ring inverse_nand3_1 lists 3 stages of {nand3_1 nand3_1 nand3_1}, the ring set's description 5 stages of {nand3_1 nand3_1 nand3_1 nand3_1 nand3_1}} {good.csv: ring inverse_nand3_1 lists 7 stages of {nand3_1 nand3_1 nand3_1 nand3_1 nand3_1 nand3_1 nand3_1}, the ring set's description 5 stages of {nand3_1 nand3_1 nand3_1 nand3_1 nand3_1}} {good.csv: ring inverse_nand3_1 lists 5 stages of {nand3_1 nand3_1 clkinv_8 nand3_1 nand3_1}, the ring set's description 5 stages of {nand3_1 nand3_1 nand3_1 nand3_1 nand3_1}}}
+
+test inverse-file-mode {a ring aged in the uniform mode is refused by the duty policy} -body {
+    checked_file inverse_o211ai_1 mode uniform
+} -result {good.csv: ring inverse_o211ai_1 was aged in mode uniform, the inverse solves with the duty policy}
+
+test inverse-file-rings {a ring outside the set, a ring twice, two rings or a garbled row are refused} -body {
+    set result [list [checked_file inverse_o211ai_1 name ring_other]]
+    set twice [lreplace $goodRows 2 2 [lindex $goodRows 1]]
+    foreach rows [list $twice [lrange $goodRows 0 1] [lreplace $goodRows 0 0 [dict replace [lindex $goodRows 0] precision -1e-4]]] {
+        catch {::hedrift::inverse::check_file good.csv $rows $inverseRings tt_025C_1v80 duty} message
+        lappend result $message
+    }
+    set result
+} -result {{good.csv measures ring_other, which is not a ring of the inverse set (inverse_clkinv_8, inverse_nand3_1, inverse_o211ai_1)} {good.csv: ring inverse_nand3_1 is measured twice} {good.csv measures 2 ring(s), and two shifts and a residual need at least 3} {frequency file good.csv: precision must be at least 0: -1e-4}}
+
 cleanupTests

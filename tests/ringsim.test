@@ -370,25 +370,25 @@ proc sample_run {period precision} {
 }
 
 test ringsim-row {a row from a fresh and an aged run} -body {
-    ::hedrift::ringsim::frequency_row $ring 2.1 125 {ramp 0.02 V every 10 s} duty 1.8 \
+    ::hedrift::ringsim::frequency_row $ring 2.1 125 {ramp 2.0 2.1 0.02 10 125} duty 1.8 \
         [sample_run 0.2 0.0004] [sample_run 0.25 0.0006] 0.001
-} -result {name ringsim_ring3 cells {clkinv_8 clkinv_8 clkinv_8} stages 3 stress_voltage 2.1 stress_temperature 125 schedule {ramp 0.02 V every 10 s} mode duty sense_supply 1.8 sense_temperature 25 fresh_frequency 5000 aged_frequency 4000 precision 0.0006 uncertainty 0.001}
+} -result {name ringsim_ring3 cells {clkinv_8 clkinv_8 clkinv_8} stages 3 stress_voltage 2.1 stress_temperature 125 schedule {ramp 2.0 2.1 0.02 10 125} mode duty sense_supply 1.8 sense_temperature 25 fresh_frequency 5000 aged_frequency 4000 precision 0.0006 uncertainty 0.001}
 
 test ringsim-row-precision-order {the larger precision is taken in either order} -body {
-    list [dict get [::hedrift::ringsim::frequency_row $ring 2.1 125 constant uniform 1.8 \
+    list [dict get [::hedrift::ringsim::frequency_row $ring 2.1 125 {constant 2.1 125 1000} uniform 1.8 \
                         [sample_run 0.2 0.0007] [sample_run 0.25 0.0002] 0] precision] \
-         [dict get [::hedrift::ringsim::frequency_row $ring 2.1 125 constant uniform 1.8 \
+         [dict get [::hedrift::ringsim::frequency_row $ring 2.1 125 {constant 2.1 125 1000} uniform 1.8 \
                         [sample_run 0.2 0.0002] [sample_run 0.25 0.0007] 0] precision]
 } -result {0.0007 0.0007}
 
 test ringsim-row-sense-supply {runs at another sense supply than the row's are refused} -body {
-    ::hedrift::ringsim::frequency_row $ring 2.1 125 constant uniform 1.4 [sample_run 0.2 0.0004] [sample_run 0.25 0.0006] 0
+    ::hedrift::ringsim::frequency_row $ring 2.1 125 {constant 2.1 125 1000} uniform 1.4 [sample_run 0.2 0.0004] [sample_run 0.25 0.0006] 0
 } -returnCodes error -result {ring ringsim_ring3: the fresh run was at a sense supply of 1.8 V, not 1.4 V}
 
 test ringsim-row-mode {a mode other than uniform or duty is refused} -body {
     set result {}
     foreach mode {both Duty {}} {
-        catch {::hedrift::ringsim::frequency_row $ring 2.1 125 constant $mode 1.8 \
+        catch {::hedrift::ringsim::frequency_row $ring 2.1 125 {constant 2.1 125 1000} $mode 1.8 \
                    [sample_run 0.2 0.0004] [sample_run 0.25 0.0006] 0} message
         lappend result $message
     }
@@ -396,10 +396,10 @@ test ringsim-row-mode {a mode other than uniform or duty is refused} -body {
 } -result {{ring ringsim_ring3: mode must be uniform or duty, not 'both'} {ring ringsim_ring3: mode must be uniform or duty, not 'Duty'} {ring ringsim_ring3: mode must be uniform or duty, not ''}}
 
 test ringsim-row-uncertainty {an uncertainty of 0 is taken, one just below or garbled is refused} -body {
-    set result [dict get [::hedrift::ringsim::frequency_row $ring 2.1 125 constant uniform 1.8 \
+    set result [dict get [::hedrift::ringsim::frequency_row $ring 2.1 125 {constant 2.1 125 1000} uniform 1.8 \
                               [sample_run 0.2 0.0004] [sample_run 0.25 0.0006] 0] uncertainty]
     foreach uncertainty {-0.0001 0.1% {}} {
-        catch {::hedrift::ringsim::frequency_row $ring 2.1 125 constant uniform 1.8 \
+        catch {::hedrift::ringsim::frequency_row $ring 2.1 125 {constant 2.1 125 1000} uniform 1.8 \
                    [sample_run 0.2 0.0004] [sample_run 0.25 0.0006] $uncertainty} message
         lappend result $message
     }
@@ -408,9 +408,9 @@ test ringsim-row-uncertainty {an uncertainty of 0 is taken, one just below or ga
 
 test ringsim-file-round-trip {rows of the ring runs come back as written} -body {
     require_tool ngspice
-    set rows [list [::hedrift::ringsim::frequency_row $ring 2.1 125 {ramp 0.02 V every 10 s, 125 C} uniform 1.8 \
+    set rows [list [::hedrift::ringsim::frequency_row $ring 2.1 125 {ramp 2.0 2.1 0.02 10 125} uniform 1.8 \
                         $::freshRun $::agedRun 0.001] \
-                   [::hedrift::ringsim::frequency_row $three 2.1 125 {ramp 0.02 V every 10 s, 125 C} duty 1.8 \
+                   [::hedrift::ringsim::frequency_row $three 2.1 125 {ramp 2.0 2.1 0.02 10 125} duty 1.8 \
                         $::freshRun $::dutyRun 0]]
     set path [file join $::build frequencies.csv]
     ::hedrift::ringsim::write_frequencies $path $rows
@@ -424,7 +424,7 @@ test ringsim-file-read {a file of two rows, one schedule quoted} -body {
     list [llength $rows] [dict get [lindex $rows 0] schedule] [dict get [lindex $rows 0] stress_voltage] \
         [dict get [lindex $rows 0] sense_supply] [dict get [lindex $rows 1] cells] \
         [lmap row $rows {dict get $row mode}] [lmap row $rows {dict get $row uncertainty}]
-} -result {2 {ramp 0.02 V every 10 s, 125 C} 2.1 1.4 {clkinv_8 clkinv_8 clkinv_8} {duty uniform} {0.001 0}}
+} -result {2 {ramp 2.0 2.1 0.02 10 125} 2.1 1.4 {clkinv_8 clkinv_8 clkinv_8} {duty uniform} {0.001 0}}
 
 test ringsim-file-no-mode {a file without the mode or the uncertainty field fails} -body {
     list [catch {::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_no_mode.csv]} one] $one \
@@ -475,9 +475,11 @@ test ringsim-file-limits {a negative precision and a zero sense supply are refus
 } -result {1 {frequency row 1: precision must be at least 0: -0.0001} 1 {frequency row 1: sense_supply must be above 0: 0} 0}
 
 # The stress of a row is held to the stress model's own limits, as the
-# command line holds -stress_voltage and -stress_temp.
+# command line holds -stress_voltage and -stress_temp. Planted shifts
+# leave the stress free of any schedule.
 test ringsim-file-stress-limits {a row's stress voltage and temperature just inside and just past the stress model's limits} -body {
-    set row [lindex [::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_good.csv]] 0]
+    set row [dict replace [lindex [::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_good.csv]] 0] \
+                 schedule planted]
     lmap {field value} {stress_voltage 0 stress_voltage 0.001 stress_voltage 10 stress_voltage 10.001
                         stress_temperature -273.15 stress_temperature -273.149
                         stress_temperature 400 stress_temperature 400.001} {
@@ -488,5 +490,64 @@ test ringsim-file-stress-limits {a row's stress voltage and temperature just ins
         }
     }
 } -result {{row: stress_voltage must be above 0: 0} 0.001 10 {row: stress_voltage must be at most 10: 10.001} {row: stress_temperature must be above -273.15: -273.15} -273.149 400 {row: stress_temperature must be at most 400: 400.001}}
+
+# ------------------------------------------------------------------
+# closing line and stress of a frequency file
+# ------------------------------------------------------------------
+# ringsim_frequencies_cut.csv is ringsim_frequencies_good.csv with a
+# last uncertainty of 0.0003 cut to 0.000 and no closing line.
+test ringsim-file-cut {a file cut inside its last value is refused for its missing closing line} -body {
+    ::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_cut.csv]
+} -returnCodes error -match glob -result {frequency file *ringsim_frequencies_cut.csv: no closing 'end' line, the file may be cut short}
+
+test ringsim-file-after-end {a row after the closing line is refused} -body {
+    ::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_after_end.csv]
+} -returnCodes error -match glob -result {frequency file *ringsim_frequencies_after_end.csv, line 5: text after the closing 'end' line: 'ring_clkinv_8,*'}
+
+test ringsim-file-closing-written {the writer ends the file with the closing line, and blank lines after it are read} -body {
+    set rows [::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_good.csv]]
+    set path [::hedrift::ringsim::write_frequencies [file join $::build closing.csv] $rows]
+    set lines [split [::hedrift::read_text $path] \n]
+    set blank [::hedrift::write_text [file join $::build blank_after_end.csv] "[::hedrift::read_text $path]\n  \n"]
+    list [lindex $lines end-1] [lindex $lines end] [expr {[::hedrift::ringsim::read_frequencies $path] eq $rows}] \
+        [expr {[::hedrift::ringsim::read_frequencies $blank] eq $rows}]
+} -result {end {} 1 1}
+
+# The highest voltage and the highest temperature are taken each on
+# its own, with the steps in either order.
+test ringsim-stress-of {stress voltage and temperature of a constant, a ramp and a steps schedule} -body {
+    list [::hedrift::ringsim::stress_of {constant 2.2 125 3600}] \
+         [::hedrift::ringsim::stress_of {ramp 2.0 2.4 0.1 10 100}] \
+         [::hedrift::ringsim::stress_of {ramp 2.0 2.1}] \
+         [::hedrift::ringsim::stress_of {steps {{2.0 150 10} {2.4 100 10}}}] \
+         [::hedrift::ringsim::stress_of {steps {{2.4 100 10} {2.0 150 10}}}]
+} -result {{2.2 125} {2.4 100} {2.1 125} {2.4 150} {2.4 150}}
+
+test ringsim-row-schedule-stress {a row's stress against its schedule: equal taken, past it either way refused} -body {
+    set row [lindex [::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_good.csv]] 1]
+    set row [dict replace $row schedule {constant 2.2 125 3600} stress_voltage 2.2 stress_temperature 125]
+    set result [list [dict get [::hedrift::ringsim::check_row $row row] stress_voltage]]
+    foreach {field value} {stress_voltage 2.0 stress_voltage 2.201 stress_voltage 2.199
+                           stress_temperature 125.001 stress_temperature 124.999} {
+        catch {::hedrift::ringsim::check_row [dict replace $row $field $value] row} message
+        lappend result $message
+    }
+    set result
+} -result {2.2 {row: stress_voltage is 2.0 V, but the highest step voltage of the schedule is 2.2 V} {row: stress_voltage is 2.201 V, but the highest step voltage of the schedule is 2.2 V} {row: stress_voltage is 2.199 V, but the highest step voltage of the schedule is 2.2 V} {row: stress_temperature is 125.001 C, but the highest step temperature of the schedule is 125 C} {row: stress_temperature is 124.999 C, but the highest step temperature of the schedule is 125 C}}
+
+test ringsim-row-schedule-garbled {a schedule that is neither planted nor a stress schedule is refused} -body {
+    set row [lindex [::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_good.csv]] 1]
+    set result {}
+    foreach schedule {{constant 1000 s} Planted {ramp 2.0 2.1 0.02 10 125 7}} {
+        catch {::hedrift::ringsim::check_row [dict replace $row schedule $schedule] row} message
+        lappend result [string match "row: schedule is neither 'planted' nor a stress schedule: stress: garbled schedule*" $message]
+    }
+    lappend result [dict get [::hedrift::ringsim::check_row [dict replace $row schedule planted stress_voltage 3.3] row] \
+                        stress_voltage]
+} -result {1 1 1 3.3}
+
+test ringsim-file-schedule-stress {a file whose stress voltage of 2.0 V disagrees with its schedule at 2.2 V is refused} -body {
+    ::hedrift::ringsim::read_frequencies [case_path ringsim_frequencies_schedule_voltage.csv]
+} -returnCodes error -match glob -result {frequency file *ringsim_frequencies_schedule_voltage.csv, line 3: stress_voltage is 2.0 V, but the highest step voltage of the schedule is 2.2 V}
 
 cleanupTests
