@@ -32,7 +32,8 @@ project:
 	python3 plots/sense.py --sweep build/reports/sense_ring_clkinv_8.csv \
 	    --projection build/reports/projection_ring_clkinv_8.csv --out build/reports
 
-# the six planted pairs of the inverse at 1.4 V, duty policy
+# the six planted pairs of the inverse at 1.4 V and the pair aged
+# uniformly but labelled duty, on the tables of both stress modes
 inverse:
 	bin/hedrift inverse -planted fixed -law tests/cases/law_example.txt -workers $(WORKERS)
 

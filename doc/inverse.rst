@@ -7,18 +7,33 @@ hedrift inverse
 
 One ring frequency shift cannot give two threshold shifts, so ``hedrift inverse`` reads a set of rings measured at one sense supply (1.4 V by default) and solves for the duty-1 shift of each device type by least squares on the relative frequency shifts. The base set is three five-stage rings in rings/inverse/: nand3_1 (its NMOS stack sets the falling edge), o211ai_1 (its PMOS stack sets the rising edge) and clkinv_8. The reference thesis "Dedicated circuits for studying ageing mechanisms in advanced CMOS technologies: design and measurement", chapter 3, section II.2 (asymmetric ring oscillator), separates the two device types in hardware for the same reason.
 
-Every transistor's shift is the duty-1 shift of its type times its duty to the power n of the law (the duty policy of tests/duty.test), in the response tables, the Newton runs and the planted cases alike. A transistor whose gate switches with the ring has duty 0.5, and one whose gate is held by a tied input, or by an internal node that a tied input holds, has duty 1 or 0.
+In the duty mode every transistor's shift is the duty-1 shift of its type times its duty to the power n of the law (the duty policy of tests/duty.test), and in the uniform mode every transistor takes the shift of its type. A frequency file states the mode of its rings, and it is solved on the tables and the Newton runs of that mode. A transistor whose gate switches with the ring has duty 0.5, and one whose gate is held by a tied input, or by an internal node that a tied input holds, has duty 1 or 0.
 
-The first estimate comes from a response table a ring: relative frequency shifts from ngspice runs at duty-1 shifts of 0, 40, 80 and 120 mV for each type (48 runs for the base set), interpolated by the bicubic polynomial through the 16 points, which also gives the Jacobian. Gauss-Newton on the tables from their centre gives the estimate, and Newton steps on direct ngspice runs of the rings polish it, reusing the tables' Jacobian with Broyden updates, until a step is below 0.2 mV, for at most 3 steps.
+The first estimate comes from a response table a ring: relative frequency shifts from ngspice runs at duty-1 shifts of 0, 40, 80 and 120 mV for each type (48 runs a mode for the base set, 96 for both modes), interpolated by the bicubic polynomial through the 16 points, which also gives the Jacobian. Gauss-Newton on the tables from their centre gives the estimate, and Newton steps on direct ngspice runs of the rings polish it, reusing the tables' Jacobian with Broyden updates, until a step is below 0.2 mV, for at most 3 steps.
 
-The inverse reports both shifts, the residual and each shift's uncertainty. A ring's frequency uncertainty is the root sum of squares of the run's measured numerical precision (its period at half the step and from a second start state, once a ring) and the uncertainty that the frequency file states for that ring, a required field. It is propagated through the pseudo-inverse of the Jacobian. A ring set whose propagated uncertainty exceeds 1.5 mV for either type is refused with that figure, and so is a set whose Jacobian has a condition number above 10 (rows within about 11 degrees of each other). The ring runs of the inverse use half the maximum step of the other ring runs (one fortieth of the expected stage delay), because at the full step the o211ai_1 ring's precision of 0.2% gave 2.2 mV of propagated uncertainty and the base set was refused.
+The inverse reports both shifts, the residual and each shift's uncertainty. The stated uncertainty of a frequency file (a required field) is the relative uncertainty of each measured frequency, so the relative shift R = f_aged / f_fresh - 1 of a ring carries it twice, and the numerical precision of the table's runs (the period at half the step and from a second start state, once a ring) and that of the file's own runs are added as errors of the shift. Its uncertainty is given by the following formula, and it is propagated through the pseudo-inverse of the Jacobian.
+
+.. code-block:: text
+
+   sigma^2 = (f_aged / f_fresh)^2 (U^2 + U^2) + P_table^2 + P_file^2
+
+A ring set whose propagated uncertainty exceeds 1.5 mV for either type is refused with that figure, and so is a set whose Jacobian has a condition number above 10 (rows within about 11 degrees of each other). The ring runs of the inverse use half the maximum step of the other ring runs (one fortieth of the expected stage delay), because at the full step the o211ai_1 ring's precision of 0.2% gave 2.2 mV of propagated uncertainty and the base set was refused.
 
 The recovered shifts are projected to the nominal supply as the added delay a gate of the five-stage clkinv_8 ring at 1.8 V with those shifts. Given frequency files at three or more stress voltages above nominal (``hedrift inverse -frequencies {F1 F2 F3}``), each file is solved on its own and the added delays at 1.8 V are fitted as alpha * V^beta over the stress voltages, as ``hedrift project`` does, and evaluated at the nominal stress voltage (``-nominal``, 1.8 V by default).
+
+A solve is refused, with every reason on its own line, in the cases below.
+
+* The Newton polish has not converged after 3 steps. The message gives the last step length and the residual of the playback.
+* A Newton step ends outside the table (below 0 mV or above 120 mV for either type). The message gives the pair and the table's range, and the pair is not run.
+* The playback leaves more residual than the uncertainties explain. The chi-square is the sum over the rings of (r / sigma)^2, with r the playback's miss of the measured relative shift, and it is compared with its 0.95 quantile for the ring count less 2 degrees of freedom (3.841 for three rings).
+* The other stress mode fits too and gives shifts that differ by more than 3 mV for either type, or its solve ends without telling whether it fits (not converged, or off the table).
+
+Each file is first solved in its own mode. The other mode then takes its table estimate, which needs no run, and it takes Newton and playback runs only when the file's own mode fits (converged, on the table and within the chi-square threshold) and that estimate lies more than 2 mV from the answer. In any other case the other mode cannot lead to a refusal, because a file that its own mode does not fit is refused already and two answers within 2 mV cannot differ by more than 3 mV unless the table estimate misses by more than 1 mV. In the planted cases of ``make inverse`` and in twenty probe cases of both modes run outside CI on this code, the table estimate lay within 0.013 mV of the polished answer.
 
 2. Gates and checks
 ===================
 
-Six planted pairs, a fixed list inside the table and off its grid, are simulated as measurements at 1.4 V (each ring fresh once and at each pair), recovered, and each must lie within 3 mV of its planted value. The recovered shifts are played back in ngspice and must reproduce the measured relative frequency shifts within the smallest singular value of the Jacobian times 1 mV. As a second simulation, the frequency shift of a five-stage a21oi_2 ring, which takes no part in the fit, is predicted from the first pair's recovered shifts and must lie within its propagated uncertainty. ``hedrift inverse -planted N -seed S`` draws N pairs from the table's range, which is a score and never a gate.
+Six planted pairs, a fixed list inside the table and off its grid, are simulated as measurements at 1.4 V in the duty mode (each ring fresh once and at each pair), recovered in both modes, and each must be accepted and lie within 3 mV of its planted value. A seventh pair (45 mV and 75 mV) is aged in the uniform mode and labelled duty, with a stated uncertainty of 0.1% on each frequency, and it must be refused by the chi-square test or the mode test. A refusal for its uncertainty alone fails the gate, because it says nothing of the stress mode. The recovered shifts are played back in ngspice and must reproduce the measured relative frequency shifts within the smallest singular value of the Jacobian times 1 mV. As a second simulation, the frequency shift of a five-stage a21oi_2 ring, which takes no part in the fit, is predicted from the first pair's recovered shifts and must lie within its propagated uncertainty. ``hedrift inverse -planted N -seed S`` draws N pairs from the table's range, which is a score and never a gate.
 
 3. Results
 ==========

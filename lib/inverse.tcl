@@ -32,6 +32,19 @@ namespace eval ::hedrift::inverse {
     variable uncertaintyLimit 1.5
     variable conditionLimit   10.0
 
+    # chi-square test of the playback residual
+    variable confidence 0.95
+
+    # Stress modes. A measurement is solved in its own mode and in the
+    # other, and refused when both fit and a shift differs by more than
+    # modeLimit (mV). The other mode's direct runs are skipped where its
+    # table estimate lies within modeLimit - modeScreen of the answer;
+    # the table estimates of both modes lay within 0.013 mV of their
+    # polished answers in every planted case.
+    variable modes      {duty uniform}
+    variable modeLimit  3.0
+    variable modeScreen 1.0
+
     # planted cases (mV): the gate and the playback bound per mV of
     # shift along the weakest direction
     variable plantedBound 3.0
@@ -44,6 +57,12 @@ namespace eval ::hedrift::inverse {
         105 110
         15 100
     }
+
+    # A pair aged uniformly and labelled duty, which must be refused by
+    # the chi-square test or the mode test. It states 0.1% on each
+    # frequency, the uncertainty at which the base set is sized.
+    variable modePlanted     {45 75}
+    variable modeUncertainty 1e-3
 
     # maximum step of the ring runs as a share of the stage delay
     variable stepShare 0.025
@@ -141,9 +160,10 @@ proc ::hedrift::inverse::check_pair {pair where} {
     return $pair
 }
 
+# Not held at 0, so that a Newton step below the table is seen
 proc ::hedrift::inverse::rounded {value} {
     variable resolution
-    return [expr {max(0.0, round($value / $resolution) * $resolution)}]
+    return [expr {round($value / $resolution) * $resolution}]
 }
 
 # ------------------------------------------------------------------
@@ -325,6 +345,49 @@ proc ::hedrift::inverse::tables {rings corner {options {}} {grid ""}} {
                                    sense_supply [dict get $options sense_supply] policy [dict get $options policy]]
     }
     return $tables
+}
+
+# Options of one stress mode from options that name the law; the
+# uniform mode reads no law
+proc ::hedrift::inverse::mode_options {options mode} {
+    variable modes
+    set options [options_of $options]
+    if {$mode ni $modes} {
+        ::hedrift::fail "inverse: mode must be [join $modes { or }], not '$mode'"
+    }
+    if {$mode eq "duty" && [dict get $options law] eq ""} {
+        ::hedrift::fail "inverse: the duty mode needs a law (its n values)"
+    }
+    set options [dict remove $options deck]
+    dict set options policy $mode
+    if {$mode eq "uniform"} {
+        dict set options law ""
+    }
+    return [options_of $options]
+}
+
+# Mode -> tables of every ring
+proc ::hedrift::inverse::mode_tables {rings corner options {grid ""}} {
+    variable modes
+    set found {}
+    foreach mode $modes {
+        dict set found $mode [tables $rings $corner [mode_options $options $mode] $grid]
+    }
+    return $found
+}
+
+# Mode -> run prefix of solve_all for the direct runs of that mode
+proc ::hedrift::inverse::mode_runs {rings corner options tablesByMode} {
+    variable modes
+    set runs {}
+    foreach mode $modes {
+        if {![dict exists $tablesByMode $mode]} {
+            ::hedrift::fail "inverse: no tables of the $mode mode"
+        }
+        dict set runs $mode [list ::hedrift::inverse::direct $rings $corner [mode_options $options $mode] \
+                                 [dict get $tablesByMode $mode]]
+    }
+    return $runs
 }
 
 proc ::hedrift::inverse::check_axis {axis what} {
@@ -533,6 +596,107 @@ proc ::hedrift::inverse::norm {values} {
 }
 
 # ------------------------------------------------------------------
+# chi-square distribution
+# ------------------------------------------------------------------
+# Lanczos' approximation (g = 7, nine terms), good to about 1e-15 for
+# the half-integer arguments of a chi-square
+proc ::hedrift::inverse::log_gamma {x} {
+    ::hedrift::number $x "chi-square: gamma argument" atleast 0.5
+    set terms {
+        0.99999999999980993 676.5203681218851 -1259.1392167224028 771.32342877765313
+        -176.61502916214059 12.507343278686905 -0.13857109526572012 9.9843695780195716e-6
+        1.5056327351493116e-7
+    }
+    set x [expr {$x - 1.0}]
+    set sum [lindex $terms 0]
+    for {set index 1} {$index < [llength $terms]} {incr index} {
+        set sum [expr {$sum + [lindex $terms $index] / ($x + $index)}]
+    }
+    set t [expr {$x + 7.5}]
+    return [expr {0.5 * log(2.0 * acos(-1.0)) + ($x + 0.5) * log($t) - $t + log($sum)}]
+}
+
+# Regularized lower incomplete gamma P(a, x): the series below a + 1,
+# the continued fraction of Q = 1 - P (modified Lentz) above
+proc ::hedrift::inverse::gamma_lower {a x} {
+    ::hedrift::number $a "chi-square: gamma order" above 0
+    ::hedrift::number $x "chi-square: gamma argument" atleast 0
+    if {$x == 0} {
+        return 0.0
+    }
+    set front [expr {exp(-$x + $a * log($x) - [log_gamma $a])}]
+    if {$x < $a + 1.0} {
+        set term [expr {1.0 / $a}]
+        set sum $term
+        for {set index 1} {$index <= 1000} {incr index} {
+            set term [expr {$term * $x / ($a + $index)}]
+            set sum [expr {$sum + $term}]
+            if {abs($term) < abs($sum) * 1e-16} {
+                return [expr {min(1.0, $sum * $front)}]
+            }
+        }
+    } else {
+        set tiny 1e-300
+        set b [expr {$x + 1.0 - $a}]
+        set c [expr {1.0 / $tiny}]
+        set d [expr {1.0 / $b}]
+        set h $d
+        for {set index 1} {$index <= 1000} {incr index} {
+            set an [expr {-$index * ($index - $a)}]
+            set b [expr {$b + 2.0}]
+            set d [expr {$an * $d + $b}]
+            if {abs($d) < $tiny} { set d $tiny }
+            set c [expr {$b + $an / $c}]
+            if {abs($c) < $tiny} { set c $tiny }
+            set d [expr {1.0 / $d}]
+            set change [expr {$d * $c}]
+            set h [expr {$h * $change}]
+            if {abs($change - 1.0) < 1e-16} {
+                return [expr {max(0.0, 1.0 - $front * $h)}]
+            }
+        }
+    }
+    ::hedrift::fail "chi-square: the incomplete gamma P($a, $x) did not converge"
+}
+
+proc ::hedrift::inverse::chi_square_cdf {value dof} {
+    ::hedrift::count $dof "chi-square: degrees of freedom" 1
+    ::hedrift::number $value "chi-square: value" atleast 0
+    return [gamma_lower [expr {$dof / 2.0}] [expr {$value / 2.0}]]
+}
+
+# The value below which a chi-square of DOF degrees of freedom falls
+# with probability CONFIDENCE, by bisection on the distribution
+proc ::hedrift::inverse::chi_square_quantile {confidence dof} {
+    ::hedrift::count $dof "chi-square: degrees of freedom" 1
+    ::hedrift::number $confidence "chi-square: confidence" above 0 below 1
+    set low 0.0
+    set high [expr {double($dof)}]
+    while {[chi_square_cdf $high $dof] < $confidence} {
+        set low $high
+        set high [expr {2.0 * $high}]
+        if {$high > 1e6} {
+            ::hedrift::fail "chi-square: no quantile below 1e6 for $confidence at $dof degrees of freedom"
+        }
+    }
+    for {set round 0} {$round < 200 && $high - $low > 1e-12 * $high} {incr round} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[chi_square_cdf $middle $dof] < $confidence} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# threshold of the chi-square test at the stated confidence
+proc ::hedrift::inverse::chi_threshold {dof} {
+    variable confidence
+    return [chi_square_quantile $confidence $dof]
+}
+
+# ------------------------------------------------------------------
 # ring sets
 # ------------------------------------------------------------------
 # The condition number is limited besides the uncertainty, because an
@@ -548,32 +712,43 @@ proc ::hedrift::inverse::check_set {jacobian sigmas names} {
     variable conditionLimit
     variable uncertaintyLimit
     lassign [singular $jacobian] largest smallest
-    if {$smallest == 0 || $largest / $smallest > $conditionLimit} {
-        set condition [expr {$smallest == 0 ? "infinite" : [format %.4g [expr {$largest / $smallest}]]}]
-        ::hedrift::fail "inverse: rings [join $names {, }] are ill-conditioned: condition number $condition\
-            exceeds $conditionLimit (singular values [format %.4g $largest] and [format %.4g $smallest] per mV)"
+    if {$smallest == 0} {
+        ::hedrift::fail "inverse: rings [join $names {, }] are ill-conditioned: condition number infinite\
+            exceeds $conditionLimit (singular values [format %.4g $largest] and 0 per mV)"
+    }
+    set refusals {}
+    set condition [expr {$largest / $smallest}]
+    if {$condition > $conditionLimit} {
+        dict set refusals condition "inverse: rings [join $names {, }] are ill-conditioned: condition number\
+            [format %.4g $condition] exceeds $conditionLimit (singular values [format %.4g $largest] and\
+            [format %.4g $smallest] per mV)"
     }
     set uncertainty [propagate $jacobian $sigmas]
     foreach value $uncertainty what {dvth_p dvth_n} {
-        if {$value > $uncertaintyLimit} {
-            ::hedrift::fail "inverse: rings [join $names {, }] give $what an uncertainty of\
+        if {$value > $uncertaintyLimit && ![dict exists $refusals uncertainty]} {
+            dict set refusals uncertainty "inverse: rings [join $names {, }] give $what an uncertainty of\
                 [format %.4g $value] mV, above the limit of $uncertaintyLimit mV"
         }
     }
-    return [dict create singular [list $largest $smallest] condition [expr {$largest / $smallest}] \
-                uncertainty $uncertainty]
+    return [dict create singular [list $largest $smallest] condition $condition \
+                uncertainty $uncertainty refusals $refusals]
 }
 
 # ------------------------------------------------------------------
 # measurements
 # ------------------------------------------------------------------
 # ring name -> {shift R uncertainty U ?precision P? ?mode M?}, R the
-# relative frequency shift, U its stated relative uncertainty, P the
-# numerical precision of its own runs and M the stress mode. Every
-# ring needs a table of the same mode. Returns the names in order, the
-# shifts, and the uncertainty of each ring: the root sum of squares of
-# the stated one and the larger of the table's and the measurement's
-# precision.
+# relative frequency shift f_aged / f_fresh - 1, U the stated relative
+# uncertainty of each measured frequency, P the numerical precision of
+# its own runs and M the stress mode. Every ring needs a table of the
+# same mode. Returns the names in order, the shifts and the uncertainty
+# of each shift.
+#
+# R takes U from both of its frequencies: dR/df_aged = 1/f_fresh and
+# dR/df_fresh = -f_aged/f_fresh^2, so each gives (f_aged/f_fresh) U.
+# The table's and the measurement's precisions add as independent
+# errors of a shift:
+#   sigma^2 = (f_aged/f_fresh)^2 (U^2 + U^2) + P_table^2 + P_measured^2
 proc ::hedrift::inverse::check_measured {tables measured} {
     variable leastRings
     if {[catch {dict size $measured} size]} {
@@ -603,14 +778,16 @@ proc ::hedrift::inverse::check_measured {tables measured} {
             ::hedrift::fail "inverse: ring $name was aged in mode [dict get $values mode], its table with the [dict get $table policy] policy"
         }
         set precision [::hedrift::number [dict get $table precision] "ring $name: table precision" atleast 0]
+        set own 0.0
         if {[dict exists $values precision]} {
             set own [::hedrift::number [dict get $values precision] "ring $name: measured precision" atleast 0]
-            set precision [expr {max($precision, $own)}]
         }
         set stated [::hedrift::number [dict get $values uncertainty] "ring $name: stated uncertainty" atleast 0]
+        set shift [::hedrift::number [dict get $values shift] "ring $name: relative frequency shift" above -1]
+        set ratio [expr {1.0 + $shift}]
         lappend names $name
-        lappend shifts [::hedrift::number [dict get $values shift] "ring $name: relative frequency shift" above -1]
-        lappend sigmas [expr {hypot($precision, $stated)}]
+        lappend shifts $shift
+        lappend sigmas [expr {sqrt($ratio * $ratio * 2.0 * $stated * $stated + $precision * $precision + $own * $own)}]
     }
     set supplies [lsort -unique [lmap name $names {
         expr {[dict exists $tables $name sense_supply] ? [dict get $tables $name sense_supply] : ""}
@@ -729,9 +906,20 @@ proc ::hedrift::inverse::estimate {tables names shifts} {
 # ------------------------------------------------------------------
 # solve
 # ------------------------------------------------------------------
-# One measurement; see solve_all
+# One measurement, its refusals an error; see solve_all
 proc ::hedrift::inverse::solve {tables measured run} {
-    return [lindex [solve_all $tables [list $measured] $run] 0]
+    return [refuse [lindex [solve_all $tables [list $measured] $run] 0]]
+}
+
+# the refusals of an answer as one error, a line each
+proc ::hedrift::inverse::refuse {answer} {
+    if {[catch {dict get $answer refusals} refusals] || [catch {dict size $refusals}]} {
+        ::hedrift::fail "inverse: an answer without its refusals"
+    }
+    if {[dict size $refusals]} {
+        ::hedrift::fail [join [dict values $refusals] \n]
+    }
+    return $answer
 }
 
 # Shifts (mV) of each measurement by least squares on the relative
@@ -740,12 +928,17 @@ proc ::hedrift::inverse::solve {tables measured run} {
 # answer (the playback). run is a command prefix called with a list of
 # shift pairs; it returns ring name -> relative frequency shifts in
 # pair order. The measurements advance together, so that each round
-# of runs is one call.
+# of runs is one call. Every answer holds its refusals (kind ->
+# message), none when it is accepted.
 proc ::hedrift::inverse::solve_all {tables measuredList run} {
-    variable steps
     set cases [lmap measured $measuredList {start_case $tables $measured}]
+    set cases [polish $cases $run]
+    return [lmap case $cases {case_answer $tables $case}]
+}
 
-    # rounds of direct runs
+# rounds of direct runs until every case is done or stopped
+proc ::hedrift::inverse::polish {cases run} {
+    variable steps
     for {set round 0} {$round <= $steps + 1} {incr round} {
         set pending {}
         for {set index 0} {$index < [llength $cases]} {incr index} {
@@ -770,18 +963,25 @@ proc ::hedrift::inverse::solve_all {tables measuredList run} {
             lset cases $index [advance_case $case $values]
         }
     }
-
-    return [lmap case $cases {case_answer $tables $case}]
+    return $cases
 }
 
-# table estimate and the checks of one measurement's set
+# The table estimate and the checks of one measurement's set. A set
+# that is ill-conditioned at the estimate gets no runs.
 proc ::hedrift::inverse::start_case {tables measured} {
     lassign [check_measured $tables $measured] names shifts sigmas
     set start [estimate $tables $names $shifts]
     lassign [table_point $tables $names $start] -> jacobian
-    check_set $jacobian $sigmas $names
-    return [dict create names $names shifts $shifts sigmas $sigmas estimate $start \
-                pair $start jacobian $jacobian steps 0 state evaluate history {}]
+    set checked [check_set $jacobian $sigmas $names]
+    set table [dict get $tables [lindex $names 0]]
+    set case [dict create names $names shifts $shifts sigmas $sigmas estimate $start \
+                  pair $start jacobian $jacobian steps 0 state evaluate history {} converged 0 \
+                  axis_p [dict get $table axis_p] axis_n [dict get $table axis_n] refusals {}]
+    if {[dict exists $checked refusals condition]} {
+        dict set case state stopped
+        dict set case refusals condition [dict get $checked refusals condition]
+    }
+    return $case
 }
 
 # A case after the direct runs at its pair gave VALUES: the playback
@@ -818,44 +1018,129 @@ proc ::hedrift::inverse::advance_case {case values} {
     set length [expr {hypot([lindex $dx 0], [lindex $dx 1])}]
     dict lappend case history [format %.4g $length]
     dict set case last_step $length
-    if {$length < $stepLimit || [dict get $case steps] >= $steps} {
+    dict set case converged [expr {$length < $stepLimit}]
+
+    # A step off the table ends the solve, because the table's Jacobian
+    # and the measured precision hold on the table only, and no deck
+    # takes a negative shift.
+    lassign [dict get $case pair] dvthP dvthN
+    set axisP [dict get $case axis_p]
+    set axisN [dict get $case axis_n]
+    if {$dvthP < [lindex $axisP 0] || $dvthP > [lindex $axisP end]
+            || $dvthN < [lindex $axisN 0] || $dvthN > [lindex $axisN end]} {
+        dict set case state stopped
+        dict set case refusals table [format "inverse: Newton step %d ends at dvth_p %.3f mV, dvth_n %.3f mV,\
+            outside the table (dvth_p %s to %s mV, dvth_n %s to %s mV)" [dict get $case steps] $dvthP $dvthN \
+            [lindex $axisP 0] [lindex $axisP end] [lindex $axisN 0] [lindex $axisN end]]
+        return $case
+    }
+    if {[dict get $case converged] || [dict get $case steps] >= $steps} {
         dict set case state playback
-        dict set case converged [expr {$length < $stepLimit}]
     }
     return $case
 }
 
-# The answer of a solved case, with the set checked again at its pair
+# The answer of a case with its refusals. The set is checked again at
+# the answer, and the playback gives the chi-square. A case stopped
+# before its playback has no figures past its pair.
 proc ::hedrift::inverse::case_answer {tables case} {
     variable playbackShift
-    if {[dict get $case state] ne "done"} {
+    variable stepLimit
+    variable confidence
+    set state [dict get $case state]
+    if {$state ni {done stopped}} {
         ::hedrift::fail "inverse: a measurement was left unsolved"
     }
-    set table [dict get $tables [lindex [dict get $case names] 0]]
-    lassign [table_point $tables [dict get $case names] [inside $table [dict get $case pair]]] -> jacobian
-    set checked [check_set $jacobian [dict get $case sigmas] [dict get $case names]]
-    lassign [dict get $checked singular] largest smallest
+    set names [dict get $case names]
     lassign [dict get $case pair] dvthP dvthN
+    set answer [dict create \
+        dvth_p         $dvthP \
+        dvth_n         $dvthN \
+        estimate       [dict get $case estimate] \
+        residual       "" \
+        playback       "" \
+        playback_bound "" \
+        singular       "" \
+        condition      "" \
+        uncertainty_p  "" \
+        uncertainty_n  "" \
+        covariance     "" \
+        jacobian       "" \
+        chi_square     "" \
+        chi_threshold  "" \
+        dof            [expr {[llength $names] - 2}] \
+        confidence     $confidence \
+        rings          $names \
+        measured       [dict get $case shifts] \
+        sigmas         [dict get $case sigmas] \
+        played         "" \
+        steps          [dict get $case steps] \
+        step_lengths   [dict get $case history] \
+        converged      [dict get $case converged] \
+        refusals       {}]
+    set refusals [dict get $case refusals]
+    if {$state eq "stopped"} {
+        dict set answer refusals $refusals
+        return $answer
+    }
+
+    # figures at the answer
+    set pair [dict get $case pair]
+    lassign [table_point $tables $names $pair] -> jacobian
+    set checked [check_set $jacobian [dict get $case sigmas] $names]
+    lassign [dict get $checked singular] largest smallest
     lassign [dict get $checked uncertainty] uncertaintyP uncertaintyN
-    return [dict create \
-        dvth_p        $dvthP \
-        dvth_n        $dvthN \
-        estimate      [dict get $case estimate] \
-        residual      [dict get $case residual] \
-        playback      [dict get $case playback] \
+    set chi [chi_square [dict get $case played] [dict get $case shifts] [dict get $case sigmas] $names]
+    set threshold [chi_threshold [dict get $answer dof]]
+    set answer [dict merge $answer [dict create \
+        residual       [dict get $case residual] \
+        playback       [dict get $case playback] \
         playback_bound [expr {$smallest * $playbackShift}] \
-        singular      [dict get $checked singular] \
-        condition     [dict get $checked condition] \
-        uncertainty_p $uncertaintyP \
-        uncertainty_n $uncertaintyN \
-        covariance    [covariance $jacobian [dict get $case sigmas]] \
-        jacobian      $jacobian \
-        rings         [dict get $case names] \
-        measured      [dict get $case shifts] \
-        played        [dict get $case played] \
-        steps         [dict get $case steps] \
-        step_lengths  [dict get $case history] \
-        converged     [dict get $case converged]]
+        singular       [dict get $checked singular] \
+        condition      [dict get $checked condition] \
+        uncertainty_p  $uncertaintyP \
+        uncertainty_n  $uncertaintyN \
+        covariance     [covariance $jacobian [dict get $case sigmas]] \
+        jacobian       $jacobian \
+        chi_square     $chi \
+        chi_threshold  $threshold \
+        played         [dict get $case played]]]
+
+    # refusals
+    if {![dict get $case converged]} {
+        dict set refusals convergence [format "inverse: the Newton polish did not converge: its last step, the\
+            %d%s, was %.4g mV (limit %s mV), and the residual at the playback is %.4g" [dict get $case steps] \
+            [ordinal [dict get $case steps]] [dict get $case last_step] $stepLimit [dict get $case playback]]
+    }
+    if {$chi > $threshold} {
+        dict set refusals chi_square [format "inverse: rings %s leave more residual than their uncertainties\
+            explain: chi-square %.4g exceeds %.4g, its %s quantile for %d degree(s) of freedom" \
+            [join $names {, }] $chi $threshold $confidence [dict get $answer dof]]
+    }
+    dict for {kind message} [dict get $checked refusals] {
+        dict set refusals $kind $message
+    }
+    dict set answer refusals $refusals
+    return $answer
+}
+
+proc ::hedrift::inverse::ordinal {number} {
+    if {$number % 100 in {11 12 13}} {
+        return th
+    }
+    return [lindex {th st nd rd th th th th th th} [expr {$number % 10}]]
+}
+
+# sum over the rings of ((played - measured) / sigma)^2
+proc ::hedrift::inverse::chi_square {played measured sigmas names} {
+    set sum 0.0
+    foreach value $played shift $measured sigma $sigmas name $names {
+        if {$sigma <= 0} {
+            ::hedrift::fail "inverse: ring $name has no uncertainty, so its residual cannot be judged"
+        }
+        set sum [expr {$sum + (($value - $shift) / $sigma) ** 2}]
+    }
+    return $sum
 }
 
 # Direct runs for solve: relative frequency shifts against the table's
@@ -876,48 +1161,295 @@ proc ::hedrift::inverse::direct {rings corner options tables pairs} {
 }
 
 # ------------------------------------------------------------------
-# planted cases
+# stress modes
 # ------------------------------------------------------------------
-# Measurements simulated at the given pairs (the fixed list by
-# default), recovered and played back. One row a pair, mV throughout.
-proc ::hedrift::inverse::planted {rings tables corner {options {}} {pairs ""}} {
-    variable planted
-    if {$pairs eq ""} {
-        set pairs [lmap {dvthP dvthN} $planted {list $dvthP $dvthN}]
-    }
-    set options [options_of $options]
-    check_options $tables $options
-    foreach pair $pairs {
-        check_pair $pair "inverse: planted"
-    }
-
-    # measurements, with a fresh run of each ring
-    set found [frequencies $rings $corner [linsert $pairs 0 {0 0}] $options]
-    set measuredList {}
-    for {set index 0} {$index < [llength $pairs]} {incr index} {
-        set measured {}
-        dict for {name values} $found {
-            set fresh [lindex $values 0]
-            dict set measured $name [dict create shift [expr {[lindex $values [expr {$index + 1}]] / $fresh - 1.0}] \
-                                         uncertainty [dict get $options uncertainty]]
+# The one stress mode of every ring of a measurement
+proc ::hedrift::inverse::mode_of {measured} {
+    variable modes
+    set found {}
+    dict for {name values} $measured {
+        if {[catch {dict exists $values mode} exists] || !$exists} {
+            ::hedrift::fail "inverse: ring $name: no stress mode in the measurement"
         }
-        lappend measuredList $measured
+        set mode [dict get $values mode]
+        if {$mode ni $modes} {
+            ::hedrift::fail "inverse: ring $name: mode must be [join $modes { or }], not '$mode'"
+        }
+        lappend found $mode
     }
-
-    set answers [solve_all $tables $measuredList \
-                     [list ::hedrift::inverse::direct $rings $corner $options $tables]]
-    return [lmap pair $pairs answer $answers {planted_row $pair $answer}]
+    set found [lsort -unique $found]
+    if {[llength $found] != 1} {
+        ::hedrift::fail "inverse: the rings of one measurement were aged in modes [join $found { and }]"
+    }
+    return [lindex $found 0]
 }
 
-# Both gates: each shift within the bound of its planted value, and the
-# playback within the smallest singular value times the playback shift
-proc ::hedrift::inverse::planted_row {pair answer} {
+proc ::hedrift::inverse::relabel {measured mode} {
+    return [dict map {name values} $measured {
+        dict set values mode $mode
+    }]
+}
+
+# A solve that fits: done, converged, on the table and within its
+# chi-square threshold
+proc ::hedrift::inverse::fits {answer} {
+    set refusals [dict get $answer refusals]
+    foreach kind {condition table convergence chi_square} {
+        if {[dict exists $refusals $kind]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc ::hedrift::inverse::difference {answer pair} {
+    return [expr {max(abs([dict get $answer dvth_p] - [lindex $pair 0]),
+                      abs([dict get $answer dvth_n] - [lindex $pair 1]))}]
+}
+
+# Each measurement solved on the tables and runs of its own stress mode
+# (tablesByMode and runByMode: mode -> tables, mode -> run prefix),
+# then in the other mode where that can decide a refusal. The other
+# mode takes no direct runs for a measurement that its own mode does
+# not fit, which is refused already, nor where the other mode's table
+# estimate lies within modeLimit - modeScreen of the answer, so that
+# the shifts cannot differ by more than modeLimit. Otherwise it runs
+# its own Newton steps and playback, and the measurement is refused
+# when both modes fit and a shift differs by more than modeLimit, or
+# when the other solve ends without telling whether it fits. Every
+# answer holds the other mode's figures under the key other.
+proc ::hedrift::inverse::solve_modes {tablesByMode measuredList runByMode} {
+    variable modes
+    variable modeLimit
+    variable modeScreen
+    foreach mode $modes {
+        if {![dict exists $tablesByMode $mode] || ![dict exists $runByMode $mode]} {
+            ::hedrift::fail "inverse: no tables or runs of the $mode mode"
+        }
+    }
+    set labels [lmap measured $measuredList {mode_of $measured}]
+    set answers [lrepeat [llength $measuredList] {}]
+
+    # own modes
+    foreach mode $modes {
+        set indices [lsearch -all -exact $labels $mode]
+        if {![llength $indices]} continue
+        set solved [solve_all [dict get $tablesByMode $mode] \
+                        [lmap index $indices {lindex $measuredList $index}] [dict get $runByMode $mode]]
+        foreach index $indices answer $solved {
+            dict set answer mode $mode
+            lset answers $index $answer
+        }
+    }
+
+    # other modes
+    foreach mode $modes {
+        set tables [dict get $tablesByMode $mode]
+        set cases {}
+        set indices {}
+        for {set index 0} {$index < [llength $answers]} {incr index} {
+            if {[lindex $labels $index] eq $mode} continue
+            set answer [lindex $answers $index]
+            if {![fits $answer]} {
+                dict set answer other [dict create mode $mode state "not run, the own mode does not fit"]
+                lset answers $index $answer
+                continue
+            }
+            set case [start_case $tables [relabel [lindex $measuredList $index] $mode]]
+            set apart [difference $answer [dict get $case estimate]]
+            if {$apart <= $modeLimit - $modeScreen} {
+                dict set answer other [dict create mode $mode state "table estimate only" \
+                                           estimate [dict get $case estimate] difference $apart]
+                lset answers $index $answer
+                continue
+            }
+            lappend cases $case
+            lappend indices $index
+        }
+        if {![llength $cases]} continue
+        set cases [polish $cases [dict get $runByMode $mode]]
+        foreach index $indices case $cases {
+            set other [case_answer $tables $case]
+            dict set other mode $mode
+            dict set other state solved
+            dict set other difference [difference [lindex $answers $index] \
+                                           [list [dict get $other dvth_p] [dict get $other dvth_n]]]
+            lset answers $index [mode_check [lindex $answers $index] $other]
+        }
+    }
+    return $answers
+}
+
+# The answer with the other mode's solve and the refusal it decides
+proc ::hedrift::inverse::mode_check {answer other} {
+    variable modeLimit
+    dict set answer other $other
+    set refusals [dict get $other refusals]
+    set own [format "as %s %.3f/%.3f mV" [dict get $answer mode] [dict get $answer dvth_p] [dict get $answer dvth_n]]
+    set theirs [format "as %s %.3f/%.3f mV" [dict get $other mode] [dict get $other dvth_p] [dict get $other dvth_n]]
+    if {[fits $other]} {
+        if {[dict get $other difference] > $modeLimit} {
+            dict set answer refusals modes [format "inverse: the stress mode is not told apart: %s (chi-square %.4g)\
+                and %s (chi-square %.4g) both fit within the threshold %.4g, and their shifts differ by %.3f mV,\
+                more than %s mV" $own [dict get $answer chi_square] $theirs [dict get $other chi_square] \
+                [dict get $answer chi_threshold] [dict get $other difference] $modeLimit]
+        }
+        return $answer
+    }
+    if {[dict exists $refusals chi_square]} {
+        return $answer
+    }
+    set reasons {}
+    foreach kind {condition table convergence} {
+        if {[dict exists $refusals $kind]} {
+            lappend reasons [string map {"inverse: " ""} [dict get $refusals $kind]]
+        }
+    }
+    dict set answer refusals modes [format "inverse: the stress mode is undecided: %s, and the %s solve\
+        ends before it tells whether that mode fits (%s)" $own [dict get $other mode] [join $reasons "; "]]
+    return $answer
+}
+
+# ------------------------------------------------------------------
+# planted cases
+# ------------------------------------------------------------------
+# A planted case is a pair (mV), the mode it is aged in, the mode it
+# is labelled with, its stated uncertainty and whether it must be
+# solved or refused. The fixed list holds the six pairs, aged and
+# labelled duty at the given stated uncertainty, and the mode-error
+# pair. Given PAIRS, each is aged and labelled duty.
+proc ::hedrift::inverse::planted_cases {{pairs ""} {uncertainty 0}} {
+    variable planted
+    variable modePlanted
+    variable modeUncertainty
+    set cases {}
+    if {$pairs ne ""} {
+        foreach pair $pairs {
+            lappend cases [dict create pair $pair aged duty label duty uncertainty $uncertainty expect solved]
+        }
+        return $cases
+    }
+    foreach {dvthP dvthN} $planted {
+        lappend cases [dict create pair [list $dvthP $dvthN] aged duty label duty uncertainty $uncertainty expect solved]
+    }
+    lappend cases [dict create pair $modePlanted aged uniform label duty uncertainty $modeUncertainty expect refused]
+
+    # A case planted by decks of its own, outside aged_corner, is added
+    # here with its measurement under the key measured.
+    return $cases
+}
+
+proc ::hedrift::inverse::check_case {case} {
+    variable modes
+    foreach key {pair aged label uncertainty expect} {
+        if {[catch {dict exists $case $key} found] || !$found} {
+            ::hedrift::fail "inverse: a planted case has no $key"
+        }
+    }
+    check_pair [dict get $case pair] "inverse: planted"
+    foreach key {aged label} {
+        if {[dict get $case $key] ni $modes} {
+            ::hedrift::fail "inverse: planted $key mode must be [join $modes { or }], not '[dict get $case $key]'"
+        }
+    }
+    ::hedrift::number [dict get $case uncertainty] "inverse: planted stated uncertainty" atleast 0
+    if {[dict get $case expect] ni {solved refused}} {
+        ::hedrift::fail "inverse: a planted case is solved or refused, not '[dict get $case expect]'"
+    }
+    return $case
+}
+
+# Measurements simulated for the planted cases (planted_cases by
+# default), each mode's pairs in one call with a fresh run of each
+# ring, then solved in both modes and played back. A case that brings
+# its own measurement is solved as it is. One row a case, mV
+# throughout.
+proc ::hedrift::inverse::planted {rings tablesByMode corner {options {}} {cases ""}} {
+    variable modes
+    set options [options_of $options]
+    if {$cases eq ""} {
+        set cases [planted_cases "" [dict get $options uncertainty]]
+    }
+    foreach case $cases {
+        check_case $case
+    }
+
+    # measurements
+    set measuredList [lmap case $cases {
+        if {![dict exists $case measured]} {
+            string cat
+        } elseif {[mode_of [dict get $case measured]] ne [dict get $case label]} {
+            ::hedrift::fail "inverse: a planted measurement is labelled [mode_of [dict get $case measured]],\
+                its case [dict get $case label]"
+        } else {
+            dict get $case measured
+        }
+    }]
+    foreach mode $modes {
+        set indices {}
+        for {set index 0} {$index < [llength $cases]} {incr index} {
+            if {[lindex $measuredList $index] eq "" && [dict get [lindex $cases $index] aged] eq $mode} {
+                lappend indices $index
+            }
+        }
+        if {![llength $indices]} continue
+        set pairs [lmap index $indices {dict get [lindex $cases $index] pair}]
+        set found [frequencies $rings $corner [linsert $pairs 0 {0 0}] [mode_options $options $mode]]
+        set position 0
+        foreach index $indices {
+            incr position
+            set case [lindex $cases $index]
+            set measured {}
+            dict for {name values} $found {
+                dict set measured $name [dict create \
+                    shift       [expr {[lindex $values $position] / [lindex $values 0] - 1.0}] \
+                    uncertainty [dict get $case uncertainty] \
+                    mode        [dict get $case label]]
+            }
+            lset measuredList $index $measured
+        }
+    }
+
+    set answers [solve_modes $tablesByMode $measuredList [mode_runs $rings $corner $options $tablesByMode]]
+    return [lmap case $cases answer $answers {
+        dict merge [planted_row [dict get $case pair] $answer [dict get $case expect]] \
+            [dict create aged [dict get $case aged] label [dict get $case label]]
+    }]
+}
+
+# A pair to be solved passes when the answer has no refusal, has
+# converged, lies within the bound of the planted value for each shift
+# and is played back within the smallest singular value times the
+# playback shift. A pair to be refused passes only when the chi-square
+# test or the mode test refuses it, because the other refusals say
+# nothing of a stress mode.
+proc ::hedrift::inverse::planted_row {pair answer {expect solved}} {
     variable plantedBound
+    foreach key {dvth_p dvth_n uncertainty_p uncertainty_n residual playback playback_bound steps
+                 converged refusals chi_square chi_threshold dof} {
+        if {![dict exists $answer $key]} {
+            ::hedrift::fail "inverse: the answer of planted pair [join $pair /] has no $key"
+        }
+    }
     lassign $pair plantedP plantedN
     set errorP [expr {[dict get $answer dvth_p] - $plantedP}]
     set errorN [expr {[dict get $answer dvth_n] - $plantedN}]
-    set pass [expr {abs($errorP) <= $plantedBound && abs($errorN) <= $plantedBound
-                    && [dict get $answer playback] <= [dict get $answer playback_bound]}]
+    set refusals [dict get $answer refusals]
+    switch -- $expect {
+        solved {
+            set pass 0
+            if {![dict size $refusals] && [dict get $answer converged]} {
+                set pass [expr {abs($errorP) <= $plantedBound && abs($errorN) <= $plantedBound
+                                && [dict get $answer playback] <= [dict get $answer playback_bound]}]
+            }
+        }
+        refused {
+            set pass [expr {[dict exists $refusals chi_square] || [dict exists $refusals modes]}]
+        }
+        default {
+            ::hedrift::fail "inverse: a planted pair is solved or refused, not '$expect'"
+        }
+    }
     return [dict create \
         planted_p      $plantedP \
         planted_n      $plantedN \
@@ -932,6 +1464,12 @@ proc ::hedrift::inverse::planted_row {pair answer} {
         pass           $pass \
         playback_bound [dict get $answer playback_bound] \
         steps          [dict get $answer steps] \
+        converged      [dict get $answer converged] \
+        chi_square     [dict get $answer chi_square] \
+        chi_threshold  [dict get $answer chi_threshold] \
+        dof            [dict get $answer dof] \
+        expect         $expect \
+        refused_by     [dict keys $refusals] \
         answer         $answer]
 }
 
@@ -977,12 +1515,13 @@ proc ::hedrift::inverse::random_planted {count seed {low ""} {high ""}} {
 # prediction's uncertainty holds the recovered shifts' covariance
 # through the ring's sensitivity (finite differences of direct runs)
 # and the ring's own precision.
-proc ::hedrift::inverse::prediction {rings tables other corner pair {options {}}} {
+proc ::hedrift::inverse::prediction {rings tablesByMode other corner pair {options {}}} {
     variable sensitivityStep
     set options [options_of $options]
     set pair [check_pair $pair "inverse: planted"]
-    set row [lindex [planted $rings $tables $corner $options [list $pair]] 0]
-    set answer [dict get $row answer]
+    set cases [planted_cases [list $pair] [dict get $options uncertainty]]
+    set row [lindex [planted $rings $tablesByMode $corner $options $cases] 0]
+    set answer [refuse [dict get $row answer]]
     set recovered [list [dict get $answer dvth_p] [dict get $answer dvth_n]]
 
     set other [check_rings $other [dict get $options sense_supply]]
