@@ -106,3 +106,7 @@ Every pair converged after one Newton step, and every playback was within its bo
 A frequency file made by ``hedrift ringsim`` at the ring runs' own step (0.05 of the stage delay) is refused at 1.51 mV, and one made with ``-step_share 0.025`` gave 45.12 mV and 24.93 mV (uncertainties 0.49 mV and 0.52 mV) for planted shifts of 45 mV and 25 mV (runs outside CI at commit c7f2a7f, ``hedrift ringsim -rings {rings/inverse/clkinv_8.tcl rings/inverse/nand3_1.tcl rings/inverse/o211ai_1.tcl} -corner tt_025C_1v80 -dvth_p 0.045 -dvth_n 0.025 -law tests/cases/law_example.txt -policy duty -sense_supply 1.4 -stress_voltage 2.0 -stress_temp 125 -uncertainty 0.0001``, then ``hedrift inverse -frequencies``). On two cores ``make inverse`` took 186 s.
 
 Three frequency files made by ``hedrift ringsim`` with the law tests/cases/law_example.txt and the schedule ``constant V 125 3600`` at V = 2.0, 2.2 and 2.4 V (duty policy, 1.4 V sense supply, ``-step_share 0.025``) gave back the law's shifts within 0.12 mV (16.998/13.040, 24.888/20.999 and 35.244/32.457 mV against 16.950/13.066, 24.816/21.043 and 35.147/32.512 mV, uncertainties 0.49 mV to 0.50 mV). The fit of their added delays at 1.8 V gave beta = 4.658 and projected 0.3852 ps a gate at the nominal stress voltage of 1.8 V, against 0.3897 ps from a ring run with the law's shifts at 1.8 V (11.121/7.715 mV), an error of -1.2%. These runs were made outside CI at commit 0fa8b7e (``hedrift ringsim`` for each file, then ``hedrift inverse -frequencies``), and the CI runs none of them.
+
+The checks of the stress mode and of the residual were run with ``make inverse`` at commit 3aa7558, outside ``.ci/run``, with two workers. The six planted pairs gave the recovered shifts of the table above within 0.001 mV, chi-square values of 0 to 7.7e-5 against the threshold of 3.841, and uniform solves 7.5 to 21.9 mV from their answers with chi-square values of 40.6 to 1281, so that no pair was refused. The pair aged uniformly at 45/75 mV and labelled duty was solved as duty at 44.811/87.454 mV (an NMOS error of 12.5 mV) with a chi-square of 17.15, and it was refused by the chi-square test and by its uncertainty (1.595/1.720 mV). From an empty deck cache the step ran 216 ngspice decks in 315 s.
+
+A probe outside CI on the same commit planted five more pairs aged uniformly and labelled duty. At 0.1% on each frequency, the three rings refused every one of them for its uncertainty (1.38 to 1.89 mV). Three of them (10/20, 20/30 and 30/15 mV) passed the chi-square test (0.77 to 2.05) with mode errors of 3.2 to 5.3 mV and were refused by the mode test, while 60/40 and 15/50 mV were refused by the chi-square test (5.69 and 5.68). With no stated uncertainty every one of them was refused by the chi-square test (41.9 to 754). Two pairs aged and labelled uniform were solved on the uniform tables within 0.001 mV. The table estimate lay within 0.013 mV of the polished answer in every case of the probe in both modes.
