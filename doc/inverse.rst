@@ -109,4 +109,4 @@ Three frequency files made by ``hedrift ringsim`` with the law tests/cases/law_e
 
 The checks of the stress mode and of the residual were run with ``make inverse`` at commit 3aa7558, outside ``.ci/run``, with two workers. The six planted pairs gave the recovered shifts of the table above within 0.001 mV, chi-square values of 0 to 7.7e-5 against the threshold of 3.841, and uniform solves 7.5 to 21.9 mV from their answers with chi-square values of 40.6 to 1281, so that no pair was refused. The pair aged uniformly at 45/75 mV and labelled duty was solved as duty at 44.811/87.454 mV (an NMOS error of 12.5 mV) with a chi-square of 17.15, and it was refused by the chi-square test and by its uncertainty (1.595/1.720 mV). From an empty deck cache the step ran 216 ngspice decks in 315 s.
 
-A probe outside CI on the same commit planted five more pairs aged uniformly and labelled duty. At 0.1% on each frequency, the three rings refused every one of them for its uncertainty (1.38 to 1.89 mV). Three of them (10/20, 20/30 and 30/15 mV) passed the chi-square test (0.77 to 2.05) with mode errors of 3.2 to 5.3 mV and were refused by the mode test, while 60/40 and 15/50 mV were refused by the chi-square test (5.69 and 5.68). With no stated uncertainty every one of them was refused by the chi-square test (41.9 to 754). Two pairs aged and labelled uniform were solved on the uniform tables within 0.001 mV. The table estimate lay within 0.013 mV of the polished answer in every case of the probe in both modes.
+A probe outside CI on the same commit planted five more pairs aged uniformly and labelled duty. At 0.1% on each frequency, the three rings refused every one of them for its uncertainty (the larger of the two 1.79 to 1.89 mV). Three of them (10/20, 20/30 and 30/15 mV) passed the chi-square test (0.77 to 2.05) with mode errors of 3.2 to 5.3 mV and were refused by the mode test, while 60/40 and 15/50 mV were refused by the chi-square test (5.69 and 5.68). With no stated uncertainty every one of them was refused by the chi-square test (41.9 to 292). Two pairs aged and labelled uniform were solved on the uniform tables within 0.001 mV. The table estimate lay within 0.013 mV of the polished answer in every case of the probe in both modes.
