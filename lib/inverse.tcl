@@ -64,6 +64,10 @@ namespace eval ::hedrift::inverse {
     variable modePlanted     {45 75}
     variable modeUncertainty 1e-3
 
+    # pair planted by the alter decks of lib/plant.tcl (mV), aged and
+    # labelled uniform
+    variable alteredPlanted  {60 30}
+
     # maximum step of the ring runs as a share of the stage delay
     variable stepShare 0.025
 
@@ -1401,9 +1405,24 @@ proc ::hedrift::inverse::planted_cases {{pairs ""} {uncertainty 0}} {
     }
     lappend cases [dict create pair $modePlanted aged uniform label duty uncertainty $modeUncertainty expect refused]
 
-    # A case planted by decks of its own, outside aged_corner, is added
-    # here with its measurement under the key measured.
+    # The case planted by decks of its own, outside aged_corner, comes
+    # from altered_case with its measurement under the key measured.
     return $cases
+}
+
+# The pair planted by ring decks whose kit devices are aged by alters
+# of their own delvto (lib/plant.tcl), so that its frequencies never
+# pass through aged_corner, the aged netlist or the wrapper devices
+# that the tables and the other planted pairs share.
+proc ::hedrift::inverse::altered_case {rings corner {options {}}} {
+    variable alteredPlanted
+    set options [options_of $options]
+    set found [::hedrift::plant::frequencies $rings $corner $alteredPlanted \
+                   [dict create sense_supply [dict get $options sense_supply] \
+                        step_share [dict get $options deck step_share]]]
+    return [dict create pair $alteredPlanted aged uniform label uniform uncertainty [dict get $options uncertainty] \
+                expect solved source altered \
+                measured [::hedrift::plant::measurement $found [dict get $options uncertainty]]]
 }
 
 proc ::hedrift::inverse::check_case {case} {
