@@ -437,7 +437,7 @@ test cli-inverse-other-rings {inverse refuses a frequency file of rings outside 
     lassign [hedrift frequencies_other inverse -law [case_path law_example.txt] -workers 1 \
                  -frequencies [case_path ringsim_frequencies_good.csv]] status output errors ran
     list $status $output [string map [list [case_path {}] CASES] $errors] $ran [string match *ngspice:* $output$errors]
-} -result {1 {} {hedrift-007: CASES/ringsim_frequencies_good.csv measures ring_nand3_1, which is not a ring of the inverse set (inverse_clkinv_8, inverse_nand3_1, inverse_o211ai_1)} 0 0}
+} -result {1 {} {hedrift-007: CASES/ringsim_frequencies_good.csv measures ring_nand3_1, which is not a ring of the inverse set (inverse_clkinv_8, inverse_nand3_1, inverse_nand3_clkinv_load, inverse_nand3_load, inverse_o211ai_1, inverse_o211ai_clkinv, inverse_xnor2_1)} 0 0}
 
 test cli-inverse-projection-voltages {inverse refuses files at fewer stress voltages than the projection needs before any run} -body {
     set good [case_path inverse_frequencies_good.csv]
