@@ -90,9 +90,9 @@ A second reading of the plan reported three cases. The first two concern the inv
      - built
      - The inverse solves for the duty-1 shift of each type and scales every transistor by its duty to the power n in the response tables and the Newton runs. The frequency file records the stress mode, and planted cases use the duty policy.
    * - 6.2
-     - The propagated uncertainty holds only the simulator's numerical precision, so measured frequencies that repeat to 0.1% are accepted with 1 mV instead of about 10 mV.
+     - The propagated uncertainty holds only the simulator's numerical precision, so measured frequencies that repeat to 0.1% are accepted with about 0.5 mV. The case first gave about 10 mV for 0.1%, which is not so: with the three rings of the time, 0.1% on each frequency propagates to 1.9 to 2.1 mV (third design review, finding V1), and with the seven-ring base set to at most 1.46 mV (reports/inverse_study.txt, run at commit 3b9f9c6).
      - built
-     - The frequency file holds a required frequency uncertainty for every ring, combined with the numerical precision before it is propagated. A file with a large stated uncertainty is refused.
+     - The frequency file holds a required relative uncertainty of each measured frequency. The relative shift of a ring carries it for the fresh and the aged frequency, in quadrature with the numerical precision of the table's runs and of the file's own runs, before it is propagated. A set whose propagated uncertainty exceeds 1.5 mV is refused.
    * - 6.3
      - ``hedrift delay -arc A-Y -edge rise`` on xnor2_1 matches two timing groups and can not tell output from input edge.
      - fixed
