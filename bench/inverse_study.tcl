@@ -27,8 +27,8 @@ set coarse       {10 30 50 70 90 110}
 set modes        {duty uniform}
 
 # candidates: the present base set by path, then the study's own
-set paths [concat [lsort [glob [::hedrift::root rings inverse *.tcl]]] \
-                  [lsort [glob [::hedrift::root bench rings inverse *.tcl]]]]
+set presentPaths [lsort [glob [::hedrift::root rings inverse *.tcl]]]
+set paths [concat $presentPaths [lsort [glob [::hedrift::root bench rings inverse *.tcl]]]]
 
 set lines {}
 proc say {line} {
@@ -412,8 +412,8 @@ foreach mode $modes {
 }
 
 # thresholds against the printed tables of the distribution
-set known {3,0.95 7.815 3,0.99 11.345 4,0.95 9.488 4,0.99 13.277 5,0.95 11.070 5,0.99 15.086}
-foreach size $sizes {
+set known {1,0.95 3.841 1,0.99 6.635 3,0.95 7.815 3,0.99 11.345 4,0.95 9.488 4,0.99 13.277 5,0.95 11.070 5,0.99 15.086}
+foreach size [concat [llength $presentPaths] $sizes] {
     foreach confidence $confidences {
         set dof [expr {$size - 2}]
         set thresholds($dof,$confidence) [chi2_threshold $dof $confidence]
@@ -622,7 +622,7 @@ say "## 3. Chi-square thresholds"
 say "Thresholds of the residual test, rings - 2 degrees of freedom, computed here and checked against the printed"
 say "tables of the distribution."
 say [format "%-6s %-4s %10s %10s" rings dof 95% 99%]
-foreach size $sizes {
+foreach size [concat [llength $presentPaths] $sizes] {
     set dof [expr {$size - 2}]
     say [format "%-6d %-4d %10.3f %10.3f" $size $dof $thresholds($dof,0.95) $thresholds($dof,0.99)]
 }
@@ -656,6 +656,19 @@ foreach result $finest {
              [dict get $fine99 worst] [figure [dict get $fine99 least]] [figure [dict get $fine99 margin] %.3f] [dict get $fine99 missed] \
              [dict get $fine95 edges] [expr {$decksRing * [dict get $result size]}] [dict get $result seconds]]
 }
+say ""
+
+# the present base set on the same figures
+set presentNames [lrange $names 0 [expr {[llength $presentPaths] - 1}]]
+set presentSigmas [sigmas_of $presentNames $stated]
+lassign [spread $presentNames $planted $presentSigmas] presentPlanted presentPlantedCondition
+lassign [spread $presentNames $fine $presentSigmas] presentInterior presentInteriorCondition
+set presentCases [mode_cases $presentNames $everywhere $presentSigmas]
+set presentDof [expr {[llength $presentNames] - 2}]
+set present95 [detection $presentCases $thresholds($presentDof,0.95)]
+say "The present base set ([join [lmap name $presentNames {short $name}] {, }]) on the same figures gives U [format %.3f $presentPlanted] mV at"
+say "the planted pairs and [format %.3f $presentInterior] mV over the interior, cond [format %.2f [expr {max($presentPlantedCondition, $presentInteriorCondition)}]], and at 95% (threshold"
+say "[format %.3f $thresholds($presentDof,0.95)]) worst [format %.2f [dict get $present95 worst]] mV, least [figure [dict get $present95 least]] mV, margin [figure [dict get $present95 margin] %.3f], missed [dict get $present95 missed]."
 say ""
 set admittedCount 0
 set detectedCount 0
@@ -774,6 +787,26 @@ if {[dict get $chosen95 missed] == 0} {
     } elseif {[info exists chosenLimit]} {
         say "The requirement holds for this set at a stated uncertainty of [percent $chosenLimit]% or less on each frequency."
     }
+}
+set cases 0
+foreach case [dict get $chosen cases] {
+    if {![lindex $case 5]} {
+        incr cases
+    }
+}
+say "Under the rule of the design that refuses a file when both modes fit and their shifts differ by more than $modeBound mV,"
+say "the [dict get $chosen95 missed] missed cases of the $cases on the 10 mV grid and the planted pairs would be refused, not answered"
+say "wrongly. A file at those shifts is refused whatever its label, because its solve in either mode fits."
+set best {}
+foreach result $finest {
+    if {![dict exists $best [dict get $result size]] && [admitted $result]} {
+        dict set best [dict get $result size] $result
+    }
+}
+say "The best admitted set of each size, with U over the interior, the 95% margin and the one-core seconds:"
+dict for {size result} $best {
+    say [format "  %d rings: %s, %.3f mV, %s, %.0f s" $size [join [lmap name [dict get $result names] {short $name}] {, }] \
+             [dict get $result interior_u] [figure [dict get $result fine,0.95 margin] %.3f] [dict get $result seconds]]
 }
 say "Its CI cost is [expr {$decksRing * [llength $chosenNames]}] distinct decks ([expr {(2 * [llength $axis] * [llength $axis] + 4) * [llength $chosenNames]}] runs counted with the shared fresh points)"
 say "and [format %.0f [dict get $chosen seconds]] s on one core."
