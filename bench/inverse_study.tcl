@@ -424,6 +424,33 @@ foreach size [concat [llength $presentPaths] $sizes] {
     }
 }
 
+# The probability of a noisy file against a drawn sample at one
+# point, fixed seed
+set sampleDof    3
+set sampleShift  10.0
+set sampleLimit  $thresholds($sampleDof,0.95)
+set sampleSeries [chi2_noncentral_above $sampleDof $sampleShift $sampleLimit]
+expr {srand(20240)}
+set above 0
+set draws 20000
+for {set draw 0} {$draw < $draws} {incr draw} {
+    set sum 0.0
+    for {set term 0} {$term < $sampleDof} {incr term} {
+        set normal [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * acos(-1) * rand())}]
+        if {$term == 0} {
+            set normal [expr {$normal + sqrt($sampleShift)}]
+        }
+        set sum [expr {$sum + $normal * $normal}]
+    }
+    if {$sum > $sampleLimit} {
+        incr above
+    }
+}
+set sampleDrawn [expr {double($above) / $draws}]
+if {abs($sampleDrawn - $sampleSeries) > 0.01} {
+    ::hedrift::fail "noncentral chi2 above [format %.3f $sampleLimit]: series $sampleSeries, $draws draws $sampleDrawn"
+}
+
 # ------------------------------------------------------------------
 # direct runs
 # ------------------------------------------------------------------
@@ -621,6 +648,8 @@ say ""
 say "## 3. Chi-square thresholds"
 say "Thresholds of the residual test, rings - 2 degrees of freedom, computed here and checked against the printed"
 say "tables of the distribution."
+say "The probability that a noisy file exceeds a threshold (section 6) is a Poisson sum of central distributions; at"
+say "$sampleDof degrees of freedom and a chi2 of $sampleShift without noise it gives [format %.4f $sampleSeries] against [format %.4f $sampleDrawn] from $draws drawn files."
 say [format "%-6s %-4s %10s %10s" rings dof 95% 99%]
 foreach size [concat [llength $presentPaths] $sizes] {
     set dof [expr {$size - 2}]
@@ -720,12 +749,23 @@ foreach pair $planted {
 say ""
 say "Mode cases at the planted pairs: answer on the other mode's tables, error, chi2 and the probability that a noisy file"
 say "(sigmas as stated) exceeds the 95% threshold of [format %.3f $thresholds($dof,0.95)]."
-say "An answer on the table's edge (edge yes) stands where the product's solve would leave the table."
+say "An answer on the table's edge (edge yes) stands where the product's solve would leave the table. Every other answer"
+say "was checked to be a minimum: chi2 is no lower 0.2 mV away along either shift."
 say [format "%-10s %-18s %16s %7s %8s %7s %5s" pair aged answer error chi2 caught edge]
 foreach case [dict get $chosen cases] {
     lassign $case aged pair answer error chi2 edge
     if {$pair ni $planted} continue
     set solved [expr {$aged eq "duty" ? "uniform" : "duty"}]
+    if {!$edge} {
+        set measured [lindex [surface $aged $chosenNames $pair] 0]
+        foreach offset {{0.2 0} {-0.2 0} {0 0.2} {0 -0.2}} {
+            set near [lmap value $answer step $offset {expr {$value + $step}}]
+            set nearChi2 [chi2_of [lindex [surface $solved $chosenNames $near] 0] $measured $chosenSigmas]
+            if {$nearChi2 < $chi2 - 1e-9} {
+                ::hedrift::fail "mode case $pair ($aged): chi2 $nearChi2 at $near is below $chi2 at the answer $answer"
+            }
+        }
+    }
     say [format "%-10s %-18s %16s %7.2f %8.3f %7.3f %5s" [join $pair /] "$aged as $solved" \
              [format %.2f/%.2f {*}$answer] $error $chi2 [chi2_noncentral_above $dof $chi2 $thresholds($dof,0.95)] \
              [expr {$edge ? "yes" : "no"}]]
