@@ -90,7 +90,7 @@ A second reading of the plan reported three cases. The first two concern the inv
      - built
      - The inverse solves for the duty-1 shift of each type and scales every transistor by its duty to the power n in the response tables and the Newton runs. The frequency file records the stress mode, and planted cases use the duty policy.
    * - 6.2
-     - The propagated uncertainty holds only the simulator's numerical precision, so measured frequencies that repeat to 0.1% are accepted with about 0.5 mV. The case first gave about 10 mV for 0.1%, which is not so: with the three rings of the time, 0.1% on each frequency propagates to 1.9 to 2.1 mV (third design review, finding V1), and with the seven-ring base set to at most 1.46 mV (reports/inverse_study.txt, run at commit 3b9f9c6).
+     - The propagated uncertainty holds only the simulator's numerical precision, so measured frequencies that repeat to 0.1% are accepted with about 0.5 mV. The case first gave about 10 mV for 0.1%, which is not so: with the three rings of the time, 0.1% on each frequency propagates to 1.9 to 2.1 mV (third design review, finding V1), and with the seven-ring base set to at most 1.46 mV (reports/inverse_study.txt, run at commit 9292218).
      - built
      - The frequency file holds a required relative uncertainty of each measured frequency. The relative shift of a ring carries it for the fresh and the aged frequency, in quadrature with the numerical precision of the table's runs and of the file's own runs, before it is propagated. A set whose propagated uncertainty exceeds 1.5 mV is refused.
    * - 6.3
@@ -329,8 +329,8 @@ The third design review of the plan reported five findings on the ring side, the
    * - V1
      - Three rings leave one degree of freedom, so a file aged uniformly but labelled with the duty policy passes a chi-square test with NMOS errors of 3.4 to 8.2 mV, and at 0.1% on each frequency every file is refused at 1.9 to 2.2 mV.
      - high
-     - A base set of at least five rings, each file also solved in the other stress mode (design section 11). Not built yet.
-     - signoff/pending: plan:inverse-base-set
+     - A base set of seven rings chosen by a study of twelve candidates (reports/inverse_study.txt, run at commit 9292218), which keeps the propagated uncertainty within 1.46 mV at 0.1% on each frequency, and each file also solved in the other stress mode and refused when both fit and differ by more than 3 mV (design section 11). The chi-square test of the seven rings catches mode errors from 7.21 mV up at 0.1%, not every error of 3 mV, which no subset of the candidates reaches; that goal stands on signoff/pending as goal:inverse-mode-residual.
+     - ``make inverse`` in CI: the mode-error pair (45/75 mV aged uniform, labelled duty, 0.1% on each frequency) refused by the chi-square test (24.19 against 11.07 in the run at commit cdc777f, outside CI); tests/inverse.test: inverse-file-mislabelled
    * - V2
      - A design-window derate file used later with a 1.5 ns input into nand3_1 gives 13.9 ps against an aged 21.3 ps, with no warning.
      - high
@@ -531,3 +531,56 @@ A reading of main at commit 26c65d1 and a probe of bad inputs found the cases be
      - Each figure names its run or committed report, or was taken out; the rings tables were restored from reports/paths.txt. kit::liberty_header, liberty::text, sta::arc_sets, derate::sta_check, inverse::solve_all and the inverse command are split into named steps, each under 100 lines.
      - the documents parse under docutils 0.19 (a run at 1000e11)
 
+13. Cases of the repair of the inverse
+======================================
+
+A probe with ring decks that share nothing with hedrift's, and a reading of the code at commit 26c65d1, found the cases below. Each is listed with its fix and the test that covers it, and each test fails on the code before the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A solve whose Newton polish ended unconverged after 3 steps printed its shifts with exit status 0, and a planted row with ``converged 0`` passed its gate.
+     - high
+     - An unconverged solve is an error giving its last step and the playback residual, and a planted pair passes only when its solve converged with no refusal.
+     - tests/inverse.test: inverse-unconverged-refused, inverse-unconverged-planted, inverse-refused-planted, inverse-step-count
+   * - The recovered shifts had no check by another code path, so a PMOS/NMOS swap or a factor of 2 in the shared aged path would still have recovered every planted pair.
+     - high
+     - A pair (60/30 mV) is planted in ``make inverse`` by ring decks whose kit devices are aged by an ``alter`` of their own ``delvto`` (lib/plant.tcl), never through the aged corner, the aged netlist or the wrapper devices, and it must be recovered within 3 mV. Those decks agree with the product's aged ring deck to every printed digit, and with tests/faults/swapped_type.patch applied the comparison moves by 2.65e-4 against a bound of 1e-5.
+     - ``make inverse`` in CI; tests/plant.test: plant-product-aged, plant-swap-seen, plant-counts-runs, plant-counts-dropped, plant-sign
+   * - The stated uncertainty of one frequency stood for the uncertainty of the relative shift, and the precision was the larger of two runs, so at 0.1% on each frequency five of eight files were solved that should have been refused.
+     - high
+     - sigma^2 = (f_aged / f_fresh)^2 (U^2 + U^2) + P_table^2 + P_file^2, propagated through the pseudo-inverse, with the 1.5 mV refusal acting on it.
+     - tests/inverse.test: inverse-sigma-hand, inverse-uncertainty-past, inverse-uncertainty-inside, inverse-uncertainty-either, inverse-precision-both
+   * - Files aged uniformly but labelled duty were solved 3.4 to 17.2 mV off and never refused, and a file in the uniform mode could not be solved at all.
+     - high
+     - Tables are built in both modes. A file is solved on the tables of its own mode and refused when its playback's chi-square exceeds the 0.95 quantile for the ring count less 2 degrees of freedom, or when the other mode fits too and its shifts differ by more than 3 mV. The base set has seven rings (finding V1, section 9).
+     - ``make inverse`` in CI (the mode-error pair); tests/inverse.test: inverse-file-uniform, inverse-file-mislabelled, the chi-square quantile and refusal tests
+   * - A file's sense temperature of 85 C was solved at the corner's 25 C, and its cells and stages were never compared with the rings of the tables.
+     - medium
+     - Before any run a file is refused when a ring is not a ring of the set with the same cells, is measured twice, was aged in a mode without tables or in two modes, or was measured more than 1 C from the corner's temperature.
+     - tests/inverse.test: inverse-file-good, inverse-file-sense-temperature, inverse-file-cells, inverse-file-mode, inverse-file-mode-mixed, inverse-file-mode-uniform, inverse-file-rings; tests/cli.test: cli-inverse-sense-temperature, cli-inverse-stages
+   * - Newton could end above the table's 120 mV, while the Jacobian and uncertainty came from the point clamped to the table.
+     - medium
+     - A Newton step that leaves the table (below 0 mV or above 120 mV) ends the solve, and the answer is refused with the pair and the table's range.
+     - tests/inverse.test: inverse-outside-above, inverse-outside-below, inverse-outside-edges
+   * - ``ringsim -schedule {constant 2.2 125 3600} -stress_voltage 2.0`` wrote a stress voltage of 2.0 V.
+     - medium
+     - The stress voltage and temperature come from the schedule (its highest step voltage and temperature), a different ``-stress_voltage`` or ``-stress_temp`` is refused, and a row whose stress differs from its schedule is refused when written or read.
+     - tests/cli.test: cli-ringsim-schedule-voltage, cli-ringsim-schedule-temperature, cli-ringsim-stress-needed, cli-ringsim-stress-rule; tests/ringsim.test: ringsim-stress-of, ringsim-row-schedule-stress, ringsim-file-schedule-stress
+   * - A frequency file with one ring faster after ageing was solved with exit status 0, and one with every ring faster ended in an error that named neither file nor fault.
+     - medium
+     - A ring whose aged frequency is not below its fresh one is refused before any run, naming the file and the ring.
+     - tests/inverse.test: inverse-file-faster; tests/cli.test: cli-inverse-faster-one, cli-inverse-faster-all
+   * - A frequency file cut inside its last value read as complete.
+     - medium
+     - A frequency file ends with a line holding only ``end``, and one without it, or with text after it, is refused.
+     - tests/ringsim.test: ringsim-file-cut, ringsim-file-after-end, ringsim-file-closing-written; tests/cli.test: cli-inverse-cut-file
+   * - ``inverse -planted 0`` was refused only after 57 decks.
+     - low
+     - Every argument and file is checked before any run (section 12).
+     - tests/cli.test: cli-inverse-planted

@@ -36,7 +36,7 @@ One ring frequency shift cannot give two threshold shifts, so ``hedrift inverse`
      - five xnor2_1 (B tied low), 2 fF wires
      - tied-on devices share both stacks
 
-The set was chosen by a study (bench/inverse_study.tcl, reports/inverse_study.txt, run at commit 3b9f9c6) that rated every subset of five to seven of twelve candidate rings on their tables of both stress modes at tt_025C_1v80 and 1.4 V, with a stated uncertainty of 0.1% on each frequency. The seven rings keep the propagated uncertainty of each shift within 1.387 mV at the planted pairs and 1.460 mV over the table's interior, and the condition number below 6.02, where the three rings of the earlier base set gave 1.9 to 2.1 mV. No subset lets the chi-square test catch every stress-mode error of 3 mV at 0.1%, because the uniform-over-duty ratio of a ring's response (0.5^-n for a ring whose transistors all switch, nearer 1 where tied-on transistors share a stack) spans only 1.04 to 1.12 for the PMOS and 1.07 to 1.14 for the NMOS over the candidates. With the chosen set the test lets mode errors up to 16.38 mV through at 0.95 confidence and catches none below 7.21 mV, and it would catch every error of 3 mV at a stated uncertainty of 0.015% or less. Such a file is refused by the mode test instead (below), and the goal stands on signoff/pending as goal:inverse-mode-residual.
+The set was chosen by a study (bench/inverse_study.tcl, reports/inverse_study.txt, run at commit 9292218) that rated every subset of five to seven of twelve candidate rings on their tables of both stress modes at tt_025C_1v80 and 1.4 V, with a stated uncertainty of 0.1% on each frequency. The seven rings keep the propagated uncertainty of each shift within 1.387 mV at the planted pairs and 1.460 mV over the table's interior, and the condition number below 6.02, where the three rings of the earlier base set gave 1.9 to 2.1 mV. No subset lets the chi-square test catch every stress-mode error of 3 mV at 0.1%, because the uniform-over-duty ratio of a ring's response (0.5^-n for a ring whose transistors all switch, nearer 1 where tied-on transistors share a stack) spans only 1.04 to 1.12 for the PMOS and 1.07 to 1.14 for the NMOS over the candidates. With the chosen set the test lets mode errors up to 16.38 mV through at 0.95 confidence and catches none below 7.21 mV, and it would catch every error of 3 mV at a stated uncertainty of 0.015% or less. Such a file is refused by the mode test instead (below), and the goal stands on signoff/pending as goal:inverse-mode-residual.
 
 In the duty mode every transistor's shift is the duty-1 shift of its type times its duty to the power n of the law (the duty policy of tests/duty.test), and in the uniform mode every transistor takes the shift of its type. A frequency file states the mode of its rings, and it is solved on the tables and the Newton runs of that mode. A transistor whose gate switches with the ring has duty 0.5, and one whose gate is held by a tied input, or by an internal node that a tied input holds, has duty 1 or 0.
 
