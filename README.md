@@ -51,13 +51,13 @@ The commands of `bin/hedrift` built so far are listed below. One table in bin/he
 | `hedrift dcalc` | the calculator against OpenSTA `report_dcalc` on one-instance designs of every cell of every built corner |
 | `hedrift map` | a 4-bit adder and parity tree mapped by Yosys with every built library and timed by OpenSTA |
 | `hedrift ring -ring rings/ring_mixed.tcl -corner tt_025C_1v80 -dvth_p 0.05 -dvth_n 0.02` | a ring's period or a chain's delays from the tables, fresh and aged, with its Verilog, SPEF, SDF and ngspice views in build/rings/ (UC2) |
-| `hedrift ringsim -rings {...} -corner C -dvth_p V -dvth_n V -stress_voltage V -stress_temp C -schedule S -out F` | transient runs of rings, fresh and aged, with their measured precision, written as a frequency file |
+| `hedrift ringsim -rings {...} -corner C -dvth_p V -dvth_n V -stress_voltage V -stress_temp C -out F` | transient runs of rings, fresh and aged, with their measured precision, written as a frequency file closed by an `end` line; with `-law` and `-schedule` the stress voltage and temperature come from the schedule, and a differing `-stress_voltage` or `-stress_temp` is refused |
 | `hedrift paths` | the timed-path gate: every ring and chain of rings/ against its transient run at the four CI corners, within 10% with no list of excused rows, and the ageing shift of each from the tables against the transient shift; chains are timed by OpenSTA with the walk's SDF, and OpenSTA without the SDF is reported beside them |
 | `hedrift edge -ring rings/ring_clkinv_8.tcl -corner tt_025C_1v80` | the declared input edge of every arc and chain deck, normalised from the ring's own nets and written to templates/edge.tcl |
 | `hedrift shift -law tests/cases/law_example.txt -schedule {ramp 1.8 2.4}` | the threshold shift of each device type after a stress history |
 | `hedrift sense -ring rings/ring_clkinv_8.tcl -corner tt_025C_1v80 -dvth_p 0.05 -dvth_n 0.02` | the apparent added delay per gate at sense supplies of 1.2 V to 1.8 V; it must fall strictly as the supply rises |
 | `hedrift project -ring F -corner C -law F -schedule {constant V 125 10000} -voltages {2.0 2.1 2.2 2.3} -nominal 1.8` | the added delay at several stress voltages, fitted as alpha * V^beta and projected to the nominal stress voltage, against a direct run (5%) and the law's gamma (10%) |
-| `hedrift inverse -planted fixed -law tests/cases/law_example.txt` | the duty-1 shifts of each type behind ring frequency shifts at 1.4 V (UC3): the six planted pairs, each within 3 mV; `-frequencies FILE` solves a frequency file, `-planted N -seed S` draws N pairs as a score |
+| `hedrift inverse -planted fixed -law tests/cases/law_example.txt` | the duty-1 shifts of each type behind ring frequency shifts at 1.4 V (UC3): six planted pairs and one planted by `delvto` alters outside the shared aged path, each within 3 mV, and a pair aged uniformly but labelled duty, which must be refused; `-frequencies FILE` solves a frequency file in its own stress mode and refuses it when the chi-square of its residual is too large or when the other mode fits too with shifts more than 3 mV apart, and `-planted N -seed S` draws N pairs as a score |
 | `hedrift derate -law F -schedule {constant 1.8 25 3.15576e7}` | one `set_timing_derate -cell_delay -late` line a cell and input edge for a stress age (UC4), checked in OpenSTA against the aged library at every grid point, with the mapped design's longest paths derated and aged; an edge above 2.0 gets no line and must stand on the list given by `-pending` (doc/derate.rst) |
 | `hedrift help ?COMMAND?` | the commands, or the usage of one; every error prints a number (hedrift-001 to hedrift-007, listed in bin/hedrift) |
 
