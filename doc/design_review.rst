@@ -410,7 +410,7 @@ Fitting the stage model to the rings brought up the findings below. The study is
      - ``hedrift paths`` in CI; ``signoff run`` (arcs with ``[models] waveform``); tests/edge.test: edge-signoff-waveform, edge-arc-deck; tests/ringsim.test: ringsim-chain-edge
    * - The ring net's own edge (blend 1) made every CI ring 4.6% to 13.6% slow with the pin load (the study at commit f38f006, reports/stage_model.txt). With the receiver capacitance before the input threshold as the load it brought the clkinv_8 ring within 2.3% but left the rings of the larger cells 2.9% to 6.8% slow and the ageing shifts up to 20% off, because each stage's real input edge follows its own driver, and one library edge serves every driver.
      - medium
-     - None in this step beyond the fitted blend. A driver-dependent input edge would need another table axis. The unmet goal of 3% a figure and 5% a shift stands on signoff/pending as plan:ring-stage-goal.
+     - None in this step beyond the fitted blend. A driver-dependent input edge would need another table axis. The unmet goal of 3% a figure and 5% a shift stands on signoff/pending as goal:ring-stage.
      - bench/stage_model.tcl (reports/stage_model.txt)
    * - OpenSTA 3.1.0 ignores the timing groups' receiver capacitance tables with NLDM delay tables, under its default and its ``ccs_ceff`` delay calculators, and ``report_dcalc`` under ``ccs_ceff`` ends it with a segmentation fault on these libraries.
      - medium

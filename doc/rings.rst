@@ -384,7 +384,7 @@ The table gives the largest error of each model over the CI set and over the stu
 
 The ring edge with the receiver load (blend 1, first) brings the clkinv_8 ring within 2.3% of its transient run, but leaves the rings of the larger cells (a21oi_2, mux2i_1, o211ai_1, xnor2_1) 2.9% to 6.8% slow and the shifts up to 20% off, and with the pin load the ring edge makes the rings up to 14% slow. Each stage's real input edge follows its own driver, a strong clkinv_8 giving a longer tail than a weak a21oi_2 or mux2i_1, and one library edge must serve every driver. Blend 0.15 with the pin load gave the smallest largest error over the CI set, figures and shifts together (6.49%). The study's own rings were not used in the choice, and its largest errors there are 8.86% (the chain's rising input, 7.56% with the ramp too) and 6.04%.
 
-The chosen model is thus the declared edge of templates/edge.tcl, written by ``hedrift edge -ring rings/ring_clkinv_8.tcl -corner tt_025C_1v80 -blend 0.15``, with the pin capacitance as the load. The same edge drives the chains' transient runs and ``signoff``'s arcs check, and each Liberty file states it as its ``normalized_driver_waveform``. With the pin load, the walk and OpenSTA load a stage alike. OpenSTA 3.1.0 does not use the receiver tables with NLDM delay tables, under its default or its ``ccs_ceff`` delay calculator, which tests/receiver.test checks on a clkinv_8 driving a clkinv_8 (receiver-sta-two-stage), so the receiver tables would have given OpenSTA and the walk two answers from one Liberty. The goal of 3% a figure and 5% a shift is not met, and stands on signoff/pending as plan:ring-stage-goal.
+The chosen model is thus the declared edge of templates/edge.tcl, written by ``hedrift edge -ring rings/ring_clkinv_8.tcl -corner tt_025C_1v80 -blend 0.15``, with the pin capacitance as the load. The same edge drives the chains' transient runs and ``signoff``'s arcs check, and each Liberty file states it as its ``normalized_driver_waveform``. With the pin load, the walk and OpenSTA load a stage alike. OpenSTA 3.1.0 does not use the receiver tables with NLDM delay tables, under its default or its ``ccs_ceff`` delay calculator, which tests/receiver.test checks on a clkinv_8 driving a clkinv_8 (receiver-sta-two-stage), so the receiver tables would have given OpenSTA and the walk two answers from one Liberty. The goal of 3% a figure and 5% a shift is not met, and stands on signoff/pending as goal:ring-stage.
 
 5. Cost
 =======

@@ -466,7 +466,7 @@ proc ::hedrift::load_stages {folder names} {
 
 ::hedrift::load_stages $::hedrift::lib {
     stress kit nldm models netlist duty edge deck pool grid characterise liberty validate
-    calculator sta synth ring ringsim paths sense inverse plant derate
+    calculator sta synth ring ringsim paths sense inverse plant derate pending
 }
 
 package provide hedrift 0.1

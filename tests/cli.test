@@ -561,6 +561,149 @@ test cli-built-chosen {the corners given stand, else those of the list HEDRIFT_B
 } -result {tt_025C_1v80 ff_n40C_1v95 clkinv_8}
 
 # ------------------------------------------------------------------
+# built list read by build
+# ------------------------------------------------------------------
+# build with HEDRIFT_BUILT naming a list of the test's own; returns
+# the status, the error with the list's folder left out, whether a run
+# or cache folder was made and whether any netlist was written
+proc build_with {name text} {
+    set path [::hedrift::write_text [file join $::outDir $name.tcl] $text]
+    set ::env(HEDRIFT_BUILT) $path
+    try {
+        lassign [hedrift $name build -workers 1] status output errors ran
+    } finally {
+        unset ::env(HEDRIFT_BUILT)
+    }
+    set netlists [file exists [file join $::outDir $name netlists]]
+    list $status $output $errors $ran $netlists
+}
+
+test cli-build-unknown-corner {build refuses a list whose last corner is unknown before any netlist or run} -body {
+    build_with built_unknown "tt_025C_1v80 {clkinv_8}\nnocorner {clkinv_8}\n"
+} -result {1 {} {hedrift-007: built_unknown.tcl names what cannot be built, so nothing was built:
+nocorner: unknown corner 'nocorner' (no nocorner.tcl in corners/)} 0 0}
+
+test cli-build-every-problem {build names every unknown cell, unknown corner and empty cell list of the list before any netlist or run} -body {
+    build_with built_several "tt_025C_1v80 {clkinv_8}\nff_n40C_1v95 {clkinv_8 nocell}\nnocorner {clkinv_8}\nss_100C_1v60 {}\n"
+} -result {1 {} {hedrift-007: built_several.tcl names what cannot be built, so nothing was built:
+ff_n40C_1v95: unknown cell nocell (known: clkinv_8, nand3_1, a21oi_2, o211ai_1, mux2i_1, xnor2_1)
+nocorner: unknown corner 'nocorner' (no nocorner.tcl in corners/)
+ss_100C_1v60: validate: built_several.tcl lists no cells for ss_100C_1v60} 0 0}
+
+# ------------------------------------------------------------------
+# pending list
+# ------------------------------------------------------------------
+# The check of a pending list of the test's own LINES: {ok COUNTS} or
+# {error MESSAGE}
+proc pending_of {name lines} {
+    set path [::hedrift::write_text [file join $::outDir pending $name] [join $lines \n]\n]
+    if {[catch {::hedrift::pending::check $path} result options]} {
+        if {[dict get $options -errorcode] ne "HEDRIFT"} {
+            return -options $options $result
+        }
+        return [list error $result]
+    }
+    return [list ok $result]
+}
+
+test cli-pending-forms {one key of each form passes, each counted by its form} -body {
+    pending_of forms {
+        "# comment"
+        ""
+        "plan:hot-carrier                 hot-carrier ageing is not built yet"
+        "goal:ring-stage                  every ring within 3%, beyond the 10% gate that is met"
+        "derate:sky130_fd_sc_hd__nand3_1/rise/state_tt_025C_1v80_p14p7_n12p06  derate 2.05 above 2.0"
+        "hedrift:liberty:sky130_fd_sc_hd__clkinv_8/tt_025C_1v80/present  tool: the cell is read as absent"
+        "hedrift_sg13g2:lock              the locked files of sg13g2 are not there yet"
+    }
+} -result {ok {plan 1 goal 1 derate 1 signoff 2}}
+
+test cli-pending-no-form {keys of no known form fail, each named with its line} -body {
+    pending_of no_form {
+        "plan:hot-carrier     not built yet"
+        "paths:ring_x         a ring past its bound"
+        "ring-stage           no colon"
+        "hedrift:drc          no check of the models kind"
+        "hedrift:liberty:     an empty item"
+        "plan:Ring_Stage      not lower-case words"
+        "derate:nocell/rise/state_tt_025C_1v80_p1_n1  no such cell"
+        "derate:sky130_fd_sc_hd__nand3_1/up/state_x   no such edge"
+    }
+} -result {error {no_form: 7 of 8 rows refused
+no_form line 2: paths:ring_x: 'paths' is no signoff configuration (hedrift, hedrift_sg13g2) and no form of the list (plan:, goal:, derate:)
+no_form line 3: ring-stage: no form of the list (plan:NAME, goal:NAME, derate:CELL/EDGE/STATE, or NAME:CHECK and NAME:CHECK:ITEM as signoff prints them)
+no_form line 4: hedrift:drc: 'drc' is no check of signoff's models kind (lock, logic, liberty, arcs, reference, spec, rebuilt, goals, faults)
+no_form line 5: hedrift:liberty:: no form of the list (plan:NAME, goal:NAME, derate:CELL/EDGE/STATE, or NAME:CHECK and NAME:CHECK:ITEM as signoff prints them)
+no_form line 6: plan:Ring_Stage: a plan: key names its part in lower-case words joined by hyphens, not 'Ring_Stage'
+no_form line 7: derate:nocell/rise/state_tt_025C_1v80_p1_n1: nocell is not a cell of the cell list
+no_form line 8: derate:sky130_fd_sc_hd__nand3_1/up/state_x: a derate: key is derate:CELL/rise|fall/STATE, not 'derate:sky130_fd_sc_hd__nand3_1/up/state_x'}}
+
+test cli-pending-gates {an accuracy gate fails under plan:, goal: and signoff's keys, and a goal under plan: fails} -body {
+    pending_of gates {
+        "plan:kit-median                  a"
+        "goal:validation-off-grid         a"
+        "plan:timed-paths                 a"
+        "goal:report-dcalc                a"
+        "plan:inverse-planted             a"
+        "goal:projection                  a"
+        "plan:beta                        a"
+        "goal:inverse-uncertainty         a"
+        "plan:chi-square                  a"
+        "goal:never-below-derates         a"
+        "plan:sense-sweep                 a"
+        "goal:ring-shift                  a"
+        "hedrift:arcs:sky130_fd_sc_hd__clkinv_8/tt_025C_1v80  a"
+        "hedrift:reference                a"
+        "plan:ring-stage-goal             a"
+        "goal:inverse-mode-residual       a"
+        "plan:derate-design-window        a"
+    }
+} -result {error {gates: 15 of 17 rows refused
+gates line 1: plan:kit-median: names an accuracy gate (kit median), which never stands on the list
+gates line 2: goal:validation-off-grid: names an accuracy gate (validation off the grid), which never stands on the list
+gates line 3: plan:timed-paths: names an accuracy gate (timed paths), which never stands on the list
+gates line 4: goal:report-dcalc: names an accuracy gate (report_dcalc), which never stands on the list
+gates line 5: plan:inverse-planted: names an accuracy gate (inverse planted shifts), which never stands on the list
+gates line 6: goal:projection: names an accuracy gate (stress-voltage projection), which never stands on the list
+gates line 7: plan:beta: names an accuracy gate (beta against gamma), which never stands on the list
+gates line 8: goal:inverse-uncertainty: names an accuracy gate (inverse uncertainty), which never stands on the list
+gates line 9: plan:chi-square: names an accuracy gate (chi-square of the residual), which never stands on the list
+gates line 10: goal:never-below-derates: names an accuracy gate (never-below derates), which never stands on the list
+gates line 11: plan:sense-sweep: names an accuracy gate (sense sweep), which never stands on the list
+gates line 12: goal:ring-shift: names an accuracy gate (ageing shift), which never stands on the list
+gates line 13: hedrift:arcs:sky130_fd_sc_hd__clkinv_8/tt_025C_1v80: names an accuracy gate (validation off the grid), which never stands on the list
+gates line 14: hedrift:reference: names an accuracy gate (kit median), which never stands on the list
+gates line 15: plan:ring-stage-goal: a goal beyond a gate that is met takes the goal: form, not plan:}}
+
+test cli-pending-garbled {a row without its reason and a key listed twice fail} -body {
+    pending_of garbled {
+        "plan:hot-carrier"
+        "plan:relaxation      not built yet"
+        "plan:relaxation      listed again"
+    }
+} -result {error {garbled: 2 of 3 rows refused
+garbled line 1: plan:hot-carrier: no reason
+garbled line 3: plan:relaxation: listed before on line 2}}
+
+test cli-pending-empty {a list of no row, empty or of comments only, passes as the list of a release} -body {
+    list [pending_of empty {}] [pending_of comments {"# nothing is pending"}]
+} -result {{ok {plan 0 goal 0 derate 0 signoff 0}} {ok {plan 0 goal 0 derate 0 signoff 0}}}
+
+test cli-pending-missing {a missing pending list fails} -body {
+    set path [file join $outDir pending no_such_file]
+    file delete $path
+    list [catch {::hedrift::pending::check $path} message] [string map [list $path MISSING] $message]
+} -result {1 {file not found or unreadable: MISSING}}
+
+test cli-pending-command {hedrift pending passes the committed list and refuses one of no known form with error 007} -body {
+    set bad [::hedrift::write_text [file join $outDir pending command_bad] "paths:ring_x  a ring past its bound\n"]
+    lassign [hedrift pending_committed pending] status output errors ran
+    lassign [hedrift pending_bad pending -file $bad] badStatus badOutput badErrors
+    list $status [regexp {^pending: [0-9]+ rows \([0-9]+ plan, [0-9]+ goal, [0-9]+ derate, [0-9]+ signoff\), each key in its form, none an accuracy gate$} $output] \
+         $errors $badStatus $badOutput [lindex [split $badErrors \n] 0]
+} -result {0 1 {} 1 {} {hedrift-007: command_bad: 1 of 1 rows refused}}
+
+# ------------------------------------------------------------------
 # stage loader
 # ------------------------------------------------------------------
 test cli-stages-missing {a stage without its file fails, naming the file} -setup {
