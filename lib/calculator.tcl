@@ -479,6 +479,119 @@ proc ::hedrift::calculator::check_served {csv cornerName cellDef group pin} {
 }
 
 # ------------------------------------------------------------------
+# declared edge of a library
+# ------------------------------------------------------------------
+# Numbers of one quoted Liberty list ("0.005, 1.5")
+proc ::hedrift::calculator::waveform_numbers {text what} {
+    set numbers {}
+    foreach word [split $text ,] {
+        set word [string trim $word]
+        if {![::hedrift::is_number $word]} {
+            ::hedrift::fail "its normalized_driver_waveform $what holds '$word', not a number"
+        }
+        lappend numbers $word
+    }
+    return $numbers
+}
+
+# The normalized_driver_waveform of a Liberty file as {slews shares
+# rows}, read from the text, as the table reader passes it over
+proc ::hedrift::calculator::stated_waveform {path} {
+    set text [::hedrift::read_text $path]
+    set starts [regexp -all -indices -inline {\mnormalized_driver_waveform\s*\(} $text]
+    if {![llength $starts]} {
+        ::hedrift::fail "it states no normalized_driver_waveform"
+    }
+    if {[llength $starts] > 1} {
+        ::hedrift::fail "it states [llength $starts] normalized_driver_waveform groups, not one"
+    }
+    set start [lindex $starts 0 0]
+    if {![regexp -start $start {\A[^{}]*\{([^{}]*)\}} $text -> body]} {
+        ::hedrift::fail "its normalized_driver_waveform group is not closed"
+    }
+    set found {}
+    foreach name {index_1 index_2} {
+        if {![regexp [format {\m%s\s*\(\s*"([^"]*)"\s*\)\s*;} $name] $body -> list]} {
+            ::hedrift::fail "its normalized_driver_waveform has no $name"
+        }
+        lappend found [waveform_numbers $list $name]
+    }
+    if {![regexp {\mvalues\s*\(([^()]*)\)\s*;} $body -> values]} {
+        ::hedrift::fail "its normalized_driver_waveform has no values"
+    }
+    set rows [lmap row [regexp -all -inline {"[^"]*"} $values] {waveform_numbers [string trim $row \"] values}]
+    lassign $found slews shares
+    if {[llength $rows] != [llength $slews]} {
+        ::hedrift::fail "its normalized_driver_waveform has [llength $rows] rows of values for [llength $slews] slews"
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength $shares]} {
+            ::hedrift::fail "its normalized_driver_waveform has a row of [llength $row] times for [llength $shares] shares"
+        }
+    }
+    return [list $slews $shares $rows]
+}
+
+# Why the normalized_driver_waveform of a library is not the declared
+# edge of templates/edge.tcl scaled to each slew it states, or "". The
+# times are compared as the writer prints them, to six digits. The
+# answer is kept for the run while the library and the edge stay.
+proc ::hedrift::calculator::edge_problem {path} {
+    variable edgeProblems
+    set points [::hedrift::edge::points]
+    set key [list [file normalize $path] [file size $path] [file mtime $path] $points]
+    if {![info exists edgeProblems] || ![dict exists $edgeProblems $key]} {
+        if {[catch {find_edge_problem $path $points} problem options]} {
+            if {[dict get $options -errorcode] ne "HEDRIFT"} {
+                return -options $options $problem
+            }
+        }
+        dict set edgeProblems $key $problem
+    }
+    return [dict get $edgeProblems $key]
+}
+
+proc ::hedrift::calculator::find_edge_problem {path points} {
+    set edgeFile [relative [::hedrift::root] $::hedrift::edge::file]
+    lassign [stated_waveform $path] slews shares rows
+
+    # slew thresholds of the library's own header
+    set header [dict get [library $path] header]
+    foreach edge {rise fall} {
+        foreach bound {lower upper} {
+            set name slew_${bound}_threshold_pct_$edge
+            if {![dict exists $header $name] || ![::hedrift::is_number [dict get $header $name]]} {
+                return "it states no $name, so its waveform cannot be scaled"
+            }
+        }
+    }
+    lassign [::hedrift::edge::thresholds $header rise] lower upper
+
+    set declared [lmap point $points {lindex $point 1}]
+    if {[llength $shares] != [llength $declared]} {
+        return "its normalized_driver_waveform has [llength $shares] shares, the declared edge of $edgeFile [llength $declared]"
+    }
+    foreach share $shares wanted $declared {
+        if {$share != $wanted} {
+            return "its normalized_driver_waveform has share $share where the declared edge of $edgeFile has $wanted"
+        }
+    }
+    foreach slew $slews row $rows {
+        if {$slew <= 0} {
+            return "its normalized_driver_waveform states slew $slew, not above 0"
+        }
+        set scaled [::hedrift::edge::scaled $points $slew $lower $upper]
+        foreach time $row point $scaled share $declared {
+            set wanted [format %.6g [lindex $point 0]]
+            if {[format %.6g $time] ne $wanted} {
+                return "its normalized_driver_waveform reaches share $share at $time for slew $slew, the declared edge of $edgeFile at $wanted"
+            }
+        }
+    }
+    return ""
+}
+
+# ------------------------------------------------------------------
 # dependency key of an on-demand library
 # ------------------------------------------------------------------
 # Files and settings that the decks and tables of an on-demand library
@@ -742,9 +855,11 @@ proc ::hedrift::calculator::ondemand_name {stateName cellKey} {
 
 # A built corner's Liberty when it holds the cell; otherwise the
 # on-demand library of the state, built when it is missing, when its
-# dependency key differs from that of today's inputs, or when it does
-# not read back with its validation rows. A rebuild takes its runs from
-# the deck cache, so only a deck whose text changed is simulated.
+# dependency key differs from that of today's inputs, when it does not
+# read back with its validation rows, or when its waveform is not the
+# declared edge. A built library of another edge is refused, as only
+# hedrift characterise writes one. A rebuild takes its runs from the
+# deck cache, so only a deck whose text changed is simulated.
 # Returns {library csv}.
 proc ::hedrift::calculator::library_path {corner cellKey header} {
     set name [dict get $corner name]
@@ -753,6 +868,9 @@ proc ::hedrift::calculator::library_path {corner cellKey header} {
     if {[file exists $built] && [dict exists [library $built] cells [dict get $cellDef name]]} {
         set csv [::hedrift::build reports validation_$name.csv]
         set problem [library_problem $built $csv $name $cellDef]
+        if {$problem eq ""} {
+            set problem [edge_problem $built]
+        }
         if {$problem ne ""} {
             ::hedrift::fail "built library $built cannot be served: $problem; run hedrift characterise -corner $name"
         }
@@ -769,6 +887,10 @@ proc ::hedrift::calculator::library_path {corner cellKey header} {
         if {$problem eq ""} {
             set words "does not read back"
             set problem [string range [regsub -all {\s+} [library_problem $path $csv $name $cellDef] " "] 0 199]
+        }
+        if {$problem eq ""} {
+            set words "is out of date"
+            set problem [edge_problem $path]
         }
 
         # a file of an older build may carry another library name, and
@@ -788,6 +910,9 @@ proc ::hedrift::calculator::library_path {corner cellKey header} {
     set problem [key_problem $path [dependency_key $inputs] $inputs]
     if {$problem eq ""} {
         set problem [library_problem $path $csv $name $cellDef]
+    }
+    if {$problem eq ""} {
+        set problem [edge_problem $path]
     }
     if {$problem ne ""} {
         ::hedrift::fail "on-demand library $path does not read back after it was built: $problem"
