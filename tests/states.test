@@ -62,6 +62,60 @@ test states-tables-missing-point {a point missing from the run fails} -body {
 } -returnCodes error -match glob -result {*f_1_1*}
 
 # ------------------------------------------------------------------
+# pin capacitance over several groups
+# ------------------------------------------------------------------
+# xnor2_1 assembled from made-up point values, one 1 by 1 table a
+# group: the capacitance of each input edge is the largest over the
+# pin's two groups, which lies in the first group for one edge and in
+# the second for the other.
+proc assembled_pins {capacitances} {
+    set cellDef [::hedrift::cell xnor2_1]
+    set grid {}
+    set plan {}
+    set results [dict create xnor2_1/leakage {leak_0 1e-12 leak_1 2e-12 leak_2 3e-12 leak_3 4e-12}]
+    foreach group [dict get $cellDef groups] {
+        set id [dict get $group id]
+        dict set grid $id [dict create index_1 {0.05} index_2 {0.01}]
+        lappend plan [list $id made/$id {}]
+        set found {}
+        foreach edge {r f} kind {rise fall} {
+            foreach figure {delay slew energy receiver1 receiver2} {
+                dict set found ${edge}_0_0 $figure 0.01
+            }
+            dict set found ${edge}_0_0 cin [dict get $capacitances $id $kind]
+        }
+        dict set results made/$id $found
+    }
+    set corner [::hedrift::corner tt_025C_1v80]
+    set cell [::hedrift::characterise::assemble xnor2_1 $cellDef $grid $plan $results $corner \
+                  [dict merge $::header {power_scale 1e-9}]]
+    set pins {}
+    foreach pin {A B} {
+        set entry [dict get $cell pins $pin]
+        lappend pins $pin [dict get $entry rise_capacitance] [dict get $entry fall_capacitance] \
+            [format %.6g [dict get $entry capacitance]]
+    }
+    return $pins
+}
+
+test states-pin-capacitance-largest {each input edge takes the largest capacitance over its pin's groups, in either order} -setup {
+    rename ::hedrift::characterise::point_values ::hedrift::characterise::point_values_kept
+    proc ::hedrift::characterise::point_values {values points corner group header} {
+        return $values
+    }
+} -body {
+    assembled_pins {
+        A_B0 {rise 0.0020 fall 0.0031}
+        A_B1 {rise 0.0024 fall 0.0027}
+        B_A0 {rise 0.0030 fall 0.0019}
+        B_A1 {rise 0.0026 fall 0.0022}
+    }
+} -cleanup {
+    rename ::hedrift::characterise::point_values {}
+    rename ::hedrift::characterise::point_values_kept ::hedrift::characterise::point_values
+} -result {A 0.0024 0.0031 0.00275 B 0.0030 0.0022 0.0026}
+
+# ------------------------------------------------------------------
 # points of a grid entry
 # ------------------------------------------------------------------
 # A negative table delay (input ramp trailing the output) gives the
