@@ -7,10 +7,11 @@
 # folder of its own, walks the CI rings and chains and the study rings
 # of bench/rings/ with each model of the receiving input, and compares
 # every figure and every ageing shift with the transient runs. An edge
-# of blend B lies B of the way from a linear ramp to the declared edge
-# of templates/, share by share, in time from the 50% crossing over the
-# 20-80% time. The folders share one cache, as a deck's text is its
-# key. The report names the commit that made it.
+# of blend B lies B of the way from a linear ramp to the mean edge of
+# the ring_clkinv_8 nets, share by share, in time from the 50% crossing
+# over the 20-80% time; hedrift edge wrote the declared edge of
+# templates/edge.tcl at blend 0.15. The folders share one cache, as a
+# deck's text is its key. The report names the commit that made it.
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require hedrift

@@ -5,7 +5,7 @@
 namespace eval ::hedrift::paths {
     # period or path delay from the tables against the transient run
     variable bound 0.10
-    # input ramp of the chains (ns)
+    # slew of the declared edge at each chain input (ns)
     variable slew  0.05
     # corners of the CI set, every one built
     variable corners {tt_025C_1v80 tt_025C_1v80_aged_p50_n20 tt_025C_1v40 tt_025C_1v40_aged_p50_n20}

@@ -179,7 +179,8 @@ proc ::hedrift::ring::opposite {edge} {
     return [expr {$edge eq "rise" ? "fall" : "rise"}]
 }
 
-# -slew: the ring's first input slew or the chain's input ramp (ns)
+# -slew: the ring's first input slew, or the slew of the declared edge
+# at the chain's input (ns)
 proc ::hedrift::ring::options {arguments} {
     variable slew
     set options [dict create slew $slew]
@@ -433,7 +434,7 @@ proc ::hedrift::ring::walk {description paths args} {
     set start  [dict get $options slew]
     set values [dict create]
 
-    # chain: a rising and a falling ramp
+    # chain: a rising and a falling input edge
     if {[dict get $description kind] eq "chain"} {
         set result [dict create name $name kind chain input_slew $start]
         foreach edge {rise fall} {

@@ -15,13 +15,13 @@ namespace eval ::hedrift::ringsim {
     variable stepShare 0.05
 
     # A chain without an expected delay waits this long a stage after
-    # each input ramp (ns) at this maximum step (ns). chain_mixed took
+    # each input edge (ns) at this maximum step (ns). chain_mixed took
     # 0.68 ns over its six stages at tt_025C_1v80, and a window that is
     # too short leaves the output crossing unmeasured, so the run fails.
     variable stageWindow 0.5
     variable chainStep   0.001
     # input edge start (ns)
-    variable rampStart   0.01
+    variable edgeStart   0.01
 
     variable fields {
         name cells stages stress_voltage stress_temperature schedule mode
@@ -313,12 +313,12 @@ proc ::hedrift::ringsim::ring_result {description corner options results prefix}
 # ------------------------------------------------------------------
 # chains
 # ------------------------------------------------------------------
-# slew: 20-80% time of the input ramps (ns). options: expected (chain
-# delay, ns) to shorten the run, sense_supply (V).
+# slew: 20-80% time of the declared input edges (ns). options:
+# expected (chain delay, ns) to shorten the run, sense_supply (V).
 proc ::hedrift::ringsim::chain_deck {description corner slew {options {}}} {
     variable stageWindow
     variable chainStep
-    variable rampStart
+    variable edgeStart
     variable stepShare
     set corner [corner_of $corner]
     set description [description_of $description chain]
@@ -345,7 +345,7 @@ proc ::hedrift::ringsim::chain_deck {description corner slew {options {}}} {
     set header [::hedrift::kit::header]
     set rising  [::hedrift::edge::scaled [::hedrift::edge::points] $slew {*}[::hedrift::edge::thresholds $header rise]]
     set falling [::hedrift::edge::scaled [::hedrift::edge::points] $slew {*}[::hedrift::edge::thresholds $header fall]]
-    set ramp [lindex $rising end 0]
+    set edgeLength [lindex $rising end 0]
     if {[dict get $options expected] eq ""} {
         set window [expr {$stageWindow * [llength $stages]}]
         set tmax $chainStep
@@ -354,8 +354,8 @@ proc ::hedrift::ringsim::chain_deck {description corner slew {options {}}} {
         set window [expr {3.0 * $expected}]
         set tmax [expr {min($chainStep, $stepShare * $expected / [llength $stages])}]
     }
-    set t0 $rampStart
-    set t2 [expr {$t0 + $ramp + $window}]
+    set t0 $edgeStart
+    set t2 [expr {$t0 + $edgeLength + $window}]
     set tstop [expr {($t2 + [lindex $falling end 0] + $window) * (1.0 + 1e-5 * $nudge)}]
     set pwl [list 0 0]
     foreach point $rising {
