@@ -56,7 +56,7 @@ proc ::hedrift::pending::gate_named {key} {
     return ""
 }
 
-# Form of a key (plan, goal, derate or signoff), or an error naming
+# Form of a key (plan, goal, derate, arc or signoff), or an error naming
 # what is wrong with it
 proc ::hedrift::pending::form {key} {
     variable names
@@ -80,11 +80,23 @@ proc ::hedrift::pending::form {key} {
         }
         return derate
     }
+    # A timing group left out of a library because it missed its
+    # validation stands by name, as a derate edge without a line does.
+    if {[regexp {^arc:(.*)$} $key -> rest]} {
+        if {![regexp {^([A-Za-z0-9_]+)/([A-Za-z0-9_]+)/([A-Za-z0-9_]+)$} $rest -> cell group corner]} {
+            ::hedrift::fail "an arc: key is arc:CELL/GROUP/CORNER, not '$key'"
+        }
+        set known [lmap entry [dict values [::hedrift::cells]] {dict get $entry name}]
+        if {$cell ni $known} {
+            ::hedrift::fail "$cell is not a cell of the cell list"
+        }
+        return arc
+    }
     if {![regexp {^([^:\s]+):([^:\s]+)(:(\S+))?$} $key -> name check -> item]} {
-        ::hedrift::fail "no form of the list (plan:NAME, goal:NAME, derate:CELL/EDGE/STATE, or NAME:CHECK and NAME:CHECK:ITEM as signoff prints them)"
+        ::hedrift::fail "no form of the list (plan:NAME, goal:NAME, derate:CELL/EDGE/STATE, arc:CELL/GROUP/CORNER, or NAME:CHECK and NAME:CHECK:ITEM as signoff prints them)"
     }
     if {$name ni $names} {
-        ::hedrift::fail "'$name' is no signoff configuration ([join $names {, }]) and no form of the list (plan:, goal:, derate:)"
+        ::hedrift::fail "'$name' is no signoff configuration ([join $names {, }]) and no form of the list (plan:, goal:, derate:, arc:)"
     }
     if {$check ni $checks} {
         ::hedrift::fail "'$check' is no check of signoff's models kind ([join $checks {, }])"
@@ -119,7 +131,7 @@ proc ::hedrift::pending::rows {path} {
 # the list of a release.
 proc ::hedrift::pending::check {path} {
     set name [file tail $path]
-    set counts [dict create plan 0 goal 0 derate 0 signoff 0]
+    set counts [dict create plan 0 goal 0 derate 0 arc 0 signoff 0]
     set problems {}
     set seen {}
     set rows [rows $path]

@@ -613,10 +613,11 @@ test cli-pending-forms {one key of each form passes, each counted by its form} -
         "plan:hot-carrier                 hot-carrier ageing is not built yet"
         "goal:ring-stage                  every ring within 3%, beyond the 10% gate that is met"
         "derate:sky130_fd_sc_hd__nand3_1/rise/state_tt_025C_1v80_p14p7_n12p06  derate 2.05 above 2.0"
+        "arc:sky130_fd_sc_hd__o211ai_1/B1_0/ss_100C_1v60  worst 5.4% off the grid, left out of the library"
         "hedrift:liberty:sky130_fd_sc_hd__clkinv_8/tt_025C_1v80/present  tool: the cell is read as absent"
         "hedrift_sg13g2:lock              the locked files of sg13g2 are not there yet"
     }
-} -result {ok {plan 1 goal 1 derate 1 signoff 2}}
+} -result {ok {plan 1 goal 1 derate 1 arc 1 signoff 2}}
 
 test cli-pending-no-form {keys of no known form fail, each named with its line} -body {
     pending_of no_form {
@@ -628,15 +629,19 @@ test cli-pending-no-form {keys of no known form fail, each named with its line} 
         "plan:Ring_Stage      not lower-case words"
         "derate:nocell/rise/state_tt_025C_1v80_p1_n1  no such cell"
         "derate:sky130_fd_sc_hd__nand3_1/up/state_x   no such edge"
+        "arc:nocell/A/tt_025C_1v80                     no such cell"
+        "arc:sky130_fd_sc_hd__clkinv_8/A               no corner"
     }
-} -result {error {no_form: 7 of 8 rows refused
-no_form line 2: paths:ring_x: 'paths' is no signoff configuration (hedrift, hedrift_sg13g2) and no form of the list (plan:, goal:, derate:)
-no_form line 3: ring-stage: no form of the list (plan:NAME, goal:NAME, derate:CELL/EDGE/STATE, or NAME:CHECK and NAME:CHECK:ITEM as signoff prints them)
+} -result {error {no_form: 9 of 10 rows refused
+no_form line 2: paths:ring_x: 'paths' is no signoff configuration (hedrift, hedrift_sg13g2) and no form of the list (plan:, goal:, derate:, arc:)
+no_form line 3: ring-stage: no form of the list (plan:NAME, goal:NAME, derate:CELL/EDGE/STATE, arc:CELL/GROUP/CORNER, or NAME:CHECK and NAME:CHECK:ITEM as signoff prints them)
 no_form line 4: hedrift:drc: 'drc' is no check of signoff's models kind (lock, logic, liberty, arcs, reference, spec, rebuilt, goals, faults)
-no_form line 5: hedrift:liberty:: no form of the list (plan:NAME, goal:NAME, derate:CELL/EDGE/STATE, or NAME:CHECK and NAME:CHECK:ITEM as signoff prints them)
+no_form line 5: hedrift:liberty:: no form of the list (plan:NAME, goal:NAME, derate:CELL/EDGE/STATE, arc:CELL/GROUP/CORNER, or NAME:CHECK and NAME:CHECK:ITEM as signoff prints them)
 no_form line 6: plan:Ring_Stage: a plan: key names its part in lower-case words joined by hyphens, not 'Ring_Stage'
 no_form line 7: derate:nocell/rise/state_tt_025C_1v80_p1_n1: nocell is not a cell of the cell list
-no_form line 8: derate:sky130_fd_sc_hd__nand3_1/up/state_x: a derate: key is derate:CELL/rise|fall/STATE, not 'derate:sky130_fd_sc_hd__nand3_1/up/state_x'}}
+no_form line 8: derate:sky130_fd_sc_hd__nand3_1/up/state_x: a derate: key is derate:CELL/rise|fall/STATE, not 'derate:sky130_fd_sc_hd__nand3_1/up/state_x'
+no_form line 9: arc:nocell/A/tt_025C_1v80: nocell is not a cell of the cell list
+no_form line 10: arc:sky130_fd_sc_hd__clkinv_8/A: an arc: key is arc:CELL/GROUP/CORNER, not 'arc:sky130_fd_sc_hd__clkinv_8/A'}}
 
 test cli-pending-gates {an accuracy gate fails under plan:, goal: and signoff's keys, and a goal under plan: fails} -body {
     pending_of gates {
@@ -687,7 +692,7 @@ garbled line 3: plan:relaxation: listed before on line 2}}
 
 test cli-pending-empty {a list of no row, empty or of comments only, passes as the list of a release} -body {
     list [pending_of empty {}] [pending_of comments {"# nothing is pending"}]
-} -result {{ok {plan 0 goal 0 derate 0 signoff 0}} {ok {plan 0 goal 0 derate 0 signoff 0}}}
+} -result {{ok {plan 0 goal 0 derate 0 arc 0 signoff 0}} {ok {plan 0 goal 0 derate 0 arc 0 signoff 0}}}
 
 test cli-pending-missing {a missing pending list fails} -body {
     set path [file join $outDir pending no_such_file]
@@ -699,7 +704,7 @@ test cli-pending-command {hedrift pending passes the committed list and refuses 
     set bad [::hedrift::write_text [file join $outDir pending command_bad] "paths:ring_x  a ring past its bound\n"]
     lassign [hedrift pending_committed pending] status output errors ran
     lassign [hedrift pending_bad pending -file $bad] badStatus badOutput badErrors
-    list $status [regexp {^pending: [0-9]+ rows \([0-9]+ plan, [0-9]+ goal, [0-9]+ derate, [0-9]+ signoff\), each key in its form, none an accuracy gate$} $output] \
+    list $status [regexp {^pending: [0-9]+ rows \([0-9]+ plan, [0-9]+ goal, [0-9]+ derate, [0-9]+ arc, [0-9]+ signoff\), each key in its form, none an accuracy gate$} $output] \
          $errors $badStatus $badOutput [lindex [split $badErrors \n] 0]
 } -result {0 1 {} 1 {} {hedrift-007: command_bad: 1 of 1 rows refused}}
 
