@@ -14,7 +14,7 @@ The tests install the same packages and run every tcltest file, ending with a li
 
 `.ci/run` runs both, writes the libraries afresh with an empty cache, prints the pending list and ends with its own `N passed, N failed` line.
 
-Every ngspice run is cached under the sha256 of its whole deck text in build/cache (or in the folder that HEDRIFT_CACHE names). The tests share that cache and write their own libraries under build/tests/, so after `make build` they take the build's runs instead of simulating them again, and `.ci/run` builds first. A run that prints nothing for 300 s is ended by a watchdog and fails with its deck named, which is the one limit set by time.
+Every ngspice run is cached under the sha256 of its whole deck text in build/cache (or in the folder that HEDRIFT_CACHE names). The tests share that cache and write their own libraries under build/tests/, so after `make build` and the gates they take those runs instead of simulating them again, and `.ci/run` runs the tests after every step that simulates. A run that prints nothing for 300 s is ended by a watchdog and fails with its deck named, which is the one limit set by time.
 
 ## 2. Tools
 
