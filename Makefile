@@ -37,20 +37,26 @@ project:
 inverse:
 	bin/hedrift inverse -planted fixed -law tests/cases/law_example.txt -workers $(WORKERS)
 
-# derates of one and ten years at 1.8 V and 25 C and of the ramp, at
-# tt_025C_1v80; a left-out edge must stand on signoff/pending
+# derates at tt_025C_1v80: the design form on the adder and parity
+# tree mapped on the fresh library at ten years, with -check of its
+# file, and the whole grid at one year, both at 1.8 V and 25 C; a
+# left-out edge must stand on signoff/pending with its derate
 DERATE = bin/hedrift derate -law tests/cases/law_example.txt -corner tt_025C_1v80 \
 	-pending signoff/pending -workers $(WORKERS)
+MAPPED = build/synth/hedrift_tt_025C_1v80/adder_parity.v
+DESIGN = -design $(MAPPED) -top adder_parity -sdc designs/adder_parity.sdc
 
 derate:
 	mkdir -p build/reports
+	bin/hedrift map -corner tt_025C_1v80
+	$(DERATE) -schedule "constant 1.8 25 3.15576e8" $(DESIGN) -out build/derate/derate_10y_adder_parity.sdc \
+	    > build/reports/derate_10y.txt || { cat build/reports/derate_10y.txt; exit 1; }
+	bin/hedrift derate -check build/derate/derate_10y_adder_parity.sdc $(DESIGN) >> build/reports/derate_10y.txt \
+	    || { cat build/reports/derate_10y.txt; exit 1; }
+	cat build/reports/derate_10y.txt
 	$(DERATE) -schedule "constant 1.8 25 3.15576e7" > build/reports/derate_1y.txt || { cat build/reports/derate_1y.txt; exit 1; }
 	cat build/reports/derate_1y.txt
-	$(DERATE) -schedule "constant 1.8 25 3.15576e8" > build/reports/derate_10y.txt || { cat build/reports/derate_10y.txt; exit 1; }
-	cat build/reports/derate_10y.txt
-	$(DERATE) -schedule "ramp 1.8 2.4" > build/reports/derate_ramp.txt || { cat build/reports/derate_ramp.txt; exit 1; }
-	cat build/reports/derate_ramp.txt
-	cat build/reports/derate_1y.txt build/reports/derate_10y.txt build/reports/derate_ramp.txt > build/reports/derate.txt
+	cat build/reports/derate_10y.txt build/reports/derate_1y.txt > build/reports/derate.txt
 
 signoff: build
 	signoff run signoff/hedrift.toml

@@ -89,10 +89,11 @@ proc ::hedrift::derate::same_axes {fresh aged what} {
 # ratios
 # ------------------------------------------------------------------
 # Aged over fresh delay at every shared point of every arc and output
-# edge of a cell. Returns {points P excluded E}: each entry a dict of
+# edge of a cell, or at the points of each table inside WINDOW (see
+# table_window). Returns {points P excluded E}: each entry a dict of
 # cell pin related when sense output inputs slew load fresh aged row
 # column, and ratio for the points at or above the floor.
-proc ::hedrift::derate::ratios {fresh aged cell floor} {
+proc ::hedrift::derate::ratios {fresh aged cell floor {window ""}} {
     ::hedrift::number $floor "derate: floor" above 0
     set freshArcs [arcs $fresh $cell fresh]
     set agedArcs  [arcs $aged  $cell aged]
@@ -135,6 +136,7 @@ proc ::hedrift::derate::ratios {fresh aged cell floor} {
             set agedTable  [dict get $other $name]
             same_axes $freshTable $agedTable "$arc $name"
             set inputs [input_edges $sense $output $arc]
+            set inside [table_window $freshTable $window]
 
             set row -1
             foreach slew [dict get $freshTable index_1] freshRow [dict get $freshTable values] \
@@ -143,6 +145,7 @@ proc ::hedrift::derate::ratios {fresh aged cell floor} {
                 set column -1
                 foreach load [dict get $freshTable index_2] freshDelay $freshRow agedDelay $agedRow {
                     incr column
+                    if {$inside ne "" && ![in_window $inside $slew $load]} continue
                     set point [dict create cell $cell pin $pin related $related when $when \
                         sense $sense output $output inputs $inputs slew $slew load $load \
                         fresh $freshDelay aged $agedDelay row $row column $column]
@@ -181,9 +184,13 @@ proc ::hedrift::derate::check_units {library what} {
 # OpenSTA derates a cell delay by the edge of the arc's input pin
 # (Search::timingDerate takes the arc's from edge), so each input edge
 # takes the largest ratio over every arc and output edge it drives.
-# Returns {values {CELL {rise R fall F}} excluded E worst {CELL {rise
-# POINT fall POINT}}}; worst holds the first point of the largest ratio.
-proc ::hedrift::derate::values {fresh aged cells floor} {
+# WINDOWS gives a cell's window (see cell_windows), and a cell without
+# one takes the whole grid. INSTANCES holds the design's own instance
+# ratios (see instance_ratios), which count beside the grid points of
+# their cell. Returns {values {CELL {rise R fall F}} excluded E worst
+# {CELL {rise POINT fall POINT}}}; worst holds the first point of the
+# largest ratio, grid points before instance ratios.
+proc ::hedrift::derate::values {fresh aged cells floor {windows {}} {instances {}}} {
     check_units $fresh fresh
     check_units $aged aged
     if {![llength $cells]} {
@@ -194,18 +201,26 @@ proc ::hedrift::derate::values {fresh aged cells floor} {
     set worst    [dict create]
     set excluded {}
     foreach cell $cells {
-        set found [ratios $fresh $aged $cell $floor]
+        set window [expr {[dict exists $windows $cell] ? [dict get $windows $cell] : ""}]
+        set found [ratios $fresh $aged $cell $floor $window]
         lappend excluded {*}[dict get $found excluded]
+        set candidates [dict get $found points]
+        foreach ratio $instances {
+            if {[dict get $ratio cell] eq $cell} {
+                lappend candidates $ratio
+            }
+        }
         foreach edge {rise fall} {
             set best ""
-            foreach point [dict get $found points] {
+            foreach point $candidates {
                 if {$edge in [dict get $point inputs]
                         && ($best eq "" || [dict get $point ratio] > [dict get $best ratio])} {
                     set best $point
                 }
             }
             if {$best eq ""} {
-                ::hedrift::fail "derate: $cell has no delay at or above the [expr {1000.0 * $floor}] ps floor behind a $edge input"
+                set where [expr {$window eq "" ? "" : " inside its window"}]
+                ::hedrift::fail "derate: $cell has no delay at or above the [expr {1000.0 * $floor}] ps floor behind a $edge input$where"
             }
             dict set values $cell $edge [dict get $best ratio]
             dict set worst  $cell $edge $best
@@ -227,6 +242,195 @@ proc ::hedrift::derate::left_out {values} {
         }
     }
     return $result
+}
+
+# ------------------------------------------------------------------
+# design windows
+# ------------------------------------------------------------------
+# Enclosing grid interval of LOW to HIGH on an ascending index vector:
+# the last index at or below LOW and the first at or above HIGH, or the
+# value itself where the vector ends before it
+proc ::hedrift::derate::widen {indices low high} {
+    set from $low
+    set to   $high
+    foreach index $indices {
+        if {$index <= $low} {
+            set from $index
+        }
+    }
+    foreach index [lreverse $indices] {
+        if {$index >= $high} {
+            set to $index
+        }
+    }
+    return [list $from $to]
+}
+
+# A cell's window widened on one table's index vectors, as {SLEWLOW
+# SLEWHIGH LOADLOW LOADHIGH}; empty for the whole grid
+proc ::hedrift::derate::table_window {table window} {
+    if {$window eq ""} {
+        return ""
+    }
+    return [concat [widen [dict get $table index_1] {*}[dict get $window slew]] \
+                   [widen [dict get $table index_2] {*}[dict get $window load]]]
+}
+
+proc ::hedrift::derate::in_window {bounds slew load} {
+    lassign $bounds slewLow slewHigh loadLow loadHigh
+    return [expr {$slew >= $slewLow && $slew <= $slewHigh && $load >= $loadLow && $load <= $loadHigh}]
+}
+
+# Range of input slew and load over the instance arcs of each cell, as
+# {CELL {slew {LOW HIGH} load {LOW HIGH} instances N arcs N}}
+proc ::hedrift::derate::instance_ranges {arcs} {
+    set ranges [dict create]
+    set seen   [dict create]
+    foreach arc $arcs {
+        set cell [dict get $arc cell]
+        set slew [dict get $arc slew]
+        set load [dict get $arc load]
+        if {![dict exists $ranges $cell]} {
+            dict set ranges $cell [dict create slew [list $slew $slew] load [list $load $load] instances 0 arcs 0]
+        }
+        foreach key {slew load} value [list $slew $load] {
+            lassign [dict get $ranges $cell $key] low high
+            dict set ranges $cell $key [list [expr {min($low, $value)}] [expr {max($high, $value)}]]
+        }
+        dict set ranges $cell arcs [expr {[dict get $ranges $cell arcs] + 1}]
+        if {![dict exists $seen [dict get $arc instance]]} {
+            dict set seen [dict get $arc instance] 1
+            dict set ranges $cell instances [expr {[dict get $ranges $cell instances] + 1}]
+        }
+    }
+    return $ranges
+}
+
+# Window of each cell that has instances: its instance range, and as
+# bounds the part of it that every table of the cell covers once
+# widened, the narrowest widening, to which -check holds the instances
+# of a later run. Returns {CELL {slew {L H} load {L H} bounds {SLEWLOW
+# SLEWHIGH LOADLOW LOADHIGH} instances N arcs N}}.
+proc ::hedrift::derate::cell_windows {fresh ranges} {
+    set windows [dict create]
+    dict for {cell range} $ranges {
+        if {![dict exists $fresh cells $cell]} {
+            ::hedrift::fail "derate: the design's cell $cell is not in the fresh library"
+        }
+        set bounds ""
+        foreach timing [dict get $fresh cells $cell timing] {
+            foreach name {cell_rise cell_fall} {
+                if {![dict exists $timing $name]} continue
+                set widened [table_window [dict get $timing $name] $range]
+                if {$bounds eq ""} {
+                    set bounds $widened
+                    continue
+                }
+                set bounds [lmap now $bounds new $widened pick {max min max min} {
+                    expr {$pick eq "max" ? max($now, $new) : min($now, $new)}
+                }]
+            }
+        }
+        if {$bounds eq ""} {
+            ::hedrift::fail "derate: the design's cell $cell has no delay table in the fresh library"
+        }
+        dict set windows $cell [dict merge $range [dict create bounds $bounds]]
+    }
+    return $windows
+}
+
+proc ::hedrift::derate::arc_key {arc} {
+    return [lmap key {instance from to set from_edge to_edge} {dict get $arc $key}]
+}
+
+proc ::hedrift::derate::arc_words {arc} {
+    return "[dict get $arc instance] ([dict get $arc cell]) [dict get $arc from] [dict get $arc from_edge] to [dict get $arc to] [dict get $arc to_edge][expr {[dict get $arc when] eq "" ? "" : " when [dict get $arc when]"}]"
+}
+
+# Aged over fresh delay of every instance arc, each at its own run's
+# slew and load, because OpenSTA derates delays but not slews. Returns
+# a list of points as ratios gives them, with kind instance, the
+# instance and the aged run's slew and load.
+proc ::hedrift::derate::instance_ratios {freshArcs agedArcs} {
+    set fresh [dict create]
+    foreach arc $freshArcs {
+        set key [arc_key $arc]
+        if {[dict exists $fresh $key]} {
+            ::hedrift::fail "derate: the fresh run gives [arc_words $arc] twice"
+        }
+        dict set fresh $key $arc
+    }
+
+    set ratios {}
+    set seen [dict create]
+    foreach arc $agedArcs {
+        set key [arc_key $arc]
+        if {![dict exists $fresh $key] || [dict exists $seen $key]} {
+            ::hedrift::fail "derate: the aged run gives [arc_words $arc], which the fresh run gives [expr {[dict exists $seen $key] ? "once" : "not"}]"
+        }
+        dict set seen $key 1
+        set other [dict get $fresh $key]
+        foreach field {cell role sense when} {
+            if {[dict get $other $field] ne [dict get $arc $field]} {
+                ::hedrift::fail "derate: [arc_words $arc] has $field '[dict get $arc $field]' in the aged run, '[dict get $other $field]' in the fresh one"
+            }
+        }
+        set freshDelay [dict get $other delay]
+        set agedDelay  [dict get $arc delay]
+        if {$freshDelay <= 0} {
+            ::hedrift::fail "derate: [arc_words $arc] has a fresh delay of [expr {1000.0 * $freshDelay}] ps, which no derate scales up to its aged [expr {1000.0 * $agedDelay}] ps"
+        }
+        lappend ratios [dict create kind instance instance [dict get $arc instance] \
+            cell [dict get $arc cell] pin [dict get $arc to] related [dict get $arc from] \
+            when [dict get $arc when] sense [dict get $arc sense] output [dict get $arc to_edge] \
+            inputs [list [dict get $arc from_edge]] slew [dict get $other slew] load [dict get $other load] \
+            aged_slew [dict get $arc slew] aged_load [dict get $arc load] \
+            fresh $freshDelay aged $agedDelay ratio [expr {double($agedDelay) / $freshDelay}]]
+    }
+    dict for {key arc} $fresh {
+        if {![dict exists $seen $key]} {
+            ::hedrift::fail "derate: the fresh run gives [arc_words $arc], which the aged run does not"
+        }
+    }
+    return $ratios
+}
+
+# Instance arcs whose input slew or load lies outside the window of
+# their cell, one message each, naming the instance
+proc ::hedrift::derate::window_problems {arcs windows} {
+    set problems {}
+    foreach arc $arcs {
+        set cell [dict get $arc cell]
+        if {![dict exists $windows $cell bounds]} {
+            lappend problems "[arc_words $arc]: the cell has no window of this design"
+            continue
+        }
+        lassign [dict get $windows $cell bounds] slewLow slewHigh loadLow loadHigh
+        set slew [dict get $arc slew]
+        set load [dict get $arc load]
+        if {$slew < $slewLow || $slew > $slewHigh} {
+            lappend problems "[arc_words $arc]: input slew $slew ns outside the window $slewLow to $slewHigh ns"
+        }
+        if {$load < $loadLow || $load > $loadHigh} {
+            lappend problems "[arc_words $arc]: load $load pF outside the window $loadLow to $loadHigh pF"
+        }
+    }
+    return $problems
+}
+
+# Netlist, top and SDC of a design with the sha256 of both files
+proc ::hedrift::derate::design_inputs {netlist top sdc} {
+    foreach {path what} [list $netlist "design netlist" $sdc "design SDC"] {
+        ::hedrift::require_file $path $what
+        if {[string trim [::hedrift::read_text $path]] eq ""} {
+            ::hedrift::fail "derate: the $what $path is empty"
+        }
+    }
+    if {![regexp {^\S+$} $top]} {
+        ::hedrift::fail "derate: the design's top takes one word, not '$top'"
+    }
+    return [dict create netlist $netlist top $top sdc $sdc \
+        netlist_sha [::hedrift::models::sha256_file $netlist] sdc_sha [::hedrift::models::sha256_file $sdc]]
 }
 
 # ------------------------------------------------------------------
@@ -336,24 +540,46 @@ proc ::hedrift::derate::point_text {cell edge worst} {
         return ""
     }
     set point [dict get $worst $cell $edge]
+    if {[dict exists $point instance]} {
+        return [format "instance %s %s to %s %s, slew %s ns (aged %s ns), load %s pF (aged %s pF), fresh %.4g ps, aged %.4g ps" \
+            [dict get $point instance] [dict get $point related] [dict get $point pin] [dict get $point output] \
+            [dict get $point slew] [dict get $point aged_slew] [dict get $point load] [dict get $point aged_load] \
+            [expr {1000.0 * [dict get $point fresh]}] [expr {1000.0 * [dict get $point aged]}]]
+    }
     return [format "%s to %s %s, slew %s ns, load %s pF, fresh %.4g ps, aged %.4g ps" \
         [dict get $point related] [dict get $point pin] [dict get $point output] \
         [dict get $point slew] [dict get $point load] \
         [expr {1000.0 * [dict get $point fresh]}] [expr {1000.0 * [dict get $point aged]}]]
 }
 
+# A left-out edge keeps its fresh delays, so its analysis falls short
+# of the aged delay by the ratio; the words give that shortfall at the
+# point of the largest ratio
+proc ::hedrift::derate::left_out_words {cell edge value worst} {
+    variable sta_limit
+    set words [format "derate %s above OpenSTA's limit of %.1f, so the edge has no line and its analysis is optimistic" \
+                   [written $value] $sta_limit]
+    if {![dict exists $worst $cell $edge]} {
+        return "$words, the aged delay up to [format %.4g $value] times the fresh one"
+    }
+    set point [dict get $worst $cell $edge]
+    return [format "%s, by %.4g ps (the aged delay %.4g times the fresh one) at its largest ratio, %s" $words \
+                [expr {1000.0 * ([dict get $point aged] - [dict get $point fresh])}] [dict get $point ratio] \
+                [point_text $cell $edge $worst]]
+}
+
 proc ::hedrift::derate::left_out_line {cell edge value worst} {
-    set where [point_text $cell $edge $worst]
-    return [format "#   %-26s %-4s input %s%s" $cell $edge [written $value] \
-                [expr {$where eq "" ? "" : " (largest ratio at $where)"}]]
+    return [format "#   %-26s %-4s input %s" $cell $edge [left_out_words $cell $edge $value $worst]]
 }
 
 # -rise and -fall of set_timing_derate -cell_delay select the edge of
 # the arc's input pin in OpenSTA (Search::timingDerate takes the arc's
 # from edge); derate-design-hand checks this on the mapped design. A
 # cell input edge whose derate exceeds OpenSTA's limit is named in the
-# comment and gets no line.
-proc ::hedrift::derate::file_text {values libraryName law schedule shifts excluded {floor ""} {worst ""}} {
+# comment and gets no line. DESIGN, when given, holds the design's
+# inputs as design_inputs gives them and its windows as cell_windows
+# gives them; each line's comment states its window.
+proc ::hedrift::derate::file_text {values libraryName law schedule shifts excluded {floor ""} {worst ""} {design ""}} {
     variable sta_limit
     if {$floor eq ""} {
         set floor $::hedrift::derate::floor
@@ -370,13 +596,28 @@ proc ::hedrift::derate::file_text {values libraryName law schedule shifts exclud
         [format "# %-10s %s" schedule $schedule] \
         [format "# %-10s pmos %.6g mV, nmos %.6g mV" shifts \
              [expr {1000.0 * [dict get $shifts pmos]}] [expr {1000.0 * [dict get $shifts nmos]}]] \
-        [format "# %-10s %g ns of fresh delay; points below it give no ratio" floor $floor] \
-        [format "# %-10s %d grid points below the floor" excluded [llength $excluded]]]
+        [format "# %-10s %g ns of fresh delay; points below it give no ratio" floor $floor]]
+    set windows {}
+    if {$design ne ""} {
+        set windows [dict get $design windows]
+        lappend lines \
+            [format "# %-10s %s" design [dict get $design top]] \
+            [format "# %-10s %s sha256 %s" netlist [dict get $design netlist] [dict get $design netlist_sha]] \
+            [format "# %-10s %s sha256 %s" sdc [dict get $design sdc] [dict get $design sdc_sha]] \
+            "#            The window of a cell is the range of input slew and load at its" \
+            "#            instances, in the design timed on the aged and on the fresh library," \
+            "#            widened to the enclosing grid intervals of every table of the cell." \
+            "#            Its derate is the largest ratio at the grid points inside the window" \
+            "#            and over its instance arcs, each at its own run's slew and load." \
+            "#            A cell without instances takes the whole grid."
+    }
+    lappend lines [format "# %-10s %d grid points below the floor" excluded [llength $excluded]]
     lappend lines {*}[excluded_lines $excluded]
     lappend lines [format "# %-10s %d cell input edges above %.1f, the largest derate OpenSTA reads without a warning" \
                        "left out" $count $sta_limit]
     if {$count} {
-        lappend lines "#            These get no line and keep their fresh delays."
+        lappend lines "#            These get no line and keep their fresh delays, so the analysis" \
+                      "#            of each is optimistic."
     }
     dict for {cell edges} $leftOut {
         dict for {edge value} $edges {
@@ -398,11 +639,124 @@ proc ::hedrift::derate::file_text {values libraryName law schedule shifts exclud
             if {[dict exists $leftOut $cell $edge]} {
                 continue
             }
-            lappend lines [format "set_timing_derate -cell_delay -late -%s %s \[get_lib_cells %s/%s\]" \
-                               $edge [written [dict get $edges $edge]] $libraryName $cell]
+            lappend lines [window_line $windows $cell] \
+                [format "set_timing_derate -cell_delay -late -%s %s \[get_lib_cells %s/%s\]" \
+                     $edge [written [dict get $edges $edge]] $libraryName $cell]
         }
     }
     return "[join $lines \n]\n"
+}
+
+proc ::hedrift::derate::window_line {windows cell} {
+    if {![dict exists $windows $cell]} {
+        return [format "# %-10s whole grid" window]
+    }
+    set window [dict get $windows $cell]
+    lassign [dict get $window bounds] slewLow slewHigh loadLow loadHigh
+    return [format "# %-10s slew %s to %s ns, load %s to %s pF (instances: slew %s to %s ns, load %s to %s pF)" \
+                window $slewLow $slewHigh $loadLow $loadHigh {*}[dict get $window slew] {*}[dict get $window load]]
+}
+
+# ------------------------------------------------------------------
+# design-window files
+# ------------------------------------------------------------------
+# Design, hashes and windows of a design-window file. Returns {top T
+# netlist N netlist_sha H sdc S sdc_sha H library L windows {CELL
+# {bounds B}} lines N}, a cell of a whole-grid line without bounds.
+# A missing, empty or garbled file fails.
+proc ::hedrift::derate::read_window_file {path} {
+    ::hedrift::require_file $path "derate file"
+    set text [::hedrift::read_text $path]
+    if {[string trim $text] eq ""} {
+        ::hedrift::fail "derate: the derate file $path is empty"
+    }
+    set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+    set found   [dict create windows [dict create] library "" lines 0]
+    set window  ""
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        set at "derate: $path line $lineNumber"
+        if {$window ne "" && ![string match set_timing_derate* $line]} {
+            ::hedrift::fail "$at: a window comment without its set_timing_derate line"
+        }
+
+        # header
+        if {[regexp {^# (design|netlist|sdc) } $line -> key]} {
+            if {[dict exists $found $key]} {
+                ::hedrift::fail "$at: second $key line"
+            }
+            if {$key eq "design"} {
+                if {![regexp {^# design +(\S+)$} $line -> top]} {
+                    ::hedrift::fail "$at: cannot read '$line'"
+                }
+                dict set found design $top
+                dict set found top $top
+            } elseif {[regexp "^# $key +(\\S.*) sha256 (\[0-9a-f\]{64})\$" $line -> file hash]} {
+                dict set found $key $file
+                dict set found ${key}_sha $hash
+            } else {
+                ::hedrift::fail "$at: cannot read '$line'"
+            }
+            continue
+        }
+
+        # windows and lines
+        if {[string match "# window *" $line]} {
+            if {[regexp {^# window +whole grid$} $line]} {
+                set window whole
+            } elseif {[regexp "^# window +slew ($number) to ($number) ns, load ($number) to ($number) pF \\(instances: slew $number to $number ns, load $number to $number pF\\)\$" \
+                           $line -> slewLow slewHigh loadLow loadHigh]} {
+                foreach value [list $slewLow $slewHigh $loadLow $loadHigh] {
+                    ::hedrift::number $value "$at: window"
+                }
+                if {$slewLow > $slewHigh || $loadLow > $loadHigh} {
+                    ::hedrift::fail "$at: window from high to low"
+                }
+                set window [list $slewLow $slewHigh $loadLow $loadHigh]
+            } else {
+                ::hedrift::fail "$at: cannot read '$line'"
+            }
+            continue
+        }
+        if {[string match set_timing_derate* $line]} {
+            if {![regexp {^set_timing_derate -cell_delay -late -(rise|fall) (\S+) \[get_lib_cells ([^/\s]+)/(\S+)\]$} \
+                      $line -> edge value library cell]} {
+                ::hedrift::fail "$at: cannot read '$line'"
+            }
+            ::hedrift::number $value "$at: derate" above 0
+            if {$window eq ""} {
+                ::hedrift::fail "$at: a set_timing_derate line without its window comment"
+            }
+            if {[dict get $found library] ni [list "" $library]} {
+                ::hedrift::fail "$at: library $library, the lines before name [dict get $found library]"
+            }
+            dict set found library $library
+            set entry [expr {$window eq "whole" ? {} : [dict create bounds $window]}]
+            if {[dict exists $found windows $cell] && [dict get $found windows $cell] ne $entry} {
+                ::hedrift::fail "$at: $cell has another window on its other line"
+            }
+            dict set found windows $cell $entry
+            dict incr found lines
+            set window ""
+            continue
+        }
+        if {[string trim $line] ne "" && [string index $line 0] ne "#"} {
+            ::hedrift::fail "$at: cannot read '$line'"
+        }
+    }
+    if {$window ne ""} {
+        ::hedrift::fail "derate: $path ends after a window comment"
+    }
+    foreach key {design netlist sdc} {
+        if {![dict exists $found $key]} {
+            ::hedrift::fail "derate: $path has no $key line, so it was not made for a design"
+        }
+    }
+    if {![dict get $found lines]} {
+        ::hedrift::fail "derate: $path has no set_timing_derate line"
+    }
+    return $found
 }
 
 # ------------------------------------------------------------------
@@ -566,11 +920,14 @@ proc ::hedrift::derate::tolerance {derated derate sensitivity} {
 
 # Fresh Liberty with the derate file against the aged Liberty at every
 # grid point at or above the floor, on a one-instance design for each
-# cell, every arc and input edge that has a line. Returns {runs N excess
+# cell, every arc and input edge that has a line. A cell with a window
+# in WINDOWS is checked at the grid points inside it, and VALUES, when
+# given, are the derates written, which decide the left-out edges.
+# Returns {runs N excess
 # {value V run R} margin {value V run R} tolerance T edges {CELL {rise
 # {runs N margin M} ...}} left_out {CELL {EDGE VALUE}}}, T the widest
 # tolerance of any run.
-proc ::hedrift::derate::sta_check {freshPath agedPaths sdcPath cells floor} {
+proc ::hedrift::derate::sta_check {freshPath agedPaths sdcPath cells floor {windows {}} {values {}}} {
     ::hedrift::require_file $freshPath "fresh Liberty file"
     ::hedrift::require_file $sdcPath "derate file"
     set fresh [::hedrift::calculator::library $freshPath]
@@ -586,14 +943,19 @@ proc ::hedrift::derate::sta_check {freshPath agedPaths sdcPath cells floor} {
     set leftOut  [dict create]
     foreach cell [lmap cell $cells {cell_name $fresh $cell}] {
         # input edges left out of the file are not checked
-        set cellLeft [left_out [dict get [values $fresh $aged [list $cell] $floor] values]]
+        set window [expr {[dict exists $windows $cell] ? [dict get $windows $cell] : ""}]
+        if {[dict exists $values $cell]} {
+            set cellLeft [left_out [dict create $cell [dict get $values $cell]]]
+        } else {
+            set cellLeft [left_out [dict get [values $fresh $aged [list $cell] $floor [dict create $cell $window]] values]]
+        }
         set leftEdges {}
         if {[dict exists $cellLeft $cell]} {
             set leftEdges [dict keys [dict get $cellLeft $cell]]
             dict set leftOut $cell [dict get $cellLeft $cell]
         }
 
-        lassign [check_runs $fresh $aged $cell $floor $leftEdges] arcList runs
+        lassign [check_runs $fresh $aged $cell $floor $leftEdges $window] arcList runs
         if {![dict size $runs]} {
             if {[llength $leftEdges] == 2} continue
             ::hedrift::fail "derate: $cell has no grid point at or above the floor to check"
@@ -630,8 +992,8 @@ proc ::hedrift::derate::sta_check {freshPath agedPaths sdcPath cells floor} {
 # Runs of one cell grouped by arc, each arc with its side ties, but the
 # input edges left out. Returns {ARCS RUNS}: ARCS as the script takes
 # them, RUNS a dict of run id to its grid point, from and to.
-proc ::hedrift::derate::check_runs {fresh aged cell floor leftEdges} {
-    set found [ratios $fresh $aged $cell $floor]
+proc ::hedrift::derate::check_runs {fresh aged cell floor leftEdges {window ""}} {
+    set found [ratios $fresh $aged $cell $floor $window]
     set arcs  [dict create]
     set runs  [dict create]
     set index 0
@@ -728,24 +1090,37 @@ proc ::hedrift::derate::pending_key {cell edge state} {
 
 # pending rows of the left-out edges
 proc ::hedrift::derate::pending_lines {leftOut state {worst ""}} {
-    variable sta_limit
     set lines {}
     dict for {cell edges} $leftOut {
         dict for {edge value} $edges {
-            set where [point_text $cell $edge $worst]
-            lappend lines [format "%-74s derate %s above OpenSTA's limit of %.1f, so the edge has no line%s" \
-                               [pending_key $cell $edge $state] [written $value] $sta_limit \
-                               [expr {$where eq "" ? "" : " (largest ratio at $where)"}]]
+            lappend lines [format "%-74s %s" [pending_key $cell $edge $state] \
+                               [left_out_words $cell $edge $value $worst]]
         }
     }
     return $lines
 }
 
+# The figure after 'derate' in the reason of each derate row, by key;
+# empty where the reason does not start with one
+proc ::hedrift::derate::pending_figures {pendingPath} {
+    set figures [dict create]
+    foreach line [split [::hedrift::read_text $pendingPath] \n] {
+        set line [string trim $line]
+        if {![string match derate:* $line]} continue
+        set figure ""
+        regexp {^(\S+)\s+derate (\S+)} $line -> key figure
+        dict set figures [lindex [split $line] 0] $figure
+    }
+    return $figures
+}
+
 # Every left-out cell input edge of the state must stand on the pending
-# list, and no row of the state may name an edge that has a line
+# list with the derate of the run, and no row of the state may name an
+# edge that has a line
 proc ::hedrift::derate::pending_problems {leftOut state cells pendingPath} {
     ::hedrift::require_file $pendingPath "pending list"
     set keys [::hedrift::validate::pending_keys $pendingPath]
+    set figures [pending_figures $pendingPath]
     set name [file tail $pendingPath]
     set problems {}
     foreach cell $cells {
@@ -757,6 +1132,12 @@ proc ::hedrift::derate::pending_problems {leftOut state cells pendingPath} {
                 lappend problems "$cell $edge input is left out of the derate file, and $name has no $key row"
             } elseif {$listed && !$left} {
                 lappend problems "$name holds $key, but the $cell $edge input has a derate line"
+            } elseif {$left} {
+                set figure [dict get $figures $key]
+                set value [written [dict get $leftOut $cell $edge]]
+                if {![::hedrift::is_number $figure] || $figure != $value} {
+                    lappend problems "$name gives $key the derate '$figure', the run gives $value"
+                }
             }
         }
     }
@@ -877,14 +1258,256 @@ proc ::hedrift::derate::design_paths {freshPath agedPaths sdcPath name {design "
 }
 
 # ------------------------------------------------------------------
+# design form
+# ------------------------------------------------------------------
+# One OpenSTA run of a design: the report_dcalc of every instance arc,
+# and with THROUGH the path through each arc edge pair, the latest
+# arrival of each output edge and the longest path. A warning, an
+# error or any line after the last marker fails the run. Returns the
+# report as ::hedrift::sta::design_report reads it.
+proc ::hedrift::derate::window_view {name liberties netlist top sdcs through} {
+    variable report
+    set text [string map [list \
+        @LIBERTIES@ [list [lmap liberty $liberties {file normalize $liberty}]] \
+        @NETLIST@   [list [file normalize $netlist]] \
+        @TOP@       [list $top] \
+        @SDC@       [list [lmap sdc $sdcs {file normalize $sdc}]] \
+        @DIGITS@    $report \
+        @THROUGH@   [expr {$through ? 1 : 0}]] \
+        [::hedrift::read_text [::hedrift::root templates derate_window.sta.tcl]]]
+    if {[regexp {@[A-Z]+@} $text field]} {
+        ::hedrift::fail "derate: template field $field is not filled in"
+    }
+    set script [::hedrift::write_text [::hedrift::build derate window $name.sta.tcl] $text]
+    set output [::hedrift::sta::execute $script]
+    set rest [clean_output $output "hedrift design read" "reading the design for $name"]
+    set after [clean_output $rest "hedrift checks done" "timing the design for $name"]
+    if {[string trim $after] ne ""} {
+        ::hedrift::fail "derate: OpenSTA printed after the end of the $name run:\n[string range $after 0 999]"
+    }
+    set lines [split $rest \n]
+    set body [join [lrange $lines 0 [lsearch -exact $lines "hedrift checks done"]-1] \n]
+    set found [::hedrift::sta::design_report $body "derate: OpenSTA output of the $name run"]
+    if {![llength [dict get $found arcs]]} {
+        ::hedrift::fail "derate: the $name run of $netlist gives no instance arc"
+    }
+    return $found
+}
+
+# The design timed on the aged and on the fresh library, its instance
+# ranges, the windows and the instance ratios. Returns {aged VIEW fresh
+# VIEW windows W instances I}.
+proc ::hedrift::derate::design_windows {fresh freshPath agedPaths design} {
+    set netlist [dict get $design netlist]
+    set top     [dict get $design top]
+    set sdcs    [list [dict get $design sdc]]
+    set agedView  [window_view aged $agedPaths $netlist $top $sdcs 1]
+    set freshView [window_view fresh [list $freshPath] $netlist $top $sdcs 0]
+    set arcs [concat [dict get $agedView arcs] [dict get $freshView arcs]]
+    return [dict create aged $agedView fresh $freshView \
+        windows [cell_windows $fresh [instance_ranges $arcs]] \
+        instances [instance_ratios [dict get $freshView arcs] [dict get $agedView arcs]]]
+}
+
+# How far a derated arc delay may fall short of the aged one (ns): eight
+# roundoffs of OpenSTA's 32-bit floats on the derated delay, as on the
+# grid, and half the last printed digit of each printed value behind
+# the comparison (the aged and the fresh delay of the ratio, the fresh
+# one scaled by a derate of at most OpenSTA's limit, and the derated
+# delay)
+proc ::hedrift::derate::arc_tolerance {derated} {
+    variable roundoff
+    variable report
+    variable sta_limit
+    return [expr {8 * $roundoff * abs($derated) + (2 + $sta_limit) * 0.5 * 10.0 ** -$report}]
+}
+
+# An arrival sums the delays of its stages: each stage's tolerance, and
+# one roundoff of the sum for each stage
+proc ::hedrift::derate::arrival_tolerance {arrival stages} {
+    variable roundoff
+    variable report
+    variable sta_limit
+    return [expr {(8 + $stages) * $roundoff * abs($arrival) + $stages * (2 + $sta_limit) * 0.5 * 10.0 ** -$report}]
+}
+
+# instances a path passes
+proc ::hedrift::derate::path_stages {path} {
+    set instances {}
+    foreach point [dict get $path points] {
+        if {[dict get $point type] ni {"" in out}} {
+            set instance [file dirname [dict get $point name]]
+            if {$instance ni $instances} {
+                lappend instances $instance
+            }
+        }
+    }
+    return [llength $instances]
+}
+
+# Derated against aged delay of every instance arc edge pair, each the
+# delay of its output on a path through it. Returns a list of runs
+# {kind arc instance from from_edge to to_edge derated aged margin
+# tolerance}.
+proc ::hedrift::derate::arc_runs {derated aged} {
+    set derThrough  [dict get $derated through]
+    set agedThrough [dict get $aged through]
+    if {[lsort [dict keys $derThrough]] ne [lsort [dict keys $agedThrough]]} {
+        ::hedrift::fail "derate: the derated and the aged run time different instance arcs"
+    }
+    if {![dict size $agedThrough]} {
+        ::hedrift::fail "derate: the design runs time no instance arc"
+    }
+    set runs {}
+    dict for {key entry} $agedThrough {
+        lassign $key instance from fromEdge to toEdge
+        set derDelay  [dict get $derThrough $key delay]
+        set agedDelay [dict get $entry delay]
+        lappend runs [dict create kind arc instance $instance from $from from_edge $fromEdge to $to to_edge $toEdge \
+            derated $derDelay aged $agedDelay margin [expr {$derDelay - $agedDelay}] \
+            tolerance [arc_tolerance $derDelay]]
+    }
+    return $runs
+}
+
+# Derated against aged latest arrival of every output edge. Returns a
+# list of runs {kind endpoint port edge derated aged margin tolerance
+# stages}.
+proc ::hedrift::derate::endpoint_runs {derated aged} {
+    set derEnds  [dict get $derated endpoints]
+    set agedEnds [dict get $aged endpoints]
+    if {[lsort [dict keys $derEnds]] ne [lsort [dict keys $agedEnds]]} {
+        ::hedrift::fail "derate: the derated and the aged run time different endpoints"
+    }
+    if {![dict size $agedEnds]} {
+        ::hedrift::fail "derate: the design runs time no endpoint"
+    }
+    set runs {}
+    dict for {key path} $agedEnds {
+        lassign $key port edge
+        set derPath    [dict get $derEnds $key]
+        set derArrival [dict get $derPath arrival]
+        set stages     [path_stages $derPath]
+        lappend runs [dict create kind endpoint port $port edge $edge \
+            derated $derArrival aged [dict get $path arrival] stages $stages \
+            margin [expr {$derArrival - [dict get $path arrival]}] \
+            tolerance [arrival_tolerance $derArrival $stages]]
+    }
+    return $runs
+}
+
+# Run with the least and with the greatest KEY; the first of equals
+proc ::hedrift::derate::least {runs key} {
+    set found [lindex $runs 0]
+    foreach run [lrange $runs 1 end] {
+        if {[dict get $run $key] < [dict get $found $key]} {
+            set found $run
+        }
+    }
+    return $found
+}
+
+proc ::hedrift::derate::greatest {runs key} {
+    set found [lindex $runs 0]
+    foreach run [lrange $runs 1 end] {
+        if {[dict get $run $key] > [dict get $found $key]} {
+            set found $run
+        }
+    }
+    return $found
+}
+
+proc ::hedrift::derate::design_run_text {run} {
+    if {[dict get $run kind] eq "arc"} {
+        set what "[dict get $run instance] [dict get $run from] [dict get $run from_edge] to [dict get $run to] [dict get $run to_edge]"
+    } else {
+        set what "[dict get $run port] [dict get $run edge]"
+    }
+    return [format "%s: derated %s, aged %s ns (margin %.4g ps, tolerance %.3g ps)" $what \
+        [dict get $run derated] [dict get $run aged] \
+        [expr {1000.0 * [dict get $run margin]}] [expr {1000.0 * [dict get $run tolerance]}]]
+}
+
+# Never below: every run's margin at least minus its tolerance. Returns
+# {runs N margin RUN excess RUN}.
+proc ::hedrift::derate::never_below {runs what} {
+    if {![llength $runs]} {
+        ::hedrift::fail "derate: no $what to compare"
+    }
+    set failures {}
+    foreach run $runs {
+        if {[dict get $run margin] < -[dict get $run tolerance]} {
+            lappend failures $run
+        }
+    }
+    if {[llength $failures]} {
+        set shown [lmap run [lrange $failures 0 9] {design_run_text $run}]
+        ::hedrift::fail "derate: [llength $failures] of [llength $runs] derated $what fall below the aged ones:\n[join $shown \n]"
+    }
+    return [dict create runs [llength $runs] margin [least $runs margin] excess [greatest $runs margin]]
+}
+
+# Gates of the design form: every instance arc and every endpoint of
+# the derated run at least the aged one. The pessimism of the worst
+# path is the derated run's longest arrival over the aged run's, and
+# that of the worst endpoint its largest excess.
+proc ::hedrift::derate::design_gates {derated aged} {
+    set arcs      [never_below [arc_runs $derated $aged] "instance arc delays"]
+    set endpoints [never_below [endpoint_runs $derated $aged] "endpoint arrivals"]
+    set derPath  [dict get $derated longest]
+    set agedPath [dict get $aged longest]
+    if {$derPath eq "" || $agedPath eq ""} {
+        ::hedrift::fail "derate: a design run gives no longest path"
+    }
+    set excess [expr {[dict get $derPath arrival] - [dict get $agedPath arrival]}]
+    return [dict create arcs $arcs endpoints $endpoints \
+        worst [dict create derated $derPath aged $agedPath excess $excess \
+                   share [expr {$excess / [dict get $agedPath arrival]}]]]
+}
+
+# A design-window file held to the design it is used with: the same
+# netlist, top and SDC by hash, and every instance arc of the design
+# timed on the fresh library with the file inside its cell's window.
+# Returns {file F arcs N instances N}.
+proc ::hedrift::derate::check {path netlist top sdc freshPath} {
+    set file   [read_window_file $path]
+    set inputs [design_inputs $netlist $top $sdc]
+    foreach {key what} {netlist_sha netlist sdc_sha SDC} {
+        if {[dict get $file $key] ne [dict get $inputs $key]} {
+            set given [dict get $inputs [string map {_sha ""} $key]]
+            ::hedrift::fail "derate: $path was made for the $what [dict get $file [string map {_sha ""} $key]] (sha256 [dict get $file $key]), and $given differs (sha256 [dict get $inputs $key])"
+        }
+    }
+    if {[dict get $file top] ne $top} {
+        ::hedrift::fail "derate: $path was made for top [dict get $file top], not $top"
+    }
+    ::hedrift::require_file $freshPath "fresh Liberty file"
+    set library [dict get [::hedrift::calculator::library $freshPath] library]
+    if {[dict get $file library] ne $library} {
+        ::hedrift::fail "derate: $path derates library [dict get $file library], the corner's library is $library"
+    }
+
+    set view [window_view check [list $freshPath] $netlist $top [list $sdc $path] 0]
+    set problems [window_problems [dict get $view arcs] [dict get $file windows]]
+    if {[llength $problems]} {
+        ::hedrift::fail "derate: [llength $problems] instance arcs lie outside the windows of $path:\n[join [lrange $problems 0 19] \n]"
+    }
+    set instances [lsort -unique [lmap arc [dict get $view arcs] {dict get $arc instance}]]
+    return [dict create file $file arcs [llength [dict get $view arcs]] instances [llength $instances]]
+}
+
+# ------------------------------------------------------------------
 # derates of a stress age
 # ------------------------------------------------------------------
 # The aged state of a fresh corner is characterised on demand, one
-# Liberty file a cell, on the fresh corner's grid. The mapped design is
-# timed when every cell is derated, and the pending list is checked
-# when PENDINGPATH is given. Returns a dict of path state shifts values
-# excluded worst left_out check design law schedule corner.
-proc ::hedrift::derate::make {law schedule cornerName {path ""} {cells ""} {pendingPath ""}} {
+# Liberty file a cell, on the fresh corner's grid. DESIGN, when given,
+# is a dict of netlist, top and sdc: the derates then cover the
+# design's windows, and its gates must pass. Without it the mapped
+# design is timed when every cell is derated. The pending list is
+# checked when PENDINGPATH is given. Returns a dict of path state
+# shifts values excluded worst left_out check design window gates law
+# schedule corner.
+proc ::hedrift::derate::make {law schedule cornerName {path ""} {cells ""} {pendingPath ""} {design ""}} {
     variable floor
     set corner [::hedrift::corner $cornerName]
     if {[dict get $corner dvth_p] != 0 || [dict get $corner dvth_n] != 0} {
@@ -894,6 +1517,9 @@ proc ::hedrift::derate::make {law schedule cornerName {path ""} {cells ""} {pend
                     [::hedrift::stress::parse_schedule $schedule]]
     if {$pendingPath ne ""} {
         ::hedrift::require_file $pendingPath "pending list"
+    }
+    if {$design ne ""} {
+        set design [design_inputs [dict get $design netlist] [dict get $design top] [dict get $design sdc]]
     }
     set freshPath [::hedrift::build lib hedrift_$cornerName.lib]
     ::hedrift::require_file $freshPath "Liberty file of corner $cornerName (run hedrift characterise -corner $cornerName)"
@@ -915,28 +1541,53 @@ proc ::hedrift::derate::make {law schedule cornerName {path ""} {cells ""} {pend
         }
     }
 
-    # values, file and checks
+    # windows of the design
     set fresh [::hedrift::calculator::library $freshPath]
+    set aged  [merged $agedPaths]
     set names [lmap key $cells {cell_name $fresh $key}]
-    set found [values $fresh [merged $agedPaths] $names $floor]
+    set window {}
+    set windows {}
+    set instances {}
+    if {$design ne ""} {
+        set window [design_windows $fresh $freshPath $agedPaths $design]
+        set windows [dict filter [dict get $window windows] script {cell entry} {expr {$cell in $names}}]
+        set instances [dict get $window instances]
+        foreach cell [dict keys [dict get $window windows]] {
+            if {$cell ni $names} {
+                ::hedrift::fail "derate: the design uses $cell, which is not among the derated cells"
+            }
+        }
+        dict set design windows $windows
+    }
+
+    # values, file and checks
+    set found [values $fresh $aged $names $floor $windows $instances]
     set stateName [dict get $state name]
+    set stem derate_$stateName
+    if {$design ne ""} {
+        append stem __[dict get $design top]
+    }
     if {$path eq ""} {
-        set path [::hedrift::build derate derate_$stateName.sdc]
+        set path [::hedrift::build derate $stem.sdc]
     }
     ::hedrift::write_text $path [file_text [dict get $found values] [dict get $fresh library] \
                                      $law $schedule $shifts [dict get $found excluded] $floor \
-                                     [dict get $found worst]]
+                                     [dict get $found worst] $design]
     sta_read $freshPath $path
-    set check [sta_check $freshPath $agedPaths $path $names $floor]
-    set design {}
-    if {$whole} {
-        set design [design_paths $freshPath $agedPaths $path $stateName]
-    }
     set leftOut [left_out [dict get $found values]]
+    set check [sta_check $freshPath $agedPaths $path $names $floor $windows [dict get $found values]]
+    set mapped {}
+    set gates {}
+    if {$design ne ""} {
+        set gates [design_form_gates $freshPath $path $design $window $leftOut [dict get $found worst]]
+    } elseif {$whole} {
+        set mapped [design_paths $freshPath $agedPaths $path $stateName]
+    }
     set result [dict merge $found [dict create path $path state $stateName shifts $shifts \
-        fresh $freshPath aged $agedPaths check $check design $design left_out $leftOut \
+        fresh $freshPath aged $agedPaths check $check design $mapped left_out $leftOut \
+        window $window windows $windows inputs $design gates $gates \
         law $law schedule $schedule corner $cornerName]]
-    ::hedrift::write_text [::hedrift::build reports derate_$stateName.txt] "[join [report $result] \n]\n"
+    ::hedrift::write_text [::hedrift::build reports $stem.txt] "[join [report $result] \n]\n"
 
     # left-out edges stand on the pending list
     if {$pendingPath ne ""} {
@@ -947,6 +1598,33 @@ proc ::hedrift::derate::make {law schedule cornerName {path ""} {cells ""} {pend
         }
     }
     return $result
+}
+
+# The design timed on the fresh library with the written file, held to
+# the windows it was made with and to the aged run. A failed gate names
+# the left-out edges too, whose instances it may be.
+proc ::hedrift::derate::design_form_gates {freshPath path design window leftOut worst} {
+    set derated [window_view derated [list $freshPath] [dict get $design netlist] [dict get $design top] \
+                     [list [dict get $design sdc] $path] 1]
+    if {[catch {
+        set problems [window_problems [dict get $derated arcs] [dict get $design windows]]
+        if {[llength $problems]} {
+            ::hedrift::fail "derate: the design's own instances lie outside the windows written:\n[join [lrange $problems 0 19] \n]"
+        }
+        set gates [dict merge [design_gates $derated [dict get $window aged]] [dict create view $derated]]
+    } message options]} {
+        set lines {}
+        dict for {cell edges} $leftOut {
+            dict for {edge value} $edges {
+                lappend lines "$cell $edge input: [left_out_words $cell $edge $value $worst]"
+            }
+        }
+        if {[llength $lines]} {
+            append message "\nLeft-out edges:\n[join $lines \n]"
+        }
+        return -options $options $message
+    }
+    return $gates
 }
 
 proc ::hedrift::derate::report {result} {
@@ -979,6 +1657,10 @@ proc ::hedrift::derate::report {result} {
                                    "above [format %.1f $sta_limit]" $where]
                 continue
             }
+            if {![dict exists $check edges $cell $edge]} {
+                lappend lines [format "%-26s %-5s %-9s %7d %11s  %s" $cell $edge $value 0 - $where]
+                continue
+            }
             set edgeCheck [dict get $check edges $cell $edge]
             lappend lines [format "%-26s %-5s %-9s %7d %11.4f  %s" $cell $edge $value \
                                [dict get $edgeCheck runs] [expr {1000.0 * [dict get $edgeCheck margin]}] $where]
@@ -988,6 +1670,9 @@ proc ::hedrift::derate::report {result} {
         [format "%-10s %d derated delays, none below the aged Liberty's (widest tolerance %.3g ps)" checked \
              [dict get $check runs] [expr {1000.0 * [dict get $check tolerance]}]] \
         [format "%-10s %s" excess [run_text [dict get $check excess run]]]
+    if {[dict exists $result gates] && [llength [dict get $result gates]]} {
+        lappend lines {*}[design_report $result]
+    }
 
     set design [dict get $result design]
     if {[llength $design]} {
@@ -1013,5 +1698,77 @@ proc ::hedrift::derate::report {result} {
                 [expr {1000.0 * $excess}] [expr {100.0 * $excess / $agedArrival}]]
         }
     }
+
+    # left-out edges are never silent
+    dict for {cell edges} [dict get $result left_out] {
+        dict for {edge value} $edges {
+            lappend lines [format "%-10s %s %s input: %s" "left out" $cell $edge \
+                               [left_out_words $cell $edge $value [dict get $result worst]]]
+        }
+    }
     return $lines
+}
+
+# Report lines of the design form: windows, gates and pessimism
+proc ::hedrift::derate::design_report {result} {
+    set inputs  [dict get $result inputs]
+    set windows [dict get $result windows]
+    set gates   [dict get $result gates]
+    set lines [list "" \
+        [format "%-10s %s" design [dict get $inputs top]] \
+        [format "%-10s %s (sha256 %s)" netlist [dict get $inputs netlist] [dict get $inputs netlist_sha]] \
+        [format "%-10s %s (sha256 %s)" sdc [dict get $inputs sdc] [dict get $inputs sdc_sha]] \
+        "" \
+        "The window of each cell with instances: the range of input slew and load over its" \
+        "instance arcs in the design timed on the aged and on the fresh library, and that" \
+        "range widened to the enclosing grid intervals of every table of the cell:" \
+        "" \
+        [format "%-26s %5s %5s  %-24s %-24s %-24s %-24s" cell inst arcs "instance slew ns" "window slew ns" \
+             "instance load pF" "window load pF"]]
+    dict for {cell window} $windows {
+        lassign [dict get $window bounds] slewLow slewHigh loadLow loadHigh
+        lappend lines [format "%-26s %5d %5d  %-24s %-24s %-24s %-24s" $cell [dict get $window instances] \
+            [dict get $window arcs] [span {*}[lmap value [dict get $window slew] {format %.6g $value}]] \
+            [span [format %.6g $slewLow] [format %.6g $slewHigh]] \
+            [span {*}[lmap value [dict get $window load] {format %.6g $value}]] \
+            [span [format %.6g $loadLow] [format %.6g $loadHigh]]]
+    }
+    set unused [lmap cell [dict keys [dict get $result values]] {
+        if {[dict exists $windows $cell]} continue
+        set cell
+    }]
+    lappend lines "" [format "%-10s %s" "whole grid" \
+        [expr {[llength $unused] ? "[join $unused {, }] (no instance in the design)" : "none"}]]
+
+    # gates
+    foreach {key words} {arcs "instance arc edge pairs" endpoints "output edges"} {
+        set gate [dict get $gates $key]
+        lappend lines "" \
+            [format "%-10s %d %s, derated never below aged" $key [dict get $gate runs] $words] \
+            [format "%-10s %s" margin [design_run_text [dict get $gate margin]]] \
+            [format "%-10s %s" excess [design_run_text [dict get $gate excess]]]
+    }
+
+    # pessimism
+    set worst [dict get $gates worst]
+    set endpoint [dict get $gates endpoints excess]
+    lappend lines "" \
+        [format "%-10s derated %.4f ns (%s) against aged %.4f ns (%s): %+.2f ps (%+.2f%%)" "worst path" \
+             [dict get $worst derated arrival] [path_ends [dict get $worst derated]] \
+             [dict get $worst aged arrival] [path_ends [dict get $worst aged]] \
+             [expr {1000.0 * [dict get $worst excess]}] [expr {100.0 * [dict get $worst share]}]] \
+        [format "%-10s %s %s, derated %.4f ns against aged %.4f ns: %+.2f ps (%+.2f%%)" "endpoint" \
+             [dict get $endpoint port] [dict get $endpoint edge] [dict get $endpoint derated] \
+             [dict get $endpoint aged] [expr {1000.0 * [dict get $endpoint margin]}] \
+             [expr {100.0 * [dict get $endpoint margin] / [dict get $endpoint aged]}]]
+    return $lines
+}
+
+# start and end of a path as report_paths reads it
+proc ::hedrift::derate::path_ends {path} {
+    set named [lmap point [dict get $path points] {
+        if {[dict get $point name] eq ""} continue
+        set point
+    }]
+    return "[dict get [lindex $named 0] name] [dict get [lindex $named 0] edge] to [dict get [lindex $named end] name] [dict get [lindex $named end] edge]"
 }

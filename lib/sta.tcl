@@ -746,3 +746,301 @@ proc ::hedrift::sta::check_corner {corner} {
     ::hedrift::require_file $path "Liberty file of corner $corner"
     return [gate [compare $path]]
 }
+
+# ------------------------------------------------------------------
+# design report
+# ------------------------------------------------------------------
+# Output of a design run between its read and done markers: blocks
+# opened by 'hedrift run ID' and closed by 'hedrift done ID', each
+# headed by one line that names it. An arc block holds the arc's
+# OpenSTA edges and its report_dcalc; a through, endpoint or longest
+# block one report_checks path. Returns {arcs A through T endpoints E
+# longest P}: A a list of arcs {instance cell from to set role sense
+# when from_edge to_edge slew load delay output_slew library}, T a
+# dict {INSTANCE FROM FROM_EDGE TO TO_EDGE} to {delay D path P}, E a
+# dict {PORT EDGE} to a path, P the longest path or empty.
+proc ::hedrift::sta::design_report {text where} {
+    set blocks  {}
+    set current ""
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        if {[regexp {^hedrift run (\S+)$} $line -> id]} {
+            if {$current ne ""} {
+                ::hedrift::fail "$where line $lineNumber: run $id starts inside run $current"
+            }
+            set current $id
+            set lines {}
+            continue
+        }
+        if {[regexp {^hedrift done (\S+)$} $line -> id]} {
+            if {$id ne $current} {
+                ::hedrift::fail "$where line $lineNumber: end of run $id outside it"
+            }
+            lappend blocks $lines
+            set current ""
+            continue
+        }
+        if {$current eq ""} {
+            if {[string trim $line] ne ""} {
+                ::hedrift::fail "$where line $lineNumber: cannot read '$line' outside any run"
+            }
+            continue
+        }
+        lappend lines [list $lineNumber $line]
+    }
+    if {$current ne ""} {
+        ::hedrift::fail "$where: output ends inside run $current"
+    }
+
+    set arcs      {}
+    set through   [dict create]
+    set endpoints [dict create]
+    set longest   ""
+    foreach lines $blocks {
+        lassign [lindex $lines 0] first head
+        set at "$where line $first"
+        if {[catch {llength $head} count] || [lindex $head 0] ne "hedrift"} {
+            ::hedrift::fail "$at: cannot read the run's heading '$head'"
+        }
+        set rest [lrange $lines 1 end]
+        switch -- [lindex $head 1] {
+            arc {
+                if {$count != 6} {
+                    ::hedrift::fail "$at: cannot read the run's heading '$head'"
+                }
+                lassign $head - - instance cell from to
+                lappend arcs {*}[instance_arcs $rest $instance $cell $from $to $where]
+            }
+            through {
+                if {$count != 7} {
+                    ::hedrift::fail "$at: cannot read the run's heading '$head'"
+                }
+                set key [lrange $head 2 end]
+                if {[dict exists $through $key]} {
+                    ::hedrift::fail "$at: second path through [join $key]"
+                }
+                dict set through $key [through_point $rest {*}$key $where]
+            }
+            endpoint {
+                if {$count != 4} {
+                    ::hedrift::fail "$at: cannot read the run's heading '$head'"
+                }
+                lassign $head - - port edge
+                if {[dict exists $endpoints [list $port $edge]]} {
+                    ::hedrift::fail "$at: second path to $port $edge"
+                }
+                set path [one_path $rest "$where, path to $port $edge"]
+                set last [lindex [dict get $path points] end]
+                if {[dict get $path end] ne $port || [dict get $last edge] ne $edge} {
+                    ::hedrift::fail "$at: the path to $port $edge ends at [dict get $path end] [dict get $last edge]"
+                }
+                dict set endpoints [list $port $edge] $path
+            }
+            longest {
+                if {$count != 2 || $longest ne ""} {
+                    ::hedrift::fail "$at: cannot read the run's heading '$head'"
+                }
+                set longest [one_path $rest "$where, longest path"]
+            }
+            default {
+                ::hedrift::fail "$at: cannot read the run's heading '$head'"
+            }
+        }
+    }
+    return [dict create arcs $arcs through $through endpoints $endpoints longest $longest]
+}
+
+# the one path of a report_checks block
+proc ::hedrift::sta::one_path {lines where} {
+    set paths [read_paths $lines $where]
+    if {[llength $paths] != 1} {
+        ::hedrift::fail "$where: [llength $paths] paths, one was asked for"
+    }
+    return [lindex $paths 0]
+}
+
+# Delay of the output pin's point on a path through one instance arc,
+# whose point before it must be the arc's input pin
+proc ::hedrift::sta::through_point {lines instance from fromEdge to toEdge where} {
+    set what "path through $instance $from $fromEdge to $to $toEdge"
+    set path [one_path $lines "$where, $what"]
+    set before ""
+    foreach point [dict get $path points] {
+        if {[dict get $point name] eq "$instance/$to" && [dict get $point edge] eq $toEdge
+                && $before ne "" && [dict get $before name] eq "$instance/$from"
+                && [dict get $before edge] eq $fromEdge} {
+            return [dict create delay [dict get $point delay] path $path]
+        }
+        set before $point
+    }
+    ::hedrift::fail "$where: the $what does not pass $instance/$from $fromEdge then $instance/$to $toEdge"
+}
+
+# Arcs of one instance input to output: the edge lines, then the
+# report_dcalc of every arc set in the same order
+proc ::hedrift::sta::instance_arcs {lines instance cell from to where} {
+    variable number
+    set what "$where, $instance $from to $to"
+    set listed {}
+    set sets   {}
+    set current ""
+    set arc    ""
+    foreach entry $lines {
+        lassign $entry lineNumber line
+        set at "$where line $lineNumber"
+        if {[string trim $line] eq ""} {
+            continue
+        }
+
+        # OpenSTA edges, before the report
+        if {[string match "hedrift edge *" $line]} {
+            if {[llength $sets] || $current ne "" || [catch {llength $line} count] || $count != 5} {
+                ::hedrift::fail "$at: cannot read '$line'"
+            }
+            lappend listed [lrange $line 2 end]
+            continue
+        }
+
+        # arc set headers
+        if {[regexp {^Library: (\S+)$} $line -> library]} {
+            if {$arc ne ""} {
+                ::hedrift::fail "$at: new arc set before the last arc ended"
+            }
+            if {$current ne ""} {
+                lappend sets $current
+            }
+            set current [dict create library $library cell "" sense "" type "" arcs {}]
+            continue
+        }
+        if {$current eq ""} {
+            ::hedrift::fail "$at: cannot read '$line' outside an arc set"
+        }
+        if {$arc eq "" && [regexp {^(Cell|Arc sense|Arc type): (\S+)$} $line -> key value]} {
+            set key [dict get {Cell cell {Arc sense} sense {Arc type} type} $key]
+            if {[dict get $current $key] ne ""} {
+                ::hedrift::fail "$at: second '$key' line of one arc set"
+            }
+            dict set current $key $value
+            continue
+        }
+
+        # arc start and end
+        if {[regexp {^(\S+) ([\^v]) -> (\S+) ([\^v])$} $line -> arcFrom fromEdge arcTo toEdge]} {
+            if {$arc ne ""} {
+                ::hedrift::fail "$at: arc starts before the last one ended"
+            }
+            if {$arcFrom ne $from || $arcTo ne $to} {
+                ::hedrift::fail "$at: arc from $arcFrom to $arcTo in the report of $instance $from to $to"
+            }
+            set arc [dict create \
+                from_edge [expr {$fromEdge eq "^" ? "rise" : "fall"}] \
+                to_edge   [expr {$toEdge eq "^" ? "rise" : "fall"}] \
+                table delay]
+            continue
+        }
+        if {[regexp {^\.+$} $line]} {
+            if {$arc eq ""} {
+                ::hedrift::fail "$at: arc end without an arc"
+            }
+            foreach key {delay output_slew slew load} {
+                if {![dict exists $arc $key]} {
+                    ::hedrift::fail "$at: arc of $instance $from to $to has no [string map {_ " "} $key]"
+                }
+            }
+            dict lappend current arcs [dict remove $arc table]
+            set arc ""
+            continue
+        }
+        if {$arc eq ""} {
+            ::hedrift::fail "$at: cannot read '$line' outside an arc"
+        }
+        set arc [instance_arc_line $arc $line $at]
+    }
+    if {$arc ne ""} {
+        ::hedrift::fail "$what: the report ends inside an arc"
+    }
+    if {$current ne ""} {
+        lappend sets $current
+    }
+
+    # arc sets against the edge list
+    if {![llength $sets] || [llength $sets] != [llength $listed]} {
+        ::hedrift::fail "$what: report_dcalc printed [llength $sets] arc sets for [llength $listed] edges"
+    }
+    set result {}
+    set index 0
+    foreach arcSet $sets edge $listed {
+        lassign $edge role sense condition
+        if {[dict get $arcSet cell] ne $cell} {
+            ::hedrift::fail "$what: report_dcalc names cell '[dict get $arcSet cell]', the instance is a $cell"
+        }
+        if {[dict get $arcSet type] ne $role || [dict get $arcSet sense] ne $sense} {
+            ::hedrift::fail "$what: report_dcalc prints a [dict get $arcSet sense] [dict get $arcSet type] arc set where the edge is $sense $role"
+        }
+        if {![llength [dict get $arcSet arcs]]} {
+            ::hedrift::fail "$what: an arc set without arcs"
+        }
+        foreach arc [dict get $arcSet arcs] {
+            lappend result [dict merge [dict create instance $instance cell $cell from $from to $to \
+                set $index role $role sense $sense when $condition library [dict get $arcSet library]] $arc]
+        }
+        incr index
+    }
+    return $result
+}
+
+# One line inside an arc of an instance: a result, a table axis, whose
+# value must be the same in the delay and the slew table, or a line
+# read and left. Returns the arc.
+proc ::hedrift::sta::instance_arc_line {arc line at} {
+    variable number
+
+    # results; the slew table follows the delay
+    if {[regexp "^(Delay|Slew) = ($number)\$" $line -> kind value]} {
+        set key [expr {$kind eq "Delay" ? "delay" : "output_slew"}]
+        if {[dict exists $arc $key]} {
+            ::hedrift::fail "$at: second $kind in one arc"
+        }
+        dict set arc $key [::hedrift::number $value "$at: [string tolower $kind]"]
+        if {$key eq "delay"} {
+            dict set arc table slew
+        }
+        return $arc
+    }
+
+    # table axes
+    if {[regexp "^(?:-------|\\|)\\s+(\\w+) = ($number)\$" $line -> axis value]} {
+        set axes {input_net_transition slew total_output_net_capacitance load}
+        if {![dict exists $axes $axis]} {
+            ::hedrift::fail "$at: unknown table axis $axis"
+        }
+        set key [dict get $axes $axis]
+        ::hedrift::number $value "$at: $axis"
+        if {[dict get $arc table] eq "delay"} {
+            if {[dict exists $arc $key]} {
+                ::hedrift::fail "$at: second $axis of the delay table"
+            }
+            dict set arc $key $value
+        } elseif {![dict exists $arc $key] || [dict get $arc $key] != $value} {
+            ::hedrift::fail "$at: $axis of the slew table is $value, not that of the delay table"
+        }
+        return $arc
+    }
+
+    # lines read and left
+    set patterns [list \
+        "^P = $number V = $number T = $number\$" \
+        "^\\|(\\s+$number)+\$" \
+        {^v\s+-+$} \
+        "^$number \\|(\\s+$number)+\$" \
+        "^Table value = $number\$" \
+        "^PVT scale factor = $number\$" \
+        "^Driver waveform slew = $number\$"]
+    foreach pattern $patterns {
+        if {[regexp $pattern $line]} {
+            return $arc
+        }
+    }
+    ::hedrift::fail "$at: cannot read '$line'"
+}
