@@ -334,8 +334,8 @@ The third design review of the plan reported five findings on the ring side, the
    * - V2
      - A design-window derate file used later with a 1.5 ns input into nand3_1 gives 13.9 ps against an aged 21.3 ps, with no warning.
      - high
-     - Windows from the aged run's slews, instance ratios, the file bound to its netlist and SDC by hash, and ``hedrift derate -check`` (design section 12). Not built yet.
-     - signoff/pending: plan:derate-design-window
+     - Each cell's window is the range of its instances' input slews and loads in the aged and the fresh run, widened to the enclosing grid intervals. The derate is the largest of the grid ratios inside the window (5 ps floor) and of the instances' own ratios, aged over fresh arc delay, each at its own slews. The file holds the sha256 of the netlist and SDC, and ``hedrift derate -check`` fails on another netlist, top or SDC and names any instance outside its window. A cell without instances gets its whole-grid line, or a pending row above 2.0. Every instance arc and every endpoint derated must be at least its aged value, with no OpenSTA warning, and a left-out edge is named as optimistic in the file, the report, the command's last lines and its pending row (design section 12).
+     - ``make derate`` in CI (the design form at 10 years with ``-check``); tests/derate.test: derate-window-slew-inside, derate-window-slew-outside-high, derate-window-slew-outside-low, derate-window-load-inside, derate-window-load-outside, derate-window-problems-outside, derate-check-netlist-differs, derate-check-sdc-differs (a 1.5 ns input), derate-check-top-differs, derate-check-outside, derate-pick-instance, derate-gate-short (0.001 ps short), derate-design-short, derate-design-unused, derate-design-hand-derate, derate-design-hand-path
    * - V3 (A)
      - The locked sg13g2 limits file fails ``signoff lock`` in every CI run until the project holds a copy.
      - high

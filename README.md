@@ -58,7 +58,7 @@ The commands of `bin/hedrift` built so far are listed below. One table in bin/he
 | `hedrift sense -ring rings/ring_clkinv_8.tcl -corner tt_025C_1v80 -dvth_p 0.05 -dvth_n 0.02` | the apparent added delay per gate at sense supplies of 1.2 V to 1.8 V; it must fall strictly as the supply rises |
 | `hedrift project -ring F -corner C -law F -schedule {constant V 125 10000} -voltages {2.0 2.1 2.2 2.3} -nominal 1.8` | the added delay at several stress voltages, fitted as alpha * V^beta and projected to the nominal stress voltage, against a direct run (5%) and the law's gamma (10%) |
 | `hedrift inverse -planted fixed -law tests/cases/law_example.txt` | the duty-1 shifts of each type behind ring frequency shifts at 1.4 V (UC3): six planted pairs and one planted by `delvto` alters outside the shared aged path, each within 3 mV, and a pair aged uniformly but labelled duty, which must be refused; `-frequencies FILE` solves a frequency file in its own stress mode and refuses it when the chi-square of its residual is too large or when the other mode fits too with shifts more than 3 mV apart, and `-planted N -seed S` draws N pairs as a score |
-| `hedrift derate -law F -schedule {constant 1.8 25 3.15576e7}` | one `set_timing_derate -cell_delay -late` line a cell and input edge for a stress age (UC4), checked in OpenSTA against the aged library at every grid point, with the mapped design's longest paths derated and aged; an edge above 2.0 gets no line and must stand on the list given by `-pending` (doc/derate.rst) |
+| `hedrift derate -law F -schedule {constant 1.8 25 3.15576e7} ?-design F.v -top T -sdc F.sdc?` | one `set_timing_derate -cell_delay -late` line a cell and input edge for a stress age (UC4). Without a design each line covers the whole grid and is checked in OpenSTA against the aged library at every grid point. With a design each cell's window is the range of input slews and loads at its instances, widened to the grid, the derate is the largest of the grid ratios inside it and the instances' own ratios, the file holds the sha256 of the netlist and SDC, and every instance arc and endpoint derated must be at least its aged value. `-check FILE` times a design with a design-window file and fails on another netlist or SDC or on an instance outside its window. An edge above 2.0 gets no line, is named as optimistic and must stand on the list given by `-pending` (doc/derate.rst) |
 | `hedrift help ?COMMAND?` | the commands, or the usage of one; every error prints a number (hedrift-001 to hedrift-007, listed in bin/hedrift) |
 
 A `hedrift delay` query selects the library of the corner that holds its state (process, supply, temperature and shifts). Every argument is checked before any simulation starts. Any other state is characterised on demand through the ngspice pool, on the committed grid of the fresh corner with the same process, supply and temperature. Where no committed grid exists, a grid is chosen for the state and kept in build/grids/ under the fresh state's name (state_tt_025C_1v40_p0_n0, for example), so that it can never stand in for a named corner's committed grid. The on-demand library is validated off the grid as a built corner is, with its rows in a CSV file beside it in build/lib/ondemand/, and a group that misses is refused with its measured error. Each on-demand library carries a dependency key, the sha256 of everything its decks and tables depend on (the ngspice version, the kit's model, cell and LEF files, the deck templates and declared edge, the cell list, the grid and the code), and is rebuilt from the cache when the key differs or when the library does not read back. A repeated query runs no simulation. The lookup is bilinear in the two index axes and linear beyond the last index point, as in OpenSTA.
