@@ -189,6 +189,20 @@ test paths-built-library-cell {a built library without a cell that a ring of the
     set env(HEDRIFT_BUILD) $saved
 } -result {1 1}
 
+test paths-command-no-library {hedrift paths in a build folder without libraries fails under 007 before any run} -setup {
+    set folder [::hedrift::root build tests paths_command]
+    file delete -force $folder
+    file mkdir $folder
+    set saved $env(HEDRIFT_BUILD)
+    set env(HEDRIFT_BUILD) $folder
+} -body {
+    set status [catch {exec [info nameofexecutable] [::hedrift::root bin hedrift] paths -workers 1} output]
+    list $status [string match "hedrift-007: timed paths: no built library of tt_025C_1v80 *; run hedrift build" $output] \
+        [glob -nocomplain -tails -directory $folder *]
+} -cleanup {
+    set env(HEDRIFT_BUILD) $saved
+} -result {1 1 {}}
+
 # ------------------------------------------------------------------
 # sets
 # ------------------------------------------------------------------
