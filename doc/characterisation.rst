@@ -12,7 +12,7 @@ One deck sweeps at most 60 points of one timing group of one cell at one corner,
 2. Measurements
 ===============
 
-Thresholds, slew derate and units are read from the header of the kit's tt Liberty file. The input is the declared edge of templates/edge.tcl, scaled so that its 20% and 80% crossings lie one table slew apart, and its points are the breakpoints of the input source. The edge is 0.15 of the way from a linear ramp to the mean edge of the nets of ring_clkinv_8 at tt_025C_1v80 (``hedrift edge -blend 0.15``), the blend that brought the rings closest in the study of the rings and chains datasheet (hedrift rings and chains), section 4. The same edge is declared to ``signoff`` as its ``[models] waveform`` and written in every Liberty file as its ``normalized_driver_waveform``. The figures are taken as follows.
+Thresholds, slew derate and units are read from the header of the kit's tt Liberty file. The input is the declared edge of templates/edge.tcl, scaled so that its 20% and 80% crossings lie one table slew apart, and its points are the breakpoints of the input source. The edge is 0.15 of the way from a linear ramp to the mean edge of the nets of ring_clkinv_8 at tt_025C_1v80 (``hedrift edge -blend 0.15``), the blend that brought the rings of the CI set closest in the study of the rings and chains datasheet (hedrift rings and chains), section 4. The CI ring set therefore chose this model, and a held-out ring set, committed before its runs, checks it at seven corners (that datasheet, section 2). The same edge is declared to ``signoff`` as its ``[models] waveform`` and written in every Liberty file as its ``normalized_driver_waveform``. The figures are taken as follows.
 
 .. list-table::
    :header-rows: 1

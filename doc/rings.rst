@@ -18,14 +18,32 @@ OpenSTA reads every Verilog, SPEF and SDF file written, and any warning or error
 
 Each stage takes the timing group of its tied side state, so a mux2i_1 stage (A1=0, S=0) takes the group A0_A1_0_S_0, whose ``when`` is ``!A1&!S``, and its SDF IOPATH carries that group's ``sdf_cond`` (tests/ring.test, ring-side-state-group). OpenSTA propagates the tied constants of the Verilog and times a chain through the group whose ``when`` holds.
 
-The timed-path gate (``hedrift paths``, run in CI) compares every ring's period from the tables with its transient run, and every chain's delay from OpenSTA with the walk's SDF with its transient run, at the four CI corners below, fresh and aged. The bound is 10%, and a row outside it fails the gate. No list excuses a row. The gate also fails when a CI corner is missing from corners/built.tcl. OpenSTA's own chain delay without the SDF is reported beside each chain row and not gated. A cell whose model cannot be brought inside the bound can be left out of a corner only as a whole, in corners/built.tcl, with a row on signoff/pending naming it and its measured error. The hand calculation of tests/ring.test checks the 11-stage clkinv_8 ring's period against 2 N times the mean of its rise and fall stage delays, looked up by hand from the Liberty tables.
+The timed-path gate (``hedrift paths``, run in CI) compares every ring's period from the tables with its transient run, and every chain's delay from OpenSTA with its transient run, both with the walk's SDF and with the Liberty and the SPEF alone, which is the delay a user of the Liberty gets. The bound is 10% for every row, and a row outside it fails the gate. No list excuses a row. For ring-oscillator correlation the figure that counts is the ageing shift, so the shift from the tables (aged less fresh) of every ring and chain must also lie within 10% of its transient shift. The gate fails when a corner it needs is missing from corners/built.tcl, or a built library it reads is missing or lacks a cell, before any run. A cell whose model cannot be brought inside the bound can be left out of a corner only as a whole, in corners/built.tcl, with a row on signoff/pending naming it and its measured error. The hand calculation of tests/ring.test checks the 11-stage clkinv_8 ring's period against 2 N times the mean of its rise and fall stage delays, looked up by hand from the Liberty tables.
 
-For ring-oscillator correlation the figure that counts is the ageing shift, so ``hedrift paths`` also reports, for every ring and chain, the shift from the tables (aged less fresh) against the transient shift, as a percentage of the transient shift. The shift is reported and not gated.
+The declared input edge and its blend of 0.15 were chosen on the CI ring set of rings/ (section 4), which the gate then checks, so a second set in rings/heldout/ was written and committed (commit 3647ec1) before any of its runs, and is gated alike. It holds six one-cell rings of 5 to 9 stages, one a cell, two mixed rings of 7 and 11 stages holding all six cells, and a 7-stage chain of all six cells, with wires from 0.5 fF to 20 fF. The CI set runs at the four CI corners below, and the held-out set at those and at ss_100C_1v60, ss_100C_1v60_aged_p50_n20 and ff_n40C_1v95.
 
 3. Results
 ==========
 
-The CI set holds the six 11-stage one-cell rings, a mixed ring of all six cells and a second clkinv_8 (7 stages), four mixed rings of 5 to 13 stages with wires from 0.5 fF to 20 fF (ring_mixed_5, ring_mixed_9, ring_mixed_13 and ring_wire_7), and two chains, at tt_025C_1v80 and tt_025C_1v40, fresh and aged by 50 mV (PMOS) and 20 mV (NMOS). The figures below come from ``bin/hedrift paths`` in the run of ``.ci/run`` at commit 0b8af6d on a clean clone with an empty HOME and an empty cache, on two cores (``taskset -c 0,1``), whose report is committed as reports/paths.txt. Each cell gives the tables' figure and the transient figure in ns and the error of the first against the second.
+The CI set holds the six 11-stage one-cell rings, a mixed ring of all six cells and a second clkinv_8 (7 stages), four mixed rings of 5 to 13 stages with wires from 0.5 fF to 20 fF (ring_mixed_5, ring_mixed_9, ring_mixed_13 and ring_wire_7), and two chains, at tt_025C_1v80 and tt_025C_1v40, fresh and aged by 50 mV (PMOS) and 20 mV (NMOS). The worst errors of the two sets are given below, from ``bin/hedrift paths -workers 2`` at commit 92d1802, run outside ``.ci/run`` on two cores with an empty deck cache and the libraries of ``bin/hedrift build``, whose report is committed as reports/paths.txt. Every gated row of both sets lies within 10% (160 rows and 74 shifts).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Set
+     - Worst period or chain delay
+     - Worst ageing shift
+   * - CI (rings/)
+     - +5.64%, ring_mixed_5 at tt_025C_1v80
+     - -6.50%, ring_nand3_1 at tt_025C_1v80_aged_p50_n20
+   * - held out (rings/heldout/)
+     - +5.06%, held_a21oi_2_5 at ff_n40C_1v95
+     - -7.72%, held_clkinv_8_7 at ss_100C_1v60_aged_p50_n20
+
+The shift errors keep their sign by cell in both sets: the a21oi_2 rings run 5.6% to 6.5% high and the clkinv_8 and nand3_1 rings 5.2% to 7.7% low, most at ss_100C_1v60 aged, where the margin to the 10% bound is smallest.
+
+The CI set's figures below come from ``bin/hedrift paths`` in the run of ``.ci/run`` at commit 0b8af6d on a clean clone with an empty HOME and an empty cache, on two cores (``taskset -c 0,1``), and the run at 92d1802 gave the same figures for that set. Each cell gives the tables' figure and the transient figure in ns and the error of the first against the second.
 
 The ring periods are given below.
 
