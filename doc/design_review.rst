@@ -584,3 +584,66 @@ A probe with ring decks that share nothing with hedrift's, and a reading of the 
      - low
      - Every argument and file is checked before any run (section 12).
      - tests/cli.test: cli-inverse-planted
+
+14. Cases of the repair of grids, rings and datasheets
+======================================================
+
+A review of main at commit 50af07a measured the landing from outside and found the cases below (findings W1 to W6 of section 4 and the cases of the same review). Each is listed with its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1: clkinv_8 A fall at ss_100C_1v60_aged_p50_n20, slew 1.199 ns and load 0.02266 pF, read 280.20 ps from the tables against 294.33 ps from a direct run (-4.80%, 0.96 of the bound), because the grid was chosen on the fresh state alone and by midpoints only.
+     - high
+     - @W1FIX@
+     - @W1COVER@
+   * - W2: the declared edge and its blend were chosen on the CI ring set, which the 10% gate then checks, and no ring ran at ss or ff.
+     - high
+     - A held-out set of eight rings and a chain, holding all six cells, one-cell and mixed, with wires from 0.5 fF to 20 fF, was committed (3647ec1) before any of its runs and is gated at 10% at the four CI corners and at ss_100C_1v60 fresh and aged and ff_n40C_1v95. Its worst errors were +5.06% (period) and -7.72% (shift), beside +5.64% and -6.50% for the CI set (run at 92d1802, reports/paths.txt).
+     - ``hedrift paths`` in CI; tests/paths.test: paths-heldout-set, paths-heldout-corners, paths-heldout-corner-missing, paths-worst-sets
+   * - W3: the ageing shift was reported and never judged, so a stage model with a shift error of 10.01% would have passed.
+     - medium
+     - The shift of every ring and chain from the tables must lie within 10% of its transient shift, and a miss fails the gate with every miss named.
+     - tests/paths.test: paths-shift-bound (9.99% and 10.01% in both signs), paths-shift-miss-named, paths-shift-missing, paths-shift-garbled; ``hedrift paths`` in CI
+   * - W4: a chain was gated on OpenSTA with the walk's SDF only, and the delay a user of the Liberty gets was only reported, while the summary read "60 of 76 rows" as 16 misses.
+     - medium
+     - OpenSTA with the Liberty alone is gated at 10% like every other row, and the summary prints gated and reported counts apart.
+     - tests/paths.test: paths-corner-rows, paths-summary, paths-judge-reported
+   * - W5: the pending guard of .ci/run matched five words in a key, so ``plan:ring-stage-goal``, an unmet goal, passed as a part not built, and ``paths:ring_x`` would have passed too.
+     - medium
+     - ``hedrift pending`` (lib/pending.tcl) holds every key to a form of the list (``plan:``, ``goal:``, ``derate:``, the keys that ``signoff`` prints, and ``arc:CELL/GROUP/CORNER`` for a timing group left out of a library, which the validation gate writes) and refuses a key that names an accuracy gate, a row without its reason and a key listed twice. .ci/run calls it in place of the grep. The goal row is now ``goal:ring-stage``.
+     - tests/cli.test: cli-pending-forms, cli-pending-no-form, cli-pending-gates, cli-pending-garbled, cli-pending-empty, cli-pending-missing, cli-pending-command
+   * - W6: after ``hedrift edge`` rewrote the edge, ``hedrift delay`` answered from libraries of the old edge with exit status 0.
+     - medium
+     - A library is served only while its ``normalized_driver_waveform`` equals the declared edge. A built corner's library that differs is refused with a numbered error that names ``hedrift characterise``, and an on-demand library is rebuilt from the cache.
+     - tests/calculator.test: calculator-edge-built-refused, calculator-edge-built-command, calculator-edge-built-missing, calculator-edge-ondemand-waveform, calculator-edge-ondemand-moved
+   * - Aged decks named the wrapper file by its absolute path, so a copied checkout missed every aged cache entry.
+     - medium
+     - Aged decks include the wrapper file by its bare name, which the pool places in every run folder (section 12).
+     - tests/wrapper.test: wrapper-deck-folders
+   * - ``build`` with a built list naming an unknown corner characterised all seven corners before it refused.
+     - medium
+     - Every corner and cell of the built list is checked, and every problem named, before any netlist is written or any run starts.
+     - tests/cli.test: cli-build-unknown-corner, cli-build-every-problem
+   * - ``ringsim -stress_voltage 11`` wrote a frequency file at 11 V.
+     - medium
+     - Section 12.
+     - tests/cli.test: cli-ringsim-stress-voltage-limits
+   * - The pin capacitance is the largest over a pin's groups, and no test called this pick.
+     - low
+     - A test with unequal capacitances in both orders; the pick was right, and three wrong picks planted in a copy each failed it.
+     - tests/states.test: states-pin-capacitance-largest
+   * - The derate pending check compared keys only, so the figures written in a row could go stale.
+     - medium
+     - Each row's derate is compared with the run's value, and a left-out edge's row says that its analysis is optimistic and by how much at its largest ratio.
+     - tests/derate.test: derate-pending-figure-higher, derate-pending-figure-lower, derate-pending-figure-garbled; ``make derate`` in CI
+   * - The derate datasheet and report were those of an older run, the kit medians stood in no committed report, the rings datasheet's tables were empty, the README's ``hedrift edge`` example lacked ``-blend``, and comments spoke of an input ramp where the declared edge is driven.
+     - low
+     - doc/derate.rst gives the figures of the run of ``make derate`` at 21eb149; reports/kit_medians.txt, written by bench/kit_medians.tcl from ``signoff``'s report.json, gives the kit medians of a named run; the rings tables were restored (section 12); the README example and the comments were mended.
+     - the documents parse under docutils 0.19
+
