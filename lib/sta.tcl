@@ -87,111 +87,131 @@ proc ::hedrift::sta::close_to {printed wanted} {
     return [expr {abs($printed - $wanted) <= 1e-6 * abs($wanted) + 1e-8}]
 }
 
-# Arc sets of one run as a list of {library cell sense type arcs},
-# each arc {from from_edge to to_edge delay slew}.
-proc ::hedrift::sta::arc_sets {lines run} {
+# ------------------------------------------------------------------
+# report_dcalc
+# ------------------------------------------------------------------
+# The one reader of report_dcalc output. ENTRIES are numbered lines:
+# `hedrift edge ROLE SENSE CONDITION` lines that the script prints for
+# the edges it asks about, then the report of every arc set. Returns
+# {edges E sets S}: E the listed {role sense condition}, S a list of
+# {library cell sense type arcs}, each arc {from from_edge to to_edge
+# delay output_slew slew load} with the edges as ^ and v, slew and load
+# the axes of the delay table, which the slew table must repeat.
+proc ::hedrift::sta::dcalc_report {entries where} {
+    set listed  {}
     set sets    {}
     set current ""
     set arc     ""
-    set axes    [dict create \
-        input_net_transition         [dict get $run slew] \
-        total_output_net_capacitance [dict get $run load]]
-
-    foreach entry $lines {
+    foreach entry $entries {
         lassign $entry lineNumber line
-        set where "output line $lineNumber"
+        set at "$where line $lineNumber"
         if {[string trim $line] eq ""} {
+            continue
+        }
+
+        # OpenSTA edges, before the report
+        if {[string match "hedrift edge *" $line]} {
+            if {[llength $sets] || $current ne "" || [catch {llength $line} count] || $count != 5} {
+                ::hedrift::fail "$at: cannot read '$line'"
+            }
+            lappend listed [lrange $line 2 end]
             continue
         }
 
         # arc set headers
         if {[regexp {^Library: (\S+)$} $line -> library]} {
             if {$arc ne ""} {
-                ::hedrift::fail "sta: $where: new arc set before the last arc ended"
+                ::hedrift::fail "$at: new arc set before the last arc ended"
             }
             if {$current ne ""} {
                 lappend sets $current
             }
-            set current [dict create library $library cell "" sense unknown type "" arcs {}]
+            set current [dict create library $library cell "" sense "" type "" arcs {}]
             continue
         }
         if {$current eq ""} {
-            ::hedrift::fail "sta: $where: '$line' outside an arc set"
+            ::hedrift::fail "$at: cannot read '$line' outside an arc set"
         }
-        if {[regexp {^Cell: (\S+)$} $line -> value]} {
-            dict set current cell $value
-            continue
-        }
-        if {[regexp {^Arc sense: (\S+)$} $line -> value]} {
-            dict set current sense $value
-            continue
-        }
-        if {[regexp {^Arc type: (\S+)$} $line -> value]} {
-            dict set current type $value
+        if {$arc eq "" && [regexp {^(Cell|Arc sense|Arc type): (\S+)$} $line -> key value]} {
+            set key [dict get {Cell cell {Arc sense} sense {Arc type} type} $key]
+            if {[dict get $current $key] ne ""} {
+                ::hedrift::fail "$at: second '$key' line of one arc set"
+            }
+            dict set current $key $value
             continue
         }
 
         # arc start and end
         if {[regexp {^(\S+) ([\^v]) -> (\S+) ([\^v])$} $line -> from fromEdge to toEdge]} {
             if {$arc ne ""} {
-                ::hedrift::fail "sta: $where: arc starts before the last one ended"
+                ::hedrift::fail "$at: arc starts before the last one ended"
             }
-            set arc [dict create from $from from_edge $fromEdge to $to to_edge $toEdge]
+            set arc [dict create from $from from_edge $fromEdge to $to to_edge $toEdge table delay]
             continue
         }
         if {[regexp {^\.+$} $line]} {
             if {$arc eq ""} {
-                ::hedrift::fail "sta: $where: arc end without an arc"
+                ::hedrift::fail "$at: arc end without an arc"
             }
-            foreach key {delay slew input_net_transition total_output_net_capacitance} {
+            foreach key {delay output_slew slew load} {
                 if {![dict exists $arc $key]} {
-                    ::hedrift::fail "sta: $where: arc [dict get $arc from] [dict get $arc from_edge] -> [dict get $arc to] [dict get $arc to_edge] has no $key"
+                    ::hedrift::fail "$at: arc [dict get $arc from] [dict get $arc from_edge] -> [dict get $arc to]\
+                        [dict get $arc to_edge] has no [string map {_ " "} $key]"
                 }
             }
-            dict lappend current arcs $arc
+            dict lappend current arcs [dict remove $arc table]
             set arc ""
             continue
         }
         if {$arc eq ""} {
-            ::hedrift::fail "sta: $where: cannot read '$line' outside an arc"
+            ::hedrift::fail "$at: cannot read '$line' outside an arc"
         }
-        set arc [arc_line $arc $line $where $axes]
+        set arc [dcalc_line $arc $line $at]
     }
-
     if {$arc ne ""} {
-        ::hedrift::fail "sta: run [dict get $run id] ends inside an arc"
+        ::hedrift::fail "$where: the report ends inside an arc"
     }
     if {$current ne ""} {
         lappend sets $current
     }
-    return $sets
+    return [dict create edges $listed sets $sets]
 }
 
-# One line inside an arc: a result, a table axis, which must hold the
-# point that was set, or a line read and left. Returns the arc.
-proc ::hedrift::sta::arc_line {arc line where axes} {
+# One line inside an arc: a result, a table axis, whose value must be
+# the same in the delay and the slew table, or a line read and left.
+# Returns the arc.
+proc ::hedrift::sta::dcalc_line {arc line at} {
     variable number
 
-    # results
+    # results; the slew table follows the delay
     if {[regexp "^(Delay|Slew) = ($number)\$" $line -> kind value]} {
-        set kind [string tolower $kind]
-        if {[dict exists $arc $kind]} {
-            ::hedrift::fail "sta: $where: second $kind in one arc"
+        set key [expr {$kind eq "Delay" ? "delay" : "output_slew"}]
+        if {[dict exists $arc $key]} {
+            ::hedrift::fail "$at: second [string tolower $kind] in one arc"
         }
-        dict set arc $kind [::hedrift::number $value "sta: $where: $kind"]
+        dict set arc $key [::hedrift::number $value "$at: [string tolower $kind]"]
+        if {$key eq "delay"} {
+            dict set arc table slew
+        }
         return $arc
     }
 
     # table axes
     if {[regexp "^(?:-------|\\|)\\s+(\\w+) = ($number)\$" $line -> axis value]} {
+        set axes {input_net_transition slew total_output_net_capacitance load}
         if {![dict exists $axes $axis]} {
-            ::hedrift::fail "sta: $where: unknown table axis $axis"
+            ::hedrift::fail "$at: unknown table axis $axis"
         }
-        ::hedrift::number $value "sta: $where: $axis"
-        if {![close_to $value [dict get $axes $axis]]} {
-            ::hedrift::fail "sta: $where: $axis is $value, [dict get $axes $axis] was set"
+        set key [dict get $axes $axis]
+        ::hedrift::number $value "$at: $axis"
+        if {[dict get $arc table] eq "delay"} {
+            if {[dict exists $arc $key]} {
+                ::hedrift::fail "$at: second $axis of the delay table"
+            }
+            dict set arc $key $value
+        } elseif {![dict exists $arc $key] || [dict get $arc $key] != $value} {
+            ::hedrift::fail "$at: $axis of the slew table is $value, not that of the delay table"
         }
-        dict set arc $axis $value
         return $arc
     }
 
@@ -209,31 +229,25 @@ proc ::hedrift::sta::arc_line {arc line where axes} {
             return $arc
         }
     }
-    ::hedrift::fail "sta: $where: cannot read '$line'"
+    ::hedrift::fail "$at: cannot read '$line'"
 }
 
-# Delay and slew of each output edge for one run.
+# Delay and slew of each output edge for one run, at the slew and load
+# that the run set
 proc ::hedrift::sta::read_run {lines cell run} {
     variable edges
-
-    # edge list, then report
-    set listed {}
-    set report {}
-    foreach entry $lines {
-        set line [lindex $entry 1]
-        if {[string match "hedrift edge *" $line]} {
-            if {[llength $report]} {
-                ::hedrift::fail "sta: output line [lindex $entry 0]: edge listed inside the report"
+    set report [dcalc_report $lines "sta: output"]
+    set listed [dict get $report edges]
+    set sets   [dict get $report sets]
+    foreach arcSet $sets {
+        foreach arc [dict get $arcSet arcs] {
+            foreach {key axis} {slew input_net_transition load total_output_net_capacitance} {
+                if {![close_to [dict get $arc $key] [dict get $run $key]]} {
+                    ::hedrift::fail "sta: run [dict get $run id]: $axis is [dict get $arc $key], [dict get $run $key] was set"
+                }
             }
-            if {[catch {llength $line} count] || $count != 5} {
-                ::hedrift::fail "sta: output line [lindex $entry 0]: cannot read '$line'"
-            }
-            lappend listed [lrange $line 2 end]
-        } else {
-            lappend report $entry
         }
     }
-    set sets [arc_sets $report $run]
 
     set related [dict get $run related]
     set output  [dict get $run output]
@@ -278,7 +292,7 @@ proc ::hedrift::sta::read_run {lines cell run} {
     set result {}
     foreach arc [dict get $arcSet arcs] {
         set edge [dict get $edges [dict get $arc to_edge]]
-        set values [dict create delay [dict get $arc delay] slew [dict get $arc slew]]
+        set values [dict create delay [dict get $arc delay] slew [dict get $arc output_slew]]
         if {[dict exists $result $edge] && [dict get $result $edge] ne $values} {
             ::hedrift::fail "sta: report_dcalc of $arcName gives two different $edge results"
         }
@@ -294,6 +308,47 @@ proc ::hedrift::sta::read_run {lines cell run} {
     return $ordered
 }
 
+# Lines between `hedrift run ID` and `hedrift done ID` markers, as a
+# flat list of ID, the number of the marker line and the numbered lines
+# between, in the order of the output. Any other text outside a run
+# fails.
+proc ::hedrift::sta::run_blocks {text where} {
+    set blocks  {}
+    set current ""
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        if {[regexp {^hedrift run (\S+)$} $line -> id]} {
+            if {$current ne ""} {
+                ::hedrift::fail "$where line $lineNumber: run $id starts inside run $current"
+            }
+            set current $id
+            set marker $lineNumber
+            set lines {}
+            continue
+        }
+        if {[regexp {^hedrift done (\S+)$} $line -> id]} {
+            if {$id ne $current} {
+                ::hedrift::fail "$where line $lineNumber: end of run $id outside it"
+            }
+            lappend blocks $id $marker $lines
+            set current ""
+            continue
+        }
+        if {$current eq ""} {
+            if {[string trim $line] ne ""} {
+                ::hedrift::fail "$where line $lineNumber: cannot read '$line' outside any run"
+            }
+            continue
+        }
+        lappend lines [list $lineNumber $line]
+    }
+    if {$current ne ""} {
+        ::hedrift::fail "$where: output ends inside run $current"
+    }
+    return $blocks
+}
+
 # Output of one sta run against its runs. Returns a dict of run id to
 # {rise {delay D slew S} fall {delay D slew S}}.
 proc ::hedrift::sta::parse {text cell runs} {
@@ -303,40 +358,12 @@ proc ::hedrift::sta::parse {text cell runs} {
     }
 
     # blocks between run markers
-    set blocks  [dict create]
-    set current ""
-    set lineNumber 0
-    foreach line [split $text \n] {
-        incr lineNumber
-        if {[regexp {^hedrift run (\S+)$} $line -> id]} {
-            if {$current ne ""} {
-                ::hedrift::fail "sta: output line $lineNumber: run $id starts inside run $current"
-            }
-            if {[dict exists $blocks $id]} {
-                ::hedrift::fail "sta: output line $lineNumber: run $id given twice"
-            }
-            set current $id
-            set lines {}
-            continue
+    set blocks [dict create]
+    foreach {id marker lines} [run_blocks $text "sta: output"] {
+        if {[dict exists $blocks $id]} {
+            ::hedrift::fail "sta: output line $marker: run $id given twice"
         }
-        if {[regexp {^hedrift done (\S+)$} $line -> id]} {
-            if {$id ne $current} {
-                ::hedrift::fail "sta: output line $lineNumber: end of run $id outside it"
-            }
-            dict set blocks $id $lines
-            set current ""
-            continue
-        }
-        if {$current eq ""} {
-            if {[string trim $line] ne ""} {
-                ::hedrift::fail "sta: output line $lineNumber: '$line' outside any run"
-            }
-            continue
-        }
-        lappend lines [list $lineNumber $line]
-    }
-    if {$current ne ""} {
-        ::hedrift::fail "sta: output ends inside run $current"
+        dict set blocks $id $lines
     }
 
     set result [dict create]
@@ -760,38 +787,7 @@ proc ::hedrift::sta::check_corner {corner} {
 # dict {INSTANCE FROM FROM_EDGE TO TO_EDGE} to {delay D path P}, E a
 # dict {PORT EDGE} to a path, P the longest path or empty.
 proc ::hedrift::sta::design_report {text where} {
-    set blocks  {}
-    set current ""
-    set lineNumber 0
-    foreach line [split $text \n] {
-        incr lineNumber
-        if {[regexp {^hedrift run (\S+)$} $line -> id]} {
-            if {$current ne ""} {
-                ::hedrift::fail "$where line $lineNumber: run $id starts inside run $current"
-            }
-            set current $id
-            set lines {}
-            continue
-        }
-        if {[regexp {^hedrift done (\S+)$} $line -> id]} {
-            if {$id ne $current} {
-                ::hedrift::fail "$where line $lineNumber: end of run $id outside it"
-            }
-            lappend blocks $lines
-            set current ""
-            continue
-        }
-        if {$current eq ""} {
-            if {[string trim $line] ne ""} {
-                ::hedrift::fail "$where line $lineNumber: cannot read '$line' outside any run"
-            }
-            continue
-        }
-        lappend lines [list $lineNumber $line]
-    }
-    if {$current ne ""} {
-        ::hedrift::fail "$where: output ends inside run $current"
-    }
+    set blocks [lmap {id marker lines} [run_blocks $text $where] {set lines}]
 
     set arcs      {}
     set through   [dict create]
@@ -880,89 +876,10 @@ proc ::hedrift::sta::through_point {lines instance from fromEdge to toEdge where
 # Arcs of one instance input to output: the edge lines, then the
 # report_dcalc of every arc set in the same order
 proc ::hedrift::sta::instance_arcs {lines instance cell from to where} {
-    variable number
     set what "$where, $instance $from to $to"
-    set listed {}
-    set sets   {}
-    set current ""
-    set arc    ""
-    foreach entry $lines {
-        lassign $entry lineNumber line
-        set at "$where line $lineNumber"
-        if {[string trim $line] eq ""} {
-            continue
-        }
-
-        # OpenSTA edges, before the report
-        if {[string match "hedrift edge *" $line]} {
-            if {[llength $sets] || $current ne "" || [catch {llength $line} count] || $count != 5} {
-                ::hedrift::fail "$at: cannot read '$line'"
-            }
-            lappend listed [lrange $line 2 end]
-            continue
-        }
-
-        # arc set headers
-        if {[regexp {^Library: (\S+)$} $line -> library]} {
-            if {$arc ne ""} {
-                ::hedrift::fail "$at: new arc set before the last arc ended"
-            }
-            if {$current ne ""} {
-                lappend sets $current
-            }
-            set current [dict create library $library cell "" sense "" type "" arcs {}]
-            continue
-        }
-        if {$current eq ""} {
-            ::hedrift::fail "$at: cannot read '$line' outside an arc set"
-        }
-        if {$arc eq "" && [regexp {^(Cell|Arc sense|Arc type): (\S+)$} $line -> key value]} {
-            set key [dict get {Cell cell {Arc sense} sense {Arc type} type} $key]
-            if {[dict get $current $key] ne ""} {
-                ::hedrift::fail "$at: second '$key' line of one arc set"
-            }
-            dict set current $key $value
-            continue
-        }
-
-        # arc start and end
-        if {[regexp {^(\S+) ([\^v]) -> (\S+) ([\^v])$} $line -> arcFrom fromEdge arcTo toEdge]} {
-            if {$arc ne ""} {
-                ::hedrift::fail "$at: arc starts before the last one ended"
-            }
-            if {$arcFrom ne $from || $arcTo ne $to} {
-                ::hedrift::fail "$at: arc from $arcFrom to $arcTo in the report of $instance $from to $to"
-            }
-            set arc [dict create \
-                from_edge [expr {$fromEdge eq "^" ? "rise" : "fall"}] \
-                to_edge   [expr {$toEdge eq "^" ? "rise" : "fall"}] \
-                table delay]
-            continue
-        }
-        if {[regexp {^\.+$} $line]} {
-            if {$arc eq ""} {
-                ::hedrift::fail "$at: arc end without an arc"
-            }
-            foreach key {delay output_slew slew load} {
-                if {![dict exists $arc $key]} {
-                    ::hedrift::fail "$at: arc of $instance $from to $to has no [string map {_ " "} $key]"
-                }
-            }
-            dict lappend current arcs [dict remove $arc table]
-            set arc ""
-            continue
-        }
-        if {$arc eq ""} {
-            ::hedrift::fail "$at: cannot read '$line' outside an arc"
-        }
-        set arc [instance_arc_line $arc $line $at]
-    }
-    if {$arc ne ""} {
-        ::hedrift::fail "$what: the report ends inside an arc"
-    }
-    if {$current ne ""} {
-        lappend sets $current
-    }
+    set report [dcalc_report $lines $where]
+    set listed [dict get $report edges]
+    set sets   [dict get $report sets]
 
     # arc sets against the edge list
     if {![llength $sets] || [llength $sets] != [llength $listed]} {
@@ -982,65 +899,16 @@ proc ::hedrift::sta::instance_arcs {lines instance cell from to where} {
             ::hedrift::fail "$what: an arc set without arcs"
         }
         foreach arc [dict get $arcSet arcs] {
+            if {[dict get $arc from] ne $from || [dict get $arc to] ne $to} {
+                ::hedrift::fail "$what: an arc from [dict get $arc from] to [dict get $arc to] in the report of $instance $from to $to"
+            }
             lappend result [dict merge [dict create instance $instance cell $cell from $from to $to \
-                set $index role $role sense $sense when $condition library [dict get $arcSet library]] $arc]
+                set $index role $role sense $sense when $condition library [dict get $arcSet library]] \
+                [dict remove $arc from to] \
+                [dict create from_edge [expr {[dict get $arc from_edge] eq "^" ? "rise" : "fall"}] \
+                             to_edge   [expr {[dict get $arc to_edge] eq "^" ? "rise" : "fall"}]]]
         }
         incr index
     }
     return $result
-}
-
-# One line inside an arc of an instance: a result, a table axis, whose
-# value must be the same in the delay and the slew table, or a line
-# read and left. Returns the arc.
-proc ::hedrift::sta::instance_arc_line {arc line at} {
-    variable number
-
-    # results; the slew table follows the delay
-    if {[regexp "^(Delay|Slew) = ($number)\$" $line -> kind value]} {
-        set key [expr {$kind eq "Delay" ? "delay" : "output_slew"}]
-        if {[dict exists $arc $key]} {
-            ::hedrift::fail "$at: second $kind in one arc"
-        }
-        dict set arc $key [::hedrift::number $value "$at: [string tolower $kind]"]
-        if {$key eq "delay"} {
-            dict set arc table slew
-        }
-        return $arc
-    }
-
-    # table axes
-    if {[regexp "^(?:-------|\\|)\\s+(\\w+) = ($number)\$" $line -> axis value]} {
-        set axes {input_net_transition slew total_output_net_capacitance load}
-        if {![dict exists $axes $axis]} {
-            ::hedrift::fail "$at: unknown table axis $axis"
-        }
-        set key [dict get $axes $axis]
-        ::hedrift::number $value "$at: $axis"
-        if {[dict get $arc table] eq "delay"} {
-            if {[dict exists $arc $key]} {
-                ::hedrift::fail "$at: second $axis of the delay table"
-            }
-            dict set arc $key $value
-        } elseif {![dict exists $arc $key] || [dict get $arc $key] != $value} {
-            ::hedrift::fail "$at: $axis of the slew table is $value, not that of the delay table"
-        }
-        return $arc
-    }
-
-    # lines read and left
-    set patterns [list \
-        "^P = $number V = $number T = $number\$" \
-        "^\\|(\\s+$number)+\$" \
-        {^v\s+-+$} \
-        "^$number \\|(\\s+$number)+\$" \
-        "^Table value = $number\$" \
-        "^PVT scale factor = $number\$" \
-        "^Driver waveform slew = $number\$"]
-    foreach pattern $patterns {
-        if {[regexp $pattern $line]} {
-            return $arc
-        }
-    }
-    ::hedrift::fail "$at: cannot read '$line'"
 }

@@ -237,7 +237,7 @@ test sta-5.4 {an arc without its Slew line fails} -body {
     set text [string map $repair [garbled_text]]
     regsub -line {^Slew = 0.0662695915$} $text "" text
     ::hedrift::sta::parse $text $xnorName [list $fixtureRun]
-} -returnCodes error -match glob -result {*arc A v -> Y ^ has no slew}
+} -returnCodes error -match glob -result {*arc A v -> Y ^ has no output slew}
 
 test sta-5.5 {a run missing from the output fails} -body {
     set text [string map $repair [garbled_text]]
@@ -396,5 +396,32 @@ test sta-6.3 {the gate names the largest % and the largest ps difference in eith
     }
     set result
 } -result {share time share time}
+
+# ------------------------------------------------------------------
+# run markers
+# ------------------------------------------------------------------
+test sta-runs-read {two runs come back in order with their numbered lines} -body {
+    ::hedrift::sta::run_blocks "\nhedrift run b\none\nhedrift done b\nhedrift run a\ntwo\nthree\nhedrift done a\n" out
+} -result {b 2 {{3 one}} a 5 {{6 two} {7 three}}}
+
+test sta-runs-twice {a run given twice fails at its second marker} -body {
+    ::hedrift::sta::parse "hedrift run r1\nhedrift done r1\nhedrift run r1\nhedrift done r1\n" sky130_fd_sc_hd__clkinv_8 {}
+} -returnCodes error -result {sta: output line 3: run r1 given twice}
+
+test sta-runs-inside {a run that starts inside another fails} -body {
+    ::hedrift::sta::run_blocks "hedrift run r1\nhedrift run r2\n" out
+} -returnCodes error -result {out line 2: run r2 starts inside run r1}
+
+test sta-runs-end-outside {the end of another run fails} -body {
+    ::hedrift::sta::run_blocks "hedrift run r1\nhedrift done r2\n" out
+} -returnCodes error -result {out line 2: end of run r2 outside it}
+
+test sta-runs-stray {text outside any run fails} -body {
+    ::hedrift::sta::run_blocks "stray\n" out
+} -returnCodes error -result {out line 1: cannot read 'stray' outside any run}
+
+test sta-runs-cut {output that ends inside a run fails} -body {
+    ::hedrift::sta::run_blocks "hedrift run r1\nline\n" out
+} -returnCodes error -result {out: output ends inside run r1}
 
 cleanupTests
