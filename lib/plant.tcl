@@ -37,16 +37,6 @@ proc ::hedrift::plant::corner_of {corner} {
     return $corner
 }
 
-# {dvth_p dvth_n} in mV, each at least 0
-proc ::hedrift::plant::pair_of {pair where} {
-    if {[catch {llength $pair} size] || $size != 2} {
-        ::hedrift::fail "$where: a shift pair is {dvth_p dvth_n} in mV, not '$pair'"
-    }
-    lassign $pair dvthP dvthN
-    ::hedrift::number $dvthP "$where: dvth_p (mV)" atleast 0
-    ::hedrift::number $dvthN "$where: dvth_n (mV)" atleast 0
-    return $pair
-}
 
 # Every option of NAMES given, no other, each a number in its range
 proc ::hedrift::plant::options_of {options names where} {
@@ -160,7 +150,7 @@ proc ::hedrift::plant::deck {description corner pair options} {
     set corner [corner_of $corner]
     set description [::hedrift::ringsim::description_of $description ring]
     set name [dict get $description name]
-    set pair [pair_of $pair "plant: ring $name"]
+    set pair [::hedrift::inverse::check_pair $pair "plant: ring $name"]
     set options [options_of $options $deckOptions "plant: ring $name"]
     set stages [::hedrift::ring::stages $description]
 
@@ -260,7 +250,7 @@ proc ::hedrift::plant::frequency {job results} {
 # step_share. Returns ring name -> {fresh aged} in GHz.
 proc ::hedrift::plant::frequencies {rings corner pair options} {
     set corner [corner_of $corner]
-    set pair [pair_of $pair plant]
+    set pair [::hedrift::inverse::check_pair $pair plant]
     set options [options_of $options {sense_supply step_share} plant]
     set supply [dict get $options sense_supply]
     if {[catch {llength $rings}] || ![llength $rings]} {
