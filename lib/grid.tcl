@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# grid.tcl  index vectors chosen by midpoint refinement
+# grid.tcl  index vectors chosen by refinement over fresh and aged
 # ------------------------------------------------------------------
 
 namespace eval ::hedrift::grid {
@@ -17,9 +17,10 @@ namespace eval ::hedrift::grid {
     variable bisections  12
     variable loadCeiling 10.0
     variable values      {}
-    # worst midpoint of the last pass, per group: input edge, kind,
-    # slew, load, measured and interpolated value
+    # worst probe of the last pass, per group: input edge, kind, slew,
+    # load, measured and interpolated value, and the state it was in
     variable worstAt     {}
+    variable worstIn     {}
 }
 
 proc ::hedrift::grid::round {value} {
@@ -37,63 +38,73 @@ proc ::hedrift::grid::geometric {first last count} {
 # ------------------------------------------------------------------
 # measured points
 # ------------------------------------------------------------------
-# Every simulated point of a group is kept under its edge, slew and
-# load, so that a refinement pass simulates only what is new.
-proc ::hedrift::grid::key {group edge slew load} {
-    return [list $group $edge [round $slew] [round $load]]
+# Every simulated point of a group is kept under its state, edge, slew
+# and load, so that a refinement pass simulates only what is new.
+# State 0 is the fresh corner, 1 and up its aged twins.
+proc ::hedrift::grid::key {group edge slew load {state 0}} {
+    return [list $state $group $edge [round $slew] [round $load]]
 }
 
-proc ::hedrift::grid::known {group edge slew load} {
+proc ::hedrift::grid::known {group edge slew load {state 0}} {
     variable values
-    return [dict exists $values [key $group $edge $slew $load]]
+    return [dict exists $values [key $group $edge $slew $load $state]]
 }
 
-proc ::hedrift::grid::value {group edge slew load} {
+proc ::hedrift::grid::value {group edge slew load {state 0}} {
     variable values
-    return [dict get $values [key $group $edge $slew $load]]
+    return [dict get $values [key $group $edge $slew $load $state]]
 }
 
-# requests: dict group -> list of {edge slew load expected}, all in
-# library units. One deck a group goes to the pool.
+# requests: dict group -> list of {edge slew load expected delay}, all
+# in library units, simulated at the fresh corner
 proc ::hedrift::grid::simulate {corner requests header workers} {
+    simulate_states [list [list 0 $corner $requests]] $header $workers
+}
+
+# runs: list of {state corner requests}. One deck a group and state,
+# and every deck of every state goes to the pool in one call.
+proc ::hedrift::grid::simulate_states {runs header workers} {
     variable values
     set time [dict get $header time_scale]
     set cap  [dict get $header cap_scale]
     set jobs {}
     set pointSets {}
-    dict for {name request} $requests {
-        lassign $name cellKey groupId
-        set cellDef [::hedrift::cell $cellKey]
-        set group [group_of $cellDef $groupId]
-        set points {}
-        set seen {}
-        foreach item $request {
-            lassign $item edge slew load expected delay
-            set id p[llength $points]
-            set itemKey [key $name $edge $slew $load]
-            if {[known $name $edge $slew $load] || [dict exists $seen $itemKey]} continue
-            dict set seen $itemKey 1
-            lappend points [dict create id $id edge $edge slew [expr {$slew * $time}] \
-                load [expr {$load * $cap}] expected [expr {$expected * $time}] \
-                delay [expr {$delay * $time}] grid [list $edge [round $slew] [round $load]]]
-        }
-        if {![llength $points]} continue
+    foreach run $runs {
+        lassign $run state corner requests
+        dict for {name request} $requests {
+            lassign $name cellKey groupId
+            set cellDef [::hedrift::cell $cellKey]
+            set group [group_of $cellDef $groupId]
+            set points {}
+            set seen {}
+            foreach item $request {
+                lassign $item edge slew load expected delay
+                set id p[llength $points]
+                set itemKey [key $name $edge $slew $load $state]
+                if {[known $name $edge $slew $load $state] || [dict exists $seen $itemKey]} continue
+                dict set seen $itemKey 1
+                lappend points [dict create id $id edge $edge slew [expr {$slew * $time}] \
+                    load [expr {$load * $cap}] expected [expr {$expected * $time}] \
+                    delay [expr {$delay * $time}] grid [list $edge [round $slew] [round $load]]]
+            }
+            if {![llength $points]} continue
 
-        set jobName "$cellKey/$groupId"
-        lappend jobs [::hedrift::characterise::arc_job $jobName $corner $cellDef $group [dict get $group state] \
-                          $points $header]
-        dict set pointSets $jobName [list $name $group $points]
+            set jobName "[dict get $corner name]/$cellKey/$groupId"
+            lappend jobs [::hedrift::characterise::arc_job $jobName $corner $cellDef $group \
+                              [dict get $group state] $points $header]
+            dict set pointSets $jobName [list $state $corner $name $group $points]
+        }
     }
     if {![llength $jobs]} {
         return
     }
     set results [::hedrift::characterise::run_jobs $jobs $workers]
     dict for {jobName set} $pointSets {
-        lassign $set name group points
+        lassign $set state corner name group points
         set found [::hedrift::characterise::point_values [dict get $results $jobName] $points $corner $group $header]
         foreach point $points {
             lassign [dict get $point grid] edge slew load
-            dict set values [key $name $edge $slew $load] [dict get $found [dict get $point id]]
+            dict set values [key $name $edge $slew $load $state] [dict get $found [dict get $point id]]
         }
     }
 }
@@ -174,12 +185,12 @@ proc ::hedrift::grid::largest_loads {corner names header workers} {
 # ------------------------------------------------------------------
 # refinement
 # ------------------------------------------------------------------
-proc ::hedrift::grid::table {name edge kind slews loads} {
+proc ::hedrift::grid::table {name edge kind slews loads {state 0}} {
     set rows {}
     foreach slew $slews {
         set row {}
         foreach load $loads {
-            lappend row [dict get [value $name $edge $slew $load] $kind]
+            lappend row [dict get [value $name $edge $slew $load $state] $kind]
         }
         lappend rows $row
     }
@@ -195,14 +206,15 @@ proc ::hedrift::grid::miss {table slew load measured} {
 }
 
 # expected output slew of a new point: the larger measured slew of its
-# grid neighbours
-proc ::hedrift::grid::expected_near {name edge slews loads slew load {kind slew}} {
+# grid neighbours in the same state
+proc ::hedrift::grid::expected_near {name edge slews loads slew load {kind slew} {state 0}} {
     set i [::hedrift::nldm::interval $slews $slew]
     set j [::hedrift::nldm::interval $loads $load]
     set worst 0.0
     foreach a [lsort -unique [list $i [expr {min($i + 1, [llength $slews] - 1)}]]] {
         foreach b [lsort -unique [list $j [expr {min($j + 1, [llength $loads] - 1)}]]] {
-            set worst [expr {max($worst, [dict get [value $name $edge [lindex $slews $a] [lindex $loads $b]] $kind])}]
+            set point [value $name $edge [lindex $slews $a] [lindex $loads $b] $state]
+            set worst [expr {max($worst, [dict get $point $kind])}]
         }
     }
     return $worst
@@ -216,12 +228,31 @@ proc ::hedrift::grid::midpoints {axis} {
     return $mids
 }
 
-proc ::hedrift::grid::grid_requests {name slews loads ratio} {
+# Probes of an axis as {interval value}: the midpoint of every
+# interval, and in the last interval also the points at one third and
+# two thirds. The last interval is the widest, and the error of its
+# tables is not largest at its centre.
+proc ::hedrift::grid::probes {axis} {
+    set last [expr {[llength $axis] - 2}]
+    set found {}
+    set k 0
+    foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
+        lappend found [list $k [round [expr {($low + $high) / 2.0}]]]
+        if {$k == $last} {
+            lappend found [list $k [round [expr {$low + ($high - $low) / 3.0}]]] \
+                          [list $k [round [expr {$low + 2.0 * ($high - $low) / 3.0}]]]
+        }
+        incr k
+    }
+    return $found
+}
+
+proc ::hedrift::grid::grid_requests {name slews loads ratio {state 0}} {
     set request {}
     foreach edge {rise fall} {
         foreach slew $slews {
             foreach load $loads {
-                if {![known $name $edge $slew $load]} {
+                if {![known $name $edge $slew $load $state]} {
                     # not yet measured: generous guesses, so that slow
                     # two-stage cells still finish inside the stop time
                     lappend request [list $edge $slew $load [expr {max(0.005, $ratio * $load, 0.5 * $slew)}] \
@@ -233,41 +264,51 @@ proc ::hedrift::grid::grid_requests {name slews loads ratio} {
     return $request
 }
 
-# Worst miss of every slew interval and every load interval, from the
-# midpoints of each interval along the grid lines of the other axis.
-proc ::hedrift::grid::interval_misses {name slews loads} {
-    variable worstAt
-
-    # probes: the interval they test (axis and index) and their point
-    set probes {}
-    set k 0
-    foreach mid [midpoints $slews] {
+# Probe points as {axis interval slew load}: each probe of an axis
+# along every grid line of the other axis
+proc ::hedrift::grid::probe_points {slews loads} {
+    set points {}
+    foreach probe [probes $slews] {
+        lassign $probe k slew
         foreach load $loads {
-            lappend probes [list 0 $k $mid $load]
+            lappend points [list 0 $k $slew $load]
         }
-        incr k
     }
-    set k 0
-    foreach mid [midpoints $loads] {
+    foreach probe [probes $loads] {
+        lassign $probe k load
         foreach slew $slews {
-            lappend probes [list 1 $k $slew $mid]
+            lappend points [list 1 $k $slew $load]
         }
-        incr k
     }
+    return $points
+}
 
+# Worst miss of every slew interval and every load interval, over the
+# probes of each interval in every state given. An interval that only
+# one state misses is split all the same, because fresh and aged
+# tables share their points.
+proc ::hedrift::grid::interval_misses {name slews loads {states 0}} {
+    variable worstAt
+    variable worstIn
+
+    set probes [probe_points $slews $loads]
     set misses [list [lrepeat [expr {[llength $slews] - 1}] 0.0] [lrepeat [expr {[llength $loads] - 1}] 0.0]]
     set worst -1.0
-    foreach edge {rise fall} {
-        foreach kind {delay slew} {
-            set table [table $name $edge $kind $slews $loads]
-            foreach probe $probes {
-                lassign $probe axis k slew load
-                set measured [dict get [value $name $edge $slew $load] $kind]
-                set miss [miss $table $slew $load $measured]
-                lset misses $axis $k [expr {max([lindex $misses $axis $k], $miss)}]
-                if {$miss > $worst} {
-                    set worst $miss
-                    dict set worstAt $name [list $edge $kind $slew $load $measured [::hedrift::nldm::lookup $table $slew $load]]
+    foreach state $states {
+        foreach edge {rise fall} {
+            foreach kind {delay slew} {
+                set table [table $name $edge $kind $slews $loads $state]
+                foreach probe $probes {
+                    lassign $probe axis k slew load
+                    set measured [dict get [value $name $edge $slew $load $state] $kind]
+                    set miss [miss $table $slew $load $measured]
+                    lset misses $axis $k [expr {max([lindex $misses $axis $k], $miss)}]
+                    if {$miss > $worst} {
+                        set worst $miss
+                        dict set worstAt $name [list $edge $kind $slew $load $measured \
+                                                    [::hedrift::nldm::lookup $table $slew $load]]
+                        dict set worstIn $name $state
+                    }
                 }
             }
         }
@@ -275,27 +316,22 @@ proc ::hedrift::grid::interval_misses {name slews loads} {
     return $misses
 }
 
-proc ::hedrift::grid::mid_requests {name slews loads} {
+proc ::hedrift::grid::mid_requests {name slews loads {state 0}} {
     set request {}
     foreach edge {rise fall} {
-        foreach mid [midpoints $slews] {
-            foreach load $loads {
-                lappend request [list $edge $mid $load [expected_near $name $edge $slews $loads $mid $load] \
-                                     [expected_near $name $edge $slews $loads $mid $load delay]]
-            }
-        }
-        foreach mid [midpoints $loads] {
-            foreach slew $slews {
-                lappend request [list $edge $slew $mid [expected_near $name $edge $slews $loads $slew $mid] \
-                                     [expected_near $name $edge $slews $loads $slew $mid delay]]
-            }
+        foreach probe [probe_points $slews $loads] {
+            lassign $probe axis k slew load
+            lappend request [list $edge $slew $load \
+                                 [expected_near $name $edge $slews $loads $slew $load slew $state] \
+                                 [expected_near $name $edge $slews $loads $slew $load delay $state]]
         }
     }
     return $request
 }
 
 # Split the intervals whose miss is above 1, worst first, while the
-# axis stays within its point limit.
+# axis stays within its point limit. An interval is split at its
+# midpoint, which every pass has simulated.
 proc ::hedrift::grid::split {axis misses} {
     variable mostPoints
     set room [expr {$mostPoints - [llength $axis]}]
@@ -314,52 +350,103 @@ proc ::hedrift::grid::split {axis misses} {
 }
 
 # ------------------------------------------------------------------
+# aged twins
+# ------------------------------------------------------------------
+# Built corners other than CORNER with its process, supply and
+# temperature, as {corner cellKeys}: the aged twins that take its grid
+# and the cells the build writes for each. A twin with a grid of its
+# own, or a built corner that borrows the grid without being a twin,
+# is refused, because the grid would then be chosen over the wrong
+# states.
+proc ::hedrift::grid::twins {corner {builtPath ""} {folder ""}} {
+    if {$builtPath eq ""} {
+        set builtPath [::hedrift::validate::built_path]
+    }
+    set name [dict get $corner name]
+    set found {}
+    foreach other [dict keys [::hedrift::read_dict $builtPath]] {
+        if {$other eq $name} continue
+        set twin [::hedrift::corner $other $folder]
+        set same 1
+        foreach key {process vdd temp} {
+            if {[dict get $twin $key] != [dict get $corner $key]} {
+                set same 0
+            }
+        }
+        set shared [expr {[dict get $twin grid] eq $name}]
+        if {$same && !$shared} {
+            ::hedrift::fail "$other has the process, supply and temperature of $name but uses the grid of [dict get $twin grid]"
+        }
+        if {$shared && !$same} {
+            ::hedrift::fail "$other uses the grid of $name without its process, supply and temperature"
+        }
+        if {$same} {
+            lappend found [list $twin [::hedrift::validate::built_cells $other $builtPath]]
+        }
+    }
+    return $found
+}
+
+# ------------------------------------------------------------------
 # whole run
 # ------------------------------------------------------------------
-# Returns dict name -> {index_1 index_2 expected passes worst}; name is
-# {cellKey groupId}.
-proc ::hedrift::grid::choose {corner cellKeys header {workers 2}} {
+# Returns dict name -> {index_1 index_2 expected delay passes worst
+# worst_at worst_in largest}; name is {cellKey groupId}. TWINS holds
+# {corner cellKeys} of every aged twin; a group is judged in the fresh
+# state and in each twin that builds its cell. The largest load and the
+# expected slews and delays written with the grid are those of the
+# fresh state.
+proc ::hedrift::grid::choose {corner cellKeys header {workers 2} {twins {}}} {
     variable values {}
+    variable worstAt {}
+    variable worstIn {}
     variable slewFirst
     variable slewLast
+    variable loadFirst
     variable startPoints
     variable passes
+
+    # states of each group
+    set stateCorners [list 0 $corner]
     set names {}
+    set statesOf {}
     foreach cellKey $cellKeys {
         foreach group [dict get [::hedrift::cell $cellKey] groups] {
-            lappend names [list $cellKey [dict get $group id]]
+            set name [list $cellKey [dict get $group id]]
+            lappend names $name
+            dict set statesOf $name 0
+        }
+    }
+    set state 0
+    foreach twin $twins {
+        lassign $twin twinCorner twinCells
+        incr state
+        dict set stateCorners $state $twinCorner
+        foreach name $names {
+            if {[lindex $name 0] in $twinCells} {
+                dict lappend statesOf $name $state
+            }
         }
     }
 
     lassign [largest_loads $corner $names $header $workers] largest ratio
     set axes {}
     foreach name $names {
-        variable loadFirst
         dict set axes $name [list [geometric $slewFirst $slewLast $startPoints] \
                                   [geometric $loadFirst [dict get $largest $name] $startPoints] 0 ""]
     }
 
     set open $names
     for {set pass 0} {$pass <= $passes} {incr pass} {
-        # grid points, then midpoints
-        set requests {}
-        foreach name $open {
-            lassign [dict get $axes $name] slews loads
-            dict set requests $name [grid_requests $name $slews $loads [dict get $ratio $name]]
-        }
-        simulate $corner $requests $header $workers
+        # grid points, then probes, of every state
+        simulate_states [state_runs $stateCorners $statesOf $open $axes grid $ratio] $header $workers
         if {$pass == $passes} break
-        set requests {}
-        foreach name $open {
-            lassign [dict get $axes $name] slews loads
-            dict set requests $name [mid_requests $name $slews $loads]
-        }
-        simulate $corner $requests $header $workers
+        simulate_states [state_runs $stateCorners $statesOf $open $axes probe $ratio] $header $workers
 
         set still {}
         foreach name $open {
             lassign [dict get $axes $name] slews loads
-            lassign [interval_misses $name $slews $loads] slewMiss loadMiss
+            lassign [interval_misses $name $slews $loads [dict get $statesOf $name]] slewMiss loadMiss
             set worst [tcl::mathfunc::max {*}$slewMiss {*}$loadMiss]
             set newSlews [split $slews $slewMiss]
             set newLoads [split $loads $loadMiss]
@@ -381,12 +468,39 @@ proc ::hedrift::grid::choose {corner cellKeys header {workers 2}} {
             dict set expected $edge [dict get [table $name $edge slew $slews $loads] values]
             dict set delay $edge [dict get [table $name $edge delay $slews $loads] values]
         }
-        variable worstAt
-        set at [expr {[dict exists $worstAt $name] ? [dict get $worstAt $name] : ""}]
+        set at ""
+        set in ""
+        if {[dict exists $worstAt $name]} {
+            set at [dict get $worstAt $name]
+            set in [dict get [dict get $stateCorners [dict get $worstIn $name]] name]
+        }
         dict set chosen $name [dict create index_1 $slews index_2 $loads expected $expected delay $delay \
-            passes $passCount worst $worst worst_at $at largest [dict get $largest $name]]
+            passes $passCount worst $worst worst_at $at worst_in $in largest [dict get $largest $name] \
+            states [lmap state [dict get $statesOf $name] {dict get [dict get $stateCorners $state] name}]]
     }
     return $chosen
+}
+
+# Runs of one step of a pass for simulate_states: the grid points
+# (KIND grid) or the probes (KIND probe) of the open groups, per state
+proc ::hedrift::grid::state_runs {stateCorners statesOf open axes kind ratio} {
+    set runs {}
+    dict for {state stateCorner} $stateCorners {
+        set requests {}
+        foreach name $open {
+            if {$state ni [dict get $statesOf $name]} continue
+            lassign [dict get $axes $name] slews loads
+            if {$kind eq "grid"} {
+                dict set requests $name [grid_requests $name $slews $loads [dict get $ratio $name] $state]
+            } else {
+                dict set requests $name [mid_requests $name $slews $loads $state]
+            }
+        }
+        if {[dict size $requests]} {
+            lappend runs [list $state $stateCorner $requests]
+        }
+    }
+    return $runs
 }
 
 # One file a cell under grids/CORNER/.
@@ -398,15 +512,19 @@ proc ::hedrift::grid::write {cornerName chosen command {folder ""}} {
     }
     set paths {}
     dict for {cellKey groups} $byCell {
+        set states [dict get [lindex [dict values $groups] 0] states]
         set text "# ------------------------------------------------------------------\n"
         append text "# $cellKey.tcl  index vectors of $cellKey at $cornerName\n"
         append text "# ------------------------------------------------------------------\n"
         append text "# Generated by `$command`; do not edit. Slews in ns, loads in pF;\n"
+        append text "# chosen over [join $states {, }];\n"
         append text "# expected and delay hold the output slews and delays measured on this\n"
-        append text "# grid, per input edge;\n"
-        append text "# worst is the largest midpoint miss of the last pass, as a share of\n"
-        append text "# the refinement target (3% or 1.2 ps), found at worst_at (input edge,\n"
-        append text "# kind, slew, load, measured and interpolated value).\n"
+        append text "# grid at $cornerName, per input edge;\n"
+        append text "# worst is the largest miss of the last pass over those states, at the\n"
+        append text "# midpoints and at the thirds of the last interval of each axis, as a\n"
+        append text "# share of the refinement target (3% or 1.2 ps), found at worst_at\n"
+        append text "# (input edge, kind, slew, load, measured and interpolated value) in\n"
+        append text "# the state named above it.\n"
         dict for {groupId entry} $groups {
             append text "$groupId \{\n"
             foreach key {index_1 index_2} {
@@ -430,6 +548,7 @@ proc ::hedrift::grid::write {cornerName chosen command {folder ""}} {
             append text "    passes   [dict get $entry passes]\n"
             append text "    worst    [format %.3f [dict get $entry worst]]\n"
             append text "    largest  [dict get $entry largest]\n"
+            append text "    # worst in [dict get $entry worst_in]\n"
             append text "    worst_at \{[dict get $entry worst_at]\}\n"
             append text "\}\n"
         }

@@ -102,6 +102,21 @@ proc ::hedrift::validate::next_point {slewLogs loadLogs indexName seed} {
     ::hedrift::fail "validate: no fitting point in $draws draws of the sequence"
 }
 
+# Positions of the entries that lie in slew interval LASTSLEW above
+# the slew UPPER
+proc ::hedrift::validate::upper_hits {entries lastSlew upper} {
+    set hits {}
+    set position 0
+    foreach entry $entries {
+        lassign $entry slew load slewInterval
+        if {$slewInterval == $lastSlew && $slew > $upper} {
+            lappend hits $position
+        }
+        incr position
+    }
+    return $hits
+}
+
 proc ::hedrift::validate::points {index1 index2 {count ""} {seed ""}} {
     if {$count eq ""} {
         set count $::hedrift::validate::count
@@ -122,11 +137,13 @@ proc ::hedrift::validate::points {index1 index2 {count ""} {seed ""}} {
         lappend accepted [next_point $slewLogs $loadLogs index $seed]
     }
 
-    # last interval of each axis
-    set slewHits [lsearch -all -exact -index 2 $accepted $lastSlew]
+    # last interval of each axis; on the slew axis a point above the
+    # interval's midpoint, where an aged table bends most
+    set upperSlew [expr {([lindex $index1 end-1] + [lindex $index1 end]) / 2.0}]
+    set slewHits [upper_hits $accepted $lastSlew $upperSlew]
     if {![llength $slewHits]} {
         set found [next_point $slewLogs $loadLogs index $seed]
-        while {[lindex $found 2] != $lastSlew} {
+        while {![llength [upper_hits [list $found] $lastSlew $upperSlew]]} {
             set found [next_point $slewLogs $loadLogs index $seed]
         }
         lset accepted end $found
@@ -134,11 +151,11 @@ proc ::hedrift::validate::points {index1 index2 {count ""} {seed ""}} {
     }
     if {[lsearch -exact -index 3 $accepted $lastLoad] < 0} {
         set replaced [expr {$count - 2}]
-        # the replacement keeps the last slew interval when it would
-        # otherwise lose its only point
+        # the replacement keeps the upper last slew interval when it
+        # would otherwise lose its only point there
         set keepSlew [expr {$slewHits eq [list $replaced]}]
         set found [next_point $slewLogs $loadLogs index $seed]
-        while {[lindex $found 3] != $lastLoad || ($keepSlew && [lindex $found 2] != $lastSlew)} {
+        while {[lindex $found 3] != $lastLoad || ($keepSlew && ![llength [upper_hits [list $found] $lastSlew $upperSlew]])} {
             set found [next_point $slewLogs $loadLogs index $seed]
         }
         lset accepted $replaced $found

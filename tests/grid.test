@@ -101,31 +101,57 @@ proc largest_with_slopes {rise fall} {
     return [list [dict get $loads {clkinv_8 A}] [dict get $ratio {clkinv_8 A}]]
 }
 
-# Measured values of the grid {0.1 0.3} x {0.01 0.03} and its
-# midpoints, both edges and kinds, on the plane 1 + slew + 10 load,
-# which the table interpolates exactly. CHANGES scale single points:
-# {edge kind slew load factor}.
-proc plane_misses {changes} {
+# Grid points of an axis with the midpoint and both thirds of every
+# interval, six digits as the grid keeps them
+proc fine_axis {axis} {
+    set points $axis
+    foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
+        foreach share {0.5 0.333333333333333 0.666666666666667} {
+            lappend points [format %.6g [expr {$low + $share * ($high - $low)}]]
+        }
+    }
+    return [lsort -real -unique $points]
+}
+
+# Measured values of the grid SLEWS x LOADS with the midpoint and both
+# thirds of every interval, both edges and kinds, in each state of
+# STATES, on the plane 1 + slew + 10 load, which the table
+# interpolates exactly. CHANGES scale single points:
+# {edge kind slew load factor ?state?}. Returns the interval misses
+# judged over the states.
+proc table_misses {slews loads states changes} {
     set name {clkinv_8 A}
     set values {}
-    foreach edge {rise fall} {
-        foreach slew {0.1 0.2 0.3} {
-            foreach load {0.01 0.02 0.03} {
-                set value [expr {1.0 + $slew + 10.0 * $load}]
-                dict set values [::hedrift::grid::key $name $edge $slew $load] [dict create delay $value slew $value]
+    foreach state $states {
+        foreach edge {rise fall} {
+            foreach slew [fine_axis $slews] {
+                foreach load [fine_axis $loads] {
+                    set value [expr {1.0 + $slew + 10.0 * $load}]
+                    dict set values [::hedrift::grid::key $name $edge $slew $load $state] \
+                        [dict create delay $value slew $value]
+                }
             }
         }
     }
     foreach change $changes {
-        lassign $change edge kind slew load factor
-        set key [::hedrift::grid::key $name $edge $slew $load]
+        lassign $change edge kind slew load factor state
+        if {$state eq ""} {
+            set state 0
+        }
+        set key [::hedrift::grid::key $name $edge $slew $load $state]
         set point [dict get $values $key]
         dict set point $kind [expr {[dict get $point $kind] * $factor}]
         dict set values $key $point
     }
     set ::hedrift::grid::values $values
     set ::hedrift::grid::worstAt {}
-    return [::hedrift::grid::interval_misses $name {0.1 0.3} {0.01 0.03}]
+    set ::hedrift::grid::worstIn {}
+    return [::hedrift::grid::interval_misses $name $slews $loads $states]
+}
+
+# the grid {0.1 0.3} x {0.01 0.03} in the fresh state alone
+proc plane_misses {changes} {
+    return [table_misses {0.1 0.3} {0.01 0.03} 0 $changes]
 }
 
 proc rounded {misses} {
@@ -470,5 +496,182 @@ test grid-geometric-ratio {every step has the same ratio to six digits} -body {
     }
     set faults
 } -result {}
+
+# ------------------------------------------------------------------
+# thirds of the last interval
+# ------------------------------------------------------------------
+test grid-probes-last-thirds {the last interval of an axis is probed at its thirds as well} -body {
+    ::hedrift::grid::probes {0.1 0.4 0.7 1.0}
+} -result {{0 0.25} {1 0.55} {2 0.85} {2 0.8} {2 0.9}}
+
+test grid-probes-single {an axis of one interval is probed at its midpoint and thirds} -body {
+    ::hedrift::grid::probes {0.1 0.4}
+} -result {{0 0.25} {0 0.2} {0 0.3}}
+
+# A 5% miss at one point is 1.5873 of the target. The slew axis
+# {0.1 0.4 0.7 1.0} has its thirds at 0.5 and 0.6 in the middle
+# interval and at 0.8 and 0.9 in the last; every midpoint lies on the
+# plane.
+test grid-thirds-slew {a miss at a third splits the last slew interval, not a middle one} -body {
+    set slews {0.1 0.4 0.7 1.0}
+    set result {}
+    foreach slew {0.8 0.9 0.5 0.6} {
+        set misses [table_misses $slews {0.01 0.03} 0 [list [list rise delay $slew 0.01 1.05]]]
+        lappend result [rounded [lindex $misses 0]] [::hedrift::grid::split $slews [lindex $misses 0]]
+    }
+    set result
+} -result {{0.0000 0.0000 1.5873} {0.1 0.4 0.7 0.85 1.0} {0.0000 0.0000 1.5873} {0.1 0.4 0.7 0.85 1.0} {0.0000 0.0000 0.0000} {0.1 0.4 0.7 1.0} {0.0000 0.0000 0.0000} {0.1 0.4 0.7 1.0}}
+
+test grid-thirds-load {a miss at a third splits the last load interval, not a middle one} -body {
+    set loads {0.01 0.04 0.07 0.1}
+    set result {}
+    foreach load {0.08 0.09 0.05 0.06} {
+        set misses [table_misses {0.1 0.3} $loads 0 [list [list fall slew 0.1 $load 1.05]]]
+        lappend result [rounded [lindex $misses 1]] [::hedrift::grid::split $loads [lindex $misses 1]]
+    }
+    set result
+} -result {{0.0000 0.0000 1.5873} {0.01 0.04 0.07 0.085 0.1} {0.0000 0.0000 1.5873} {0.01 0.04 0.07 0.085 0.1} {0.0000 0.0000 0.0000} {0.01 0.04 0.07 0.1} {0.0000 0.0000 0.0000} {0.01 0.04 0.07 0.1}}
+
+test grid-thirds-requested {the probe requests hold the thirds of the last intervals only} -body {
+    table_misses {0.1 0.4 0.7 1.0} {0.01 0.04 0.07 0.1} 0 {}
+    set request [::hedrift::grid::mid_requests {clkinv_8 A} {0.1 0.4 0.7 1.0} {0.01 0.04 0.07 0.1}]
+    set slews [lsort -real -unique [lmap item $request {lindex $item 1}]]
+    set loads [lsort -real -unique [lmap item $request {lindex $item 2}]]
+    list $slews $loads [llength $request]
+} -result {{0.1 0.25 0.4 0.55 0.7 0.8 0.85 0.9 1.0} {0.01 0.025 0.04 0.055 0.07 0.08 0.085 0.09 0.1} 80}
+
+# ------------------------------------------------------------------
+# misses of the aged twin
+# ------------------------------------------------------------------
+# States 0 (fresh) and 1 (the twin) on the grid {0.1 0.3} x {0.01 0.03}:
+# one state misses by 5% at the slew midpoint, the other lies on the
+# plane. The interval is split whichever state misses, and the worst
+# probe names that state.
+test grid-twin-miss-aged {only the twin misses: the slew interval is split} -body {
+    set misses [table_misses {0.1 0.3} {0.01 0.03} {0 1} {{rise delay 0.2 0.01 1.05 1}}]
+    list [rounded $misses] [::hedrift::grid::split {0.1 0.3} [lindex $misses 0]] [worst_place] \
+        [dict get $::hedrift::grid::worstIn {clkinv_8 A}]
+} -result {{1.5873 0.0000} {0.1 0.2 0.3} {rise delay 0.2 0.01} 1}
+
+test grid-twin-miss-fresh {only the fresh state misses: the slew interval is split} -body {
+    set misses [table_misses {0.1 0.3} {0.01 0.03} {0 1} {{rise delay 0.2 0.01 1.05 0}}]
+    list [rounded $misses] [::hedrift::grid::split {0.1 0.3} [lindex $misses 0]] [worst_place] \
+        [dict get $::hedrift::grid::worstIn {clkinv_8 A}]
+} -result {{1.5873 0.0000} {0.1 0.2 0.3} {rise delay 0.2 0.01} 0}
+
+test grid-twin-worse-aged {both states miss: the interval takes the larger, the twin's} -body {
+    set misses [table_misses {0.1 0.3} {0.01 0.03} {0 1} {{fall slew 0.1 0.02 1.05 0} {fall slew 0.1 0.02 1.10 1}}]
+    list [rounded $misses] [dict get $::hedrift::grid::worstIn {clkinv_8 A}]
+} -result {{0.0000 3.0303} 1}
+
+test grid-twin-worse-fresh {both states miss: the interval takes the larger, the fresh one's} -body {
+    set misses [table_misses {0.1 0.3} {0.01 0.03} {0 1} {{fall slew 0.1 0.02 1.10 0} {fall slew 0.1 0.02 1.05 1}}]
+    list [rounded $misses] [dict get $::hedrift::grid::worstIn {clkinv_8 A}]
+} -result {{0.0000 3.0303} 0}
+
+test grid-twin-not-judged {a twin's miss is not counted when the twin is not among the states} -body {
+    set misses [table_misses {0.1 0.3} {0.01 0.03} {0 1} {{rise delay 0.2 0.01 1.05 1}}]
+    set fresh [::hedrift::grid::interval_misses {clkinv_8 A} {0.1 0.3} {0.01 0.03} 0]
+    list [rounded $misses] [rounded $fresh]
+} -result {{1.5873 0.0000} {0.0000 0.0000}}
+
+# ------------------------------------------------------------------
+# a whole run over the fresh state and a twin
+# ------------------------------------------------------------------
+# The simulator is replaced by planes in slew and load (output slew
+# 0.004 + 0.1 slew + 20 load, delay 0.01 + 0.3 slew + 10 load), which
+# the tables meet exactly. The twin's output slew is 1.2 times the
+# fresh one and its delay bends with 0.2 slew squared, so only the
+# twin misses, in the long slews.
+proc twin_run {twins} {
+    with_proc ::hedrift::grid::simulate_states {runs header workers} {
+        variable values
+        foreach run $runs {
+            lassign $run state corner requests
+            dict for {name request} $requests {
+                foreach item $request {
+                    lassign $item edge slew load
+                    set slew [round $slew]
+                    set load [round $load]
+                    set outSlew [expr {0.004 + 0.1 * $slew + 20.0 * $load}]
+                    set delay [expr {0.01 + 0.3 * $slew + 10.0 * $load}]
+                    if {$state > 0} {
+                        set outSlew [expr {1.2 * $outSlew}]
+                        set delay [expr {$delay + 0.2 * $slew * $slew}]
+                    }
+                    dict set values [key $name $edge $slew $load $state] [dict create slew $outSlew delay $delay]
+                }
+            }
+        }
+    } {
+        set chosen [::hedrift::grid::choose {name fresh_state} {clkinv_8} {} 1 $twins]
+    }
+    set entry [dict get $chosen {clkinv_8 A}]
+    return [list [llength [dict get $entry index_1]] [llength [dict get $entry index_2]] \
+                 [format %.4g [dict get $entry largest]] [dict get $entry worst_in] [dict get $entry states]]
+}
+
+test grid-choose-twin {the twin's bend refines the slew axis; the largest load stays the fresh one's} -body {
+    list [twin_run {}] [twin_run {{{name aged_state} {clkinv_8}}}]
+} -result {{8 8 0.07475 fresh_state fresh_state} {10 8 0.07475 aged_state {fresh_state aged_state}}}
+
+test grid-choose-twin-other-cells {a twin that does not build the cell is not judged for it} -body {
+    twin_run {{{name aged_state} {nand3_1 xnor2_1}}}
+} -result {8 8 0.07475 fresh_state fresh_state}
+
+# ------------------------------------------------------------------
+# twins of the built list
+# ------------------------------------------------------------------
+# Corner files in the test's own folder: the committed ones, and
+# CHANGED as {name key value} rewritten
+proc twin_corners {changes} {
+    set folder [::hedrift::build corners]
+    file delete -force $folder
+    file mkdir $folder
+    foreach path [glob [::hedrift::root corners *.tcl]] {
+        file copy $path $folder
+    }
+    foreach change $changes {
+        lassign $change name key value
+        set path [file join $folder $name.tcl]
+        set text [::hedrift::read_text $path]
+        regsub -line "^$key\\s+.*\$" $text "$key $value" text
+        ::hedrift::write_text $path $text
+    }
+    return $folder
+}
+
+proc twin_names {name {builtPath ""} {folder ""}} {
+    lmap twin [::hedrift::grid::twins [::hedrift::corner $name $folder] $builtPath $folder] {
+        list [dict get [lindex $twin 0] name] [llength [lindex $twin 1]]
+    }
+}
+
+test grid-twins-built {each fresh corner of the built list takes its aged twin, ff none} -body {
+    lmap name {tt_025C_1v80 tt_025C_1v40 ss_100C_1v60 ff_n40C_1v95} {twin_names $name}
+} -result {{{tt_025C_1v80_aged_p50_n20 6}} {{tt_025C_1v40_aged_p50_n20 6}} {{ss_100C_1v60_aged_p50_n20 6}} {}}
+
+test grid-twins-cells {a twin brings the cells that the build writes for it} -body {
+    set built [::hedrift::write_text [::hedrift::build built_cells.tcl] \
+        "ss_100C_1v60 {clkinv_8 nand3_1}\nss_100C_1v60_aged_p50_n20 {nand3_1}\n"]
+    lmap twin [::hedrift::grid::twins [::hedrift::corner ss_100C_1v60] $built] {
+        list [dict get [lindex $twin 0] name] [dict get [lindex $twin 0] grid] [lindex $twin 1]
+    }
+} -result {{ss_100C_1v60_aged_p50_n20 ss_100C_1v60 nand3_1}}
+
+test grid-twins-own-grid {a twin that takes another grid is refused} -body {
+    set folder [twin_corners {{ss_100C_1v60_aged_p50_n20 grid tt_025C_1v80}}]
+    twin_names ss_100C_1v60 "" $folder
+} -returnCodes error -result {ss_100C_1v60_aged_p50_n20 has the process, supply and temperature of ss_100C_1v60 but uses the grid of tt_025C_1v80}
+
+test grid-twins-borrowed {a built corner that borrows the grid without being a twin is refused} -body {
+    set folder [twin_corners {{tt_025C_1v40_aged_p50_n20 grid tt_025C_1v80}}]
+    twin_names tt_025C_1v80 "" $folder
+} -returnCodes error -result {tt_025C_1v40_aged_p50_n20 uses the grid of tt_025C_1v80 without its process, supply and temperature}
+
+test grid-twins-unknown {a built list naming an unknown corner fails} -body {
+    set built [::hedrift::write_text [::hedrift::build built_unknown.tcl] "ss_100C_1v60 {clkinv_8}\nnokit_100C_1v60 {clkinv_8}\n"]
+    ::hedrift::grid::twins [::hedrift::corner ss_100C_1v60] $built
+} -returnCodes error -match glob -result {unknown corner 'nokit_100C_1v60'*}
 
 cleanupTests

@@ -235,6 +235,61 @@ test validate-1.5 {an index of one point is refused} -body {
     ::hedrift::validate::points {0.01} {0.001 0.01}
 } -returnCodes error -match glob -result {*index_1 needs at least 2 points*}
 
+# The clkinv_8 grid of ss_100C_1v60 chosen on the fresh state alone,
+# whose last slew interval (0.664 to 1.5 ns) held the 4.80% miss of
+# the aged twin at 1.199 ns. Its validation points are those of the
+# twin, which shares the grid.
+test validate-1.6 {the aged twin's points hold one in the upper half of the last slew interval} -body {
+    set entry  [dict get [::hedrift::read_dict [case_path grid_twin_ss.tcl]] A]
+    set corner [::hedrift::corner ss_100C_1v60_aged_p50_n20]
+    set header [::hedrift::kit::header]
+    set job    [lindex [::hedrift::validate::jobs $corner clkinv_8 $inverter $entry $header] 0]
+    set upper  [expr {(0.664074 + 1.5) / 2.0}]
+    set found {}
+    foreach point [dict get $job points] {
+        set slew [dict get $point index_slew]
+        if {[string match v_r_* [dict get $point id]] && $slew > $upper && $slew < 1.5} {
+            lappend found $slew
+        }
+    }
+    set found
+} -result 1.25511
+
+test validate-1.7 {every group of every committed grid has a point in the upper half of its last slew interval} -body {
+    set missing {}
+    set count 0
+    foreach path [lsort [glob [::hedrift::root grids * *.tcl]]] {
+        dict for {group entry} [::hedrift::read_dict $path] {
+            set index1 [dict get $entry index_1]
+            set upper [expr {([lindex $index1 end-1] + [lindex $index1 end]) / 2.0}]
+            set hits 0
+            foreach point [::hedrift::validate::points $index1 [dict get $entry index_2]] {
+                set slew [lindex $point 0]
+                incr hits [expr {$slew > $upper && $slew < [lindex $index1 end]}]
+            }
+            if {!$hits} {
+                lappend missing [file tail [file dirname $path]]/[file rootname [file tail $path]]/$group
+            }
+            incr count
+        }
+    }
+    list [expr {$count > 0}] $missing
+} -result {1 {}}
+
+test validate-1.8 {a slew just above the midpoint of the last interval counts as upper, the midpoint itself not} -body {
+    # entries {slew load slewInterval loadInterval}, last slew interval 2
+    set middle [expr {(0.664074 + 1.5) / 2.0}]
+    list [::hedrift::validate::upper_hits [list [list $middle 0.01 2 0]] 2 $middle] \
+         [::hedrift::validate::upper_hits [list [list [expr {$middle * 1.0001}] 0.01 2 0]] 2 $middle] \
+         [::hedrift::validate::upper_hits [list [list 0.5 0.01 1 0] [list 1.3 0.01 2 0] [list 1.2 0.01 2 1]] 2 $middle] \
+         [::hedrift::validate::upper_hits [list [list 1.3 0.01 1 0]] 2 $middle]
+} -result {{} 0 {1 2} {}}
+
+test validate-1.9 {a last slew interval too wide for a point above its midpoint clear of the grid line fails} -body {
+    # the midpoint of 0.01 to 100 lies at 0.925 of the log interval
+    ::hedrift::validate::points {0.001 0.01 100} {0.001 0.01 0.1}
+} -returnCodes error -result {validate: no fitting point in 10000 draws of the sequence}
+
 # ------------------------------------------------------------------
 # error rows
 # ------------------------------------------------------------------
@@ -588,7 +643,7 @@ test validate-4.1 {the values of the group's one run are kept, and a missing run
         }] [catch {::hedrift::validate::simulated {} $corner clkinv_8 $group $entry $header} message] $message
 } -result {{{0.010 0.040} {0.030 0.015}} 1 {validate: no results for job validate/clkinv_8/A}}
 
-test validate-4.2 {clkinv_8 off the grid: positive values, input rise gives output fall} -body {
+test validate-4.2 {clkinv_8 off the grid: delays of the grid's sign, positive slews, input rise gives output fall} -body {
     require_tool ngspice
     set header  [::hedrift::kit::liberty_header [::hedrift::kit::liberty_path tt_025C_1v80]]
     set corner  [::hedrift::corner tt_025C_1v80]
@@ -597,13 +652,21 @@ test validate-4.2 {clkinv_8 off the grid: positive values, input rise gives outp
     set results [::hedrift::pool::run $jobs]
     set found   [::hedrift::validate::simulated $results $corner clkinv_8 $inverter $entry $header]
     set rows    [::hedrift::validate::compare $corner clkinv_8 $inverter $handTables $found]
+    # A slow input edge at a small load gives a negative delay (the
+    # output crosses half the supply first), so a delay takes the sign
+    # of the grid's own delay table at its point and a slew is positive.
     set nonPositive {}
     set edges {}
     dict for {id values} $found {
-        foreach kind {delay slew} {
-            if {[dict get $values $kind] <= 0} {
-                lappend nonPositive $id/$kind
-            }
+        set edge [dict get $values edge]
+        set delays [dict create index_1 [dict get $entry index_1] index_2 [dict get $entry index_2] \
+                        values [dict get $entry delay $edge]]
+        set gridDelay [::hedrift::nldm::lookup $delays [dict get $values input_slew] [dict get $values load]]
+        if {[dict get $values delay] * $gridDelay <= 0} {
+            lappend nonPositive $id/delay
+        }
+        if {[dict get $values slew] <= 0} {
+            lappend nonPositive $id/slew
         }
         dict set edges [string range $id 0 2] [dict get $values out_edge]
     }
@@ -616,5 +679,50 @@ test validate-4.2 {clkinv_8 off the grid: positive values, input rise gives outp
     list [lmap job $jobs {dict get $job name}] [expr {[dict size $found] - 2 * $centres}] $nonPositive \
         [dict get $edges v_r] [dict get $tables v_r] [dict get $edges v_f] [dict get $tables v_f]
 } -result {validate/clkinv_8/A 16 {} fall {delay cell_fall slew fall_transition} rise {delay cell_rise slew rise_transition}}
+
+# ------------------------------------------------------------------
+# aged twin against a direct run
+# ------------------------------------------------------------------
+# clkinv_8 output fall (input rise) at ss_100C_1v60_aged_p50_n20,
+# 1.199 ns and 0.02266 pF: the library of a grid chosen on the fresh
+# state alone gave 280.20 ps against 294.33 ps (-4.80%). The tables of
+# the built corner are read at that point, and a one-point arc deck,
+# driven by the declared edge as every arc deck is, gives the run.
+test validate-9.1 {clkinv_8 at the aged ss twin, 1.199 ns and 0.02266 pF, within 5% of a direct run} -body {
+    require_tool ngspice
+    set name ss_100C_1v60_aged_p50_n20
+    lassign [built_corner_library $name] library
+    set arc    [::hedrift::nldm::find_arc [::hedrift::nldm::read_liberty $library] sky130_fd_sc_hd__clkinv_8 Y A]
+    set corner [::hedrift::corner $name]
+    set header [::hedrift::kit::header]
+    set time   [dict get $header time_scale]
+    set cap    [dict get $header cap_scale]
+    lassign {1.199 0.02266} slew load
+
+    set tables {}
+    foreach {kind table} {delay cell_fall slew fall_transition} {
+        dict set tables $kind [::hedrift::nldm::lookup [dict get $arc $table] $slew $load]
+    }
+    set point [dict create id q edge rise slew [expr {$slew * $time}] load [expr {$load * $cap}] \
+                   expected [expr {[dict get $tables slew] * $time}] delay [expr {[dict get $tables delay] * $time}]]
+    set cellDef [::hedrift::cell clkinv_8]
+    set group   [lindex [dict get $cellDef groups] 0]
+    set job     [::hedrift::characterise::arc_job direct/clkinv_8 $corner $cellDef $group [dict get $group state] \
+                     [list $point] $header]
+    set results [::hedrift::characterise::run_jobs [list $job] 1]
+    set found   [dict get [::hedrift::characterise::point_values [dict get $results direct/clkinv_8] \
+                               [list $point] $corner $group $header] q]
+
+    set result [list [dict get $found out_edge]]
+    foreach kind {delay slew} {
+        set simulated [dict get $found $kind]
+        set error [expr {[dict get $tables $kind] - $simulated}]
+        puts [format "validate-9.1 %s: table %.2f ps, direct run %.2f ps (%+.2f%%)" $kind \
+                  [expr {1000.0 * [dict get $tables $kind]}] [expr {1000.0 * $simulated}] \
+                  [expr {100.0 * $error / $simulated}]]
+        lappend result [expr {abs($error) <= [::hedrift::validate::bound $simulated]}]
+    }
+    set result
+} -result {fall 1 1}
 
 cleanupTests
