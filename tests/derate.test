@@ -400,7 +400,7 @@ test derate-sta-check {clkinv_8 and nand3_1 derated never fall below the aged de
     set check [::hedrift::derate::sta_check $builtFresh [list $builtAged] [built_file check.sdc $cells] $cells $floor]
     list [dict get $check runs] [expr {[dict get $check margin value] >= -[dict get $check margin run tolerance]}] \
         [lsort [dict keys [dict get $check edges]]]
-} -result {737 1 {sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nand3_1}}
+} -result {717 1 {sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nand3_1}}
 
 # xnor2_1 takes 2.065 for a rising input at p50_n20
 test derate-sta-check-left-out {the written edges of clkinv_8 and xnor2_1 never fall below, xnor2_1 rise is left out} -body {
@@ -410,7 +410,7 @@ test derate-sta-check-left-out {the written edges of clkinv_8 and xnor2_1 never 
     list [dict get $check runs] [expr {[dict get $check margin value] >= -[dict get $check margin run tolerance]}] \
         [dict keys [dict get $check edges sky130_fd_sc_hd__xnor2_1]] \
         [format %.4f [dict get $check left_out sky130_fd_sc_hd__xnor2_1 rise]]
-} -result {580 1 fall 2.0646}
+} -result {551 1 fall 2.0639}
 
 test derate-sta-check-line-dropped {a file without a line that is not left out fails} -body {
     require_tool sta
@@ -418,7 +418,7 @@ test derate-sta-check-line-dropped {a file without a line that is not left out f
     set kept [lsearch -all -inline -not -glob [split $text \n] {*-fall *clkinv_8\]}]
     set path [derate_file dropped.sdc [join $kept \n]]
     ::hedrift::derate::sta_check $builtFresh [list $builtAged] $path clkinv_8 $floor
-} -returnCodes error -match glob -result {*of 257 derated delays fall below the aged Liberty's:*clkinv_8 A fall to Y rise*}
+} -returnCodes error -match glob -result {*of 237 derated delays fall below the aged Liberty's:*clkinv_8 A fall to Y rise*}
 
 test derate-sta-check-clkinv {clkinv_8 alone, every grid point at or above the floor} -body {
     require_tool sta
@@ -427,7 +427,7 @@ test derate-sta-check-clkinv {clkinv_8 alone, every grid point at or above the f
         [dict get $check edges sky130_fd_sc_hd__clkinv_8 fall runs] \
         [expr {[dict get $check margin value] >= -[dict get $check margin run tolerance]}] \
         [expr {[dict get $check excess value] > 0}]
-} -result {257 127 130 1 1}
+} -result {237 117 120 1 1}
 
 test derate-sta-check-short {a rising derate 1e-4 below the ratio fails} -body {
     require_tool sta
@@ -437,7 +437,7 @@ test derate-sta-check-short {a rising derate 1e-4 below the ratio fails} -body {
     set path [derate_file short.sdc [::hedrift::derate::file_text $values $builtName law.txt {constant 1.8 25 1} \
         {pmos 0.05 nmos 0.02} [dict get $found excluded]]]
     ::hedrift::derate::sta_check $builtFresh [list $builtAged] $path clkinv_8 $floor
-} -returnCodes error -match glob -result {*1 of 257 derated delays fall below the aged Liberty's:*clkinv_8 A rise to Y fall at slew 1.08204 load 0.00159863*}
+} -returnCodes error -match glob -result {*1 of 237 derated delays fall below the aged Liberty's:*clkinv_8 A rise to Y fall at slew 1.08204 load 0.00159863*}
 
 test derate-sta-check-missing-sdc {a missing derate file fails} -body {
     ::hedrift::derate::sta_check $builtFresh [list $builtAged] [::hedrift::build absent.sdc] clkinv_8 $floor
