@@ -38,13 +38,13 @@ Every timing group is swept in exactly one side state. Where several side states
 3. Grids and numerical settings
 ===============================
 
-``hedrift grid`` starts each timing group from 8 slews (5 ps to 1.5 ns) and 8 loads (0.5 fF to the load at which the slower output edge reaches 1.5 ns at the first slew, found by a bisection of 12 runs). Every interval's midpoint is simulated, and an interval whose midpoint misses bilinear interpolation by more than 3% or 1.2 ps is split, for at most 4 passes and 20 points an axis. Aged corners use the index vectors of the fresh corner.
+``hedrift grid`` starts each timing group from 8 slews (5 ps to 1.5 ns) and 8 loads (0.5 fF to the load at which the slower output edge reaches 1.5 ns at the first slew in the fresh state, found by a bisection of 12 runs). An aged corner uses the index vectors of the fresh corner with the same process, supply and temperature, so the grid is chosen over the fresh state and every aged twin of corners/built.tcl together. Every interval's midpoint is simulated in each of those states, and in the last interval of each axis the points at one third and two thirds as well, because that interval is the widest and its error is not largest at its centre. An interval whose worst miss of bilinear interpolation over those points and states exceeds 3% or 1.2 ps is split at its midpoint, for at most 4 passes and 20 points an axis.
 
 ngspice runs with ``method=gear`` and ``reltol=1e-4``. The maximum step is one twentieth of the expected output slew, at most 20 ps and at least 0.1 ps. A point whose step was more than 1.25 times the step of the output slew it measured is simulated again with that slew, for at most three rounds, because a new grid point starts from a generous guess of its slew and a step set by that guess gave slews up to 15% high. The stop time is the end of the input edge plus ten output slews and twice the expected delay. A step floor of 1 ps left about four steps on the fastest output edge and missed a run with ten times smaller steps and ``reltol=1e-5`` by 1.19% in slew, so the floor is 0.1 ps (tests/step.test as run at commit 9aede3b). A deck that ends in "Timestep too small" exactly at a stop time, after every measurement of the point was taken, is simulated again with its stop times moved by 1e-5.
 
 A deck holds at most 60 points, and the decks of a corner, its validation decks among them, go to the two workers longest first.
 
-The grids of the four fresh corners were chosen by ``hedrift grid -corner C`` at commit 2e1e58d, the first with the step check, and the groups of the split side states of a21oi_2, o211ai_1 and mux2i_1 by ``hedrift grid -corner C -cells {a21oi_2 o211ai_1 mux2i_1}`` on the tree of commit cab218b, which chose the other groups of those cells again with the same vectors. Every group met the refinement target, and none reached the 20-point limit. The sizes (slews x loads) are given below.
+The grids of the four fresh corners were chosen by ``hedrift grid -corner C -cells {clkinv_8 nand3_1 a21oi_2 o211ai_1 mux2i_1 xnor2_1}`` on the code of commit dc547a2, over each corner and its aged twin (ff_n40C_1v95 has none), two workers on two cores, in 1,011 s for ss_100C_1v60 (grids committed at ba2071e), 1,132 s for tt_025C_1v40 (d70f4e1), 1,234 s for tt_025C_1v80 (529cf7f) and 1,039 s for ff_n40C_1v95 (c4338e7). Every group met the refinement target, and none reached the 20-point limit. The sizes (slews x loads) are given below.
 
 .. list-table::
    :header-rows: 1
@@ -56,40 +56,63 @@ The grids of the four fresh corners were chosen by ``hedrift grid -corner C`` at
      - ss_100C_1v60
      - ff_n40C_1v95
    * - clkinv_8
-     - A 10 x 13
+     - A 10 x 12
+     - A 9 x 8
      - A 9 x 10
-     - A 8 x 11
      - A 10 x 15
    * - nand3_1
      - A, B, C 10 x 8
-     - A, C 10 x 8, B 9 x 8
-     - A, B, C 10 x 8
-     - A, C 11 x 11, B 11 x 10
+     - A, B, C 8 x 8
+     - A, B, C 9 x 8
+     - A, B 11 x 10, C 11 x 11
    * - a21oi_2
-     - A1, A2 10 x 8, B1 (each of three states) 12 x 11
-     - A1 10 x 8, A2 8 x 8, B1 (each state) 11 x 8
-     - A1 10 x 8, A2 9 x 8, B1_A1_0_A2_0 11 x 8, other B1 10 x 8
-     - A1, A2 11 x 10, B1_A1_0_A2_0 11 x 14, B1_A1_0_A2_1 14 x 14, B1_A1_1_A2_0 12 x 14
+     - A1, A2 10 x 8, B1_A1_0_A2_0 and B1_A1_0_A2_1 11 x 11, B1_A1_1_A2_0 12 x 11
+     - A1, A2 8 x 8, B1 (each of three states) 9 x 8
+     - A1, A2 9 x 8, B1 (each state) 10 x 8
+     - A1, A2 11 x 10, B1_A1_0_A2_0 11 x 15, B1_A1_0_A2_1 12 x 14, B1_A1_1_A2_0 12 x 13
    * - o211ai_1
      - C1_A1_1_A2_1_B1_1 11 x 8, the other seven 10 x 8
-     - A1 8 x 8, A2 and B1 and C1 (six groups) 9 x 8 or 10 x 8
-     - A1, B1_A1_1_A2_0_C1_1 8 x 8, A2, C1_A1_1_A2_0_B1_1 9 x 8, the other four 10 x 8
-     - A1, B1_A1_1_A2_0_C1_1 11 x 8, C1_A1_1_A2_0_B1_1 11 x 9, the other five 11 x 10 or 11 x 11
+     - every group 8 x 8
+     - A1, B1_A1_1_A2_0_C1_1, C1_A1_1_A2_0_B1_1 8 x 8, the other five 9 x 8
+     - A1, B1_A1_1_A2_0_C1_1, C1_A1_1_A2_0_B1_1 11 x 8, A2, B1_A1_0_A2_1_C1_1, C1_A1_0_A2_1_B1_1 11 x 10, B1_A1_1_A2_1_C1_1, C1_A1_1_A2_1_B1_1 11 x 11
    * - mux2i_1
-     - A0_A1_0_S_0, A1_A0_0_S_1, S_A1 10 x 8, A0_A1_1_S_0, A1_A0_1_S_1 10 x 9, S_A0 8 x 8
-     - A0 and A1 (four groups) 9 x 8, S_A0, S_A1 8 x 8
-     - A0_A1_0_S_0, A1_A0_0_S_1 10 x 8, A0_A1_1_S_0, A1_A0_1_S_1, S_A1 9 x 8, S_A0 8 x 8
-     - A0_A1_0_S_0, A1_A0_0_S_1, S_A1 11 x 9, A0_A1_1_S_0, A1_A0_1_S_1 12 x 11, S_A0 9 x 8
+     - A0_A1_0_S_0, A1_A0_0_S_1, S_A1 10 x 8, A0_A1_1_S_0, A1_A0_1_S_1 11 x 8, S_A0 8 x 8
+     - every group 8 x 8
+     - S_A0 8 x 8, the other five 9 x 8
+     - A0_A1_0_S_0, A1_A0_0_S_1 11 x 10, A0_A1_1_S_0, A1_A0_1_S_1 11 x 11, S_A0 9 x 8, S_A1 11 x 9
    * - xnor2_1
-     - A_B0 10 x 8, A_B1, B_A1 9 x 8, B_A0 11 x 9
-     - A_B0, A_B1, B_A1 8 x 8, B_A0 9 x 8
+     - A_B0 10 x 8, A_B1, B_A1 9 x 8, B_A0 10 x 9
+     - every group 8 x 8
      - A_B0, B_A0 9 x 8, A_B1, B_A1 8 x 8
      - A_B0 11 x 10, A_B1, B_A1 10 x 8, B_A0 11 x 11
    * - points a corner
-     - 2,381
-     - 2,002
-     - 2,032
-     - 3,122
+     - 2,336
+     - 1,760
+     - 1,938
+     - 3,060
+
+The grids before, chosen on the fresh state alone and by midpoints only (at commit 2e1e58d, before the declared input edge, and for the split side states on the tree of commit cab218b), held 2,381, 2,002, 2,032 and 3,122 points, so the new ones are not finer everywhere: most tt_025C_1v40 groups met the target on the 8 x 8 start grid with the declared edge.
+
+The worst validation error of each aged twin before and after the change is given below, as the gate's worst row and its share of the bound. "Before" is ``hedrift characterise`` on the tree of commit 8e6712e, "after" the run at the commit of each corner's new grid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Aged twin
+     - Before (8e6712e)
+     - After
+   * - ss_100C_1v60_aged_p50_n20
+     - -3.22% (-4.07 ps), clkinv_8, 0.645 of the bound
+     - -3.14% (-10.17 ps), clkinv_8 at 1.291 ns, 0.627 (ba2071e)
+   * - tt_025C_1v40_aged_p50_n20
+     - -3.66% (-11.32 ps), clkinv_8, 0.732
+     - -2.91% (-16.42 ps), clkinv_8, 0.581 (d70f4e1)
+   * - tt_025C_1v80_aged_p50_n20
+     - -4.06% (-1.72 ps), a21oi_2 B1_A1_0_A2_1, 0.813
+     - -4.06% at the same point, 0.812 (529cf7f)
+
+Validation now holds one point in the upper half of the last slew interval of every group. The point of the fourth review, clkinv_8 A fall at ss_100C_1v60_aged_p50_n20 with a slew of 1.199 ns and a load of 0.02266 pF, read 280.20 ps against 294.26 ps from a direct run driven by the declared edge on the old grid (-4.78%), and reads 284.88 ps against 294.25 ps (-3.18%) on the new one (tests/validate.test, validate-9.1).
 
 Group ids are those of cells/sky130_fd_sc_hd.tcl (S_A0 is S with A0=1 and A1=0, A_B1 is A with B=1, and B1_A1_0_A2_1 is B1 with A1=0 and A2=1). Before the step check, the positive-unate groups S_A0, A_B1 and B_A1 stopped at the 20 x 20 limit at tt_025C_1v80, tt_025C_1v40 and ss_100C_1v60 with midpoint misses of 2.4 to 3.3 times the target, and the tt_025C_1v80 grids held 2,626 points (grids/ at commit e0416b5).
 

@@ -600,8 +600,8 @@ A review of main at commit 50af07a measured the landing from outside and found t
      - Covered by
    * - W1: clkinv_8 A fall at ss_100C_1v60_aged_p50_n20, slew 1.199 ns and load 0.02266 pF, read 280.20 ps from the tables against 294.33 ps from a direct run (-4.80%, 0.96 of the bound), because the grid was chosen on the fresh state alone and by midpoints only.
      - high
-     - @W1FIX@
-     - @W1COVER@
+     - The grid is chosen over the fresh state and every aged twin of the built list, an interval judged by its worst miss over all of them, and the last interval of each axis judged at its thirds as well as its midpoint. Validation holds a point in the upper half of the last slew interval of every group. The four grids were chosen again (commits ba2071e, d70f4e1, 529cf7f and c4338e7). The point now reads -3.18% (284.88 ps against 294.25 ps), and the worst validation error of the twins moved from 0.645, 0.732 and 0.813 of the bound to 0.627, 0.581 and 0.812 (ss, tt 1.4 V and tt 1.8 V; hedrift characterise before and after).
+     - tests/validate.test: validate-9.1 (the point against a direct run; it passes on the old grid too, at -4.78%, so it guards the bound), validate-1.6 to validate-1.9; tests/grid.test: grid-probes-last-thirds, grid-thirds-slew, grid-thirds-load, grid-twin-miss-aged, grid-twin-miss-fresh, grid-choose-twin, grid-twins-built; the validation gate in CI
    * - W2: the declared edge and its blend were chosen on the CI ring set, which the 10% gate then checks, and no ring ran at ss or ff.
      - high
      - A held-out set of eight rings and a chain, holding all six cells, one-cell and mixed, with wires from 0.5 fF to 20 fF, was committed (3647ec1) before any of its runs and is gated at 10% at the four CI corners and at ss_100C_1v60 fresh and aged and ff_n40C_1v95. Its worst errors were +5.06% (period) and -7.72% (shift), beside +5.64% and -6.50% for the CI set (run at 92d1802, reports/paths.txt).
