@@ -415,7 +415,7 @@ Fitting the stage model to the rings brought up the findings below. The study is
    * - OpenSTA 3.1.0 ignores the timing groups' receiver capacitance tables with NLDM delay tables, under its default and its ``ccs_ceff`` delay calculators, and ``report_dcalc`` under ``ccs_ceff`` ends it with a segmentation fault on these libraries.
      - medium
      - The ring walk loads a stage with the pin capacitance, as OpenSTA does, so one Liberty gives one answer. The project's OpenSTA runs keep the default delay calculator. The receiver tables are written and tested, for tools that use them.
-     - tests/receiver.test: receiver-sta-two-stage (delays read by ``report_checks``)
+     - tests/receiver.test: receiver-sta-two-stage (delays read by ``report_checks``), receiver-sta-dcalc-ccs-crash (the segmentation fault under ``ccs_ceff`` and a report under the default calculator)
    * - Measuring each share of a ring net's edge by counting that level's own crossings took a Miller dip near a rail for an edge, and the 99% crossing came before the 98% one.
      - low
      - Every share is measured as the last crossing before, or the first after, the 50% crossing of the counted edge.

@@ -401,4 +401,38 @@ test receiver-sta-two-stage {OpenSTA times a driver into a receiving pin at its 
         [expr {abs([lindex $delays 0 1] - $rise) <= max(1e-3 * $rise, 1e-5)}]
 } -result {1 2 1 1}
 
+# OpenSTA 3.1.0 ends with a segmentation fault when report_dcalc runs
+# under ccs_ceff on these libraries, which is why the project's runs
+# keep the default delay calculator and the test above reads
+# report_checks. Should a later OpenSTA report the arc, this test
+# fails and that choice can be made again.
+test receiver-sta-dcalc-ccs-crash {report_dcalc under ccs_ceff ends OpenSTA 3.1.0 by a signal, under the default it reports} -body {
+    require_tool sta
+    lassign [built_corner_library tt_025C_1v80] library
+    set folder [::hedrift::build sta_ccs]
+    file mkdir $folder
+    set verilog [::hedrift::write_text [file join $folder one.v] [join {
+        "module one (in, out);"
+        "  input in;"
+        "  output out;"
+        "  sky130_fd_sc_hd__clkinv_8 U1 (.A(in), .Y(out));"
+        "endmodule"} \n]\n]
+    set result {}
+    foreach calculator {dmp_ceff_elmore ccs_ceff} {
+        set script [::hedrift::write_text [file join $folder dcalc_$calculator.tcl] [join [list \
+            "read_liberty [list $library]" "read_verilog [list $verilog]" "link_design one" \
+            "set_delay_calculator $calculator" "set_input_transition 0.1 \[get_ports in\]" \
+            "set_load 0.005 \[get_ports out\]" \
+            "report_dcalc -from \[get_pins U1/A\] -to \[get_pins U1/Y\] -digits 6"] \n]\n]
+        set status [catch {exec sta -no_init -no_splash -exit $script 2>@1} output options]
+        if {!$status} {
+            lappend result [expr {[regexp -line {^Delay = [0-9.]+$} $output] ? "reported" : "no delay"}]
+        } else {
+            set code [dict get $options -errorcode]
+            lappend result [lrange $code 0 0] [lindex $code end-1]
+        }
+    }
+    set result
+} -result {reported CHILDKILLED SIGSEGV}
+
 cleanupTests
