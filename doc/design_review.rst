@@ -406,7 +406,7 @@ Fitting the stage model to the rings brought up the findings below. The study is
      - Covered by
    * - With a linear input ramp and the pin capacitance as the load, the one-cell rings of clkinv_8 and nand3_1 ran 3% to 9% short of their transient runs and their tables' ageing shifts 9% to 11% short (run at commit be7796a).
      - medium
-     - Every arc deck, the chains' transient runs and ``signoff``'s arcs check drive the declared edge of templates/edge.tcl, 0.15 of the way from a linear ramp to the mean edge of the nets of ring_clkinv_8 (``hedrift edge -blend 0.15``), the blend that brought the CI rings closest in the study. The load stays the pin capacitance.
+     - Every arc deck, the chains' transient runs and ``signoff``'s arcs check drive the declared edge of templates/edge.tcl, 0.15 of the way from a linear ramp to the mean edge of the nets of ring_clkinv_8 (``hedrift edge -blend 0.15``), the blend that brought the CI rings closest in a pass of the study made before its script was committed (commit 0b8af6d), which the committed study at f38f006 confirms. The load stays the pin capacitance.
      - ``hedrift paths`` in CI; ``signoff run`` (arcs with ``[models] waveform``); tests/edge.test: edge-signoff-waveform, edge-arc-deck; tests/ringsim.test: ringsim-chain-edge
    * - The ring net's own edge (blend 1) made every CI ring 4.6% to 13.6% slow with the pin load (the study at commit f38f006, reports/stage_model.txt). With the receiver capacitance before the input threshold as the load it brought the clkinv_8 ring within 2.3% but left the rings of the larger cells 2.9% to 6.8% slow and the ageing shifts up to 20% off, because each stage's real input edge follows its own driver, and one library edge serves every driver.
      - medium

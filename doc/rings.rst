@@ -323,7 +323,7 @@ Every row is inside the 10% bound. The worst period error is that of ring_mixed_
 4. Stage model
 ==============
 
-A ring stage is driven by the output edge of the stage before and loads it with its own input, while the tables are measured with a source edge into a linear load. The stage model is therefore the input edge that characterisation drives and the load that a receiving input presents in the walk. A study chose both on the rings, by ``tclsh bench/stage_model.tcl 8 REPORT {0 0.15 0.25 0.5 1} {pin first}`` at commit f38f006, whose report is reports/stage_model.txt. The study characterises the four CI corners with each input edge in a build folder of its own, walks every ring and chain of the CI set and four rings and a chain of its own (bench/rings/: seven nand3_1 stages on 10 fF wires, five clkinv_8 stages on 0.5 fF, nine stages of clkinv_8 and nand3_1, and a chain of both), and compares every figure and ageing shift with the transient runs.
+A ring stage is driven by the output edge of the stage before and loads it with its own input, while the tables are measured with a source edge into a linear load. The stage model is therefore the input edge that characterisation drives and the load that a receiving input presents in the walk. The blend of 0.15 and the pin load were chosen at commit 0b8af6d from a pass of the study made before its script was committed. The committed study, ``tclsh bench/stage_model.tcl 8 REPORT {0 0.15 0.25 0.5 1} {pin first}`` at commit f38f006, whose report is reports/stage_model.txt, confirms that choice on the same rings. The study characterises the four CI corners with each input edge in a build folder of its own, walks every ring and chain of the CI set and four rings and a chain of its own (bench/rings/: seven nand3_1 stages on 10 fF wires, five clkinv_8 stages on 0.5 fF, nine stages of clkinv_8 and nand3_1, and a chain of both), and compares every figure and ageing shift with the transient runs.
 
 The input edges run from a linear ramp (blend 0) to the mean rising and falling edge of the nets of ring_clkinv_8 at tt_025C_1v80 (blend 1), normalised to its 20% to 80% time. That edge reaches 90% of the swing 0.89 times the 20-80% time after its 50% crossing and 98% only 2.40 times after it, where a ramp reaches them at 0.67 and 0.80 times, so it has a long tail. A blend B takes each share's time, counted from the 50% crossing in 20-80% times, B of the way from the ramp's to the ring edge's. The receiving load is the pin capacitance (pin) or the receiver capacitance of the edge's first half, up to the input threshold (first), which every timing group now carries with that of the second half (``receiver_capacitance1`` and ``receiver_capacitance2`` for each input edge).
 
