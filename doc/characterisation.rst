@@ -178,7 +178,7 @@ The table gives, for each corner, the worst error off the grid in percent and in
 
 The share of bound is the largest error over max(5%, 2 ps). The 47% at ff_n40C_1v95 is 0.9 ps on a delay of -1.9 ps at a slow input, inside the 2 ps floor, and the 4.93% at tt_025C_1v80 is 1.5 ps. Where the centre figures equal the overall worst, the worst point was a centre point, so the eight Halton points alone would have reported less. The kit median is ``signoff``'s reference check on plain netlists (bound 25%). The kit's tables come from extracted layouts, so plain netlists give smaller delays at small loads.
 
-The kit has one unconditional B1 (and C1) table for a21oi_2 and o211ai_1, and ``signoff`` compares every side-state group of a pin with it. With one group a side state and a linear input ramp, o211ai_1 had eight groups at 30.2% from the kit's ss tables at the median, which put the ss_100C_1v60 median at 25.36%, over the bound (``signoff run`` on the seven-corner build of the tree of commit cab218b, against 23.66% with four groups at commit 17810a3), so o211ai_1 was left out of that corner at commit be7796a. The declared input edge makes the tables slower and closer to the kit's, and the medians moved from 11.48%, 23.65% (without o211ai_1) and 10.83% in the run at commit be7796a to 10.97%, 24.79% (with o211ai_1) and 11.09% in the run at commit 0b8af6d, so o211ai_1 is back in the ss_100C_1v60 library. Its margin of 0.21% is thin.
+The kit has one unconditional B1 (and C1) table for a21oi_2 and o211ai_1, and ``signoff`` compares every side-state group of a pin with it. With one group a side state and a linear input ramp, o211ai_1 had eight groups at 30.2% from the kit's ss tables at the median, which put the ss_100C_1v60 median at 25.36%, over the bound (``signoff run`` on the seven-corner build of the tree of commit cab218b, against 23.66% with four groups at commit 17810a3), so o211ai_1 was left out of that corner at commit be7796a. The declared input edge makes the tables slower and closer to the kit's, and the medians moved from 11.48%, 23.65% (without o211ai_1) and 10.83% in the run at commit be7796a to 10.97%, 24.79% (with o211ai_1) and 11.09% in the run at commit 0b8af6d, so o211ai_1 is back in the ss_100C_1v60 library. On the grids chosen over the aged twins they are 10.854%, 24.464% and 10.994% in the run of ``.ci/run`` at commit 996fdf3, against 10.972%, 24.788% and 11.093% in the run at commit 8e6712e on the earlier grids (reports/kit_medians.txt, written by bench/kit_medians.tcl from ``signoff``'s report). The ss_100C_1v60 margin of 0.54% is still thin, and o211ai_1 is the furthest cell there at 29.2%.
 
 The calculator agrees with OpenSTA ``report_dcalc`` within the 0.1% or 0.01 ps gate at every built corner (``hedrift dcalc``), and the 4-bit adder and parity tree maps and times with every library (``hedrift map``).
 

@@ -349,7 +349,7 @@ The third design review of the plan reported five findings on the ring side, the
    * - V4
      - The budget rows summed wrongly, and one group a side state raises the sweeps of a corner from 21 to 27.
      - medium
-     - Each issue records every CI step's time on two cores.
+     - Each issue records every CI step's time on two cores. make test takes the runs of the build and of every simulating step from one shared deck cache, and .ci/run runs it after them: it took 421 s in the run of ``.ci/run`` at commit 50af07a and 149 s in the run at 1a0c631 (two cores, the other cores partly busy), where the whole run took 2,200 s with the seven-ring inverse (671 s) and the design-window derates (171 s). In the run at 996fdf3 (reports/ci_time.txt) it took 259 s, with every test file slower by a similar factor, pure Tcl ones too, while the machine's other cores were busy.
      - reports/ci_time.txt, written from the log of the run it names
    * - V5
      - With receiver capacitances used only by the ring walk, OpenSTA and the walk load a clkinv_8 stage differently, and a chain driven by a linear ramp adds a further 10%.
