@@ -10,12 +10,14 @@ namespace eval ::hedrift::paths {
     variable slew  0.05
     # corners of the CI set, every one built
     variable corners {tt_025C_1v80 tt_025C_1v80_aged_p50_n20 tt_025C_1v40 tt_025C_1v40_aged_p50_n20}
-    # the held-out set also runs at ss and ff
+    # the held-out set also runs at ss and ff, and the fan-out set at
+    # every built corner
     variable heldout_corners [concat $corners {ss_100C_1v60 ss_100C_1v60_aged_p50_n20 ff_n40C_1v95}]
     # set      folder under rings/   title
     variable sets {
         ci       {}                   "CI set"
         heldout  heldout              "held-out set"
+        fanout   fanout               "fan-out set"
     }
 }
 
@@ -96,6 +98,7 @@ proc ::hedrift::paths::set_corners {set built} {
     switch -- $set {
         ci      { set wanted $corners }
         heldout { set wanted $heldout_corners }
+        fanout  { return $built }
         default { ::hedrift::fail "timed paths: no ring set '$set'" }
     }
     set missing [lmap name $wanted {expr {$name in $built ? [continue] : $name}}]
@@ -199,6 +202,14 @@ proc ::hedrift::paths::corner_rows {sets corner header} {
                 lappend rows [row $common period [dict get $check result period] [expr {$period * 1e9}]]
             } else {
                 set delays [::hedrift::ringsim::chain_result $description $results $name]
+
+                # a driven chain is timed again at the slews its run measured at net in
+                if {[dict exists $description driver]} {
+                    set slews [::hedrift::ringsim::chain_slews $description $results $name $header]
+                    set check [::hedrift::ring::sta_check $description $corner $header \
+                                   -slew [dict get $slews rise] -fall_slew [dict get $slews fall]]
+                    dict set common readback_ps [dict get $check largest_ps]
+                }
                 foreach edge {rise fall} {
                     lappend rows [row $common ${edge}_input [dict get $check paths $edge sta_sdf] [dict get $delays $edge]]
                 }

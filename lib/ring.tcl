@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------
 
 namespace eval ::hedrift::ring {
-    variable kinds {ring chain}
+    variable kinds      {ring chain}
+    variable chain_keys {fanout driver sink}
 }
 
 # ------------------------------------------------------------------
@@ -14,6 +15,15 @@ namespace eval ::hedrift::ring {
 # for every net or one value a net). A ring has an odd number of
 # inverting stages; the nets are n1..nN, nN feeding stage 1. A chain
 # is driven at net in and ends at nN.
+#
+# A chain may also hold fanout {COPIES WIRE}: every net that feeds a
+# stage, in as well, carries COPIES inputs of that stage's cell, the
+# stage's own and side copies tied as the ring ties, each side copy
+# with WIRE pF on its own output; driver {CELL WIRE}: the declared
+# edge drives net src, and CELL, from src, drives net in with WIRE pF
+# of its own, so that the chain is timed from in at the slew that the
+# run measures there; and sink {CELL WIRE}: one CELL on the last net,
+# with WIRE pF on its output.
 #
 # The file ends with a line holding only the closing word, as a law
 # file does. Without it a file cut inside its last value (wire 0.00
@@ -52,13 +62,14 @@ proc ::hedrift::ring::read {path} {
 
 proc ::hedrift::ring::check {description {where description}} {
     variable kinds
+    variable chain_keys
     foreach key {name kind cells wire} {
         if {![dict exists $description $key]} {
             ::hedrift::fail "$where: no $key"
         }
     }
     foreach key [dict keys $description] {
-        if {$key ni {name kind cells wire}} {
+        if {$key ni [concat {name kind cells wire} $chain_keys]} {
             ::hedrift::fail "$where: unknown key $key"
         }
     }
@@ -90,7 +101,42 @@ proc ::hedrift::ring::check {description {where description}} {
         ::hedrift::number $wire "$where: wire" atleast 0
     }
     dict set description wire $wires
+    return [check_loading $description $where]
+}
+
+# fanout, driver and sink of a chain, each {COUNT-or-CELL WIRE}
+proc ::hedrift::ring::check_loading {description where} {
+    variable chain_keys
+    foreach key $chain_keys {
+        if {![dict exists $description $key]} continue
+        if {[dict get $description kind] ne "chain"} {
+            ::hedrift::fail "$where: $key is a key of a chain, not of a ring"
+        }
+        set value [dict get $description $key]
+        if {![string is list $value] || [llength $value] != 2} {
+            ::hedrift::fail "$where: $key must be two values, {[expr {$key eq "fanout" ? "COPIES" : "CELL"}] WIRE}, not '$value'"
+        }
+        lassign $value first wire
+        if {$key eq "fanout"} {
+            ::hedrift::count $first "$where: fanout copies" 1
+        } else {
+            set cellDef [::hedrift::cell $first]
+            if {[dict get [ring_group $cellDef [dict get $cellDef ring input] [dict get $cellDef ring ties]] sense] \
+                    ne "negative_unate"} {
+                ::hedrift::fail "$where: $key $first does not invert"
+            }
+        }
+        ::hedrift::number $wire "$where: $key wire" atleast 0
+    }
     return $description
+}
+
+# copies on every net and their wire, {1 0} where none is given
+proc ::hedrift::ring::fanout {description} {
+    if {[dict exists $description fanout]} {
+        return [dict get $description fanout]
+    }
+    return {1 0}
 }
 
 # ------------------------------------------------------------------
@@ -105,11 +151,6 @@ proc ::hedrift::ring::stages {description} {
     set count [llength $cells]
     set stages {}
     for {set index 0} {$index < $count} {incr index} {
-        set key [lindex $cells $index]
-        set cellDef [::hedrift::cell $key]
-        set ring [dict get $cellDef ring]
-        set input [dict get $ring input]
-        set ties [dict get $ring ties]
         if {$index > 0} {
             set in n$index
         } elseif {[dict get $description kind] eq "ring"} {
@@ -117,11 +158,72 @@ proc ::hedrift::ring::stages {description} {
         } else {
             set in in
         }
-        lappend stages [dict create instance U[expr {$index + 1}] key $key cell [dict get $cellDef name] \
-            input $input output [dict get $cellDef output] ties $ties in $in out n[expr {$index + 1}] \
-            wire [lindex [dict get $description wire] $index] group [ring_group $cellDef $input $ties]]
+        lappend stages [instance U[expr {$index + 1}] [lindex $cells $index] $in n[expr {$index + 1}] \
+                            [lindex [dict get $description wire] $index]]
     }
     return $stages
+}
+
+# one instance of a cell in its ring state, from net in to net out
+proc ::hedrift::ring::instance {name key in out wire} {
+    set cellDef [::hedrift::cell $key]
+    set ring [dict get $cellDef ring]
+    set input [dict get $ring input]
+    set ties [dict get $ring ties]
+    return [dict create instance $name key $key cell [dict get $cellDef name] \
+        input $input output [dict get $cellDef output] ties $ties in $in out $out \
+        wire $wire group [ring_group $cellDef $input $ties]]
+}
+
+# Instances off the timed path of a chain: the side copies on every
+# net that feeds a stage (S<stage>_<copy>, output s<stage>_<copy>),
+# the sink on the last net (Z1, output z1) and the driver from src to
+# in (D1), in that order. The last net is the stages' own: call with
+# view_stages for the views.
+proc ::hedrift::ring::extra_instances {description stages} {
+    set found {}
+    lassign [fanout $description] copies sideWire
+    foreach stage $stages {
+        set number [string range [dict get $stage instance] 1 end]
+        for {set copy 1} {$copy < $copies} {incr copy} {
+            lappend found [instance S${number}_$copy [dict get $stage key] [dict get $stage in] \
+                               s${number}_$copy $sideWire]
+        }
+    }
+    if {[dict exists $description sink]} {
+        lassign [dict get $description sink] key wire
+        lappend found [instance Z1 $key [dict get [lindex $stages end] out] z1 $wire]
+    }
+    if {[dict exists $description driver]} {
+        lassign [dict get $description driver] key wire
+        lappend found [instance D1 $key src in $wire]
+    }
+    return $found
+}
+
+# Inputs on the output net of stage INDEX: the next stage and its side
+# copies, or the sink after the last stage of a chain
+proc ::hedrift::ring::receivers {description stages index} {
+    set count [llength $stages]
+    set next [expr {$index + 1}]
+    if {$next == $count} {
+        if {[dict get $description kind] eq "ring"} {
+            return [list [lindex $stages 0]]
+        }
+        if {[dict exists $description sink]} {
+            return [list [instance Z1 [lindex [dict get $description sink] 0] [dict get [lindex $stages end] out] \
+                              z1 [lindex [dict get $description sink] 1]]]
+        }
+        return {}
+    }
+    set stage [lindex $stages $next]
+    set found [list $stage]
+    lassign [fanout $description] copies sideWire
+    for {set copy 1} {$copy < $copies} {incr copy} {
+        lappend found [dict replace $stage instance S[expr {$next + 1}]_$copy out s[expr {$next + 1}]_$copy \
+                           wire $sideWire]
+    }
+    return $found
 }
 
 # The timing group of the ring input whose side state is the ties. A
@@ -180,10 +282,11 @@ proc ::hedrift::ring::opposite {edge} {
 }
 
 # -slew: the ring's first input slew, or the slew of the declared edge
-# at the chain's input (ns)
+# at the chain's input (ns); -fall_slew: the chain's falling input
+# slew where it differs from the rising one
 proc ::hedrift::ring::options {arguments} {
     variable slew
-    set options [dict create slew $slew]
+    set options [dict create slew $slew fall_slew ""]
     if {[llength $arguments] % 2} {
         ::hedrift::fail "ring: options come in pairs: $arguments"
     }
@@ -195,6 +298,10 @@ proc ::hedrift::ring::options {arguments} {
         dict set options $name $value
     }
     ::hedrift::number [dict get $options slew] "ring: slew" above 0
+    if {[dict get $options fall_slew] eq ""} {
+        dict set options fall_slew [dict get $options slew]
+    }
+    ::hedrift::number [dict get $options fall_slew] "ring: falling input slew" above 0
     return $options
 }
 
@@ -213,14 +320,20 @@ proc ::hedrift::ring::check_units {path} {
     }
 }
 
-# Liberty path of every stage. With the kit header a missing on-demand
-# library is built; without it only libraries already on disk are
-# taken.
+# Liberty path of every stage, and then of the sink where a chain has
+# one. With the kit header a missing on-demand library is built;
+# without it only libraries already on disk are taken.
 proc ::hedrift::ring::libraries {description corner {header ""}} {
     set name  [dict get $corner name]
     set paths {}
     set found [dict create]
-    foreach stage [stages $description] {
+    set timed [stages $description]
+    foreach extra [extra_instances $description $timed] {
+        if {[dict get $extra instance] eq "Z1"} {
+            lappend timed $extra
+        }
+    }
+    foreach stage $timed {
         set key     [dict get $stage key]
         set cellDef [::hedrift::cell $key]
 
@@ -250,30 +363,45 @@ proc ::hedrift::ring::libraries {description corner {header ""}} {
     return $paths
 }
 
-proc ::hedrift::ring::pin_capacitance {path cell pin} {
+# The load that an input presents to an EDGE of its net: the pin's
+# rise_capacitance or fall_capacitance, as OpenSTA takes it, or its
+# capacitance where the library states no capacitance of that edge
+proc ::hedrift::ring::pin_capacitance {path cell pin {edge ""}} {
     set liberty [::hedrift::calculator::library $path]
     if {![dict exists $liberty cells $cell pins $pin capacitance]} {
         ::hedrift::fail "ring: $path has no pin $cell/$pin"
     }
-    set value [dict get $liberty cells $cell pins $pin capacitance]
-    return [::hedrift::number $value "ring: $path: capacitance of $cell/$pin" atleast 0]
+    set key capacitance
+    if {$edge ne "" && [dict exists $liberty cells $cell pins $pin ${edge}_capacitance]
+            && [dict get $liberty cells $cell pins $pin ${edge}_capacitance] ne ""} {
+        set key ${edge}_capacitance
+    }
+    set value [dict get $liberty cells $cell pins $pin $key]
+    return [::hedrift::number $value "ring: $path: $key of $cell/$pin" atleast 0]
 }
 
-# Next stage's input capacitance and the stage's own wire; the last
-# stage of a chain drives its wire only.
+# Library of a receiver: its stage's, or the sink's after the stages
+proc ::hedrift::ring::receiver_path {stages paths receiver} {
+    if {[dict get $receiver instance] eq "Z1"} {
+        return [lindex $paths [llength $stages]]
+    }
+    set number [regsub {_[0-9]+$} [string range [dict get $receiver instance] 1 end] {}]
+    return [lindex $paths $number-1]
+}
+
+# Load of every stage for each output edge, {rise L fall L}: its wire
+# and the pin capacitance of every input on its net for that edge
 proc ::hedrift::ring::loads {description stages paths} {
-    set count [llength $stages]
     set loads {}
-    for {set index 0} {$index < $count} {incr index} {
-        set load [dict get [lindex $stages $index] wire]
-        set next [expr {$index + 1}]
-        if {$next == $count && [dict get $description kind] eq "ring"} {
-            set next 0
-        }
-        if {$next < $count} {
-            set stage [lindex $stages $next]
-            set load [expr {$load + [pin_capacitance [lindex $paths $next] \
-                [dict get $stage cell] [dict get $stage input]]}]
+    for {set index 0} {$index < [llength $stages]} {incr index} {
+        set wire [dict get [lindex $stages $index] wire]
+        set load [dict create rise $wire fall $wire]
+        foreach receiver [receivers $description $stages $index] {
+            set path [receiver_path $stages $paths $receiver]
+            foreach edge {rise fall} {
+                dict set load $edge [expr {[dict get $load $edge] + [pin_capacitance $path \
+                    [dict get $receiver cell] [dict get $receiver input] $edge]}]
+            }
         }
         lappend loads $load
     }
@@ -289,14 +417,14 @@ proc ::hedrift::ring::step {stage path edge slew load} {
 }
 
 # Capacitance that a stage's input presents to an edge of its driver:
-# the pin capacitance, or the receiver capacitance of the edge's first
-# half (before the input threshold) or of the whole edge, at the input
-# slew and the stage's own load.
-proc ::hedrift::ring::receiving {stage path edge slew load pinLoad} {
+# the pin capacitance of that edge, or the receiver capacitance of the
+# edge's first half (before the input threshold) or of the whole edge,
+# at the input slew and the receiver's own load.
+proc ::hedrift::ring::receiving {stage path edge slew load} {
     variable receiver
     switch -- $receiver {
         pin {
-            return $pinLoad
+            return [pin_capacitance $path [dict get $stage cell] [dict get $stage input] $edge]
         }
         first - whole {
             set when [dict get $stage group when]
@@ -314,28 +442,25 @@ proc ::hedrift::ring::receiving {stage path edge slew load pinLoad} {
 }
 
 # Load of stage INDEX for its output EDGE at output slew SLEW: its wire
-# and what the next stage's input presents to that edge. The next
-# stage's own load is taken from the last wave that reached it, or
-# from the pin capacitances before any did.
+# and what every input on its net presents to that edge. A stage of the
+# path takes as its own load that of the last wave that reached it, or
+# its pin load before any did; a side copy or the sink takes its wire.
 proc ::hedrift::ring::edge_load {description stages paths pinLoads values index edge slew} {
-    set count [llength $stages]
-    set wire [dict get [lindex $stages $index] wire]
-    set next [expr {$index + 1}]
-    if {$next == $count} {
-        if {[dict get $description kind] ne "ring"} {
-            return $wire
-        }
-        set next 0
-    }
-    set stage [lindex $stages $next]
-    set path  [lindex $paths $next]
-    set pinLoad [pin_capacitance $path [dict get $stage cell] [dict get $stage input]]
-    set nextLoad [lindex $pinLoads $next]
+    set load [dict get [lindex $stages $index] wire]
     set output [opposite $edge]
-    if {[dict exists $values [dict get $stage instance] $output load]} {
-        set nextLoad [dict get $values [dict get $stage instance] $output load]
+    foreach stage [receivers $description $stages $index] {
+        set own [dict get $stage wire]
+        set number [string range [dict get $stage instance] 1 end]
+        if {[string index [dict get $stage instance] 0] eq "U"} {
+            set own [dict get [lindex $pinLoads $number-1] $output]
+            if {[dict exists $values [dict get $stage instance] $output load]} {
+                set own [dict get $values [dict get $stage instance] $output load]
+            }
+        }
+        set path [receiver_path $stages $paths $stage]
+        set load [expr {$load + [receiving $stage $path $edge $slew $own]}]
     }
-    return [expr {$wire + [receiving $stage $path $edge $slew $nextLoad $pinLoad]}]
+    return $load
 }
 
 # Largest relative change between two lists of {instance edge slew};
@@ -373,7 +498,7 @@ proc ::hedrift::ring::slews {stages values} {
 
 proc ::hedrift::ring::stage_results {stages loads paths values} {
     set results {}
-    foreach stage $stages load $loads path $paths {
+    foreach stage $stages load $loads path [lrange $paths 0 [llength $stages]-1] {
         set instance [dict get $stage instance]
         lappend results [dict create instance $instance cell [dict get $stage cell] library $path \
             load $load rise [dict get $values $instance rise] fall [dict get $values $instance fall]]
@@ -392,10 +517,10 @@ proc ::hedrift::ring::wave {description stages loads paths values edge slew} {
     variable loadSettle
     set delay 0.0
     set index 0
-    foreach stage $stages pinLoad $loads path $paths {
+    foreach stage $stages pinLoad $loads path [lrange $paths 0 [llength $stages]-1] {
         set edge [opposite $edge]
         set instance [dict get $stage instance]
-        set load $pinLoad
+        set load [dict get $pinLoad $edge]
         if {[dict exists $values $instance $edge load]} {
             set load [dict get $values $instance $edge load]
         }
@@ -426,8 +551,9 @@ proc ::hedrift::ring::walk {description paths args} {
     set description [check $description]
     set options [options $args]
     set stages  [stages $description]
-    if {[llength $paths] != [llength $stages]} {
-        ::hedrift::fail "ring: [llength $paths] libraries for [llength $stages] stages"
+    set wanted  [expr {[llength $stages] + [dict exists $description sink]}]
+    if {[llength $paths] != $wanted} {
+        ::hedrift::fail "ring: [llength $paths] libraries for [llength $stages] stages[expr {$wanted > [llength $stages] ? " and the sink" : ""}]"
     }
     set loads  [loads $description $stages $paths]
     set name   [dict get $description name]
@@ -436,9 +562,11 @@ proc ::hedrift::ring::walk {description paths args} {
 
     # chain: a rising and a falling input edge
     if {[dict get $description kind] eq "chain"} {
-        set result [dict create name $name kind chain input_slew $start]
+        set starts [dict create rise $start fall [dict get $options fall_slew]]
+        set result [dict create name $name kind chain input_slew $starts]
         foreach edge {rise fall} {
-            lassign [wave $description $stages $loads $paths $values $edge $start] values output slew delay
+            lassign [wave $description $stages $loads $paths $values $edge [dict get $starts $edge]] \
+                values output slew delay
             dict set result paths $edge [dict create delay $delay output $output]
         }
         dict set result stages [stage_results $stages $loads $paths $values]
@@ -496,11 +624,20 @@ proc ::hedrift::ring::view_stages {description} {
     return $stages
 }
 
+# Side copies and sink in the views. The driver is left out, because
+# the views time the chain from port in.
+proc ::hedrift::ring::view_extras {description stages} {
+    return [lmap stage [extra_instances $description $stages] {
+        expr {[dict get $stage instance] eq "D1" ? [continue] : $stage}
+    }]
+}
+
 proc ::hedrift::ring::verilog {description} {
     set description [check $description]
     set name   [dict get $description name]
     set stages [view_stages $description]
     set nets   [lmap stage $stages {dict get $stage out}]
+    set others [view_extras $description $stages]
 
     if {[dict get $description kind] eq "chain"} {
         set lines [list "module $name (in, out);" "  input in;" "  output out;"]
@@ -508,12 +645,13 @@ proc ::hedrift::ring::verilog {description} {
     } else {
         set lines [list "module $name ();"]
     }
+    lappend nets {*}[lmap stage $others {dict get $stage out}]
     if {[llength $nets]} {
         lappend lines "  wire [join $nets {, }];"
     }
     lappend lines ""
 
-    foreach stage $stages {
+    foreach stage [concat $stages $others] {
         set connections [list ".[dict get $stage input]([dict get $stage in])"]
         dict for {pin value} [dict get $stage ties] {
             lappend connections ".$pin[expr {$value ? "(1'b1)" : "(1'b0)"}]"
@@ -562,44 +700,50 @@ proc ::hedrift::ring::spef {description corner {paths ""}} {
         "" \
         "// lumped wire capacitances of $name, corner [dict get $corner name]"]
 
-    # nets with their driver and load nodes
+    # nets with their driver node and load nodes
+    set others [view_extras $description $stages]
     set nets {}
-    set count [llength $stages]
-    for {set index 0} {$index < $count} {incr index} {
-        set stage  [lindex $stages $index]
-        set driver "*I [dict get $stage instance]:[dict get $stage output] O"
-        set node   "[dict get $stage instance]:[dict get $stage output]"
-        if {$index + 1 < $count} {
-            set next [lindex $stages $index+1]
-        } elseif {[dict get $description kind] eq "ring"} {
-            set next [lindex $stages 0]
-        } else {
-            set next ""
+    foreach stage [concat $stages $others] {
+        set node "[dict get $stage instance]:[dict get $stage output]"
+        set loads {}
+        foreach receiver [concat $stages $others] {
+            if {[dict get $receiver in] eq [dict get $stage out]} {
+                lappend loads [list "*I [dict get $receiver instance]:[dict get $receiver input] I" \
+                                   [dict get $receiver instance]:[dict get $receiver input]]
+            }
         }
-        if {$next ne ""} {
-            set load     "*I [dict get $next instance]:[dict get $next input] I"
-            set loadNode "[dict get $next instance]:[dict get $next input]"
-        } else {
-            set load     "*P out O"
-            set loadNode out
+        if {[dict get $stage out] eq "out"} {
+            lappend loads {"*P out O" out}
         }
-        lappend nets [list [dict get $stage out] [dict get $stage wire] $driver $node $load $loadNode]
+        lappend nets [list [dict get $stage out] [dict get $stage wire] "*I $node O" $node $loads]
     }
     if {[dict get $description kind] eq "chain"} {
-        set first [lindex $stages 0]
-        set nets [linsert $nets 0 [list in 0 "*P in I" in \
-            "*I [dict get $first instance]:[dict get $first input] I" \
-            "[dict get $first instance]:[dict get $first input]"]]
+        set loads {}
+        foreach receiver [concat $stages $others] {
+            if {[dict get $receiver in] eq "in"} {
+                lappend loads [list "*I [dict get $receiver instance]:[dict get $receiver input] I" \
+                                   [dict get $receiver instance]:[dict get $receiver input]]
+            }
+        }
+        set wire [expr {[dict exists $description driver] ? [lindex [dict get $description driver] 1] : 0}]
+        set nets [linsert $nets 0 [list in $wire "*P in I" in $loads]]
     }
 
     foreach net $nets {
-        lassign $net net wire driver node load loadNode
-        lappend lines "" \
-            "*D_NET $net [spef_number $wire]" \
-            "*CONN" $driver $load \
-            "*CAP" "1 $node [spef_number $wire]" \
-            "*RES" "1 $node $loadNode 0" \
-            "*END"
+        lassign $net net wire driver node loads
+        lappend lines "" "*D_NET $net [spef_number $wire]" "*CONN" $driver
+        foreach load $loads {
+            lappend lines [lindex $load 0]
+        }
+        lappend lines "*CAP" "1 $node [spef_number $wire]"
+        if {[llength $loads]} {
+            lappend lines "*RES"
+            set number 0
+            foreach load $loads {
+                lappend lines "[incr number] $node [lindex $load 1] 0"
+            }
+        }
+        lappend lines "*END"
     }
     return "[join $lines \n]\n"
 }
@@ -629,26 +773,24 @@ proc ::hedrift::ring::sdf {description result} {
         "  (DIVIDER /)" \
         "  (TIMESCALE 1ns)"]
 
-    # interconnect
+    # interconnect, from every driver to every input on its net
     set zero [sdf_number 0]
     set connections {}
-    set count [llength $stages]
-    for {set index 0} {$index < $count} {incr index} {
-        set stage [lindex $stages $index]
-        set from  [dict get $stage instance]/[dict get $stage output]
-        if {$index + 1 < $count} {
-            set next [lindex $stages $index+1]
-            lappend connections "$from [dict get $next instance]/[dict get $next input]"
-        } elseif {[dict get $description kind] eq "ring"} {
-            set next [lindex $stages 0]
-            lappend connections "$from [dict get $next instance]/[dict get $next input]"
-        } else {
+    set all [concat $stages [view_extras $description $stages]]
+    set drivers [lmap stage $all {list [dict get $stage out] [dict get $stage instance]/[dict get $stage output]}]
+    if {[dict get $description kind] eq "chain"} {
+        set drivers [linsert $drivers 0 {in in}]
+    }
+    foreach pair $drivers {
+        lassign $pair net from
+        foreach receiver $all {
+            if {[dict get $receiver in] eq $net} {
+                lappend connections "$from [dict get $receiver instance]/[dict get $receiver input]"
+            }
+        }
+        if {$net eq "out"} {
             lappend connections "$from out"
         }
-    }
-    if {[dict get $description kind] eq "chain"} {
-        set first [lindex $stages 0]
-        set connections [linsert $connections 0 "in [dict get $first instance]/[dict get $first input]"]
     }
     lappend lines "  (CELL" "    (CELLTYPE \"$name\")" "    (INSTANCE)" "    (DELAY" "      (ABSOLUTE"
     foreach connection $connections {

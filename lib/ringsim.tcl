@@ -328,7 +328,8 @@ proc ::hedrift::ringsim::chain_deck {description corner slew {options {}}} {
     set nudge [dict get $options nudge]
     ::hedrift::count $nudge "chain $name: stop-time nudge"
     set stages [::hedrift::ring::stages $description]
-    set circuit [circuit $corner $stages]
+    set circuit [circuit $corner [concat $stages [::hedrift::ring::extra_instances $description $stages]]]
+    set driven [dict exists $description driver]
 
     # The output edge follows the count of inverting stages.
     set inverting 0
@@ -366,7 +367,7 @@ proc ::hedrift::ringsim::chain_deck {description corner slew {options {}}} {
         lassign $point time share
         lappend pwl [::hedrift::deck::num [expr {($t2 + $time) * 1e-9}]] [format {{vdd*%.6g}} [expr {1.0 - $share}]]
     }
-    set times [list @PWL@ [join $pwl " "]]
+    set times [list @PWL@ [join $pwl " "] @SOURCE@ [expr {$driven ? "src" : "in"}] @SLEWS@ [input_slews $header $driven]]
     foreach {field value} [list @TSTOP@ $tstop @TMAX@ $tmax] {
         lappend times $field [::hedrift::deck::num [expr {$value * 1e-9}]]
     }
@@ -389,8 +390,31 @@ proc ::hedrift::ringsim::chain_delay {description corner slew {options {}}} {
     return [chain_result $description [::hedrift::pool::run [list $job]] chain]
 }
 
+# Measures of the 20-80% time of both edges at net in, where a driver
+# makes them, as shares of the supply; the kit's slew derate turns
+# them into table slews in chain_result.
+proc ::hedrift::ringsim::input_slews {header driven} {
+    if {!$driven} {
+        return ""
+    }
+    set lines {}
+    foreach edge {rise fall} {
+        set low  [expr {[dict get $header slew_lower_threshold_pct_$edge] / 100.0}]
+        set high [expr {[dict get $header slew_upper_threshold_pct_$edge] / 100.0}]
+        lassign [expr {$edge eq "rise" ? [list $low $high] : [list $high $low]}] first last
+        lappend lines "let ${edge}_first = v(vpwr)\[0\] * $first" "let ${edge}_last = v(vpwr)\[0\] * $last" \
+                      "meas tran ${edge}_slew trig v(in) val=\$&${edge}_first $edge=1 targ v(in) val=\$&${edge}_last $edge=1" \
+                      "echo \"${edge}_slew = \$&${edge}_slew\""
+    }
+    return "[join $lines \n]\n"
+}
+
 proc ::hedrift::ringsim::chain_job {description corner slew options name} {
-    return [dict create name $name expect {rise_delay fall_delay} \
+    set expect {rise_delay fall_delay}
+    if {[dict exists [::hedrift::ring::check $description] driver]} {
+        lappend expect rise_slew fall_slew
+    }
+    return [dict create name $name expect $expect \
                 text [chain_deck $description $corner $slew $options] \
                 chain [list $description $corner $slew $options] retry ::hedrift::ringsim::chain_retry]
 }
@@ -426,6 +450,21 @@ proc ::hedrift::ringsim::chain_result {description results job} {
         dict set delays $edge [expr {$value * 1e9}]
     }
     return $delays
+}
+
+# Table slews of both edges at net in of a driven chain (ns)
+proc ::hedrift::ringsim::chain_slews {description results job header} {
+    set name [dict get [::hedrift::ring::check $description] name]
+    set slews {}
+    foreach edge {rise fall} {
+        if {![dict exists $results $job ${edge}_slew]} {
+            ::hedrift::fail "chain $name: no slew of the ${edge}ing input at net in"
+        }
+        set value [::hedrift::number [dict get $results $job ${edge}_slew] \
+                       "chain $name: ${edge}ing input slew" above 0]
+        dict set slews $edge [expr {$value * 1e9 / [dict get $header slew_derate_from_library]}]
+    }
+    return $slews
 }
 
 # ------------------------------------------------------------------

@@ -13,7 +13,7 @@
 @NETLISTS@
 
 * chain
-Vin in 0 pwl(@PWL@)
+Vin @SOURCE@ 0 pwl(@PWL@)
 @INSTANCES@
 
 * wires
@@ -27,6 +27,6 @@ meas tran rising trig v(in) val=$&half rise=1 targ v(@OUT@) val=$&half @RISE_OUT
 meas tran falling trig v(in) val=$&half fall=1 targ v(@OUT@) val=$&half @FALL_OUT@=1
 echo "rise_delay = $&rising"
 echo "fall_delay = $&falling"
-quit
+@SLEWS@quit
 .endc
 .end

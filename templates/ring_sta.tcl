@@ -20,9 +20,11 @@ report_parasitic_annotation -report_unannotated
 puts "hedrift end parasitics"
 
 # path delays of a chain from its own delay calculation, before the
-# SDF is read
+# SDF is read; slew holds the rising and the falling input slew
 if {$slew ne ""} {
-    set_input_transition $slew [get_ports in]
+    foreach edge {rise fall} {
+        set_input_transition -$edge [dict get $slew $edge] [get_ports in]
+    }
     foreach edge {rise fall} {
         puts "hedrift begin path_$edge"
         report_checks -${edge}_from [get_ports in] -to [get_ports out] -unconstrained \

@@ -146,6 +146,20 @@ test paths-heldout-corner-missing {a held-out corner missing from the built list
         [string match "*ff_n40C_1v95 of the held-out set not in corners/built.tcl*" $message]
 } -result [list $::hedrift::paths::corners 1 1]
 
+test paths-fanout-corners {the fan-out set runs at every built corner, in the built order, and refuses a garbled list} -body {
+    set built [dict keys [::hedrift::read_dict [::hedrift::root corners built.tcl]]]
+    list [expr {[::hedrift::paths::set_corners fanout $built] eq $built}] [llength $built] \
+        [catch {::hedrift::paths::set_corners fanout [list tt_025C_1v80 "tt 025C"]}] \
+        [catch {::hedrift::paths::set_corners fanout {}}]
+} -result {1 7 1 1}
+
+test paths-fanout-described {the fan-out set holds the two driven chains with four inputs a net} -body {
+    lmap description [::hedrift::paths::descriptions fanout] {
+        list [dict get $description name] [dict get $description fanout] [dict get $description driver] \
+            [dict get $description sink]
+    }
+} -result {{fanout_mixed {4 0.002} {clkinv_8 0.002} {nand3_1 0.002}} {fanout_nand3_1 {4 0.002} {clkinv_8 0.002} {nand3_1 0.002}}}
+
 test paths-unknown-set {a set that is not in the table fails} -body {
     list [catch {::hedrift::paths::set_corners other tt_025C_1v80} message] $message
 } -result {1 {timed paths: no ring set 'other'}}

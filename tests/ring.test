@@ -156,15 +156,17 @@ proc settle_rounds {a b start stages} {
 # ------------------------------------------------------------------
 # The three-stage ring with a model of the receiving input: each
 # stage's load for an output edge must be the wire and the next input's
-# pin capacitance (pin), or its receiver capacitance before the input
-# threshold at the slew this edge hands on and the next stage's own load
-# (first).
+# pin capacitance of that edge (pin), or its receiver capacitance before
+# the input threshold at the slew this edge hands on and the next
+# stage's own load (first).
 proc walk_three {model} {
     set path [built_library]
     set description [description ring_three]
     set result [with_receiver $model {::hedrift::ring::period $description $::corner $::header}]
     set liberty [::hedrift::calculator::library $path]
-    set capacitance [dict get $liberty cells sky130_fd_sc_hd__clkinv_8 pins A capacitance]
+    foreach edge {rise fall} {
+        set capacitance($edge) [dict get $liberty cells sky130_fd_sc_hd__clkinv_8 pins A ${edge}_capacitance]
+    }
 
     set problems {}
     set sum 0.0
@@ -172,8 +174,10 @@ proc walk_three {model} {
     foreach stage $stages index {0 1 2} {
         set previous [lindex $stages [expr {($index + 2) % 3}]]
         set next [lindex $stages [expr {($index + 1) % 3}]]
-        if {abs([dict get $stage load] - ($capacitance + 0.002)) > 1e-12} {
-            lappend problems "[dict get $stage instance] load [dict get $stage load]"
+        foreach edge {rise fall} {
+            if {abs([dict get $stage load $edge] - ($capacitance($edge) + 0.002)) > 1e-12} {
+                lappend problems "[dict get $stage instance] $edge pin load [dict get $stage load $edge]"
+            }
         }
         foreach edge {rise fall} other {fall rise} {
             set handed [dict get $previous $other slew]
@@ -184,7 +188,7 @@ proc walk_three {model} {
                 lappend problems "[dict get $stage instance] $edge input slew $taken, $handed handed on"
             }
             if {$model eq "pin"} {
-                set expected [expr {$capacitance + 0.002}]
+                set expected [expr {$capacitance($edge) + 0.002}]
             } else {
                 set receiver [::hedrift::calculator::receiver $path sky130_fd_sc_hd__clkinv_8 Y A $edge \
                     [dict get $stage $edge slew] [dict get $next $other load]]
@@ -226,7 +230,7 @@ test ring-walk-chain {two-cell chain: one ramp each way, the side state's when, 
     set description [description ring_chain_two]
     set result [::hedrift::ring::period $description $corner $header -slew 0.08]
     set liberty [::hedrift::calculator::library $path]
-    set capacitance [dict get $liberty cells sky130_fd_sc_hd__xnor2_1 pins A capacitance]
+    set pin [dict get $liberty cells sky130_fd_sc_hd__xnor2_1 pins A]
     set first  [stage_of $result U1]
     set second [stage_of $result U2]
 
@@ -236,7 +240,8 @@ test ring-walk-chain {two-cell chain: one ramp each way, the side state's when, 
     list \
         [dict get $result input_slew] \
         [dict get $first rise input_slew] [dict get $first fall input_slew] \
-        [expr {abs([dict get $first load] - ($capacitance + 0.002)) < 1e-12}] \
+        [expr {abs([dict get $first load rise] - ([dict get $pin rise_capacitance] + 0.002)) < 1e-12
+               && abs([dict get $first load fall] - ([dict get $pin fall_capacitance] + 0.002)) < 1e-12}] \
         [dict get $second load] \
         [expr {[dict get $second rise input_slew] == [dict get $first fall slew]}] \
         [expr {[dict get $second rise delay] == [dict get $when delay]}] \
@@ -245,7 +250,7 @@ test ring-walk-chain {two-cell chain: one ramp each way, the side state's when, 
                    - [dict get $first fall delay] - [dict get $second rise delay]) < 1e-12}] \
         [expr {abs([dict get $result paths fall delay]
                    - [dict get $first rise delay] - [dict get $second fall delay]) < 1e-12}]
-} -result {0.08 0.08 0.08 1 0.004 1 1 rise fall 1 1}
+} -result {{rise 0.08 fall 0.08} 0.08 0.08 1 {rise 0.004 fall 0.004} 1 1 rise fall 1 1}
 
 # ------------------------------------------------------------------
 # settling
@@ -295,19 +300,24 @@ test ring-hand-period {ring_clkinv_8 period against a hand lookup} -body {
 
     set text [::hedrift::read_text $path]
     set cell [group_text $text [string first {cell ("sky130_fd_sc_hd__clkinv_8")} $text]]
-    regexp {pin \("A"\) \{\s*direction : "input";\s*capacitance : ([0-9.eE+-]+);} $cell -> capacitance
+    foreach edge {rise fall} {
+        set pattern [string map [list EDGE $edge] {pin \("A"\) \{[^\}]*EDGE_capacitance : ([0-9.eE+-]+);}]
+        regexp $pattern $cell -> capacitance
+        set handLoad($edge) [expr {$capacitance + [lindex [dict get $description wire] 0]}]
+    }
     set timing [group_text $cell [string first "timing ()" $cell]]
-    set load [expr {$capacitance + [lindex [dict get $description wire] 0]}]
 
     set middle [stage_of $result U6]
-    set rise [by_hand [text_table $timing cell_rise] [dict get $middle rise input_slew] $load]
-    set fall [by_hand [text_table $timing cell_fall] [dict get $middle fall input_slew] $load]
+    set rise [by_hand [text_table $timing cell_rise] [dict get $middle rise input_slew] $handLoad(rise)]
+    set fall [by_hand [text_table $timing cell_fall] [dict get $middle fall input_slew] $handLoad(fall)]
     set hand [expr {2 * $count * ($rise + $fall) / 2.0}]
     set period [dict get $result period]
     puts [format "ring_clkinv_8: period %.6f ns, by hand %.6f ns, difference %.4f%%" \
         $period $hand [expr {100.0 * ($period - $hand) / $hand}]]
-    list [expr {abs([dict get $middle load] - $load) < 1e-12}] [close_share $period $hand 0.005]
-} -result {1 1}
+    list [expr {abs([dict get $middle load rise] - $handLoad(rise)) < 1e-12}] \
+         [expr {abs([dict get $middle load fall] - $handLoad(fall)) < 1e-12}] \
+         [expr {$handLoad(rise) != $handLoad(fall)}] [close_share $period $hand 0.005]
+} -result {1 1 1 1}
 
 # ------------------------------------------------------------------
 # garbled descriptions
@@ -342,7 +352,8 @@ test ring-closed-reads {a whole file with its closing line reads} -body {
 
 test ring-every-file-closed {every ring and chain description of the project reads} -body {
     set faults {}
-    foreach folder [list [file join $root rings] [file join $root rings inverse] [file join $root bench rings]] {
+    foreach folder [list [file join $root rings] [file join $root rings inverse] [file join $root rings heldout] \
+                        [file join $root rings fanout] [file join $root bench rings] [file join $root bench rings fanout]] {
         foreach path [glob -directory $folder *.tcl] {
             if {[catch {::hedrift::ring::read $path} message]} {
                 lappend faults $message
@@ -352,14 +363,90 @@ test ring-every-file-closed {every ring and chain description of the project rea
     set faults
 } -result {}
 
+test ring-fanout-garbled {fan-out keys on a ring, no copies, one value, an unknown sink and a negative wire fail} -body {
+    lmap name {ring copies short sink wire} {
+        catch {description chain_fanout_bad_$name} message
+        set message
+    }
+} -match glob -result [list {*fanout is a key of a chain, not of a ring} {*fanout copies must be at least 1: 0} \
+    {*fanout must be two values, {COPIES WIRE}, not '2'} {unknown cell nokit *} {*driver wire must be at least 0: -0.001}]
+
+test ring-fanout-instances {side copies on every net that feeds a stage, the sink on the last net and the driver before in} -body {
+    set description [description chain_fanout_two]
+    set stages [::hedrift::ring::stages $description]
+    lmap stage [::hedrift::ring::extra_instances $description $stages] {
+        list [dict get $stage instance] [dict get $stage key] [dict get $stage in] [dict get $stage out] \
+            [dict get $stage wire] [dict get $stage ties]
+    }
+} -result [list {S1_1 clkinv_8 in s1_1 0.001 {}} {S1_2 clkinv_8 in s1_2 0.001 {}} {S2_1 nand3_1 n1 s2_1 0.001 {B 1 C 1}} \
+    {S2_2 nand3_1 n1 s2_2 0.001 {B 1 C 1}} {Z1 xnor2_1 n2 z1 0.003 {B 0}} {D1 clkinv_8 src in 0.002 {}}]
+
+# The first stage drives the second and its two side copies on its
+# wire, the second the sink on its own, each edge with the input's own
+# capacitance of that edge
+test ring-fanout-loads {every input on a net loads it with its capacitance of the edge it sees} -body {
+    set path [built_library]
+    set description [description chain_fanout_two]
+    set result [::hedrift::ring::period $description $corner $header -slew 0.03 -fall_slew 0.06]
+    set liberty [::hedrift::calculator::library $path]
+    set nand [dict get $liberty cells sky130_fd_sc_hd__nand3_1 pins A]
+    set xnor [dict get $liberty cells sky130_fd_sc_hd__xnor2_1 pins A]
+    set first  [stage_of $result U1]
+    set second [stage_of $result U2]
+    set problems {}
+    foreach edge {rise fall} {
+        set expected [expr {0.002 + 3 * [dict get $nand ${edge}_capacitance]}]
+        if {abs([dict get $first load $edge] - $expected) > 1e-12} {
+            lappend problems "U1 $edge load [dict get $first load $edge], $expected expected"
+        }
+        set expected [expr {0.004 + [dict get $xnor ${edge}_capacitance]}]
+        if {abs([dict get $second load $edge] - $expected) > 1e-12} {
+            lappend problems "U2 $edge load [dict get $second load $edge], $expected expected"
+        }
+    }
+    list $problems [dict get $result input_slew] [dict get $first fall input_slew] [dict get $first rise input_slew] \
+        [expr {[dict get $nand rise_capacitance] != [dict get $nand fall_capacitance]}]
+} -result {{} {rise 0.03 fall 0.06} 0.03 0.06 1}
+
+test ring-fanout-libraries {the walk wants a library for the sink as well} -body {
+    set path [built_library]
+    ::hedrift::ring::walk [description chain_fanout_two] [list $path $path]
+} -returnCodes error -match glob -result {*2 libraries for 2 stages and the sink}
+
+test ring-fanout-views {side copies and the sink stand in the Verilog, SPEF and SDF, the driver does not} -body {
+    set path [built_library]
+    set description [description chain_fanout_two]
+    set verilog [::hedrift::ring::verilog $description]
+    set spef [::hedrift::ring::spef $description $corner [list $path $path $path]]
+    set result [::hedrift::ring::period $description $corner $header]
+    set sdf [::hedrift::ring::sdf $description $result]
+    list [regexp {wire n1, s1_1, s1_2, s2_1, s2_2, z1;} $verilog] \
+        [regexp {sky130_fd_sc_hd__nand3_1 S2_2 \(\.A\(n1\), \.B\(1'b1\), \.C\(1'b1\), \.Y\(s2_2\)\);} $verilog] \
+        [regexp {sky130_fd_sc_hd__xnor2_1 Z1 \(\.A\(out\), \.B\(1'b0\), \.Y\(z1\)\);} $verilog] \
+        [regexp {D1} $verilog] \
+        [regexp {\*D_NET n1 0.002\n\*CONN\n\*I U1:Y O\n\*I U2:A I\n\*I S2_1:A I\n\*I S2_2:A I\n\*CAP\n1 U1:Y 0.002\n\*RES\n1 U1:Y U2:A 0\n2 U1:Y S2_1:A 0\n3 U1:Y S2_2:A 0\n\*END} $spef] \
+        [regexp {\*D_NET s2_1 0.001\n\*CONN\n\*I S2_1:Y O\n\*CAP\n1 S2_1:Y 0.001\n\*END} $spef] \
+        [regexp {\*D_NET in 0.002\n} $spef] \
+        [regexp -all {\(INTERCONNECT } $sdf] [regexp -all {\(IOPATH } $sdf]
+} -result {1 1 1 0 1 1 1 8 2}
+
+test ring-fanout-sta {OpenSTA reads the views of a fan-out chain with no warning and times it as the walk} -body {
+    built_library
+    set check [::hedrift::ring::sta_check [description chain_fanout_two] $corner $header -slew 0.03 -fall_slew 0.06]
+    lmap edge {rise fall} {
+        expr {abs([dict get $check paths $edge difference_pct]) < 0.001}
+    }
+} -result {1 1}
+
 test ring-garbled-period {the period checks a description given as a dict} -body {
     ::hedrift::ring::period {name bad kind ring cells {clkinv_8 clkinv_8} wire 0.002} $corner $header
 } -returnCodes error -match glob -result {*a ring needs an odd number of stages, at least 3, not 2}
 
 test ring-option {an unknown option or a slew of zero fails} -body {
     list [catch {::hedrift::ring::options {-rounds 30}} first] $first \
-        [catch {::hedrift::ring::options {-slew 0}} second] $second
-} -match glob -result {1 {*unknown option -rounds*} 1 {*slew must be above 0*}}
+        [catch {::hedrift::ring::options {-slew 0}} second] $second \
+        [catch {::hedrift::ring::options {-fall_slew 0}} third] $third
+} -match glob -result {1 {*unknown option -rounds*} 1 {*slew must be above 0*} 1 {*falling input slew must be above 0*}}
 
 test ring-units {a library in other units than ns and pF is refused} -body {
     set text [::hedrift::read_text [case_path ring_settle_20.lib]]
@@ -413,7 +500,7 @@ test ring-side-state-group {a mux2i_1 stage takes the group, delays and sdf_cond
     set text [::hedrift::ring::sdf $description $result]
     set stage [stage_of $result U1]
     set slew [dict get $stage fall input_slew]
-    set load [dict get $stage load]
+    set load [dict get $stage load fall]
     set tied  [::hedrift::calculator::lookup $path sky130_fd_sc_hd__mux2i_1 Y A0 fall $slew $load !A1&!S]
     set other [::hedrift::calculator::lookup $path sky130_fd_sc_hd__mux2i_1 Y A0 fall $slew $load A1&!S]
     set rise [format %.10f [dict get $stage rise delay]]

@@ -319,6 +319,40 @@ test ringsim-chain-edge {the chain is driven by the declared edge, 0.05 ns betwe
         [expr {2 * $count + 1}]
 } -result {39 {0 0} 0 0.0500 0.0500 39}
 
+# A driven fan-out chain: the source on src, the driver into in, side
+# copies and the sink with their own wires, and the 20-80% time of
+# both edges at in measured on the supply's own levels
+test ringsim-chain-driven {a driven chain's deck drives src, holds every instance and measures the slews at in} -body {
+    set description [::hedrift::ring::read [case_path chain_fanout_two.tcl]]
+    set job [::hedrift::ringsim::chain_job $description $fresh 0.05 {expected 0.3} driven]
+    set deck [dict get $job text]
+    list [regexp -all -line {^Vin src 0 pwl\(} $deck] [regexp -all -line {^XD1 +src 0 0 vpwr vpwr in } $deck] \
+        [regexp -all -line {^X[USZ][0-9_]+ } $deck] [regexp -inline -line {^Cin +in +0 .*$} $deck] \
+        [regexp -inline -line {^Cz1 +z1 +0 .*$} $deck] \
+        [regexp -all -inline -line {^let (?:rise|fall)_(?:first|last) = .*$} $deck] \
+        [regexp -all -inline -line {^meas tran (?:rise|fall)_slew .*$} $deck] [dict get $job expect]
+} -result [list 1 1 7 {{Cin    in   0 2e-15}} {{Cz1    z1   0 3e-15}} \
+    {{let rise_first = v(vpwr)[0] * 0.2} {let rise_last = v(vpwr)[0] * 0.8} {let fall_first = v(vpwr)[0] * 0.8} {let fall_last = v(vpwr)[0] * 0.2}} \
+    {{meas tran rise_slew trig v(in) val=$&rise_first rise=1 targ v(in) val=$&rise_last rise=1} {meas tran fall_slew trig v(in) val=$&fall_first fall=1 targ v(in) val=$&fall_last fall=1}} \
+    {rise_delay fall_delay rise_slew fall_slew}]
+
+test ringsim-chain-undriven-unchanged {a chain without a driver keeps its source on in and measures no slew} -body {
+    set deck [::hedrift::ringsim::chain_deck $pair $fresh 0.05]
+    list [regexp -all -line {^Vin in 0 pwl\(} $deck] [regexp -all {_slew} $deck] \
+        [dict get [::hedrift::ringsim::chain_job $pair $fresh 0.05 {} plain] expect]
+} -result {1 0 {rise_delay fall_delay}}
+
+# 30 ps over a slew derate of 0.5 is a table slew of 60 ps
+test ringsim-chain-slews {slews at in are table slews in ns, and a missing one fails} -body {
+    set description [::hedrift::ring::read [case_path chain_fanout_two.tcl]]
+    set results {driven {rise_delay 1e-10 fall_delay 2e-10 rise_slew 3e-11 fall_slew 2e-11}}
+    list [dict map {edge value} [::hedrift::ringsim::chain_slews $description $results driven {slew_derate_from_library 0.5}] {
+              format %.4g $value
+          }] \
+        [catch {::hedrift::ringsim::chain_slews $description {driven {rise_slew 3e-11}} driven {slew_derate_from_library 1}} message] \
+        $message
+} -result {{rise 0.06 fall 0.04} 1 {chain chain_fanout_two: no slew of the falling input at net in}}
+
 # a stand-in for the step error of ngspice at a stop time
 set chainStepError {doAnalyses: TRAN:  Timestep too small; time = 2.9e-09, timestep = 1.25e-24: trouble with node "vin#branch"}
 
