@@ -2,7 +2,11 @@
 # characterise.tcl  NLDM tables, capacitance and leakage of cells
 # ------------------------------------------------------------------
 
-namespace eval ::hedrift::characterise {}
+namespace eval ::hedrift::characterise {
+    # share of the median edge asymmetry of the charge before the input
+    # threshold that the pin's rise and fall capacitance take on
+    variable edgeShare 0.5
+}
 
 # ------------------------------------------------------------------
 # grid files
@@ -456,6 +460,53 @@ proc ::hedrift::characterise::point_values {values points corner group header} {
 }
 
 # ------------------------------------------------------------------
+# pin capacitance
+# ------------------------------------------------------------------
+# (rise - fall) / (rise + fall) of the receiver capacitance before the
+# input threshold at every grid point of a group
+proc ::hedrift::characterise::asymmetries {found rows columns} {
+    set values {}
+    for {set i 0} {$i < $rows} {incr i} {
+        for {set j 0} {$j < $columns} {incr j} {
+            set rise [dict get $found r_${i}_$j receiver1]
+            set fall [dict get $found f_${i}_$j receiver1]
+            if {!($rise > 0 && $fall > 0)} {
+                ::hedrift::fail "grid point ${i}_$j: receiver capacitance before the threshold is\
+                                 $rise on a rising and $fall on a falling input, not both above zero"
+            }
+            lappend values [expr {($rise - $fall) / ($rise + $fall)}]
+        }
+    }
+    return $values
+}
+
+proc ::hedrift::characterise::median {values} {
+    if {![llength $values]} {
+        ::hedrift::fail "median of no values"
+    }
+    set sorted [lsort -real $values]
+    set middle [expr {[llength $sorted] / 2}]
+    if {[llength $sorted] % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# Returns {capacitance rise_capacitance fall_capacitance}. The mean of
+# the two edges is the charge over the swing. A receiving input draws
+# more of its charge before the threshold on one edge than on the
+# other, which moves its driver's 50% crossing, while the rest of the
+# charge slows the tail of the edge that the next stage sees, so the
+# two edges part by edgeShare of the median asymmetry of the charge
+# before the threshold.
+proc ::hedrift::characterise::edge_capacitances {rise fall asymmetries} {
+    variable edgeShare
+    set mean [expr {($rise + $fall) / 2.0}]
+    set part [expr {$edgeShare * [median $asymmetries]}]
+    return [list $mean [expr {$mean * (1.0 + $part)}] [expr {$mean * (1.0 - $part)}]]
+}
+
+# ------------------------------------------------------------------
 # leakage
 # ------------------------------------------------------------------
 proc ::hedrift::characterise::leakage_job {name corner cellDef} {
@@ -567,6 +618,7 @@ proc ::hedrift::characterise::assemble {key cellDef grid plan results corner hea
     set timing {}
     set power {}
     set capacitance {}
+    set asymmetry {}
     set maxLoad 0.0
     set maxSlew ""
     foreach group [dict get $cellDef groups] {
@@ -583,6 +635,8 @@ proc ::hedrift::characterise::assemble {key cellDef grid plan results corner hea
             ::hedrift::fail "$key: group $id was not swept"
         }
         set tables [group_tables $entry $group $found]
+        set rows [llength [dict get $entry index_1]]
+        set columns [llength [dict get $entry index_2]]
 
         # timing and power groups
         set common [dict create pin $output related_pin [dict get $group related] \
@@ -607,7 +661,9 @@ proc ::hedrift::characterise::assemble {key cellDef grid plan results corner hea
         dict set energy fall_power [dict get $tables fall_power]
         lappend power $energy
 
-        # pin capacitance at the first grid point, largest over groups
+        # charge over the swing at the first grid point, largest over
+        # groups, and the edge asymmetry of the charge before the input
+        # threshold at every grid point
         set pin [dict get $group related]
         foreach edge {rise fall} {
             set value [dict get $found [string index $edge 0]_0_0 cin]
@@ -615,6 +671,7 @@ proc ::hedrift::characterise::assemble {key cellDef grid plan results corner hea
                 dict set capacitance $pin $edge $value
             }
         }
+        dict lappend asymmetry $pin {*}[asymmetries $found $rows $columns]
         set maxLoad [expr {max($maxLoad, [lindex [dict get $entry index_2] end])}]
         set lastSlew [lindex [dict get $entry index_1] end]
         if {$maxSlew eq "" || $lastSlew < $maxSlew} {
@@ -628,9 +685,9 @@ proc ::hedrift::characterise::assemble {key cellDef grid plan results corner hea
         if {![dict exists $capacitance $pin]} {
             ::hedrift::fail "$key: input $pin has no timing group, so no capacitance was measured"
         }
-        set rise [dict get $capacitance $pin rise]
-        set fall [dict get $capacitance $pin fall]
-        dict set pins $pin [dict create direction input capacitance [expr {($rise + $fall) / 2.0}] \
+        lassign [edge_capacitances [dict get $capacitance $pin rise] [dict get $capacitance $pin fall] \
+                     [dict get $asymmetry $pin]] mean rise fall
+        dict set pins $pin [dict create direction input capacitance $mean \
             rise_capacitance $rise fall_capacitance $fall max_transition $maxSlew]
     }
     dict set pins $output [dict create direction output function [dict get $cellDef function] \

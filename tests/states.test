@@ -65,10 +65,12 @@ test states-tables-missing-point {a point missing from the run fails} -body {
 # pin capacitance over several groups
 # ------------------------------------------------------------------
 # xnor2_1 assembled from made-up point values, one 1 by 1 table a
-# group: the capacitance of each input edge is the largest over the
-# pin's two groups, which lies in the first group for one edge and in
-# the second for the other.
-proc assembled_pins {capacitances} {
+# group: the charge over the swing of each input edge is the largest
+# over the pin's two groups, which lies in the first group for one edge
+# and in the second for the other, and the pin's capacitance is the
+# mean of the two. receivers gives the receiver capacitance before the
+# threshold of each edge in a group, 0.01 pF where it is not given.
+proc assembled_pins {capacitances {receivers {}}} {
     set cellDef [::hedrift::cell xnor2_1]
     set grid {}
     set plan {}
@@ -83,6 +85,9 @@ proc assembled_pins {capacitances} {
                 dict set found ${edge}_0_0 $figure 0.01
             }
             dict set found ${edge}_0_0 cin [dict get $capacitances $id $kind]
+            if {[dict exists $receivers $id $kind]} {
+                dict set found ${edge}_0_0 receiver1 [dict get $receivers $id $kind]
+            }
         }
         dict set results made/$id $found
     }
@@ -92,13 +97,13 @@ proc assembled_pins {capacitances} {
     set pins {}
     foreach pin {A B} {
         set entry [dict get $cell pins $pin]
-        lappend pins $pin [dict get $entry rise_capacitance] [dict get $entry fall_capacitance] \
-            [format %.6g [dict get $entry capacitance]]
+        lappend pins $pin [format %.6g [dict get $entry rise_capacitance]] \
+            [format %.6g [dict get $entry fall_capacitance]] [format %.6g [dict get $entry capacitance]]
     }
     return $pins
 }
 
-test states-pin-capacitance-largest {each input edge takes the largest capacitance over its pin's groups, in either order} -setup {
+test states-pin-capacitance-largest {each input edge takes the largest charge over its pin's groups, in either order, for the mean} -setup {
     rename ::hedrift::characterise::point_values ::hedrift::characterise::point_values_kept
     proc ::hedrift::characterise::point_values {values points corner group header} {
         return $values
@@ -113,7 +118,51 @@ test states-pin-capacitance-largest {each input edge takes the largest capacitan
 } -cleanup {
     rename ::hedrift::characterise::point_values {}
     rename ::hedrift::characterise::point_values_kept ::hedrift::characterise::point_values
-} -result {A 0.0024 0.0031 0.00275 B 0.0030 0.0022 0.0026}
+} -result {A 0.00275 0.00275 0.00275 B 0.0026 0.0026 0.0026}
+
+# Asymmetries (0.003 - 0.001) / 0.004 = 0.5 and (0.002 - 0.002) / 0.004
+# = 0 on A, whose median is 0.25, and -0.5 and -0.2 on B, median -0.35:
+# A parts by 0.5 * 0.25, B by 0.5 * -0.35 around the mean.
+test states-pin-capacitance-edges {the edges part around the mean by half the median asymmetry of the pin's groups} -setup {
+    rename ::hedrift::characterise::point_values ::hedrift::characterise::point_values_kept
+    proc ::hedrift::characterise::point_values {values points corner group header} {
+        return $values
+    }
+} -body {
+    assembled_pins {
+        A_B0 {rise 0.0020 fall 0.0031}
+        A_B1 {rise 0.0024 fall 0.0027}
+        B_A0 {rise 0.0030 fall 0.0019}
+        B_A1 {rise 0.0026 fall 0.0022}
+    } {
+        A_B0 {rise 0.003 fall 0.001}
+        A_B1 {rise 0.002 fall 0.002}
+        B_A0 {rise 0.001 fall 0.003}
+        B_A1 {rise 0.0016 fall 0.0024}
+    }
+} -cleanup {
+    rename ::hedrift::characterise::point_values {}
+    rename ::hedrift::characterise::point_values_kept ::hedrift::characterise::point_values
+} -result [list A [format %.6g [expr {0.00275 * 1.125}]] [format %.6g [expr {0.00275 * 0.875}]] 0.00275 \
+               B [format %.6g [expr {0.0026 * 0.825}]] [format %.6g [expr {0.0026 * 1.175}]] 0.0026]
+
+test states-edge-capacitances-order {the median asymmetry is the same in either order, and a falling edge can take the larger share} -body {
+    lmap asymmetries {{0.1 0.3 0.2} {0.3 0.2 0.1} {-0.1 -0.3 -0.2 -0.4}} {
+        lmap value [::hedrift::characterise::edge_capacitances 0.004 0.002 $asymmetries] {format %.6g $value}
+    }
+} -result {{0.003 0.0033 0.0027} {0.003 0.0033 0.0027} {0.003 0.002625 0.003375}}
+
+test states-asymmetry-not-positive {a receiver capacitance of zero before the threshold fails} -body {
+    ::hedrift::characterise::asymmetries {r_0_0 {receiver1 0.002} f_0_0 {receiver1 0.0}} 1 1
+} -returnCodes error -match glob -result {*grid point 0_0*not both above zero*}
+
+test states-asymmetry-missing {a grid point without its receiver capacitance fails} -body {
+    ::hedrift::characterise::asymmetries {r_0_0 {receiver1 0.002}} 1 1
+} -returnCodes error -match glob -result {*f_0_0*}
+
+test states-median-empty {a pin without asymmetries has no median} -body {
+    ::hedrift::characterise::median {}
+} -returnCodes error -match glob -result {*median of no values*}
 
 # ------------------------------------------------------------------
 # points of a grid entry
