@@ -268,6 +268,7 @@ for {set index 0} {$index < [llength $first]} {incr index} {
 say ""
 say "## ageing shift error %, each definition"
 say $head
+set largestShift [dict create]
 for {set index 0} {$index < [llength $first]} {incr index} {
     set row [lindex $first $index]
     set fresh [::hedrift::paths::fresh_corner [dict get $row corner]]
@@ -285,7 +286,12 @@ for {set index 0} {$index < [llength $first]} {incr index} {
         }
         set tables [expr {[dict get $aged tables] - [dict get $base tables]}]
         set run [expr {[dict get $aged transient] - [dict get $base transient]}]
-        append line [format " %+10.2f" [expr {100.0 * ($tables / $run - 1.0)}]]
+        set error [expr {100.0 * ($tables / $run - 1.0)}]
+        append line [format " %+10.2f" $error]
+        set key [list [dict get $aged set] $definition]
+        if {![dict exists $largestShift $key] || abs($error) > [dict get $largestShift $key]} {
+            dict set largestShift $key [expr {abs($error)}]
+        }
     }
     say $line
 }
@@ -302,6 +308,16 @@ foreach set [dict keys $sets] {
             }
         }
         append line [format " %s %.2f" $definition [expr {100.0 * $largest}]]
+    }
+    say $line
+}
+
+say ""
+say "## largest error % of each set, ageing shifts"
+foreach set [dict keys $sets] {
+    set line [format "%-8s" $set]
+    foreach definition $definitions {
+        append line [format " %s %.2f" $definition [dict get $largestShift [list $set $definition]]]
     }
     say $line
 }
