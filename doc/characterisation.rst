@@ -25,7 +25,9 @@ Thresholds, slew derate and units are read from the header of the kit's tt Liber
    * - slew
      - output 20% to 80% time, divided by the derate (1.0)
    * - pin capacitance
-     - charge delivered by the input source over the swing at the first grid point, for each input edge; the largest over the pin's timing groups
+     - charge delivered by the input source over the swing at the first grid point, for each input edge, the largest over the pin's timing groups; the mean of the two edges is the pin's ``capacitance``
+   * - rise and fall capacitance
+     - ``capacitance`` times 1 + m/2 (``rise_capacitance``) and 1 - m/2 (``fall_capacitance``), where m is the median over every grid point of the pin's timing groups of (C1r - C1f) / (C1r + C1f), and C1r and C1f are the receiver capacitances before the threshold of a rising and a falling input (section 4 of the rings and chains datasheet)
    * - receiver capacitance
      - charge delivered by the input source from the start of the edge to its 50% crossing, over that voltage step (receiver_capacitance1), and from there to the end of the window, over the rest (receiver_capacitance2), for each input edge and every grid point of the timing group
    * - internal energy

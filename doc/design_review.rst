@@ -647,3 +647,20 @@ A review of main at commit 50af07a measured the landing from outside and found t
      - doc/derate.rst gives the figures of the run of ``make derate`` at 21eb149; reports/kit_medians.txt, written by bench/kit_medians.tcl from ``signoff``'s report.json, gives the kit medians of a named run; the rings tables were restored (section 12); the README example and the comments were mended.
      - the documents parse under docutils 0.19
 
+15. Cases of the repairs of input capacitance and load limits
+=============================================================
+
+Each case below was filed as an issue with its failing case, and is listed with its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Paths whose every net carries four inputs missed transient runs by 12% to 16% at every corner, because rise_capacitance equalled fall_capacitance.
+     - high
+     - The edges part around the charge over the swing by half the median asymmetry of the charge before the threshold.
+     - ``hedrift paths`` (fan-out set); states-pin-capacitance-edges

@@ -7,7 +7,24 @@ hedrift rings and chains
 
 A ring is an odd list of cells of cells/sky130_fd_sc_hd.tcl, each driven at its ring input with its side inputs tied as that file gives, with a wire capacitance on every net. A chain is the same list left open and driven by the declared input edge of the characterisation (templates/edge.tcl). Both are described by a small file in rings/, and four views are written from one description: Verilog, SPEF of the wire capacitances, SDF, and an ngspice deck of the whole ring or chain at transistor level with fresh or aged netlists.
 
-``hedrift ring`` computes the period from the tables. The calculator walks the ring with a rising and a falling wave, each stage's input slew being the previous stage's output slew of the opposite edge and its load the next input's pin capacitance plus the wire, in the timing group of its tied side state, until no slew moves by 0.1% between rounds, for at most 20 rounds. The period is the sum of every stage's rise and fall delays. A chain is walked once for a rising and once for a falling input edge. The walk can also load a stage with the next input's receiver capacitance of the first half of the edge, or of the whole edge, looked up at the slew the stage hands on and the next stage's own load, and it repeats each stage's lookup until its load moves by less than 0.01%. The study of section 4 chose the pin capacitance, which is also the load that OpenSTA takes. The SDF holds every instance's IOPATH rise and fall delays at the converged slews, with ``COND`` where the arc has a ``when``, and zero interconnect delays.
+A chain can also carry fan-out. The description keys are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Key
+     - Meaning
+   * - ``fanout {COPIES WIRE}``
+     - every net that feeds a stage, net in as well, carries COPIES inputs of that stage's cell, the stage's own and side copies tied as the ring ties, each side copy with WIRE pF on its own output
+   * - ``driver {CELL WIRE}``
+     - the declared edge drives net src, and CELL drives net in with WIRE pF of its own; the chain is timed from net in at the 20% to 80% times that its run measures there, divided by the slew derate
+   * - ``sink {CELL WIRE}``
+     - one CELL on the last net, with WIRE pF on its own output
+
+The side copies and the sink stand in the Verilog, SPEF and SDF views. The driver stands only in the transistor deck, because the views time the chain from port in.
+
+``hedrift ring`` computes the period from the tables. The calculator walks the ring with a rising and a falling wave, each stage's input slew being the previous stage's output slew of the opposite edge and its load the wire plus the ``rise_capacitance`` or ``fall_capacitance`` of every input on its net for the edge that the input sees, as OpenSTA takes them, in the timing group of its tied side state, until no slew moves by 0.1% between rounds, for at most 20 rounds. The period is the sum of every stage's rise and fall delays. A chain is walked once for a rising and once for a falling input edge. The walk can also load a stage with the next input's receiver capacitance of the first half of the edge, or of the whole edge, looked up at the slew the stage hands on and the next stage's own load, and it repeats each stage's lookup until its load moves by less than 0.01%. The study of section 4 chose the pin capacitances, which are also the load that OpenSTA takes. The SDF holds every instance's IOPATH rise and fall delays at the converged slews, with ``COND`` where the arc has a ``when``, and zero interconnect delays.
 
 ``hedrift ringsim`` runs the ring deck from an initial condition, skips two periods and takes the mean period over the next eight, at a maximum step of one twentieth of the expected stage delay. The same ring is run again at half the step and from a second start state, and the larger relative difference is the run's precision. The fresh and aged runs are written as a frequency file (CSV) with the fields of the design's section 11 and that precision. The stress voltage and the sense supply are separate fields and separate arguments, and one function writes the supply into every ring and chain deck, taking only the sense supply.
 
@@ -21,6 +38,8 @@ Each stage takes the timing group of its tied side state, so a mux2i_1 stage (A1
 The timed-path gate (``hedrift paths``, run in CI) compares every ring's period from the tables with its transient run, and every chain's delay from OpenSTA with its transient run, both with the walk's SDF and with the Liberty and the SPEF alone, which is the delay a user of the Liberty gets. The bound is 10% for every row, and a row outside it fails the gate. No list excuses a row. For ring-oscillator correlation the figure that counts is the ageing shift, so the shift from the tables (aged less fresh) of every ring and chain must also lie within 10% of its transient shift. The gate fails when a corner it needs is missing from corners/built.tcl, or a built library it reads is missing or lacks a cell, before any run. A cell whose model cannot be brought inside the bound can be left out of a corner only as a whole, in corners/built.tcl, with a row on signoff/pending naming it and its measured error. The hand calculation of tests/ring.test checks the 11-stage clkinv_8 ring's period against 2 N times the mean of its rise and fall stage delays, looked up by hand from the Liberty tables.
 
 The declared input edge and its blend of 0.15 were chosen on the CI ring set of rings/ (section 4), which the gate then checks, so a second set in rings/heldout/ was written and committed (commit 3647ec1) before any of its runs, and is gated alike. It holds six one-cell rings of 5 to 9 stages, one a cell, two mixed rings of 7 and 11 stages holding all six cells, and a 7-stage chain of all six cells, with wires from 0.5 fF to 20 fF. The CI set runs at the four CI corners below, and the held-out set at those and at ss_100C_1v60, ss_100C_1v60_aged_p50_n20 and ff_n40C_1v95.
+
+Every ring and chain of those two sets has one input a net, so a receiving input's rise and fall capacitance cancel in a ring's period and make a small part of a chain's load. The fan-out set in rings/fanout/ times the ordinary path of a design, in which each stage drives several inputs. It holds two six-stage chains, nand3_1 and clkinv_8 alternating (fanout_nand3_1) and a21oi_2, clkinv_8, xnor2_1, clkinv_8, o211ai_1, clkinv_8 (fanout_mixed), each with four inputs a net, 2 fF of wire on every net and on every side copy, a clkinv_8 driver and a nand3_1 sink. It runs at every corner of corners/built.tcl and is gated as the other sets, both OpenSTA rows and the ageing shifts.
 
 3. Results
 ==========
@@ -402,7 +421,86 @@ The table gives the largest error of each model over the CI set and over the stu
 
 The ring edge with the receiver load (blend 1, first) brings the clkinv_8 ring within 2.3% of its transient run, but leaves the rings of the larger cells (a21oi_2, mux2i_1, o211ai_1, xnor2_1) 2.9% to 6.8% slow and the shifts up to 20% off, and with the pin load the ring edge makes the rings up to 14% slow. Each stage's real input edge follows its own driver, a strong clkinv_8 giving a longer tail than a weak a21oi_2 or mux2i_1, and one library edge must serve every driver. Blend 0.15 with the pin load gave the smallest largest error over the CI set, figures and shifts together (6.49%). The study's own rings were not used in the choice, and its largest errors there are 8.86% (the chain's rising input, 7.56% with the ramp too) and 6.04%.
 
-The chosen model is thus the declared edge of templates/edge.tcl, written by ``hedrift edge -ring rings/ring_clkinv_8.tcl -corner tt_025C_1v80 -blend 0.15``, with the pin capacitance as the load. The same edge drives the chains' transient runs and ``signoff``'s arcs check, and each Liberty file states it as its ``normalized_driver_waveform``. With the pin load, the walk and OpenSTA load a stage alike. OpenSTA 3.1.0 does not use the receiver tables with NLDM delay tables, under its default or its ``ccs_ceff`` delay calculator, which tests/receiver.test checks on a clkinv_8 driving a clkinv_8 (receiver-sta-two-stage), so the receiver tables would have given OpenSTA and the walk two answers from one Liberty. The goal of 3% a figure and 5% a shift is not met, and stands on signoff/pending as goal:ring-stage.
+The chosen model is thus the declared edge of templates/edge.tcl, written by ``hedrift edge -ring rings/ring_clkinv_8.tcl -corner tt_025C_1v80 -blend 0.15``, with the pin capacitances as the load (section 4.1). The same edge drives the chains' transient runs and ``signoff``'s arcs check, and each Liberty file states it as its ``normalized_driver_waveform``. With the pin load, the walk and OpenSTA load a stage alike. OpenSTA 3.1.0 does not use the receiver tables with NLDM delay tables, under its default or its ``ccs_ceff`` delay calculator, which tests/receiver.test checks on a clkinv_8 driving a clkinv_8 (receiver-sta-two-stage), so the receiver tables would have given OpenSTA and the walk two answers from one Liberty. The goal of 3% a figure and 5% a shift is not met, and stands on signoff/pending as goal:ring-stage.
+
+4.1 Capacitance of each edge
+----------------------------
+
+A receiving input draws its charge unevenly over its edge. Before the input threshold it draws the charge that moves its driver's 50% crossing, and the rest slows the tail of the edge that the next stage sees. When the receiver's own output is light and its input slow, it draws much more before the threshold on a rising input than on a falling one (clkinv_8 at tt_025C_1v80, 0.5 fF and 1.5 ns: 21.5 fF against 13.3 fF for each half of the swing, where the whole swing gives 18.0 fF). With one value for both edges, a net of four such inputs is timed 12% to 16% off at every corner, too slow where the inputs see a falling edge and too fast where they see a rising one.
+
+Each pin therefore keeps the charge over the swing as the mean of its ``rise_capacitance`` and ``fall_capacitance``, which a ring's alternating edges sum, and parts the two by a share k of m, the median over every grid point of the pin's timing groups of (C1r - C1f) / (C1r + C1f), where C1r and C1f are the receiver capacitances before the threshold of a rising and a falling input. The rising edge takes the mean times 1 + k m and the falling edge the mean times 1 - k m. k = 1 gives each edge its full share of the charge before the threshold, and k = 0 gives both edges the charge over the swing.
+
+``tclsh bench/pin_capacitance.tcl 7 REPORT {share/0 first share/0.3 share/0.4 share/0.5 share/0.6 share/0.7 share/1}`` writes each built library again with the capacitances of each k, and of the receiver capacitance before the threshold alone (first), and walks every set on the transient runs of ``hedrift paths`` at every corner, with two fan-out chains of its own in bench/rings/fanout/, committed at d6d2cd7 before any of their runs. Its report is reports/pin_capacitance.txt. The table gives the largest error of each definition over each set, in %, figures and ageing shifts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Definition
+     - CI
+     - CI shift
+     - fan-out
+     - fan-out shift
+     - held out, figure / shift
+     - study, figure / shift
+   * - k = 0 (swing)
+     - 5.63
+     - 6.50
+     - 16.35
+     - 17.56
+     - 5.06 / 7.72
+     - 13.52 / 12.26
+   * - first
+     - 10.17
+     - 9.82
+     - 12.57
+     - 15.87
+     - 9.89 / 11.07
+     - 10.14 / 14.49
+   * - k = 0.3
+     - 5.66
+     - 7.18
+     - 11.28
+     - 10.52
+     - 5.53 / 7.87
+     - 9.50 / 7.46
+   * - k = 0.4
+     - 5.66
+     - 7.52
+     - 9.72
+     - 8.17
+     - 5.69 / 8.03
+     - 8.24 / 6.80
+   * - k = 0.5
+     - 5.67
+     - 7.86
+     - 8.16
+     - 8.65
+     - 5.85 / 8.24
+     - 7.19 / 7.53
+   * - k = 0.6
+     - 5.68
+     - 8.20
+     - 6.59
+     - 9.82
+     - 6.01 / 8.52
+     - 6.14 / 8.27
+   * - k = 0.7
+     - 5.68
+     - 8.54
+     - 5.28
+     - 10.98
+     - 6.17 / 8.79
+     - 5.10 / 9.01
+   * - k = 1
+     - 5.70
+     - 9.55
+     - 6.85
+     - 14.48
+     - 6.64 / 9.89
+     - 5.18 / 11.16
+
+k = 0.5 gives the smallest largest error over the CI and fan-out sets, figures and shifts together, and is the share that characterisation uses (``characterise::edgeShare``). A larger k brings the fan-out figures closer and moves their ageing shifts further. The held-out set and the study's own chains took no part in the choice.
 
 5. Cost
 =======

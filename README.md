@@ -43,7 +43,7 @@ The commands of `bin/hedrift` built so far are listed below. One table in bin/he
 | Command | What it does |
 |---|---|
 | `hedrift grid -corner C -cells {...}` | chooses the index vectors of every timing group over the fresh corner and every aged twin of corners/built.tcl, refining at midpoints and at the thirds of the last interval of each axis, and writes grids/C/CELL.tcl |
-| `hedrift characterise -corner C -cells {...}` | measures delay, slew, internal energy, pin capacitance and leakage on the committed grid, validates every timing group on 8 points off the grid, and writes build/lib/hedrift_C.lib without any group that misses |
+| `hedrift characterise -corner C -cells {...}` | measures delay, slew, internal energy, the pin capacitance of each input edge and leakage on the committed grid, validates every timing group on 8 points off the grid, and writes build/lib/hedrift_C.lib without any group that misses |
 | `hedrift gate` | the validation gate: every group in a written library passes, and every group left out stands on signoff/pending |
 | `hedrift build` | netlists of every cell at every corner, then `characterise` for every corner of corners/built.tcl, printing decks done of total and cache hits as it goes |
 | `hedrift netlists -corner C` | the cell netlists that hedrift and `signoff` both simulate, in build/netlists/C/ |
@@ -52,7 +52,7 @@ The commands of `bin/hedrift` built so far are listed below. One table in bin/he
 | `hedrift map` | a 4-bit adder and parity tree mapped by Yosys with every built library and timed by OpenSTA |
 | `hedrift ring -ring rings/ring_mixed.tcl -corner tt_025C_1v80 -dvth_p 0.05 -dvth_n 0.02` | a ring's period or a chain's delays from the tables, fresh and aged, with its Verilog, SPEF, SDF and ngspice views in build/rings/ (UC2) |
 | `hedrift ringsim -rings {...} -corner C -dvth_p V -dvth_n V -stress_voltage V -stress_temp C -out F` | transient runs of rings, fresh and aged, with their measured precision, written as a frequency file closed by an `end` line; with `-law` and `-schedule` the stress voltage and temperature come from the schedule, and a differing `-stress_voltage` or `-stress_temp` is refused |
-| `hedrift paths` | the timed-path gate: every ring and chain of rings/ at the four CI corners, and of the held-out set rings/heldout/ at those and at ss_100C_1v60 fresh and aged and ff_n40C_1v95, against its transient run within 10% with no list of excused rows, chains timed by OpenSTA both with the walk's SDF and with the Liberty alone, and the ageing shift of each from the tables within 10% of the transient shift |
+| `hedrift paths` | the timed-path gate: every ring and chain of rings/ at the four CI corners, of the held-out set rings/heldout/ at those and at ss_100C_1v60 fresh and aged and ff_n40C_1v95, and of the fan-out set rings/fanout/ (chains whose every net carries four inputs, driven by a cell) at every built corner, against its transient run within 10% with no list of excused rows, chains timed by OpenSTA both with the walk's SDF and with the Liberty alone, and the ageing shift of each from the tables within 10% of the transient shift |
 | `hedrift edge -ring rings/ring_clkinv_8.tcl -corner tt_025C_1v80 -blend 0.15` | the declared input edge of every arc and chain deck, normalised from the ring's own nets, taken `-blend` of the way from a linear ramp to that edge, and written to templates/edge.tcl |
 | `hedrift shift -law tests/cases/law_example.txt -schedule {ramp 1.8 2.4}` | the threshold shift of each device type after a stress history |
 | `hedrift sense -ring rings/ring_clkinv_8.tcl -corner tt_025C_1v80 -dvth_p 0.05 -dvth_n 0.02` | the apparent added delay per gate at sense supplies of 1.2 V to 1.8 V; it must fall strictly as the supply rises |
