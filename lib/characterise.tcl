@@ -607,10 +607,40 @@ proc ::hedrift::characterise::validation_jobs {corner cellKeys grids header} {
         set cellDef [::hedrift::cell $key]
         set grid [dict get $grids $key]
         foreach group [dict get $cellDef groups] {
-            lappend jobs {*}[::hedrift::validate::jobs $corner $key $group [dict get $grid [dict get $group id]] $header]
+            lappend jobs {*}[::hedrift::validate::jobs $corner $key $group [limited_entry $cellDef $grid $group] $header]
         }
     }
     return $jobs
+}
+
+# A group's grid entry with the output's limits, where validation
+# takes a point of its own
+proc ::hedrift::characterise::limited_entry {cellDef grid group} {
+    set entry [dict get $grid [dict get $group id]]
+    dict set entry limit [output_limits $cellDef $grid]
+    return $entry
+}
+
+# {max_transition max_capacitance} of the output: the smallest last
+# slew index over the cell's groups, and the largest last load index
+proc ::hedrift::characterise::output_limits {cellDef grid} {
+    set maxSlew ""
+    set maxLoad ""
+    foreach group [dict get $cellDef groups] {
+        set id [dict get $group id]
+        if {![dict exists $grid $id]} {
+            ::hedrift::fail "[dict get $cellDef name]: the grid has no group $id"
+        }
+        set lastSlew [lindex [dict get $grid $id index_1] end]
+        set lastLoad [lindex [dict get $grid $id index_2] end]
+        if {$maxSlew eq "" || $lastSlew < $maxSlew} {
+            set maxSlew $lastSlew
+        }
+        if {$maxLoad eq "" || $lastLoad > $maxLoad} {
+            set maxLoad $lastLoad
+        }
+    }
+    return [list $maxSlew $maxLoad]
 }
 
 proc ::hedrift::characterise::assemble {key cellDef grid plan results corner header} {
@@ -619,8 +649,6 @@ proc ::hedrift::characterise::assemble {key cellDef grid plan results corner hea
     set power {}
     set capacitance {}
     set asymmetry {}
-    set maxLoad 0.0
-    set maxSlew ""
     foreach group [dict get $cellDef groups] {
         set id [dict get $group id]
         set entry [dict get $grid $id]
@@ -672,12 +700,8 @@ proc ::hedrift::characterise::assemble {key cellDef grid plan results corner hea
             }
         }
         dict lappend asymmetry $pin {*}[asymmetries $found $rows $columns]
-        set maxLoad [expr {max($maxLoad, [lindex [dict get $entry index_2] end])}]
-        set lastSlew [lindex [dict get $entry index_1] end]
-        if {$maxSlew eq "" || $lastSlew < $maxSlew} {
-            set maxSlew $lastSlew
-        }
     }
+    lassign [output_limits $cellDef $grid] maxSlew maxLoad
 
     # pins
     set pins {}
@@ -726,7 +750,7 @@ proc ::hedrift::characterise::validation {corner cellKeys library header {result
         set timing {}
         set power {}
         foreach group [dict get $cellDef groups] arc [dict get $cell timing] energy [dict get $cell power] {
-            set entry [dict get $grid [dict get $group id]]
+            set entry [limited_entry $cellDef $grid $group]
             set simulated [::hedrift::validate::simulated $results $corner $key $group $entry $header]
             set groupRows [::hedrift::validate::compare $corner $key $group $arc $simulated]
             lappend rows {*}$groupRows

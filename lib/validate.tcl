@@ -169,7 +169,10 @@ proc ::hedrift::validate::points {index1 index2 {count ""} {seed ""}} {
 # ------------------------------------------------------------------
 # Deck points of a grid entry in seconds and farads; index_slew and
 # index_load keep the point in library units. The expected delay sets
-# the stop time and is given only when the grid file holds delays.
+# the stop time and is given only when the grid file holds delays. An
+# entry with a limit {SLEW LOAD} (the output's max_transition and
+# max_capacitance) is also validated there, the corner of the legal
+# region, which a table may reach only by extrapolation.
 proc ::hedrift::validate::deck_points {entry header} {
     set time [dict get $header time_scale]
     set cap  [dict get $header cap_scale]
@@ -178,6 +181,12 @@ proc ::hedrift::validate::deck_points {entry header} {
     set found [lmap point [points $index1 $index2] {linsert $point 0 v}]
     foreach point [centre_points $entry] {
         lappend found [linsert $point 0 c]
+    }
+    if {[dict exists $entry limit]} {
+        lassign [dict get $entry limit] slew load
+        ::hedrift::number $slew "validate: limit slew" above 0
+        ::hedrift::number $load "validate: limit load" above 0
+        lappend found [list l $slew $load]
     }
     set result {}
     foreach edge {rise fall} {

@@ -643,6 +643,24 @@ test validate-4.1 {the values of the group's one run are kept, and a missing run
         }] [catch {::hedrift::validate::simulated {} $corner clkinv_8 $group $entry $header} message] $message
 } -result {{{0.010 0.040} {0.030 0.015}} 1 {validate: no results for job validate/clkinv_8/A}}
 
+# The output's limits are a point of every group, both edges, once
+test validate-limit-point {an entry with the output's limits is also validated at max_transition and max_capacitance} -body {
+    set header [::hedrift::kit::liberty_header [::hedrift::kit::liberty_path tt_025C_1v80]]
+    set entry [dict replace [inverter_entry] limit {1.5 0.25}]
+    set limits [lmap point [::hedrift::validate::deck_points $entry $header] {
+        expr {[string match l_* [dict get $point id]] ? [list [dict get $point id] [dict get $point index_slew] \
+                  [dict get $point index_load]] : [continue]}
+    }]
+    set plain [llength [::hedrift::validate::deck_points [inverter_entry] $header]]
+    list $limits [expr {[llength [::hedrift::validate::deck_points $entry $header]] - $plain}]
+} -result {{{l_r_10 1.5 0.25} {l_f_10 1.5 0.25}} 2}
+
+test validate-limit-garbled {a limit of zero or a word fails} -body {
+    set header [::hedrift::kit::liberty_header [::hedrift::kit::liberty_path tt_025C_1v80]]
+    list [catch {::hedrift::validate::deck_points [dict replace [inverter_entry] limit {1.5 0}] $header} one] $one \
+         [catch {::hedrift::validate::deck_points [dict replace [inverter_entry] limit {x 0.1}] $header} two] $two
+} -result {1 {validate: limit load must be above 0: 0} 1 {validate: limit slew is not a decimal number: 'x'}}
+
 test validate-4.2 {clkinv_8 off the grid: delays of the grid's sign, positive slews, input rise gives output fall} -body {
     require_tool ngspice
     set header  [::hedrift::kit::liberty_header [::hedrift::kit::liberty_path tt_025C_1v80]]
