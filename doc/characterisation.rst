@@ -21,7 +21,7 @@ Thresholds, slew derate and units are read from the header of the kit's tt Liber
    * - Figure
      - Measurement
    * - delay
-     - input crossing 50% to output crossing 50%
+     - input crossing 50% to output crossing 50%, each point one input edge from a settled DC state
    * - slew
      - output 20% to 80% time, divided by the derate (1.0)
    * - pin capacitance
@@ -121,7 +121,7 @@ Group ids are those of cells/sky130_fd_sc_hd.tcl (S_A0 is S with A0=1 and A1=0, 
 4. Accuracy
 ===========
 
-The figures below come from the run of ``.ci/run`` at commit 0b8af6d on a clean clone with an empty HOME, two workers on two cores (``taskset -c 0,1``) and an empty cache, through its steps ``make build`` (validation), ``signoff run signoff/hedrift.toml`` (arc shares and kit median), ``hedrift dcalc`` and ``hedrift map``. Every table was measured with the declared input edge, and ``signoff`` simulated its arcs with the same edge. Validation off the grid simulates, for every group and edge, 8 Halton points, none within 10% of a grid line and one in the last interval of each axis, and the centres of the grid cells next to the group's worst midpoint in the grid file. The bound is 5% or 2 ps, whichever is larger. No group missed it, so no group was left out, and ``signoff`` passed all 1,816 arc items and all three kit comparisons (verdict SIGNOFF PASS).
+The figures below come from the run of ``.ci/run`` at commit 0b8af6d on a clean clone with an empty HOME, two workers on two cores (``taskset -c 0,1``) and an empty cache, through its steps ``make build`` (validation), ``signoff run signoff/hedrift.toml`` (arc shares and kit median), ``hedrift dcalc`` and ``hedrift map``. Every table was measured with the declared input edge, and ``signoff`` simulated its arcs with the same edge. Validation off the grid simulates, for every group and edge, 8 Halton points, none within 10% of a grid line and one in the last interval of each axis, and the centres of the grid cells next to the group's worst midpoint in the grid file. The bound is 5% or 2 ps, whichever is larger. Each point is one input edge from a settled DC state. An edge that follows the opposite edge within a few nanoseconds, while a stacked internal node still holds its charge, is not covered by the bound, and in o211ai_1, mux2i_1, a21oi_2, nand3_1 and xnor2_1 it misses it. No group missed it, so no group was left out, and ``signoff`` passed all 1,816 arc items and all three kit comparisons (verdict SIGNOFF PASS).
 
 The table gives, for each corner, the worst error off the grid in percent and in ps (from different points), the worst of the centre points alone, the largest share of the bound, and the median error of the tables against the kit's own tables.
 
