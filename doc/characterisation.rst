@@ -42,6 +42,8 @@ Every timing group is swept in exactly one side state. Where several side states
 
 ``hedrift grid`` starts each timing group from 8 slews (5 ps to 1.5 ns) and 8 loads (0.5 fF to the load at which the slower output edge reaches 1.5 ns at the first slew in the fresh state, found by a bisection of 12 runs). An aged corner uses the index vectors of the fresh corner with the same process, supply and temperature, so the grid is chosen over the fresh state and every aged twin of corners/built.tcl together. Every interval's midpoint is simulated in each of those states, and in the last interval of each axis the points at one third and two thirds as well, because that interval is the widest and its error is not largest at its centre. An interval whose worst miss of bilinear interpolation over those points and states exceeds 3% or 1.2 ps is split at its midpoint, for at most 4 passes and 20 points an axis.
 
+Each timing group has its own index vectors, so the groups of one output end at different loads (xnor2_1 at tt_025C_1v80 from 70.2 fF to 141.9 fF). An output's ``max_transition`` and ``max_capacitance`` are the smallest last slew and the smallest last load index over the cell's groups, so that every point up to both limits lies inside every table of the output and no lookup there extrapolates.
+
 ngspice runs with ``method=gear`` and ``reltol=1e-4``. The maximum step is one twentieth of the expected output slew, at most 20 ps and at least 0.1 ps. A point whose step was more than 1.25 times the step of the output slew it measured is simulated again with that slew, for at most three rounds, because a new grid point starts from a generous guess of its slew and a step set by that guess gave slews up to 15% high. The stop time is the end of the input edge plus ten output slews and twice the expected delay. A step floor of 1 ps left about four steps on the fastest output edge and missed a run with ten times smaller steps and ``reltol=1e-5`` by 1.19% in slew, so the floor is 0.1 ps (tests/step.test as run at commit 9aede3b). A deck that ends in "Timestep too small" exactly at a stop time, after every measurement of the point was taken, is simulated again with its stop times moved by 1e-5.
 
 A deck holds at most 60 points, and the decks of a corner, its validation decks among them, go to the two workers longest first.
@@ -121,7 +123,7 @@ Group ids are those of cells/sky130_fd_sc_hd.tcl (S_A0 is S with A0=1 and A1=0, 
 4. Accuracy
 ===========
 
-The figures below come from the run of ``.ci/run`` at commit 0b8af6d on a clean clone with an empty HOME, two workers on two cores (``taskset -c 0,1``) and an empty cache, through its steps ``make build`` (validation), ``signoff run signoff/hedrift.toml`` (arc shares and kit median), ``hedrift dcalc`` and ``hedrift map``. Every table was measured with the declared input edge, and ``signoff`` simulated its arcs with the same edge. Validation off the grid simulates, for every group and edge, 8 Halton points, none within 10% of a grid line and one in the last interval of each axis, and the centres of the grid cells next to the group's worst midpoint in the grid file. The bound is 5% or 2 ps, whichever is larger. Each point is one input edge from a settled DC state. An edge that follows the opposite edge within a few nanoseconds, while a stacked internal node still holds its charge, is not covered by the bound, and in o211ai_1, mux2i_1, a21oi_2, nand3_1 and xnor2_1 it misses it. No group missed it, so no group was left out, and ``signoff`` passed all 1,816 arc items and all three kit comparisons (verdict SIGNOFF PASS).
+The figures below come from the run of ``.ci/run`` at commit 0b8af6d on a clean clone with an empty HOME, two workers on two cores (``taskset -c 0,1``) and an empty cache, through its steps ``make build`` (validation), ``signoff run signoff/hedrift.toml`` (arc shares and kit median), ``hedrift dcalc`` and ``hedrift map``. Every table was measured with the declared input edge, and ``signoff`` simulated its arcs with the same edge. Validation off the grid simulates, for every group and edge, 8 Halton points, none within 10% of a grid line and one in the last interval of each axis, the centres of the grid cells next to the group's worst midpoint in the grid file, and the output's ``max_transition`` and ``max_capacitance`` together. The bound is 5% or 2 ps, whichever is larger. Each point is one input edge from a settled DC state. An edge that follows the opposite edge within a few nanoseconds, while a stacked internal node still holds its charge, is not covered by the bound, and in o211ai_1, mux2i_1, a21oi_2, nand3_1 and xnor2_1 it misses it. No group missed it, so no group was left out, and ``signoff`` passed all 1,816 arc items and all three kit comparisons (verdict SIGNOFF PASS).
 
 The table gives, for each corner, the worst error off the grid in percent and in ps (from different points), the worst of the centre points alone, the largest share of the bound, and the median error of the tables against the kit's own tables.
 

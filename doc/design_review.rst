@@ -664,3 +664,7 @@ Each case below was filed as an issue with its failing case, and is listed with 
      - high
      - The edges part around the charge over the swing by half the median asymmetry of the charge before the threshold.
      - ``hedrift paths`` (fan-out set); states-pin-capacitance-edges
+   * - Loads between a group's last load index and its output's max_capacitance were extrapolated, xnor2_1 B to Y 9.4% (tt) and 11.2% (ff) off direct runs.
+     - high
+     - max_capacitance is the smallest last load index over the output's groups, and every group is validated at both limits.
+     - ``hedrift gate`` (limit points); states-output-limits

@@ -622,7 +622,8 @@ proc ::hedrift::characterise::limited_entry {cellDef grid group} {
 }
 
 # {max_transition max_capacitance} of the output: the smallest last
-# slew index over the cell's groups, and the largest last load index
+# slew index and the smallest last load index over the cell's groups,
+# so that every legal point lies inside every table of the output
 proc ::hedrift::characterise::output_limits {cellDef grid} {
     set maxSlew ""
     set maxLoad ""
@@ -636,7 +637,7 @@ proc ::hedrift::characterise::output_limits {cellDef grid} {
         if {$maxSlew eq "" || $lastSlew < $maxSlew} {
             set maxSlew $lastSlew
         }
-        if {$maxLoad eq "" || $lastLoad > $maxLoad} {
+        if {$maxLoad eq "" || $lastLoad < $maxLoad} {
             set maxLoad $lastLoad
         }
     }

@@ -160,6 +160,23 @@ test states-asymmetry-missing {a grid point without its receiver capacitance fai
     ::hedrift::characterise::asymmetries {r_0_0 {receiver1 0.002}} 1 1
 } -returnCodes error -match glob -result {*f_0_0*}
 
+# Two groups whose last slew and last load lie in the first group for
+# one axis and in the second for the other, and the same swapped
+test states-output-limits {max_transition and max_capacitance are the smallest last indices over the groups, in either order} -body {
+    set cellDef [::hedrift::cell nand3_1]
+    lmap lasts {{1.5 0.2 1.2 0.3 1.6 0.25} {1.2 0.3 1.5 0.2 1.6 0.25}} {
+        lassign $lasts slewA loadA slewB loadB slewC loadC
+        set grid [dict create A [dict create index_1 [list 0.005 $slewA] index_2 [list 0.0005 $loadA]] \
+                              B [dict create index_1 [list 0.005 $slewB] index_2 [list 0.0005 $loadB]] \
+                              C [dict create index_1 [list 0.005 $slewC] index_2 [list 0.0005 $loadC]]]
+        ::hedrift::characterise::output_limits $cellDef $grid
+    }
+} -result {{1.2 0.2} {1.2 0.2}}
+
+test states-output-limits-missing {a grid without one of the cell's groups fails} -body {
+    ::hedrift::characterise::output_limits [::hedrift::cell nand3_1] {A {index_1 {0.005 1.5} index_2 {0.0005 0.1}}}
+} -returnCodes error -match glob -result {*the grid has no group B*}
+
 test states-median-empty {a pin without asymmetries has no median} -body {
     ::hedrift::characterise::median {}
 } -returnCodes error -match glob -result {*median of no values*}
