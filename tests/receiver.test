@@ -353,7 +353,7 @@ proc scaled_receivers {text factor} {
     return [join $lines \n]
 }
 
-test receiver-sta-two-stage {OpenSTA times a driver into a receiving pin at its pin capacitance, whatever the receiver tables} -body {
+test receiver-sta-two-stage {OpenSTA times a driver into a receiving pin at its pin capacitance of each edge, whatever the receiver tables} -body {
     require_tool sta
     lassign [built_corner_library tt_025C_1v80] library
     set text [::hedrift::read_text $library]
@@ -393,13 +393,63 @@ test receiver-sta-two-stage {OpenSTA times a driver into a receiving pin at its 
         }
     }
     set liberty [::hedrift::calculator::library $library]
-    set pin [dict get $liberty cells sky130_fd_sc_hd__clkinv_8 pins A capacitance]
-    set fall [dict get [::hedrift::calculator::lookup $library sky130_fd_sc_hd__clkinv_8 Y A fall 0.1 $pin] delay]
-    set rise [dict get [::hedrift::calculator::lookup $library sky130_fd_sc_hd__clkinv_8 Y A rise 0.1 $pin] delay]
+    set pin [dict get $liberty cells sky130_fd_sc_hd__clkinv_8 pins A]
+    set fall [dict get [::hedrift::calculator::lookup $library sky130_fd_sc_hd__clkinv_8 Y A fall 0.1 \
+                            [dict get $pin fall_capacitance]] delay]
+    set rise [dict get [::hedrift::calculator::lookup $library sky130_fd_sc_hd__clkinv_8 Y A rise 0.1 \
+                            [dict get $pin rise_capacitance]] delay]
     list [llength [lsort -unique $delays]] [llength [lindex $delays 0]] \
         [expr {abs([lindex $delays 0 0] - $fall) <= max(1e-3 * $fall, 1e-5)}] \
         [expr {abs([lindex $delays 0 1] - $rise) <= max(1e-3 * $rise, 1e-5)}]
 } -result {1 2 1 1}
+
+# The rise and fall capacitance of every input of the built tt library,
+# again from the Liberty text alone: the median over every grid point
+# of the pin's groups of (C1r - C1f) / (C1r + C1f), from the
+# receiver_capacitance1 tables, parts the stated capacitance by half of
+# it. clkinv_8 A must take more on a rising input, as its receiver
+# tables do at almost every point, so that a swapped edge fails.
+proc hand_median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+test receiver-edge-capacitance-hand {every input's rise and fall capacitance follow from its own receiver tables} -body {
+    lassign [built_corner_library tt_025C_1v80] library
+    set liberty [::hedrift::calculator::library $library]
+    set problems {}
+    dict for {cell entry} [dict get $liberty cells] {
+        dict for {pin values} [dict get $entry pins] {
+            if {[dict get $values capacitance] eq "" || [dict get $values rise_capacitance] eq ""} continue
+            set asymmetries {}
+            foreach timing [dict get $entry timing] {
+                if {$pin ni [dict get $timing related_pin]} continue
+                foreach riseRow [dict get $timing receiver_capacitance1_rise values] \
+                        fallRow [dict get $timing receiver_capacitance1_fall values] {
+                    foreach rise $riseRow fall $fallRow {
+                        lappend asymmetries [expr {($rise - $fall) / ($rise + $fall)}]
+                    }
+                }
+            }
+            set mean [dict get $values capacitance]
+            set part [expr {0.5 * [hand_median $asymmetries]}]
+            foreach edge {rise fall} sign {1 -1} {
+                set expected [expr {$mean * (1.0 + $sign * $part)}]
+                set stated [dict get $values ${edge}_capacitance]
+                if {abs($stated - $expected) > 1e-4 * $expected} {
+                    lappend problems "$cell/$pin ${edge}_capacitance $stated, by hand $expected"
+                }
+            }
+        }
+    }
+    set inverter [dict get $liberty cells sky130_fd_sc_hd__clkinv_8 pins A]
+    list $problems [expr {[dict get $inverter rise_capacitance] > 1.05 * [dict get $inverter fall_capacitance]}]
+} -result {{} 1}
 
 # OpenSTA 3.1.0 ends with a segmentation fault when report_dcalc runs
 # under ccs_ceff on these libraries, which is why the project's runs
