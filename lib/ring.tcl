@@ -201,29 +201,13 @@ proc ::hedrift::ring::extra_instances {description stages} {
     return $found
 }
 
-# Inputs on the output net of stage INDEX: the next stage and its side
-# copies, or the sink after the last stage of a chain
+# Inputs on the output net of stage INDEX: the next stage, its side
+# copies and, after the last stage of a chain, the sink
 proc ::hedrift::ring::receivers {description stages index} {
-    set count [llength $stages]
-    set next [expr {$index + 1}]
-    if {$next == $count} {
-        if {[dict get $description kind] eq "ring"} {
-            return [list [lindex $stages 0]]
-        }
-        if {[dict exists $description sink]} {
-            return [list [instance Z1 [lindex [dict get $description sink] 0] [dict get [lindex $stages end] out] \
-                              z1 [lindex [dict get $description sink] 1]]]
-        }
-        return {}
-    }
-    set stage [lindex $stages $next]
-    set found [list $stage]
-    lassign [fanout $description] copies sideWire
-    for {set copy 1} {$copy < $copies} {incr copy} {
-        lappend found [dict replace $stage instance S[expr {$next + 1}]_$copy out s[expr {$next + 1}]_$copy \
-                           wire $sideWire]
-    }
-    return $found
+    set net [dict get [lindex $stages $index] out]
+    return [lmap stage [concat $stages [extra_instances $description $stages]] {
+        expr {[dict get $stage in] eq $net ? $stage : [continue]}
+    }]
 }
 
 # The timing group of the ring input whose side state is the ties. A
