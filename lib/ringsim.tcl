@@ -392,7 +392,7 @@ proc ::hedrift::ringsim::chain_delay {description corner slew {options {}}} {
 
 # Measures of the 20-80% time of both edges at net in, where a driver
 # makes them, as shares of the supply; the kit's slew derate turns
-# them into table slews in chain_result.
+# them into table slews in chain_slews.
 proc ::hedrift::ringsim::input_slews {header driven} {
     if {!$driven} {
         return ""
