@@ -43,7 +43,7 @@ The commands of `bin/hedrift` built so far are listed below. One table in bin/he
 | Command | What it does |
 |---|---|
 | `hedrift grid -corner C -cells {...}` | chooses the index vectors of every timing group over the fresh corner and every aged twin of corners/built.tcl, refining at midpoints and at the thirds of the last interval of each axis, and writes grids/C/CELL.tcl |
-| `hedrift characterise -corner C -cells {...}` | measures delay, slew, internal energy, the pin capacitance of each input edge and leakage on the committed grid, validates every timing group on 8 points off the grid, and writes build/lib/hedrift_C.lib without any group that misses |
+| `hedrift characterise -corner C -cells {...}` | measures delay, slew, internal energy, the pin capacitance of each input edge and leakage on the committed grid, validates every timing group on 8 points off the grid, the centres next to its worst midpoint and the output's max_transition and max_capacitance, and writes build/lib/hedrift_C.lib without any group that misses |
 | `hedrift gate` | the validation gate: every group in a written library passes, and every group left out stands on signoff/pending |
 | `hedrift build` | netlists of every cell at every corner, then `characterise` for every corner of corners/built.tcl, printing decks done of total and cache hits as it goes |
 | `hedrift netlists -corner C` | the cell netlists that hedrift and `signoff` both simulate, in build/netlists/C/ |
