@@ -296,30 +296,27 @@ for {set index 0} {$index < [llength $first]} {incr index} {
     say $line
 }
 
-say ""
-say "## largest error % of each set, figures"
-foreach set [dict keys $sets] {
-    set line [format "%-8s" $set]
-    foreach definition $definitions {
-        set largest 0.0
-        foreach row [dict get $all $definition] {
-            if {[dict get $row set] eq $set} {
-                set largest [expr {max($largest, abs([dict get $row error]))}]
-            }
+# largest figure errors as {set definition} -> %, as the shifts are
+set largestFigure [dict create]
+foreach definition $definitions {
+    foreach row [dict get $all $definition] {
+        set key [list [dict get $row set] $definition]
+        set error [expr {100.0 * abs([dict get $row error])}]
+        if {![dict exists $largestFigure $key] || $error > [dict get $largestFigure $key]} {
+            dict set largestFigure $key $error
         }
-        append line [format " %s %.2f" $definition [expr {100.0 * $largest}]]
     }
-    say $line
 }
-
-say ""
-say "## largest error % of each set, ageing shifts"
-foreach set [dict keys $sets] {
-    set line [format "%-8s" $set]
-    foreach definition $definitions {
-        append line [format " %s %.2f" $definition [dict get $largestShift [list $set $definition]]]
+foreach {title largest} [list figures $largestFigure "ageing shifts" $largestShift] {
+    say ""
+    say "## largest error % of each set, $title"
+    foreach set [dict keys $sets] {
+        set line [format "%-8s" $set]
+        foreach definition $definitions {
+            append line [format " %s %.2f" $definition [dict get $largest [list $set $definition]]]
+        }
+        say $line
     }
-    say $line
 }
 
 if {$reportPath ne ""} {

@@ -439,32 +439,29 @@ proc ::hedrift::ringsim::chain_retry {job problems} {
 }
 
 proc ::hedrift::ringsim::chain_result {description results job} {
-    set name [dict get [::hedrift::ring::check $description] name]
-    set delays {}
-    foreach edge {rise fall} {
-        if {![dict exists $results $job ${edge}_delay]} {
-            ::hedrift::fail "chain $name: no delay for the ${edge}ing input"
-        }
-        set value [::hedrift::number [dict get $results $job ${edge}_delay] \
-                       "chain $name: ${edge}ing input delay" above 0]
-        dict set delays $edge [expr {$value * 1e9}]
-    }
-    return $delays
+    return [edge_figures $description $results $job delay "no delay for the %sing input"]
 }
 
 # Table slews of both edges at net in of a driven chain (ns)
 proc ::hedrift::ringsim::chain_slews {description results job header} {
+    set slews [edge_figures $description $results $job slew "no slew of the %sing input at net in"]
+    return [dict map {edge value} $slews {expr {$value / [dict get $header slew_derate_from_library]}}]
+}
+
+# {rise V fall V} of the run's rise_KIND and fall_KIND in ns; MISSING
+# words the error of a missing one, with %s for the edge
+proc ::hedrift::ringsim::edge_figures {description results job kind missing} {
     set name [dict get [::hedrift::ring::check $description] name]
-    set slews {}
+    set found {}
     foreach edge {rise fall} {
-        if {![dict exists $results $job ${edge}_slew]} {
-            ::hedrift::fail "chain $name: no slew of the ${edge}ing input at net in"
+        if {![dict exists $results $job ${edge}_$kind]} {
+            ::hedrift::fail "chain $name: [format $missing $edge]"
         }
-        set value [::hedrift::number [dict get $results $job ${edge}_slew] \
-                       "chain $name: ${edge}ing input slew" above 0]
-        dict set slews $edge [expr {$value * 1e9 / [dict get $header slew_derate_from_library]}]
+        set value [::hedrift::number [dict get $results $job ${edge}_$kind] \
+                       "chain $name: ${edge}ing input $kind" above 0]
+        dict set found $edge [expr {$value * 1e9}]
     }
-    return $slews
+    return $found
 }
 
 # ------------------------------------------------------------------
