@@ -123,7 +123,7 @@ Group ids are those of cells/sky130_fd_sc_hd.tcl (S_A0 is S with A0=1 and A1=0, 
 4. Accuracy
 ===========
 
-The figures below come from the run of ``.ci/run`` at commit 0b8af6d on a clean clone with an empty HOME, two workers on two cores (``taskset -c 0,1``) and an empty cache, through its steps ``make build`` (validation), ``signoff run signoff/hedrift.toml`` (arc shares and kit median), ``hedrift dcalc`` and ``hedrift map``. Every table was measured with the declared input edge, and ``signoff`` simulated its arcs with the same edge. Validation off the grid simulates, for every group and edge, 8 Halton points, none within 10% of a grid line and one in the last interval of each axis, the centres of the grid cells next to the group's worst midpoint in the grid file, and the output's ``max_transition`` and ``max_capacitance`` together. The bound is 5% or 2 ps, whichever is larger. Each point is one input edge from a settled DC state. An edge that follows the opposite edge within a few nanoseconds, while a stacked internal node still holds its charge, is not covered by the bound, and in o211ai_1, mux2i_1, a21oi_2, nand3_1 and xnor2_1 it misses it. No group missed it, so no group was left out, and ``signoff`` passed all 1,816 arc items and all three kit comparisons (verdict SIGNOFF PASS).
+The figures below come from the run of ``.ci/run`` at commit ef92344 on a clean clone with an empty HOME, two workers on two cores (``taskset -c 0,1``) and an empty cache, through its steps ``make build`` and ``hedrift gate`` (validation), ``signoff run signoff/hedrift.toml`` (arc items and kit median), ``hedrift dcalc`` and ``hedrift map``. Every table was measured with the declared input edge, and ``signoff`` simulated its arcs with the same edge. Validation off the grid simulates, for every group and edge, 8 Halton points, none within 10% of a grid line and one in the last interval of each axis, the centres of the grid cells next to the group's worst midpoint in the grid file, and the output's ``max_transition`` and ``max_capacitance`` together. The bound is 5% or 2 ps, whichever is larger. Each point is one input edge from a settled DC state. An edge that follows the opposite edge within a few nanoseconds, while a stacked internal node still holds its charge, is not covered by the bound, and in o211ai_1, mux2i_1, a21oi_2, nand3_1 and xnor2_1 it misses it. In that run every one of the 7,616 validation values of the 27 timing groups at the seven corners met the bound and signoff/pending holds no arc row, so no group was left out, and ``signoff`` passed all 1,816 arc items and all three kit comparisons (verdict SIGNOFF PASS).
 
 The table gives, for each corner, the worst error off the grid in percent and in ps (from different points), the worst of the centre points alone, the largest share of the bound, and the median error of the tables against the kit's own tables.
 
@@ -138,58 +138,58 @@ The table gives, for each corner, the worst error off the grid in percent and in
      - Share of bound
      - Kit median
    * - tt_025C_1v80
-     - 4.93 (a21oi_2 B1_A1_0_A2_1, 1.5 ps)
-     - 16.59 (a21oi_2 B1_A1_0_A2_0)
+     - 9.40 (mux2i_1 A1_A0_1_S_1, 0.5 ps)
+     - 17.29 (a21oi_2 B1_A1_0_A2_0, limit point l_r_9)
      - 4.93, 16.59
      - 0.77
-     - 10.97%
+     - 10.854%
    * - tt_025C_1v80_aged_p50_n20
-     - 4.06 (a21oi_2 B1_A1_0_A2_1)
-     - 15.71 (a21oi_2 B1_A1_0_A2_0)
+     - 4.98 (mux2i_1 A1_A0_1_S_1, 0.8 ps)
+     - 17.44 (a21oi_2 B1_A1_0_A2_0, limit point l_r_9)
      - 4.06, 15.71
      - 0.81
      - not compared (aged)
    * - tt_025C_1v40
-     - 3.89 (clkinv_8)
-     - 14.44 (o211ai_1 B1_A1_1_A2_0_C1_1)
-     - 3.89, 14.44
-     - 0.78
+     - 3.07 (o211ai_1 C1_A1_1_A2_1_B1_1)
+     - 17.77 (clkinv_8)
+     - 3.07, 17.77
+     - 0.61
      - no kit table
    * - tt_025C_1v40_aged_p50_n20
-     - 3.66 (clkinv_8)
-     - 13.15 (o211ai_1 B1_A1_1_A2_0_C1_1)
-     - 3.66, 13.15
-     - 0.73
+     - 2.91 (clkinv_8)
+     - 17.35 (clkinv_8)
+     - 2.91, 17.35
+     - 0.58
      - not compared (aged)
    * - ss_100C_1v60
      - 3.13 (clkinv_8)
-     - 10.47 (o211ai_1 C1_A1_1_A2_0_B1_1)
-     - 3.13, 8.63
+     - 16.04 (a21oi_2 B1_A1_0_A2_0, limit point l_r_9)
+     - 3.13, 10.74
      - 0.63
-     - 24.79%
+     - 24.464%
    * - ss_100C_1v60_aged_p50_n20
-     - 3.22 (clkinv_8)
-     - 10.98 (o211ai_1 C1_A1_1_A2_0_B1_1)
-     - 3.22, 9.22
-     - 0.64
+     - 3.14 (clkinv_8)
+     - 16.04 (a21oi_2 B1_A1_0_A2_0, limit point l_r_9)
+     - 3.14, 11.64
+     - 0.63
      - not compared (aged)
    * - ff_n40C_1v95
-     - 47.49 (clkinv_8, a -1.9 ps delay)
+     - 83.04 (xnor2_1 B_A1, a 0.73 ps delay)
      - 15.37 (o211ai_1 C1_A1_1_A2_1_B1_1)
-     - 19.77, 15.37
-     - 0.93
-     - 11.09%
+     - 20.81, 15.37
+     - 0.89
+     - 10.994%
 
-The share of bound is the largest error over max(5%, 2 ps). The 47% at ff_n40C_1v95 is 0.9 ps on a delay of -1.9 ps at a slow input, inside the 2 ps floor, and the 4.93% at tt_025C_1v80 is 1.5 ps. Where the centre figures equal the overall worst, the worst point was a centre point, so the eight Halton points alone would have reported less. The kit median is ``signoff``'s reference check on plain netlists (bound 25%). The kit's tables come from extracted layouts, so plain netlists give smaller delays at small loads.
+The percent, ps and centre figures are those of reports/validation_CORNER.txt. The share of bound is the largest error over max(5% of the simulated value, 2 ps), taken over every validation value of the corner (build/reports/validation_CORNER.csv of the same run), and the largest, 0.89 at ff_n40C_1v95, is 1.78 ps on a 27.1 ps delay at a centre point of mux2i_1 S_A1. The 83% at ff_n40C_1v95 is 0.60 ps on a delay of 0.73 ps at a 1.37 ns input slew, and the 9.40% at tt_025C_1v80 is 0.51 ps on 5.4 ps, both at Halton points and well inside the 2 ps floor. The 20.81% of the ff_n40C_1v95 centres is 1.53 ps on a delay of -7.3 ps (nand3_1 B). The largest error in ps at tt_025C_1v80, its aged twin and both ss_100C_1v60 corners comes from a limit point, the rising input of a21oi_2 B1_A1_0_A2_0 at its output's ``max_transition`` of 1.5 ns and ``max_capacitance`` (l_r_9). It is 2.5% or less there, on delays of 0.69 ns to 0.85 ns, and no limit point gives the largest share of any corner (the largest among them is 0.50, at tt_025C_1v80). Where the centre figures equal the overall worst, the worst point was a centre point, so the eight Halton points alone would have reported less. The kit median is ``signoff``'s reference check on plain netlists (bound 25%). The kit's tables come from extracted layouts, so plain netlists give smaller delays at small loads.
 
-The kit has one unconditional B1 (and C1) table for a21oi_2 and o211ai_1, and ``signoff`` compares every side-state group of a pin with it. With one group a side state and a linear input ramp, o211ai_1 had eight groups at 30.2% from the kit's ss tables at the median, which put the ss_100C_1v60 median at 25.36%, over the bound (``signoff run`` on the seven-corner build of the tree of commit cab218b, against 23.66% with four groups at commit 17810a3), so o211ai_1 was left out of that corner at commit be7796a. The declared input edge makes the tables slower and closer to the kit's, and the medians moved from 11.48%, 23.65% (without o211ai_1) and 10.83% in the run at commit be7796a to 10.97%, 24.79% (with o211ai_1) and 11.09% in the run at commit 0b8af6d, so o211ai_1 is back in the ss_100C_1v60 library. On the grids chosen over the aged twins they are 10.854%, 24.464% and 10.994% in the run of ``.ci/run`` at commit 996fdf3, against 10.972%, 24.788% and 11.093% in the run at commit 8e6712e on the earlier grids (reports/kit_medians.txt, written by bench/kit_medians.tcl from ``signoff``'s report). The ss_100C_1v60 margin of 0.54% is still thin, and o211ai_1 is the furthest cell there at 29.2%.
+The kit has one unconditional B1 (and C1) table for a21oi_2 and o211ai_1, and ``signoff`` compares every side-state group of a pin with it. With one group a side state and a linear input ramp, o211ai_1 had eight groups at 30.2% from the kit's ss tables at the median, which put the ss_100C_1v60 median at 25.36%, over the bound (``signoff run`` on the seven-corner build of the tree of commit cab218b), so o211ai_1 was left out of that corner at commit be7796a. The declared input edge makes the tables slower and closer to the kit's, and with it the ss_100C_1v60 median was 24.79% with o211ai_1 in the run at commit 0b8af6d, so o211ai_1 is back in the ss_100C_1v60 library. In the run at ef92344 the medians are 10.854%, 24.464% and 10.994% (reports/kit_medians.txt, written by bench/kit_medians.tcl from ``signoff``'s report), the same as in the run at commit 996fdf3. The ss_100C_1v60 margin of 0.54% is still thin, and o211ai_1 is the furthest cell there at 29.2%.
 
 The calculator agrees with OpenSTA ``report_dcalc`` within the 0.1% or 0.01 ps gate at every built corner (``hedrift dcalc``), and the 4-bit adder and parity tree maps and times with every library (``hedrift map``).
 
 5. Cost
 =======
 
-The committed report reports/ci_time.txt gives the time of every CI step on two cores in the run it names. With one timing group a side state (27 groups a corner) and a linear ramp, the run of ``.ci/run`` at commit be7796a took 1,486 s, ``hedrift build`` 401 s and ``signoff run`` 44 s (reports/ci_time.txt as committed at 0a30084), against 669 s and 95 s in the run at commit 5c4eea4 with 21 groups and a sweep of every side state at the four grid corners (reports/ci_time.txt as committed at 26c65d1). The declared input edge lasts 2.05 table slews from its start to the rail (templates/edge.tcl), where a ramp lasts 1.67, so every point runs longer. The run at commit 47f3bf1, with the machine's other six cores running a few light tests in its first minutes, took 1,810 s (30.2 min), ``make test`` 333 s, ``hedrift build`` 527 s and ``signoff run`` 78 s (reports/ci_time.txt). Each of these runs tested before it built. Since commit 7910515 ``.ci/run`` builds the libraries first, and the tests take the build's ngspice runs from the shared deck cache, so no committed report gives the step times of the present order.
+The committed report reports/ci_time.txt gives the time of every CI step on two cores in the run it names. With one timing group a side state (27 groups a corner) and a linear ramp, the run of ``.ci/run`` at commit be7796a took 1,486 s, ``hedrift build`` 401 s and ``signoff run`` 44 s (reports/ci_time.txt as committed at 0a30084), against 669 s and 95 s in the run at commit 5c4eea4 with 21 groups and a sweep of every side state at the four grid corners (reports/ci_time.txt as committed at 26c65d1). The declared input edge lasts 2.05 table slews from its start to the rail (templates/edge.tcl), where a ramp lasts 1.67, so every point runs longer. The run at commit 47f3bf1, with the machine's other six cores running a few light tests in its first minutes, took 1,810 s (30.2 min), ``make test`` 333 s, ``hedrift build`` 527 s and ``signoff run`` 78 s (reports/ci_time.txt). Each of these runs tested before it built. Since commit 7910515 ``.ci/run`` builds the libraries first, and the tests take the build's ngspice runs from the shared deck cache. In the run at commit ef92344 (reports/ci_time.txt), with the machine's other cores partly busy, the whole run took 3,099 s, ``hedrift build`` 701 s, ``make test`` 276 s and ``signoff run`` 72 s.
 
 The pool balance and the cost of a rerun were measured by ``tclsh bench/balance.tcl tt_025C_1v80`` under ``taskset -c 0,1`` at commit 04b1afe (reports/benchmark_tt_025C_1v80.txt). The table lists them.
 

@@ -43,7 +43,7 @@ The file is an SDC for the fresh library. Its comment gives the fields in the ta
    * - window
      - before each line, ``whole grid``, or the window's slew and load bounds followed by the range of the instances behind them
 
-A line reads ``set_timing_derate -cell_delay -late -rise 1.045708 [get_lib_cells hedrift_sky130_fd_sc_hd__tt_025C_1v80/sky130_fd_sc_hd__clkinv_8]``, with ``-rise`` or ``-fall`` naming the input edge. Its window comment reads ``# window     slew 0.0255105 to 0.0576227 ns, load 0.00159863 to 0.00511121 pF (instances: slew 0.049999997 to 0.049999997 ns, load 0.0019504279 to 0.0038118169 pF)``. The bounds are the part of the instance range that every table of the cell covers once widened.
+A line of the ten-year file of section 4 reads ``set_timing_derate -cell_delay -late -rise 1.045712 [get_lib_cells hedrift_sky130_fd_sc_hd__tt_025C_1v80/sky130_fd_sc_hd__clkinv_8]``, with ``-rise`` or ``-fall`` naming the input edge. Its window comment reads ``# window     slew 0.0255105 to 0.0576227 ns, load 0.00159863 to 0.00511121 pF (instances: slew 0.049999997 to 0.049999997 ns, load 0.0018654774 to 0.0039665508 pF)``. The bounds are the part of the instance range that every table of the cell covers once widened.
 
 ``hedrift derate -check FILE.sdc -design FILE.v -top NAME -sdc FILE.sdc`` holds a design-window file to the design it is used with. It fails on a netlist or SDC whose sha256 differs from the file's, on another top, and on a missing, empty or garbled file. It then times the design on the fresh library with the file and fails, naming the instance, pin and edge, on any instance arc whose input slew or load lies outside the window of its cell.
 
@@ -111,7 +111,7 @@ The derates below come from tests/cases/law_example.txt, whose values are illust
      - 21.2577
      - 19.1223
 
-Every figure of sections 4 and 5 comes from commit 21eb149, run outside ``.ci/run`` on a machine that other jobs shared. ``make derate`` gave the design form at ten years and the whole grid at one year (build/reports/derate.txt of that run). ``hedrift derate`` run by hand at the same commit gave the design form at one year (``-design build/synth/hedrift_tt_025C_1v80/adder_parity.v -top adder_parity -sdc designs/adder_parity.sdc``) and the whole grid at ten years. The table below lists the derate of each cell and input edge in each form. A value marked left out is above 2.0 and has no line. mux2i_1 has no instance in the mapped design and takes its whole-grid derate in the design form.
+The design form at ten years and the whole grid at one year come from ``make derate`` in the run of ``.ci/run`` at commit ef92344 on a clean clone with an empty HOME and cache and two cores (reports/derate.txt). The design form at one year (``-design build/synth/hedrift_tt_025C_1v80/adder_parity.v -top adder_parity -sdc designs/adder_parity.sdc``) and the whole grid at ten years come from ``hedrift derate`` run by hand at commit 21eb149, outside ``.ci/run``, on a machine that other jobs shared. Those two were made on the grids and pin capacitances of that commit, which are not the present ones (hedrift characterisation of sky130_fd_sc_hd, section 3), so mux2i_1, which takes its whole-grid derate in both design forms, reads slightly differently in the two columns of each age. The table below lists the derate of each cell and input edge in each form. A value marked left out is above 2.0 and has no line. mux2i_1 has no instance in the mapped design and takes its whole-grid derate in the design form.
 
 .. list-table::
    :header-rows: 1
@@ -127,61 +127,61 @@ Every figure of sections 4 and 5 comes from commit 21eb149, run outside ``.ci/ru
      - 10 y design rise
      - 10 y design fall
    * - clkinv_8
-     - 1.840404
+     - 1.841322
      - 1.040241
      - 1.028492
      - 1.026305
      - 2.448884 (left out)
      - 1.058192
-     - 1.045708
-     - 1.038345
+     - 1.045712
+     - 1.038327
    * - nand3_1
-     - 2.048546 (left out)
+     - 2.048644 (left out)
      - 1.02986
      - 1.04024
      - 1.023422
      - 2.779227 (left out)
      - 1.043132
-     - 1.063889
-     - 1.034168
+     - 1.063891
+     - 1.034044
    * - a21oi_2
-     - 2.392776 (left out)
-     - 1.040568
+     - 2.392499 (left out)
+     - 1.040573
      - 1.07747
      - 1.029528
      - 3.266661 (left out)
      - 1.059277
-     - 1.124165
-     - 1.042905
+     - 1.124173
+     - 1.042913
    * - o211ai_1
-     - 2.052809 (left out)
-     - 1.031553
+     - 2.052907 (left out)
+     - 1.031507
      - 1.041445
      - 1.025836
      - 2.78652 (left out)
      - 1.045852
-     - 1.065885
+     - 1.065887
      - 1.03764
    * - mux2i_1
-     - 1.807348
-     - 1.033617
+     - 1.80702
+     - 1.033692
      - 1.807348
      - 1.033617
      - 2.338946 (left out)
      - 1.049381
-     - 2.338946 (left out)
-     - 1.049381
+     - 2.339473 (left out)
+     - 1.049527
    * - xnor2_1
-     - 1.731601
-     - 1.033853
+     - 1.730953
+     - 1.033754
      - 1.039577
      - 1.026111
      - 2.189793 (left out)
      - 1.049278
-     - 1.062861
-     - 1.038472
+     - 1.077361
+     - 1.038554
 
-The whole-grid rising-input derates take their largest ratio at a slow input slew (1.08 ns or 1.5 ns) and a small load, where the fresh delay is 6 ps to 18 ps and the output falls when the input crosses the cell's switching point. The mapped design never reaches those slews, so its windows drop them. At ten years the largest design-window derate of a cell the design uses is 1.124165 (a21oi_2, rising input, B1 to Y fall at 0.212 ns), and at one year it is 1.07747 on the same arc at the same slew. At ten years the falling inputs of nand3_1 (instance _36_ B to Y) and xnor2_1 (instance _44_ B to Y) take their derates from an instance ratio, which lies above every grid ratio inside the window because the aged run's input slew is the larger. The counts of edges left out are given below.
+The whole-grid rising-input derates take their largest ratio at a slow input slew (1.08 ns or 1.5 ns) and a small load, where the fresh delay is 6 ps to 18 ps and the output falls when the input crosses the cell's switching point. The mapped design never reaches those slews, so its windows drop them. At ten years the largest design-window derate of a cell the design uses is 1.124173 in the run at ef92344 (a21oi_2, rising input, B1 to Y fall at 0.212 ns), and at one year it is 1.07747 on the same arc at the same slew in the hand run at 21eb149. At ten years the falling input of xnor2_1 takes its derate from an instance ratio (instance _44_ B to Y), which lies above every grid ratio inside the window because the aged run's input slew is the larger. The counts of edges left out are given below, from the same runs as the derates.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,7 @@ The whole-grid rising-input derates take their largest ratio at a slow input sle
 5. Mapped design
 ================
 
-The design designs/adder_parity.v is mapped by Yosys on the fresh library (30 cells: 3 a21oi_2, 4 clkinv_8, 5 nand3_1, 2 o211ai_1 and 16 xnor2_1, ``hedrift map``) and timed with designs/adder_parity.sdc, an input slew of 0.05 ns and an output load of 0.005 pF. The windows of the design form at ten years are given below, from the ``make derate`` run of section 4. The one-year windows have the same bounds, and their instance ranges differ from these by less than 1%.
+The design designs/adder_parity.v is mapped by Yosys on the fresh library (30 cells: 3 a21oi_2, 4 clkinv_8, 5 nand3_1, 2 o211ai_1 and 16 xnor2_1, ``hedrift map``) and timed with designs/adder_parity.sdc, an input slew of 0.05 ns and an output load of 0.005 pF. The windows of the design form at ten years are given below, from ``make derate`` in the run at ef92344 (section 4). In the runs at 21eb149, the one-year windows had the same bounds as that commit's ten-year ones, and instance ranges within 1% of them.
 
 .. list-table::
    :header-rows: 1
@@ -216,34 +216,34 @@ The design designs/adder_parity.v is mapped by Yosys on the fresh library (30 ce
      - 4
      - 0.05
      - 0.0255 to 0.0576
-     - 0.00195 to 0.00381
+     - 0.00187 to 0.00397
      - 0.00160 to 0.00511
    * - nand3_1
      - 5
-     - 0.0439 to 0.184
+     - 0.0429 to 0.189
      - 0.0255 to 0.294
-     - 0.00378 to 0.00800
+     - 0.00363 to 0.00834
      - 0.00251 to 0.0125
    * - a21oi_2
      - 3
-     - 0.05 to 0.202
+     - 0.05 to 0.210
      - 0.0255 to 0.212
-     - 0.00198 to 0.00578
+     - 0.00190 to 0.00603
      - 0.00117 to 0.00640
    * - o211ai_1
      - 2
-     - 0.0113 to 0.157
+     - 0.0112 to 0.163
      - 0.005 to 0.212
-     - 0.005 to 0.00587
+     - 0.005 to 0.00610
      - 0.00414 to 0.00836
    * - xnor2_1
      - 16
-     - 0.0130 to 0.202
-     - 0.0113 to 0.212
-     - 0.00343 to 0.00756
+     - 0.0129 to 0.210
+     - 0.0113 to 0.294
+     - 0.00324 to 0.00792
      - 0.00251 to 0.00843
 
-The pessimism of each form is given below. For the design form it is the derated run's longest arrival over the aged run's (a[0] fall to cout rise in both runs and both ages) and the endpoint with the largest excess, from the design-form report. For the whole grid it is the excess of the derated arrival over the aged one along the whole-grid report's longest paths. The last column counts the instance arcs and endpoints whose derated delay falls below the aged one, from the design-form gates, and for the whole grid from a probe at commit 21eb149 that ran the same gate procedures on the whole-grid files.
+The pessimism of each form is given below. For the design form it is the derated run's longest arrival over the aged run's (a[0] fall to cout rise in both runs and both ages) and the endpoint with the largest excess, from the design-form report. For the whole grid it is the excess of the derated arrival over the aged one along the whole-grid report's longest paths. The rows come from the same runs as the derates of section 4. The last column counts the instance arcs and endpoints whose derated delay falls below the aged one, from the design-form gates, and for the whole grid from a probe at commit 21eb149 that ran the same gate procedures on the whole-grid files.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +255,7 @@ The pessimism of each form is given below. For the design form it is the derated
      - Below aged
    * - one year
      - whole grid
-     - derated longest path a[0] rise to cout rise 0.7923 ns against its aged 0.7424 ns (+49.91 ps, +6.72%); aged longest path a[0] fall to cout rise 0.7882 ns against 0.7860 ns (+2.18 ps, +0.28%)
+     - derated longest path a[0] rise to cout rise 0.7903 ns against its aged 0.7415 ns (+48.80 ps, +6.58%); aged longest path a[0] fall to cout rise 0.7873 ns against 0.7851 ns (+2.15 ps, +0.27%)
      - 32 of 200 instance arcs, by up to 3.37 ps (_35_ A rise to Y fall, 2.49%); no endpoint
    * - one year
      - design window
@@ -267,10 +267,10 @@ The pessimism of each form is given below. For the design form it is the derated
      - 100 of 200 instance arcs, by up to 6.39 ps (_44_ B rise to Y rise, 4.84%); 8 of 12 endpoints, by up to 7.19 ps (parity fall)
    * - ten years
      - design window
-     - 0.8047 ns against 0.7950 ns (+9.67 ps, +1.22%); endpoint cout fall 0.6944 ns against 0.6821 ns (+12.28 ps, +1.80%)
+     - 0.8036 ns against 0.7941 ns (+9.44 ps, +1.19%); endpoint cout fall 0.7023 ns against 0.6900 ns (+12.33 ps, +1.79%)
      - none of 200 arcs and 12 endpoints
 
-The whole-grid form has no design gate, and its small excess at ten years comes from left-out rising inputs that keep their fresh delays, so half its instance arcs and eight of its endpoints are timed faster than aged. The design form keeps every instance arc and endpoint at or above its aged value, with the smallest instance margin 0.0000149 ps at ten years (_44_ B fall to Y rise, the instance whose ratio sets xnor2_1's falling-input derate) and 0.016 ps at one year.
+The whole-grid form has no design gate, and its small excess at ten years comes from left-out rising inputs that keep their fresh delays, so half its instance arcs and eight of its endpoints are timed faster than aged. The design form keeps every instance arc and endpoint at or above its aged value, with the smallest instance margin 0.0000745 ps at ten years in the run at ef92344 (_44_ B fall to Y rise, the instance whose ratio sets xnor2_1's falling-input derate) and 0.016 ps at one year in the hand run at 21eb149.
 
 6. Run time
 ===========

@@ -44,7 +44,9 @@ Every ring and chain of those two sets has one input a net, so a receiving input
 3. Results
 ==========
 
-The CI set holds the six 11-stage one-cell rings, a mixed ring of all six cells and a second clkinv_8 (7 stages), four mixed rings of 5 to 13 stages with wires from 0.5 fF to 20 fF (ring_mixed_5, ring_mixed_9, ring_mixed_13 and ring_wire_7), and two chains, at tt_025C_1v80 and tt_025C_1v40, fresh and aged by 50 mV (PMOS) and 20 mV (NMOS). The worst errors of the two sets are given below, from ``bin/hedrift paths -workers 2`` at commit 92d1802, run outside ``.ci/run`` on two cores with an empty deck cache and the libraries of ``bin/hedrift build``, whose report is committed as reports/paths.txt. Every gated row of both sets lies within 10% (160 rows and 74 shifts).
+The gate runs three sets. The CI set (rings/) holds the six 11-stage one-cell rings, a mixed ring of all six cells and a second clkinv_8 (7 stages), four mixed rings of 5 to 13 stages with wires from 0.5 fF to 20 fF (ring_mixed_5, ring_mixed_9, ring_mixed_13 and ring_wire_7), and two chains, at tt_025C_1v80 and tt_025C_1v40, fresh and aged by 50 mV (PMOS) and 20 mV (NMOS). The held-out set (rings/heldout/) and the fan-out set (rings/fanout/) are those of section 2, and both run at the seven built corners, the four above and ss_100C_1v60, ss_100C_1v60_aged_p50_n20 and ff_n40C_1v95. Apart from the stage-model comparison at the end of this section, the figures come from ``bin/hedrift paths`` in the run of ``.ci/run`` at commit ef92344 on a clean clone with an empty HOME and an empty cache, on two cores (``taskset -c 0,1``), whose report is committed as reports/paths.txt. Every row of the three sets is gated and lies within 10% (216 rows and 98 shifts).
+
+The worst error of each set in that run is given below.
 
 .. list-table::
    :header-rows: 1
@@ -54,15 +56,18 @@ The CI set holds the six 11-stage one-cell rings, a mixed ring of all six cells 
      - Worst period or chain delay
      - Worst ageing shift
    * - CI (rings/)
-     - +5.64%, ring_mixed_5 at tt_025C_1v80
-     - -6.50%, ring_nand3_1 at tt_025C_1v80_aged_p50_n20
+     - +5.67%, ring_mixed_5 at tt_025C_1v80
+     - +7.86%, ring_a21oi_2 at tt_025C_1v80_aged_p50_n20
    * - held out (rings/heldout/)
-     - +5.06%, held_a21oi_2_5 at ff_n40C_1v95
-     - -7.72%, held_clkinv_8_7 at ss_100C_1v60_aged_p50_n20
+     - +5.85%, held_a21oi_2_5 at ff_n40C_1v95
+     - +8.24%, held_a21oi_2_5 at ss_100C_1v60_aged_p50_n20
+   * - fan-out (rings/fanout/)
+     - +8.16%, fanout_nand3_1 rise input at ss_100C_1v60
+     - +8.65%, fanout_mixed fall input at tt_025C_1v40_aged_p50_n20
 
-The shift errors keep their sign by cell in both sets: the a21oi_2 rings run 5.6% to 6.5% high and the clkinv_8 and nand3_1 rings 5.2% to 7.7% low, most at ss_100C_1v60 aged, where the margin to the 10% bound is smallest.
+The shift errors of the one-cell rings keep their sign by cell in the CI and held-out sets. The clkinv_8 and nand3_1 rings run 1.40% to 7.38% low and the rings of the other four cells run high, the a21oi_2 rings by 4.96% to 8.24% and the mux2i_1, o211ai_1 and xnor2_1 rings by 0.12% to 5.49%. The largest errors of the a21oi_2, clkinv_8 and nand3_1 rings are in the 1.8 V shift in the CI set and in the ss_100C_1v60 shift in the held-out set. The one-cell rings of clkinv_8 and nand3_1 are driven in the ring by an edge with a longer tail than the declared edge, which section 4 explains.
 
-The CI set's figures below come from ``bin/hedrift paths`` in the run of ``.ci/run`` at commit 0b8af6d on a clean clone with an empty HOME and an empty cache, on two cores (``taskset -c 0,1``), and the run at 92d1802 gave the same figures for that set. Each cell gives the tables' figure and the transient figure in ns and the error of the first against the second.
+The CI set's figures below come from the run at ef92344. Each cell gives the tables' figure and the transient figure in ns and the error of the first against the second.
 
 The ring periods are given below.
 
@@ -76,62 +81,62 @@ The ring periods are given below.
      - tt_025C_1v40
      - tt_025C_1v40_aged_p50_n20
    * - ring_a21oi_2
-     - 1.84750 / 1.79815 (+2.74%)
-     - 1.97942 / 1.92239 (+2.97%)
-     - 3.53597 / 3.44879 (+2.53%)
-     - 3.97773 / 3.86715 (+2.86%)
+     - 1.85983 / 1.79817 (+3.43%)
+     - 1.99385 / 1.92242 (+3.72%)
+     - 3.55240 / 3.44884 (+3.00%)
+     - 3.99151 / 3.86719 (+3.21%)
    * - ring_clkinv_8
-     - 0.67208 / 0.67362 (-0.23%)
-     - 0.70658 / 0.71044 (-0.54%)
-     - 1.11179 / 1.15209 (-3.50%)
-     - 1.21587 / 1.26062 (-3.55%)
+     - 0.66960 / 0.67362 (-0.60%)
+     - 0.70496 / 0.71044 (-0.77%)
+     - 1.11584 / 1.15210 (-3.15%)
+     - 1.22284 / 1.26062 (-3.00%)
    * - ring_mixed
-     - 1.73086 / 1.71170 (+1.12%)
-     - 1.85943 / 1.83950 (+1.08%)
-     - 3.39542 / 3.36520 (+0.90%)
-     - 3.82191 / 3.78700 (+0.92%)
+     - 1.74606 / 1.71168 (+2.01%)
+     - 1.87719 / 1.83942 (+2.05%)
+     - 3.43195 / 3.36547 (+1.98%)
+     - 3.86283 / 3.78719 (+2.00%)
    * - ring_mixed_13
-     - 3.83449 / 3.81372 (+0.54%)
-     - 4.12384 / 4.10009 (+0.58%)
-     - 7.63096 / 7.57779 (+0.70%)
-     - 8.61837 / 8.55288 (+0.77%)
+     - 3.84782 / 3.81374 (+0.89%)
+     - 4.13986 / 4.10005 (+0.97%)
+     - 7.66744 / 7.57806 (+1.18%)
+     - 8.66146 / 8.55334 (+1.26%)
    * - ring_mixed_5
-     - 1.74233 / 1.64938 (+5.64%)
-     - 1.87395 / 1.78092 (+5.22%)
-     - 3.46341 / 3.35195 (+3.33%)
-     - 3.89657 / 3.78606 (+2.92%)
+     - 1.74290 / 1.64940 (+5.67%)
+     - 1.87528 / 1.78090 (+5.30%)
+     - 3.46748 / 3.35193 (+3.45%)
+     - 3.90229 / 3.78602 (+3.07%)
    * - ring_mixed_9
-     - 2.71760 / 2.69904 (+0.69%)
-     - 2.92021 / 2.89922 (+0.72%)
-     - 5.31979 / 5.28900 (+0.58%)
-     - 5.98272 / 5.94789 (+0.59%)
+     - 2.73415 / 2.69906 (+1.30%)
+     - 2.93834 / 2.89925 (+1.35%)
+     - 5.36213 / 5.28911 (+1.38%)
+     - 6.03471 / 5.94797 (+1.46%)
    * - ring_mux2i_1
-     - 2.23830 / 2.21163 (+1.21%)
-     - 2.39486 / 2.36433 (+1.29%)
-     - 4.30618 / 4.30285 (+0.08%)
-     - 4.83868 / 4.82742 (+0.23%)
+     - 2.24747 / 2.21164 (+1.62%)
+     - 2.40570 / 2.36434 (+1.75%)
+     - 4.33446 / 4.30290 (+0.73%)
+     - 4.86925 / 4.82746 (+0.87%)
    * - ring_nand3_1
-     - 1.51936 / 1.57021 (-3.24%)
-     - 1.61419 / 1.67163 (-3.44%)
-     - 2.77351 / 2.91269 (-4.78%)
-     - 3.06530 / 3.21886 (-4.77%)
+     - 1.51820 / 1.57021 (-3.31%)
+     - 1.61343 / 1.67162 (-3.48%)
+     - 2.78204 / 2.91270 (-4.49%)
+     - 3.07495 / 3.21887 (-4.47%)
    * - ring_o211ai_1
-     - 2.96199 / 2.90349 (+2.01%)
-     - 3.17896 / 3.11725 (+1.98%)
-     - 5.74714 / 5.64157 (+1.87%)
-     - 6.46932 / 6.34644 (+1.94%)
+     - 2.96969 / 2.90351 (+2.28%)
+     - 3.18804 / 3.11727 (+2.27%)
+     - 5.76228 / 5.64161 (+2.14%)
+     - 6.48626 / 6.34649 (+2.20%)
    * - ring_wire_7
-     - 3.45583 / 3.42763 (+0.82%)
-     - 3.71846 / 3.68704 (+0.85%)
-     - 6.75742 / 6.72974 (+0.41%)
-     - 7.58187 / 7.55752 (+0.32%)
+     - 3.45039 / 3.42760 (+0.66%)
+     - 3.71428 / 3.68708 (+0.74%)
+     - 6.75266 / 6.72981 (+0.34%)
+     - 7.58253 / 7.55751 (+0.33%)
    * - ring_xnor2_1
-     - 3.01070 / 2.98610 (+0.82%)
-     - 3.24060 / 3.21065 (+0.93%)
-     - 5.92387 / 5.83027 (+1.61%)
-     - 6.68538 / 6.57754 (+1.64%)
+     - 3.03054 / 2.98614 (+1.49%)
+     - 3.26282 / 3.21070 (+1.62%)
+     - 5.95909 / 5.83038 (+2.21%)
+     - 6.72116 / 6.57765 (+2.18%)
 
-The chain delays against the transient runs are given below, from OpenSTA with the walk's SDF (gated) and from OpenSTA with the Liberty and the SPEF alone (no SDF, reported and not gated).
+The chain delays against the transient runs are given below, from OpenSTA with the walk's SDF and from OpenSTA with the Liberty and the SPEF alone (no SDF), both gated.
 
 .. list-table::
    :header-rows: 1
@@ -143,45 +148,45 @@ The chain delays against the transient runs are given below, from OpenSTA with t
      - tt_025C_1v40
      - tt_025C_1v40_aged_p50_n20
    * - chain_mixed, rise input
-     - 0.68185 / 0.67583 (+0.89%)
-     - 0.73648 / 0.72916 (+1.00%)
-     - 1.31365 / 1.29946 (+1.09%)
-     - 1.49019 / 1.47397 (+1.10%)
+     - 0.68316 / 0.67583 (+1.08%)
+     - 0.73814 / 0.72916 (+1.23%)
+     - 1.31566 / 1.29946 (+1.25%)
+     - 1.49206 / 1.47397 (+1.23%)
    * - chain_mixed, fall input
-     - 0.59454 / 0.59923 (-0.78%)
-     - 0.63173 / 0.63683 (-0.80%)
-     - 1.10962 / 1.12284 (-1.18%)
-     - 1.22430 / 1.24173 (-1.40%)
+     - 0.59606 / 0.59923 (-0.53%)
+     - 0.63338 / 0.63684 (-0.54%)
+     - 1.11184 / 1.12285 (-0.98%)
+     - 1.22683 / 1.24174 (-1.20%)
    * - chain_mixed, rise input, no SDF
-     - 0.68386 / 0.67583 (+1.19%)
-     - 0.73887 / 0.72916 (+1.33%)
-     - 1.31928 / 1.29946 (+1.53%)
-     - 1.49703 / 1.47397 (+1.56%)
+     - 0.68536 / 0.67583 (+1.41%)
+     - 0.74075 / 0.72916 (+1.59%)
+     - 1.32182 / 1.29946 (+1.72%)
+     - 1.49938 / 1.47397 (+1.72%)
    * - chain_mixed, fall input, no SDF
-     - 0.59471 / 0.59923 (-0.75%)
-     - 0.63190 / 0.63683 (-0.77%)
-     - 1.11003 / 1.12284 (-1.14%)
-     - 1.22477 / 1.24173 (-1.37%)
+     - 0.59606 / 0.59923 (-0.53%)
+     - 0.63338 / 0.63684 (-0.54%)
+     - 1.11184 / 1.12285 (-0.98%)
+     - 1.22683 / 1.24174 (-1.20%)
    * - chain_stack, rise input
-     - 0.64658 / 0.64335 (+0.50%)
-     - 0.69601 / 0.69166 (+0.63%)
-     - 1.26758 / 1.25181 (+1.26%)
-     - 1.42925 / 1.41060 (+1.32%)
+     - 0.64865 / 0.64335 (+0.82%)
+     - 0.69862 / 0.69166 (+1.01%)
+     - 1.27338 / 1.25181 (+1.72%)
+     - 1.43570 / 1.41060 (+1.78%)
    * - chain_stack, fall input
-     - 0.47018 / 0.46463 (+1.19%)
-     - 0.49792 / 0.49346 (+0.90%)
-     - 0.84644 / 0.84950 (-0.36%)
-     - 0.93020 / 0.93751 (-0.78%)
+     - 0.46928 / 0.46464 (+1.00%)
+     - 0.49693 / 0.49346 (+0.70%)
+     - 0.84463 / 0.84953 (-0.58%)
+     - 0.92844 / 0.93753 (-0.97%)
    * - chain_stack, rise input, no SDF
-     - 0.64616 / 0.64335 (+0.44%)
-     - 0.69555 / 0.69166 (+0.56%)
-     - 1.26648 / 1.25181 (+1.17%)
-     - 1.42796 / 1.41060 (+1.23%)
+     - 0.64865 / 0.64335 (+0.82%)
+     - 0.69862 / 0.69166 (+1.01%)
+     - 1.27338 / 1.25181 (+1.72%)
+     - 1.43570 / 1.41060 (+1.78%)
    * - chain_stack, fall input, no SDF
-     - 0.47047 / 0.46463 (+1.26%)
-     - 0.49823 / 0.49346 (+0.97%)
-     - 0.84719 / 0.84950 (-0.27%)
-     - 0.93105 / 0.93751 (-0.69%)
+     - 0.46928 / 0.46464 (+1.00%)
+     - 0.49693 / 0.49346 (+0.70%)
+     - 0.84463 / 0.84953 (-0.58%)
+     - 0.92844 / 0.93753 (-0.97%)
 
 The ageing shifts, aged by 50 mV (PMOS) and 20 mV (NMOS) less fresh, are given below. Each cell gives the tables' shift and the transient shift in ns and the error of the first against the second.
 
@@ -193,62 +198,142 @@ The ageing shifts, aged by 50 mV (PMOS) and 20 mV (NMOS) less fresh, are given b
      - shift at 1.8 V
      - shift at 1.4 V
    * - chain_mixed, rise input
-     - +0.05463 / +0.05332 (+2.44%)
-     - +0.17654 / +0.17451 (+1.16%)
+     - +0.05498 / +0.05332 (+3.11%)
+     - +0.17640 / +0.17451 (+1.08%)
    * - chain_mixed, fall input
-     - +0.03719 / +0.03760 (-1.09%)
-     - +0.11467 / +0.11889 (-3.55%)
+     - +0.03732 / +0.03761 (-0.77%)
+     - +0.11499 / +0.11889 (-3.28%)
    * - chain_mixed, rise input, no SDF
-     - +0.05501 / +0.05332 (+3.16%)
-     - +0.17774 / +0.17451 (+1.85%)
+     - +0.05539 / +0.05332 (+3.86%)
+     - +0.17757 / +0.17451 (+1.75%)
    * - chain_mixed, fall input, no SDF
-     - +0.03719 / +0.03760 (-1.08%)
-     - +0.11474 / +0.11889 (-3.49%)
+     - +0.03732 / +0.03761 (-0.77%)
+     - +0.11499 / +0.11889 (-3.28%)
    * - chain_stack, rise input
-     - +0.04943 / +0.04831 (+2.32%)
-     - +0.16166 / +0.15879 (+1.81%)
+     - +0.04997 / +0.04831 (+3.43%)
+     - +0.16232 / +0.15879 (+2.23%)
    * - chain_stack, fall input
-     - +0.02773 / +0.02882 (-3.78%)
-     - +0.08376 / +0.08801 (-4.83%)
+     - +0.02765 / +0.02882 (-4.05%)
+     - +0.08381 / +0.08801 (-4.77%)
    * - chain_stack, rise input, no SDF
-     - +0.04939 / +0.04831 (+2.23%)
-     - +0.16149 / +0.15879 (+1.70%)
+     - +0.04997 / +0.04831 (+3.43%)
+     - +0.16232 / +0.15879 (+2.23%)
    * - chain_stack, fall input, no SDF
-     - +0.02776 / +0.02882 (-3.69%)
-     - +0.08386 / +0.08801 (-4.72%)
+     - +0.02765 / +0.02882 (-4.05%)
+     - +0.08381 / +0.08801 (-4.77%)
    * - ring_a21oi_2
-     - +0.13192 / +0.12424 (+6.18%)
-     - +0.44176 / +0.41836 (+5.59%)
+     - +0.13402 / +0.12425 (+7.86%)
+     - +0.43910 / +0.41835 (+4.96%)
    * - ring_clkinv_8
-     - +0.03450 / +0.03682 (-6.30%)
-     - +0.10408 / +0.10853 (-4.10%)
+     - +0.03536 / +0.03682 (-3.97%)
+     - +0.10700 / +0.10852 (-1.40%)
    * - ring_mixed
-     - +0.12857 / +0.12780 (+0.60%)
-     - +0.42650 / +0.42180 (+1.11%)
+     - +0.13113 / +0.12774 (+2.66%)
+     - +0.43088 / +0.42172 (+2.17%)
    * - ring_mixed_13
-     - +0.28935 / +0.28637 (+1.04%)
-     - +0.98741 / +0.97509 (+1.26%)
+     - +0.29204 / +0.28631 (+2.00%)
+     - +0.99402 / +0.97528 (+1.92%)
    * - ring_mixed_5
-     - +0.13162 / +0.13154 (+0.06%)
-     - +0.43316 / +0.43411 (-0.22%)
+     - +0.13238 / +0.13150 (+0.67%)
+     - +0.43480 / +0.43409 (+0.16%)
    * - ring_mixed_9
-     - +0.20261 / +0.20018 (+1.21%)
-     - +0.66293 / +0.65889 (+0.61%)
+     - +0.20419 / +0.20019 (+2.00%)
+     - +0.67258 / +0.65886 (+2.08%)
    * - ring_mux2i_1
-     - +0.15655 / +0.15270 (+2.52%)
-     - +0.53250 / +0.52457 (+1.51%)
+     - +0.15823 / +0.15270 (+3.62%)
+     - +0.53479 / +0.52456 (+1.95%)
    * - ring_nand3_1
-     - +0.09483 / +0.10142 (-6.50%)
-     - +0.29179 / +0.30617 (-4.70%)
+     - +0.09523 / +0.10141 (-6.09%)
+     - +0.29291 / +0.30617 (-4.33%)
    * - ring_o211ai_1
-     - +0.21698 / +0.21376 (+1.50%)
-     - +0.72217 / +0.70487 (+2.45%)
+     - +0.21835 / +0.21376 (+2.15%)
+     - +0.72399 / +0.70488 (+2.71%)
    * - ring_wire_7
-     - +0.26263 / +0.25941 (+1.24%)
-     - +0.82446 / +0.82778 (-0.40%)
+     - +0.26388 / +0.25948 (+1.70%)
+     - +0.82987 / +0.82770 (+0.26%)
    * - ring_xnor2_1
-     - +0.22990 / +0.22455 (+2.38%)
-     - +0.76152 / +0.74727 (+1.91%)
+     - +0.23228 / +0.22456 (+3.44%)
+     - +0.76207 / +0.74727 (+1.98%)
+
+The CI rows at 3% or more are ring_mixed_5 (+3.07% to +5.67%), ring_nand3_1 (-3.31% to -4.49%), ring_a21oi_2 (+3.00% to +3.72%) and ring_clkinv_8 at 1.4 V (-3.15% fresh and -3.00% aged). The shifts over 5% are those of ring_a21oi_2 (+7.86%) and ring_nand3_1 (-6.09%) at 1.8 V. With the linear ramp, ring_mixed_5 was already 4.80% over at tt_025C_1v80 (the run at commit be7796a in the last table of this section), so the declared edge is not the cause of its error, and the cause was not found.
+
+The fan-out set's chain delays in the run at ef92344 are given below in the same form, from OpenSTA with the walk's SDF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Corner
+     - fanout_mixed, rise input
+     - fanout_mixed, fall input
+     - fanout_nand3_1, rise input
+     - fanout_nand3_1, fall input
+   * - tt_025C_1v80
+     - 1.52183 / 1.41645 (+7.44%)
+     - 3.46665 / 3.68878 (-6.02%)
+     - 2.06643 / 1.91879 (+7.69%)
+     - 2.07859 / 2.19760 (-5.42%)
+   * - tt_025C_1v80_aged_p50_n20
+     - 1.59383 / 1.48539 (+7.30%)
+     - 3.76912 / 4.00298 (-5.84%)
+     - 2.16973 / 2.01642 (+7.60%)
+     - 2.24669 / 2.37052 (-5.22%)
+   * - tt_025C_1v40
+     - 2.69565 / 2.54025 (+6.12%)
+     - 7.54420 / 7.60586 (-0.81%)
+     - 3.76735 / 3.53168 (+6.67%)
+     - 4.14006 / 4.19354 (-1.28%)
+   * - tt_025C_1v40_aged_p50_n20
+     - 2.91301 / 2.75747 (+5.64%)
+     - 8.75113 / 8.71667 (+0.40%)
+     - 4.08963 / 3.84702 (+6.31%)
+     - 4.71964 / 4.73818 (-0.39%)
+   * - ss_100C_1v60
+     - 2.52631 / 2.34683 (+7.65%)
+     - 5.46622 / 5.62704 (-2.86%)
+     - 3.49049 / 3.22727 (+8.16%)
+     - 3.15817 / 3.24159 (-2.57%)
+   * - ss_100C_1v60_aged_p50_n20
+     - 2.68654 / 2.50014 (+7.46%)
+     - 6.04289 / 6.18680 (-2.33%)
+     - 3.72495 / 3.45016 (+7.96%)
+     - 3.46618 / 3.54593 (-2.25%)
+   * - ff_n40C_1v95
+     - 0.99640 / 0.93746 (+6.29%)
+     - 2.65215 / 2.87721 (-7.82%)
+     - 1.32949 / 1.24843 (+6.49%)
+     - 1.70848 / 1.84910 (-7.60%)
+
+The rows without the SDF (``rise_nosdf`` and ``fall_nosdf`` in the report) equal these to the report's last digit with the same errors, except the rising input of fanout_nand3_1 at ss_100C_1v60_aged_p50_n20, which is 3.72496 ns without the SDF. The rising input of both chains runs 5.64% to 8.16% over the transient delay at every corner, and the falling input from 7.82% under to 0.40% over.
+
+The fan-out set's ageing shifts at the three aged corners, each less its fresh corner, are given below in the same form. The shifts without the SDF are the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Chain, figure
+     - shift at tt_025C_1v80
+     - shift at tt_025C_1v40
+     - shift at ss_100C_1v60
+   * - fanout_mixed, rise input
+     - +0.07200 / +0.06894 (+4.44%)
+     - +0.21736 / +0.21722 (+0.07%)
+     - +0.16022 / +0.15331 (+4.51%)
+   * - fanout_mixed, fall input
+     - +0.30247 / +0.31420 (-3.73%)
+     - +1.20693 / +1.11081 (+8.65%)
+     - +0.57667 / +0.55976 (+3.02%)
+   * - fanout_nand3_1, rise input
+     - +0.10330 / +0.09763 (+5.81%)
+     - +0.32229 / +0.31534 (+2.20%)
+     - +0.23446 / +0.22289 (+5.19%)
+   * - fanout_nand3_1, fall input
+     - +0.16810 / +0.17292 (-2.79%)
+     - +0.57958 / +0.54464 (+6.42%)
+     - +0.30801 / +0.30434 (+1.21%)
+
+The rising input's shift is high in every row. The falling input's shift is low at tt_025C_1v80 and high at tt_025C_1v40 and ss_100C_1v60, and fanout_mixed at tt_025C_1v40 gives the worst shift of the three sets.
 
 The table below gives every error before and after the stage model of section 4: before is the run of ``.ci/run`` at commit be7796a (a linear input ramp, one timing group a side state, reports/paths.txt as committed at 0a30084), after the run at commit 0b8af6d. Each cell gives the error in %.
 
@@ -336,8 +421,6 @@ The table below gives every error before and after the stage model of section 4:
      - +0.11 / +0.03 to +1.61 / +1.64
      - +0.84 to +2.38
      - -0.61 to +1.91
-
-Every row is inside the 10% bound. The worst period error is that of ring_mixed_5 at tt_025C_1v80 (+5.64%, +4.80% before), and the worst shift error that of ring_nand3_1 at 1.8 V (-6.50%, -11.13% before). Rows between 3% and 10% are ring_mixed_5 (+3.3% to +5.6%), ring_nand3_1 (-3.2% to -4.8%) and ring_clkinv_8 at 1.4 V (-3.5%), and shifts over 5% are those of ring_a21oi_2 (+5.6% and +6.2%), ring_clkinv_8 and ring_nand3_1 at 1.8 V (-6.3% and -6.5%). With the linear ramp, ring_mixed_5 was also 4.80% over at tt_025C_1v80 (the run at commit be7796a), so the declared edge is not the cause, and the cause was not found. The one-cell rings of clkinv_8 and nand3_1 are driven in the ring by an edge with a longer tail than the declared edge, which section 4 explains.
 
 4. Stage model
 ==============
@@ -505,4 +588,4 @@ k = 0.5 gives the smallest largest error over the CI and fan-out sets, figures a
 5. Cost
 =======
 
-On two cores the gate took 156 s for the four corners and thirteen rings and chains in the run of ``.ci/run`` at commit 47f3bf1 (reports/ci_time.txt). A ring period from the tables took 3.5 ms and the transient base run of the same 11-stage clkinv_8 ring 13.4 s, 3,821 times as long, and a calculator lookup cost 25.7 us, with its 20 rounds from 21.4 us to 43.5 us a lookup. These figures come from ``tclsh bench/lookup.tcl tt_025C_1v80`` at commit 9ca6077 on two cores, on a library of the linear input ramp (reports/benchmark_lookup.txt, committed at 1675790).
+On two cores the gate took 920 s for the three sets at seven corners in the run of ``.ci/run`` at commit ef92344 (reports/ci_time.txt), against 278 s for the CI and held-out sets alone in the run at 996fdf3. The fan-out chains take most of the difference, because each runs at a maximum step of 1 ps through three expected delays after each input edge, with 25 to 26 cells a deck: run alone by ngspice on one core, fanout_nand3_1 at tt_025C_1v80 took 31 s and fanout_mixed at ss_100C_1v60 77 s. The 45-minute CI target is not met by that run, and stands on signoff/pending as goal:ci-time. A ring period from the tables took 3.5 ms and the transient base run of the same 11-stage clkinv_8 ring 13.4 s, 3,821 times as long, and a calculator lookup cost 25.7 us, with its 20 rounds from 21.4 us to 43.5 us a lookup. These figures come from ``tclsh bench/lookup.tcl tt_025C_1v80`` at commit 9ca6077 on two cores, on a library of the linear input ramp (reports/benchmark_lookup.txt, committed at 1675790).
