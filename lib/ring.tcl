@@ -204,10 +204,12 @@ proc ::hedrift::ring::extra_instances {description stages} {
 # Inputs on the output net of stage INDEX: the next stage, its side
 # copies and, after the last stage of a chain, the sink
 proc ::hedrift::ring::receivers {description stages index} {
-    set net [dict get [lindex $stages $index] out]
-    return [lmap stage [concat $stages [extra_instances $description $stages]] {
-        expr {[dict get $stage in] eq $net ? $stage : [continue]}
-    }]
+    return [inputs_on [concat $stages [extra_instances $description $stages]] [dict get [lindex $stages $index] out]]
+}
+
+# the instances whose input is NET
+proc ::hedrift::ring::inputs_on {instances net} {
+    return [lmap instance $instances {expr {[dict get $instance in] eq $net ? $instance : [continue]}}]
 }
 
 # The timing group of the ring input whose side state is the ties. A
@@ -647,6 +649,14 @@ proc ::hedrift::ring::verilog {description} {
     return "[join $lines \n]\n"
 }
 
+# {CONN-line node} of every input on a net
+proc ::hedrift::ring::spef_loads {instances net} {
+    return [lmap receiver [inputs_on $instances $net] {
+        set pin [dict get $receiver instance]:[dict get $receiver input]
+        list "*I $pin I" $pin
+    }]
+}
+
 proc ::hedrift::ring::spef_number {value} {
     return [format %.9g $value]
 }
@@ -689,26 +699,14 @@ proc ::hedrift::ring::spef {description corner {paths ""}} {
     set nets {}
     foreach stage [concat $stages $others] {
         set node "[dict get $stage instance]:[dict get $stage output]"
-        set loads {}
-        foreach receiver [concat $stages $others] {
-            if {[dict get $receiver in] eq [dict get $stage out]} {
-                lappend loads [list "*I [dict get $receiver instance]:[dict get $receiver input] I" \
-                                   [dict get $receiver instance]:[dict get $receiver input]]
-            }
-        }
+        set loads [spef_loads [concat $stages $others] [dict get $stage out]]
         if {[dict get $stage out] eq "out"} {
             lappend loads {"*P out O" out}
         }
         lappend nets [list [dict get $stage out] [dict get $stage wire] "*I $node O" $node $loads]
     }
     if {[dict get $description kind] eq "chain"} {
-        set loads {}
-        foreach receiver [concat $stages $others] {
-            if {[dict get $receiver in] eq "in"} {
-                lappend loads [list "*I [dict get $receiver instance]:[dict get $receiver input] I" \
-                                   [dict get $receiver instance]:[dict get $receiver input]]
-            }
-        }
+        set loads [spef_loads [concat $stages $others] in]
         set wire [expr {[dict exists $description driver] ? [lindex [dict get $description driver] 1] : 0}]
         set nets [linsert $nets 0 [list in $wire "*P in I" in $loads]]
     }
@@ -767,10 +765,8 @@ proc ::hedrift::ring::sdf {description result} {
     }
     foreach pair $drivers {
         lassign $pair net from
-        foreach receiver $all {
-            if {[dict get $receiver in] eq $net} {
-                lappend connections "$from [dict get $receiver instance]/[dict get $receiver input]"
-            }
+        foreach receiver [inputs_on $all $net] {
+            lappend connections "$from [dict get $receiver instance]/[dict get $receiver input]"
         }
         if {$net eq "out"} {
             lappend connections "$from out"
