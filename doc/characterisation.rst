@@ -189,7 +189,7 @@ The calculator agrees with OpenSTA ``report_dcalc`` within the 0.1% or 0.01 ps g
 5. Cost
 =======
 
-The committed report reports/ci_time.txt gives the time of every CI step on two cores in the run it names. With one timing group a side state (27 groups a corner) and a linear ramp, the run of ``.ci/run`` at commit be7796a took 1,486 s, ``hedrift build`` 401 s and ``signoff run`` 44 s (reports/ci_time.txt as committed at 0a30084), against 669 s and 95 s in the run at commit 5c4eea4 with 21 groups and a sweep of every side state at the four grid corners (reports/ci_time.txt as committed at 26c65d1). The declared input edge lasts 2.05 table slews from its start to the rail (templates/edge.tcl), where a ramp lasts 1.67, so every point runs longer. The run at commit 47f3bf1, with the machine's other six cores running a few light tests in its first minutes, took 1,810 s (30.2 min), ``make test`` 333 s, ``hedrift build`` 527 s and ``signoff run`` 78 s (reports/ci_time.txt). Each of these runs tested before it built. Since commit 7910515 ``.ci/run`` builds the libraries first, and the tests take the build's ngspice runs from the shared deck cache. In the run at commit 1a226a6 (reports/ci_time.txt) the whole run took 3,058 s, ``hedrift build`` 758 s, ``make test`` 237 s and ``signoff run`` 48 s. The build took 540 s in the run at 996fdf3. The validation points at each output's max_transition and max_capacitance do not explain the difference: ``bin/hedrift characterise -corner tt_025C_1v80 -workers 2`` on two cores with an empty cache took 75.8 s with them and 73.4 s without them, on the code of 5b0654e.
+The committed report reports/ci_time.txt gives the time of every CI step on two cores in the run it names. With one timing group a side state (27 groups a corner) and a linear ramp, the run of ``.ci/run`` at commit be7796a took 1,486 s, ``hedrift build`` 401 s and ``signoff run`` 44 s (reports/ci_time.txt as committed at 0a30084), against 669 s and 95 s in the run at commit 5c4eea4 with 21 groups and a sweep of every side state at the four grid corners (reports/ci_time.txt as committed at 26c65d1). The declared input edge lasts 2.05 table slews from its start to the rail (templates/edge.tcl), where a ramp lasts 1.67, so every point runs longer. The run at commit 47f3bf1, with the machine's other six cores running a few light tests in its first minutes, took 1,810 s (30.2 min), ``make test`` 333 s, ``hedrift build`` 527 s and ``signoff run`` 78 s (reports/ci_time.txt). Each of these runs tested before it built. Since commit 7910515 ``.ci/run`` builds the libraries first, and the tests take the build's ngspice runs from the shared deck cache. In the run at commit 6625edc (reports/ci_time.txt) the whole run took 2,222 s, ``hedrift build`` 636 s, ``make test`` 170 s and ``signoff run`` 45 s, and the runs at ef92344 and 1a226a6 on the same machine took 3,099 s and 3,058 s (build 701 s and 758 s). The validation points at each output's max_transition and max_capacitance cost little: ``bin/hedrift characterise -corner tt_025C_1v80 -workers 2`` on two cores with an empty cache took 75.8 s with them and 73.4 s without them, on the code of 5b0654e.
 
 The pool balance and the cost of a rerun were measured by ``tclsh bench/balance.tcl tt_025C_1v80`` under ``taskset -c 0,1`` at commit 04b1afe (reports/benchmark_tt_025C_1v80.txt). The table lists them.
 

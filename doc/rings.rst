@@ -588,4 +588,4 @@ k = 0.5 gives the smallest largest error over the CI and fan-out sets, figures a
 5. Cost
 =======
 
-On two cores the gate took 906 s for the three sets at seven corners in the run of ``.ci/run`` at commit 1a226a6 (reports/ci_time.txt), against 278 s for the CI and held-out sets alone in the run at 996fdf3. The fan-out chains take most of the difference, because each runs at a maximum step of 1 ps through three expected delays after each input edge, with 25 to 26 cells a deck: run alone by ngspice on one core, fanout_nand3_1 at tt_025C_1v80 took 31 s and fanout_mixed at ss_100C_1v60 77 s. The 45-minute CI target is not met by that run, and stands on signoff/pending as goal:ci-time. A ring period from the tables took 3.5 ms and the transient base run of the same 11-stage clkinv_8 ring 13.4 s, 3,821 times as long, and a calculator lookup cost 25.7 us, with its 20 rounds from 21.4 us to 43.5 us a lookup. These figures come from ``tclsh bench/lookup.tcl tt_025C_1v80`` at commit 9ca6077 on two cores, on a library of the linear input ramp (reports/benchmark_lookup.txt, committed at 1675790).
+On two cores the gate took 634 s for the three sets at seven corners in the run of ``.ci/run`` at commit 6625edc (reports/ci_time.txt), and 920 s and 906 s in the runs at ef92344 and 1a226a6 on the same machine, against 278 s for the CI and held-out sets alone in the run at 996fdf3. The fan-out chains take most of the difference, because each runs at a maximum step of 1 ps through three expected delays after each input edge, with 25 to 26 cells a deck: run alone by ngspice on one core, fanout_nand3_1 at tt_025C_1v80 took 31 s and fanout_mixed at ss_100C_1v60 77 s. The 45-minute CI target is met by the run at 6625edc (2,222 s) and missed by the other two (3,099 s and 3,058 s), so it stands on signoff/pending as goal:ci-time. A ring period from the tables took 3.5 ms and the transient base run of the same 11-stage clkinv_8 ring 13.4 s, 3,821 times as long, and a calculator lookup cost 25.7 us, with its 20 rounds from 21.4 us to 43.5 us a lookup. These figures come from ``tclsh bench/lookup.tcl tt_025C_1v80`` at commit 9ca6077 on two cores, on a library of the linear input ramp (reports/benchmark_lookup.txt, committed at 1675790).
